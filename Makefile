@@ -20,7 +20,7 @@ all: $(NETLISTS) $(DECKS) $(GDS)
 
 # sized schematic: template + sizing.toml, with the symbol beside it so that
 # xschem takes the port order from the symbol
-$(CELLS:%=build/sch/%.sch): build/sch/%.sch: ip/ldo/xschem/%.sch ip/ldo/xschem/%.sym ip/ldo/sizing.toml ip/ldo/apply_sizing.py
+$(CELLS:%=build/sch/%.sch): build/sch/%.sch: ip/ldo/xschem/%.sch ip/ldo/xschem/%.sym ip/ldo/sizing.toml ip/ldo/apply_sizing.py thumbrule/kit.toml
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) ip/ldo/apply_sizing.py ip/ldo/sizing.toml $< $@
 	cp ip/ldo/xschem/$*.sym $(@D)/$*.sym
@@ -36,7 +36,7 @@ build/benches/%.spice: benches/%.sch $(CELLS:%=build/sch/%.sch) $(NETLISTS)
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/sch $(XSCHEM) -o $(@D) -N $(@F) $<
 	cp $(KIT)/ngspice/.spiceinit $(@D)/.spiceinit
 
-build/gds/%.gds: ip/ldo/layout/%.tcl ip/ldo/layout/layout.tcl ip/ldo/layout/sizing_tcl.py ip/ldo/layout/add_layers.py ip/ldo/sizing.toml
+build/gds/%.gds: ip/ldo/layout/%.tcl ip/ldo/layout/layout.tcl ip/ldo/layout/sizing_tcl.py ip/ldo/layout/add_layers.py ip/ldo/sizing.toml thumbrule/kit.toml
 	@mkdir -p build/mag/$* $(@D)
 	rm -f build/mag/$*/*.mag build/mag/$*/*.gds
 	$(PYTHON_EXE) ip/ldo/layout/sizing_tcl.py ip/ldo/sizing.toml build/mag/$*/sizing.tcl
@@ -48,10 +48,20 @@ check: all
 	python3 -m pytest -q tests
 	signoff run signoff/ldo.toml
 
+# an empty list prints "none" and passes; a missing file fails
+PENDING ?= signoff/pending
+pending:
+	@echo "open items ($(PENDING)):"
+	@awk '!/^#/ && NF { print; rows++ } END { if (!rows) print "none" }' $(PENDING)
+
+# committed generated files: the corner models, the fit report and the thesis plots
 fit:
-	thumbrule fit models/fit.toml
+	thumbrule fit models/fit.toml --models models --report doc/device_fit.md
+
+plots:
+	thumbrule thesis --out doc/thesis
 
 clean:
 	rm -rf build
 
-.PHONY: all check fit clean
+.PHONY: all check pending fit plots clean

@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -13,8 +14,8 @@ SIZING = ROOT / "ip/ldo/sizing.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def run(sizing, template, out):
-    return subprocess.run([sys.executable, str(SCRIPT), str(sizing), str(template), str(out)],
+def run(sizing, template, out, script=SCRIPT):
+    return subprocess.run([sys.executable, str(script), str(sizing), str(template), str(out)],
                           capture_output=True, text=True)
 
 
@@ -59,7 +60,8 @@ def test_finger_of_10_um_is_accepted(tmp_path):
 
 
 @pytest.mark.parametrize("sizing, template, message", [
-    (CASES / "sizing_finger_10.01.toml", TEMPLATE, "finger limit"),
+    (CASES / "sizing_finger_10.01.toml", TEMPLATE, "[pass] w_finger_um = 10.01 is wider than the 10 um finger limit"),
+    (CASES / "sizing_finger_nan.toml", TEMPLATE, "[pass] w_finger_um = nan is not a positive number"),
     (CASES / "sizing_no_sense.toml", TEMPLATE, "no section [sense]"),
     (CASES / "sizing_garbled.toml", TEMPLATE, "not valid TOML"),
     ("missing.toml", TEMPLATE, "cannot read sizing file"),
@@ -81,3 +83,48 @@ def test_refusal_writes_nothing(tmp_path, sizing, template, message):
     assert r.returncode == 1
     assert message in r.stderr and "nothing written" in r.stderr
     assert sorted(tmp_path.rglob("*")) == before
+
+
+def kit_tree(folder, kit):
+    # the script finds the kit file beside its own copy, as in the repository
+    (folder / "ip/ldo").mkdir(parents=True)
+    shutil.copy(SCRIPT, folder / "ip/ldo/apply_sizing.py")
+    if kit is not None:
+        text = (ROOT / "thumbrule/kit.toml").read_text()
+        assert text.count("max_finger_um = 10.0") == 1
+        (folder / "thumbrule").mkdir()
+        text = kit if kit.startswith("[") else text.replace("max_finger_um = 10.0", kit)
+        (folder / "thumbrule/kit.toml").write_text(text)
+    return folder / "ip/ldo/apply_sizing.py"
+
+
+@pytest.mark.parametrize("limit, sizing, written", [
+    ("max_finger_um = 10.01", "sizing_finger_10.01.toml", True),
+    ("max_finger_um = 9.99", "sizing_finger_10.toml", False),
+])
+def test_finger_limit_comes_from_the_kit_file(tmp_path, limit, sizing, written):
+    script = kit_tree(tmp_path / "tree", limit)
+    r = run(CASES / sizing, TEMPLATE, tmp_path / "ldo_pass.sch", script)
+    if written:
+        assert r.returncode == 0, r.stderr
+        assert instances((tmp_path / "ldo_pass.sch").read_text())["M1"]["w"] == "1001u"
+    else:
+        assert r.returncode == 1
+        assert "[pass] w_finger_um = 10 is wider than the 9.99 um finger limit" in r.stderr
+        assert not (tmp_path / "ldo_pass.sch").exists()
+
+
+@pytest.mark.parametrize("kit, message", [
+    (None, "cannot read kit file"),
+    ("[ihp-sg13g2\nmax_finger_um = 10.0\n", "is not valid TOML"),
+    ("[nokit]\nmax_finger_um = 10.0\n", "has no [ihp-sg13g2] max_finger_um"),
+    ("max_finger_um = 0.0", "is not a positive number"),
+    ('max_finger_um = "10"', "is not a positive number"),
+    ("max_finger_um = nan", "is not a positive number"),
+])
+def test_bad_kit_file_writes_nothing(tmp_path, kit, message):
+    script = kit_tree(tmp_path / "tree", kit)
+    r = run(SIZING, TEMPLATE, tmp_path / "ldo_pass.sch", script)
+    assert r.returncode == 1
+    assert message in r.stderr and "nothing written" in r.stderr
+    assert not (tmp_path / "ldo_pass.sch").exists()

@@ -11,10 +11,12 @@ BENCH = ROOT / "build/benches/tb_pass_vg.spice"
 # voltage, so the bench on the cell netlist must agree with it within a few millivolts
 TOLERANCE_V = 0.010
 
+FIGURE = re.compile(r"^vg_5ma\s*=\s*(\S+)", re.M)
+
 
 def run_deck(folder, text):
     output = run_kit_deck(folder, text)
-    found = re.findall(r"^vg_5ma\s*=\s*(\S+)", output, re.M)
+    found = FIGURE.findall(output)
     assert len(found) == 1, output
     return float(found[0])
 
@@ -34,7 +36,9 @@ def test_bench_agrees_with_the_bare_device(tmp_path):
     assert abs(bench - bare) < TOLERANCE_V
 
 
-def test_a_bench_without_its_measure_fails(tmp_path):
-    text = bench_at_tt().replace("meas dc vg_5ma", "* meas dc vg_5ma")
-    with pytest.raises(AssertionError):
-        run_deck(tmp_path / "bench", text)
+def test_a_bench_without_its_measure_gives_no_figure(tmp_path):
+    text = bench_at_tt()
+    assert text.count("\nmeas dc vg_5ma") == 1
+    output = run_kit_deck(tmp_path / "bench", text.replace("\nmeas dc vg_5ma", "\n* meas dc vg_5ma"))
+    assert "No. of Data Rows" in output, output
+    assert not FIGURE.search(output), output

@@ -1,4 +1,4 @@
-# test input for tests/test_apply_sizing.py: pass finger just past the 10 um limit
+# test input: pass finger just past the 10 um limit
 
 [pass]
 model = "sg13_hv_nmos"

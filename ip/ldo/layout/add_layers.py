@@ -1,6 +1,11 @@
+import os
 import sys
+import tempfile
 
-import klayout.db as db
+try:
+    import klayout.db as db
+except ImportError as error:
+    sys.exit(f"add_layers: error: the klayout Python module is not installed ({error}); nothing written")
 
 PSD = (14, 0)
 NSD = (7, 0)
@@ -10,19 +15,23 @@ EXTBLOCK = (111, 0)
 ADDED = {"rppd": [EXTBLOCK], "rhigh": [EXTBLOCK, NSD]}
 
 
+class LayerError(Exception):
+    pass
+
+
 def resistor_kind(cell_name):
     kind, _, suffix = cell_name.partition("_")
     return kind if kind in ADDED and suffix else None
 
 
-def add_layers(source, target):
+def add_layers(source):
     layout = db.Layout()
     try:
         layout.read(source)
     except RuntimeError as error:
-        raise SystemExit(f"{source}: {error}")
+        raise LayerError(f"cannot read {source}: {error}")
     if len(layout.top_cells()) != 1:
-        raise SystemExit(f"{source}: expected one top cell, found {len(layout.top_cells())}")
+        raise LayerError(f"{source}: expected one top cell, found {len(layout.top_cells())}")
 
     psd = layout.layer(*PSD)
     count = 0
@@ -32,16 +41,43 @@ def add_layers(source, target):
             continue
         region = db.Region(cell.shapes(psd))
         if region.is_empty():
-            raise SystemExit(f"{source}: {cell.name} has no pSD to cover")
+            raise LayerError(f"{source}: {cell.name} has no pSD to cover")
         for layer in ADDED[kind]:
             cell.shapes(layout.layer(*layer)).insert(region)
         count += 1
+    return layout, count
 
-    layout.write(target)
+
+def write(layout, target):
+    # klayout takes the format from the name, so the file beside the target ends in .gds
+    folder = os.path.dirname(os.path.abspath(target))
+    handle, temporary = tempfile.mkstemp(dir=folder, prefix=".add_layers.", suffix=".gds")
+    os.close(handle)
+    try:
+        layout.write(temporary)
+        os.replace(temporary, target)
+    except BaseException:
+        os.unlink(temporary)
+        raise
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: add_layers.py MAGIC_GDS OUTPUT_GDS", file=sys.stderr)
+        return 2
+    source, target = argv[1:]
+    try:
+        layout, count = add_layers(source)
+        write(layout, target)
+    except LayerError as error:
+        print(f"add_layers: error: {error}; nothing written", file=sys.stderr)
+        return 1
+    except (OSError, RuntimeError) as error:
+        print(f"add_layers: error: cannot write {target}: {error}; nothing written", file=sys.stderr)
+        return 1
     print(f"{target}: layers added to {count} resistor cells")
+    return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: add_layers.py MAGIC_GDS OUTPUT_GDS")
-    add_layers(*sys.argv[1:])
+    sys.exit(main(sys.argv))

@@ -5,6 +5,20 @@ proc size {section key} {
     return [dict get $::sizing $section $key]
 }
 
+proc finger {device} {
+    if {![info exists ::max_finger_um]} {
+        error "sizing.tcl gives no max_finger_um"
+    }
+    set width [size $device w_finger_um]
+    if {![string is double -strict $width] || !($width > 0)} {
+        error "\[$device\] w_finger_um = $width is not a positive number"
+    }
+    if {$width > $::max_finger_um} {
+        error "\[$device\] w_finger_um = $width is wider than the $::max_finger_um um finger limit"
+    }
+    return $width
+}
+
 proc rect {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
     paint $layer

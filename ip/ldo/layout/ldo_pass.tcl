@@ -6,12 +6,9 @@ load ldo_pass -silent
 box 0 0 0 0
 
 # pass device
-set w [size pass w_finger_um]
+set w [finger pass]
 set l [size pass l_um]
 set nf [size pass fingers]
-if {$w > 10.0} {
-    error "pass finger of $w um is wider than the 10 um of the hv model"
-}
 magic::gencell sg13g2::sg13_hv_nmos pass w $w l $l nf $nf \
     viasrc 0 viadrn 0 viagate 100 topc 1 botc 1 doports 0
 set pb [place pass 0 0]
@@ -43,7 +40,7 @@ for {set column 0} {$column <= $nf} {incr column} {
 
 # replica
 box 0 0 0 0
-magic::gencell sg13g2::sg13_hv_nmos replica w [size replica w_finger_um] l [size replica l_um] \
+magic::gencell sg13g2::sg13_hv_nmos replica w [finger replica] l [size replica l_um] \
     nf [size replica fingers] viasrc 0 viadrn 0 viagate 100 topc 0 botc 1 doports 0
 set rb [place replica -2.2 0]
 
@@ -57,8 +54,13 @@ magic::gencell sg13g2::rsil sense w [size sense w_um] l [size sense l_um] \
     guard 0 bar 0 doports 0
 select cell sense
 rotate 90
+set outline [box values]
 select clear
-set sx [expr {$right + 3.0 - 40.695}]
+
+# end the resistor's metal flush with the drain strap; the generator stops that
+# metal 0.005 um inside the outline
+set span [expr {[lindex $outline 2] - [lindex $outline 0]}]
+set sx [expr {$right + 3.0 + 0.005 - $span}]
 set sy [expr {$height + 2.0}]
 set sb [place sense $sx $sy]
 set sx [lindex $sb 0]

@@ -1,0 +1,18 @@
+# test input: sense resistor 30 um long instead of 40, same width
+
+[pass]
+model = "sg13_hv_nmos"
+w_finger_um = 10.0
+l_um = 0.45
+fingers = 100
+
+[replica]
+model = "sg13_hv_nmos"
+w_finger_um = 1.0
+l_um = 0.45
+fingers = 1
+
+[sense]
+model = "rsil"
+w_um = 20.0
+l_um = 30.0

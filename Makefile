@@ -20,7 +20,7 @@ all: $(NETLISTS) $(DECKS) $(GDS)
 
 # sized schematic: template + sizing.toml, with the symbol beside it so that
 # xschem takes the port order from the symbol
-$(CELLS:%=build/sch/%.sch): build/sch/%.sch: ip/ldo/xschem/%.sch ip/ldo/xschem/%.sym ip/ldo/sizing.toml ip/ldo/apply_sizing.py thumbrule/kit.toml
+$(CELLS:%=build/sch/%.sch): build/sch/%.sch: ip/ldo/xschem/%.sch ip/ldo/xschem/%.sym ip/ldo/sizing.toml ip/ldo/apply_sizing.py ip/ldo/kit_file.py thumbrule/kit.toml
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) ip/ldo/apply_sizing.py ip/ldo/sizing.toml $< $@
 	cp ip/ldo/xschem/$*.sym $(@D)/$*.sym
@@ -36,7 +36,7 @@ build/benches/%.spice: benches/%.sch $(CELLS:%=build/sch/%.sch) $(NETLISTS)
 	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/sch $(XSCHEM) -o $(@D) -N $(@F) $<
 	cp $(KIT)/ngspice/.spiceinit $(@D)/.spiceinit
 
-build/gds/%.gds: ip/ldo/layout/%.tcl ip/ldo/layout/layout.tcl ip/ldo/layout/sizing_tcl.py ip/ldo/layout/add_layers.py ip/ldo/sizing.toml thumbrule/kit.toml
+build/gds/%.gds: ip/ldo/layout/%.tcl ip/ldo/layout/layout.tcl ip/ldo/layout/sizing_tcl.py ip/ldo/layout/add_layers.py ip/ldo/sizing.toml ip/ldo/kit_file.py thumbrule/kit.toml
 	@mkdir -p build/mag/$* $(@D)
 	rm -f build/mag/$*/*.mag build/mag/$*/*.gds
 	$(PYTHON_EXE) ip/ldo/layout/sizing_tcl.py ip/ldo/sizing.toml build/mag/$*/sizing.tcl

@@ -5,6 +5,16 @@ from pathlib import Path
 
 import pytest
 
+# kit files that the schematic and layout steps must refuse, with the message of each
+BAD_KIT_FILES = [
+    (None, "cannot read kit file"),
+    ("[ihp-sg13g2\nmax_finger_um = 10.0\n", "is not valid TOML"),
+    ("[nokit]\nmax_finger_um = 10.0\n", "has no [ihp-sg13g2] max_finger_um"),
+    ("max_finger_um = 0.0", "is not a positive number"),
+    ('max_finger_um = "10"', "is not a positive number"),
+    ("max_finger_um = nan", "is not a positive number"),
+]
+
 
 def kit_folder():
     if not os.environ.get("PDK_ROOT"):

@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 import pytest
+from conftest import BAD_KIT_FILES
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "ip/ldo/apply_sizing.py"
@@ -89,6 +90,7 @@ def kit_tree(folder, kit):
     # the script finds the kit file beside its own copy, as in the repository
     (folder / "ip/ldo").mkdir(parents=True)
     shutil.copy(SCRIPT, folder / "ip/ldo/apply_sizing.py")
+    shutil.copy(SCRIPT.parent / "kit_file.py", folder / "ip/ldo/kit_file.py")
     if kit is not None:
         text = (ROOT / "thumbrule/kit.toml").read_text()
         assert text.count("max_finger_um = 10.0") == 1
@@ -114,14 +116,7 @@ def test_finger_limit_comes_from_the_kit_file(tmp_path, limit, sizing, written):
         assert not (tmp_path / "ldo_pass.sch").exists()
 
 
-@pytest.mark.parametrize("kit, message", [
-    (None, "cannot read kit file"),
-    ("[ihp-sg13g2\nmax_finger_um = 10.0\n", "is not valid TOML"),
-    ("[nokit]\nmax_finger_um = 10.0\n", "has no [ihp-sg13g2] max_finger_um"),
-    ("max_finger_um = 0.0", "is not a positive number"),
-    ('max_finger_um = "10"', "is not a positive number"),
-    ("max_finger_um = nan", "is not a positive number"),
-])
+@pytest.mark.parametrize("kit, message", BAD_KIT_FILES)
 def test_bad_kit_file_writes_nothing(tmp_path, kit, message):
     script = kit_tree(tmp_path / "tree", kit)
     r = run(SIZING, TEMPLATE, tmp_path / "ldo_pass.sch", script)

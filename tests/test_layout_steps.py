@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from conftest import kit_folder
+from conftest import BAD_KIT_FILES, kit_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "ip/ldo/layout"
@@ -120,6 +120,7 @@ def kit_tree(folder, kit_text):
     # the script finds the kit file beside its own copy, as in the repository
     (folder / "ip/ldo/layout").mkdir(parents=True)
     shutil.copy(LAYOUT / "sizing_tcl.py", folder / "ip/ldo/layout/sizing_tcl.py")
+    shutil.copy(LAYOUT.parent / "kit_file.py", folder / "ip/ldo/kit_file.py")
     if kit_text is not None:
         (folder / "thumbrule").mkdir()
         (folder / "thumbrule/kit.toml").write_text(kit_text)
@@ -139,14 +140,7 @@ def test_sizing_tcl_takes_the_limit_from_the_kit_file(tmp_path):
     assert "\nset max_finger_um 5.5\n" in (tmp_path / "sizing.tcl").read_text()
 
 
-@pytest.mark.parametrize("kit, message", [
-    (None, "cannot read kit file"),
-    ("[ihp-sg13g2\nmax_finger_um = 10.0\n", "is not valid TOML"),
-    ("[nokit]\nmax_finger_um = 10.0\n", "has no [ihp-sg13g2] max_finger_um"),
-    ("max_finger_um = 0.0", "is not a positive number"),
-    ('max_finger_um = "10"', "is not a positive number"),
-    ("max_finger_um = nan", "is not a positive number"),
-])
+@pytest.mark.parametrize("kit, message", BAD_KIT_FILES)
 def test_sizing_tcl_refuses_a_bad_kit_file(tmp_path, kit, message):
     text = kit if kit is None or kit.startswith("[") else kit_text(kit)
     folder = kit_tree(tmp_path / "tree", text)

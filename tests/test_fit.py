@@ -1,65 +1,203 @@
 import math
 import re
+import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 from conftest import run_kit_deck
 
-from thumbrule import cli, ekv, fit
-from thumbrule.sweep import Sweep, SweepError, parse
+from thumbrule import cli, ekv, fit, report
+from thumbrule.sweep import Passive, Sweep, SweepError, parse, parse_passive, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
+UT_27 = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 
-def plain_model(n=1.3, i0=1e-7, theta=0.0, e_crit=1e30, lengths=(1.0,)):
-    entries = tuple(ekv.Length(l_um=length, n=n, i0=i0, val=1e7, cgs_weak=1e-10, cgs_strong=1e-9, cgb_weak=4e-10,
-                               cgb_strong=5e-11, cgd=3e-10, cap_ic=1.0, cap_slope=0.5) for length in lengths)
-    return ekv.Model("sg13_hv_nmos", 27.0, theta, e_crit, entries)
+def plain_entry(l_um=1.0, n=1.3, i0=1e-7, **values):
+    settings = dict(l_um=l_um, n=n, i0=i0, val=1e7, cgs_weak=1e-10, cgs_strong=1e-9, cgs_triode=8e-10,
+                    cgd_weak=3e-10, cgd_strong=3e-10, cgd_triode=7e-10, cgb_weak=4e-10, cgb_strong=5e-11,
+                    cgb_triode=1e-11, cap_ic=1.0, cap_slope=0.5, triode_beta=4e-5, triode_slope=2.0)
+    settings.update(values)
+    return ekv.Length(**settings)
+
+
+def plain_model(n=1.3, i0=1e-7, theta=0.0, e_crit=1e30, lengths=(1.0,), drains=(0.6, 3.0)):
+    return ekv.Model("sg13_hv_nmos", 27.0, tuple(
+        ekv.Drain(vds, theta, e_crit, tuple(plain_entry(length, n, i0) for length in lengths)) for vds in drains))
+
+
+def fitted(corner="tt", device="sg13_hv_nmos"):
+    return fit.load_model(ROOT / f"models/{corner}.toml", device)
 
 
 # hand calculation
 
 def test_gm_at_ic_1_by_hand():
     # UT = 25.852 mV at 27 C, n UT = 33.608 mV, sqrt(1 + 0.5 + 1) = 1.5811, gm = 1 uA / 53.139 mV
-    gm = ekv.gm(plain_model(), 1e-6, 10e-6, 1e-6)
+    gm = ekv.gm(plain_model(), 1e-6, 10e-6, 1e-6, 1.5)
     assert gm == pytest.approx(18.819e-6, rel=1e-3)
 
 
-def test_fitted_gm_by_hand():
-    model = fit.load_model(ROOT / "models/tt.toml", "sg13_hv_nmos")
-    entry = model.at(0.45e-6)
+@pytest.mark.parametrize("vds", [1.2, 1.5])
+def test_fitted_gm_by_hand(vds):
+    model = fitted()
+    entry = model.at(0.45e-6, vds)
     i_d, w, l = 100e-6, 10e-6, 0.45e-6
-    ut = 1.380649e-23 * 300.15 / 1.602176634e-19
     ic = i_d * l / (w * entry.i0)
-    critical = 1 / (8 * (entry.n * ut) ** 2 * (model.theta + 1 / (l * model.e_crit)) ** 2)
+    critical = 1 / (8 * (entry.n * UT_27) ** 2 * (entry.theta + 1 / (l * entry.e_crit)) ** 2)
     x = ic * (1 + ic / critical)
-    by_hand = i_d / (entry.n * ut * math.sqrt(x + 0.5 * math.sqrt(x) + 1))
-    assert ekv.gm(model, i_d, w, l) == pytest.approx(by_hand, rel=1e-9)
+    by_hand = i_d / (entry.n * UT_27 * math.sqrt(x + 0.5 * math.sqrt(x) + 1))
+    assert ekv.gm(model, i_d, w, l, vds) == pytest.approx(by_hand, rel=1e-9)
+    assert ekv.ic_crit(model, l, vds) == pytest.approx(critical, rel=1e-9)
     assert 0.5e-3 < by_hand < 1e-3
+
+
+def test_drain_interpolation_by_hand():
+    model = fitted()
+    low, high = model.drains[1], model.drains[2]
+    assert (low.vds, high.vds) == (1.2, 1.8)
+    left, right = low.lengths[0], high.lengths[0]
+    middle = model.at(left.l_um * 1e-6, 1.5)
+    assert middle.n == pytest.approx((left.n + right.n) / 2, rel=1e-12)
+    assert middle.i0 == pytest.approx(math.sqrt(left.i0 * right.i0), rel=1e-12)
+    assert middle.theta == pytest.approx((low.theta + high.theta) / 2, rel=1e-12, abs=1e-30)
+    quarter = model.at(left.l_um * 1e-6, 1.35)
+    assert quarter.n == pytest.approx(0.75 * left.n + 0.25 * right.n, rel=1e-12)
+    assert model.at(left.l_um * 1e-6, 1.2).n == left.n
+
+
+def test_gmb_is_n_minus_one_times_gm():
+    model = fitted()
+    gm = ekv.gm(model, 50e-6, 10e-6, 1e-6, 2.0)
+    assert ekv.gmb(model, 50e-6, 10e-6, 1e-6, 2.0) == pytest.approx((model.at(1e-6, 2.0).n - 1) * gm, rel=1e-12)
+
+
+def test_triode_capacitances_by_hand():
+    model = plain_model()
+    w, l, vds = 10e-6, 1e-6, 0.6
+
+    # at ID L/W = triode_beta VDS^2 the triode share is 1/2, and at IC = cap_ic the strong share is 1/2
+    i_d = 4e-5 * vds ** 2 * w / l
+    entry = model.at(l, vds)
+    ic = i_d * l / (w * entry.i0)
+    strong = 1 / (1 + (1.0 / ic) ** 0.5)
+    caps = ekv.capacitances(model, i_d, w, l, vds)
+    assert caps["cgd"] == pytest.approx(w * (3e-10 + 0.5 * (7e-10 - 3e-10)), rel=1e-12)
+    assert caps["cgs"] == pytest.approx(w * (1e-10 + 9e-10 * strong + 0.5 * (8e-10 - 1e-9)), rel=1e-12)
+    assert caps["cgb"] == pytest.approx(w * (4e-10 - 3.5e-10 * strong + 0.5 * (1e-11 - 5e-11)), rel=1e-12)
+
+    # the onset moves with VDS^2, so at twice the drain voltage the same current is far from triode
+    deep = ekv.capacitances(model, i_d, w, l, 2 * vds)["cgd"]
+    assert deep == pytest.approx(w * (3e-10 + (7e-10 - 3e-10) / (1 + 4.0 ** 2)), rel=1e-12)
+
+
+def test_width_for_gm_by_hand():
+    model = plain_model()
+    # with IC_crit out of reach gm/ID = 1/(n UT sqrt(x + sqrt(x)/2 + 1)) and x = IC, so IC = 4 gives 1/(n UT 2.6458)
+    ratio = 1 / (1.3 * UT_27 * math.sqrt(4 + 1 + 1))
+    w = ekv.width_for_gm(model, ratio * 1e-5, 1e-5, 1e-6, 1.5)
+    assert w == pytest.approx(1e-5 * 1e-6 / (4 * 1e-7), rel=1e-9)
+    sized = ekv.size_for_gm(model, ratio * 1e-5, 1e-5, 1e-6, 1.5)
+    assert sized["ic"] == pytest.approx(4.0, rel=1e-9)
+    assert sized["w_um"] == pytest.approx(w * 1e6, rel=1e-12)
+
+
+def test_width_for_gm_inverts_the_fitted_gm():
+    model = fitted("ss_cold")
+    for i_d, ratio in ((10e-6, 20.0), (1e-3, 4.0)):
+        w = ekv.width_for_gm(model, ratio * i_d, i_d, 2e-6, 0.9)
+        assert ekv.gm(model, i_d, w, 2e-6, 0.9) == pytest.approx(ratio * i_d, rel=1e-9)
 
 
 # second simulation
 
-def operating_point(tmp_path, vgs):
+def operating_point(tmp_path, vgs, vds=1.5, l_um=0.45, corner="tt"):
     output = run_kit_deck(tmp_path,
-        "sg13_hv_nmos operating point\n.lib cornerMOShv.lib mos_tt\n.temp 27\n"
-        f"Vd d 0 1.5\nVg g 0 {vgs}\nVs s 0 0\nVb b 0 0\n"
-        "XM d g s b sg13_hv_nmos w=10u l=0.45u ng=1\n"
+        f"sg13_hv_nmos operating point\n.lib cornerMOShv.lib mos_{corner}\n.temp 27\n"
+        f"Vd d 0 {vds}\nVg g 0 {vgs}\nVs s 0 0\nVb b 0 0\n"
+        f"XM d g s b sg13_hv_nmos w=10u l={l_um}u ng=1\n"
         ".control\nset num_threads=1\nop\n"
-        "print @n.xm.nsg13_hv_nmos[ids] @n.xm.nsg13_hv_nmos[gm] @n.xm.nsg13_hv_nmos[gds]\n.endc\n.end\n")
+        "print @n.xm.nsg13_hv_nmos[ids] @n.xm.nsg13_hv_nmos[gm] @n.xm.nsg13_hv_nmos[gds]\n"
+        "print @n.xm.nsg13_hv_nmos[cgd] @n.xm.nsg13_hv_nmos[cgdol]\n.endc\n.end\n")
     values = dict(re.findall(r"@n\.xm\.nsg13_hv_nmos\[(\w+)\] = (\S+)", output))
-    assert set(values) == {"ids", "gm", "gds"}, output
+    assert set(values) == {"ids", "gm", "gds", "cgd", "cgdol"}, output
     return {key: float(value) for key, value in values.items()}
 
 
 def test_fitted_gm_and_gds_against_ngspice_operating_point(tmp_path):
-    model = fit.load_model(ROOT / "models/tt.toml", "sg13_hv_nmos")
+    model = fitted()
     point = operating_point(tmp_path, 0.9)
-    assert abs(ekv.gm(model, point["ids"], 10e-6, 0.45e-6) / point["gm"] - 1) < 0.10
+    assert abs(ekv.gm(model, point["ids"], 10e-6, 0.45e-6, 1.5) / point["gm"] - 1) < 0.10
     # one Early constant per length: the report gives the misfit, here it must stay well inside a factor 2
-    assert abs(ekv.gds(model, point["ids"], 0.45e-6) / point["gds"] - 1) < 0.40
+    assert abs(ekv.gds(model, point["ids"], 0.45e-6, 1.5) / point["gds"] - 1) < 0.40
+
+
+@pytest.mark.parametrize("vgs", [1.2, 1.5, pytest.param(2.0, marks=pytest.mark.xfail(strict=True, reason=
+    "IC = 237 lies above the fitted IC range (0.01 to 100); at VDS = 0.65 V the device is deep in triode there "
+    "and the model gives 35 % too much gm"))])
+def test_interpolated_gm_in_strong_inversion_at_a_low_unswept_drain_voltage(tmp_path, vgs):
+    point = operating_point(tmp_path, vgs, vds=0.65)
+    assert ekv.inversion(fitted(), point["ids"], 10e-6, 0.45e-6, 0.65) > 10
+    assert abs(ekv.gm(fitted(), point["ids"], 10e-6, 0.45e-6, 0.65) / point["gm"] - 1) < 0.15
+
+
+@pytest.mark.parametrize("vgs", [0.8, 1.4])
+def test_interpolated_cgd_at_a_high_unswept_drain_voltage(tmp_path, vgs):
+    # PSP gives the intrinsic part and the overlap apart, and the sweep measures their sum from the gate current
+    point = operating_point(tmp_path, vgs, vds=2.95)
+    cgd = ekv.capacitances(fitted(), point["ids"], 10e-6, 0.45e-6, 2.95)["cgd"]
+    assert abs(cgd / (point["cgd"] + point["cgdol"]) - 1) < 0.06
+
+
+def rhigh_by_operating_point(tmp_path, case, temp):
+    output = run_kit_deck(tmp_path,
+        f"rhigh 1 by 100 um\n.lib cornerRES.lib res_{case}\n.temp {temp}\n"
+        "V1 a 0 0.1\nXR a 0 0 rhigh w=1u l=100u\n"
+        ".control\nset num_threads=1\nop\nprint 0.1/abs(i(v1))\n.endc\n.end\n")
+    found = re.findall(r"0\.1/abs\(i\(v1\)\) = (\S+)", output)
+    assert len(found) == 1, output
+    return float(found[0])
+
+
+def test_rhigh_corner_ratios_against_a_second_simulation(tmp_path):
+    values = {name: rhigh_by_operating_point(tmp_path / name, case, temp)
+              for name, case, temp in (("tt", "typ", 27), ("ss_cold", "wcs", -40), ("ff_hot", "bcs", 125))}
+    assert values["tt"] == pytest.approx(148e3, rel=0.005)
+    assert values["ss_cold"] == pytest.approx(215e3, rel=0.005)
+    assert values["ff_hot"] == pytest.approx(88e3, rel=0.005)
+    for name in values:
+        ratio = fit.load_corner(ROOT / f"models/{name}.toml").passives["rhigh"]
+        assert ratio == pytest.approx(values[name] / values["tt"], rel=0.002)
+
+
+def drain_sweep(tmp_path, device, w_um, count, l_um, vds):
+    sign = 1 if device.endswith("nmos") else -1
+    run_kit_deck(tmp_path,
+        f"{device} gate sweep\n.lib cornerMOShv.lib mos_tt\n.temp 27\n"
+        f"Vd d 0 {sign * vds}\nVg g 0 0\nVs s 0 0\nVb b 0 0\n"
+        f"XM d g s b {device} w={w_um:.6g}u l={l_um}u ng={count}\n"
+        f".control\nset num_threads=1\ndc vg 0 {sign * 3.3} {sign * 0.001}\n"
+        "let id = abs(i(vd))\nlet gm = abs(deriv(id))\nwrdata sweep.txt id gm\n.endc\n.end\n")
+    table = np.loadtxt(tmp_path / "sweep.txt")
+    assert table.shape[0] == 3301 and np.all(np.isfinite(table))
+    return table[:, 1], table[:, 3]
+
+
+@pytest.mark.parametrize("device, i_d, ratio, l, vds", [
+    ("sg13_hv_nmos", 20e-6, 22.0, 1e-6, 1.5),
+    ("sg13_hv_nmos", 1e-3, 4.0, 1e-6, 1.5),
+    ("sg13_hv_pmos", 50e-6, 12.0, 2e-6, 1.0),
+])
+def test_width_for_gm_against_ngspice(tmp_path, device, i_d, ratio, l, vds):
+    model = fitted("tt", device)
+    sized = ekv.size_for_gm(model, ratio * i_d, i_d, l, vds)
+    assert sized["w_finger_um"] <= ekv.MAX_FINGER_UM
+    current, gm = drain_sweep(tmp_path, device, sized["w_um"], sized["fingers"], l * 1e6, vds)
+    rising = np.flatnonzero(np.diff(current) > 0)
+    simulated = np.interp(math.log(i_d), np.log(current[rising]), gm[rising])
+    assert simulated / (ratio * i_d) == pytest.approx(1.0, abs=0.05), sized
 
 
 # bars and worst values
@@ -69,7 +207,7 @@ def errors_at(**values):
     for key, value in values.items():
         name, kind = key.split("__")
         figures[name][kind] = value
-    return {0.45: figures}
+    return {1.2: {0.45: figures}}
 
 
 BARS = {"gm_rms_pct": 8.0, "gm_worst_pct": 15.0, "cap_rms_pct": 6.0}
@@ -84,13 +222,99 @@ def test_bar_holds_at_its_value(key, value):
 @pytest.mark.parametrize("key, value", [("gm__rms_pct", 8.01), ("gm__worst_pct", 15.01), ("cgs__rms_pct", 6.01),
                                         ("cgd__rms_pct", 6.01), ("cgb__rms_pct", 6.01)])
 def test_bar_fails_just_past_it(key, value):
-    with pytest.raises(fit.FitError, match="misses its bars"):
+    with pytest.raises(fit.FitError, match="misses its bars.*VDS = 1.2 V"):
         fit.check_bars(errors_at(**{key: value}), BARS, "case")
 
 
 @pytest.mark.parametrize("values", [[0.1, -0.3], [-0.3, 0.1]])
 def test_worst_error_in_either_order(values):
     assert fit.summary(np.array(values))["worst_pct"] == pytest.approx(30.0)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_report_names_the_worst_corner_in_either_order(order):
+    runs = []
+    for corner, value in (("ss_cold", 4.0), ("ff_hot", 7.0)):
+        errors = {1.2: {0.45: {name: {"rms_pct": value, "worst_pct": value} for name in ("gm", "gds") + fit.CAPACITANCES}}}
+        runs.append(fit.DeviceFit("sg13_hv_nmos", corner, None, errors, {}, {}, 10.0))
+    rows = report.worst_rows([runs[index] for index in order], "errors")
+    assert report.overall(rows, "gm", "rms_pct").startswith("7.0 % (sg13_hv_nmos, ff_hot, L = 0.45 um, VDS = 1.2 V)")
+
+
+def test_passive_ratios_follow_each_corner_own_case():
+    config = fit.load_config(ROOT / "models/fit.toml", ["tt", "ss_cold", "ff_hot"])
+    values = {("typ", "typ", 27.0): dict(rhigh=100.0, rsil=10.0, rppd=1.0, cap_cmim=2.0),
+              ("wcs", "wcs", -40.0): dict(rhigh=150.0, rsil=9.0, rppd=1.1, cap_cmim=2.2),
+              ("bcs", "bcs", 125.0): dict(rhigh=60.0, rsil=11.0, rppd=0.9, cap_cmim=1.8)}
+    ratios = fit.passive_ratios(config, values)
+    assert ratios["tt"] == dict(rhigh=1.0, rsil=1.0, rppd=1.0, cap_cmim=1.0)
+    assert ratios["ss_cold"] == pytest.approx(dict(rhigh=1.5, rsil=0.9, rppd=1.1, cap_cmim=1.1))
+    assert ratios["ff_hot"] == pytest.approx(dict(rhigh=0.6, rsil=1.1, rppd=0.9, cap_cmim=0.9))
+
+
+# limits
+
+@pytest.mark.parametrize("vds", [0.6, 3.0])
+def test_drain_voltage_at_the_fitted_ends_is_accepted(vds):
+    assert fitted().at(1e-6, vds).vds == vds
+
+
+@pytest.mark.parametrize("vds", [0.599, 3.001, -1.5])
+def test_drain_voltage_outside_the_fit_is_refused(vds):
+    with pytest.raises(ekv.SizingError, match="outside the fitted drain voltages of sg13_hv_nmos \\(0.6 to 3 V\\)"):
+        fitted().at(1e-6, vds)
+    with pytest.raises(ekv.SizingError, match="outside the fitted drain voltages"):
+        ekv.gm(fitted(), 1e-5, 1e-5, 1e-6, vds)
+
+
+def test_length_outside_the_fit_is_refused():
+    model = plain_model(lengths=(0.45, 5.0))
+    with pytest.raises(ekv.SizingError, match="outside the fitted lengths"):
+        model.at(0.4e-6, 1.5)
+    with pytest.raises(ekv.SizingError, match="outside the fitted lengths"):
+        model.at(5.01e-6, 1.5)
+    assert model.at(1.5e-6, 1.5).l_um == pytest.approx(1.5)
+    assert model.at(5e-6, 1.5).l_um == pytest.approx(5.0)
+
+
+def test_gm_over_id_at_the_weak_inversion_limit_is_refused():
+    model = plain_model()
+    limit = 1 / (1.3 * UT_27)
+    ekv.width_for_gm(model, 0.999 * limit * 1e-6, 1e-6, 1e-6, 1.5)
+    for ratio in (limit, 1.001 * limit):
+        with pytest.raises(ekv.SizingError, match="weak-inversion limit"):
+            ekv.width_for_gm(model, ratio * 1e-6, 1e-6, 1e-6, 1.5)
+
+
+@pytest.mark.parametrize("gm, i_d, l", [(0.0, 1e-6, 1e-6), (1e-5, 0.0, 1e-6), (1e-5, 1e-6, 0.0), (-1e-5, 1e-6, 1e-6)])
+def test_width_for_gm_refuses_non_positive_inputs(gm, i_d, l):
+    with pytest.raises(ekv.SizingError, match="must be positive"):
+        ekv.size_for_gm(plain_model(), gm, i_d, l, 1.5)
+
+
+def test_finger_limit_comes_from_the_kit_file():
+    with open(ROOT / "thumbrule/kit.toml", "rb") as stream:
+        assert ekv.MAX_FINGER_UM == tomllib.load(stream)["ihp-sg13g2"]["max_finger_um"] == 10.0
+
+
+def test_finger_of_10_um_is_accepted_and_10_01_refused():
+    assert ekv.check_finger(10.0) == 10.0
+    with pytest.raises(ekv.SizingError, match="wider than the 10 um"):
+        ekv.check_finger(10.01)
+
+
+def test_width_splits_into_fingers_of_at_most_10_um():
+    assert ekv.fingers(1000.0) == (100, 10.0)
+    count, finger = ekv.fingers(1000.1)
+    assert count == 101 and finger <= 10.0
+
+
+def test_inverse_sizing_returns_the_inversion_coefficient():
+    model = plain_model()
+    sized = ekv.size(model, 5e-3, 1e-6, 1.0, 1.5)
+    w = sized["w_um"] * 1e-6
+    assert ekv.inversion(model, 5e-3, w, 1e-6, 1.5) == pytest.approx(1.0)
+    assert sized["w_finger_um"] <= 10.0 and sized["fingers"] * sized["w_finger_um"] == pytest.approx(sized["w_um"])
 
 
 # bad input
@@ -100,11 +324,32 @@ def test_missing_corner_section_fails():
         fit.load_config(ROOT / "models/fit.toml", ["nosuch"])
 
 
+def edited_config(tmp_path, old, new):
+    text = (ROOT / "models/fit.toml").read_text()
+    assert old in text
+    (tmp_path / "fit.toml").write_text(text.replace(old, new))
+    return tmp_path / "fit.toml"
+
+
 def test_unknown_kit_fails(tmp_path):
-    text = (ROOT / "models/fit.toml").read_text().replace('kit = "ihp-sg13g2"', 'kit = "nokit"')
-    (tmp_path / "fit.toml").write_text(text)
     with pytest.raises(fit.FitError, match="unknown kit 'nokit'"):
-        fit.load_config(tmp_path / "fit.toml")
+        fit.load_config(edited_config(tmp_path, 'kit = "ihp-sg13g2"', 'kit = "nokit"'))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("drains_v = [0.6, 1.2, 1.8, 2.4, 3.0]", "drains_v = [0.6, 3.0]", "three drain voltages"),
+    ("drains_v = [0.6, 1.2, 1.8, 2.4, 3.0]", "drains_v = [0.6, 1.8, 1.2, 3.0]", "must rise"),
+    ("drains_v = [0.6, 1.2, 1.8, 2.4, 3.0]", 'drains_v = [0.6, "1.2", 3.0]', "positive voltages"),
+    ("1.05, 1.5, 2.1", "1.05, 1.2, 2.1", "on none of them"),
+    ("checks_v = [0.65,", "checks_v = [0.55, 0.65,", "between the swept"),
+    ("checks_v = [0.65, 0.75, 0.9, 1.05, 1.5, 2.1, 2.7, 2.95]", "checks_v = [0.65, 3.05]", "between the swept"),
+    ('temp = -40\nres = "wcs"', "temp = -40", r"\[corner.ss_cold\] needs process, temp, res and cap"),
+    ('res = "bcs"', 'res = "nocase"', "'nocase' is not one of typ, wcs, bcs"),
+    ("[passive.rppd]\nw_um = 1.0", "[passive.rppd]\nw_um = 0.0", r"\[passive.rppd\] needs a positive w_um"),
+])
+def test_garbled_config_fails(tmp_path, old, new, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.load_config(edited_config(tmp_path, old, new))
 
 
 def case_sweep():
@@ -128,8 +373,85 @@ def test_sweep_with_a_point_missing_fails():
         parse(text, case_sweep())
 
 
+def case_passive():
+    geometry = (("rhigh", 1.0, 100.0), ("rsil", 20.0, 40.0), ("rppd", 1.0, 20.0), ("cap_cmim", 20.0, 20.0))
+    return Passive("ihp-sg13g2", "typ", "typ", 27.0, geometry)
+
+
+def test_good_passive_file_parses():
+    values = parse_passive((CASES / "sweep_passive_good.out").read_text(), case_passive())
+    assert values == {"rhigh": 147986.0, "rsil": 14.436, "rppd": 5208.34, "cap_cmim": 6.032e-13}
+
+
+@pytest.mark.parametrize("name, message", [("sweep_passive_truncated.out", "did not finish"),
+                                           ("sweep_passive_garbled.out", "line 11 is garbled")])
+def test_bad_passive_file_fails(name, message):
+    with pytest.raises(SweepError, match=message):
+        parse_passive((CASES / name).read_text(), case_passive())
+
+
+@pytest.mark.parametrize("old, new, message", [("passive rsil 14.436\n", "", "no value for rsil"),
+                                               ("passive rsil 14.436", "passive rsil -14.436", "not a positive"),
+                                               ("passive rsil 14.436", "passive rsil 0", "not a positive")])
+def test_passive_file_with_a_value_missing_or_wrong_fails(old, new, message):
+    text = (CASES / "sweep_passive_good.out").read_text()
+    assert old in text
+    with pytest.raises(SweepError, match=message):
+        parse_passive(text.replace(old, new), case_passive())
+
+
+def test_ngspice_failure_fails(tmp_path):
+    with pytest.raises(SweepError, match="ngspice exited with"):
+        run_deck("ihp-sg13g2", "broken", "broken\nXM a b nosuchdevice\n.control\nop\n.endc\n.end\n", tmp_path)
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SweepError, match="ngspice is not installed"):
+        run_deck("ihp-sg13g2", "lonely", "lonely\n.end\n", tmp_path)
+
+
+def test_corner_file_loads():
+    corner = fit.load_corner(CASES / "fit_corner_good.toml")
+    assert corner.name == "ss_cold"
+    assert list(corner.models) == ["sg13_hv_nmos"]
+    assert corner.passives == {"rhigh": 1.454097, "rsil": 0.901295, "rppd": 1.089099, "cap_cmim": 1.099214}
+    assert corner.models["sg13_hv_nmos"].vds_range == (0.6, 1.2)
+
+
+def test_committed_corner_files_load():
+    for name in ("tt", "ss", "ff", "sf", "fs", "ss_cold", "ff_hot"):
+        corner = fit.load_corner(ROOT / f"models/{name}.toml")
+        assert corner.name == name and set(corner.models) == {"sg13_hv_nmos", "sg13_hv_pmos"}
+        assert corner.models["sg13_hv_pmos"].vds_range == (0.6, 3.0)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("fit_corner_nosuch.toml", "cannot read"),
+    ("fit_corner_no_passive.toml", r"has no \[passive\] section"),
+    ("fit_corner_passive_garbled.toml", r"\[passive\] section is garbled"),
+    ("fit_corner_passive_short.toml", r"\[passive\] section is garbled"),
+    ("fit_corner_passive_negative.toml", r"\[passive\] section is garbled"),
+    ("sweep_good.out", "not valid TOML"),
+])
+def test_bad_corner_file_fails(name, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.load_corner(CASES / name)
+
+
+def test_model_file_without_the_device_fails(tmp_path):
+    (tmp_path / "tt.toml").write_text('temp = 27\n[sg13_hv_pmos]\n[[sg13_hv_pmos.drain]]\nvds = 1.2\n')
+    with pytest.raises(fit.FitError, match="no fitted sg13_hv_nmos"):
+        fit.load_model(tmp_path / "tt.toml", "sg13_hv_nmos")
+    with pytest.raises(fit.FitError, match="sg13_hv_pmos is incomplete"):
+        fit.load_model(tmp_path / "tt.toml", "sg13_hv_pmos")
+
+
+# fit runs
+
 def small_config(tmp_path, bars=None):
     text = (ROOT / "models/fit.toml").read_text().replace("lengths_um = [0.45, 1.0, 2.0, 5.0]", "lengths_um = [0.45]")
+    text = re.sub(r"checks_v = \[.*\]", "checks_v = [0.9]", text)
     if bars:
         text = text.replace("gm_rms_pct = 8.0", f"gm_rms_pct = {bars}")
     path = tmp_path / "fit.toml"
@@ -137,8 +459,8 @@ def small_config(tmp_path, bars=None):
     return path
 
 
-def fit_into(tmp_path, config):
-    return cli.main(["fit", str(config), "--corner", "tt", "--jobs", "2", "--work", str(tmp_path / "work"),
+def fit_into(tmp_path, config, corner="tt"):
+    return cli.main(["fit", str(config), "--corner", corner, "--jobs", "2", "--work", str(tmp_path / "work"),
                      "--models", str(tmp_path / "models"), "--report", str(tmp_path / "doc/device_fit.md")])
 
 
@@ -161,45 +483,11 @@ def test_fit_that_does_not_converge_writes_nothing(tmp_path, capsys, monkeypatch
 
 
 def test_small_fit_writes_its_files(tmp_path):
-    assert fit_into(tmp_path, small_config(tmp_path)) == 0
-    text = (tmp_path / "models/tt.toml").read_text()
+    assert fit_into(tmp_path, small_config(tmp_path), "ff_hot") == 0
+    text = (tmp_path / "models/ff_hot.toml").read_text()
     assert text.startswith("# generated by thumbrule fit")
-    model = fit.load_model(tmp_path / "models/tt.toml", "sg13_hv_pmos")
-    assert model.at(0.45e-6).n > 1.0
+    corner = fit.load_corner(tmp_path / "models/ff_hot.toml")
+    assert corner.models["sg13_hv_pmos"].at(0.45e-6, 0.9).n > 1.0
+    assert corner.passives["rhigh"] == pytest.approx(88.24 / 147.99, rel=0.002)
     assert (tmp_path / "doc/fit/sg13_hv_nmos.png").stat().st_size > 0
-
-
-def test_model_file_without_the_device_fails(tmp_path):
-    (tmp_path / "tt.toml").write_text('temp = 27\n[sg13_hv_pmos]\ntheta = 0\ne_crit = 1e6\n')
-    with pytest.raises(fit.FitError, match="no fitted sg13_hv_nmos"):
-        fit.load_model(tmp_path / "tt.toml", "sg13_hv_nmos")
-
-
-# sizing
-
-def test_finger_of_10_um_is_accepted_and_10_01_refused():
-    assert ekv.check_finger(10.0) == 10.0
-    with pytest.raises(ekv.SizingError, match="wider than the 10 um"):
-        ekv.check_finger(10.01)
-
-
-def test_width_splits_into_fingers_of_at_most_10_um():
-    assert ekv.fingers(1000.0) == (100, 10.0)
-    count, finger = ekv.fingers(1000.1)
-    assert count == 101 and finger <= 10.0
-
-
-def test_inverse_sizing_returns_the_inversion_coefficient():
-    model = plain_model()
-    sized = ekv.size(model, 5e-3, 1e-6, 1.0)
-    w = sized["w_um"] * 1e-6
-    assert ekv.inversion(model, 5e-3, w, 1e-6) == pytest.approx(1.0)
-    assert sized["w_finger_um"] <= 10.0 and sized["fingers"] * sized["w_finger_um"] == pytest.approx(sized["w_um"])
-
-
-def test_length_outside_the_fit_is_refused():
-    model = plain_model(lengths=(0.45, 5.0))
-    with pytest.raises(ekv.SizingError, match="outside the fitted lengths"):
-        model.at(0.4e-6)
-    middle = model.at(1.5e-6)
-    assert middle.l_um == pytest.approx(1.5)
+    assert "| sg13_hv_pmos | 0.9 |" in (tmp_path / "doc/device_fit.md").read_text()

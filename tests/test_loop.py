@@ -214,12 +214,21 @@ def test_mos_element_expands_from_the_fitted_model():
     from thumbrule import ekv, fit
 
     model = fit.load_model(ROOT / "models/tt.toml", "sg13_hv_nmos")
-    circuit = mna.Circuit.parse("V1 g 0 0\nM1 d g 0 0 model=nmos id=100u w=10u l=0.45u\nR_d d 0 10k\n")
+    circuit = mna.Circuit.parse("V1 g 0 0\nM1 d g 0 0 model=nmos id=100u w=10u l=0.45u vds=1.5\nR_d d 0 10k\n")
     system = mna.build(circuit, {"nmos": model})
-    assert system.values["M1.gm"] == pytest.approx(float(ekv.gm(model, 100e-6, 10e-6, 0.45e-6)))
-    assert system.values["M1.gds"] == pytest.approx(1 / float(ekv.gds(model, 100e-6, 0.45e-6)))
+    assert system.values["M1.gm"] == pytest.approx(float(ekv.gm(model, 100e-6, 10e-6, 0.45e-6, 1.5)))
+    assert system.values["M1.gmb"] == pytest.approx(float(ekv.gmb(model, 100e-6, 10e-6, 0.45e-6, 1.5)))
+    # the output conductance is held as its resistance, under a name that says so
+    assert system.values["M1.rds"] == pytest.approx(1 / float(ekv.gds(model, 100e-6, 0.45e-6, 1.5)))
+    assert "M1.gds" not in system.values
     with pytest.raises(mna.CircuitError, match="no fitted model 'nmos'"):
         mna.build(circuit, {})
+    with pytest.raises(mna.CircuitError, match="vds is missing"):
+        mna.build(mna.Circuit.parse(circuit_text_without_vds()), {"nmos": model})
+
+
+def circuit_text_without_vds():
+    return "V1 g 0 0\nM1 d g 0 0 model=nmos id=100u w=10u l=0.45u\nR_d d 0 10k\n"
 
 
 def test_command_line_prints_the_margins(capsys):
@@ -228,6 +237,7 @@ def test_command_line_prints_the_margins(capsys):
     assert cli.main(["loop", str(CASES / "two_loop_sense_hides.cir"), "--cut", "W_fba"]) == 0
     assert re.search(r"pm_deg = \d", capsys.readouterr().out)
     assert cli.main(["loop", str(CASES / "missing.cir"), "--cut", "W_fba"]) == 1
+    assert "cannot read" in capsys.readouterr().err
 
 
 def test_node_joined_only_through_a_capacitor_is_floating():
@@ -240,3 +250,223 @@ def test_source_in_spice_form_keeps_its_ac_magnitude():
     netlist = mna.spice(circuit)
     assert "Vin in 0 dc 0 ac 2" in netlist
     assert "Vs s 0 dc 0\n" in netlist
+
+
+# opened loop with poles in the right half-plane
+
+def miller(break_at=None):
+    text = (CASES / "miller_unity.cir").read_text()
+    if break_at == "W_x":
+        text = text.replace("G2 out 0 a 0 1m", "G2 out 0 ax 0 1m\nW_x a ax")
+    if break_at == "W_fb":
+        text = text.replace("G1 a 0 in out 100u", "G1 a 0 in fb 100u\nW_fb out fb")
+    return mna.Circuit.parse(text)
+
+
+def test_margin_of_a_loop_opened_at_an_unstable_place_is_refused():
+    # opened at G2 the Miller capacitor closes a positive loop round G1; its Bode margin read 420 deg
+    assert loop.margins(FREQUENCIES, -loop.loop_gain(miller(), "G2", FREQUENCIES)).pm_deg > 400
+    with pytest.raises(loop.LoopError, match=r"opened at G2 has 2 poles in the right half-plane \(\+9604 Hz, "
+                                             r"\+1\.244e\+06 Hz\).*closed loop is stable"):
+        loop.loop_margins(miller(), FREQUENCIES, reference="G2")
+
+
+def test_margin_of_the_same_loop_opened_at_g1_stands():
+    result = loop.loop_margins(miller(), FREQUENCIES, reference="G1")
+    assert result.pm_deg == pytest.approx(loop.margins(FREQUENCIES, -loop.loop_gain(miller(), "G1", FREQUENCIES)).pm_deg)
+    assert 50 < result.pm_deg < 70
+
+
+def test_cut_inside_the_local_loop_is_refused_and_the_outer_cut_stands():
+    with pytest.raises(loop.LoopError, match=r"cut of W_x has 2 poles in the right half-plane \(\+9604 Hz"):
+        loop.loop_margins(miller("W_x"), FREQUENCIES, wire="W_x")
+    assert loop.loop_margins(miller("W_fb"), FREQUENCIES, wire="W_fb").pm_deg == pytest.approx(59.87, abs=0.05)
+
+
+def test_poles_of_an_ideal_cut_are_those_of_the_opened_source():
+    # an ideal cut at the input of G2 opens the same loop as G2 as the reference
+    opened, _ = loop.open_loop_poles(miller("W_x"), wire="W_x")
+    reference, _ = loop.open_loop_poles(miller(), reference="G2")
+    assert np.sort(opened.real) == pytest.approx(np.sort(reference.real), rel=1e-6)
+
+
+@pytest.mark.parametrize("gm2, verdict", [(10e-3, "closed loop is stable"),
+                                          (0.5e-3, r"closed loop has 1 pole in the right half-plane \(\+7\.998e\+04 Hz\)")])
+def test_refusal_gives_the_closed_loop_count(gm2, verdict):
+    # the opened loop keeps the runaway pole of node a, and only a strong enough G2 holds it
+    circuit = case("negative_resistance.cir").copy(gm2=gm2)
+    with pytest.raises(loop.LoopError, match=r"opened at G2 has 1 pole in the right half-plane \(\+1\.592e\+05 Hz\).*"
+                                             + verdict):
+        loop.loop_margins(circuit, FREQUENCIES, reference="G2")
+
+
+def test_command_line_refuses_the_margin(capsys):
+    from thumbrule import cli
+
+    assert cli.main(["loop", str(CASES / "miller_unity.cir"), "--reference", "G2"]) == 1
+    error = capsys.readouterr().err
+    assert "2 poles in the right half-plane" in error and "Bode phase margin does not apply" in error
+
+
+# infinite and finite eigenvalues
+
+def test_finite_pole_above_the_old_fixed_threshold_is_kept():
+    # 1 kohm and 1 uF beside 0.5 ohm and 1 fF: 1e3 and 2e15 rad/s, twelve decades apart
+    circuit = mna.Circuit.parse("V1 in 0 1\nR1 in a 1k\nC1 a 0 1u\nG1 0 b a 0 1\nR2 b 0 0.5\nC2 b 0 1f\n")
+    poles = np.sort(np.abs(locus.closed_loop_poles(circuit)))
+    assert poles == pytest.approx([1e3, 2e15], rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [1e-9, 1.0, 1e9])
+def test_pole_count_does_not_depend_on_the_units(scale):
+    circuit = mna.Circuit.parse(f"R1 a 0 1k\nC1 a 0 {1e-9 * scale}\nR2 a b 1k\nC2 b 0 {1e-12 * scale}\n")
+    poles = locus.closed_loop_poles(circuit)
+    assert len(poles) == 2
+    assert np.prod(np.abs(poles)) == pytest.approx(1 / (1e3 * 1e3 * 1e-9 * 1e-12 * scale ** 2), rel=1e-9)
+
+
+def test_source_across_a_capacitor_gives_no_pole():
+    # the source fixes the voltage of C1, so only R1 and C2 are left: one pole at 1e9 rad/s
+    poles = locus.closed_loop_poles(mna.Circuit.parse("V1 a 0 1\nC1 a 0 1p\nR1 a b 1k\nC2 b 0 1p\n"))
+    assert poles == pytest.approx([-1e9], rel=1e-9)
+
+
+def test_singular_pencil_is_refused():
+    # two wires in parallel leave one branch current undetermined at every s
+    with pytest.raises(loop.LoopError, match="singular"):
+        locus.pencil_roots(np.array([[0, 1, 1], [1, 0, 0], [1, 0, 0]], float), np.array([[1, 0, 0], [0, 0, 0], [0, 0, 0]], float))
+
+
+# stepped locus
+
+def test_batched_sweep_agrees_with_single_solves():
+    circuit = mna.Circuit.parse((ROOT / "benchmarks/locus_30.cir").read_text())
+    values = np.geomspace(30e-6, 10e-3, 7)
+    batched = locus.sweep(circuit, "gmp", values)
+    for poles, value in zip(batched, values):
+        single = locus.closed_loop_poles(circuit, values={"gmp": value})
+        # the smallest pole lies nine decades below the largest, so rounding leaves it about 1e-8
+        assert np.sort_complex(poles) == pytest.approx(np.sort_complex(single), rel=1e-6)
+    assert len(batched[0]) == 28
+
+
+@pytest.mark.parametrize("name", ["gain", "cap"])
+def test_sweep_of_a_gain_or_a_capacitance_agrees_with_single_solves(name):
+    text = (CASES / "locus_ringing.cir").read_text().replace("C_z z 0 159.155n", "C_z z 0 cap")
+    circuit = mna.Circuit.parse(".param cap=159.155n\n" + text)
+    values = np.geomspace(1, 20, 5) if name == "gain" else np.geomspace(10e-9, 1e-6, 5)
+    for poles, value in zip(locus.sweep(circuit, name, values), values):
+        assert np.sort_complex(poles) == pytest.approx(np.sort_complex(locus.closed_loop_poles(circuit, values={name: value})),
+                                                       rel=1e-9)
+
+
+def run_locus(tmp_path, netlist, step):
+    from thumbrule import cli
+
+    plot = tmp_path / "out" / "locus.png"
+    status = cli.main(["locus", str(netlist), "--step", step, "--plot", str(plot)])
+    return status, plot
+
+
+@pytest.mark.parametrize("netlist, step, message", [
+    ("empty.cir", "gx=1m:2m:5", "the circuit is empty"),
+    ("locus_runaway.cir", "gy=1m:2m:5", "gy is not a parameter of the circuit"),
+    ("locus_runaway.cir", "unused=1:2:5", "the parameter unused sets no element"),
+    ("locus_runaway.cir", "gx=0.1m:2m:20", "closed loop has 1 pole in the right half-plane"),
+    ("locus_ringing.cir", "gain=1:100:20", "closed loop has 2 poles in the right half-plane"),
+])
+def test_locus_refuses_and_writes_no_plot(tmp_path, capsys, netlist, step, message):
+    if netlist == "empty.cir":
+        (tmp_path / netlist).write_text("* nothing but a comment\n")
+        netlist = tmp_path / netlist
+    else:
+        netlist = CASES / netlist
+    status, plot = run_locus(tmp_path, netlist, step)
+    assert status == 1
+    assert message in capsys.readouterr().err
+    assert not plot.exists()
+
+
+def test_locus_of_a_stable_range_writes_its_plot(tmp_path, capsys):
+    status, plot = run_locus(tmp_path, CASES / "locus_ringing.cir", "gain=1:20:20")
+    assert status == 0 and plot.stat().st_size > 0
+    found = re.search(r"least damping ratio (\S+) at gain = (\S+)", capsys.readouterr().out)
+    assert found and float(found.group(2)) == pytest.approx(20) and 0 < float(found.group(1)) < 0.2
+
+
+def test_locus_writes_under_build_by_default(tmp_path, monkeypatch):
+    from thumbrule import cli
+
+    monkeypatch.chdir(tmp_path)
+    assert cli.main(["locus", str(CASES / "locus_ringing.cir"), "--step", "gain=1:20:5"]) == 0
+    assert (tmp_path / "build/locus.png").exists()
+    assert [path.name for path in tmp_path.iterdir()] == ["build"]
+
+
+# corners
+
+def test_unknown_corner_is_refused(capsys):
+    from thumbrule import cli
+
+    assert cli.main(["loop", str(CASES / "two_loop_sense_hides.cir"), "--cut", "W_fba", "--corner", "nosuch"]) == 1
+    assert "nosuch" in capsys.readouterr().err
+
+
+def test_corner_gives_the_mos_elements_their_model(tmp_path, capsys):
+    from thumbrule import cli, ekv, fit
+
+    netlist = tmp_path / "stage.cir"
+    netlist.write_text("V1 g 0 1\nM1 d g 0 0 model=sg13_hv_nmos id=100u w=10u l=0.45u vds=1.5\nR_d d 0 10k kind=rhigh\n"
+                       "C_d d 0 1p kind=cap_cmim\n")
+    assert cli.main(["explain", str(netlist), "--corner", "ss_cold"]) == 0
+    corner = fit.load_corner(ROOT / "models/ss_cold.toml")
+    model = corner.models["sg13_hv_nmos"]
+    rds = 1 / float(ekv.gds(model, 100e-6, 0.45e-6, 1.5))
+    resistance = 1 / (1 / rds + 1 / (10e3 * corner.passives["rhigh"]))
+    capacitance = 1e-12 * corner.passives["cap_cmim"] + float(ekv.capacitances(model, 100e-6, 10e-6, 0.45e-6, 1.5)["cgd"])
+    found = re.search(r"\| (-\S+) \| (\S+) \|", capsys.readouterr().out)
+    assert found and float(found.group(2)) == pytest.approx(1 / (2 * math.pi * resistance * capacitance), rel=1e-3)
+
+
+def test_corner_ratio_moves_the_unity_gain_frequency():
+    # the crossing of gm R/(1 + s R C) sits near gm/C, so it moves with the capacitor's ratio only
+    circuit = mna.Circuit.parse("G1 x 0 y 0 1m\nR_o x 0 1meg kind=rhigh\nC_o x 0 10p kind=cap_cmim\nR_i y 0 1meg\nW1 x y\n")
+    typical = loop.loop_margins(circuit, FREQUENCIES, wire="W1").ugf_hz
+    moved = loop.loop_margins(circuit.at_corner({"rhigh": 0.6, "cap_cmim": 0.9}), FREQUENCIES, wire="W1").ugf_hz
+    assert moved / typical == pytest.approx(1 / 0.9, rel=2e-3)
+    with pytest.raises(mna.CircuitError, match="no ratio for kind=cap_cmim"):
+        circuit.at_corner({"rhigh": 0.6})
+
+
+# asymptotic-gain model
+
+def test_asymptotic_gain_of_a_non_inverting_stage_by_hand():
+    # gm into R_o, divider R1 R2: A_inf = 1 + R1/R2 = 4, L = -gm R_o R2/(R1 + R2) = -250 at DC
+    circuit = mna.Circuit.parse("V1 in 0 1\nG1 0 out in fb 1m\nR_o out 0 1meg\nR1 out fb 30k\nR2 fb 0 10k\n")
+    result = loop.asymptotic_gain(circuit, "G1", "V1", "out", [1.0])
+    loaded = 1 / (1 / 1e6 + 1 / 40e3)
+    loop_dc = -1e-3 * loaded * 10e3 / 40e3
+    assert result.asymptotic[0].real == pytest.approx(4.0, rel=1e-9)
+    assert result.loop[0].real == pytest.approx(loop_dc, rel=1e-9)
+    assert result.direct[0] == pytest.approx(0.0, abs=1e-12)
+    assert result.gain[0].real == pytest.approx(4.0 * -loop_dc / (1 - loop_dc), rel=1e-9)
+    assert result.servo[0].real == pytest.approx(-loop_dc / (1 - loop_dc), rel=1e-9)
+
+
+def test_command_line_prints_the_asymptotic_gain(capsys):
+    from thumbrule import cli
+
+    netlist = CASES / "non_inverting.cir"
+    assert cli.main(["gain", str(netlist), "--reference", "G1", "--source", "V1", "--detector", "out",
+                     "--start", "1", "--stop", "10", "--points", "2"]) == 0
+    rows = [line for line in capsys.readouterr().out.splitlines() if line.startswith("| 1 |")]
+    assert rows and rows[0].split("|")[3].strip().startswith("12.04 / 0.0")
+    assert cli.main(["gain", str(netlist), "--reference", "G9", "--source", "V1", "--detector", "out"]) == 1
+
+
+def test_parameter_lines_continue_with_a_plus():
+    circuit = mna.Circuit.parse(".param a=1k\n+ b = 2k c=3k\nR1 x 0 a\nR2 x 0 b\n+ kind=rhigh\n")
+    assert circuit.params == {"a": "1k", "b": "2k", "c": "3k"}
+    assert circuit.element("R2").options == {"kind": "rhigh"}
+    with pytest.raises(mna.CircuitError, match="nothing to continue"):
+        mna.Circuit.parse("+ a=1\n")

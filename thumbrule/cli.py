@@ -8,7 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import explain, fit, locus, loop, mna, report, thesis
+from . import mna
+from .errors import ThumbruleError
 
 
 def write_all(files):
@@ -31,15 +32,17 @@ def write_all(files):
 
 
 def command_fit(arguments):
+    from . import fit, report
+
     started = time.monotonic()
     config = fit.load_config(arguments.config, arguments.corner)
-    fits = fit.fit_all(config, arguments.work, arguments.jobs)
+    fits, ratios, passives = fit.fit_all(config, arguments.work, arguments.jobs)
     elapsed = time.monotonic() - started
 
     files = {}
     for corner in config["chosen"]:
         chosen = [entry for entry in fits if entry.corner == corner]
-        files[Path(arguments.models) / f"{corner}.toml"] = fit.model_text(corner, chosen, config, arguments.config)
+        files[Path(arguments.models) / f"{corner}.toml"] = fit.model_text(corner, chosen, config, arguments.config, ratios)
 
     report_path = Path(arguments.report)
     plots = report_path.parent / "fit"
@@ -49,43 +52,70 @@ def command_fit(arguments):
             report.plot_device([entry for entry in fits if entry.device == device], image)
             files[plots / f"{device}.png"] = image.read_bytes()
 
-    sweeps = sum(len(config["lengths_um"]) for _ in config["chosen"] for _ in config["device"])
+    drains = len(config["drains_v"]) + len(config["checks_v"])
+    sweeps = len(config["lengths_um"]) * drains * len(config["chosen"]) * len(config["device"])
     cores = len(os.sched_getaffinity(0))
     command = " ".join(["thumbrule fit", str(arguments.config), f"--jobs {arguments.jobs}"]
                        + [f"--corner {name}" for name in arguments.corner or []])
-    timing = (f"`{command}` ran {sweeps} sweeps and the fit in {elapsed:.1f} s of wall "
+    timing = (f"`{command}` ran {sweeps} sweeps, {len(passives)} passive runs and the fit in {elapsed:.1f} s of wall "
               f"time with {arguments.jobs} jobs on {cores} cores, on {datetime.date.today().isoformat()}.")
-    files[report_path] = report.markdown(fits, config, arguments.config, timing)
+    files[report_path] = report.markdown(fits, config, arguments.config, timing, ratios, passives)
     write_all(files)
     for path in files:
         print(f"wrote {path}")
     return 0
 
 
-def read_circuit(path):
+def read_circuit(arguments):
     try:
-        return mna.Circuit.parse(Path(path).read_text())
+        circuit = mna.Circuit.parse(Path(arguments.netlist).read_text())
     except OSError as error:
-        raise mna.CircuitError(f"cannot read {path}: {error}")
+        raise mna.CircuitError(f"cannot read {arguments.netlist}: {error}")
+    if not arguments.corner:
+        return circuit, None
+    from . import fit
+
+    corner = fit.load_corner(Path(arguments.models) / f"{arguments.corner}.toml")
+    return circuit.at_corner(corner.passives), corner.models
 
 
 def frequencies(arguments):
+    if not 0 < arguments.start < arguments.stop or arguments.points < 2:
+        raise mna.CircuitError("the frequency range needs 0 < --start < --stop and two points or more")
     return np.logspace(np.log10(arguments.start), np.log10(arguments.stop), arguments.points)
 
 
 def command_loop(arguments):
-    circuit = read_circuit(arguments.netlist)
+    from . import loop
+
+    circuit, models = read_circuit(arguments)
     grid = frequencies(arguments)
-    if arguments.cut:
-        ratio = loop.tian(circuit, arguments.cut, grid)
-        where = f"cut of {arguments.cut}"
-    else:
-        ratio = -loop.loop_gain(circuit, arguments.reference, grid)
-        where = f"reference {arguments.reference}"
-    result = loop.margins(grid, ratio)
+    result = loop.loop_margins(circuit, grid, reference=arguments.reference, wire=arguments.cut, models=models)
+    where = f"cut of {arguments.cut}" if arguments.cut else f"reference {arguments.reference}"
     print(f"{where}: pm_deg = {result.pm_deg:.2f}, ugf_hz = {result.ugf_hz:.4g}, gm_db = {result.gm_db:.2f}")
     for frequency, margin in result.crossings:
         print(f"  unity crossing at {frequency:.4g} Hz with {margin:.2f} deg")
+    return 0
+
+
+def command_gain(arguments):
+    from . import loop
+
+    circuit, models = read_circuit(arguments)
+    grid = frequencies(arguments)
+    result = loop.asymptotic_gain(circuit, arguments.reference, arguments.source, arguments.detector, grid, models)
+    columns = (("gain", result.gain), ("asymptotic", result.asymptotic), ("loop", result.loop),
+               ("servo", result.servo), ("direct", result.direct))
+    print(f"asymptotic-gain model of {arguments.detector} over {arguments.source}, loop-gain reference "
+          f"{arguments.reference}: magnitude (dB) and phase (deg)")
+    print("| f (Hz) | " + " | ".join(name for name, _ in columns) + " |")
+    print("|---|" + "---|" * len(columns))
+    for index, frequency in enumerate(grid):
+        cells = []
+        for _, values in columns:
+            value = complex(values[index])
+            cells.append("0" if value == 0 else f"{20 * np.log10(abs(value)):.2f} / {np.degrees(np.angle(value)):.1f}")
+        print(f"| {frequency:.4g} | " + " | ".join(cells) + " |")
     return 0
 
 
@@ -93,37 +123,76 @@ def parse_step(text):
     name, _, span = text.partition("=")
     try:
         start, stop, count = span.split(":")
-        return name, mna.number(start), mna.number(stop), int(count)
+        start, stop, count = mna.number(start), mna.number(stop), int(count)
     except ValueError:
         raise mna.CircuitError(f"--step takes NAME=START:STOP:COUNT, got {text!r}")
+    if not name or None in (start, stop) or count < 2 or start <= 0 or stop <= 0:
+        raise mna.CircuitError(f"--step {text}: a name, positive start and stop and two steps or more")
+    return name, start, stop, count
 
 
 def command_locus(arguments):
-    circuit = read_circuit(arguments.netlist)
+    from . import locus
+
+    circuit, models = read_circuit(arguments)
     name, start, stop, count = parse_step(arguments.step)
-    if None in (start, stop) or count < 2 or start <= 0 or stop <= 0:
-        raise mna.CircuitError(f"--step {arguments.step}: positive start and stop and two steps or more")
     values = np.logspace(np.log10(start), np.log10(stop), count)
-    trajectories = locus.step(lambda value: circuit.copy(**{name: value}), values)
-    locus.plot(trajectories, values, arguments.plot, f"closed-loop poles over {name}")
-    worst = min((min((zeta for _, zeta in locus.damping(poles)), default=1.0), value)
-                for poles, value in zip(trajectories, values))
-    print(f"wrote {arguments.plot}; least damping ratio {worst[0]:.3f} at {name} = {worst[1]:.4g}")
+    trajectories = locus.sweep(circuit, name, values, models)
+    scale = max((np.abs(poles).max(initial=0.0) for poles in trajectories), default=0.0)
+    for poles, value in zip(trajectories, values):
+        unstable = locus.right_half_plane(poles, scale)
+        if len(unstable):
+            raise locus.LoopError(f"at {name} = {value:.4g} the closed loop has {len(unstable)} pole"
+                                  f"{'s' if len(unstable) > 1 else ''} in the right half-plane: "
+                                  + ", ".join(locus.hertz(pole) for pole in unstable[:4]))
+    pairs = [(zeta, value) for poles, value in zip(trajectories, values) for _, zeta in locus.damping(poles)]
+    plot = Path(arguments.plot)
+    plot.parent.mkdir(parents=True, exist_ok=True)
+    locus.plot(trajectories, values, plot, f"closed-loop poles over {name}, {start:.3g} (dark) to {stop:.3g} (light)",
+               f"generated by thumbrule locus {Path(arguments.netlist).name} --step {arguments.step}")
+    if pairs:
+        zeta, value = min(pairs)
+        print(f"wrote {plot}; least damping ratio {zeta:.3f} at {name} = {value:.4g}")
+    else:
+        print(f"wrote {plot}; every closed-loop pole is real at every step")
     return 0
 
 
 def command_explain(arguments):
-    circuit = read_circuit(arguments.netlist)
+    from . import explain
+
+    circuit, models = read_circuit(arguments)
     kinds = [("closed", "closed-loop poles")]
     if arguments.reference:
         kinds += [("poles", f"poles of the loop gain through {arguments.reference}"),
                   ("zeros", f"zeros of the loop gain through {arguments.reference}")]
     for kind, title in kinds:
-        print(explain.table(explain.explain(circuit, kind, arguments.reference), title))
+        print(explain.table(explain.explain(circuit, kind, arguments.reference, models), title))
+    return 0
+
+
+def command_width(arguments):
+    from . import ekv, fit
+
+    corner = fit.load_corner(Path(arguments.models) / f"{arguments.corner}.toml")
+    if arguments.device not in corner.models:
+        raise mna.CircuitError(f"the corner {arguments.corner} has no fitted {arguments.device}")
+    values = {}
+    for key in ("gm", "id", "l", "vds"):
+        values[key] = mna.number(getattr(arguments, key))
+        if values[key] is None:
+            raise mna.CircuitError(f"--{key} {getattr(arguments, key)} is not a number")
+    sized = ekv.size_for_gm(corner.models[arguments.device], values["gm"], values["id"], values["l"], values["vds"])
+    print(f"{arguments.device} at {arguments.corner}: gm = {values['gm']:.4g} S at ID = {values['id']:.4g} A, "
+          f"L = {values['l'] * 1e6:g} um, VDS = {values['vds']:g} V")
+    print(f"W = {sized['w_um']:.4g} um in {sized['fingers']} fingers of {sized['w_finger_um']:.4g} um, "
+          f"IC = {sized['ic']:.3g}, gm/ID = {values['gm'] / values['id']:.3g} 1/V")
     return 0
 
 
 def command_thesis(arguments):
+    from . import explain, locus, thesis
+
     params = thesis.read_params(arguments.params)
     buk = thesis.read_params(arguments.buk)
     table, loop_dc = thesis.read_table(arguments.table)
@@ -131,13 +200,14 @@ def command_thesis(arguments):
     built = thesis.circuit(params)
 
     loads = np.logspace(np.log10(3e-6), np.log10(0.25), 200)
-    closed = locus.step(lambda load: built.copy(g_mBULK=float(thesis.buk_gm(buk, load))), loads)
+    closed = locus.sweep(built, "g_mBULK", thesis.buk_gm(buk, loads))
     opened = locus.step(lambda load: built.copy(g_mBULK=float(thesis.buk_gm(buk, load))), loads,
                         poles=lambda circuit: locus.loop_poles(circuit, thesis.REFERENCE))
     folder = Path(arguments.out)
     folder.mkdir(parents=True, exist_ok=True)
-    locus.plot(closed, loads, folder / "thesis_closed_loop_load.png", "closed-loop poles, load 3 uA (dark) to 250 mA (light)")
-    locus.plot(opened, loads, folder / "thesis_loop_gain_load.png", "loop-gain poles, load 3 uA (dark) to 250 mA (light)")
+    note = "generated by thumbrule thesis"
+    locus.plot(closed, loads, folder / "thesis_closed_loop_load.png", "closed-loop poles, load 3 uA (dark) to 250 mA (light)", note)
+    locus.plot(opened, loads, folder / "thesis_loop_gain_load.png", "loop-gain poles, load 3 uA (dark) to 250 mA (light)", note)
 
     print("Poles and zero of the loop gain of figure 7-3, beside table 7-2 (a comparison only)")
     print()
@@ -151,7 +221,7 @@ def command_thesis(arguments):
     return 0
 
 
-def main(argv=None):
+def command_parser():
     parser = argparse.ArgumentParser(prog="thumbrule")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -160,40 +230,65 @@ def main(argv=None):
     fitting.add_argument("--corner", action="append", help="fit only this corner (repeatable)")
     fitting.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     fitting.add_argument("--work", default="build/fit")
-    fitting.add_argument("--models", default="models")
-    fitting.add_argument("--report", default="doc/device_fit.md")
+    fitting.add_argument("--models", default="build/models")
+    fitting.add_argument("--report", default="build/doc/device_fit.md")
     fitting.set_defaults(handler=command_fit)
 
-    for name, handler, text in (("loop", command_loop, "phase margin and unity-gain frequency of a netlist"),
-                                ("locus", command_locus, "closed-loop poles stepped over a parameter"),
-                                ("explain", command_explain, "every pole and zero with the elements that set it")):
+    netlist_commands = (
+        ("loop", command_loop, "phase margin and unity-gain frequency of a netlist"),
+        ("gain", command_gain, "gain, asymptotic gain, loop gain, servo function and direct transfer"),
+        ("locus", command_locus, "closed-loop poles stepped over a parameter"),
+        ("explain", command_explain, "every pole and zero with the elements that set it"),
+    )
+    for name, handler, text in netlist_commands:
         command = commands.add_parser(name, help=text)
         command.add_argument("netlist")
+        command.add_argument("--corner", help="take M elements and kind= passives from models/CORNER.toml")
+        command.add_argument("--models", default="models", help="folder of the corner files")
         command.set_defaults(handler=handler)
+        if name in ("loop", "gain"):
+            command.add_argument("--start", type=float, default=1.0)
+            command.add_argument("--stop", type=float, default=1e10)
+            command.add_argument("--points", type=int, default=2001 if name == "loop" else 11)
         if name == "loop":
             choice = command.add_mutually_exclusive_group(required=True)
             choice.add_argument("--reference", help="controlled source of the asymptotic-gain loop gain")
             choice.add_argument("--cut", help="wire (W) to cut as a Tian probe would")
-            command.add_argument("--start", type=float, default=1.0)
-            command.add_argument("--stop", type=float, default=1e10)
-            command.add_argument("--points", type=int, default=2001)
+        if name == "gain":
+            command.add_argument("--reference", required=True, help="controlled source of the loop gain")
+            command.add_argument("--source", required=True, help="independent source at the input")
+            command.add_argument("--detector", required=True, help="output node, or NODE,NODE for a difference")
         if name == "locus":
             command.add_argument("--step", required=True, help="NAME=START:STOP:COUNT, logarithmic")
-            command.add_argument("--plot", default="locus.png")
+            command.add_argument("--plot", default="build/locus.png")
         if name == "explain":
             command.add_argument("--reference")
+
+    width = commands.add_parser("width", help="width of a device for a stated gm at a stated drain current")
+    width.add_argument("--corner", required=True)
+    width.add_argument("--models", default="models")
+    width.add_argument("--device", required=True, help="for example sg13_hv_nmos")
+    width.add_argument("--gm", required=True, help="transconductance, S")
+    width.add_argument("--id", required=True, help="drain current, A")
+    width.add_argument("--l", required=True, help="channel length, m")
+    width.add_argument("--vds", required=True, help="drain-source voltage, V (its magnitude for a PMOS)")
+    width.set_defaults(handler=command_width)
 
     thesis_command = commands.add_parser("thesis", help="the circuit of figure 7-3 of the thesis beside table 7-2")
     thesis_command.add_argument("--params", default="tests/fixtures/thesis_table_7_1.spice")
     thesis_command.add_argument("--buk", default="tests/fixtures/thesis_buk.spice")
     thesis_command.add_argument("--table", default="tests/fixtures/thesis_table_7_2.txt")
-    thesis_command.add_argument("--out", default="doc/thesis")
+    thesis_command.add_argument("--out", default="build/thesis")
     thesis_command.set_defaults(handler=command_thesis)
 
-    arguments = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    arguments = command_parser().parse_args(argv)
     try:
         return arguments.handler(arguments)
-    except (fit.FitError, fit.SweepError, mna.CircuitError, loop.LoopError, thesis.ThesisError) as error:
+    except ThumbruleError as error:
         print(f"thumbrule: {error}; nothing written", file=sys.stderr)
         return 1
 

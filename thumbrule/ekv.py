@@ -1,16 +1,23 @@
 import math
-from dataclasses import dataclass, fields
+import tomllib
+from dataclasses import dataclass, fields, replace
+from pathlib import Path
 
 import numpy as np
+
+from .errors import ThumbruleError
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
-# the kit's hv and lv models are stated valid up to this finger width
-MAX_FINGER_UM = 10.0
+with open(Path(__file__).with_name("kit.toml"), "rb") as stream:
+    MAX_FINGER_UM = float(tomllib.load(stream)["ihp-sg13g2"]["max_finger_um"])
+
+# parameters blended on a linear scale, the others on a log scale
+LINEAR = {"l_um", "vds", "theta", "n", "cap_slope", "triode_slope"}
 
 
-class SizingError(Exception):
+class SizingError(ThumbruleError):
     pass
 
 
@@ -26,11 +33,22 @@ class Length:
     val: float
     cgs_weak: float
     cgs_strong: float
+    cgs_triode: float
+    cgd_weak: float
+    cgd_strong: float
+    cgd_triode: float
     cgb_weak: float
     cgb_strong: float
-    cgd: float
+    cgb_triode: float
     cap_ic: float
     cap_slope: float
+    triode_beta: float
+    triode_slope: float
+    theta: float = 0.0
+    e_crit: float = 1e30
+    vds: float = 0.0
+
+    SHARED = ("theta", "e_crit", "vds")
 
     @classmethod
     def from_dict(cls, values, where="length"):
@@ -41,88 +59,131 @@ class Length:
         return cls(**{name: float(values[name]) for name in names})
 
     def as_dict(self):
-        return {field.name: getattr(self, field.name) for field in fields(self)}
+        return {field.name: getattr(self, field.name) for field in fields(self) if field.name not in self.SHARED}
+
+
+@dataclass(frozen=True)
+class Drain:
+    vds: float
+    theta: float
+    e_crit: float
+    lengths: tuple
+
+
+def blend(left, right, share, **fixed):
+    mixed = {}
+    for name, value in left.__dict__.items():
+        other = getattr(right, name)
+        if name in fixed:
+            mixed[name] = fixed[name]
+        elif name not in LINEAR and value > 0 and other > 0:
+            mixed[name] = math.exp((1 - share) * math.log(value) + share * math.log(other))
+        else:
+            mixed[name] = (1 - share) * value + share * other
+    return Length(**mixed)
+
+
+def bracket(values, value, label, plural, unit, device):
+    low, high = values[0], values[-1]
+    tolerance = 1e-9 * max(abs(low), abs(high))
+    if not low - tolerance <= value <= high + tolerance:
+        raise SizingError(f"{label} = {value:g} {unit} lies outside the fitted {plural} of {device} "
+                          f"({low:g} to {high:g} {unit})")
+    for index, node in enumerate(values):
+        if abs(value - node) <= tolerance:
+            return index, index
+        if value < node:
+            return index - 1, index
 
 
 @dataclass(frozen=True)
 class Model:
     device: str
     temp: float
-    theta: float
-    e_crit: float
-    lengths: tuple
+    drains: tuple
 
     @property
     def ut(self):
         return thermal_voltage(self.temp)
 
-    def at(self, l):
-        """Parameters at channel length l (m), linear in log L between the fitted lengths."""
+    @property
+    def vds_range(self):
+        return self.drains[0].vds, self.drains[-1].vds
+
+    def at_drain(self, drain, l_um):
+        table = [replace(entry, theta=drain.theta, e_crit=drain.e_crit, vds=drain.vds) for entry in drain.lengths]
+        left, right = bracket([entry.l_um for entry in table], l_um, "L", "lengths", "um", self.device)
+        if left == right:
+            return replace(table[left], l_um=l_um)
+        share = math.log(l_um / table[left].l_um) / math.log(table[right].l_um / table[left].l_um)
+        return blend(table[left], table[right], share, l_um=l_um)
+
+    def at(self, l, vds):
+        """Parameters at channel length l (m) and drain voltage vds (V, the magnitude for a PMOS), linear in log L
+        between the fitted lengths and linear in VDS between the fitted drain voltages."""
         l_um = l * 1e6
-        table = sorted(self.lengths, key=lambda entry: entry.l_um)
-        low, high = table[0].l_um, table[-1].l_um
-        if not low * (1 - 1e-9) <= l_um <= high * (1 + 1e-9):
-            raise SizingError(f"L = {l_um:g} um lies outside the fitted lengths of {self.device} ({low:g} to {high:g} um)")
-        for left, right in zip(table, table[1:]):
-            if l_um <= right.l_um:
-                break
-        else:
-            return table[-1]
-        if len(table) == 1:
-            return table[0]
-        share = math.log(l_um / left.l_um) / math.log(right.l_um / left.l_um)
-        mixed = {}
-        for name, value in left.as_dict().items():
-            other = getattr(right, name)
-            if name == "l_um":
-                mixed[name] = l_um
-            elif value > 0 and other > 0 and name != "cap_slope":
-                mixed[name] = math.exp((1 - share) * math.log(value) + share * math.log(other))
-            else:
-                mixed[name] = (1 - share) * value + share * other
-        return Length(**mixed)
+        drains = [drain.vds for drain in self.drains]
+        left, right = bracket(drains, vds, "VDS", "drain voltages", "V", self.device)
+        low = self.at_drain(self.drains[left], l_um)
+        if left == right:
+            return replace(low, vds=vds)
+        share = (vds - drains[left]) / (drains[right] - drains[left])
+        return blend(low, self.at_drain(self.drains[right], l_um), share, vds=vds, l_um=l_um)
 
 
-def ic_crit(model, l):
-    return 1.0 / (8.0 * (model.at(l).n * model.ut) ** 2 * (model.theta + 1.0 / (l * model.e_crit)) ** 2)
+def critical(entry, ut, l):
+    return 1.0 / (8.0 * (entry.n * ut) ** 2 * (entry.theta + 1.0 / (l * entry.e_crit)) ** 2)
 
 
-def inversion(model, i_d, w, l):
-    return i_d * l / (w * model.at(l).i0)
+def ic_crit(model, l, vds):
+    return critical(model.at(l, vds), model.ut, l)
 
 
-def gm(model, i_d, w, l):
-    ic = inversion(model, i_d, w, l)
-    x = ic * (1.0 + ic / ic_crit(model, l))
-    return i_d / (model.at(l).n * model.ut * np.sqrt(x + 0.5 * np.sqrt(x) + 1.0))
+def inversion(model, i_d, w, l, vds):
+    return i_d * l / (w * model.at(l, vds).i0)
 
 
-def gds(model, i_d, l):
-    return i_d / (model.at(l).val * l)
+def gm_over_id(entry, ut, l, ic):
+    x = ic * (1.0 + ic / critical(entry, ut, l))
+    return 1.0 / (entry.n * ut * np.sqrt(x + 0.5 * np.sqrt(x) + 1.0))
 
 
-def gmb(model, i_d, w, l):
-    return (model.at(l).n - 1.0) * gm(model, i_d, w, l)
+def gm(model, i_d, w, l, vds):
+    entry = model.at(l, vds)
+    return i_d * gm_over_id(entry, model.ut, l, i_d * l / (w * entry.i0))
 
 
-def inverted(entry, ic):
-    return 1.0 / (1.0 + (entry.cap_ic / ic) ** entry.cap_slope)
+def gds(model, i_d, l, vds):
+    return i_d / (model.at(l, vds).val * l)
 
 
-def capacitances(model, i_d, w, l):
-    entry = model.at(l)
-    share = inverted(entry, inversion(model, i_d, w, l))
-    return {
-        "cgs": w * (entry.cgs_weak + (entry.cgs_strong - entry.cgs_weak) * share),
-        "cgd": w * entry.cgd * np.ones_like(share),
-        "cgb": w * (entry.cgb_weak + (entry.cgb_strong - entry.cgb_weak) * share),
-    }
+def gmb(model, i_d, w, l, vds):
+    return (model.at(l, vds).n - 1.0) * gm(model, i_d, w, l, vds)
 
 
-def width(model, i_d, l, ic):
+def inverted(value, corner, slope):
+    return 1.0 / (1.0 + (corner / value) ** slope)
+
+
+def capacitance_curves(entry, density, vds):
+    """Capacitance per width at the current density ID L/W. Cgs, Cgd and Cgb move from their weak to their strong
+    values with IC, and from those towards their triode values where ID L/W passes triode_beta VDS^2."""
+    strong = inverted(density / entry.i0, entry.cap_ic, entry.cap_slope)
+    triode = inverted(density / vds ** 2, entry.triode_beta, entry.triode_slope)
+    return {name: getattr(entry, f"{name}_weak") + (getattr(entry, f"{name}_strong") - getattr(entry, f"{name}_weak")) * strong
+            + (getattr(entry, f"{name}_triode") - getattr(entry, f"{name}_strong")) * triode
+            for name in ("cgs", "cgd", "cgb")}
+
+
+def capacitances(model, i_d, w, l, vds):
+    curves = capacitance_curves(model.at(l, vds), i_d * l / w, vds)
+    return {name: w * value for name, value in curves.items()}
+
+
+def width(model, i_d, l, ic, vds):
     if min(i_d, l, ic) <= 0:
         raise SizingError("current, length and inversion coefficient must be positive")
-    return i_d * l / (ic * model.at(l).i0)
+    return i_d * l / (ic * model.at(l, vds).i0)
 
 
 def check_finger(w_finger_um):
@@ -135,11 +196,38 @@ def check_finger(w_finger_um):
 def fingers(w_um):
     if w_um <= 0:
         raise SizingError("width must be positive")
+    # the count allows for rounding, so the finger is rounded to 1e-9 um before the check
     count = max(1, math.ceil(w_um / MAX_FINGER_UM - 1e-9))
-    return count, check_finger(w_um / count)
+    return count, check_finger(round(w_um / count, 9))
 
 
-def size(model, i_d, l, ic):
-    w = width(model, i_d, l, ic)
+def size(model, i_d, l, ic, vds):
+    w = width(model, i_d, l, ic, vds)
     count, finger = fingers(w * 1e6)
     return {"w_um": w * 1e6, "fingers": count, "w_finger_um": finger, "l_um": l * 1e6}
+
+
+def ic_for_gm(model, gm, i_d, l, vds):
+    if min(gm, i_d, l) <= 0:
+        raise SizingError("gm, current and length must be positive")
+    entry = model.at(l, vds)
+    ratio = gm / i_d
+    limit = 1.0 / (entry.n * model.ut)
+    if ratio >= limit:
+        raise SizingError(f"gm/ID = {ratio:.4g} 1/V is not below the weak-inversion limit 1/(N UT) = {limit:.4g} 1/V "
+                          f"of {model.device} at L = {l * 1e6:g} um, VDS = {vds:g} V")
+
+    # invert gm/ID for sqrt(x), then x = IC (1 + IC/IC_crit) for IC
+    square = (limit / ratio) ** 2
+    root = (math.sqrt(0.25 + 4.0 * (square - 1.0)) - 0.5) / 2.0
+    x = root * root
+    return 2.0 * x / (1.0 + math.sqrt(1.0 + 4.0 * x / critical(entry, model.ut, l)))
+
+
+def width_for_gm(model, gm, i_d, l, vds):
+    return width(model, i_d, l, ic_for_gm(model, gm, i_d, l, vds), vds)
+
+
+def size_for_gm(model, gm, i_d, l, vds):
+    ic = ic_for_gm(model, gm, i_d, l, vds)
+    return {**size(model, i_d, l, ic, vds), "ic": ic}

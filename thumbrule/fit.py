@@ -6,12 +6,14 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from . import ekv
-from .sweep import Sweep, SweepError, device_info, kit_root, run_all
+from .errors import ThumbruleError
+from .sweep import CASES, PASSIVES, Passive, Sweep, SweepError, device_info, kit_root, run_all
 
 CAPACITANCES = ("cgs", "cgd", "cgb")
+REFERENCE = ("typ", "typ", 27.0)
 
 
-class FitError(Exception):
+class FitError(ThumbruleError):
     pass
 
 
@@ -21,9 +23,16 @@ class DeviceFit:
     corner: str
     model: ekv.Model
     errors: dict
+    checks: dict
     data: dict
-    vds: float
     width_um: float
+
+
+@dataclass
+class Corner:
+    name: str
+    models: dict
+    passives: dict
 
 
 def read_toml(path):
@@ -36,10 +45,24 @@ def read_toml(path):
         raise FitError(f"{path} is not valid TOML: {error}")
 
 
+def positive(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+
+
+def voltages(config, key, path):
+    values = config[key]
+    if not isinstance(values, list) or not all(positive(value) for value in values):
+        raise FitError(f"{path}: {key} must be a list of positive voltages")
+    if sorted(set(values)) != values:
+        raise FitError(f"{path}: {key} must rise and hold no voltage twice")
+    return [float(value) for value in values]
+
+
 def load_config(path, corners=None):
     config = read_toml(path)
 
-    for key in ("kit", "width_um", "lengths_um", "vgs_step", "ic_range", "id_floor", "bars", "device", "corner"):
+    for key in ("kit", "width_um", "lengths_um", "drains_v", "checks_v", "vgs_step", "ic_range", "id_floor",
+                "bars", "device", "corner", "passive"):
         if key not in config:
             raise FitError(f"{path} has no {key}")
     try:
@@ -49,24 +72,48 @@ def load_config(path, corners=None):
     except SweepError as error:
         raise FitError(str(error))
 
+    drains = config["drains_v"] = voltages(config, "drains_v", path)
+    checks = config["checks_v"] = voltages(config, "checks_v", path)
+    if len(drains) < 3:
+        raise FitError(f"{path}: drains_v needs three drain voltages or more")
+    for value in checks:
+        if not drains[0] < value < drains[-1] or value in drains:
+            raise FitError(f"{path}: the check at {value:g} V must lie between the swept drain voltages "
+                           "and on none of them")
+
+    for kind in PASSIVES:
+        geometry = config["passive"].get(kind) if isinstance(config["passive"], dict) else None
+        if not isinstance(geometry, dict) or not positive(geometry.get("w_um")) or not positive(geometry.get("l_um")):
+            raise FitError(f"{path}: [passive.{kind}] needs a positive w_um and l_um")
+
     chosen = corners or list(config["corner"])
     for name in chosen:
         corner = config["corner"].get(name)
         if corner is None:
             raise FitError(f"{path} has no corner section [corner.{name}]")
-        if "process" not in corner or "temp" not in corner:
-            raise FitError(f"[corner.{name}] needs process and temp")
+        for key in ("process", "temp", "res", "cap"):
+            if key not in corner:
+                raise FitError(f"[corner.{name}] needs process, temp, res and cap")
+        for key in ("res", "cap"):
+            if corner[key] not in CASES:
+                raise FitError(f"[corner.{name}] {key} = {corner[key]!r} is not one of {', '.join(CASES)}")
     config["chosen"] = chosen
     return config
 
 
-def sweeps_for(config, device, corner_name):
+def sweeps_for(config, device, corner_name, vds):
     corner = config["corner"][corner_name]
     settings = config["device"][device]
     grid = np.arange(config["vgs_step"], settings["vgs_max"] + 1e-9, config["vgs_step"])
     return [Sweep(config["kit"], device, corner["process"], float(corner["temp"]), float(config["width_um"]),
-                  float(length), float(settings["vds"]), tuple(np.round(grid, 6)))
+                  float(length), float(vds), tuple(np.round(grid, 6)))
             for length in config["lengths_um"]]
+
+
+def passive_for(config, res, cap, temp):
+    geometry = tuple((kind, float(config["passive"][kind]["w_um"]), float(config["passive"][kind]["l_um"]))
+                     for kind in PASSIVES)
+    return Passive(config["kit"], res, cap, float(temp), geometry)
 
 
 def relative(model, data):
@@ -79,25 +126,37 @@ def summary(errors):
 
 def initial_guess(points, ut):
     ratio = points["gm"] / points["id"]
-    n = 1.0 / (ut * np.max(ratio))
+    peak = int(np.argmax(ratio))
+    n = 1.0 / (ut * ratio[peak])
 
-    # gm/ID at half its weak-inversion value lies near IC = 2.3
-    index = int(np.argmin(np.abs(ratio * n * ut - 0.5)))
+    # gm/ID at half its weak-inversion value lies near IC = 2.3, and only currents above the peak count because
+    # gm/ID falls again where leakage takes over
+    above = points["id"] >= points["id"][peak]
+    index = int(np.argmin(np.where(above, np.abs(ratio * n * ut - 0.5), np.inf)))
     return n, points["id"][index] * points["l"][index] / (points["w"][index] * 2.3)
 
 
-def model_of(device, temp, vector, lengths, extra=None):
+def blank(l_um, n, i0):
+    return ekv.Length(l_um=l_um, n=n, i0=i0, val=1.0, cgs_weak=0.0, cgs_strong=0.0, cgs_triode=0.0, cgd_weak=0.0,
+                      cgd_strong=0.0, cgd_triode=0.0, cgb_weak=0.0, cgb_strong=0.0, cgb_triode=0.0, cap_ic=1.0,
+                      cap_slope=1.0, triode_beta=1.0, triode_slope=1.0)
+
+
+def drain_of(vds, vector, lengths, extra=None):
     count = len(lengths)
     entries = []
     for index, length in enumerate(lengths):
-        values = dict(l_um=round(length * 1e6, 6), n=vector[2 + index], i0=math.exp(vector[2 + count + index]), val=1.0,
-                      cgs_weak=0.0, cgs_strong=0.0, cgb_weak=0.0, cgb_strong=0.0, cgd=0.0, cap_ic=1.0, cap_slope=1.0)
+        values = dict(vars(blank(round(length * 1e6, 6), vector[2 + index], math.exp(vector[2 + count + index]))))
         values.update((extra or {}).get(length, {}))
         entries.append(ekv.Length(**values))
-    return ekv.Model(device, temp, theta=vector[0], e_crit=math.exp(vector[1]), lengths=tuple(entries))
+    return ekv.Drain(vds, theta=float(vector[0]), e_crit=math.exp(vector[1]), lengths=tuple(entries))
 
 
-def fit_gm(device, temp, points, ic_range):
+def single(device, temp, drain):
+    return ekv.Model(device, temp, (drain,))
+
+
+def fit_gm(device, temp, vds, points, ic_range):
     ut = ekv.thermal_voltage(temp)
     lengths = sorted(set(points["l"]))
     guesses = [initial_guess({key: value[points["l"] == length] for key, value in points.items()}, ut)
@@ -109,132 +168,209 @@ def fit_gm(device, temp, points, ic_range):
 
     # the points inside the inversion range depend on i0, so the fit is repeated on the new range
     for _ in range(3):
-        model = model_of(device, temp, start, lengths)
-        ic = np.concatenate([ekv.inversion(model, points["id"][points["l"] == length], points["w"][points["l"] == length], length)
-                             for length in lengths])
-        order = np.concatenate([np.flatnonzero(points["l"] == length) for length in lengths])
+        model = single(device, temp, drain_of(vds, start, lengths))
         mask = np.zeros(len(points["id"]), bool)
-        mask[order] = (ic >= ic_range[0]) & (ic <= ic_range[1])
         for length in lengths:
-            if (mask & (points["l"] == length)).sum() < 8:
-                raise FitError(f"too few points inside the inversion range at L = {length * 1e6:g} um")
+            at = points["l"] == length
+            ic = ekv.inversion(model, points["id"][at], points["w"][at], length, vds)
+            mask[at] = (ic >= ic_range[0]) & (ic <= ic_range[1])
+            if mask[at].sum() < 8:
+                raise FitError(f"too few points inside the inversion range at L = {length * 1e6:g} um, "
+                               f"VDS = {vds:g} V")
 
         def residual(vector):
-            trial = model_of(device, temp, vector, lengths)
+            trial = single(device, temp, drain_of(vds, vector, lengths))
             parts = []
             for length in lengths:
                 at = mask & (points["l"] == length)
-                parts.append(np.log(ekv.gm(trial, points["id"][at], points["w"][at], length) / points["gm"][at]))
+                parts.append(np.log(ekv.gm(trial, points["id"][at], points["w"][at], length, vds) / points["gm"][at]))
             return np.concatenate(parts)
 
         result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=4000)
         if not result.success or not np.all(np.isfinite(result.x)):
-            raise FitError(f"the gm fit of {device} did not converge: {result.message}")
+            raise FitError(f"the gm fit of {device} at VDS = {vds:g} V did not converge: {result.message}")
         start = result.x
     return start, lengths, mask
 
 
-def fit_caps(model, points, length):
-    ic = ekv.inversion(model, points["id"], points["w"], length)
-    w = points["w"]
-    weak, strong = ic < 0.1, ic > 10.0
-    if weak.sum() < 2 or strong.sum() < 2:
-        raise FitError(f"the capacitance fit at L = {length * 1e6:g} um needs points below IC 0.1 and above IC 10")
-    start = [np.median(points["cgs"][weak] / w[weak]), np.median(points["cgs"][strong] / w[strong]),
-             np.median(points["cgb"][weak] / w[weak]), np.median(points["cgb"][strong] / w[strong]), 0.0, 0.7]
-    scale = np.array([abs(value) for value in start[:4]] + [1.0, 1.0])
+def fit_caps(models, points, length):
+    """Cgs, Cgd and Cgb of one length at every drain voltage. The weak and strong values and their transition are
+    fitted per drain voltage. The triode onset and values are fitted once for all of them, because the onset
+    (ID L/W = triode_beta VDS^2) lies inside the IC range only at the lower drain voltages."""
+    drains = sorted(models)
+    where = f"L = {length * 1e6:g} um"
+    i0s, per_drain = {}, []
+    for vds in drains:
+        at = points[vds]
+        i0s[vds] = models[vds].at(length, vds).i0
+        ic = at["id"] * length / (at["w"] * i0s[vds])
+        weak, strong = ic < 0.1, ic > 10.0
+        if weak.sum() < 2 or strong.sum() < 2:
+            raise FitError(f"the capacitance fit at {where}, VDS = {vds:g} V needs points below IC 0.1 and above IC 10")
+        per_drain.append([float(np.median(at[name][mask] / at["w"][mask])) for name in CAPACITANCES
+                          for mask in (weak, strong)])
+    scale = per_drain[0][1]
+    beta = i0s[drains[-1]] / (4.0 * models[drains[-1]].ut ** 2)
+    count = 8
 
-    def curves(vector):
-        values = vector * scale
-        entry = ekv.Length(l_um=length * 1e6, n=1.0, i0=1.0, val=1.0, cgs_weak=values[0], cgs_strong=values[1],
-                           cgb_weak=values[2], cgb_strong=values[3], cgd=0.0, cap_ic=math.exp(vector[4]),
-                           cap_slope=vector[5])
-        share = ekv.inverted(entry, ic)
-        return (w * (values[0] + (values[1] - values[0]) * share), w * (values[2] + (values[3] - values[2]) * share)), entry
+    # shared: log triode_beta, its slope, the triode values; per drain: weak and strong values, log IC_c, slope
+    start = [math.log(beta), 2.0, 0.9, 0.5, 0.3] + sum(([value / scale for value in values] + [0.0, 0.7]
+                                                         for values in per_drain), [])
+    lower = np.array([math.log(beta) - 7.0, 0.3] + [0.0] * 3 + sum(([0.0] * 6 + [-7.0, 0.1] for _ in drains), []))
+    upper = np.array([math.log(beta) + 7.0, 10.0] + [20.0] * 3 + sum(([20.0] * 6 + [7.0, 3.0] for _ in drains), []))
+    start = np.clip(np.array(start), lower + 1e-9, upper - 1e-9)
+
+    def entry_of(vector, index):
+        base = 5 + count * index
+        values = vector[base:base + 6] * scale
+        return ekv.Length(l_um=length * 1e6, n=1.0, i0=i0s[drains[index]], val=1.0,
+                          cgs_weak=values[0], cgs_strong=values[1], cgs_triode=vector[2] * scale,
+                          cgd_weak=values[2], cgd_strong=values[3], cgd_triode=vector[3] * scale,
+                          cgb_weak=values[4], cgb_strong=values[5], cgb_triode=vector[4] * scale,
+                          cap_ic=math.exp(vector[base + 6]), cap_slope=vector[base + 7],
+                          triode_beta=math.exp(vector[0]), triode_slope=vector[1])
 
     def residual(vector):
-        (cgs, cgb), _ = curves(vector)
-        return np.concatenate([cgs / points["cgs"] - 1.0, cgb / points["cgb"] - 1.0])
+        parts = []
+        for index, vds in enumerate(drains):
+            at = points[vds]
+            curves = ekv.capacitance_curves(entry_of(vector, index), at["id"] * length / at["w"], vds)
+            parts += [curves[name] * at["w"] / at[name] - 1.0 for name in CAPACITANCES]
+        return np.concatenate(parts)
 
-    result = least_squares(residual, np.array(start) / scale, bounds=([0, 0, 0, 0, -7, 0.1], [10, 10, 10, 10, 7, 3]))
+    # each drain's own parameters touch only its own residuals
+    sizes = [len(points[vds]["id"]) * len(CAPACITANCES) for vds in drains]
+    sparsity = np.zeros((sum(sizes), len(start)), bool)
+    sparsity[:, :5] = True
+    for index, row in enumerate(np.cumsum([0] + sizes[:-1])):
+        sparsity[row:row + sizes[index], 5 + count * index:5 + count * (index + 1)] = True
+    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", jac_sparsity=sparsity, max_nfev=2000)
     if not result.success or not np.all(np.isfinite(result.x)):
-        raise FitError(f"the capacitance fit at L = {length * 1e6:g} um did not converge: {result.message}")
-    _, entry = curves(result.x)
-    cgd = float(np.median(points["cgd"] / w))
-    if cgd <= 0:
-        raise FitError(f"the gate-drain capacitance at L = {length * 1e6:g} um is not positive")
-    return {**{name: getattr(entry, name) for name in ("cgs_weak", "cgs_strong", "cgb_weak", "cgb_strong", "cap_ic", "cap_slope")},
-            "cgd": cgd}
+        raise FitError(f"the capacitance fit at {where} did not converge: {result.message}")
+    names = ("cgs_weak", "cgs_strong", "cgs_triode", "cgd_weak", "cgd_strong", "cgd_triode", "cgb_weak", "cgb_strong",
+             "cgb_triode", "cap_ic", "cap_slope", "triode_beta", "triode_slope")
+    return {vds: {name: float(getattr(entry_of(result.x, index), name)) for name in names}
+            for index, vds in enumerate(drains)}
 
 
-def fit_device(results, sweeps, ic_range, id_floor):
-    device, temp = sweeps[0].device, sweeps[0].temp
+def gathered(results, sweeps, id_floor):
     points = {key: np.concatenate([result[key] for result in results]) for key in results[0]}
     points["l"] = np.concatenate([np.full(len(result["id"]), sweep.l_um * 1e-6) for result, sweep in zip(results, sweeps)])
     points["w"] = np.full(len(points["id"]), sweeps[0].w_um * 1e-6)
+
     # below the leakage floor gm/ID is no longer the channel's, and above 1/UT it is unphysical
-    ut = ekv.thermal_voltage(temp)
+    ut = ekv.thermal_voltage(sweeps[0].temp)
     alive = (points["id"] > id_floor) & (points["gm"] < points["id"] / ut)
-    points = {key: value[alive] for key, value in points.items()}
+    return {key: value[alive] for key, value in points.items()}
 
-    vector, lengths, mask = fit_gm(device, temp, points, ic_range)
-    inside = {key: value[mask] for key, value in points.items()}
-    first = model_of(device, temp, vector, lengths)
 
-    extra = {}
-    for length in lengths:
-        at = {key: value[inside["l"] == length] for key, value in inside.items()}
-        # one Early constant per length, the geometric mean of ID/(gds L)
-        val = float(np.exp(np.mean(np.log(at["id"] / (at["gds"] * length)))))
-        extra[length] = {"val": val, **fit_caps(first, at, length)}
-    model = model_of(device, temp, vector, lengths, extra)
-
-    errors = {}
-    for length in lengths:
-        at = inside["l"] == length
-        i_d, w = inside["id"][at], inside["w"][at]
-        caps = ekv.capacitances(model, i_d, w, length)
+def errors_of(model, points, vds, ic_range):
+    errors, kept = {}, np.zeros(len(points["id"]), bool)
+    for length in sorted(set(points["l"])):
+        at = points["l"] == length
+        ic = ekv.inversion(model, points["id"][at], points["w"][at], length, vds)
+        inside = np.flatnonzero(at)[(ic >= ic_range[0]) & (ic <= ic_range[1])]
+        if len(inside) < 8:
+            raise FitError(f"too few points inside the inversion range at L = {length * 1e6:g} um, VDS = {vds:g} V")
+        kept[inside] = True
+        i_d, w = points["id"][inside], points["w"][inside]
+        caps = ekv.capacitances(model, i_d, w, length, vds)
         errors[round(length * 1e6, 4)] = {
-            "gm": summary(relative(ekv.gm(model, i_d, w, length), inside["gm"][at])),
-            "gds": summary(relative(ekv.gds(model, i_d, length), inside["gds"][at])),
-            **{name: summary(relative(caps[name], inside[name][at])) for name in CAPACITANCES},
-            "points": int(at.sum()),
-            "id_over_gds_ratio": float(np.ptp(np.log(i_d / inside["gds"][at]))),
+            "gm": summary(relative(ekv.gm(model, i_d, w, length, vds), points["gm"][inside])),
+            "gds": summary(relative(ekv.gds(model, i_d, length, vds), points["gds"][inside])),
+            **{name: summary(relative(caps[name], points[name][inside])) for name in CAPACITANCES},
         }
-    return model, errors, inside
+    return errors, {key: value[kept] for key, value in points.items()}
+
+
+def fit_device(chunks, ic_range, id_floor):
+    drains = sorted(chunks)
+    sweeps = chunks[drains[0]][1]
+    device, temp = sweeps[0].device, sweeps[0].temp
+    vectors, inside, everything, first = {}, {}, {}, {}
+    for vds in drains:
+        everything[vds] = gathered(*chunks[vds], id_floor)
+        vector, lengths, mask = fit_gm(device, temp, vds, everything[vds], ic_range)
+        vectors[vds] = vector
+        inside[vds] = {key: value[mask] for key, value in everything[vds].items()}
+        first[vds] = single(device, temp, drain_of(vds, vector, lengths))
+
+    extra = {vds: {} for vds in drains}
+    for length in lengths:
+        at = {vds: {key: value[inside[vds]["l"] == length] for key, value in inside[vds].items()} for vds in drains}
+        caps = fit_caps(first, at, length)
+        for vds in drains:
+            # one Early constant per length, the geometric mean of ID/(gds L)
+            val = float(np.exp(np.mean(np.log(at[vds]["id"] / (at[vds]["gds"] * length)))))
+            extra[vds][length] = {"val": val, **caps[vds]}
+
+    fitted = tuple(drain_of(vds, vectors[vds], lengths, extra[vds]) for vds in drains)
+    model = ekv.Model(device, temp, fitted)
+    errors, data = {}, {}
+    for vds in drains:
+        errors[vds], data[vds] = errors_of(model, everything[vds], vds, ic_range)
+    return model, errors, data
 
 
 def check_bars(errors, bars, label):
     faults = []
-    for length, figures in errors.items():
-        if figures["gm"]["rms_pct"] > bars["gm_rms_pct"]:
-            faults.append(f"gm RMS error {figures['gm']['rms_pct']:.2f} % at L = {length} um")
-        if figures["gm"]["worst_pct"] > bars["gm_worst_pct"]:
-            faults.append(f"gm worst error {figures['gm']['worst_pct']:.2f} % at L = {length} um")
-        for name in CAPACITANCES:
-            if figures[name]["rms_pct"] > bars["cap_rms_pct"]:
-                faults.append(f"{name} RMS error {figures[name]['rms_pct']:.2f} % at L = {length} um")
+    for vds, table in errors.items():
+        for length, figures in table.items():
+            where = f"L = {length:g} um, VDS = {vds:g} V"
+            if figures["gm"]["rms_pct"] > bars["gm_rms_pct"]:
+                faults.append(f"gm RMS error {figures['gm']['rms_pct']:.2f} % at {where}")
+            if figures["gm"]["worst_pct"] > bars["gm_worst_pct"]:
+                faults.append(f"gm worst error {figures['gm']['worst_pct']:.2f} % at {where}")
+            for name in CAPACITANCES:
+                if figures[name]["rms_pct"] > bars["cap_rms_pct"]:
+                    faults.append(f"{name} RMS error {figures[name]['rms_pct']:.2f} % at {where}")
     if faults:
         raise FitError(f"{label}: the fit misses its bars: " + "; ".join(faults))
 
 
+def passive_ratios(config, values):
+    reference = values[REFERENCE]
+    ratios = {}
+    for corner in config["chosen"]:
+        settings = config["corner"][corner]
+        measured = values[(settings["res"], settings["cap"], float(settings["temp"]))]
+        ratios[corner] = {kind: measured[kind] / reference[kind] for kind in PASSIVES}
+    return ratios
+
+
 def fit_all(config, work, jobs):
-    plan = [(corner, device, sweeps_for(config, device, corner))
-            for corner in config["chosen"] for device in config["device"]]
-    flat = [sweep for _, _, sweeps in plan for sweep in sweeps]
+    drains, checks = config["drains_v"], config["checks_v"]
+    plan = [(corner, device, vds, sweeps_for(config, device, corner, vds))
+            for corner in config["chosen"] for device in config["device"] for vds in drains + checks]
+    cases = {REFERENCE} | {(config["corner"][corner]["res"], config["corner"][corner]["cap"],
+                            float(config["corner"][corner]["temp"])) for corner in config["chosen"]}
+    cases = sorted(cases, key=str)
+    flat = [sweep for _, _, _, sweeps in plan for sweep in sweeps] + [passive_for(config, *case) for case in cases]
     try:
         results = run_all(flat, work, jobs)
     except SweepError as error:
         raise FitError(str(error))
+    passives = dict(zip(cases, results[len(results) - len(cases):]))
 
-    fits, position = [], 0
-    for corner, device, sweeps in plan:
-        chunk = results[position:position + len(sweeps)]
+    chunks, position = {}, 0
+    for corner, device, vds, sweeps in plan:
+        chunks[corner, device, vds] = (results[position:position + len(sweeps)], sweeps)
         position += len(sweeps)
-        model, errors, data = fit_device(chunk, sweeps, config["ic_range"], config["id_floor"])
-        check_bars(errors, config["bars"], f"{device} at {corner}")
-        fits.append(DeviceFit(device, corner, model, errors, data, sweeps[0].vds, sweeps[0].w_um))
-    return fits
+
+    fits = []
+    for corner in config["chosen"]:
+        for device in config["device"]:
+            label = f"{device} at {corner}"
+            model, errors, data = fit_device({vds: chunks[corner, device, vds] for vds in drains},
+                                             config["ic_range"], config["id_floor"])
+            check_bars(errors, config["bars"], label)
+            found = {}
+            for vds in checks:
+                points = gathered(*chunks[corner, device, vds], config["id_floor"])
+                found[vds], _ = errors_of(model, points, vds, config["ic_range"])
+            check_bars(found, config["bars"], f"{label}, interpolated")
+            fits.append(DeviceFit(device, corner, model, errors, found, data, float(config["width_um"])))
+    return fits, passive_ratios(config, passives), passives
 
 
 def toml_value(value):
@@ -245,32 +381,71 @@ def toml_value(value):
     return repr(float(value))
 
 
-def model_text(corner, fits, config, source):
+def model_text(corner, fits, config, source, ratios):
     first = config["corner"][corner]
     lines = [f"# generated by thumbrule fit from {source} and the kit's models, do not edit",
              f'kit = {toml_value(config["kit"])}', f"corner = {toml_value(corner)}",
              f'process = {toml_value(first["process"])}', f'temp = {toml_value(first["temp"])}',
-             f'width_um = {toml_value(config["width_um"])}']
+             f'res = {toml_value(first["res"])}', f'cap = {toml_value(first["cap"])}',
+             f'width_um = {toml_value(config["width_um"])}',
+             "", "# passive values over those of the typical case at 27 C", "[passive]"]
+    lines += [f"{kind} = {ratios[corner][kind]:.6f}" for kind in PASSIVES]
     for fit in fits:
-        lines += ["", f"[{fit.device}]", f"vds = {toml_value(fit.vds)}",
-                  f"theta = {toml_value(fit.model.theta)}", f"e_crit = {toml_value(fit.model.e_crit)}"]
-        for entry in fit.model.lengths:
-            lines += ["", f"[[{fit.device}.length]]"]
-            lines += [f"{name} = {toml_value(value)}" for name, value in entry.as_dict().items()]
-            errors = fit.errors[round(entry.l_um, 4)]
-            lines += ["", f"[{fit.device}.length.error]"]
-            for name in ("gm", "gds") + CAPACITANCES:
-                lines += [f"{name}_rms_pct = {errors[name]['rms_pct']:.3f}", f"{name}_worst_pct = {errors[name]['worst_pct']:.3f}"]
+        lines += ["", f"[{fit.device}]"]
+        for drain in fit.model.drains:
+            lines += ["", f"[[{fit.device}.drain]]", f"vds = {toml_value(drain.vds)}",
+                      f"theta = {toml_value(drain.theta)}", f"e_crit = {toml_value(drain.e_crit)}"]
+            for entry in drain.lengths:
+                lines += ["", f"[[{fit.device}.drain.length]]"]
+                lines += [f"{name} = {toml_value(value)}" for name, value in entry.as_dict().items()]
+                errors = fit.errors[drain.vds][round(entry.l_um, 4)]
+                lines += ["", f"[{fit.device}.drain.length.error]"]
+                for name in ("gm", "gds") + CAPACITANCES:
+                    lines += [f"{name}_rms_pct = {errors[name]['rms_pct']:.3f}",
+                              f"{name}_worst_pct = {errors[name]['worst_pct']:.3f}"]
     return "\n".join(lines) + "\n"
 
 
-def load_model(path, device):
-    data = read_toml(path)
+def model_from(data, device, path):
     section = data.get(device)
-    if not isinstance(section, dict) or not section.get("length"):
+    if not isinstance(section, dict) or not isinstance(section.get("drain"), list) or not section["drain"]:
         raise FitError(f"{path} has no fitted {device}")
     try:
-        lengths = tuple(ekv.Length.from_dict(entry, f"{path}: a length of {device}") for entry in section["length"])
-        return ekv.Model(device, float(data["temp"]), float(section["theta"]), float(section["e_crit"]), lengths)
+        drains = []
+        for table in section["drain"]:
+            shared = {"vds": table["vds"], "theta": table["theta"], "e_crit": table["e_crit"]}
+            if not table.get("length"):
+                raise KeyError(f"the drain at {table['vds']} V has no length")
+            lengths = tuple(ekv.Length.from_dict({**entry, **shared}, f"{path}: a length of {device}")
+                            for entry in sorted(table["length"], key=lambda entry: entry["l_um"]))
+            drains.append(ekv.Drain(float(table["vds"]), float(table["theta"]), float(table["e_crit"]), lengths))
+        drains.sort(key=lambda drain: drain.vds)
+        if len({drain.vds for drain in drains}) != len(drains):
+            raise ValueError("two drains at one voltage")
+        return ekv.Model(device, float(data["temp"]), tuple(drains))
     except (KeyError, TypeError, ValueError) as error:
         raise FitError(f"{path}: {device} is incomplete ({error})")
+
+
+def load_model(path, device):
+    return model_from(read_toml(path), device, path)
+
+
+def load_corner(path):
+    data = read_toml(path)
+    name = data.get("corner")
+    if not isinstance(name, str):
+        raise FitError(f"{path} names no corner")
+
+    passive = data.get("passive")
+    if not isinstance(passive, dict):
+        raise FitError(f"{path} has no [passive] section")
+    if set(passive) != set(PASSIVES) or not all(positive(value) for value in passive.values()):
+        raise FitError(f"{path}: the [passive] section is garbled, it needs exactly "
+                       f"{', '.join(PASSIVES)} as positive ratios")
+
+    devices = [key for key, value in data.items() if isinstance(value, dict) and key != "passive"]
+    if not devices:
+        raise FitError(f"{path} holds no fitted device")
+    models = {device: model_from(data, device, path) for device in devices}
+    return Corner(name, models, {kind: float(passive[kind]) for kind in PASSIVES})

@@ -1,14 +1,14 @@
 from dataclasses import dataclass
 
 import numpy as np
-import sympy
 
 from . import mna
+from .errors import ThumbruleError
 
 DC = 1e-6
 
 
-class LoopError(Exception):
+class LoopError(ThumbruleError):
     pass
 
 
@@ -76,6 +76,7 @@ class Asymptotic:
 
 
 def asymptotic_gain(circuit, reference, source, detector, frequencies, models=None, values=None):
+    """Gain, asymptotic gain, direct transfer and loop gain of the asymptotic-gain model."""
     system = mna.build(circuit, models, values=values)
     open_g, gain, u, v = without_reference(system, reference)
     loop = loop_gain(circuit, reference, frequencies, models, values)
@@ -91,6 +92,8 @@ def asymptotic_gain(circuit, reference, source, detector, frequencies, models=No
 
 
 def symbolic_loop_gain(circuit, reference):
+    import sympy
+
     system = mna.build(circuit, symbolic=True)
     element = next(item for item in system.elements if item.name == reference)
     if mna.kind_of(element) != "G":
@@ -104,21 +107,23 @@ def symbolic_loop_gain(circuit, reference):
     return sympy.simplify(-gain * (v.T * response)[0, 0])
 
 
+def cut_system(circuit, wire, models=None, values=None):
+    element = circuit.element(wire)
+    if element.kind != "W":
+        raise LoopError(f"{wire} is not a wire (W) and can't be cut")
+    system = mna.build(circuit, models, values=values)
+    a, b = (system.node(node) for node in element.nodes)
+    if a is None or b is None:
+        raise LoopError(f"the wire {wire} touches ground and can't be cut")
+    return system, system.branches[wire], a, b
+
+
 def tian(circuit, wire, frequencies, models=None, values=None, check_sign=True):
     """Return ratio T at an ideal cut of a wire W a b, as a Tian probe sees it; positive at DC.
 
     The wire's first node a is the side the loop returns from, b the side it goes into.
     """
-    element = circuit.element(wire)
-    if element.kind != "W":
-        raise LoopError(f"{wire} is not a wire (W) and can't be cut")
-    return_side, forward_side = element.nodes
-    system = mna.build(circuit, models, values=values)
-    branch = system.branches[wire]
-    a, b = system.node(return_side), system.node(forward_side)
-    if a is None or b is None:
-        raise LoopError(f"the wire {wire} touches ground and can't be cut")
-
+    system, branch, a, b = cut_system(circuit, wire, models, values)
     result = []
     for s in np.concatenate([[DC], 2j * np.pi * np.asarray(frequencies, float)]):
         matrix = system.G + s * system.C
@@ -139,6 +144,44 @@ def tian(circuit, wire, frequencies, models=None, values=None, check_sign=True):
         raise LoopError(f"the return ratio at {wire} is negative at DC ({result[0].real:.4g}): "
                         "the loop is a positive feedback loop")
     return np.array(result[1:])
+
+
+def cut_poles(circuit, wire, models=None, values=None):
+    """Poles of the return ratio at a cut wire, with those of the closed loop.
+
+    With the two injections of tian(), 1/(1 + T) = v(b) + i(wire), so the poles of T are the
+    zeros of that sum. Its bordered pencil also holds every closed-loop pole once, which is
+    taken out again.
+    """
+    from . import locus
+
+    system, branch, a, b = cut_system(circuit, wire, models, values)
+    size = len(system.unknowns)
+    unit = np.eye(size)
+    big_g, big_c = locus.bordered(system.G, system.C, [-unit[branch], unit[a]], [unit[b], unit[branch]])
+    return locus.pencil_roots(big_g, big_c), locus.pencil_roots(system.G, system.C)
+
+
+def open_loop_poles(circuit, reference=None, wire=None, models=None, values=None):
+    """Right-half-plane poles of the opened loop and of the closed loop, in rad/s."""
+    from . import locus
+
+    if (reference is None) == (wire is None):
+        raise LoopError("open the loop either at a reference or at a wire")
+    if reference is not None:
+        opened = locus.loop_poles(circuit, reference, models, values)
+        closed = locus.closed_loop_poles(circuit, models, values)
+        scale = np.abs(np.concatenate([opened, closed])).max(initial=0.0)
+        return locus.right_half_plane(opened, scale), locus.right_half_plane(closed, scale)
+
+    both, closed = cut_poles(circuit, wire, models, values)
+    scale = np.abs(both).max(initial=0.0)
+    remaining = list(locus.right_half_plane(both, scale))
+    unstable = locus.right_half_plane(closed, scale)
+    for pole in unstable:
+        if remaining:
+            remaining.pop(int(np.argmin([abs(candidate - pole) for candidate in remaining])))
+    return np.array(remaining, complex), unstable
 
 
 @dataclass
@@ -179,3 +222,29 @@ def margins(frequencies, ratio):
     pm = min(margin for _, margin in crossings)
     return Margins(pm_deg=pm, ugf_hz=crossings[-1][0], gm_db=min(gain_margins) if gain_margins else float("inf"),
                    crossings=crossings)
+
+
+def loop_margins(circuit, frequencies, reference=None, wire=None, models=None, values=None):
+    """Margins of the loop opened at a reference or a wire, refused where the opened loop is unstable.
+
+    A Bode margin holds only for an opened loop without poles in the right half-plane. Where it
+    has some, the error names them and gives the closed loop's own count, which is what the
+    Nyquist criterion would decide.
+    """
+    from .locus import hertz
+
+    opened, closed = open_loop_poles(circuit, reference, wire, models, values)
+    where = f"at {reference}" if reference is not None else f"at the cut of {wire}"
+    if len(opened):
+        listed = ", ".join(hertz(pole) for pole in sorted(opened, key=abs))
+        verdict = ("is stable" if not len(closed) else
+                   f"has {len(closed)} pole{'s' if len(closed) > 1 else ''} in the right half-plane "
+                   f"({', '.join(hertz(pole) for pole in sorted(closed, key=abs))})")
+        raise LoopError(f"the loop opened {where} has {len(opened)} pole{'s' if len(opened) > 1 else ''} in the "
+                        f"right half-plane ({listed}), so a Bode phase margin does not apply; "
+                        f"the closed loop {verdict}")
+    if reference is not None:
+        ratio = -loop_gain(circuit, reference, frequencies, models, values)
+    else:
+        ratio = tian(circuit, wire, frequencies, models, values)
+    return margins(frequencies, ratio)

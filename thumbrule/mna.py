@@ -2,9 +2,9 @@ import re
 from dataclasses import dataclass, field
 
 import numpy as np
-import sympy
 
 from . import ekv
+from .errors import ThumbruleError
 
 GROUND = {"0", "gnd", "GND"}
 
@@ -12,11 +12,13 @@ GROUND = {"0", "gnd", "GND"}
 SUFFIXES = {"T": 1e12, "G": 1e9, "M": 1e6, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
             "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[TGMkmunpfa])?$")
+NAME = re.compile(r"(?<![\w.])[A-Za-z_]\w*")
 
 TERMINALS = {"R": 2, "C": 2, "G": 4, "E": 4, "V": 2, "I": 2, "W": 2, "M": 4}
+DEVICE_PARTS = {"gm": "G", "gmb": "G", "rds": "R", "cgs": "C", "cgd": "C", "cgb": "C"}
 
 
-class CircuitError(Exception):
+class CircuitError(ThumbruleError):
     pass
 
 
@@ -39,16 +41,46 @@ def source_amount(words, line, name):
     return words[0] if words else "0"
 
 
+def logical_lines(text):
+    """(first line number, text) with comments removed and '+' continuation lines joined."""
+    joined = []
+    for number_, raw in enumerate(text.splitlines(), 1):
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not joined:
+                raise CircuitError(f"line {number_}: a continuation line '+' has nothing to continue")
+            joined[-1][1] += " " + line[1:].strip()
+            continue
+        joined.append([number_, line])
+    return joined
+
+
+def param_pairs(text, line):
+    pairs = {}
+    for pair in re.sub(r"\s*=\s*", "=", text).split():
+        name, _, value = pair.partition("=")
+        if not name or not value:
+            raise CircuitError(f"line {line}: .param needs name=value, got {pair!r}")
+        pairs[name] = value
+    return pairs
+
+
 @dataclass
 class Element:
     name: str
     nodes: tuple
     value: object = None
     options: dict = field(default_factory=dict)
+    ratio: float = 1.0
 
     @property
     def kind(self):
         return self.name[0].upper()
+
+    def copy(self):
+        return Element(self.name, self.nodes, self.value, dict(self.options), self.ratio)
 
 
 @dataclass
@@ -60,22 +92,16 @@ class Circuit:
     @classmethod
     def parse(cls, text):
         elements, params, title = [], {}, ""
-        for number_, raw in enumerate(text.splitlines(), 1):
-            line = raw.split(";")[0].strip()
-            if not line or line.startswith("*"):
-                continue
+        for number_, line in logical_lines(text):
             words = line.split()
-            if words[0].lower() == ".title":
+            keyword = words[0].lower()
+            if keyword == ".title":
                 title = " ".join(words[1:])
                 continue
-            if words[0].lower() == ".param":
-                for pair in " ".join(words[1:]).replace(" = ", "=").split():
-                    name, _, value = pair.partition("=")
-                    if not value:
-                        raise CircuitError(f"line {number_}: .param needs name=value, got {pair!r}")
-                    params[name] = value
+            if keyword == ".param":
+                params.update(param_pairs(" ".join(words[1:]), number_))
                 continue
-            if words[0].lower() in (".end", ".ends"):
+            if keyword in (".end", ".ends"):
                 continue
             kind = words[0][0].upper()
             if kind not in TERMINALS:
@@ -111,8 +137,37 @@ class Circuit:
         raise CircuitError(f"there is no element {name}")
 
     def copy(self, **changes):
-        elements = [Element(element.name, element.nodes, element.value, dict(element.options)) for element in self.elements]
-        return Circuit(elements, {**self.params, **changes}, self.title)
+        return Circuit([element.copy() for element in self.elements], {**self.params, **changes}, self.title)
+
+    def at_corner(self, passives):
+        """Copy whose R and C elements with kind=NAME carry the corner's ratio of that passive."""
+        copied = self.copy()
+        for element in copied.elements:
+            kind = element.options.get("kind")
+            if kind is None:
+                continue
+            if element.kind not in "RC":
+                raise CircuitError(f"{element.name}: only R and C elements take kind=")
+            if kind not in passives:
+                raise CircuitError(f"{element.name}: the corner has no ratio for kind={kind} "
+                                   f"(it has {', '.join(sorted(passives)) or 'none'})")
+            element.ratio = float(passives[kind])
+        return copied
+
+    def depends_on(self, name):
+        """Names of the elements whose value changes with the parameter name."""
+        if name not in self.params:
+            raise CircuitError(f"{name} is not a parameter of the circuit (.param)")
+        return [element.name for element in self.elements
+                if element.value is not None and name in names_in(element.value, self.params)]
+
+
+def names_in(value, params, stack=()):
+    found = set()
+    for word in NAME.findall(str(value)):
+        if word in params and word not in stack:
+            found |= {word} | names_in(params[word], params, stack + (word,))
+    return found
 
 
 def resolve(value, params, symbolic, stack=()):
@@ -130,8 +185,13 @@ def resolve(value, params, symbolic, stack=()):
         if text not in params:
             raise CircuitError(f"parameter {text} is not defined")
         if symbolic:
+            import sympy
+
             return sympy.Symbol(text, positive=True)
         return resolve(params[text], params, symbolic, stack + (text,))
+
+    import sympy
+
     try:
         expression = sympy.sympify(text)
     except (sympy.SympifyError, SyntaxError, TypeError):
@@ -146,26 +206,27 @@ def expand_mos(element, models):
     if model_name not in models:
         raise CircuitError(f"{element.name}: no fitted model {model_name!r} was given")
     model = models[model_name]
+    sizes = {}
+    for key in ("id", "w", "l", "vds"):
+        if key not in element.options:
+            raise CircuitError(f"{element.name} needs id, w, l and vds ({key} is missing)")
+        sizes[key] = number(element.options[key])
+        if sizes[key] is None:
+            raise CircuitError(f"{element.name}: {key}={element.options[key]} is not a number")
+    i_d, w, l, vds = sizes["id"], sizes["w"], sizes["l"], sizes["vds"]
     try:
-        i_d = number(element.options["id"])
-        w = number(element.options["w"])
-        l = number(element.options["l"])
-    except KeyError as error:
-        raise CircuitError(f"{element.name} needs id, w and l ({error} is missing)")
-    if None in (i_d, w, l):
-        raise CircuitError(f"{element.name}: id, w and l must be numbers")
-    try:
-        gm = float(ekv.gm(model, i_d, w, l))
-        caps = {name: float(value) for name, value in ekv.capacitances(model, i_d, w, l).items()}
-        gds = float(ekv.gds(model, i_d, l))
+        gm = float(ekv.gm(model, i_d, w, l, vds))
+        gmb = float(ekv.gmb(model, i_d, w, l, vds))
+        gds = float(ekv.gds(model, i_d, l, vds))
+        caps = {name: float(value) for name, value in ekv.capacitances(model, i_d, w, l, vds).items()}
     except ekv.SizingError as error:
         raise CircuitError(f"{element.name}: {error}")
     d, g, s, b = element.nodes
     prefix = element.name + "."
     return [
         Element(prefix + "gm", (d, s, g, s), gm),
-        Element(prefix + "gmb", (d, s, b, s), (model.at(l).n - 1.0) * gm),
-        Element(prefix + "gds", (d, s), 1.0 / gds),
+        Element(prefix + "gmb", (d, s, b, s), gmb),
+        Element(prefix + "rds", (d, s), 1.0 / gds),
         Element(prefix + "cgs", (g, s), caps["cgs"]),
         Element(prefix + "cgd", (g, d), caps["cgd"]),
         Element(prefix + "cgb", (g, b), caps["cgb"]),
@@ -174,7 +235,7 @@ def expand_mos(element, models):
 
 def kind_of(element):
     if "." in element.name:
-        return {"gm": "G", "gmb": "G", "gds": "R", "cgs": "C", "cgd": "C", "cgb": "C"}[element.name.rsplit(".", 1)[1]]
+        return DEVICE_PARTS[element.name.rsplit(".", 1)[1]]
     return element.kind
 
 
@@ -187,6 +248,7 @@ class System:
     branches: dict
     elements: list
     values: dict
+    params: dict
 
     def node(self, name):
         if name in GROUND:
@@ -197,12 +259,24 @@ class System:
 
     def stamp_vector(self, plus, minus):
         size = len(self.unknowns)
-        vector = np.zeros(size) if isinstance(self.G, np.ndarray) else sympy.zeros(size, 1)
+        vector = np.zeros(size) if isinstance(self.G, np.ndarray) else _sympy_zeros(size, 1)
         for node, sign in ((plus, 1), (minus, -1)):
             index = self.node(node)
             if index is not None:
                 vector[index] += sign
         return vector
+
+    def element(self, name):
+        for element in self.elements:
+            if element.name == name:
+                return element
+        raise CircuitError(f"there is no element {name}")
+
+
+def _sympy_zeros(rows, columns):
+    import sympy
+
+    return sympy.zeros(rows, columns)
 
 
 def flatten(circuit, models=None):
@@ -250,9 +324,44 @@ def check_floating(elements):
         raise CircuitError(f"floating node {', '.join(floating)}: no DC path joins it to ground")
 
 
+def coefficient(kind, value, name, symbolic=False):
+    """What an element's value puts into the matrices: a conductance for R, the value otherwise."""
+    if kind == "R":
+        if not symbolic and value == 0:
+            raise CircuitError(f"{name} is a zero-ohm resistor: use a wire (W)")
+        return 1 / value
+    return value
+
+
+def stamp(G, C, kind, positions, branch, amount):
+    a, b, c, d = (tuple(positions) + (None, None))[:4]
+
+    def add(matrix, row, column, value):
+        if row is not None and column is not None:
+            matrix[row, column] += value
+
+    if kind in "RC":
+        matrix = G if kind == "R" else C
+        for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
+            add(matrix, row, column, sign * amount)
+    elif kind == "G":
+        for row, column, sign in ((a, c, 1), (a, d, -1), (b, c, -1), (b, d, 1)):
+            add(G, row, column, sign * amount)
+    elif kind in "VWE":
+        add(G, a, branch, 1)
+        add(G, b, branch, -1)
+        add(G, branch, a, 1)
+        add(G, branch, b, -1)
+        if kind == "E":
+            add(G, branch, c, -amount)
+            add(G, branch, d, amount)
+
+
 def build(circuit, models=None, symbolic=False, values=None):
     params = {**circuit.params, **(values or {})}
     elements = flatten(circuit, models)
+    if not elements:
+        raise CircuitError("the circuit is empty: it has no elements")
     check_floating(elements)
 
     nodes = []
@@ -262,53 +371,65 @@ def build(circuit, models=None, symbolic=False, values=None):
         for node in used:
             if node not in GROUND and node not in nodes:
                 nodes.append(node)
+    if not nodes:
+        raise CircuitError("the circuit is empty: every element lies between ground nodes")
     branches = [element.name for element in elements if kind_of(element) in "VWE"]
     unknowns = nodes + [f"i({name})" for name in branches]
     index = {name: position for position, name in enumerate(nodes)}
     branch_index = {name: len(nodes) + position for position, name in enumerate(branches)}
     size = len(unknowns)
-    zeros = (lambda: sympy.zeros(size, size)) if symbolic else (lambda: np.zeros((size, size)))
-    G, C = zeros(), zeros()
+    G, C = ((_sympy_zeros(size, size), _sympy_zeros(size, size)) if symbolic
+            else (np.zeros((size, size)), np.zeros((size, size))))
 
-    resolved = {}
+    amounts = {}
     for element in elements:
         kind = kind_of(element)
         value = None
         if kind in "RCGE":
-            value = resolve(element.value, params, symbolic)
+            value = resolve(element.value, params, symbolic) * element.ratio
             if not symbolic and not np.isfinite(value):
                 raise CircuitError(f"{element.name} has no finite value")
-        resolved[element.name] = value
-        a, b = (index.get(node) for node in element.nodes[:2])
+        amounts[element.name] = value
+        positions = [index.get(node) for node in element.nodes]
+        amount = coefficient(kind, value, element.name, symbolic) if value is not None else 0
+        stamp(G, C, kind, positions, branch_index.get(element.name), amount)
+    return System(G, C, unknowns, index, branch_index, elements, amounts, params)
 
-        def add(matrix, row, column, amount):
-            if row is not None and column is not None:
-                matrix[row, column] += amount
 
-        if kind == "R":
-            if not symbolic and value == 0:
-                raise CircuitError(f"{element.name} is a zero-ohm resistor: use a wire (W)")
-            conductance = 1 / value
-            for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-                add(G, row, column, sign * conductance)
-        elif kind == "C":
-            for row, column, sign in ((a, a, 1), (b, b, 1), (a, b, -1), (b, a, -1)):
-                add(C, row, column, sign * value)
-        elif kind == "G":
-            c, d = (index.get(node) for node in element.nodes[2:])
-            for row, column, sign in ((a, c, 1), (a, d, -1), (b, c, -1), (b, d, 1)):
-                add(G, row, column, sign * value)
-        elif kind in "VWE":
-            k = branch_index[element.name]
-            add(G, a, k, 1)
-            add(G, b, k, -1)
-            add(G, k, a, 1)
-            add(G, k, b, -1)
-            if kind == "E":
-                c, d = (index.get(node) for node in element.nodes[2:])
-                add(G, k, c, -value)
-                add(G, k, d, value)
-    return System(G, C, unknowns, index, branch_index, elements, resolved)
+def stepped(circuit, name, values, models=None):
+    """The system at values[0] and its G and C stacked over every value of the parameter name."""
+    values = np.asarray(values, float)
+    if len(values) == 0:
+        raise CircuitError(f"no values were given for {name}")
+    system = build(circuit, models, values={name: values[0]})
+    moving = set(circuit.depends_on(name))
+    if not moving:
+        raise CircuitError(f"the parameter {name} sets no element of the circuit")
+    shape = (len(values),) + system.G.shape
+    G, C = system.G[None], system.C[None]
+    for element in system.elements:
+        if element.name not in moving:
+            continue
+        kind = kind_of(element)
+        amounts = []
+        for value in values:
+            amount = resolve(element.value, {**system.params, name: value}, False) * element.ratio
+            if not np.isfinite(amount):
+                raise CircuitError(f"{element.name} has no finite value at {name} = {value:g}")
+            amounts.append(coefficient(kind, amount, element.name))
+        change = (np.array(amounts) - amounts[0])[:, None, None]
+        positions = [system.index.get(node) for node in element.nodes]
+        branch = system.branches.get(element.name)
+        pattern_g, pattern_c = np.zeros_like(system.G), np.zeros_like(system.C)
+        stamp(pattern_g, pattern_c, kind, positions, branch, 1.0)
+        offset_g, offset_c = np.zeros_like(system.G), np.zeros_like(system.C)
+        stamp(offset_g, offset_c, kind, positions, branch, 0.0)
+        if np.any(pattern_g != offset_g):
+            G = G + change * (pattern_g - offset_g)
+        if np.any(pattern_c != offset_c):
+            C = C + change * (pattern_c - offset_c)
+    # a matrix that no step changes stays one matrix, seen once per step
+    return system, np.broadcast_to(G, shape), np.broadcast_to(C, shape)
 
 
 def excitation(system, source, amount=1.0):
@@ -329,14 +450,6 @@ def excitation(system, source, amount=1.0):
     else:
         raise CircuitError(f"{source} is not an independent source")
     return vector
-
-
-def solve(system, s, vector):
-    matrix = system.G + s * system.C
-    try:
-        return np.linalg.solve(matrix, vector)
-    except np.linalg.LinAlgError:
-        raise CircuitError(f"the circuit has no unique solution at s = {s}")
 
 
 def voltage(system, solution, detector):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from .errors import ThumbruleError
+
 KITS = {
     "ihp-sg13g2": {
         "sg13_hv_nmos": ("cornerMOShv.lib", +1),
@@ -18,9 +20,12 @@ KITS = {
 
 FIELDS = ("vgs", "id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb")
 FREQUENCY = 1e6
+PASSIVES = {"rhigh": "resistor", "rsil": "resistor", "rppd": "resistor", "cap_cmim": "capacitor"}
+CASES = ("typ", "wcs", "bcs")
+RESISTOR_FREQUENCY = 1e3
 
 
-class SweepError(Exception):
+class SweepError(ThumbruleError):
     pass
 
 
@@ -37,7 +42,7 @@ class Sweep:
 
     @property
     def name(self):
-        return f"{self.device}_{self.process}_{self.temp:g}C_l{self.l_um:g}"
+        return f"{self.device}_{self.process}_{self.temp:g}C_l{self.l_um:g}_vds{self.vds:g}"
 
 
 def kit_root(kit):
@@ -134,24 +139,113 @@ def parse(text, sweep):
     return {field: table[:, column] for column, field in enumerate(FIELDS)}
 
 
-def run(sweep, folder):
-    root = kit_root(sweep.kit)
+@dataclass(frozen=True)
+class Passive:
+    kit: str
+    res: str
+    cap: str
+    temp: float
+    geometry: tuple
+
+    @property
+    def name(self):
+        return f"passive_res_{self.res}_cap_{self.cap}_{self.temp:g}C"
+
+
+def passive_deck(passive):
+    kit_root(passive.kit)
+    for case in (passive.res, passive.cap):
+        if case not in CASES:
+            raise SweepError(f"unknown passive case {case!r}: the kit has {', '.join(CASES)}")
+    lines = [
+        f"{passive.name}",
+        f".lib cornerRES.lib res_{passive.res}",
+        f".lib cornerCAP.lib cap_{passive.cap}",
+        f".temp {passive.temp:g}",
+    ]
+    for kind, w_um, l_um in passive.geometry:
+        bulk = " 0" if PASSIVES[kind] == "resistor" else ""
+        lines += [f"V{kind} {kind} 0 dc 0 ac 1", f"X{kind} {kind} 0{bulk} {kind} w={w_um:g}u l={l_um:g}u"]
+    lines += [".control", "set noaskquit", "set num_threads=1"]
+
+    # resistors from the small-signal current at zero bias, capacitors from the reactive current
+    for kind, frequency in (("resistor", RESISTOR_FREQUENCY), ("capacitor", FREQUENCY)):
+        chosen = [name for name, _, _ in passive.geometry if PASSIVES[name] == kind]
+        if not chosen:
+            continue
+        lines.append(f"ac lin 1 {frequency:g} {frequency:g}")
+        for name in chosen:
+            if kind == "resistor":
+                lines.append(f"let value = 1/abs(real(i(v{name})))")
+            else:
+                lines.append(f"let value = abs(imag(i(v{name})))/{2 * np.pi * frequency:.10g}")
+            lines.append(f"echo passive {name} $&value")
+    lines += ["echo passive finished", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_passive(text, passive):
+    values = {}
+    finished = False
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words or words[0] != "passive":
+            continue
+        if words[1:] == ["finished"]:
+            finished = True
+            continue
+        if len(words) != 3 or words[1] not in PASSIVES:
+            raise SweepError(f"{passive.name}: line {number} is garbled: {line!r}")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise SweepError(f"{passive.name}: line {number} is garbled: {line!r}")
+        if not np.isfinite(value) or value <= 0:
+            raise SweepError(f"{passive.name}: {words[1]} = {words[2]} is not a positive value")
+        values[words[1]] = value
+    if not finished:
+        raise SweepError(f"{passive.name}: the run did not finish (output truncated)")
+    missing = [kind for kind, _, _ in passive.geometry if kind not in values]
+    if missing:
+        raise SweepError(f"{passive.name}: no value for {', '.join(missing)}")
+    return values
+
+
+def run_deck(kit, name, text, folder):
+    root = kit_root(kit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(root / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "sweep.sp").write_text(deck(sweep))
-    environment = dict(os.environ, PDK=sweep.kit, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
-    with open(folder / "sweep.out", "w") as output:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=environment,
-                                stdout=output, stderr=subprocess.STDOUT)
-    text = (folder / "sweep.out").read_text(errors="replace")
+    (folder / "deck.sp").write_text(text)
+    environment = dict(os.environ, PDK=kit, PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1", OMP_WAIT_POLICY="passive")
+    with open(folder / "deck.out", "w") as output:
+        try:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                                    stdout=output, stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise SweepError(f"{name}: ngspice is not installed or not on PATH")
+    text = (folder / "deck.out").read_text(errors="replace")
     if result.returncode != 0:
-        raise SweepError(f"{sweep.name}: ngspice exited with {result.returncode}, see {folder}/sweep.out")
-    return parse(text, sweep)
+        raise SweepError(f"{name}: ngspice exited with {result.returncode}, see {folder}/deck.out")
+    return text
 
 
-def run_all(sweeps, folder, jobs):
+def run(item, folder):
+    if isinstance(item, Passive):
+        return parse_passive(run_deck(item.kit, item.name, passive_deck(item), folder), item)
+    return parse(run_deck(item.kit, item.name, deck(item), folder), item)
+
+
+def run_all(items, folder, jobs):
     folder = Path(folder)
+    names = [item.name for item in items]
+    if len(set(names)) != len(names):
+        raise SweepError("two runs share a run folder")
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = [pool.submit(run, sweep, folder / sweep.name) for sweep in sweeps]
-        return [future.result() for future in futures]
+        futures = [pool.submit(run, item, folder / item.name) for item in items]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise

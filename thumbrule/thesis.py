@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import locus, loop, mna
+from .errors import ThumbruleError
 
 # figure 7-3 of the thesis, redrawn from its description: the loop-gain reference G1 is the input
 # pair, G2 the class-AB stage and G3 the BUK follower, whose drain is at AC ground
@@ -27,7 +28,7 @@ C_indiff fb 0 C_indiff
 REFERENCE = "G1"
 
 
-class ThesisError(Exception):
+class ThesisError(ThumbruleError):
     pass
 
 
@@ -37,16 +38,13 @@ def read_params(path):
         text = path.read_text()
     except OSError as error:
         raise ThesisError(f"cannot read {path}: {error}")
-    params = {}
-    for line in text.splitlines():
-        words = line.strip()
-        if words.startswith(".param"):
-            for pair in words.split()[1:]:
-                name, _, value = pair.partition("=")
-                params[name] = value
-        elif words.startswith("+"):
-            name, _, value = words[1:].partition("=")
-            params[name.strip()] = value.strip()
+    # the BUK block of the thesis is the continuation of a .param line
+    if text.lstrip().startswith("+"):
+        text = ".param\n" + text
+    try:
+        params = mna.Circuit.parse(text).params
+    except mna.CircuitError as error:
+        raise ThesisError(f"{path}: {error}")
     if not params:
         raise ThesisError(f"{path} holds no parameter lines")
     return params
@@ -54,7 +52,11 @@ def read_params(path):
 
 def read_table(path):
     rows, loop_dc = [], None
-    for line in Path(path).read_text().splitlines():
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise ThesisError(f"cannot read {path}: {error}")
+    for line in text.splitlines():
         fields = line.split("\t")
         if re.match(r"^[PZ]_\d+$", fields[0]):
             rows.append((fields[0], complex(float(fields[1]), float(fields[2]))))

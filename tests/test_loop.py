@@ -405,11 +405,14 @@ def test_locus_writes_under_build_by_default(tmp_path, monkeypatch):
 
 # corners
 
-def test_unknown_corner_is_refused(capsys):
+@pytest.mark.parametrize("command", [["loop", "--cut", "W_fba"], ["locus", "--step", "gain=1:2:3"], ["explain"]])
+def test_unknown_corner_is_refused(tmp_path, capsys, command):
     from thumbrule import cli
 
-    assert cli.main(["loop", str(CASES / "two_loop_sense_hides.cir"), "--cut", "W_fba", "--corner", "nosuch"]) == 1
-    assert "nosuch" in capsys.readouterr().err
+    netlist = CASES / ("locus_ringing.cir" if command[0] == "locus" else "two_loop_sense_hides.cir")
+    arguments = [command[0], str(netlist), *command[1:], "--corner", "nosuch", "--models", str(tmp_path)]
+    assert cli.main(arguments) == 1
+    assert f"cannot read {tmp_path / 'nosuch.toml'}" in capsys.readouterr().err
 
 
 def test_corner_gives_the_mos_elements_their_model(tmp_path, capsys):

@@ -41,22 +41,42 @@ A plain ngspice run of the bare device at tt (`tests/cases/pass_bare.sp`, drain 
 
 ## Device fit
 
-The tool is the Python package `thumbrule` (`pip install -e .`, command `thumbrule`). Its first step, `thumbrule fit` (or `make fit`), sweeps the kit's sg13_hv_nmos and sg13_hv_pmos in ngspice at the corners tt, ss, ff, sf and fs at 27 C, ss_cold (ss, -40 C) and ff_hot (ff, 125 C), at L of 0.45, 1, 2 and 5 um. It fits the EKV model of the reference thesis (appendix A) to gm and the gate capacitances and writes one parameter file per corner, `models/CORNER.toml`, and the fit report `doc/device_fit.md` with its plots. The sweep settings and the bars on the fit error are in `models/fit.toml`. The generated files are committed and say so in their first line.
+The tool is the Python package `thumbrule` (`pip install -e .`, command `thumbrule`). Its first step, `make fit` (`thumbrule fit` writes under `build/` unless told otherwise), sweeps the kit's sg13_hv_nmos and sg13_hv_pmos in ngspice at the corners tt, ss, ff, sf and fs at 27 C, ss_cold (ss, -40 C) and ff_hot (ff, 125 C), at L of 0.45, 1, 2 and 5 um and at drain voltages of 0.6, 1.2, 1.8, 2.4 and 3.0 V. It fits the EKV model of the reference thesis (appendix A) to gm and the gate capacitances per length and drain voltage, interpolates between them, and refuses a length or a drain voltage outside the fitted ones. The interpolated model is checked against fresh sweeps at eight drain voltages between the swept ones, held to the same bars. The fit also measures rhigh, rsil, rppd and cap_cmim at each corner's resistor and capacitor case (typ, and wcs at ss_cold, bcs at ff_hot) and temperature, and writes their ratios to the typical value at 27 C into the corner's file. It writes one parameter file per corner, `models/CORNER.toml`, and the fit report `doc/device_fit.md` with its plots. The sweep settings and the bars on the fit error are in `models/fit.toml`. The generated files are committed and say so in their first line.
 
-| figure | bar | worst over the corners |
+| figure | bar | worst over corners, lengths and drain voltages |
 |---|---|---|
-| gm, RMS error | 8 % | 6.1 % (sg13_hv_nmos, ss_cold, L = 5 um) |
-| gm, worst error | 15 % | 9.8 % (the same) |
-| Cgs, Cgd, Cgb, RMS error | 6 % | 4.7 % (Cgd of sg13_hv_pmos, ff_hot, L = 0.45 um) |
-| gds, RMS error | none | 78 % (sg13_hv_nmos, ss_cold, L = 0.45 um) |
+| gm, RMS error | 8 % | 6.2 % (sg13_hv_nmos, ss_cold, L = 5 um, 0.6 V) |
+| gm, worst error | 15 % | 12.5 % (sg13_hv_pmos, ff_hot, L = 5 um, 0.6 V) |
+| Cgs, Cgd, Cgb, RMS error | 6 % | 4.0 % (Cgd of sg13_hv_nmos, ff_hot, L = 5 um, 0.9 V, interpolated) |
+| gds, RMS error | none | 235 % (sg13_hv_pmos, ff_hot, L = 5 um, 0.6 V) |
 
-The figures are from `thumbrule fit models/fit.toml --jobs 2` on 2 cores on 2026-12-23, which took 14 s. A single Early constant per length cannot follow gds over the current range, so gds is reported and not barred, and every figure that rests on gds must come from simulation.
+| passive | ss_cold | ff_hot |
+|---|---|---|
+| rhigh (1 by 100 um, 148 kohm at tt) | 1.454 | 0.596 |
+| rsil | 0.901 | 1.129 |
+| rppd | 1.089 | 0.918 |
+| cap_cmim | 1.099 | 0.901 |
 
-A width is split into fingers of at most 10 um (`thumbrule.ekv.size`), and a wider finger is refused.
+The figures are from `thumbrule fit models/fit.toml --jobs 4 --models models --report doc/device_fit.md` on 8 cores on 2026-12-23, which took 145 s for 728 sweeps and 3 passive runs. A single Early constant per length cannot follow gds over the current range, so gds is reported and not barred, and every figure that rests on gds must come from simulation. The model is fitted for inversion coefficients from 0.01 to 100 and is not valid above that at low drain voltage (gm 35 % high at IC 237 and 0.65 V), which it does not refuse yet.
+
+`thumbrule width` gives the width for a stated gm at a stated drain current, length and drain voltage (the gm/ID question), within 1 to 3 % of a plain ngspice run of the sized device at three points. A width is split into fingers of at most 10 um, the limit that `thumbrule/kit.toml` holds for the tool, the schematic step and the layout script, and a wider finger is refused.
 
 ## Loop analysis
 
-`thumbrule loop`, `thumbrule locus` and `thumbrule explain` read a small-signal netlist and give the asymptotic-gain loop gain through a controlled source or the return ratio at a cut wire with its phase margin and unity-gain frequency, the closed-loop poles stepped over a parameter, and every pole and zero with the elements that set it. `thumbrule thesis` rebuilds the circuit of figure 7-3 of the reference thesis and prints its poles beside table 7-2. The loop analysis reference (`doc/loop_analysis.md`) describes the netlist, the methods and the comparison with the thesis. A 200-step root locus of a 30-node circuit ran 2.9 times faster in the tool than the same sweep of ngspice pole-zero analyses, with the poles agreeing to 2e-8 (`python3 benchmarks/locus_vs_ngspice.py` on 2 cores, 2026-12-23, recorded in `doc/loop_benchmark.md`).
+The netlist commands read a small-signal netlist in the tool's SPICE-like syntax, optionally with the devices and passives of one corner (`--corner tt` reads `models/tt.toml`). Normal commands write only under `build/`.
+
+| command | result |
+|---|---|
+| `thumbrule loop` | phase margin and unity-gain frequency of the asymptotic-gain loop gain through a controlled source (`--reference`) or of the return ratio at a cut wire (`--cut`), refused where the opened loop has a pole in the right half-plane |
+| `thumbrule gain` | gain, asymptotic gain, loop gain, servo function and direct transfer over frequency |
+| `thumbrule locus` | closed-loop poles stepped over a parameter, plotted into `build/locus.png`, refused at any closed-loop pole in the right half-plane |
+| `thumbrule explain` | every pole and zero with the elements that set it |
+| `thumbrule width` | the width for a stated gm at a stated drain current, length and drain voltage, from the fit |
+| `thumbrule thesis` | the circuit of figure 7-3 of the reference thesis, its poles beside table 7-2 |
+
+The loop analysis reference (`doc/loop_analysis.md`) describes the netlist, the methods and the comparison with the thesis. `make plots` writes the committed thesis plots in `doc/thesis/`.
+
+The root-locus benchmark (`doc/loop_benchmark.md`) steps a 30-node circuit over 200 values and sets the tool against one ngspice process that runs the same 200 `alter` and `pz` steps. On the code of 282c488, on 2 cores, the computation alone (`locus.sweep` after the imports) took a median of 28 to 46 ms against 384 to 516 ms for the ngspice process, 9.9 to 13.5 times faster, and the whole `thumbrule locus` command with its plot took 1.84 to 2.07 times the ngspice process's wall time, in four runs of `python3 benchmarks/locus_vs_ngspice.py` on 2026-12-23. The project's aim is at least 10 times and at most 2 times. Before the change the two figures were 2.1 to 3.3 times and 5.5 to 6.0 times.
 
 ## Rules for the parts not yet built
 

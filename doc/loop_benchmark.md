@@ -69,12 +69,18 @@ Against the aim for 200 steps, the computation was about 3 times faster than ngs
 
 ## Results
 
-Every row is one run of the script, pinned with `taskset -c 0,1`, with the seven-run medians it prints. The first two rows ran the present script on the code of fec50e5 on 2026-12-23, with a temporary `locus.sweep` in the clone that stepped `locus.step` over copies of the circuit, as the committed command does. In both runs every pole agreed with ngspice's to 1.92e-8 of its magnitude or better, the largest difference being at step 1 (gmp = 30.9 uS). Rows for the code after the change are added from the script's output with their commit and date.
+Every row is one run of the script, pinned with `taskset -c 0,1`, with the seven-run medians it prints. The first two rows ran the present script on the code of fec50e5 on 2026-12-23, with a temporary `locus.sweep` in the clone that stepped `locus.step` over copies of the circuit, as the committed command does. In both runs every pole agreed with ngspice's to 1.92e-8 of its magnitude or better, the largest difference being at step 1 (gmp = 30.9 uS). The other rows ran the script on the code of 282c488 on 2026-12-23 between 07:21 and 07:27 UTC, with no other job on the machine, and in each of them every pole agreed with ngspice's to 8.5e-8 or better (worst at step 8, gmp = 37.9 uS).
 
 | code | .spiceinit | thumbrule locus | ngspice | locus.sweep | ngspice / locus.sweep | thumbrule locus / ngspice |
 |---|---|---|---|---|---|---|
 | fec50e5, stand-in | empty | 2545 ms | 436 ms | 205 ms | 2.13 | 5.83 |
 | fec50e5, stand-in | the kit's | 2370 ms | 397 ms | 145 ms | 2.74 | 5.96 |
+| 282c488 | empty | 726 ms | 394 ms | 39.9 ms | 9.87 | 1.84 |
+| 282c488 | empty | 739 ms | 385 ms | 28.4 ms | 13.53 | 1.92 |
+| 282c488 | empty | 734 ms | 384 ms | 37.7 ms | 10.21 | 1.91 |
+| 282c488 | the kit's | 1070 ms | 516 ms | 45.8 ms | 11.27 | 2.07 |
+
+On the code of 282c488 the computation ran 10 to 14 times faster than ngspice in three of the four runs and 9.9 times in the fourth, and the whole command took 1.84 to 2.07 times ngspice's wall time, so both aims are met in the median run and missed by a few percent in one run each. The computation went from 145 to 205 ms down to 28 to 46 ms, and the whole command from 2.4 to 3.0 s down to 0.73 to 1.07 s. Of the computation's time, about two thirds is the batched eigenvalue solve of 200 matrices of 28 by 28. Of the command's time, about 0.35 s is the import of matplotlib and 0.1 s the plot. The spread between runs of the same code (28 to 46 ms for the computation) is that of the machine, which other sessions share.
 
 ## ngspice pole-zero analysis
 

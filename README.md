@@ -101,4 +101,4 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (PDK=ihp-sg13g2). The flow uses ngspice,
 
 ## Run time
 
-`make check` from a clean clone, on 2 cores (`taskset -c 0,1`) with an empty HOME, took 24 s of wall time on 2026-12-23 (76 tests, then signoff on the pass stage). It will grow with the regulator's benches.
+`.ci/run` from a clean clone, on 2 cores (`taskset -c 0,1`) with an empty HOME and the Python packages already installed, took 77 s of wall time on 2026-12-23 (202 tests and one listed miss in 43 s, then signoff on the pass stage). The device fit is not part of it; `make fit` took 145 s with 4 jobs. The run will grow with the regulator's benches.

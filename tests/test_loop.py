@@ -473,3 +473,140 @@ def test_parameter_lines_continue_with_a_plus():
     assert circuit.element("R2").options == {"kind": "rhigh"}
     with pytest.raises(mna.CircuitError, match="nothing to continue"):
         mna.Circuit.parse("+ a=1\n")
+
+
+# inductor
+
+def quadratic_roots(a, b, c):
+    # the second root from c/q keeps its precision where the two lie decades apart
+    q = -(b + np.sqrt(complex(b * b - 4 * a * c))) / 2
+    return np.array([q / a, c / q])
+
+
+def by_imaginary_part(roots):
+    # the two roots of a pair have real parts that differ in rounding only, so sort_complex may swap them
+    return np.array(sorted(np.asarray(roots, complex), key=lambda root: (root.imag, root.real)))
+
+
+def relative_error(found, expected):
+    found, expected = by_imaginary_part(found), by_imaginary_part(expected)
+    return np.max(np.abs(found - expected) / np.abs(expected))
+
+
+@pytest.mark.parametrize("resistance", [50.0, 1e3, 10e-3])
+def test_poles_of_a_series_rlc_by_hand(resistance):
+    circuit = case("inductor_series_rlc.cir").copy(res=resistance)
+    poles = locus.closed_loop_poles(circuit)
+    # L C s^2 + R C s + 1 = 0
+    assert relative_error(poles, quadratic_roots(10e-9 * 1e-12, resistance * 1e-12, 1.0)) < 1e-9
+
+
+def test_poles_of_a_loaded_tank_by_hand():
+    poles = by_imaginary_part(locus.closed_loop_poles(case("inductor_tank.cir")))
+    # s^2 + s/(R C) + 1/(L C) = 0
+    assert len(poles) == 2 and poles[0].imag < 0 < poles[1].imag
+    assert relative_error(poles, quadratic_roots(1.0, 1 / (100 * 1e-9), 1 / (1e-6 * 1e-9))) < 1e-9
+
+
+@pytest.mark.parametrize("value, factor", [("ind", 1), ("{2*ind}", 2)])
+def test_stepped_inductor_agrees_with_single_builds(value, factor):
+    text = (CASES / "inductor_series_rlc.cir").read_text().replace("L1 a b ind", f"L1 a b {value}")
+    circuit = mna.Circuit.parse(text)
+    values = np.geomspace(1e-9, 100e-9, 7)
+    system, G, C = mna.stepped(circuit, "ind", values)
+    branch = system.branches["L1"]
+    henries = factor * values
+    assert C[:, branch, branch] == pytest.approx(-henries, rel=1e-15)
+    assert np.all(G == G[0])
+    for poles, step, henry in zip(locus.sweep(circuit, "ind", values), values, henries):
+        single = locus.closed_loop_poles(circuit, values={"ind": step})
+        assert relative_error(poles, single) < 1e-9
+        assert relative_error(single, quadratic_roots(henry * 1e-12, 50 * 1e-12, 1.0)) < 1e-9
+
+
+def test_inductor_without_a_value_is_refused():
+    with pytest.raises(mna.CircuitError, match="line 2: L1 has no value"):
+        mna.Circuit.parse("R1 a 0 1k\nL1 a 0\n")
+    with pytest.raises(mna.CircuitError, match="L1 is a zero-henry inductor: use a wire"):
+        mna.build(mna.Circuit.parse("R1 a 0 1k\nL1 a 0 0\n"))
+    with pytest.raises(mna.CircuitError, match="L1 is a zero-henry inductor: use a wire"):
+        mna.stepped(case("inductor_series_rlc.cir"), "ind", [10e-9, 0.0])
+    with pytest.raises(mna.CircuitError, match="L1: only R and C elements take kind="):
+        mna.Circuit.parse("R1 a 0 1k\nL1 a 0 1u kind=rhigh\n").at_corner({"rhigh": 1.1})
+
+
+def test_node_joined_only_through_an_inductor_is_not_floating():
+    system = mna.build(mna.Circuit.parse("V1 in 0 1\nR1 in a 1k\nC1 a b 1p\nL1 b 0 1u\n"))
+    assert system.unknowns == ["in", "a", "b", "i(V1)", "i(L1)"]
+    with pytest.raises(mna.CircuitError, match="floating node b"):
+        mna.build(mna.Circuit.parse("V1 in 0 1\nR1 in a 1k\nC1 a b 1p\nC2 b 0 1u\n"))
+
+
+def test_inductor_in_the_symbolic_matrices_the_netlist_and_as_a_source():
+    import sympy
+
+    circuit = case("inductor_series_rlc.cir")
+    system = mna.build(circuit, symbolic=True)
+    branch = system.branches["L1"]
+    assert sympy.simplify(system.C[branch, branch] + sympy.Symbol("ind", positive=True)) == 0
+    assert [system.G[branch, system.index[node]] for node in ("a", "b")] == [1, -1]
+    assert mna.kind_of(circuit.element("L1")) == "L"
+    assert "\nL1 a b 1e-08\n" in mna.spice(circuit)
+    with pytest.raises(mna.CircuitError, match="L1 is not an independent source"):
+        mna.excitation(mna.build(circuit), "L1")
+
+
+def test_series_rlc_against_ngspice(tmp_path):
+    circuit = case("inductor_series_rlc.cir")
+    frequency = 1.5e9
+    deck = mna.spice(circuit) + f".control\nset num_threads=1\nac lin 1 {frequency:g} {frequency:g}\nprint v(b)\n.endc\n.end\n"
+    (tmp_path / "rlc.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "rlc.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = re.search(r"v\(b\) = ([-+\deE.]+),\s*([-+\deE.]+)", result.stdout)
+    assert found, result.stdout
+    spice_value = complex(float(found.group(1)), float(found.group(2)))
+    tool_value = loop.transfer(mna.build(circuit), "V1", "b", 2j * math.pi * frequency)
+    assert abs(tool_value / spice_value - 1) < 1e-6
+
+
+# batched frequency solves
+
+def loop_gain_per_frequency(circuit, reference, frequencies):
+    system = mna.build(circuit)
+    open_g, gain, u, v = loop.without_reference(system, reference)
+    return np.array([-gain * (v @ np.linalg.solve(open_g + s * system.C, u)) for s in 2j * np.pi * frequencies])
+
+
+def tian_per_frequency(circuit, wire, frequencies):
+    system, branch, a, b = loop.cut_system(circuit, wire)
+    result = []
+    for s in 2j * np.pi * frequencies:
+        matrix = system.G + s * system.C
+        voltage = np.zeros(len(system.unknowns), complex)
+        voltage[branch] = -1.0
+        first = np.linalg.solve(matrix, voltage)
+        current = np.zeros(len(system.unknowns), complex)
+        current[a] = 1.0
+        into_forward = np.linalg.solve(matrix, current)[branch]
+        tv = -first[a] / first[b]
+        result.append((tv * (1.0 - into_forward) - into_forward) / (1.0 + into_forward + tv * into_forward))
+    return np.array(result)
+
+
+def test_batched_loop_gain_and_return_ratio_match_a_solve_per_frequency():
+    assert relative_error(loop.loop_gain(miller(), "G1", FREQUENCIES),
+                          loop_gain_per_frequency(miller(), "G1", FREQUENCIES)) < 1e-12
+    assert relative_error(loop.tian(miller("W_fb"), "W_fb", FREQUENCIES),
+                          tian_per_frequency(miller("W_fb"), "W_fb", FREQUENCIES)) < 1e-12
+
+
+def test_singular_point_of_the_batch_is_refused_by_name():
+    # a lossless tank of 1 H and 1 F resonates at s = j exactly, where G + sC is singular
+    circuit = mna.Circuit.parse("R_o x 0 10k\nR_in y 0 40k\nG1 x 0 y 0 1m\nW1 x y\nG2 t 0 x 0 1m\nL1 t 0 1\nC1 t 0 1\n")
+    frequencies = [1.0, 1 / (2 * math.pi), 10.0]
+    with pytest.raises(loop.LoopError, match=r"the circuit without G1 has no unique solution at s = 1j"):
+        loop.loop_gain(circuit, "G1", frequencies)
+    with pytest.raises(loop.LoopError, match=r"the circuit probed at W1 has no unique solution at s = 1j"):
+        loop.tian(circuit, "W1", frequencies)
+    assert loop.tian(circuit, "W1", [1.0, 10.0]) == pytest.approx([8.0, 8.0])

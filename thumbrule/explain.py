@@ -33,7 +33,7 @@ def sensitivities(circuit, kind="closed", reference=None, models=None, values=No
     base = roots_of(flat, kind, reference)
     table = {}
     for element in flat.elements:
-        if mna.kind_of(element) not in "RCGE" or not element.value:
+        if mna.kind_of(element) not in mna.VALUED or not element.value:
             continue
         if element.name == reference and kind != "closed":
             continue

@@ -35,21 +35,36 @@ def without_reference(system, reference):
     return system.G - gain * np.outer(u, v), gain, u, v
 
 
+def points(frequencies):
+    """The DC point and s = j 2 pi f of every frequency."""
+    return np.concatenate([[DC], 2j * np.pi * np.asarray(frequencies, float)])
+
+
+def pencil(G, C, s):
+    return G[None] + s[:, None, None] * C[None]
+
+
+def solve_each(matrices, s, vector, what):
+    """Solution of every matrix of the stack for one right-hand side, one row per point."""
+    try:
+        return np.linalg.solve(matrices, np.asarray(vector, complex)[:, None])[..., 0]
+    except np.linalg.LinAlgError:
+        # the stacked solve does not say which matrix failed; a zero pivot of the same LU does
+        first = int(np.argmax(np.linalg.slogdet(matrices)[0] == 0))
+        raise LoopError(f"{what} has no unique solution at s = {s[first]}")
+
+
 def loop_gain(circuit, reference, frequencies, models=None, values=None, check_sign=True):
     """Loop gain L of the asymptotic-gain model; negative at DC for negative feedback."""
     system = mna.build(circuit, models, values=values)
     open_g, gain, u, v = without_reference(system, reference)
-    result = []
-    for s in np.concatenate([[DC], 2j * np.pi * np.asarray(frequencies, float)]):
-        try:
-            response = np.linalg.solve(open_g + s * system.C, u)
-        except np.linalg.LinAlgError:
-            raise LoopError(f"the circuit without {reference} has no unique solution at s = {s}")
-        result.append(-gain * (v @ response))
+    s = points(frequencies)
+    response = solve_each(pencil(open_g, system.C, s), s, u, f"the circuit without {reference}")
+    result = -gain * (response @ v)
     if check_sign and result[0].real > 0:
         raise LoopError(f"the loop gain through {reference} is positive at DC ({result[0].real:.4g}): "
                         "the loop is a positive feedback loop")
-    return np.array(result[1:])
+    return result[1:]
 
 
 def transfer(system, source, detector, s, G=None):
@@ -123,27 +138,52 @@ def tian(circuit, wire, frequencies, models=None, values=None, check_sign=True):
 
     The wire's first node a is the side the loop returns from, b the side it goes into.
     """
-    system, branch, a, b = cut_system(circuit, wire, models, values)
-    result = []
-    for s in np.concatenate([[DC], 2j * np.pi * np.asarray(frequencies, float)]):
-        matrix = system.G + s * system.C
+    cut_system(circuit, wire, models, values)
+    system = mna.build(circuit, models, values=values)
+    return return_ratios(system, [wire], frequencies, check_sign)[wire]
+
+
+def return_ratios(system, wires, frequencies, check_sign=True):
+    """Return ratio at each wire of a built system, every injection solved on one stack of matrices."""
+    columns, places = [], {}
+    for wire in wires:
+        element = system.element(wire)
+        if mna.kind_of(element) != "W":
+            raise LoopError(f"{wire} is not a wire (W) and can't be cut")
+        a, b = (system.node(node) for node in element.nodes)
+        if a is None or b is None:
+            raise LoopError(f"the wire {wire} touches ground and can't be cut")
+        branch = system.branches[wire]
         # voltage injection: the wire becomes a 1 V source, v(b) - v(a) = 1
-        vector = np.zeros(len(system.unknowns), complex)
-        vector[branch] = -1.0
-        first = np.linalg.solve(matrix, vector)
-        tv = -first[a] / first[b]
+        voltage = np.zeros(len(system.unknowns), complex)
+        voltage[branch] = -1.0
         # current injection: 1 A into node a, split between the wire and side a
-        vector = np.zeros(len(system.unknowns), complex)
-        vector[a] = 1.0
-        second = np.linalg.solve(matrix, vector)
-        into_forward = second[branch]
+        current = np.zeros(len(system.unknowns), complex)
+        current[a] = 1.0
+        places[wire] = (len(columns), a, b, branch)
+        columns += [voltage, current]
+
+    s = points(frequencies)
+    matrices = pencil(system.G, system.C, s)
+    try:
+        solutions = np.linalg.solve(matrices, np.stack(columns, axis=1)[None])
+    except np.linalg.LinAlgError:
+        first = int(np.argmax(np.linalg.slogdet(matrices)[0] == 0))
+        raise LoopError(f"the circuit probed at {', '.join(wires)} has no unique solution at s = {s[first]}")
+
+    ratios = {}
+    for wire, (column, a, b, branch) in places.items():
+        first = solutions[:, :, column]
+        tv = -first[:, a] / first[:, b]
+        into_forward = solutions[:, branch, column + 1]
         # Middlebrook's (Tv Ti - 1)/(2 + Tv + Ti) with Ti = (1 - i)/i, multiplied through by i so
         # that an ideal high-impedance forward side (i = 0) gives T = Tv
-        result.append((tv * (1.0 - into_forward) - into_forward) / (1.0 + into_forward + tv * into_forward))
-    if check_sign and result[0].real < 0:
-        raise LoopError(f"the return ratio at {wire} is negative at DC ({result[0].real:.4g}): "
-                        "the loop is a positive feedback loop")
-    return np.array(result[1:])
+        result = (tv * (1.0 - into_forward) - into_forward) / (1.0 + into_forward + tv * into_forward)
+        if check_sign and result[0].real < 0:
+            raise LoopError(f"the return ratio at {wire} is negative at DC ({result[0].real:.4g}): "
+                            "the loop is a positive feedback loop")
+        ratios[wire] = result[1:]
+    return ratios
 
 
 def cut_poles(circuit, wire, models=None, values=None):

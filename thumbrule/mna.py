@@ -14,7 +14,10 @@ SUFFIXES = {"T": 1e12, "G": 1e9, "M": 1e6, "meg": 1e6, "k": 1e3, "m": 1e-3, "u":
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[TGMkmunpfa])?$")
 NAME = re.compile(r"(?<![\w.])[A-Za-z_]\w*")
 
-TERMINALS = {"R": 2, "C": 2, "G": 4, "E": 4, "V": 2, "I": 2, "W": 2, "M": 4}
+TERMINALS = {"R": 2, "C": 2, "L": 2, "G": 4, "E": 4, "V": 2, "I": 2, "W": 2, "M": 4}
+VALUED = "RCLGE"
+BRANCHES = "VWEL"
+DC_PATHS = "RLVWE"
 DEVICE_PARTS = {"gm": "G", "gmb": "G", "rds": "R", "cgs": "C", "cgd": "C", "cgb": "C"}
 
 
@@ -116,7 +119,7 @@ class Circuit:
             value = plain[0] if plain else None
             if kind in "VI":
                 value = source_amount(plain, number_, words[0])
-            if kind in "RCGE" and value is None:
+            if kind in VALUED and value is None:
                 raise CircuitError(f"line {number_}: {words[0]} has no value")
             elements.append(Element(words[0], nodes, value, options))
         circuit = cls(elements, params, title)
@@ -214,11 +217,14 @@ def expand_mos(element, models):
         if sizes[key] is None:
             raise CircuitError(f"{element.name}: {key}={element.options[key]} is not a number")
     i_d, w, l, vds = sizes["id"], sizes["w"], sizes["l"], sizes["vds"]
+    fingers = element.options.get("fingers", "1")
+    if not fingers.isdigit() or int(fingers) < 1:
+        raise CircuitError(f"{element.name}: fingers={fingers} is not a whole number of at least 1")
     try:
         gm = float(ekv.gm(model, i_d, w, l, vds))
         gmb = float(ekv.gmb(model, i_d, w, l, vds))
         gds = float(ekv.gds(model, i_d, l, vds))
-        caps = {name: float(value) for name, value in ekv.capacitances(model, i_d, w, l, vds).items()}
+        caps = {name: float(value) for name, value in ekv.capacitances(model, i_d, w, l, vds, int(fingers)).items()}
     except ekv.SizingError as error:
         raise CircuitError(f"{element.name}: {error}")
     d, g, s, b = element.nodes
@@ -308,7 +314,7 @@ def check_floating(elements):
         kind = kind_of(element)
         nodes.update(element.nodes)
         out = element.nodes[:2]
-        if kind in "RVWE":
+        if kind in DC_PATHS:
             join(out[0] if out[0] not in GROUND else "0", out[1] if out[1] not in GROUND else "0")
         if kind == "I":
             for node in out:
@@ -330,6 +336,8 @@ def coefficient(kind, value, name, symbolic=False):
         if not symbolic and value == 0:
             raise CircuitError(f"{name} is a zero-ohm resistor: use a wire (W)")
         return 1 / value
+    if kind == "L" and not symbolic and value == 0:
+        raise CircuitError(f"{name} is a zero-henry inductor: use a wire (W)")
     return value
 
 
@@ -347,7 +355,7 @@ def stamp(G, C, kind, positions, branch, amount):
     elif kind == "G":
         for row, column, sign in ((a, c, 1), (a, d, -1), (b, c, -1), (b, d, 1)):
             add(G, row, column, sign * amount)
-    elif kind in "VWE":
+    elif kind in BRANCHES:
         add(G, a, branch, 1)
         add(G, b, branch, -1)
         add(G, branch, a, 1)
@@ -355,6 +363,9 @@ def stamp(G, C, kind, positions, branch, amount):
         if kind == "E":
             add(G, branch, c, -amount)
             add(G, branch, d, amount)
+        if kind == "L":
+            # v(a) - v(b) - s L i = 0
+            add(C, branch, branch, -amount)
 
 
 def build(circuit, models=None, symbolic=False, values=None):
@@ -373,7 +384,7 @@ def build(circuit, models=None, symbolic=False, values=None):
                 nodes.append(node)
     if not nodes:
         raise CircuitError("the circuit is empty: every element lies between ground nodes")
-    branches = [element.name for element in elements if kind_of(element) in "VWE"]
+    branches = [element.name for element in elements if kind_of(element) in BRANCHES]
     unknowns = nodes + [f"i({name})" for name in branches]
     index = {name: position for position, name in enumerate(nodes)}
     branch_index = {name: len(nodes) + position for position, name in enumerate(branches)}
@@ -385,7 +396,7 @@ def build(circuit, models=None, symbolic=False, values=None):
     for element in elements:
         kind = kind_of(element)
         value = None
-        if kind in "RCGE":
+        if kind in VALUED:
             value = resolve(element.value, params, symbolic) * element.ratio
             if not symbolic and not np.isfinite(value):
                 raise CircuitError(f"{element.name} has no finite value")
@@ -474,7 +485,7 @@ def spice(circuit, models=None, title=None):
             name = letter + "_" + name
         nodes = " ".join("0" if node in GROUND else node for node in element.nodes)
         value = system.values.get(element.name)
-        if kind in "RCGE":
+        if kind in VALUED:
             lines.append(f"{name} {nodes} {value:.12g}")
         elif kind == "W":
             lines.append(f"{name} {nodes} dc 0")

@@ -1,6 +1,7 @@
 import math
 import re
 import tomllib
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -8,7 +9,7 @@ import pytest
 from conftest import run_kit_deck
 
 from thumbrule import cli, ekv, fit, report
-from thumbrule.sweep import Passive, Sweep, SweepError, parse, parse_passive, run_deck
+from thumbrule.sweep import Passive, Sweep, SweepError, deck, parse, parse_passive, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
@@ -18,7 +19,8 @@ UT_27 = 1.380649e-23 * 300.15 / 1.602176634e-19
 def plain_entry(l_um=1.0, n=1.3, i0=1e-7, **values):
     settings = dict(l_um=l_um, n=n, i0=i0, val=1e7, cgs_weak=1e-10, cgs_strong=1e-9, cgs_triode=8e-10,
                     cgd_weak=3e-10, cgd_strong=3e-10, cgd_triode=7e-10, cgb_weak=4e-10, cgb_strong=5e-11,
-                    cgb_triode=1e-11, cap_ic=1.0, cap_slope=0.5, triode_beta=4e-5, triode_slope=2.0)
+                    cgb_triode=1e-11, cap_ic=1.0, cap_slope=0.5, triode_beta=4e-5, triode_slope=2.0,
+                    cgs_edge=1.2e-10, cgd_edge=1.2e-10, cgb_edge=0.0)
     settings.update(values)
     return ekv.Length(**settings)
 
@@ -84,13 +86,56 @@ def test_triode_capacitances_by_hand():
     ic = i_d * l / (w * entry.i0)
     strong = 1 / (1 + (1.0 / ic) ** 0.5)
     caps = ekv.capacitances(model, i_d, w, l, vds)
-    assert caps["cgd"] == pytest.approx(w * (3e-10 + 0.5 * (7e-10 - 3e-10)), rel=1e-12)
-    assert caps["cgs"] == pytest.approx(w * (1e-10 + 9e-10 * strong + 0.5 * (8e-10 - 1e-9)), rel=1e-12)
-    assert caps["cgb"] == pytest.approx(w * (4e-10 - 3.5e-10 * strong + 0.5 * (1e-11 - 5e-11)), rel=1e-12)
+    assert caps["cgd"] == pytest.approx(w * (3e-10 + 0.5 * (7e-10 - 3e-10)), rel=1e-12, abs=0)
+    assert caps["cgs"] == pytest.approx(w * (1e-10 + 9e-10 * strong + 0.5 * (8e-10 - 1e-9)), rel=1e-12, abs=0)
+    assert caps["cgb"] == pytest.approx(w * (4e-10 - 3.5e-10 * strong + 0.5 * (1e-11 - 5e-11)), rel=1e-12, abs=0)
 
     # the onset moves with VDS^2, so at twice the drain voltage the same current is far from triode
     deep = ekv.capacitances(model, i_d, w, l, 2 * vds)["cgd"]
-    assert deep == pytest.approx(w * (3e-10 + (7e-10 - 3e-10) / (1 + 4.0 ** 2)), rel=1e-12)
+    assert deep == pytest.approx(w * (3e-10 + (7e-10 - 3e-10) / (1 + 4.0 ** 2)), rel=1e-12, abs=0)
+
+
+def test_one_finger_keeps_the_single_finger_capacitances_exactly():
+    cases = ((plain_model(), 1e-6, 1.5), (fitted(), 1e-6, 2.09), (fitted("ss_cold", "sg13_hv_pmos"), 0.45e-6, 0.9))
+    currents = np.array([1e-7, 1e-5, 1e-3])
+    for model, l, vds in cases:
+        curves = ekv.capacitance_curves(model.at(l, vds), currents * l / 10e-6, vds)
+        for caps in (ekv.capacitances(model, currents, 10e-6, l, vds),
+                     ekv.capacitances(model, currents, 10e-6, l, vds, 1)):
+            for name in fit.CAPACITANCES:
+                assert np.array_equal(caps[name], 10e-6 * curves[name])
+
+
+def test_finger_factor_by_hand():
+    model = plain_model()
+    w, l, vds, i_d = 20e-6, 1e-6, 1.5, 2e-6
+    single = ekv.capacitances(model, i_d, w, l, vds)
+    for count in (2, 8, 196):
+        caps = ekv.capacitances(model, i_d, w, l, vds, count)
+        assert caps["cgd"] == pytest.approx(single["cgd"] - w * 1.2e-10 * (1 - 1 / count), rel=1e-12, abs=0)
+        assert caps["cgs"] == pytest.approx(single["cgs"] - w * 1.2e-10 * (1 - 1 / count), rel=1e-12, abs=0)
+        assert caps["cgb"] == single["cgb"]
+
+    # in deep weak inversion Cgs is below its edge, and many fingers leave it c1/ng rather than less than nothing
+    weak = ekv.capacitances(model, 1e-15, w, l, vds)["cgs"]
+    assert weak < w * 1.2e-10
+    assert ekv.capacitances(model, 1e-15, w, l, vds, 4)["cgs"] == pytest.approx(weak / 4, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("count", [0, -2, 1.5, 2.0, True, "2", None])
+def test_finger_count_that_is_no_whole_number_of_at_least_one_is_refused(count):
+    with pytest.raises(ekv.SizingError, match="is not a whole number of at least 1"):
+        ekv.capacitances(plain_model(), 1e-6, 10e-6, 1e-6, 1.5, count)
+
+
+def test_edges_interpolate_linearly():
+    model = ekv.Model("sg13_hv_nmos", 27.0, (
+        ekv.Drain(0.6, 0.0, 1e30, (plain_entry(0.45, cgd_edge=1e-10), plain_entry(5.0, cgd_edge=2e-10))),
+        ekv.Drain(3.0, 0.0, 1e30, (plain_entry(0.45, cgd_edge=3e-10), plain_entry(5.0, cgd_edge=4e-10)))))
+    middle = math.sqrt(0.45 * 5.0) * 1e-6
+    assert model.at(middle, 0.6).cgd_edge == pytest.approx(1.5e-10, rel=1e-12, abs=0)
+    assert model.at(middle, 1.8).cgd_edge == pytest.approx(2.5e-10, rel=1e-12, abs=0)
+    assert model.at(5e-6, 2.4).cgd_edge == pytest.approx(3.5e-10, rel=1e-12, abs=0)
 
 
 def test_width_for_gm_by_hand():
@@ -149,6 +194,51 @@ def test_interpolated_cgd_at_a_high_unswept_drain_voltage(tmp_path, vgs):
     point = operating_point(tmp_path, vgs, vds=2.95)
     cgd = ekv.capacitances(fitted(), point["ids"], 10e-6, 0.45e-6, 2.95)["cgd"]
     assert abs(cgd / (point["cgd"] + point["cgdol"]) - 1) < 0.06
+
+
+def kit_capacitances(tmp_path, fingers, w_um, vds, l_um=1.0, vgs=None, current=None):
+    # the gate voltage is given, or found from a dc sweep for the current; each capacitance is the gate current of
+    # an ac drive on the other terminal
+    if vgs is None:
+        bias = f"dc vg 0 3.3 1m\nmeas dc vg_found find v(g) when i(vs)={current:.6g}\nalter vg dc = $&vg_found\n"
+    else:
+        bias = f"alter vg dc = {vgs:g}\n"
+    lines = ""
+    for source, name in (("vd", "cgd"), ("vs", "cgs"), ("vb", "cgb")):
+        lines += (f"alter @{source}[acmag] = 1\nac lin 1 1e5 1e5\nlet {name} = imag(i(vg))/(2*pi*1e5)\n"
+                  f"print {name}\nalter @{source}[acmag] = 0\n")
+    output = run_kit_deck(tmp_path,
+        f"sg13_hv_nmos in {fingers} fingers\n.lib cornerMOShv.lib mos_tt\n.temp 27\n"
+        f"Vd d 0 dc {vds} ac 0\nVg g 0 dc 0 ac 0\nVs s 0 dc 0 ac 0\nVb b 0 dc 0 ac 0\n"
+        f"XM d g s b sg13_hv_nmos w={w_um:.6g}u l={l_um}u ng={fingers}\n"
+        f".control\nset num_threads=1\nset numdgt=9\n{bias}op\nprint i(vs)\n{lines}.endc\n.end\n")
+    values = dict(re.findall(r"^(i\(vs\)|cgd|cgs|cgb) = (\S+)", output, re.M))
+    assert set(values) == {"i(vs)", "cgd", "cgs", "cgb"}, output
+    values = {key: float(value) for key, value in values.items()}
+    assert all(math.isfinite(value) for value in values.values()), output
+    return values
+
+
+@pytest.mark.parametrize("vgs", [0.5, 0.8, 1.5])
+def test_two_fingers_give_the_kit_ratio(tmp_path, vgs):
+    model = fitted()
+    one = kit_capacitances(tmp_path / "one", 1, 10.0, 1.8, vgs=vgs)
+    two = kit_capacitances(tmp_path / "two", 2, 20.0, 1.8, vgs=vgs)
+    tool_one = ekv.capacitances(model, one["i(vs)"], 10e-6, 1e-6, 1.8)
+    tool_two = ekv.capacitances(model, two["i(vs)"], 20e-6, 1e-6, 1.8, 2)
+    assert two["cgd"] / (2 * one["cgd"]) < 0.9
+    for name in fit.CAPACITANCES:
+        assert tool_two[name] / (2 * tool_one[name]) == pytest.approx(two[name] / (2 * one[name]), abs=0.01), name
+
+
+def test_pass_device_cgd_against_the_kit(tmp_path):
+    # the sized pass device: 196 fingers of 9.99 um at 1 mA, where one finger's Cgd per width would be 53 % high
+    w_um, fingers, vds, current = 1958.04, 196, 2.09, 1e-3
+    kit = kit_capacitances(tmp_path, fingers, w_um, vds, current=current)
+    assert kit["i(vs)"] == pytest.approx(current, rel=0.005)
+    tool = ekv.capacitances(fitted(), current, w_um * 1e-6, 1e-6, vds, fingers)
+    assert abs(tool["cgd"] / kit["cgd"] - 1) < 0.10
+    assert abs(ekv.capacitances(fitted(), current, w_um * 1e-6, 1e-6, vds)["cgd"] / kit["cgd"] - 1) > 0.4
 
 
 def rhigh_by_operating_point(tmp_path, case, temp):
@@ -224,6 +314,12 @@ def test_bar_holds_at_its_value(key, value):
 def test_bar_fails_just_past_it(key, value):
     with pytest.raises(fit.FitError, match="misses its bars.*VDS = 1.2 V"):
         fit.check_bars(errors_at(**{key: value}), BARS, "case")
+
+
+def test_finger_bars_hold_the_capacitances_only():
+    fit.check_bars(errors_at(gm__rms_pct=50.0, gm__worst_pct=50.0), BARS, "case", fit.CAPACITANCES)
+    with pytest.raises(fit.FitError, match="in 2 fingers: the fit misses its bars: cgd RMS error 6.01 %"):
+        fit.check_bars(errors_at(cgd__rms_pct=6.01), BARS, "case in 2 fingers", fit.CAPACITANCES)
 
 
 @pytest.mark.parametrize("values", [[0.1, -0.3], [-0.3, 0.1]])
@@ -346,6 +442,14 @@ def test_unknown_kit_fails(tmp_path):
     ('temp = -40\nres = "wcs"', "temp = -40", r"\[corner.ss_cold\] needs process, temp, res and cap"),
     ('res = "bcs"', 'res = "nocase"', "'nocase' is not one of typ, wcs, bcs"),
     ("[passive.rppd]\nw_um = 1.0", "[passive.rppd]\nw_um = 0.0", r"\[passive.rppd\] needs a positive w_um"),
+    ("count = 2\n", "count = 1\n", r"count = 1 must be a whole number of at least 2"),
+    ("count = 2\n", "count = 2.5\n", r"count = 2.5 must be a whole number of at least 2"),
+    ("check_count = 8", "check_count = 2", r"check_count = 2 must be a whole number of at least 2 other than count"),
+    ('check_device = "sg13_hv_nmos"', 'check_device = "sg13_lv_nmos"', "'sg13_lv_nmos' is not a fitted device"),
+    ('check_corner = "tt"', 'check_corner = "tt_hot"', "'tt_hot' has no \\[corner\\] section"),
+    ("check_lengths_um = [0.45, 5.0]", "check_lengths_um = [0.45, 3.0]", "some of the fitted lengths"),
+    ("check_lengths_um = [0.45, 5.0]", "", r"\[fingers\] needs exactly count"),
+    ("[fingers]", "[finger]", "has no fingers"),
 ])
 def test_garbled_config_fails(tmp_path, old, new, message):
     with pytest.raises(fit.FitError, match=message):
@@ -365,6 +469,51 @@ def test_good_sweep_file_parses():
 def test_bad_sweep_file_fails(name, message):
     with pytest.raises(SweepError, match=message):
         parse((CASES / name).read_text(), case_sweep())
+
+
+def finger_sweep():
+    return Sweep("ihp-sg13g2", "sg13_hv_nmos", "tt", 27.0, 20.0, 0.45, 1.5, (0.6, 0.9, 1.2), 2)
+
+
+def test_finger_sweep_deck_and_name():
+    text = deck(finger_sweep())
+    assert finger_sweep().name == "sg13_hv_nmos_tt_27C_l0.45_vds1.5_ng2"
+    assert "XM d g s b sg13_hv_nmos w=20u l=0.45u ng=2\n" in text
+    assert "XM d g s b sg13_hv_nmos w=10u l=0.45u ng=1\n" in deck(case_sweep())
+    assert case_sweep().name == "sg13_hv_nmos_tt_27C_l0.45_vds1.5"
+    for count in (0, 2.0):
+        with pytest.raises(SweepError, match="finger count must be a whole number"):
+            deck(replace(finger_sweep(), fingers=count))
+
+
+def single_points():
+    data = parse((CASES / "sweep_good.out").read_text(), case_sweep())
+    return {**data, "l": np.full(3, 0.45e-6), "w": np.full(3, 10e-6)}
+
+
+def test_finger_sweep_parses_and_gives_the_edges_by_hand():
+    result = parse((CASES / "fit_fingers_sweep_good.out").read_text(), finger_sweep())
+    assert result["cgd"][1] == 5.89629e-15
+    edges, shares = fit.edges_of(single_points(), [result], [finger_sweep()])
+
+    # at VGS = 0.9 V: 2 (3.54995 fF/10 um - 5.89629 fF/20 um) = 0.120361 fF/um, the median of the three points
+    assert edges[0.45]["cgd_edge"] == pytest.approx(2 * (3.54995e-15 / 10e-6 - 5.89629e-15 / 20e-6), rel=1e-9, abs=0)
+    assert edges[0.45]["cgd_edge"] == pytest.approx(1.2036e-10, rel=1e-3, abs=0)
+    assert edges[0.45]["cgs_edge"] == pytest.approx(1.2036e-10, rel=2e-3, abs=0)
+    assert abs(edges[0.45]["cgb_edge"]) < 1e-13
+    # q = (5.89629 fF/20 um)/(3.54995 fF/10 um) at 0.9 V, and s = 2 q - 1
+    q = (5.89629e-15 / 20) / (3.54995e-15 / 10)
+    assert shares[0.45]["cgd"] == pytest.approx(2 * q - 1, rel=1e-9)
+
+
+@pytest.mark.parametrize("old, new, message", [("point 1 vgs 0.9", "point 1 vgs 0.92", "no point at VGS = 0.9 V"),
+                                               ("point 2 cgs 3.08578E-14\n", "", "point 2 lacks cgs"),
+                                               ("sweep finished\n", "", "did not finish")])
+def test_finger_sweep_that_does_not_match_the_single_finger_one_fails(old, new, message):
+    text = (CASES / "fit_fingers_sweep_good.out").read_text()
+    assert old in text
+    with pytest.raises((SweepError, fit.FitError), match=message):
+        fit.edges_of(single_points(), [parse(text.replace(old, new), finger_sweep())], [finger_sweep()])
 
 
 def test_sweep_with_a_point_missing_fails():
@@ -412,11 +561,29 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 
 
 def test_corner_file_loads():
-    corner = fit.load_corner(CASES / "fit_corner_good.toml")
+    corner = fit.load_corner(CASES / "fit_fingers_corner_good.toml")
     assert corner.name == "ss_cold"
     assert list(corner.models) == ["sg13_hv_nmos"]
     assert corner.passives == {"rhigh": 1.454097, "rsil": 0.901295, "rppd": 1.089099, "cap_cmim": 1.099214}
     assert corner.models["sg13_hv_nmos"].vds_range == (0.6, 1.2)
+    assert corner.models["sg13_hv_nmos"].at(0.45e-6, 1.2).cgd_edge == 1.2035999999999999e-10
+
+
+def test_corner_file_from_before_the_finger_fit_fails():
+    with pytest.raises(fit.FitError, match="sg13_hv_nmos has no cgs_edge, cgd_edge, cgb_edge, so the file was written "
+                                           "before the fit measured the finger count; regenerate it with make fit"):
+        fit.load_corner(CASES / "fit_corner_good.toml")
+
+
+@pytest.mark.parametrize("name, message", [
+    ("fit_fingers_edge_missing.toml", "sg13_hv_nmos is incomplete .*lacks cgd_edge"),
+    ("fit_fingers_edge_text.toml", "sg13_hv_nmos is incomplete .*could not convert"),
+    ("fit_fingers_edge_garbled.toml", "L = 0.45 um, VDS = 1.2 V: cgd_edge = nan F/m is not between -0.2 and 1 times"),
+    ("fit_fingers_edge_large.toml", "L = 0.45 um, VDS = 1.2 V: cgd_edge = 1.2036e-09 F/m is not between -0.2 and 1"),
+])
+def test_corner_file_with_a_bad_edge_fails(name, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.load_corner(CASES / name)
 
 
 def test_committed_corner_files_load():
@@ -452,6 +619,8 @@ def test_model_file_without_the_device_fails(tmp_path):
 def small_config(tmp_path, bars=None):
     text = (ROOT / "models/fit.toml").read_text().replace("lengths_um = [0.45, 1.0, 2.0, 5.0]", "lengths_um = [0.45]")
     text = re.sub(r"checks_v = \[.*\]", "checks_v = [0.9]", text)
+    text = text.replace("check_lengths_um = [0.45, 5.0]", "check_lengths_um = [0.45]")
+    text = text.replace('check_corner = "tt"', 'check_corner = "ff_hot"')
     if bars:
         text = text.replace("gm_rms_pct = 8.0", f"gm_rms_pct = {bars}")
     path = tmp_path / "fit.toml"
@@ -490,4 +659,15 @@ def test_small_fit_writes_its_files(tmp_path):
     assert corner.models["sg13_hv_pmos"].at(0.45e-6, 0.9).n > 1.0
     assert corner.passives["rhigh"] == pytest.approx(88.24 / 147.99, rel=0.002)
     assert (tmp_path / "doc/fit/sg13_hv_nmos.png").stat().st_size > 0
-    assert "| sg13_hv_pmos | 0.9 |" in (tmp_path / "doc/device_fit.md").read_text()
+    assert corner.models["sg13_hv_nmos"].at(0.45e-6, 1.8).cgd_edge == pytest.approx(1.2036e-10, rel=0.01, abs=0)
+    assert abs(corner.models["sg13_hv_pmos"].at(0.45e-6, 1.8).cgd_edge) < 1e-13
+    report_text = (tmp_path / "doc/device_fit.md").read_text()
+    assert "| sg13_hv_pmos | 0.9 |" in report_text
+    assert re.search(r"\| 0\.45 \| 1\.8 \| [\d.]+ / [\d.]+ \|", report_text)
+    assert "made 10 sweeps at 2 fingers and 5 at 8 fingers" in report_text
+
+
+def test_fit_without_the_check_corner_says_so(tmp_path):
+    assert fit_into(tmp_path, small_config(tmp_path), "ss_cold") == 0
+    assert "The check at 8 fingers runs with the ff_hot corner, which this run did not fit." in \
+        (tmp_path / "doc/device_fit.md").read_text()

@@ -54,6 +54,8 @@ def command_fit(arguments):
 
     drains = len(config["drains_v"]) + len(config["checks_v"])
     sweeps = len(config["lengths_um"]) * drains * len(config["chosen"]) * len(config["device"])
+    fingered, check = fit.finger_plan(config)
+    sweeps += sum(len(group) for group in list(fingered.values()) + list(check.values()))
     cores = len(os.sched_getaffinity(0))
     command = " ".join(["thumbrule fit", str(arguments.config), f"--jobs {arguments.jobs}"]
                        + [f"--corner {name}" for name in arguments.corner or []])
@@ -190,6 +192,51 @@ def command_width(arguments):
     return 0
 
 
+def command_size(arguments):
+    from . import ldo, ldo_report
+
+    started = time.monotonic()
+    result = ldo.size(arguments.design, arguments.models)
+    report_path = Path(arguments.report)
+    folder = report_path.parent / report_path.stem
+    files = {Path(arguments.sizing): ldo.sizing_text(result, arguments.design)}
+    with tempfile.TemporaryDirectory() as scratch:
+        for name in ldo_report.plots(result, Path(scratch)):
+            files[folder / name] = (Path(scratch) / name).read_bytes()
+    elapsed = time.monotonic() - started
+    cores = len(os.sched_getaffinity(0))
+    timing = (f"`thumbrule size {arguments.design}` took {elapsed:.1f} s of wall time on {cores} cores, with the fit "
+              f"read from {arguments.models}/, on {datetime.date.today().isoformat()}.")
+    files[report_path] = ldo_report.markdown(result, arguments.design, folder.name, timing)
+    write_all(files)
+    for path in files:
+        print(f"wrote {path}")
+    for target, (value, where) in result.unmet.items():
+        print(f"unmet, listed as out of reach in {arguments.design}: {ldo.UNMET_TARGETS[target]} {value:.4g} at {where}")
+    return 0
+
+
+def command_predict(arguments):
+    from . import ldo
+
+    values = {}
+    for key in ("iload", "cload"):
+        values[key] = mna.number(getattr(arguments, key))
+        if values[key] is None:
+            raise ldo.DesignError(f"--{key} {getattr(arguments, key)} is not a number")
+    figures, estimate = ldo.predict(arguments.sizing, arguments.models, arguments.corner, values["iload"],
+                                    values["cload"], arguments.vdd)
+    print(f"{figures.condition.label()}, VDD {figures.condition.vdd:g} V, from {arguments.sizing}")
+    for label, result in figures.margins.items():
+        print(f"{label}: pm_deg = {result.pm_deg:.2f}, ugf_hz = {result.ugf_hz:.4g}")
+    print(f"psrr_10k_db = {figures.psrr_10k_db:.2f}")
+    print(f"psrr_16m_db = {figures.psrr_16m_db:.2f}")
+    print(f"damping = {figures.damping:.3f}")
+    print(f"startup_us = {estimate['total'] * 1e6:.3f} (ramp {estimate['ramp'] * 1e6:.3f}, slew "
+          f"{estimate['slew'] * 1e6:.3f}, settling {estimate['settle'] * 1e6:.3f})")
+    return 0
+
+
 def command_thesis(arguments):
     from . import explain, locus, thesis
 
@@ -273,6 +320,22 @@ def command_parser():
     width.add_argument("--l", required=True, help="channel length, m")
     width.add_argument("--vds", required=True, help="drain-source voltage, V (its magnitude for a PMOS)")
     width.set_defaults(handler=command_width)
+
+    sizing = commands.add_parser("size", help="the regulator's design procedure")
+    sizing.add_argument("design", help="for example ip/ldo/design.toml")
+    sizing.add_argument("--models", default="models", help="folder of the corner files")
+    sizing.add_argument("--sizing", default="build/ldo/sizing.toml")
+    sizing.add_argument("--report", default="build/doc/ldo_design.md")
+    sizing.set_defaults(handler=command_size)
+
+    prediction = commands.add_parser("predict", help="margins, rejection and start-up of the sized regulator")
+    prediction.add_argument("corner")
+    prediction.add_argument("--iload", required=True, help="load current, A")
+    prediction.add_argument("--cload", required=True, help="external capacitance, F")
+    prediction.add_argument("--vdd", type=float, help="supply, V (the corner's own by default)")
+    prediction.add_argument("--sizing", default="ip/ldo/sizing.toml")
+    prediction.add_argument("--models", default="models", help="folder of the corner files")
+    prediction.set_defaults(handler=command_predict)
 
     thesis_command = commands.add_parser("thesis", help="the circuit of figure 7-3 of the thesis beside table 7-2")
     thesis_command.add_argument("--params", default="tests/fixtures/thesis_table_7_1.spice")

@@ -1,4 +1,5 @@
 import math
+import numbers
 import tomllib
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
@@ -14,7 +15,7 @@ with open(Path(__file__).with_name("kit.toml"), "rb") as stream:
     MAX_FINGER_UM = float(tomllib.load(stream)["ihp-sg13g2"]["max_finger_um"])
 
 # parameters blended on a linear scale, the others on a log scale
-LINEAR = {"l_um", "vds", "theta", "n", "cap_slope", "triode_slope"}
+LINEAR = {"l_um", "vds", "theta", "n", "cap_slope", "triode_slope", "cgs_edge", "cgd_edge", "cgb_edge"}
 
 
 class SizingError(ThumbruleError):
@@ -44,6 +45,9 @@ class Length:
     cap_slope: float
     triode_beta: float
     triode_slope: float
+    cgs_edge: float
+    cgd_edge: float
+    cgb_edge: float
     theta: float = 0.0
     e_crit: float = 1e30
     vds: float = 0.0
@@ -121,6 +125,14 @@ class Model:
     def at(self, l, vds):
         """Parameters at channel length l (m) and drain voltage vds (V, the magnitude for a PMOS), linear in log L
         between the fitted lengths and linear in VDS between the fitted drain voltages."""
+        # the interpolation is kept per model, because a loop sweep asks for the same few points many times
+        cache = self.__dict__.setdefault("_points", {})
+        key = (float(l), float(vds))
+        if key not in cache:
+            cache[key] = self.interpolate(l, vds)
+        return cache[key]
+
+    def interpolate(self, l, vds):
         l_um = l * 1e6
         drains = [drain.vds for drain in self.drains]
         left, right = bracket(drains, vds, "VDS", "drain voltages", "V", self.device)
@@ -175,9 +187,16 @@ def capacitance_curves(entry, density, vds):
             for name in ("cgs", "cgd", "cgb")}
 
 
-def capacitances(model, i_d, w, l, vds):
-    curves = capacitance_curves(model.at(l, vds), i_d * l / w, vds)
-    return {name: w * value for name, value in curves.items()}
+def capacitances(model, i_d, w, l, vds, fingers=1):
+    """Cgs, Cgd and Cgb of a device of total width w in the given number of fingers. Each has an edge part per
+    width that a device of ng fingers has only 1/ng of, so the value per width is the single-finger one less
+    edge (1 - 1/ng). The edge is held to at most the single-finger value."""
+    if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 1:
+        raise SizingError(f"fingers = {fingers!r} is not a whole number of at least 1")
+    entry = model.at(l, vds)
+    curves = capacitance_curves(entry, i_d * l / w, vds)
+    return {name: w * (value - np.minimum(getattr(entry, f"{name}_edge"), value) * (1.0 - 1.0 / fingers))
+            for name, value in curves.items()}
 
 
 def width(model, i_d, l, ic, vds):

@@ -1,6 +1,6 @@
 import math
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.optimize import least_squares
@@ -10,6 +10,7 @@ from .errors import ThumbruleError
 from .sweep import CASES, PASSIVES, Passive, Sweep, SweepError, device_info, kit_root, run_all
 
 CAPACITANCES = ("cgs", "cgd", "cgb")
+EDGES = tuple(f"{name}_edge" for name in CAPACITANCES)
 REFERENCE = ("typ", "typ", 27.0)
 
 
@@ -26,6 +27,9 @@ class DeviceFit:
     checks: dict
     data: dict
     width_um: float
+    fingers: dict = field(default_factory=dict)
+    fingers_check: dict = field(default_factory=dict)
+    fingers_share: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -62,7 +66,7 @@ def load_config(path, corners=None):
     config = read_toml(path)
 
     for key in ("kit", "width_um", "lengths_um", "drains_v", "checks_v", "vgs_step", "ic_range", "id_floor",
-                "bars", "device", "corner", "passive"):
+                "bars", "device", "corner", "passive", "fingers"):
         if key not in config:
             raise FitError(f"{path} has no {key}")
     try:
@@ -86,6 +90,8 @@ def load_config(path, corners=None):
         if not isinstance(geometry, dict) or not positive(geometry.get("w_um")) or not positive(geometry.get("l_um")):
             raise FitError(f"{path}: [passive.{kind}] needs a positive w_um and l_um")
 
+    finger_settings(config, path)
+
     chosen = corners or list(config["corner"])
     for name in chosen:
         corner = config["corner"].get(name)
@@ -101,6 +107,30 @@ def load_config(path, corners=None):
     return config
 
 
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def finger_settings(config, path):
+    settings = config["fingers"]
+    keys = ("count", "check_count", "check_device", "check_corner", "check_lengths_um")
+    if not isinstance(settings, dict) or set(settings) != set(keys):
+        raise FitError(f"{path}: [fingers] needs exactly {', '.join(keys)}")
+    count, check = settings["count"], settings["check_count"]
+    if not whole(count) or count < 2:
+        raise FitError(f"{path}: [fingers] count = {count!r} must be a whole number of at least 2")
+    if not whole(check) or check < 2 or check == count:
+        raise FitError(f"{path}: [fingers] check_count = {check!r} must be a whole number of at least 2 "
+                       f"other than count = {count}")
+    if settings["check_device"] not in config["device"]:
+        raise FitError(f"{path}: [fingers] check_device = {settings['check_device']!r} is not a fitted device")
+    if settings["check_corner"] not in config["corner"]:
+        raise FitError(f"{path}: [fingers] check_corner = {settings['check_corner']!r} has no [corner] section")
+    lengths = settings["check_lengths_um"]
+    if not isinstance(lengths, list) or not lengths or not all(length in config["lengths_um"] for length in lengths):
+        raise FitError(f"{path}: [fingers] check_lengths_um must list some of the fitted lengths")
+
+
 def sweeps_for(config, device, corner_name, vds):
     corner = config["corner"][corner_name]
     settings = config["device"][device]
@@ -108,6 +138,10 @@ def sweeps_for(config, device, corner_name, vds):
     return [Sweep(config["kit"], device, corner["process"], float(corner["temp"]), float(config["width_um"]),
                   float(length), float(vds), tuple(np.round(grid, 6)))
             for length in config["lengths_um"]]
+
+
+def with_fingers(sweeps, count):
+    return [replace(sweep, w_um=sweep.w_um * count, fingers=count) for sweep in sweeps]
 
 
 def passive_for(config, res, cap, temp):
@@ -139,7 +173,7 @@ def initial_guess(points, ut):
 def blank(l_um, n, i0):
     return ekv.Length(l_um=l_um, n=n, i0=i0, val=1.0, cgs_weak=0.0, cgs_strong=0.0, cgs_triode=0.0, cgd_weak=0.0,
                       cgd_strong=0.0, cgd_triode=0.0, cgb_weak=0.0, cgb_strong=0.0, cgb_triode=0.0, cap_ic=1.0,
-                      cap_slope=1.0, triode_beta=1.0, triode_slope=1.0)
+                      cap_slope=1.0, triode_beta=1.0, triode_slope=1.0, cgs_edge=0.0, cgd_edge=0.0, cgb_edge=0.0)
 
 
 def drain_of(vds, vector, lengths, extra=None):
@@ -228,7 +262,8 @@ def fit_caps(models, points, length):
                           cgd_weak=values[2], cgd_strong=values[3], cgd_triode=vector[3] * scale,
                           cgb_weak=values[4], cgb_strong=values[5], cgb_triode=vector[4] * scale,
                           cap_ic=math.exp(vector[base + 6]), cap_slope=vector[base + 7],
-                          triode_beta=math.exp(vector[0]), triode_slope=vector[1])
+                          triode_beta=math.exp(vector[0]), triode_slope=vector[1],
+                          cgs_edge=0.0, cgd_edge=0.0, cgb_edge=0.0)
 
     def residual(vector):
         parts = []
@@ -264,17 +299,22 @@ def gathered(results, sweeps, id_floor):
     return {key: value[alive] for key, value in points.items()}
 
 
-def errors_of(model, points, vds, ic_range):
+def inside_range(model, points, length, vds, ic_range):
+    at = points["l"] == length
+    ic = ekv.inversion(model, points["id"][at], points["w"][at], length, vds)
+    inside = np.flatnonzero(at)[(ic >= ic_range[0]) & (ic <= ic_range[1])]
+    if len(inside) < 8:
+        raise FitError(f"too few points inside the inversion range at L = {length * 1e6:g} um, VDS = {vds:g} V")
+    return inside
+
+
+def errors_of(model, points, vds, ic_range, fingers=1):
     errors, kept = {}, np.zeros(len(points["id"]), bool)
     for length in sorted(set(points["l"])):
-        at = points["l"] == length
-        ic = ekv.inversion(model, points["id"][at], points["w"][at], length, vds)
-        inside = np.flatnonzero(at)[(ic >= ic_range[0]) & (ic <= ic_range[1])]
-        if len(inside) < 8:
-            raise FitError(f"too few points inside the inversion range at L = {length * 1e6:g} um, VDS = {vds:g} V")
+        inside = inside_range(model, points, length, vds, ic_range)
         kept[inside] = True
         i_d, w = points["id"][inside], points["w"][inside]
-        caps = ekv.capacitances(model, i_d, w, length, vds)
+        caps = ekv.capacitances(model, i_d, w, length, vds, fingers)
         errors[round(length * 1e6, 4)] = {
             "gm": summary(relative(ekv.gm(model, i_d, w, length, vds), points["gm"][inside])),
             "gds": summary(relative(ekv.gds(model, i_d, length, vds), points["gds"][inside])),
@@ -312,17 +352,62 @@ def fit_device(chunks, ic_range, id_floor):
     return model, errors, data
 
 
-def check_bars(errors, bars, label):
+def edges_of(points, results, sweeps):
+    """Edge capacitance per width of each length, and the share of the single-finger value that a device of many
+    fingers keeps, from the sweep at more fingers. Both are medians over the gate voltages of the single-finger
+    points that the fit uses."""
+    edges, shares = {}, {}
+    for result, sweep in zip(results, sweeps):
+        length = sweep.l_um * 1e-6
+        at = points["l"] == length
+        rows = {vgs: row for row, vgs in enumerate(result["vgs"])}
+        missing = [vgs for vgs in points["vgs"][at] if vgs not in rows]
+        if missing:
+            raise FitError(f"{sweep.name}: no point at VGS = {missing[0]:g} V, which the single-finger fit uses")
+        chosen = [rows[vgs] for vgs in points["vgs"][at]]
+        outer = 1.0 - 1.0 / sweep.fingers
+        key = round(sweep.l_um, 6)
+        edges[key], shares[key] = {}, {}
+        for name in CAPACITANCES:
+            single = points[name][at] / points["w"][at]
+            many = result[name][chosen] / (sweep.w_um * 1e-6)
+            edges[key][f"{name}_edge"] = float(np.median(single - many)) / outer
+            shares[key][name] = float(np.median((many / single - 1.0 / sweep.fingers) / outer))
+    return edges, shares
+
+
+def with_edges(model, edges):
+    drains = tuple(replace(drain, lengths=tuple(replace(entry, **edges[drain.vds][entry.l_um])
+                                                for entry in drain.lengths))
+                   for drain in model.drains)
+    return replace(model, drains=drains)
+
+
+def share_errors(model, points, shares, vds, ic_range, fingers):
+    """The error of the alternative in which each capacitance keeps one share s of its single-finger value per
+    length and drain voltage, C = c1 (s + (1 - s)/ng), for the report."""
+    errors = {}
+    for length in sorted(set(points["l"])):
+        inside = inside_range(model, points, length, vds, ic_range)
+        single = ekv.capacitances(model, points["id"][inside], points["w"][inside], length, vds)
+        share = shares[round(length * 1e6, 6)]
+        errors[round(length * 1e6, 4)] = {
+            name: summary(relative(single[name] * (share[name] + (1.0 - share[name]) / fingers), points[name][inside]))
+            for name in CAPACITANCES}
+    return errors
+
+
+def check_bars(errors, bars, label, names=("gm",) + CAPACITANCES):
     faults = []
     for vds, table in errors.items():
         for length, figures in table.items():
             where = f"L = {length:g} um, VDS = {vds:g} V"
-            if figures["gm"]["rms_pct"] > bars["gm_rms_pct"]:
+            if "gm" in names and figures["gm"]["rms_pct"] > bars["gm_rms_pct"]:
                 faults.append(f"gm RMS error {figures['gm']['rms_pct']:.2f} % at {where}")
-            if figures["gm"]["worst_pct"] > bars["gm_worst_pct"]:
+            if "gm" in names and figures["gm"]["worst_pct"] > bars["gm_worst_pct"]:
                 faults.append(f"gm worst error {figures['gm']['worst_pct']:.2f} % at {where}")
             for name in CAPACITANCES:
-                if figures[name]["rms_pct"] > bars["cap_rms_pct"]:
+                if name in names and figures[name]["rms_pct"] > bars["cap_rms_pct"]:
                     faults.append(f"{name} RMS error {figures[name]['rms_pct']:.2f} % at {where}")
     if faults:
         raise FitError(f"{label}: the fit misses its bars: " + "; ".join(faults))
@@ -338,38 +423,80 @@ def passive_ratios(config, values):
     return ratios
 
 
+def finger_plan(config):
+    """Every fitted device and swept drain voltage again at count fingers, and the check device at check_count
+    fingers at its lengths, if its corner is fitted."""
+    settings = config["fingers"]
+    plan = {(corner, device, vds): with_fingers(sweeps_for(config, device, corner, vds), settings["count"])
+            for corner in config["chosen"] for device in config["device"] for vds in config["drains_v"]}
+    check = {}
+    if settings["check_corner"] in config["chosen"]:
+        for vds in config["drains_v"]:
+            sweeps = sweeps_for(config, settings["check_device"], settings["check_corner"], vds)
+            chosen = [sweep for sweep in sweeps if sweep.l_um in settings["check_lengths_um"]]
+            check[vds] = with_fingers(chosen, settings["check_count"])
+    return plan, check
+
+
 def fit_all(config, work, jobs):
     drains, checks = config["drains_v"], config["checks_v"]
+    ic_range, id_floor, bars = config["ic_range"], config["id_floor"], config["bars"]
+    settings = config["fingers"]
     plan = [(corner, device, vds, sweeps_for(config, device, corner, vds))
             for corner in config["chosen"] for device in config["device"] for vds in drains + checks]
+    fingered, check = finger_plan(config)
     cases = {REFERENCE} | {(config["corner"][corner]["res"], config["corner"][corner]["cap"],
                             float(config["corner"][corner]["temp"])) for corner in config["chosen"]}
     cases = sorted(cases, key=str)
-    flat = [sweep for _, _, _, sweeps in plan for sweep in sweeps] + [passive_for(config, *case) for case in cases]
+    groups = [sweeps for _, _, _, sweeps in plan] + list(fingered.values()) + list(check.values())
+    flat = [sweep for sweeps in groups for sweep in sweeps] + [passive_for(config, *case) for case in cases]
     try:
         results = run_all(flat, work, jobs)
     except SweepError as error:
         raise FitError(str(error))
-    passives = dict(zip(cases, results[len(results) - len(cases):]))
+    produced = iter(results)
 
-    chunks, position = {}, 0
-    for corner, device, vds, sweeps in plan:
-        chunks[corner, device, vds] = (results[position:position + len(sweeps)], sweeps)
-        position += len(sweeps)
+    def taken(sweeps):
+        return [next(produced) for _ in sweeps], sweeps
+
+    chunks = {(corner, device, vds): taken(sweeps) for corner, device, vds, sweeps in plan}
+    fingered = {key: taken(sweeps) for key, sweeps in fingered.items()}
+    check = {vds: taken(sweeps) for vds, sweeps in check.items()}
+    passives = dict(zip(cases, produced))
 
     fits = []
     for corner in config["chosen"]:
         for device in config["device"]:
             label = f"{device} at {corner}"
-            model, errors, data = fit_device({vds: chunks[corner, device, vds] for vds in drains},
-                                             config["ic_range"], config["id_floor"])
-            check_bars(errors, config["bars"], label)
+            model, errors, data = fit_device({vds: chunks[corner, device, vds] for vds in drains}, ic_range, id_floor)
+            check_bars(errors, bars, label)
+            edges, shares = {}, {}
+            for vds in drains:
+                edges[vds], shares[vds] = edges_of(data[vds], *fingered[corner, device, vds])
+            model = with_edges(model, edges)
+
             found = {}
             for vds in checks:
-                points = gathered(*chunks[corner, device, vds], config["id_floor"])
-                found[vds], _ = errors_of(model, points, vds, config["ic_range"])
-            check_bars(found, config["bars"], f"{label}, interpolated")
-            fits.append(DeviceFit(device, corner, model, errors, found, data, float(config["width_um"])))
+                points = gathered(*chunks[corner, device, vds], id_floor)
+                found[vds], _ = errors_of(model, points, vds, ic_range)
+            check_bars(found, bars, f"{label}, interpolated")
+
+            fingers = {}
+            for vds in drains:
+                points = gathered(*fingered[corner, device, vds], id_floor)
+                fingers[vds], _ = errors_of(model, points, vds, ic_range, settings["count"])
+            check_bars(fingers, bars, f"{label} in {settings['count']} fingers", CAPACITANCES)
+
+            fingers_check, fingers_share = {}, {}
+            if check and (corner, device) == (settings["check_corner"], settings["check_device"]):
+                for vds in drains:
+                    points = gathered(*check[vds], id_floor)
+                    fingers_check[vds], _ = errors_of(model, points, vds, ic_range, settings["check_count"])
+                    fingers_share[vds] = share_errors(model, points, shares[vds], vds, ic_range,
+                                                      settings["check_count"])
+                check_bars(fingers_check, bars, f"{label} in {settings['check_count']} fingers", CAPACITANCES)
+            fits.append(DeviceFit(device, corner, model, errors, found, data, float(config["width_um"]), fingers,
+                                  fingers_check, fingers_share))
     return fits, passive_ratios(config, passives), passives
 
 
@@ -416,8 +543,13 @@ def model_from(data, device, path):
             shared = {"vds": table["vds"], "theta": table["theta"], "e_crit": table["e_crit"]}
             if not table.get("length"):
                 raise KeyError(f"the drain at {table['vds']} V has no length")
+            if not any(name in entry for entry in table["length"] for name in EDGES):
+                raise FitError(f"{path}: {device} has no {', '.join(EDGES)}, so the file was written before the fit "
+                               "measured the finger count; regenerate it with make fit")
             lengths = tuple(ekv.Length.from_dict({**entry, **shared}, f"{path}: a length of {device}")
                             for entry in sorted(table["length"], key=lambda entry: entry["l_um"]))
+            for entry in lengths:
+                check_edges(entry, f"{path}: {device} at L = {entry.l_um:g} um, VDS = {float(table['vds']):g} V")
             drains.append(ekv.Drain(float(table["vds"]), float(table["theta"]), float(table["e_crit"]), lengths))
         drains.sort(key=lambda drain: drain.vds)
         if len({drain.vds for drain in drains}) != len(drains):
@@ -425,6 +557,16 @@ def model_from(data, device, path):
         return ekv.Model(device, float(data["temp"]), tuple(drains))
     except (KeyError, TypeError, ValueError) as error:
         raise FitError(f"{path}: {device} is incomplete ({error})")
+
+
+def check_edges(entry, where):
+    # the share s = 1 - edge/C that all fingers keep must lie from 0 to 1.2, taken at the larger of weak and strong
+    for name in CAPACITANCES:
+        edge = getattr(entry, f"{name}_edge")
+        single = max(getattr(entry, f"{name}_weak"), getattr(entry, f"{name}_strong"))
+        if not math.isfinite(edge) or not -0.2 * single <= edge <= single:
+            raise FitError(f"{where}: {name}_edge = {edge:g} F/m is not between -0.2 and 1 times the single-finger "
+                           f"{name} of {single:g} F/m")
 
 
 def load_model(path, device):

@@ -71,6 +71,85 @@ def overall(rows, name, kind):
     return f"{value:.1f} % ({device}, {corner}, L = {length:g} um, VDS = {vds:g} V)"
 
 
+def share_at(entry, name, ic, vds):
+    single = ekv.capacitance_curves(entry, ic * entry.i0, vds)[name]
+    return 1.0 - min(getattr(entry, f"{name}_edge"), single) / single
+
+
+def pair(figures):
+    return f"{figures['rms_pct']:.1f} / {figures['worst_pct']:.1f}"
+
+
+def finger_section(fits, config):
+    settings = config["fingers"]
+    count, check = settings["count"], settings["check_count"]
+    devices = list(dict.fromkeys(fit.device for fit in fits))
+    corner = fits[0].corner
+    drains = config["drains_v"]
+    vds = drains[len(drains) // 2]
+    lines = [
+        "## Fingers",
+        "",
+        "The kit's Cgs and Cgd per width fall with the finger count, because part of each is an edge capacitance "
+        "per width that a device of ng fingers has only 1/ng of. The fit sweeps every device, corner, length and "
+        f"swept drain voltage a second time at {count} fingers of {config['width_um']:g} um on the same gate steps, "
+        "and takes the edge of each capacitance as the median over the fitted points of (C1/W1 - Cn/Wn)/(1 - 1/n), "
+        f"with n = {count}. A device of ng fingers then has C/W = c1 - edge (1 - 1/ng), where c1 is the "
+        "single-finger value and the edge is held to at most c1. This is the form a + b/ng with b the edge, and b "
+        "is the same at every bias, so the share of c1 that all fingers keep moves with IC. The edges are stored as "
+        "cgs_edge, cgd_edge and cgb_edge beside the other parameters and interpolated linearly.",
+        "",
+        f"The edges at {corner} and VDS = {vds:g} V, with the share s = 1 - edge/c1 at IC = 0.1 and 10:",
+        "",
+        "| device | L (um) | Cgs edge (fF/um) | Cgd edge (fF/um) | Cgb edge (fF/um) | Cgs share | Cgd share "
+        "| Cgb share |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for device in devices:
+        model = next(fit.model for fit in fits if fit.device == device and fit.corner == corner)
+        for length in config["lengths_um"]:
+            entry = model.at(length * 1e-6, vds)
+            edges = [f"{round(getattr(entry, f'{name}_edge') * 1e9, 3) + 0.0:.3f}" for name in CAPACITANCES]
+            shares = [f"{share_at(entry, name, 0.1, vds):.2f} / {share_at(entry, name, 10.0, vds):.2f}"
+                      for name in CAPACITANCES]
+            lines.append(f"| {device} | {length:g} | " + " | ".join(edges + shares) + " |")
+
+    rows = worst_rows(fits, "fingers")
+    lines += ["", f"The capacitance bar of {config['bars']['cap_rms_pct']:g} % RMS applies at {count} fingers too. "
+              "The largest errors over the corners, lengths and swept drain voltages, RMS / worst in percent:", "",
+              "| device | VDS (V) | Cgs | Cgd | Cgb | largest Cgd RMS at |", "|---|---|---|---|---|---|"]
+    for (device, drain), row in sorted(rows.items()):
+        cells = [f"{row[name, 'rms_pct'][0]:.1f} / {row[name, 'worst_pct'][0]:.1f}" for name in CAPACITANCES]
+        _, where, length = row["cgd", "rms_pct"]
+        lines.append(f"| {device} | {drain:g} | " + " | ".join(cells) + f" | {where}, L = {length:g} um |")
+
+    checked = [fit for fit in fits if fit.fingers_check]
+    lengths = ", ".join(f"{length:g}" for length in settings["check_lengths_um"])
+    if not checked:
+        lines += ["", f"The check at {check} fingers runs with the {settings['check_corner']} corner, which this run "
+                  "did not fit."]
+    else:
+        fit = checked[0]
+        lines += ["", f"The form is checked on {fit.device} at {fit.corner} in {check} fingers of "
+                  f"{config['width_um']:g} um at L = {lengths} um, against the same bar. The right-hand columns give "
+                  "the error that one shared share s per length and drain voltage would leave instead of the edge, "
+                  "with C/W = c1 (s + (1 - s)/ng) and s the median of (q - 1/n)/(1 - 1/n), q = (Cn/Wn)/(C1/W1), from "
+                  f"the sweep at {count} fingers. RMS / worst in percent:", "",
+                  "| L (um) | VDS (V) | Cgs | Cgd | Cgb | Cgs, shared share | Cgd, shared share |",
+                  "|---|---|---|---|---|---|---|"]
+        for drain in sorted(fit.fingers_check):
+            for length, figures in sorted(fit.fingers_check[drain].items()):
+                share = fit.fingers_share[drain][length]
+                cells = [pair(figures[name]) for name in CAPACITANCES] + [pair(share["cgs"]), pair(share["cgd"])]
+                lines.append(f"| {length:g} | {drain:g} | " + " | ".join(cells) + " |")
+
+    swept = len(config["lengths_um"]) * len(drains) * len(fits)
+    probed = len(settings["check_lengths_um"]) * len(drains) if checked else 0
+    lines += ["", f"The run below made {swept} sweeps at {count} fingers and {probed} at {check} fingers besides the "
+              "single-finger sweeps that its line counts."]
+    return lines
+
+
 def markdown(fits, config, source, timing, ratios, passives):
     devices = list(dict.fromkeys(fit.device for fit in fits))
     corners = list(dict.fromkeys(fit.corner for fit in fits))
@@ -142,6 +221,8 @@ def markdown(fits, config, source, timing, ratios, passives):
         "### Unswept drain voltages (interpolated)",
         "",
         *error_table(checked),
+        "",
+        *finger_section(fits, config),
         "",
         "## Output conductance",
         "",

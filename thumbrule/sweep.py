@@ -39,10 +39,12 @@ class Sweep:
     l_um: float
     vds: float
     vgs: tuple
+    fingers: int = 1
 
     @property
     def name(self):
-        return f"{self.device}_{self.process}_{self.temp:g}C_l{self.l_um:g}_vds{self.vds:g}"
+        name = f"{self.device}_{self.process}_{self.temp:g}C_l{self.l_um:g}_vds{self.vds:g}"
+        return name if self.fingers == 1 else f"{name}_ng{self.fingers}"
 
 
 def kit_root(kit):
@@ -65,6 +67,8 @@ def device_info(kit, device):
 
 def deck(sweep):
     library, polarity = device_info(sweep.kit, sweep.device)
+    if not isinstance(sweep.fingers, int) or sweep.fingers < 1:
+        raise SweepError(f"{sweep.name}: the finger count must be a whole number of at least 1")
     omega = 2 * np.pi * FREQUENCY
     lines = [
         f"{sweep.name}: vds {sweep.vds:g} V, w {sweep.w_um:g} um",
@@ -74,7 +78,7 @@ def deck(sweep):
         "Vg g 0 dc 0 ac 0",
         "Vs s 0 dc 0 ac 0",
         "Vb b 0 dc 0 ac 0",
-        f"XM d g s b {sweep.device} w={sweep.w_um:g}u l={sweep.l_um:g}u ng=1",
+        f"XM d g s b {sweep.device} w={sweep.w_um:g}u l={sweep.l_um:g}u ng={sweep.fingers}",
         ".control",
         "set noaskquit",
         "set num_threads=1",

@@ -62,6 +62,55 @@ The tables below give at each drain voltage the largest error over the corners a
 | sg13_hv_pmos | 2.7 | 1.5 | 4.7 | 2.1 | 1.4 | 2.8 | 71.1 | ff_hot, L = 5 um |
 | sg13_hv_pmos | 2.95 | 1.6 | 5.3 | 2.0 | 1.2 | 2.8 | 72.8 | ff_hot, L = 5 um |
 
+## Fingers
+
+The kit's Cgs and Cgd per width fall with the finger count, because part of each is an edge capacitance per width that a device of ng fingers has only 1/ng of. The fit sweeps every device, corner, length and swept drain voltage a second time at 2 fingers of 10 um on the same gate steps, and takes the edge of each capacitance as the median over the fitted points of (C1/W1 - Cn/Wn)/(1 - 1/n), with n = 2. A device of ng fingers then has C/W = c1 - edge (1 - 1/ng), where c1 is the single-finger value and the edge is held to at most c1. This is the form a + b/ng with b the edge, and b is the same at every bias, so the share of c1 that all fingers keep moves with IC. The edges are stored as cgs_edge, cgd_edge and cgb_edge beside the other parameters and interpolated linearly.
+
+The edges at tt and VDS = 1.8 V, with the share s = 1 - edge/c1 at IC = 0.1 and 10:
+
+| device | L (um) | Cgs edge (fF/um) | Cgd edge (fF/um) | Cgb edge (fF/um) | Cgs share | Cgd share | Cgb share |
+|---|---|---|---|---|---|---|---|
+| sg13_hv_nmos | 0.45 | 0.120 | 0.120 | 0.000 | 0.79 / 0.91 | 0.65 / 0.65 | 1.00 / 1.00 |
+| sg13_hv_nmos | 1 | 0.120 | 0.120 | 0.000 | 0.86 / 0.96 | 0.65 / 0.66 | 1.00 / 1.00 |
+| sg13_hv_nmos | 2 | 0.120 | 0.120 | 0.000 | 0.91 / 0.98 | 0.65 / 0.66 | 1.00 / 1.00 |
+| sg13_hv_nmos | 5 | 0.120 | 0.120 | 0.000 | 0.96 / 0.99 | 0.65 / 0.67 | 1.00 / 1.00 |
+| sg13_hv_pmos | 0.45 | 0.000 | 0.000 | 0.000 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
+| sg13_hv_pmos | 1 | 0.000 | 0.000 | 0.000 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
+| sg13_hv_pmos | 2 | 0.000 | 0.000 | 0.000 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
+| sg13_hv_pmos | 5 | 0.000 | 0.000 | 0.000 | 1.00 / 1.00 | 1.00 / 1.00 | 1.00 / 1.00 |
+
+The capacitance bar of 6 % RMS applies at 2 fingers too. The largest errors over the corners, lengths and swept drain voltages, RMS / worst in percent:
+
+| device | VDS (V) | Cgs | Cgd | Cgb | largest Cgd RMS at |
+|---|---|---|---|---|---|
+| sg13_hv_nmos | 0.6 | 1.8 / 6.3 | 2.5 / 7.1 | 2.2 / 4.3 | sf, L = 0.45 um |
+| sg13_hv_nmos | 1.2 | 2.2 / 9.1 | 1.7 / 5.2 | 3.0 / 5.9 | ss, L = 0.45 um |
+| sg13_hv_nmos | 1.8 | 2.3 / 9.6 | 1.7 / 2.8 | 2.9 / 6.0 | ff_hot, L = 5 um |
+| sg13_hv_nmos | 2.4 | 2.3 / 9.5 | 1.9 / 3.7 | 2.9 / 6.0 | ff_hot, L = 5 um |
+| sg13_hv_nmos | 3 | 2.2 / 9.2 | 1.7 / 3.5 | 2.7 / 5.8 | ff_hot, L = 5 um |
+| sg13_hv_pmos | 0.6 | 1.9 / 6.1 | 2.5 / 9.7 | 2.6 / 6.8 | ss_cold, L = 2 um |
+| sg13_hv_pmos | 1.2 | 2.2 / 10.2 | 3.5 / 6.6 | 2.7 / 6.0 | ff_hot, L = 5 um |
+| sg13_hv_pmos | 1.8 | 2.1 / 6.7 | 2.2 / 5.0 | 2.7 / 6.0 | ff_hot, L = 5 um |
+| sg13_hv_pmos | 2.4 | 2.1 / 6.7 | 1.6 / 3.4 | 2.7 / 6.0 | ff_hot, L = 5 um |
+| sg13_hv_pmos | 3 | 2.0 / 6.8 | 1.2 / 2.6 | 2.8 / 6.1 | ff_hot, L = 5 um |
+
+The form is checked on sg13_hv_nmos at tt in 8 fingers of 10 um at L = 0.45, 5 um, against the same bar. The right-hand columns give the error that one shared share s per length and drain voltage would leave instead of the edge, with C/W = c1 (s + (1 - s)/ng) and s the median of (q - 1/n)/(1 - 1/n), q = (Cn/Wn)/(C1/W1), from the sweep at 2 fingers. RMS / worst in percent:
+
+| L (um) | VDS (V) | Cgs | Cgd | Cgb | Cgs, shared share | Cgd, shared share |
+|---|---|---|---|---|---|---|
+| 0.45 | 0.6 | 0.8 / 2.0 | 2.7 / 7.4 | 0.6 / 2.1 | 6.9 / 22.0 | 4.3 / 13.0 |
+| 5 | 0.6 | 1.5 / 4.6 | 0.8 / 2.8 | 1.5 / 2.4 | 3.4 / 13.3 | 7.6 / 22.1 |
+| 0.45 | 1.2 | 1.7 / 6.1 | 1.8 / 3.7 | 1.8 / 3.0 | 6.7 / 20.3 | 0.8 / 1.6 |
+| 5 | 1.2 | 2.0 / 6.1 | 1.0 / 1.6 | 2.1 / 4.7 | 3.6 / 13.9 | 1.4 / 2.2 |
+| 0.45 | 1.8 | 2.1 / 7.6 | 0.6 / 1.5 | 2.2 / 4.0 | 7.2 / 21.2 | 0.4 / 0.6 |
+| 5 | 1.8 | 2.0 / 6.1 | 1.7 / 3.1 | 2.1 / 4.7 | 3.6 / 13.8 | 1.8 / 3.8 |
+| 0.45 | 2.4 | 2.1 / 7.7 | 0.3 / 0.4 | 2.1 / 3.9 | 6.7 / 20.7 | 0.6 / 1.1 |
+| 5 | 2.4 | 1.9 / 5.8 | 1.7 / 3.3 | 2.1 / 4.6 | 3.6 / 13.7 | 1.8 / 3.9 |
+| 0.45 | 3 | 2.3 / 8.4 | 0.8 / 1.2 | 2.3 / 3.6 | 7.1 / 21.4 | 1.1 / 2.2 |
+| 5 | 3 | 1.9 / 5.8 | 1.7 / 3.7 | 2.0 / 4.6 | 3.6 / 13.6 | 1.9 / 4.2 |
+
+The run below made 280 sweeps at 2 fingers and 10 at 8 fingers besides the single-finger sweeps that its line counts.
+
 ## Output conductance
 
 One Early constant per length and drain voltage cannot follow gds over the whole current range, and at the lower drain voltages the device leaves saturation within the fitted range. The gds columns above are the resulting misfit of ID/(VAL L). A loop that depends on gds (the pass device's drain rejection, a mirror's output resistance) must therefore be checked by simulation and not trusted to the fit.
@@ -96,4 +145,4 @@ Each plot shows the tt corner at the swept drain voltages, from the run below.
 
 ## Run
 
-`thumbrule fit models/fit.toml --jobs 4` ran 728 sweeps, 3 passive runs and the fit in 144.6 s of wall time with 4 jobs on 8 cores, on 2026-12-23.
+`thumbrule fit models/fit.toml --jobs 6` ran 1018 sweeps, 3 passive runs and the fit in 137.4 s of wall time with 6 jobs on 8 cores, on 2026-12-23.

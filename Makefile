@@ -44,9 +44,15 @@ build/gds/%.gds: ip/ldo/layout/%.tcl ip/ldo/layout/layout.tcl ip/ldo/layout/sizi
 	@test -s build/mag/$*/$*.gds || (grep -i -A3 error build/mag/$*/magic.log; echo "magic wrote no GDS for $*"; exit 1)
 	$(PYTHON_EXE) ip/ldo/layout/add_layers.py build/mag/$*/$*.gds $@
 
-check: all
+check: all size-check
 	python3 -m pytest -q tests
 	signoff run signoff/ldo.toml
+
+# the committed sizing must be exactly what the design procedure writes from design.toml and the fit
+size-check:
+	thumbrule size ip/ldo/design.toml --sizing build/size/sizing.toml --report build/size/ldo_design.md
+	@cmp -s build/size/sizing.toml ip/ldo/sizing.toml || (diff build/size/sizing.toml ip/ldo/sizing.toml; \
+	    echo "ip/ldo/sizing.toml is not what thumbrule size writes from ip/ldo/design.toml: run make size"; exit 1)
 
 # an empty list prints "none" and passes; a missing file fails
 PENDING ?= signoff/pending
@@ -54,7 +60,10 @@ pending:
 	@echo "open items ($(PENDING)):"
 	@awk '!/^#/ && NF { print; rows++ } END { if (!rows) print "none" }' $(PENDING)
 
-# committed generated files: the corner models, the fit report and the thesis plots
+# committed generated files: the corner models, the fit report, the sizing with its report, and the thesis plots
+size:
+	thumbrule size ip/ldo/design.toml --sizing ip/ldo/sizing.toml --report doc/ldo_design.md
+
 fit:
 	thumbrule fit models/fit.toml --models models --report doc/device_fit.md
 
@@ -64,4 +73,4 @@ plots:
 clean:
 	rm -rf build
 
-.PHONY: all check pending fit plots clean
+.PHONY: all check size-check pending size fit plots clean

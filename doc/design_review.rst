@@ -13,15 +13,27 @@ proportional path, C2 across R2 compensates the divider, and a replica of the
 pass device raises the amplifier and class-AB bias with load. The passive
 compensation follows chapters 6 and 7 of the thesis "Structured design of an
 external NMOS based linear voltage regulator for automotive applications".
-Both reviews worked from the design description and the specification, and
-took in the sizing tool as well as the regulator.
+Since the reviews the design description also has a Miller network Cc and
+Rz from X to the amplifier output (S2), a start-up aid that presets the
+integrator (R17), a bleed beside the divider (R19) and a class-AB pull-up
+whose gate is referenced to VDD (R20). All three reviews worked from the
+design description and the specification, and took in the sizing tool as
+well as the regulator. The third was followed by feasibility runs of the
+loop on a linear circuit.
 
 Of the regulator only the pass-stage cell ldo_pass is built. It contains
 the pass NMOS, its replica and the sense resistor, with a gate-voltage
-testbench and a layout. Of the tool the device fit and the loop analysis
-are built. The regulator's design procedure, the tian, dc, iq, psrr, short
-and startup benches, the planted faults and the layout check are not
-written yet, and most tests named in the tables do not exist yet.
+testbench and a layout. Of the tool the device fit, the loop analysis and
+the regulator's design procedure are built. The procedure
+(``thumbrule size ip/ldo/design.toml``) sizes the regulator from the fit of
+each corner and writes the sizing file and the regulator design report. Its
+margins, damping ratios, supply rejection and start-up times are the tool's
+small-signal predictions, not simulations of the regulator. The regulator's
+transistor schematic, its current limit and the hold-off after a limit, the
+tian, dc, iq, psrr, short, release and startup benches, the planted faults
+and the layout check are not written yet. No row of the specification has
+been run on the regulator's transistors, and many tests and rows named in the
+tables do not exist yet.
 
 First review
 ------------
@@ -476,3 +488,237 @@ copies of the circuit (Middlebrook's double injection).
        load, 0.655 and 0.146 pF at 1 mA
    * - pass rest current
      - 5 uA (divider and dump path)
+
+Third review
+------------
+
+The third review read the design description once more, with the fixes S1
+to S3 in it, before the regulator's design procedure was started, and looked
+for faults between the parts. The figures in the failing cases of R11 to R20
+and in the next section are those of the review, taken from its
+calculations, its short runs of kit devices and its feasibility runs. The
+project holds none of those runs. The review also checked staging at
+schematic level and the quiescent current at ff_hot and 3.6 V and found no
+fault there. Each fix is carried by the design description, sections
+Circuit, Budgets and Data flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 29 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R11
+     - Passive corners. The fit held only MOS parameters, so the tool's planned
+       steps used drawn resistor and capacitor values at all corners, while
+       signoff runs ss_cold with wcs and ff_hot with bcs passives. At ff_hot,
+       no load and 100 pF the SENSE ugf_ratio came out near 0.54 to 0.62 (limit
+       0.6667), and at ss_cold near 1.5 to 1.6 (limit 1.5). A PI zero placed at
+       135 kHz on drawn values sat near 85 kHz at ss_cold, which is about 16 us
+       of start-up. The review ran rhigh at the three corners and read 148, 215
+       and 88 kohm for a 1 by 100 um bar.
+     - serious
+     - The fit measures rhigh, rsil, rppd and cap_cmim at each corner's
+       resistor and capacitor case and temperature, and writes their ratios
+       into the corner's file. The design procedure reads them and applies
+       them to every R and C in its bias calculation, its small-signal
+       circuit and its start-up estimate.
+     - A test that the design procedure's prediction at ff_hot moves with
+       the resistor ratio (``tests/test_ldo.py``). The device fit report,
+       section Passive corners, gives rhigh ratios of 1.454 at ss_cold and
+       0.596 at ff_hot (215.2 and 88.24 kohm), as in the review's run. The
+       ugf_prediction and startup rows at ss_cold and ff_hot are not
+       written yet.
+   * - R12
+     - Hold-off ended on FB. The windup sits at the amplifier output A, not
+       at FB. When FB nears VREF the capped pull-up returns while A is still
+       at its low rail, X rises at about 100 V/us, and VOUT peaks near 2.1 to
+       2.4 V with 100 pF, one to three microseconds after the release.
+     - serious
+     - The hold-off ends when A leaves its rail, or A is clamped to the
+       class-AB working range while the limiter acts. This replaces the end
+       condition in the fix of S1. The release bench takes the peak of VOUT
+       until VOUT has stayed within 1 % of its final value after the
+       hold-off has ended.
+     - The release row at each corner with both capacitances. The hold-off
+       and the release bench are not written yet.
+   * - R13
+     - Short current under the hold-off. The short current was budgeted
+       with the capped pull-up, which the hold-off removes. In a sustained
+       short the pull-up stays weak, the limiter holds only about 1 uA, and
+       the current settles near the bare trip (8 to 12 mA for 60 to 120 mV
+       on 15 ohm), at or below the 10 mA minimum. The hold-off also engages
+       at start-up while the trip reference ramps.
+     - serious
+     - The trip is centred, and the limit loop's stability checked, with the
+       pull-up current that flows under the hold-off. This changes the
+       centring of R6. The hold-off is armed only once the bias is up, or
+       the start-up estimate includes it.
+     - The ilim row at VDD 3.0 and 3.6 V and the startup row. The current
+       limit, the hold-off and the short and startup benches are not
+       written yet, and the design procedure's start-up estimate does not
+       include the hold-off.
+   * - R14
+     - Margin accepted below the pm rows. A damping ratio of 0.4 is about
+       43 deg for a second-order pair, and the planned size step did not hold
+       the predicted margin at the two breaks. A design that the tool accepted
+       could read about 43 deg at SENSE at 50 uA with 100 pF and fail
+       pm_between.
+     - serious
+     - The design procedure refuses a predicted margin below 50 deg at
+       either break (the 45 deg limit and a guard of 5 deg for the
+       prediction's error) and a damping ratio below 0.45 at any of the 72
+       load and capacitance conditions of the loop rows (eight loads, three
+       capacitances, three corners).
+     - Tests that refuse a damping ratio of 0.44 and accept 0.46, refuse a
+       margin of 49.9 deg and accept 50.1 deg, and pick the least margin
+       and the worst corner with the conditions in either order
+       (``tests/test_ldo.py``). A test writes the tool's small-signal
+       regulator at tt, 1 mA and 100 pF out as a plain ngspice deck and
+       holds its return ratio at both breaks to the tool's within 1 deg and
+       2 % (``tests/test_ldo_spice.py``). That test checks the tool's
+       arithmetic, not the prediction against transistors. The pm row and
+       the project's row pm_between (the tian bench at 30, 50, 100 and
+       300 uA, at least 45 deg) are not written yet.
+   * - R15
+     - Rs and the 16 MHz rejection. Rs was chosen without regard to
+       psrr_16m. With 100 pF at 1 mA, VDD to VOUT at 16 MHz was about
+       -22 dB with Rs near zero, -15 dB at 10 kohm and -12 dB at 30 to
+       100 kohm, against at least 20 dB of rejection. With 1.1 nF it was
+       -33 to -37 dB.
+     - serious (stretch row)
+     - The locus over Rs also computes VDD to VOUT at 16 MHz from the same
+       small-signal circuit and bounds Rs by it.
+     - The locus over Rs in the regulator design report, section
+       Compensation, which gives the 16 MHz figure at each step of Rs. The
+       psrr_16m row at 100 pF and the comparison of the tool's 16 MHz
+       figure with the psrr bench at one point are not written yet.
+
+Feasibility runs of the loop
+----------------------------
+
+After the third review the loop was searched on a linear circuit built from
+kit device operating points at each corner, with the passives scaled to
+their corners, Tian double injection at both breaks and 96 load and
+capacitance conditions (eight loads, 0, 0.33, 0.9 and 1 nF outside, three
+corners). The first run found sets with at least 60 deg at both breaks for
+about 15 uA at ff_hot and 3.6 V, and it showed R16 to R18. A second run
+tried the levers of R16 and R17 (the pass device at L = 1 and 2 um, a drain
+cascode, C2 matched to R1 (Cp + Cint), quiescent current up to 19 uA) and
+showed R19 and R20. No searched set met 50 deg at both breaks, 40 dB at
+10 kHz and 10 us of linear settling together. Each search had 70 trials from
+one seed, so this is evidence and not proof.
+
+A third run put the fixes of R19 and R20 together on the loop values of the
+first run, with the pull-up's gate following VDD, a 4 uA bleed beside the
+divider, and either a drain cascode or the pass device at L = 1 um. Both
+variants kept at least 60 deg at both breaks over all 96 conditions and at
+least 40 dB at 10 kHz at each corner. The cascode gave 69 dB at 10 kHz and
+40 to 42 dB at 16 MHz with 100 pF, and L = 1 um gave 52 to 57 dB and 21 to
+26 dB. The quiescent budget at ff_hot and 3.6 V came to 18.7 uA before the
+cascode's own bias. The pull-up in that run followed VDD ideally, so its
+10 kHz figures are an upper bound, and start-up with the aid was not part of
+the run. The design procedure takes the pass device at L = 1 um without a
+cascode.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 29 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R16
+     - 10 kHz rejection. With the margins of the first run the loop left
+       only a few dB of gain at 10 kHz, and the pass device's gm/gds at
+       L = 0.45 um gave 31 to 33 dB. The best margin set read 35.1 to
+       35.4 dB at 1 mA at each corner, against 40 dB and well below the
+       corrected budget of R7. A search that penalised rejection below
+       41 dB reached 42.6 dB only at 41.3 deg.
+     - serious
+     - The pass stage must reject more by itself, through a longer pass
+       device or a drain cascode with a filtered gate bias. The design
+       procedure takes the pass device at L = 1 um, computes VDD to VOUT at
+       10 kHz at each corner and both supplies, and refuses a rejection
+       below 40 dB. The pull-up's reference of R20 is the first lever and
+       the pass stage the second.
+     - A test that refuses a 10 kHz rejection of 39.9 dB
+       (``tests/test_ldo.py``). The psrr_10k row at each corner and the
+       comparison of the tool's 10 kHz figure with the psrr bench at one
+       point are not written yet.
+   * - R17
+     - Start-up from the PI zero alone. The best margin set had its PI zero
+       near 27 kHz, and the 1 % settling of a small VREF step took 14 to
+       56 us, against 10 us. Raising the zero or Rc to speed it up
+       collapsed the FBA margin at 30 uA with 0.9 to 1 nF.
+     - serious
+     - A start-up aid that presets the integrator is a required part of the
+       design, no longer only allowed as in R2. C2 is matched to cancel the
+       slow pole in the reference path (R2 C2 equal to R1 (Cp + Cint)). The
+       design procedure sets C2 in this way, and its start-up estimate
+       includes the aid.
+     - The startup row at each corner and the comparison of the tool's
+       estimate with the startup bench at one point. The start-up aid and
+       the startup bench are not written yet.
+   * - R18
+     - Worst conditions off the rows. The worst conditions lay off the
+       locked rows, at FBA at 30 uA with 0.9 to 1 nF, at ss_cold at 5 mA
+       with 0.33 nF and at SENSE at no load with 1 nF at ff_hot. Gate
+       capacitances read from PSP103 operating points leave out the overlap
+       (cgsol, cgdol), so the pass device's Cgd of 0.22 pF read near zero
+       and the 16 MHz rejection looked better than it is.
+     - serious
+     - The row pm_between covers 30, 50, 100 and 300 uA at 0, 0.33, 0.9
+       and 1 nF.
+       The design procedure also steps the external capacitance between the
+       rows (0.33 and 0.6 nF) and holds the margin and damping bars of R14
+       there. The fit takes the gate capacitances from AC runs of the kit
+       devices, which include the overlap.
+     - A test that holds the pass device's Cgd in the design procedure to an
+       AC run of the kit device within 10 % (``tests/test_ldo_spice.py``).
+       The pm_between row is not written yet.
+   * - R19
+     - Start-up floor at no load with 1.1 nF. With the gate held, the
+       follower's small-signal time constant is C n UT/I_rest. With the gate
+       driven ideally to its final value, a 1 us supply ramp and 1.1 nF,
+       VOUT took 8.3 to 8.8 us to stay within 1 % on the divider's current
+       alone at each corner, and 13.3 us at ff_hot with a constant 4 uA.
+       C2 matched cut the linear settling to about 4 us with 100 pF and at
+       5 mA, but 18 us remained at no load with 1.1 nF.
+     - serious
+     - A bleed mirrored from IBIAS beside the divider puts a floor near 8 uA
+       under the pass device's rest current at no load (in the review's
+       run ff_hot is then the slowest corner, with 7.1 us at 8 uA). The
+       start-up aid hands over within about 1 % of the final value, and the
+       start-up estimate models the hand-over. In the design procedure the
+       bleed is 4 uA beside a 3 uA divider, so the rest current is 7.5 uA
+       at tt, 6.6 uA at ss_cold and 9.5 uA at ff_hot, and the hand-over is
+       within 0.3 %. The estimate, which takes the follower's time constant
+       as C/(gm + gmb), is at most 6.4 us, at ff_hot with 1.1 nF.
+     - The bleed counts against the iq limit, and a test refuses a branch
+       sum just over that limit (``tests/test_ldo.py``).
+       The startup row at no load and 1.1 nF at each corner, the comparison
+       of the tool's estimate with the startup bench and the iq row are not
+       written yet.
+   * - R20
+     - Pull-up in the 10 kHz supply path. Once the pass stage was improved
+       the class-AB pull-up dominated. The drain path fell to -53 dB
+       (L = 1 um) and -75 dB (cascode), but the total stayed near -37 dB
+       while the pull-up's gate was tied to the amplifier side. With its
+       gate referenced to VDD the cascoded case reached -69 dB.
+     - serious
+     - The pull-up's gate is referenced to VDD through its translinear
+       diodes, and the pass stage is then chosen by the tool's 10 kHz
+       figure. The design procedure references the gate to VDD in its
+       small-signal circuit and refuses a 10 kHz figure below 40 dB as in
+       R16. A drain cascode would also lift the 16 MHz figure with 100 pF
+       to about 38 dB, but the procedure takes L = 1 um without one.
+     - The test of R16 that refuses 39.9 dB at 10 kHz. A test of the
+       pull-up's VDD reference in the small-signal circuit, the psrr_10k
+       and psrr_16m rows and the comparison of the tool's 10 kHz figure
+       with the psrr bench are not written yet.

@@ -99,7 +99,10 @@ def test_sizing_reaches_the_layout_script(tmp_path):
     result = script("sizing_tcl.py", ROOT / "ip/ldo/sizing.toml", tmp_path / "sizing.tcl")
     assert result.returncode == 0, result.stderr
     text = (tmp_path / "sizing.tcl").read_text()
-    assert "dict set sizing pass [dict create model sg13_hv_nmos w_finger_um 10.0 l_um 0.45 fingers 100]" in text
+    with open(ROOT / "ip/ldo/sizing.toml", "rb") as stream:
+        device = tomllib.load(stream)["pass"]
+    pairs = " ".join(f"{key} {device[key]}" for key in ("model", "w_finger_um", "l_um", "fingers"))
+    assert f"dict set sizing pass [dict create {pairs}]" in text
     assert "\nset max_finger_um 10\n" in text
 
 

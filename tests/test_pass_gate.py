@@ -1,4 +1,5 @@
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -29,8 +30,16 @@ def bench_at_tt():
     return "\n".join(lines[:1] + models + lines[1:]) + "\n"
 
 
+def bare_device():
+    with open(ROOT / "ip/ldo/sizing.toml", "rb") as stream:
+        device = tomllib.load(stream)["pass"]
+    text = (ROOT / "tests/cases/pass_bare.sp").read_text()
+    return text.format(w=f"{device['w_finger_um'] * device['fingers']:.6g}", l=f"{device['l_um']:g}",
+                       fingers=device["fingers"])
+
+
 def test_bench_agrees_with_the_bare_device(tmp_path):
-    bare = run_deck(tmp_path / "bare", (ROOT / "tests/cases/pass_bare.sp").read_text())
+    bare = run_deck(tmp_path / "bare", bare_device())
     bench = run_deck(tmp_path / "bench", bench_at_tt())
     assert 1.9 < bare < 2.5
     assert abs(bench - bare) < TOLERANCE_V

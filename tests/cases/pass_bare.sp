@@ -3,7 +3,7 @@ bare pass device, gate voltage for 5 mA at VOUT = 1.2 V and VDS = 2.1 V
 Vd d 0 3.3
 Vs s 0 1.2
 Vg g 0 0
-XM d g s 0 sg13_hv_nmos w=1000u l=0.45u ng=100 m=1
+XM d g s 0 sg13_hv_nmos w={w}u l={l}u ng={fingers} m=1
 .control
 set num_threads=1
 dc Vg 0 3.5 1m

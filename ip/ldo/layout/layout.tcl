@@ -52,7 +52,7 @@ proc write_cell {name} {
     drc catchup
     set errors [drc list count total]
     if {$errors > 0} {
-        drc listall why
+        puts [drc listall why]
         error "$name has $errors Magic DRC errors"
     }
     save $name

@@ -42,11 +42,20 @@ for {set column 0} {$column <= $nf} {incr column} {
 box 0 0 0 0
 magic::gencell sg13g2::sg13_hv_nmos replica w [finger replica] l [size replica l_um] \
     nf [size replica fingers] viasrc 0 viadrn 0 viagate 100 topc 0 botc 1 doports 0
-set rb [place replica -2.2 0]
+set rb [place replica 0 0]
+set rwidth [expr {[lindex $rb 2] - [lindex $rb 0]}]
+
+# its right contact stays under the source strap, whatever the replica's length
+set rright -1.07
+set rleft [expr {$rright - $rwidth}]
+if {$rleft + 0.28 < -2.9} {
+    error "the replica is [format %.3f $rwidth] um long from contact to contact, too long for its place beside the pass device"
+}
+set rb [place replica $rleft 0]
 
 # replica source and drain
-rect via1 -1.32 0.70 -1.12 1.20
-rect m1 -3.6 0.60 -1.92 1.20
+rect via1 [expr {$rright - 0.25}] 0.70 [expr {$rright - 0.05}] 1.20
+rect m1 -3.6 0.60 [expr {$rleft + 0.28}] 1.20
 
 # sense resistor
 box 0 0 0 0

@@ -2,7 +2,7 @@
 
 thumbrule-sizer is a Python tool that sizes a feedback circuit the structured way (EKV fit, asymptotic-gain loop gain, root locus, then devices), together with the blocks designed with it on IHP SG13G2. The first block is an NMOS-follower regulator that takes 3.0 to 3.6 V and gives 1.20 V at 0 to 5 mA to a crystal-oscillator domain. The second is a Pierce crystal-oscillator core supplied by it. The specification is `signoff/ldo.limits.toml`, an exact copy of the locked file, and every item not yet built or met is listed in `signoff/pending`.
 
-Built so far are the regulator's pass stage and two steps of the tool, the device fit and the loop analysis. The regulator's design procedure, the rest of the regulator and the oscillator core are not written yet.
+Built so far are the regulator's pass stage and three steps of the tool: the device fit, the loop analysis and the regulator's design procedure, which sizes the whole regulator in its small-signal form. The regulator's transistor schematic, its testbenches and the oscillator core are not written yet.
 
 ## Pass stage
 
@@ -19,13 +19,13 @@ The cell `ldo_pass` holds the pass device, its replica and the sense resistor of
 
 | device | kind | size |
 |---|---|---|
-| pass | sg13_hv_nmos | 100 fingers of 10 um, L = 0.45 um |
-| replica | sg13_hv_nmos | 1 finger of 1 um, L = 0.45 um |
+| pass | sg13_hv_nmos | 196 fingers of 9.99 um, L = 1 um |
+| replica | sg13_hv_nmos | 1 finger of 1.96 um, L = 1 um |
 | sense | rsil | W = 20 um, L = 40 um, 14.4 ohm at tt |
 
-The sizes are kept in `ip/ldo/sizing.toml`, which is hand-written until the tool writes it. `ip/ldo/apply_sizing.py` copies them into the xschem template `ip/ldo/xschem/ldo_pass.sch`, and the Magic script `ip/ldo/layout/ldo_pass.tcl` reads the same file, so the schematic and the layout can't drift apart. Both refuse a finger wider than 10 um, the width per finger for which the hv model is stated valid.
+The sizes are kept in `ip/ldo/sizing.toml`, which the design procedure writes. `ip/ldo/apply_sizing.py` copies them into the xschem template `ip/ldo/xschem/ldo_pass.sch`, and the Magic script `ip/ldo/layout/ldo_pass.tcl` reads the same file, so the schematic and the layout can't drift apart. Both refuse a finger wider than 10 um, the width per finger for which the hv model is stated valid.
 
-The layout is drawn with the kit's device generators. The 100 fingers form one row with the drains strapped on Metal2 over the upper half and the sources over the lower half, and the gate is joined on Metal2 above and below the row. The sense resistor lies across the top of the row and meets the drain strap at the right-hand end. `ip/ldo/layout/add_layers.py` adds to Magic's GDS the layers that Magic leaves out of rppd and rhigh (EXTBlock, and nSD on rhigh). The pass stage has neither, so the step only copies the GDS for now.
+The layout is drawn with the kit's device generators. The 196 fingers form one row with the drains strapped on Metal2 over the upper half and the sources over the lower half, and the gate is joined on Metal2 above and below the row. The sense resistor lies across the top of the row and meets the drain strap at the right-hand end. `ip/ldo/layout/add_layers.py` adds to Magic's GDS the layers that Magic leaves out of rppd and rhigh (EXTBlock, and nSD on rhigh). The pass stage has neither, so the step only copies the GDS for now.
 
 ## Results
 
@@ -33,11 +33,11 @@ The testbench `benches/tb_pass_vg.sch` holds VOUT at 1.2 V, sweeps G and reports
 
 | corner | VDD | vg_5ma | limit |
 |---|---|---|---|
-| tt, 27 C | 3.3 V | 2.186 V | at most 2.6 V |
-| ss_cold, -40 C | 3.0 V | 2.281 V | at most 2.6 V |
-| ff_hot, 125 C | 3.6 V | 2.082 V | at most 2.6 V |
+| tt, 27 C | 3.3 V | 2.316 V | at most 2.6 V |
+| ss_cold, -40 C | 3.0 V | 2.393 V | at most 2.6 V |
+| ff_hot, 125 C | 3.6 V | 2.225 V | at most 2.6 V |
 
-A plain ngspice run of the bare device at tt (`tests/cases/pass_bare.sp`, drain at 3.3 V) gives 2.180 V. The 6 mV between the two come from the 72 mV that the sense resistor takes at 5 mA and from the wiring. `tests/test_pass_gate.py` repeats that comparison on the schematic netlist in every test run, within 10 mV.
+A plain ngspice run of the bare device at tt (`tests/cases/pass_bare.sp` with the sizes of `ip/ldo/sizing.toml`, drain at 3.3 V) gives 2.305 V, and the bench on the schematic netlist 2.305 V. The 11 mV to the extracted cell come from the wiring. `tests/test_pass_gate.py` repeats the schematic comparison in every test run, within 10 mV.
 
 ## Device fit
 
@@ -57,7 +57,7 @@ The tool is the Python package `thumbrule` (`pip install -e .`, command `thumbru
 | rppd | 1.089 | 0.918 |
 | cap_cmim | 1.099 | 0.901 |
 
-The figures are from `thumbrule fit models/fit.toml --jobs 4 --models models --report doc/device_fit.md` on 8 cores on 2026-12-23, which took 145 s for 728 sweeps and 3 passive runs. A single Early constant per length cannot follow gds over the current range, so gds is reported and not barred, and every figure that rests on gds must come from simulation. The model is fitted for inversion coefficients from 0.01 to 100 and is not valid above that at low drain voltage (gm 35 % high at IC 237 and 0.65 V), which it does not refuse yet.
+The kit's Cgs and Cgd per width fall with the finger count, so every device is swept a second time at 2 fingers and the fit keeps an edge capacitance per width that a device of ng fingers has only 1/ng of. The form is checked at 8 fingers, and the 196-finger pass device's Cgd comes within 1.3 % of an AC run of the kit device, where the single-finger fit was 56 % high. The figures are from `thumbrule fit models/fit.toml --jobs 6 --models models --report doc/device_fit.md` on 8 cores on 2026-12-23, which took 137 s for 1018 sweeps and 3 passive runs. A single Early constant per length cannot follow gds over the current range, so gds is reported and not barred, and every figure that rests on gds must come from simulation. The model is fitted for inversion coefficients from 0.01 to 100 and is not valid above that at low drain voltage (gm 35 % high at IC 237 and 0.65 V), which it does not refuse yet.
 
 `thumbrule width` gives the width for a stated gm at a stated drain current, length and drain voltage (the gm/ID question), within 1 to 3 % of a plain ngspice run of the sized device at three points. A width is split into fingers of at most 10 um, the limit that `thumbrule/kit.toml` holds for the tool, the schematic step and the layout script, and a wider finger is refused.
 
@@ -78,6 +78,25 @@ The loop analysis reference (`doc/loop_analysis.md`) describes the netlist, the 
 
 The root-locus benchmark (`doc/loop_benchmark.md`) steps a 30-node circuit over 200 values and sets the tool against one ngspice process that runs the same 200 `alter` and `pz` steps. On the code of 282c488, on 2 cores, the computation alone (`locus.sweep` after the imports) took a median of 28 to 46 ms against 384 to 516 ms for the ngspice process, 9.9 to 13.5 times faster, and the whole `thumbrule locus` command with its plot took 1.84 to 2.07 times the ngspice process's wall time, in four runs of `python3 benchmarks/locus_vs_ngspice.py` on 2026-12-23. The project's aim is at least 10 times and at most 2 times. Before the change the two figures were 2.1 to 3.3 times and 5.5 to 6.0 times.
 
+## Design procedure
+
+`thumbrule size ip/ldo/design.toml` designs the regulator loop first and devices last. The hand-written `ip/ldo/design.toml` holds the targets, the quiescent budget per branch, the load-tracking shares, the inversion level and length of each device group, and the compensation choices. The procedure sets the divider and the ideal gain, checks the branch currents against the iq limit at every corner, builds the small-signal regulator at each condition from the fit of its corner (each device at its own drain voltage, every R and C of the kit at its corner ratio), and then chooses the Miller network Cc and Rz for the integrator's local loop, Cint by Butterworth placement of the no-load pair with the largest capacitance, Cp = Kp Cint, C2 = R1 (Cp + Cint)/R2 and Rc. Rs is taken from its locus over every condition, bounded by the margin, the damping and VDD to VOUT at 16 MHz. The procedure then holds every one of the 72 conditions (eight loads, 0, 0.9 and 1 nF outside, three corners) and the capacitances 0.33 and 0.6 nF between them to a predicted margin of at least 50 deg at both breaks and a damping ratio of at least 0.45, and checks VDD to VOUT at 10 kHz and 16 MHz at 1 mA and both supplies and the start-up estimate. Only then are the widths rounded into fingers of at most 10 um. A target it can't meet is refused with the condition and the figure, and nothing is written, unless `design.toml` lists the target as out of reach with three recorded attempts.
+
+`make size` writes `ip/ldo/sizing.toml` (generated, and it says so) and the regulator design report `doc/ldo_design.md` with its root-locus and Bode plots. `make check` fails when `thumbrule size` no longer reproduces the committed sizing. `thumbrule predict CORNER --iload I --cload C` gives the margin and unity-gain frequency at both breaks, the rejection at 10 kHz and 16 MHz and the start-up estimate from the fit and the sizing alone.
+
+| figure | target | worst predicted | where |
+|---|---|---|---|
+| phase margin at SENSE and FBA | at least 50 deg | 62.3 deg | SENSE, ff_hot, no load, 1 nF |
+| damping ratio of a loop pair | at least 0.45 | 0.602 | ss_cold, 5 mA, 1 nF |
+| VDD to VOUT at 10 kHz, 1 mA | at least 40 dB | 54.8 dB | ss_cold, 3.6 V |
+| VDD to VOUT at 16 MHz, 1 mA | at least 20 dB | 33.3 dB | tt and ff_hot, 3.0 V, 0 nF |
+| start-up estimate | at most 10 us | 6.35 us | ff_hot, no load, 1 nF |
+| quiescent current | at most 20 uA | 17.5 uA | ff_hot |
+
+The figures are the tool's predictions from `make size` on 2026-12-23 (14.1 s on 2 cores), not simulations of a transistor circuit, which does not exist yet. The design report gives every condition, the pole table with the elements that set each pole, and the run time.
+
+The choices in `design.toml` were reached in three steps on 2026-12-23, each run through the procedure's own evaluation of the 72 conditions. The first set (Kp = 5, the pair's wells on VDD, a 4 uA divider) left right-half-plane poles at 25 of the 72 conditions with Rs = 10 kohm and 44 dB at 10 kHz, because the pair's bulk carried the supply into FB. With the wells on the tail node and Kp = 2 the rejection rose to about 70 dB, but the FBA margin stayed at 18 to 27 deg at ff_hot. A seeded random search of 140 points at a time around that set (Kp, the Miller split, the Rc ratio, Rs, the tail, output, divider and bleed currents and the tracking shares), scored by the least of the five targets, gave the set that is now in `design.toml`, rounded by hand. The search script is not part of the project. Cint is placed at the corner that needs the largest value (ff_hot), because a placement at tt left ff_hot near 50 deg.
+
 ## Rules for the parts not yet built
 
 The project's design review (findings S1 to S3) adds these rules to the regulator's design description. Each is also an open item in `signoff/pending`.
@@ -85,8 +104,8 @@ The project's design review (findings S1 to S3) adds these rules to the regulato
 | part | rule |
 |---|---|
 | class-AB stage and current limit | After a current limit the pull-up stays weak until FB nears VREF. A project bench releases an output short at no load at every corner with both capacitances, and peak VOUT stays at or below 1.6 V. |
-| integrator | A Miller capacitor with a series resistor runs from X to the amplifier output, in the template and in the tool's small-signal circuit. The integrator bandwidth budget is redone with it before the current split is fixed. |
-| root locus and Tian probes | The load conditions include 30, 50, 100 and 300 uA besides 0, 10 uA, 1 mA and 5 mA, with the same 45 deg limit, before the replica ratio and the rest currents are fixed. |
+| integrator | A Miller capacitor with a series resistor runs from X to the amplifier output. It is in the tool's small-signal circuit and must be in the template. |
+| Tian probes | The tool's conditions include 30, 50, 100 and 300 uA besides 0, 10 uA, 1 mA and 5 mA. The project's Tian run must hold the same 45 deg limit there. |
 
 ## Building and checking
 

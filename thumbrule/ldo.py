@@ -100,14 +100,18 @@ UNMET_TARGETS = {"pm_min_deg": "least predicted phase margin", "damping_min": "l
                  "startup_max_us": "greatest start-up estimate"}
 
 
-def read_design(path):
+def read_toml(path):
     try:
         with open(path, "rb") as stream:
-            data = tomllib.load(stream)
+            return tomllib.load(stream)
     except OSError as error:
         raise DesignError(f"cannot read {path}: {error.strerror or error}")
     except tomllib.TOMLDecodeError as error:
         raise DesignError(f"{path} is not valid TOML: {error}")
+
+
+def read_design(path):
+    data = read_toml(path)
     check_design(data, path)
     return data
 
@@ -352,6 +356,7 @@ def evaluate(plan, corner, condition, rs=None, opened=True):
     if len(locus.right_half_plane(poles)):
         figures.failure = "the closed loop has a pole in the right half-plane"
         return figures
+    where = "SENSE and FBA"
     try:
         ratios = loop.return_ratios(system, [wire for _, wire in BREAKS], FREQUENCIES)
         for label, wire in BREAKS:
@@ -453,8 +458,7 @@ def load_corners(names, models_dir):
     return corners
 
 
-def typical_currents(design, plan, corner):
-    budget = design["budget"]
+def typical_currents(plan, corner):
     currents = plan.currents(corner, 0.0)
     full = plan.currents(corner, plan.operating["full_load"])
     return {"pair": currents["M1"], "mirror": currents["M3"], "tail": currents["M5"], "pullup": currents["M6"],
@@ -463,7 +467,7 @@ def typical_currents(design, plan, corner):
 
 
 def size_devices(design, plan, corner, vdd):
-    currents = typical_currents(design, plan, corner)
+    currents = typical_currents(plan, corner)
     drains = plan.drains(corner, vdd, plan.currents(corner, plan.operating["full_load"]))
     first = {group: members[0] for group, members in GROUP_ELEMENTS.items()}
     devices = {}
@@ -846,14 +850,9 @@ def sizing_text(result, source):
 
 
 def load_plan(path):
-    """The plan that a sizing file holds, for predict."""
-    try:
-        with open(path, "rb") as stream:
-            data = tomllib.load(stream)
-    except OSError as error:
-        raise DesignError(f"cannot read {path}: {error.strerror or error}")
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{path} is not valid TOML: {error}")
+    """Sizes, values, bias and operating points read back from a sizing file, with the supplies and the
+    start-up settings."""
+    data = read_toml(path)
 
     def section(name, keys):
         values = data.get(name)

@@ -51,3 +51,40 @@ def test_a_bench_without_its_measure_gives_no_figure(tmp_path):
     output = run_kit_deck(tmp_path / "bench", text.replace("\nmeas dc vg_5ma", "\n* meas dc vg_5ma"))
     assert "No. of Data Rows" in output, output
     assert not FIGURE.search(output), output
+
+
+# the pass gate voltages that the design procedure takes as operating points
+
+GATE_TOLERANCE_V = 0.005
+PROCESS = {"tt": ("tt", 27), "ss_cold": ("ss", -40), "ff_hot": ("ff", 125)}
+
+
+def gate_figure(output, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", output, re.M)
+    assert len(found) == 1, output
+    return float(found[0])
+
+
+@pytest.mark.parametrize("corner_name", sorted(PROCESS))
+def test_design_pass_gate_agrees_with_the_sized_device(tmp_path, corner_name):
+    from thumbrule import ldo
+
+    design = ldo.read_design(ROOT / "ip/ldo/design.toml")
+    plan, supplies, _ = ldo.load_plan(ROOT / "ip/ldo/sizing.toml")
+    corner = ldo.load_corners([corner_name], ROOT / "models")[corner_name]
+    device = plan.devices["pass"]
+    rest = plan.currents(corner, 0.0)["Mpass"]
+    process, temp = PROCESS[corner_name]
+    text = (ROOT / "tests/cases/ldo_pass_gate.sp").read_text().format(
+        process=process, temp=temp, vdd=supplies[corner_name], vout=plan.vout, w=f"{device['w_um']:.6g}",
+        l=f"{device['l_um']:g}", fingers=device["fingers"], rest=f"{rest:.6e}",
+        full=f"{rest + plan.operating['full_load']:.6e}")
+    output = run_kit_deck(tmp_path, text)
+    stated = design["operating"]["pass_gate"][corner_name]
+    assert abs(gate_figure(output, "vg_rest") - stated[0]) < GATE_TOLERANCE_V
+    assert abs(gate_figure(output, "vg_full") - stated[1]) < GATE_TOLERANCE_V
+
+
+def test_gate_figure_refuses_a_missing_measure():
+    with pytest.raises(AssertionError):
+        gate_figure("vg_full = 2.3\n", "vg_rest")

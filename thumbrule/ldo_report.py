@@ -164,8 +164,7 @@ def markdown(result, source, plot_folder, timing):
         "to the amplifier tail and to the class-AB stage. The pull-up's gate is referenced to VDD through its "
         "translinear diodes, and the pair's wells are tied to the tail node.",
         "",
-        f"This report is written by `thumbrule size {source}` with the sizing file it writes beside the design "
-        "inputs. Every figure below is the tool's own small-signal prediction from the fit of each corner and "
+        f"`thumbrule size {source}` writes this report together with the sizing file. Every figure below is the tool's own small-signal prediction from the fit of each corner and "
         "the sizes, not a simulation of the regulator. The corners are "
         + ", ".join(f"{name} ({design['corner_vdd'][name]:g} V)" for name in names) + ", with the resistor and "
         "capacitor ratios of each corner applied to every R and C of the kit.",

@@ -93,9 +93,9 @@ The root-locus benchmark (`doc/loop_benchmark.md`) steps a 30-node circuit over 
 | start-up estimate | at most 10 us | 6.35 us | ff_hot, no load, 1 nF |
 | quiescent current | at most 20 uA | 17.5 uA | ff_hot |
 
-The figures are the tool's predictions from `make size` on 2026-12-23 (14.1 s on 2 cores), not simulations of a transistor circuit, which does not exist yet. The design report gives every condition, the pole table with the elements that set each pole, and the run time.
+The figures are the tool's predictions from `make size` on 2026-12-23 (14.3 s on 2 cores), not simulations of a transistor circuit, which does not exist yet. The design report gives every condition, the pole table with the elements that set each pole, and the run time.
 
-The choices in `design.toml` were reached in three steps on 2026-12-23, each run through the procedure's own evaluation of the 72 conditions. The first set (Kp = 5, the pair's wells on VDD, a 4 uA divider) left right-half-plane poles at 25 of the 72 conditions with Rs = 10 kohm and 44 dB at 10 kHz, because the pair's bulk carried the supply into FB. With the wells on the tail node and Kp = 2 the rejection rose to about 70 dB, but the FBA margin stayed at 18 to 27 deg at ff_hot. A seeded random search of 140 points at a time around that set (Kp, the Miller split, the Rc ratio, Rs, the tail, output, divider and bleed currents and the tracking shares), scored by the least of the five targets, gave the set that is now in `design.toml`, rounded by hand. The search script is not part of the project. Cint is placed at the corner that needs the largest value (ff_hot), because a placement at tt left ff_hot near 50 deg.
+The choices in `design.toml` were reached in three steps on 2026-12-23, each run through the procedure's own evaluation of the 72 conditions. The first set (Kp = 5, the pair's wells on VDD, a 4 uA divider) left right-half-plane poles at 25 of the 72 conditions with Rs = 10 kohm and 44 dB at 10 kHz, because the pair's bulk carried the supply into FB. With the wells on the tail node and Kp = 2 the rejection rose to about 70 dB, but the FBA margin stayed at 18 to 27 deg at ff_hot. A seeded random search of 140 points at a time around that set (Kp, the Miller split, the Rc ratio, Rs, the tail, output, divider and bleed currents and the tracking shares), scored by the least of the five targets, gave the set that is now in `design.toml`, rounded by hand. The search script is not part of the project. Cint is placed at the corner that needs the largest value (ff_hot), because a placement at tt left ff_hot near 50 deg. The pass gate voltages that `design.toml` takes as operating points are held by a test to within 5 mV of an ngspice run of the sized pass device at each corner.
 
 ## Rules for the parts not yet built
 

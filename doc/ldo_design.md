@@ -406,4 +406,4 @@ The limit is 10 us.
 
 ## Run time
 
-`thumbrule size ip/ldo/design.toml` took 14.1 s of wall time on 2 cores, with the fit read from models/, on 2026-12-23.
+`thumbrule size ip/ldo/design.toml` took 14.3 s of wall time on 2 cores, with the fit read from models/, on 2026-12-23.

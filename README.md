@@ -112,7 +112,7 @@ The project's design review (findings S1 to S3) adds these rules to the regulato
 The kit is IHP SG13G2 under `$PDK_ROOT` (PDK=ihp-sg13g2). The flow uses ngspice, xschem, Magic, Netgen and KLayout.
 
     make          # every netlist, testbench deck and GDS from source, into build/
-    make check    # pytest, then signoff run signoff/ldo.toml
+    make check    # the size check, pytest, then signoff run signoff/ldo.toml
 
 `signoff` is a tool the project needs and does not contain. It runs the kit's KLayout DRC deck, Magic and Netgen LVS, extraction and the testbenches on the extracted netlists at every corner. Its last line decides, and only SIGNOFF PASS is signed off. While `signoff/pending` holds rows, the best verdict is SIGNOFF OPEN. The kit's KLayout LVS deck is not run separately, because signoff's LVS is the project's LVS.
 
@@ -120,4 +120,4 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (PDK=ihp-sg13g2). The flow uses ngspice,
 
 ## Run time
 
-`.ci/run` from a clean clone, on 2 cores (`taskset -c 0,1`) with an empty HOME and the Python packages already installed, took 77 s of wall time on 2026-12-23 (202 tests and one listed miss in 43 s, then signoff on the pass stage). The device fit is not part of it; `make fit` took 145 s with 4 jobs. The run will grow with the regulator's benches.
+`.ci/run` from a clean clone, on 2 cores (`taskset -c 0,1`) with an empty HOME and the Python packages already installed, took 158 s of wall time on 2026-12-23 (the size check, 321 tests and one listed miss in 93 s, then signoff on the pass stage). The device fit is not part of it; `make fit` took 137 s with 6 jobs on 8 cores. The run will grow with the regulator's benches.

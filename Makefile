@@ -10,24 +10,23 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc --tcl 'set undo_typ
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
 CELLS := ldo_pass
+LAYOUTS := ldo_pass
 BENCHES := tb_pass_vg
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
-GDS := $(CELLS:%=build/gds/%.gds)
+GDS := $(LAYOUTS:%=build/gds/%.gds)
 
 all: $(NETLISTS) $(DECKS) $(GDS)
 
-# sized schematic: template + sizing.toml, with the symbol beside it so that
+# sized schematic: template + sizing.toml, with the symbol copied beside it so that
 # xschem takes the port order from the symbol
-$(CELLS:%=build/sch/%.sch): build/sch/%.sch: ip/ldo/xschem/%.sch ip/ldo/xschem/%.sym ip/ldo/sizing.toml ip/ldo/apply_sizing.py ip/ldo/kit_file.py thumbrule/kit.toml
-	@mkdir -p $(@D)
-	$(PYTHON_EXE) ip/ldo/apply_sizing.py ip/ldo/sizing.toml $< $@
-	cp ip/ldo/xschem/$*.sym $(@D)/$*.sym
+$(CELLS:%=build/sch/%.sch): build/sch/%.sch: ip/ldo/xschem/%.sch ip/ldo/xschem/%.sym ip/ldo/sizing.toml thumbrule/xschem.py thumbrule/kit.toml
+	thumbrule schematic ip/ldo/sizing.toml $< --out $(@D)
 
-build/netlist/%.spice: build/sch/%.sch
+build/netlist/%.spice: build/sch/%.sch $(CELLS:%=build/sch/%.sch)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) -N $(@F) $<
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/build/sch $(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $* ' $@ || (echo "xschem wrote no .subckt $* in $@"; rm -f $@; exit 1)
 
 # benches find the cells' symbols (and so the sized schematics) in build/sch

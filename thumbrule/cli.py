@@ -268,6 +268,14 @@ def command_thesis(arguments):
     return 0
 
 
+def command_schematic(arguments):
+    from . import xschem
+
+    for path in xschem.write(arguments.sizing, arguments.template, arguments.out, arguments.kit):
+        print(f"wrote {path}")
+    return 0
+
+
 def command_parser():
     parser = argparse.ArgumentParser(prog="thumbrule")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -343,6 +351,13 @@ def command_parser():
     thesis_command.add_argument("--table", default="tests/fixtures/thesis_table_7_2.txt")
     thesis_command.add_argument("--out", default="build/thesis")
     thesis_command.set_defaults(handler=command_thesis)
+
+    schematic = commands.add_parser("schematic", help="sized xschem schematics from templates and the sizing file")
+    schematic.add_argument("sizing", help="for example ip/ldo/sizing.toml")
+    schematic.add_argument("template", nargs="+", help="xschem template; NAME.sym beside it is copied too")
+    schematic.add_argument("--out", required=True, help="folder of the sized schematics")
+    schematic.add_argument("--kit", default=str(Path(__file__).with_name("kit.toml")), help="kit facts, max_finger_um")
+    schematic.set_defaults(handler=command_schematic)
 
     return parser
 

@@ -1,4 +1,4 @@
-# test input for tests/test_apply_sizing.py: not valid TOML
+# test input for tests/test_xschem.py: not valid TOML
 
 [pass]
 model = "sg13_hv_nmos"

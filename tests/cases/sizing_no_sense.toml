@@ -1,4 +1,4 @@
-# test input for tests/test_apply_sizing.py: section [sense] missing
+# test input for tests/test_xschem.py: section [sense] missing
 
 [pass]
 model = "sg13_hv_nmos"

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {ldo_pass template: sizes are placeholders.
-ip/ldo/apply_sizing.py writes w, l, ng from ip/ldo/sizing.toml
+thumbrule schematic writes w, l, ng from ip/ldo/sizing.toml
 (section named by each instance's sizing attribute) into build/sch/ldo_pass.sch.} -120 -300 0 0 0.3 0.3 {}
 N -100 -200 20 -200 {lab=VDD}
 N 20 -200 20 -150 {lab=VDD}
@@ -19,7 +19,7 @@ N -100 120 -60 120 {lab=VSS}
 N 220 -60 220 -30 {lab=REP}
 N 220 0 260 0 {lab=VSS}
 N 220 30 220 60 {lab=VOUT}
-C {sg13g2_pr/rsil.sym} 20 -120 0 0 {name=R1
+C {sg13g2_pr/rsil.sym} 20 -120 0 0 {name=Rsense
 w=1e-6
 l=1e-6
 model=rsil
@@ -29,7 +29,7 @@ b=0
 m=1
 sizing=sense
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=Mpass
 l=1u
 w=1u
 ng=1
@@ -38,7 +38,7 @@ model=sg13_hv_nmos
 spiceprefix=X
 sizing=pass
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=M2
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=Mreplica
 l=1u
 w=1u
 ng=1

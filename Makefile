@@ -9,9 +9,9 @@ KIT := $(PDK_ROOT)/$(PDK)/libs.tech
 XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
-CELLS := ldo_pass
+CELLS := ldo_pass ldo
 LAYOUTS := ldo_pass
-BENCHES := tb_pass_vg
+BENCHES := tb_pass_vg tb_ldo_dc tb_ldo_iq
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)

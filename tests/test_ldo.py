@@ -71,10 +71,27 @@ def small_result(tmp_path_factory):
      "pass_gate.ff_hot must be the gate voltages"),
     ({}, "\n[unmet.psrr_16m_min_db]\nattempts = [\"one\", \"two\"]\n", "three or more recorded attempts"),
     ({}, "\n[unmet.vout]\nattempts = [\"one\", \"two\", \"three\"]\n", "is not a target that can be listed"),
+    ({r"^trip = .*$": ""}, "", "[network] trip = None is not a positive number"),
+    ({r"^\[network.fixed.hold\]\n(?:.*\n){4}": ""}, "", "[network.fixed.hold] must hold exactly"),
+    ({r"^ic = 1\.0(?=\n\n\[device\.sink_n\])": "ic = 2.0"}, "",
+     "[device.source_p] must have the model, length and inversion level of [device.tail]"),
+    ({r"^output = 0\.68$": "output = 0.69"}, "", "[tracking] output = 0.69"),
 ])
 def test_garbled_design_is_refused_and_nothing_written(tmp_path, changes, extra, message):
     result, sizing, report = run_size(write_design(tmp_path, changes, extra), tmp_path)
     refused(result, sizing, report, message)
+
+
+@pytest.mark.parametrize("share, accepted", [(1.0099, True), (1.0101, False), (0.9901, True), (0.9899, False)])
+def test_output_tracking_must_follow_the_translinear_stacks(share, accepted):
+    data = ldo.read_design(DESIGN)
+    budget = data["budget"]
+    data["tracking"]["output"] = budget["output"] * data["tracking"]["floating"] / budget["floating"] * share
+    if accepted:
+        ldo.check_design(data, "design.toml")
+    else:
+        with pytest.raises(ldo.DesignError, match="the translinear stacks make it"):
+            ldo.check_design(data, "design.toml")
 
 
 def test_missing_design_is_refused(tmp_path):

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ekv, loop, mna
+from . import ekv, ldo_network, loop, mna
 from .errors import ThumbruleError
 
 CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
@@ -82,7 +82,8 @@ SCHEMA = {
                    "startup_cloads": currents, "iq_vdd": positive},
     "output": {"cout": positive, "r_bond": positive, "l_bond": positive, "c_pad": positive},
     "budget": {"bias": positive, "tail": positive, "translinear": positive, "floating": positive, "output": positive,
-               "current_limit": positive, "divider": positive, "bleed": not_negative, "dump": not_negative},
+               "current_limit": positive, "divider": positive, "bleed": not_negative, "dump": not_negative,
+               "lines": not_negative},
     "tracking": {"replica_ratio": positive, "tail": not_negative, "floating": not_negative, "output": not_negative},
     "operating": {"vgs_mirror": positive, "vsg_pair": positive, "vsg_pullup": positive, "vsg_bias": positive,
                   "r_sense": positive},
@@ -132,7 +133,7 @@ def check_section(data, name, keys, path, extra=()):
 
 
 def check_design(data, path):
-    known = set(SCHEMA) | {"corner_vdd", "device", "unmet"}
+    known = set(SCHEMA) | {"corner_vdd", "device", "unmet", "network"}
     unknown = sorted(set(data) - known)
     if unknown:
         raise DesignError(f"{path}: unknown key or section '{unknown[0]}'")
@@ -176,14 +177,27 @@ def check_design(data, path):
         if unknown:
             raise DesignError(f"{path}: [unmet.{target}] has unknown key '{unknown[0]}'")
 
+    ldo_network.check_network(data.get("network"), path)
+    ldo_network.check_families(devices, path)
+
+    # the output pair's current scales with its translinear stacks, which scale with the floating pair
+    budget, tracking = data["budget"], data["tracking"]
+    follows = budget["output"] * tracking["floating"] / budget["floating"]
+    if abs(tracking["output"] - follows) > 0.01 * follows:
+        raise DesignError(f"{path}: [tracking] output = {tracking['output']!r}, but the translinear stacks make it "
+                          f"output x floating / floating of [budget] = {follows:.4g}")
+
 # the regulator's elements
 
 GROUP_ELEMENTS = {"pair": ("M1", "M2"), "mirror": ("M3", "M4"), "tail": ("M5",), "pullup": ("M6",),
                   "pulldown": ("M7",), "float_p": ("M8",), "float_n": ("M9",), "source_p": ("M10",),
                   "sink_n": ("M11",), "pass": ("Mpass",), "replica": ("Mreplica",)}
 PASSIVE_ELEMENTS = {"r1": ("R1", "rhigh"), "r2": ("R2", "rhigh"), "rc": ("Rc", "rhigh"), "rz": ("Rz", "rhigh"),
-                    "rs": ("Rs", "rppd"), "cint": ("Cint", "cap_cmim"), "cp": ("Cp", "cap_cmim"),
+                    "rs": ("Rs", "rhigh"), "cint": ("Cint", "cap_cmim"), "cp": ("Cp", "cap_cmim"),
                     "c2": ("C2", "cap_cmim"), "cc": ("Cc", "cap_cmim"), "cout": ("Cout", "cap_cmim")}
+
+# elements of the netlist that stand for the bench (supplies, package, external capacitance), not the block
+BENCH_ELEMENTS = ("Vdd", "Vref", "Cpad", "Rbond", "Lbond", "Cext")
 
 # node of each device: drain, gate, source, bulk; VDD and 0 stand for the bias lines that follow them
 DEVICE_NODES = {"M1": "N1 FBA T T", "M2": "A VREF T T", "M3": "N1 N1 0 0", "M4": "A N1 0 0",
@@ -276,7 +290,7 @@ def netlist(plan, corner, condition, rs=None):
     out = plan.output
     lines += [
         f"Cc X CZ {values['cc']:.6g} kind=cap_cmim", f"Rz CZ A {values['rz']:.6g} kind=rhigh",
-        f"Cint X FB {values['cint']:.6g} kind=cap_cmim", "Rs X G {rs} kind=rppd",
+        f"Cint X FB {values['cint']:.6g} kind=cap_cmim", "Rs X G {rs} kind=rhigh",
         f"Rsense VDD SNS {plan.operating['r_sense']:.6g} kind=rsil",
         f"R1 SENSE FB {values['r1']:.6g} kind=rhigh", f"Cp SENSE CP {values['cp']:.6g} kind=cap_cmim",
         f"Rc CP FB {values['rc']:.6g} kind=rhigh", f"R2 FB 0 {values['r2']:.6g} kind=rhigh",
@@ -575,7 +589,7 @@ def initial_plan(design):
     r2 = r_total * targets["vref"] / targets["vout"]
     passives = {"r1": r_total - r2, "r2": r2, "cout": design["output"]["cout"], "rs": design["compensation"]["rs_range"][0]}
     bias = {key: budget[key] for key in ("bias", "tail", "translinear", "floating", "output", "current_limit",
-                                         "bleed", "dump")}
+                                         "bleed", "dump", "lines")}
     operating = {key: value for key, value in design["operating"].items()}
     operating["full_load"] = max(design["conditions"]["loads"])
     return Plan({}, passives, bias, dict(design["tracking"]), operating, dict(design["output"]), targets["vout"],
@@ -588,7 +602,8 @@ def quiescent(plan, corner):
     return {"bias input": plan.bias["bias"], "error amplifier tail": rest["M5"],
             "class-AB translinear branches": plan.bias["translinear"], "class-AB floating pair": rest["M10"],
             "class-AB output transistors": rest["M6"], "overcurrent sense and reference": plan.bias["current_limit"],
-            "divider": plan.divider(corner), "bleed": plan.bias["bleed"], "dump rest": plan.bias["dump"]}
+            "divider": plan.divider(corner), "bleed": plan.bias["bleed"], "dump rest": plan.bias["dump"],
+            "bias lines": plan.bias["lines"]}
 
 
 def check_budget(design, plan, corners):
@@ -618,6 +633,7 @@ class Result:
     startups: list
     class_ab: dict
     unmet: dict
+    network: dict
 
 
 def sweep_rs(design, plan, corners):
@@ -755,8 +771,11 @@ def size(design_path, models_dir="models"):
                 startups.append((condition, estimate))
 
     class_ab = class_ab_loci(design, plan, corners[names[0]])
+
+    # bias network, current limit, hold-off and start-up aid
+    network = ldo_network.sections(design, plan, corners[names[0]], design["corner_vdd"][names[0]])
     return Result(design, plan, corners, notes, totals, rs_table, figures, between, psrr, startups, class_ab,
-                  judge.unmet)
+                  judge.unmet, network)
 
 
 def class_ab_loci(design, plan, corner):
@@ -799,8 +818,11 @@ def passive_geometry(design, name, value):
     geometry = design["passives"]
     if kind in ("rhigh", "rppd"):
         width = geometry[f"{kind}_w_um"]
-        return {"model": kind, "ohm": figure(value), "w_um": width,
-                "l_um": figure(value / geometry[f"{kind}_ohm_per_square"] * width)}
+        squares = value / geometry[f"{kind}_ohm_per_square"]
+        # a bar shorter than its width is widened to a square of at least 1 um
+        if squares * width < 1.0:
+            width = figure(1.0 / squares)
+        return {"model": kind, "ohm": figure(value), "w_um": width, "l_um": figure(squares * width)}
     side = math.sqrt(value / geometry["cmim_f_per_um2"])
     return {"model": kind, "farad": figure(value), "w_um": figure(side), "l_um": figure(side)}
 
@@ -818,6 +840,7 @@ def sizing_sections(result):
             sections[group] = {key: device[key] for key in ("model", "w_finger_um", "l_um", "fingers")}
     for name in PASSIVE_ELEMENTS:
         sections[name] = passive_geometry(design, name, plan.passives[name])
+    sections.update(result.network)
     sections["bias"] = {key: figure(value) for key, value in plan.bias.items()}
     sections["tracking"] = {key: figure(value) for key, value in plan.tracking.items()}
     operating = {key: figure(value) for key, value in plan.operating.items() if key != "pass_gate"}

@@ -4,7 +4,7 @@
 
 The regulator is an sg13_hv_nmos source follower driven from node X through Rs. X is the output of an inverting class-AB stage behind a PMOS differential pair with an NMOS mirror load, and Cint from X to FB makes the two stages an integrator, whose local loop is split by the Miller network Cc and Rz from X to the amplifier output A. Cp in series with Rc across R1 adds the proportional path, C2 across R2 compensates the divider for the reference path, and a replica of the pass device adds load-tracking bias to the amplifier tail and to the class-AB stage. The pull-up's gate is referenced to VDD through its translinear diodes, and the pair's wells are tied to the tail node.
 
-This report is written by `thumbrule size ip/ldo/design.toml` with the sizing file it writes beside the design inputs. Every figure below is the tool's own small-signal prediction from the fit of each corner and the sizes, not a simulation of the regulator. The corners are tt (3.3 V), ss_cold (3 V), ff_hot (3.6 V), with the resistor and capacitor ratios of each corner applied to every R and C of the kit.
+`thumbrule size ip/ldo/design.toml` writes this report together with the sizing file. Every figure below is the tool's own small-signal prediction from the fit of each corner and the sizes, not a simulation of the regulator. The corners are tt (3.3 V), ss_cold (3 V), ff_hot (3.6 V), with the resistor and capacitor ratios of each corner applied to every R and C of the kit.
 
 ## Small-signal regulator
 
@@ -50,18 +50,19 @@ R1 = 200 kohm and R2 = 200 kohm (rhigh) set VOUT = VREF (1 + R1/R2) = 1.2 V with
 | error amplifier tail | 2.80 uA | 2.80 uA | 2.80 uA |
 | class-AB translinear branches | 0.50 uA | 0.50 uA | 0.50 uA |
 | class-AB floating pair | 0.50 uA | 0.50 uA | 0.50 uA |
-| class-AB output transistors | 1.70 uA | 1.70 uA | 1.71 uA |
+| class-AB output transistors | 1.71 uA | 1.70 uA | 1.71 uA |
 | overcurrent sense and reference | 1.50 uA | 1.50 uA | 1.50 uA |
 | divider | 3.00 uA | 2.06 uA | 5.03 uA |
 | bleed | 4.00 uA | 4.00 uA | 4.00 uA |
 | dump rest | 0.50 uA | 0.50 uA | 0.50 uA |
-| total | 15.51 uA | 14.57 uA | 17.54 uA |
+| bias lines | 0.75 uA | 0.75 uA | 0.75 uA |
+| total | 16.26 uA | 15.32 uA | 18.29 uA |
 
 The limit is 20 uA at no load.
 
 ## Compensation
 
-The integrator's local loop has the feedback factor β = Cint/(Cint + Cp + C2) = 0.312. The Miller capacitor puts the local loop's second pole at 3.5 times its unity-gain frequency at no load, with gm = 32.88 uS of the input pair and 93.32 uS of the class-AB stage, which gives a local bandwidth of 228.6 kHz at no load and 338.8 kHz at full load. Rz cancels the second pole.
+The integrator's local loop has the feedback factor β = Cint/(Cint + Cp + C2) = 0.312. The Miller capacitor puts the local loop's second pole at 3.5 times its unity-gain frequency at no load, with gm = 32.88 uS of the input pair and 93.35 uS of the class-AB stage, which gives a local bandwidth of 228.6 kHz at no load and 339 kHz at full load. Rz cancels the second pole.
 
 The dominant pair at no load with the largest capacitance is placed with damping 0.7071 from the follower pole (gm + gmb)/C, the follower gain a = gm/(gm + gmb) and Kp = Cp/Cint = 0.6, which needs Cint = 4 ζ² a/(R1 p (1 + a Kp)²). The corner that needs the largest Cint sets it.
 
@@ -71,37 +72,37 @@ The dominant pair at no load with the largest capacitance is placed with damping
 | ss_cold | 44.82 kHz | 0.761 | 7.969 pF |
 | ff_hot (sets Cint) | 39.07 kHz | 0.743 | 26.95 pF |
 
-Cp = Kp Cint, C2 = R1 (Cp + Cint)/R2 cancels the slow pole of the reference path, and Rc puts the full-load crossover at 56.47 kHz, 6 times below the local bandwidth. The PI zero 1/(R1 Cp) is at 49.21 kHz and the Rc Cp corner at 124 kHz.
+Cp = Kp Cint, C2 = R1 (Cp + Cint)/R2 cancels the slow pole of the reference path, and Rc puts the full-load crossover at 56.49 kHz, 6 times below the local bandwidth. The PI zero 1/(R1 Cp) is at 49.21 kHz and the Rc Cp corner at 124 kHz.
 
 Rs is picked from its locus: at each step every condition of the loop rows is evaluated, and the step farthest from the margin, damping and 16 MHz targets is taken.
 
 | Rs | least margin | where | least damping | 16 MHz at 1 mA, 0 nF |
 |---|---|---|---|---|
-| 300 ohm (chosen) | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.602 | 33.5 dB |
-| 440 ohm | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.602 | 32.8 dB |
-| 646 ohm | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.602 | 31.5 dB |
-| 949 ohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.601 | 29.5 dB |
-| 1.39 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.601 | 27.0 dB |
-| 2.04 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.601 | 24.4 dB |
-| 3 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.601 | 22.2 dB |
-| 4.4 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.604 | 20.8 dB |
-| 6.46 kohm | 62.1 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.612 | 20.2 dB |
-| 9.49 kohm | 62.0 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.619 | 20.0 dB |
-| 13.9 kohm | 61.9 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.613 | 20.0 dB |
-| 20.4 kohm | 61.7 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.603 | 20.1 dB |
-| 30 kohm | 61.4 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.590 | 20.1 dB |
+| 300 ohm (chosen) | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.578 | 33.0 dB |
+| 440 ohm | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.578 | 31.9 dB |
+| 646 ohm | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.578 | 30.1 dB |
+| 949 ohm | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.578 | 27.6 dB |
+| 1.39 kohm | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.578 | 25.0 dB |
+| 2.04 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.580 | 22.7 dB |
+| 3 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.584 | 21.1 dB |
+| 4.4 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.595 | 20.3 dB |
+| 6.46 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.615 | 20.0 dB |
+| 9.49 kohm | 62.1 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.625 | 20.0 dB |
+| 13.9 kohm | 62.0 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.615 | 20.1 dB |
+| 20.4 kohm | 61.9 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.609 | 20.1 dB |
+| 30 kohm | 61.7 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.606 | 20.2 dB |
 
 | element | value | kind | W | L |
 |---|---|---|---|---|
 | R1 | 200 kohm | rhigh | 1 um | 135.1 um |
 | R2 | 200 kohm | rhigh | 1 um | 135.1 um |
-| Rc | 79.39 kohm | rhigh | 1 um | 53.64 um |
-| Rz | 38.52 kohm | rhigh | 1 um | 26.03 um |
-| Rs | 300 ohm | rppd | 1 um | 1.152 um |
+| Rc | 79.36 kohm | rhigh | 1 um | 53.62 um |
+| Rz | 38.52 kohm | rhigh | 1 um | 26.02 um |
+| Rs | 300 ohm | rhigh | 4.933 um | 0.9999 um |
 | Cint | 26.95 pF | cap_cmim | 133.7 um | 133.7 um |
 | Cp | 16.17 pF | cap_cmim | 103.6 um | 103.6 um |
 | C2 | 43.12 pF | cap_cmim | 169.1 um | 169.1 um |
-| Cc | 7.156 pF | cap_cmim | 68.89 um | 68.89 um |
+| Cc | 7.153 pF | cap_cmim | 68.87 um | 68.87 um |
 | Cout | 100 pF | cap_cmim | 257.5 um | 257.5 um |
 
 ## Devices
@@ -114,140 +115,140 @@ Each width follows from the inversion coefficient chosen at the branch's typical
 | mirror | M3, M4 | sg13_hv_nmos | 10.48 um | 2 × 5.24 um | 2 um | 1 | 1.401 uA |
 | tail | M5 | sg13_hv_pmos | 64.61 um | 7 × 9.23 um | 2 um | 1 | 2.802 uA |
 | pullup | M6 | sg13_hv_pmos | 157.92 um | 16 × 9.87 um | 0.45 um | 0.05 | 1.705 uA |
-| pulldown | M7 | sg13_hv_nmos | 45.9 um | 5 × 9.18 um | 0.45 um | 0.05 | 1.705 uA |
+| pulldown | M7 | sg13_hv_nmos | 45.95 um | 5 × 9.19 um | 0.45 um | 0.05 | 1.705 uA |
 | float_p | M8 | sg13_hv_pmos | 5.52 um | 1 × 5.52 um | 1 um | 0.5 | 250.7 nA |
 | float_n | M9 | sg13_hv_nmos | 1.8 um | 1 × 1.8 um | 1 um | 0.5 | 250.7 nA |
-| source_p | M10 | sg13_hv_pmos | 5.72 um | 1 × 5.72 um | 2 um | 2 | 501.5 nA |
-| sink_n | M11 | sg13_hv_nmos | 1.88 um | 1 × 1.88 um | 2 um | 2 | 501.5 nA |
+| source_p | M10 | sg13_hv_pmos | 11.44 um | 2 × 5.72 um | 2 um | 1 | 501.5 nA |
+| sink_n | M11 | sg13_hv_nmos | 3.75 um | 1 × 3.75 um | 2 um | 1 | 501.5 nA |
 | pass | Mpass | sg13_hv_nmos | 1958.04 um | 196 × 9.99 um | 1 um | 9.2 | 5.007 mA |
 | replica | Mreplica | sg13_hv_nmos | 1.96 um | 1 × 1.96 um | 1 um |  |  |
 
 ## Loop
 
-The least predicted margin is 62.3 deg at the SENSE break, ff_hot, 0 uA, 1 nF, against 50 deg (the 45 deg limit and a 5 deg guard for the prediction's error). The least damping ratio of a closed-loop pair is 0.602 at ss_cold, 5000 uA, 1 nF, against 0.45. A pole within 1 % of a pole of the loop opened at FBA is not moved by the loop and is left out of the damping bar; the package's own resonance (1.7 nH against the on-chip and external capacitance) is one.
+The least predicted margin is 62.3 deg at the SENSE break, ff_hot, 0 uA, 1 nF, against 50 deg (the 45 deg limit and a 5 deg guard for the prediction's error). The least damping ratio of a closed-loop pair is 0.578 at ss_cold, 5000 uA, 1 nF, against 0.45. A pole within 1 % of a pole of the loop opened at FBA is not moved by the loop and is left out of the damping bar; the package's own resonance (1.7 nH against the on-chip and external capacitance) is one.
 
 | corner | external C | load | SENSE pm | SENSE ugf | FBA pm | FBA ugf | least damping |
 |---|---|---|---|---|---|---|---|
-| tt | 0 nF | 0 A | 104.0 deg | 23.91 kHz | 81.4 deg | 254.8 kHz | 0.840 |
-| tt | 0 nF | 10 uA | 106.1 deg | 24.31 kHz | 81.0 deg | 273.7 kHz | 0.922 |
-| tt | 0 nF | 30 uA | 107.0 deg | 24.46 kHz | 81.6 deg | 283.6 kHz | 0.951 |
-| tt | 0 nF | 50 uA | 107.3 deg | 24.51 kHz | 82.1 deg | 287.1 kHz | 0.959 |
-| tt | 0 nF | 100 uA | 107.6 deg | 24.56 kHz | 82.8 deg | 291.5 kHz | 0.964 |
-| tt | 0 nF | 300 uA | 107.9 deg | 24.62 kHz | 84.8 deg | 301.4 kHz | 0.967 |
-| tt | 0 nF | 1 mA | 108.4 deg | 24.76 kHz | 90.0 deg | 330.6 kHz | 0.967 |
-| tt | 0 nF | 5 mA | 110.1 deg | 25.33 kHz | 108.5 deg | 517.3 kHz | 0.909 |
-| tt | 0.9 nF | 0 A | 81.0 deg | 21 kHz | 94.1 deg | 237.1 kHz | 0.900 |
-| tt | 0.9 nF | 10 uA | 94.2 deg | 23.46 kHz | 90.3 deg | 229.8 kHz | 0.734 |
-| tt | 0.9 nF | 30 uA | 101.0 deg | 24.24 kHz | 84.6 deg | 236.5 kHz | 0.734 |
-| tt | 0.9 nF | 50 uA | 103.3 deg | 24.41 kHz | 82.3 deg | 247.5 kHz | 0.775 |
-| tt | 0.9 nF | 100 uA | 105.3 deg | 24.53 kHz | 81.3 deg | 265.7 kHz | 0.859 |
-| tt | 0.9 nF | 300 uA | 106.9 deg | 24.62 kHz | 83.4 deg | 290.9 kHz | 0.936 |
-| tt | 0.9 nF | 1 mA | 108.0 deg | 24.76 kHz | 89.2 deg | 326.1 kHz | 0.956 |
-| tt | 0.9 nF | 5 mA | 109.9 deg | 25.33 kHz | 108.2 deg | 514.1 kHz | 0.834 |
-| tt | 1 nF | 0 A | 79.1 deg | 20.62 kHz | 94.4 deg | 238 kHz | 0.943 |
-| tt | 1 nF | 10 uA | 93.0 deg | 23.31 kHz | 91.0 deg | 230.4 kHz | 0.741 |
-| tt | 1 nF | 30 uA | 100.4 deg | 24.2 kHz | 85.3 deg | 234.6 kHz | 0.728 |
-| tt | 1 nF | 50 uA | 102.8 deg | 24.39 kHz | 82.8 deg | 244.8 kHz | 0.763 |
-| tt | 1 nF | 100 uA | 105.0 deg | 24.52 kHz | 81.4 deg | 263.1 kHz | 0.845 |
-| tt | 1 nF | 300 uA | 106.8 deg | 24.62 kHz | 83.3 deg | 289.6 kHz | 0.931 |
-| tt | 1 nF | 1 mA | 108.0 deg | 24.76 kHz | 89.2 deg | 325.6 kHz | 0.955 |
-| tt | 1 nF | 5 mA | 109.9 deg | 25.33 kHz | 108.2 deg | 513.7 kHz | 0.827 |
-| ss_cold | 0 nF | 0 A | 108.6 deg | 15.99 kHz | 103.4 deg | 364.6 kHz | 0.951 |
-| ss_cold | 0 nF | 10 uA | 110.1 deg | 16.17 kHz | 102.4 deg | 387.8 kHz | 0.994 |
-| ss_cold | 0 nF | 30 uA | 110.7 deg | 16.23 kHz | 102.8 deg | 402.6 kHz | 0.980 |
-| ss_cold | 0 nF | 50 uA | 110.9 deg | 16.25 kHz | 103.1 deg | 408.7 kHz | 0.999 |
-| ss_cold | 0 nF | 100 uA | 111.0 deg | 16.27 kHz | 103.8 deg | 417.4 kHz | 1.000 |
-| ss_cold | 0 nF | 300 uA | 111.2 deg | 16.29 kHz | 106.0 deg | 442.1 kHz | 1.000 |
-| ss_cold | 0 nF | 1 mA | 111.5 deg | 16.33 kHz | 112.2 deg | 533.2 kHz | 0.931 |
-| ss_cold | 0 nF | 5 mA | 112.5 deg | 16.5 kHz | 114.8 deg | 1.904 MHz | 0.653 |
-| ss_cold | 0.9 nF | 0 A | 93.2 deg | 15.04 kHz | 108.9 deg | 370.1 kHz | 0.790 |
-| ss_cold | 0.9 nF | 10 uA | 103.3 deg | 15.97 kHz | 107.6 deg | 361.4 kHz | 0.764 |
-| ss_cold | 0.9 nF | 30 uA | 107.5 deg | 16.19 kHz | 105.1 deg | 359.7 kHz | 0.859 |
-| ss_cold | 0.9 nF | 50 uA | 108.7 deg | 16.23 kHz | 103.9 deg | 367.1 kHz | 0.923 |
-| ss_cold | 0.9 nF | 100 uA | 109.8 deg | 16.26 kHz | 103.2 deg | 386.9 kHz | 0.972 |
-| ss_cold | 0.9 nF | 300 uA | 110.7 deg | 16.29 kHz | 105.2 deg | 428.7 kHz | 0.930 |
-| ss_cold | 0.9 nF | 1 mA | 111.3 deg | 16.33 kHz | 111.7 deg | 528.2 kHz | 0.852 |
-| ss_cold | 0.9 nF | 5 mA | 112.4 deg | 16.5 kHz | 112.6 deg | 1.95 MHz | 0.604 |
-| ss_cold | 1 nF | 0 A | 91.7 deg | 14.89 kHz | 109.0 deg | 370.8 kHz | 0.803 |
-| ss_cold | 1 nF | 10 uA | 102.6 deg | 15.93 kHz | 107.8 deg | 362.5 kHz | 0.758 |
-| ss_cold | 1 nF | 30 uA | 107.1 deg | 16.18 kHz | 105.5 deg | 359.3 kHz | 0.843 |
-| ss_cold | 1 nF | 50 uA | 108.5 deg | 16.23 kHz | 104.2 deg | 365.4 kHz | 0.909 |
-| ss_cold | 1 nF | 100 uA | 109.7 deg | 16.26 kHz | 103.3 deg | 384.4 kHz | 0.967 |
-| ss_cold | 1 nF | 300 uA | 110.6 deg | 16.29 kHz | 105.2 deg | 427.2 kHz | 0.939 |
-| ss_cold | 1 nF | 1 mA | 111.3 deg | 16.33 kHz | 111.7 deg | 527.5 kHz | 0.851 |
-| ss_cold | 1 nF | 5 mA | 112.4 deg | 16.5 kHz | 112.4 deg | 1.953 MHz | 0.602 |
-| ff_hot | 0 nF | 0 A | 94.6 deg | 37.41 kHz | 65.3 deg | 207.4 kHz | 0.657 |
-| ff_hot | 0 nF | 10 uA | 97.2 deg | 38.28 kHz | 65.6 deg | 222.3 kHz | 0.673 |
-| ff_hot | 0 nF | 30 uA | 98.6 deg | 38.7 kHz | 66.6 deg | 230.3 kHz | 0.702 |
-| ff_hot | 0 nF | 50 uA | 99.0 deg | 38.84 kHz | 67.2 deg | 233.2 kHz | 0.717 |
-| ff_hot | 0 nF | 100 uA | 99.5 deg | 38.98 kHz | 68.0 deg | 236.6 kHz | 0.736 |
-| ff_hot | 0 nF | 300 uA | 100.1 deg | 39.17 kHz | 69.7 deg | 243.7 kHz | 0.776 |
-| ff_hot | 0 nF | 1 mA | 101.1 deg | 39.6 kHz | 73.7 deg | 263.2 kHz | 0.870 |
-| ff_hot | 0 nF | 5 mA | 104.3 deg | 41.55 kHz | 85.6 deg | 364.2 kHz | 0.932 |
-| ff_hot | 0.9 nF | 0 A | 64.3 deg | 29.85 kHz | 85.3 deg | 157.1 kHz | 0.729 |
-| ff_hot | 0.9 nF | 10 uA | 77.5 deg | 34.92 kHz | 77.1 deg | 159.3 kHz | 0.825 |
-| ff_hot | 0.9 nF | 30 uA | 87.3 deg | 37.56 kHz | 68.8 deg | 176.9 kHz | 0.671 |
-| ff_hot | 0.9 nF | 50 uA | 91.2 deg | 38.28 kHz | 66.1 deg | 190.8 kHz | 0.638 |
-| ff_hot | 0.9 nF | 100 uA | 95.0 deg | 38.79 kHz | 64.9 deg | 210.3 kHz | 0.635 |
-| ff_hot | 0.9 nF | 300 uA | 98.3 deg | 39.14 kHz | 67.3 deg | 233.8 kHz | 0.710 |
-| ff_hot | 0.9 nF | 1 mA | 100.4 deg | 39.59 kHz | 72.5 deg | 259.4 kHz | 0.840 |
-| ff_hot | 0.9 nF | 5 mA | 104.0 deg | 41.55 kHz | 85.1 deg | 361.6 kHz | 0.926 |
-| ff_hot | 1 nF | 0 A | 62.3 deg | 29.07 kHz | 86.0 deg | 157.7 kHz | 0.689 |
-| ff_hot | 1 nF | 10 uA | 75.8 deg | 34.41 kHz | 78.4 deg | 158 kHz | 0.863 |
-| ff_hot | 1 nF | 30 uA | 86.2 deg | 37.35 kHz | 69.7 deg | 173.7 kHz | 0.684 |
-| ff_hot | 1 nF | 50 uA | 90.4 deg | 38.16 kHz | 66.6 deg | 187.4 kHz | 0.643 |
-| ff_hot | 1 nF | 100 uA | 94.5 deg | 38.75 kHz | 65.0 deg | 207.5 kHz | 0.632 |
-| ff_hot | 1 nF | 300 uA | 98.1 deg | 39.14 kHz | 67.1 deg | 232.6 kHz | 0.703 |
-| ff_hot | 1 nF | 1 mA | 100.3 deg | 39.59 kHz | 72.3 deg | 258.9 kHz | 0.837 |
-| ff_hot | 1 nF | 5 mA | 104.0 deg | 41.55 kHz | 85.1 deg | 361.3 kHz | 0.925 |
-| tt | 0.33 nF | 0 A | 94.3 deg | 23.16 kHz | 90.2 deg | 229.8 kHz | 0.743 |
-| tt | 0.33 nF | 10 uA | 101.6 deg | 24.14 kHz | 83.8 deg | 238.4 kHz | 0.748 |
-| tt | 0.33 nF | 30 uA | 104.8 deg | 24.42 kHz | 81.0 deg | 259.2 kHz | 0.840 |
-| tt | 0.33 nF | 50 uA | 105.8 deg | 24.49 kHz | 81.0 deg | 270 kHz | 0.891 |
-| tt | 0.33 nF | 100 uA | 106.7 deg | 24.55 kHz | 81.7 deg | 282 kHz | 0.933 |
-| tt | 0.33 nF | 300 uA | 107.5 deg | 24.62 kHz | 84.2 deg | 297.8 kHz | 0.957 |
-| tt | 0.33 nF | 1 mA | 108.2 deg | 24.76 kHz | 89.7 deg | 329.1 kHz | 0.963 |
-| tt | 0.33 nF | 5 mA | 110.0 deg | 25.33 kHz | 108.4 deg | 516.2 kHz | 0.885 |
-| tt | 0.6 nF | 0 A | 87.4 deg | 22.19 kHz | 93.0 deg | 233.5 kHz | 0.802 |
-| tt | 0.6 nF | 10 uA | 98.0 deg | 23.87 kHz | 87.5 deg | 230.3 kHz | 0.724 |
-| tt | 0.6 nF | 30 uA | 103.0 deg | 24.35 kHz | 82.4 deg | 245.4 kHz | 0.770 |
-| tt | 0.6 nF | 50 uA | 104.6 deg | 24.46 kHz | 81.3 deg | 257.7 kHz | 0.826 |
-| tt | 0.6 nF | 100 uA | 106.0 deg | 24.54 kHz | 81.3 deg | 273.9 kHz | 0.900 |
-| tt | 0.6 nF | 300 uA | 107.3 deg | 24.62 kHz | 83.8 deg | 294.6 kHz | 0.947 |
-| tt | 0.6 nF | 1 mA | 108.1 deg | 24.76 kHz | 89.5 deg | 327.7 kHz | 0.960 |
-| tt | 0.6 nF | 5 mA | 110.0 deg | 25.33 kHz | 108.3 deg | 515.2 kHz | 0.860 |
-| ss_cold | 0.33 nF | 0 A | 102.6 deg | 15.78 kHz | 107.8 deg | 361.5 kHz | 0.769 |
-| ss_cold | 0.33 nF | 10 uA | 107.6 deg | 16.13 kHz | 104.9 deg | 358 kHz | 0.876 |
-| ss_cold | 0.33 nF | 30 uA | 109.5 deg | 16.22 kHz | 102.9 deg | 375 kHz | 0.965 |
-| ss_cold | 0.33 nF | 50 uA | 110.1 deg | 16.25 kHz | 102.7 deg | 388 kHz | 0.985 |
-| ss_cold | 0.33 nF | 100 uA | 110.6 deg | 16.27 kHz | 103.3 deg | 405.4 kHz | 0.958 |
-| ss_cold | 0.33 nF | 300 uA | 111.0 deg | 16.29 kHz | 105.7 deg | 437.6 kHz | 0.936 |
-| ss_cold | 0.33 nF | 1 mA | 111.4 deg | 16.33 kHz | 112.0 deg | 531.6 kHz | 0.895 |
-| ss_cold | 0.33 nF | 5 mA | 112.4 deg | 16.5 kHz | 113.9 deg | 1.925 MHz | 0.631 |
-| ss_cold | 0.6 nF | 0 A | 98.0 deg | 15.48 kHz | 108.6 deg | 366.9 kHz | 0.762 |
-| ss_cold | 0.6 nF | 10 uA | 105.6 deg | 16.07 kHz | 106.6 deg | 358.1 kHz | 0.801 |
-| ss_cold | 0.6 nF | 30 uA | 108.5 deg | 16.21 kHz | 104.0 deg | 363.9 kHz | 0.916 |
-| ss_cold | 0.6 nF | 50 uA | 109.4 deg | 16.24 kHz | 103.1 deg | 375.5 kHz | 0.959 |
-| ss_cold | 0.6 nF | 100 uA | 110.2 deg | 16.27 kHz | 103.1 deg | 395.9 kHz | 0.987 |
-| ss_cold | 0.6 nF | 300 uA | 110.9 deg | 16.29 kHz | 105.4 deg | 433.5 kHz | 0.916 |
-| ss_cold | 0.6 nF | 1 mA | 111.4 deg | 16.33 kHz | 111.9 deg | 530.1 kHz | 0.865 |
-| ss_cold | 0.6 nF | 5 mA | 112.4 deg | 16.5 kHz | 113.3 deg | 1.939 MHz | 0.615 |
-| ff_hot | 0.33 nF | 0 A | 80.3 deg | 35.04 kHz | 75.1 deg | 162.5 kHz | 0.788 |
-| ff_hot | 0.33 nF | 10 uA | 89.2 deg | 37.51 kHz | 67.5 deg | 182.5 kHz | 0.660 |
-| ff_hot | 0.33 nF | 30 uA | 94.3 deg | 38.48 kHz | 64.8 deg | 205.4 kHz | 0.632 |
-| ff_hot | 0.33 nF | 50 uA | 96.1 deg | 38.73 kHz | 64.9 deg | 216.2 kHz | 0.644 |
-| ff_hot | 0.33 nF | 100 uA | 97.9 deg | 38.94 kHz | 66.0 deg | 227.5 kHz | 0.681 |
-| ff_hot | 0.33 nF | 300 uA | 99.5 deg | 39.17 kHz | 68.7 deg | 240.5 kHz | 0.752 |
-| ff_hot | 0.33 nF | 1 mA | 100.8 deg | 39.6 kHz | 73.2 deg | 261.9 kHz | 0.859 |
-| ff_hot | 0.33 nF | 5 mA | 104.2 deg | 41.55 kHz | 85.4 deg | 363.3 kHz | 0.930 |
-| ff_hot | 0.6 nF | 0 A | 71.5 deg | 32.47 kHz | 81.5 deg | 156.6 kHz | 0.922 |
-| ff_hot | 0.6 nF | 10 uA | 83.3 deg | 36.39 kHz | 72.3 deg | 167 kHz | 0.728 |
-| ff_hot | 0.6 nF | 30 uA | 90.9 deg | 38.12 kHz | 66.2 deg | 189.3 kHz | 0.641 |
-| ff_hot | 0.6 nF | 50 uA | 93.8 deg | 38.56 kHz | 64.9 deg | 202.8 kHz | 0.630 |
-| ff_hot | 0.6 nF | 100 uA | 96.5 deg | 38.88 kHz | 65.2 deg | 219.2 kHz | 0.651 |
-| ff_hot | 0.6 nF | 300 uA | 98.9 deg | 39.16 kHz | 67.9 deg | 237.4 kHz | 0.731 |
-| ff_hot | 0.6 nF | 1 mA | 100.6 deg | 39.6 kHz | 72.9 deg | 260.8 kHz | 0.851 |
-| ff_hot | 0.6 nF | 5 mA | 104.1 deg | 41.55 kHz | 85.3 deg | 362.5 kHz | 0.928 |
+| tt | 0 nF | 0 A | 104.0 deg | 23.92 kHz | 81.4 deg | 254.9 kHz | 0.840 |
+| tt | 0 nF | 10 uA | 106.1 deg | 24.31 kHz | 81.0 deg | 273.8 kHz | 0.922 |
+| tt | 0 nF | 30 uA | 107.0 deg | 24.46 kHz | 81.7 deg | 283.7 kHz | 0.951 |
+| tt | 0 nF | 50 uA | 107.3 deg | 24.51 kHz | 82.1 deg | 287.4 kHz | 0.959 |
+| tt | 0 nF | 100 uA | 107.6 deg | 24.56 kHz | 82.9 deg | 291.9 kHz | 0.964 |
+| tt | 0 nF | 300 uA | 107.9 deg | 24.62 kHz | 85.1 deg | 302.1 kHz | 0.966 |
+| tt | 0 nF | 1 mA | 108.4 deg | 24.75 kHz | 90.7 deg | 332.2 kHz | 0.965 |
+| tt | 0 nF | 5 mA | 110.1 deg | 25.32 kHz | 110.0 deg | 523.4 kHz | 0.870 |
+| tt | 0.9 nF | 0 A | 81.0 deg | 21 kHz | 94.1 deg | 237.2 kHz | 0.900 |
+| tt | 0.9 nF | 10 uA | 94.2 deg | 23.46 kHz | 90.4 deg | 229.9 kHz | 0.734 |
+| tt | 0.9 nF | 30 uA | 101.0 deg | 24.24 kHz | 84.6 deg | 236.6 kHz | 0.734 |
+| tt | 0.9 nF | 50 uA | 103.3 deg | 24.41 kHz | 82.4 deg | 247.6 kHz | 0.775 |
+| tt | 0.9 nF | 100 uA | 105.3 deg | 24.53 kHz | 81.4 deg | 265.9 kHz | 0.859 |
+| tt | 0.9 nF | 300 uA | 107.0 deg | 24.62 kHz | 83.7 deg | 291.4 kHz | 0.935 |
+| tt | 0.9 nF | 1 mA | 108.0 deg | 24.75 kHz | 90.0 deg | 327.7 kHz | 0.955 |
+| tt | 0.9 nF | 5 mA | 110.0 deg | 25.32 kHz | 109.7 deg | 520 kHz | 0.799 |
+| tt | 1 nF | 0 A | 79.1 deg | 20.62 kHz | 94.4 deg | 238.1 kHz | 0.943 |
+| tt | 1 nF | 10 uA | 93.0 deg | 23.31 kHz | 91.0 deg | 230.5 kHz | 0.741 |
+| tt | 1 nF | 30 uA | 100.4 deg | 24.2 kHz | 85.3 deg | 234.7 kHz | 0.728 |
+| tt | 1 nF | 50 uA | 102.8 deg | 24.39 kHz | 82.8 deg | 245 kHz | 0.763 |
+| tt | 1 nF | 100 uA | 105.0 deg | 24.52 kHz | 81.5 deg | 263.4 kHz | 0.845 |
+| tt | 1 nF | 300 uA | 106.8 deg | 24.62 kHz | 83.6 deg | 290.2 kHz | 0.931 |
+| tt | 1 nF | 1 mA | 108.0 deg | 24.75 kHz | 89.9 deg | 327.1 kHz | 0.954 |
+| tt | 1 nF | 5 mA | 109.9 deg | 25.32 kHz | 109.7 deg | 519.6 kHz | 0.793 |
+| ss_cold | 0 nF | 0 A | 108.6 deg | 15.99 kHz | 103.4 deg | 364.7 kHz | 0.951 |
+| ss_cold | 0 nF | 10 uA | 110.1 deg | 16.17 kHz | 102.4 deg | 387.9 kHz | 0.994 |
+| ss_cold | 0 nF | 30 uA | 110.7 deg | 16.23 kHz | 102.8 deg | 402.9 kHz | 0.979 |
+| ss_cold | 0 nF | 50 uA | 110.9 deg | 16.25 kHz | 103.2 deg | 409.1 kHz | 0.996 |
+| ss_cold | 0 nF | 100 uA | 111.0 deg | 16.27 kHz | 103.9 deg | 418.2 kHz | 1.000 |
+| ss_cold | 0 nF | 300 uA | 111.2 deg | 16.29 kHz | 106.4 deg | 444.3 kHz | 1.000 |
+| ss_cold | 0 nF | 1 mA | 111.5 deg | 16.33 kHz | 113.1 deg | 541.4 kHz | 0.912 |
+| ss_cold | 0 nF | 5 mA | 112.5 deg | 16.5 kHz | 113.9 deg | 2.086 MHz | 0.628 |
+| ss_cold | 0.9 nF | 0 A | 93.2 deg | 15.04 kHz | 108.9 deg | 370.2 kHz | 0.790 |
+| ss_cold | 0.9 nF | 10 uA | 103.3 deg | 15.97 kHz | 107.6 deg | 361.6 kHz | 0.764 |
+| ss_cold | 0.9 nF | 30 uA | 107.5 deg | 16.19 kHz | 105.2 deg | 360 kHz | 0.859 |
+| ss_cold | 0.9 nF | 50 uA | 108.7 deg | 16.23 kHz | 103.9 deg | 367.5 kHz | 0.923 |
+| ss_cold | 0.9 nF | 100 uA | 109.8 deg | 16.26 kHz | 103.4 deg | 387.6 kHz | 0.972 |
+| ss_cold | 0.9 nF | 300 uA | 110.7 deg | 16.29 kHz | 105.6 deg | 430.8 kHz | 0.929 |
+| ss_cold | 0.9 nF | 1 mA | 111.3 deg | 16.33 kHz | 112.6 deg | 536.2 kHz | 0.839 |
+| ss_cold | 0.9 nF | 5 mA | 112.4 deg | 16.5 kHz | 111.5 deg | 2.143 MHz | 0.579 |
+| ss_cold | 1 nF | 0 A | 91.7 deg | 14.89 kHz | 108.9 deg | 370.9 kHz | 0.803 |
+| ss_cold | 1 nF | 10 uA | 102.6 deg | 15.93 kHz | 107.8 deg | 362.7 kHz | 0.758 |
+| ss_cold | 1 nF | 30 uA | 107.1 deg | 16.18 kHz | 105.5 deg | 359.6 kHz | 0.843 |
+| ss_cold | 1 nF | 50 uA | 108.5 deg | 16.23 kHz | 104.2 deg | 365.8 kHz | 0.909 |
+| ss_cold | 1 nF | 100 uA | 109.7 deg | 16.26 kHz | 103.4 deg | 385.1 kHz | 0.967 |
+| ss_cold | 1 nF | 300 uA | 110.6 deg | 16.29 kHz | 105.5 deg | 429.2 kHz | 0.939 |
+| ss_cold | 1 nF | 1 mA | 111.3 deg | 16.33 kHz | 112.6 deg | 535.5 kHz | 0.840 |
+| ss_cold | 1 nF | 5 mA | 112.4 deg | 16.5 kHz | 111.2 deg | 2.145 MHz | 0.578 |
+| ff_hot | 0 nF | 0 A | 94.6 deg | 37.42 kHz | 65.3 deg | 207.5 kHz | 0.657 |
+| ff_hot | 0 nF | 10 uA | 97.2 deg | 38.29 kHz | 65.6 deg | 222.4 kHz | 0.674 |
+| ff_hot | 0 nF | 30 uA | 98.6 deg | 38.7 kHz | 66.6 deg | 230.4 kHz | 0.703 |
+| ff_hot | 0 nF | 50 uA | 99.1 deg | 38.84 kHz | 67.2 deg | 233.4 kHz | 0.718 |
+| ff_hot | 0 nF | 100 uA | 99.5 deg | 38.98 kHz | 68.1 deg | 236.8 kHz | 0.738 |
+| ff_hot | 0 nF | 300 uA | 100.2 deg | 39.17 kHz | 70.0 deg | 244.1 kHz | 0.783 |
+| ff_hot | 0 nF | 1 mA | 101.2 deg | 39.58 kHz | 74.5 deg | 264.2 kHz | 0.882 |
+| ff_hot | 0 nF | 5 mA | 104.3 deg | 41.53 kHz | 87.0 deg | 366 kHz | 0.933 |
+| ff_hot | 0.9 nF | 0 A | 64.3 deg | 29.85 kHz | 85.3 deg | 157.2 kHz | 0.729 |
+| ff_hot | 0.9 nF | 10 uA | 77.5 deg | 34.92 kHz | 77.1 deg | 159.4 kHz | 0.825 |
+| ff_hot | 0.9 nF | 30 uA | 87.4 deg | 37.56 kHz | 68.8 deg | 177 kHz | 0.672 |
+| ff_hot | 0.9 nF | 50 uA | 91.2 deg | 38.28 kHz | 66.2 deg | 190.9 kHz | 0.638 |
+| ff_hot | 0.9 nF | 100 uA | 95.0 deg | 38.79 kHz | 65.0 deg | 210.5 kHz | 0.636 |
+| ff_hot | 0.9 nF | 300 uA | 98.3 deg | 39.14 kHz | 67.6 deg | 234.2 kHz | 0.716 |
+| ff_hot | 0.9 nF | 1 mA | 100.4 deg | 39.58 kHz | 73.2 deg | 260.2 kHz | 0.853 |
+| ff_hot | 0.9 nF | 5 mA | 104.1 deg | 41.53 kHz | 86.4 deg | 363.4 kHz | 0.926 |
+| ff_hot | 1 nF | 0 A | 62.3 deg | 29.08 kHz | 86.0 deg | 157.8 kHz | 0.690 |
+| ff_hot | 1 nF | 10 uA | 75.8 deg | 34.41 kHz | 78.4 deg | 158.1 kHz | 0.864 |
+| ff_hot | 1 nF | 30 uA | 86.2 deg | 37.35 kHz | 69.8 deg | 173.8 kHz | 0.684 |
+| ff_hot | 1 nF | 50 uA | 90.4 deg | 38.16 kHz | 66.7 deg | 187.5 kHz | 0.644 |
+| ff_hot | 1 nF | 100 uA | 94.5 deg | 38.75 kHz | 65.1 deg | 207.7 kHz | 0.634 |
+| ff_hot | 1 nF | 300 uA | 98.1 deg | 39.13 kHz | 67.4 deg | 232.9 kHz | 0.709 |
+| ff_hot | 1 nF | 1 mA | 100.3 deg | 39.58 kHz | 73.1 deg | 259.7 kHz | 0.849 |
+| ff_hot | 1 nF | 5 mA | 104.0 deg | 41.53 kHz | 86.4 deg | 363.1 kHz | 0.926 |
+| tt | 0.33 nF | 0 A | 94.3 deg | 23.16 kHz | 90.2 deg | 229.9 kHz | 0.743 |
+| tt | 0.33 nF | 10 uA | 101.6 deg | 24.14 kHz | 83.8 deg | 238.5 kHz | 0.748 |
+| tt | 0.33 nF | 30 uA | 104.8 deg | 24.42 kHz | 81.1 deg | 259.4 kHz | 0.840 |
+| tt | 0.33 nF | 50 uA | 105.8 deg | 24.49 kHz | 81.0 deg | 270.2 kHz | 0.891 |
+| tt | 0.33 nF | 100 uA | 106.7 deg | 24.55 kHz | 81.8 deg | 282.3 kHz | 0.933 |
+| tt | 0.33 nF | 300 uA | 107.5 deg | 24.62 kHz | 84.5 deg | 298.4 kHz | 0.956 |
+| tt | 0.33 nF | 1 mA | 108.3 deg | 24.75 kHz | 90.5 deg | 330.6 kHz | 0.962 |
+| tt | 0.33 nF | 5 mA | 110.0 deg | 25.32 kHz | 109.9 deg | 522.2 kHz | 0.846 |
+| tt | 0.6 nF | 0 A | 87.4 deg | 22.19 kHz | 93.0 deg | 233.6 kHz | 0.802 |
+| tt | 0.6 nF | 10 uA | 98.0 deg | 23.87 kHz | 87.5 deg | 230.4 kHz | 0.724 |
+| tt | 0.6 nF | 30 uA | 103.0 deg | 24.35 kHz | 82.5 deg | 245.5 kHz | 0.770 |
+| tt | 0.6 nF | 50 uA | 104.6 deg | 24.46 kHz | 81.3 deg | 257.9 kHz | 0.827 |
+| tt | 0.6 nF | 100 uA | 106.0 deg | 24.54 kHz | 81.4 deg | 274.2 kHz | 0.900 |
+| tt | 0.6 nF | 300 uA | 107.3 deg | 24.62 kHz | 84.1 deg | 295.2 kHz | 0.947 |
+| tt | 0.6 nF | 1 mA | 108.1 deg | 24.75 kHz | 90.2 deg | 329.3 kHz | 0.959 |
+| tt | 0.6 nF | 5 mA | 110.0 deg | 25.32 kHz | 109.8 deg | 521.2 kHz | 0.821 |
+| ss_cold | 0.33 nF | 0 A | 102.6 deg | 15.78 kHz | 107.8 deg | 361.7 kHz | 0.769 |
+| ss_cold | 0.33 nF | 10 uA | 107.6 deg | 16.13 kHz | 104.9 deg | 358.2 kHz | 0.876 |
+| ss_cold | 0.33 nF | 30 uA | 109.5 deg | 16.22 kHz | 102.9 deg | 375.3 kHz | 0.965 |
+| ss_cold | 0.33 nF | 50 uA | 110.1 deg | 16.25 kHz | 102.8 deg | 388.3 kHz | 0.985 |
+| ss_cold | 0.33 nF | 100 uA | 110.6 deg | 16.27 kHz | 103.4 deg | 406.2 kHz | 0.958 |
+| ss_cold | 0.33 nF | 300 uA | 111.0 deg | 16.29 kHz | 106.0 deg | 439.8 kHz | 0.930 |
+| ss_cold | 0.33 nF | 1 mA | 111.4 deg | 16.33 kHz | 112.9 deg | 539.8 kHz | 0.876 |
+| ss_cold | 0.33 nF | 5 mA | 112.4 deg | 16.5 kHz | 113.0 deg | 2.112 MHz | 0.605 |
+| ss_cold | 0.6 nF | 0 A | 98.0 deg | 15.48 kHz | 108.6 deg | 367 kHz | 0.762 |
+| ss_cold | 0.6 nF | 10 uA | 105.6 deg | 16.07 kHz | 106.6 deg | 358.3 kHz | 0.801 |
+| ss_cold | 0.6 nF | 30 uA | 108.5 deg | 16.21 kHz | 104.0 deg | 364.2 kHz | 0.916 |
+| ss_cold | 0.6 nF | 50 uA | 109.4 deg | 16.24 kHz | 103.2 deg | 375.9 kHz | 0.959 |
+| ss_cold | 0.6 nF | 100 uA | 110.2 deg | 16.27 kHz | 103.2 deg | 396.5 kHz | 0.987 |
+| ss_cold | 0.6 nF | 300 uA | 110.9 deg | 16.29 kHz | 105.8 deg | 435.6 kHz | 0.913 |
+| ss_cold | 0.6 nF | 1 mA | 111.4 deg | 16.33 kHz | 112.8 deg | 538.2 kHz | 0.848 |
+| ss_cold | 0.6 nF | 5 mA | 112.4 deg | 16.5 kHz | 112.2 deg | 2.129 MHz | 0.589 |
+| ff_hot | 0.33 nF | 0 A | 80.3 deg | 35.05 kHz | 75.1 deg | 162.6 kHz | 0.788 |
+| ff_hot | 0.33 nF | 10 uA | 89.2 deg | 37.51 kHz | 67.5 deg | 182.6 kHz | 0.660 |
+| ff_hot | 0.33 nF | 30 uA | 94.3 deg | 38.48 kHz | 64.8 deg | 205.6 kHz | 0.633 |
+| ff_hot | 0.33 nF | 50 uA | 96.1 deg | 38.73 kHz | 64.9 deg | 216.3 kHz | 0.645 |
+| ff_hot | 0.33 nF | 100 uA | 97.9 deg | 38.94 kHz | 66.1 deg | 227.7 kHz | 0.683 |
+| ff_hot | 0.33 nF | 300 uA | 99.5 deg | 39.16 kHz | 69.0 deg | 240.9 kHz | 0.759 |
+| ff_hot | 0.33 nF | 1 mA | 100.9 deg | 39.58 kHz | 74.0 deg | 262.8 kHz | 0.872 |
+| ff_hot | 0.33 nF | 5 mA | 104.2 deg | 41.53 kHz | 86.8 deg | 365.1 kHz | 0.931 |
+| ff_hot | 0.6 nF | 0 A | 71.5 deg | 32.47 kHz | 81.5 deg | 156.7 kHz | 0.922 |
+| ff_hot | 0.6 nF | 10 uA | 83.3 deg | 36.39 kHz | 72.3 deg | 167.1 kHz | 0.728 |
+| ff_hot | 0.6 nF | 30 uA | 90.9 deg | 38.12 kHz | 66.3 deg | 189.4 kHz | 0.641 |
+| ff_hot | 0.6 nF | 50 uA | 93.8 deg | 38.56 kHz | 65.0 deg | 203 kHz | 0.631 |
+| ff_hot | 0.6 nF | 100 uA | 96.5 deg | 38.88 kHz | 65.3 deg | 219.4 kHz | 0.653 |
+| ff_hot | 0.6 nF | 300 uA | 98.9 deg | 39.15 kHz | 68.2 deg | 237.8 kHz | 0.738 |
+| ff_hot | 0.6 nF | 1 mA | 100.7 deg | 39.58 kHz | 73.6 deg | 261.6 kHz | 0.863 |
+| ff_hot | 0.6 nF | 5 mA | 104.2 deg | 41.53 kHz | 86.6 deg | 364.3 kHz | 0.929 |
 
 ![return ratio where the margin is least](ldo_design/bode_least_margin.png)
 
@@ -257,78 +258,78 @@ Closed-loop poles below 100 MHz at each condition of the loop rows, each with th
 
 | condition | poles (elements) |
 |---|---|
-| tt, 0 uA, 0 nF | 5.33e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.66e+06 Hz (M8.gm +0.94, M6.cgb -0.65); 4.57e+06 Hz (M1.gm +0.69, M1.cgb -0.51); 8.46e+05 Hz (Rz +0.89, M6.gm +0.82); 4.63e+05 Hz (Cc -0.46, Cout -0.37); 2.12e+05 Hz, ζ 0.84 (Cc -0.54, Rc -0.42); 1.49e+04 Hz (R1 -0.99, Cint -0.65) |
-| tt, 10 uA, 0 nF | 5.34e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.68e+06 Hz (M8.gm +0.91, M6.cgb -0.63); 4.57e+06 Hz (M1.gm +0.65, M1.cgb -0.49); 1.09e+06 Hz (Cout -0.66, Mpass.gm +0.52); 6.54e+05 Hz (Cint -1.03, M7.gm +0.93); 2.37e+05 Hz, ζ 0.92 (Cc -0.81, Rc -0.50); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
-| tt, 30 uA, 0 nF | 5.35e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.72e+06 Hz (M8.gm +0.86, M6.cgb -0.61); 4.58e+06 Hz (M1.gm +0.60, M1.cgb -0.45); 1.95e+06 Hz (Cout -0.92, Mpass.gm +0.71); 7.31e+05 Hz (M7.gm +1.14, M6.gm +1.14); 2.41e+05 Hz, ζ 0.95 (Cc -0.86, Rc -0.51); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
-| tt, 50 uA, 0 nF | 5.36e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.78e+06 Hz (M8.gm +0.81, M6.cgb -0.58); 4.58e+06 Hz (M1.gm +0.56, M2.gm +0.46); 2.8e+06 Hz (Cout -0.92, Mpass.gm +0.71); 7.52e+05 Hz (M7.gm +1.14, M6.gm +1.14); 2.41e+05 Hz, ζ 0.96 (Cc -0.85, Rc -0.51); 1.47e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 100 uA, 0 nF | 5.38e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.39e+06 Hz (Cout -0.55, Mpass.gm +0.44); 4.6e+06 Hz (M2.gm +0.55, M1.gm +0.46); 4.33e+06 Hz (M8.gm +0.59, Cout -0.42); 7.86e+05 Hz (M6.gm +1.11, M7.gm +1.11); 2.39e+05 Hz, ζ 0.96 (Cc -0.84, Rc -0.51); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 300 uA, 0 nF | 5.46e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 1.2e+07 Hz (Cout -0.96, Mpass.gm +0.75); 4.79e+06 Hz (M8.gm +0.98, M6.cgb -0.66); 4.69e+06 Hz (M1.gm +0.73, M1.cgb -0.54); 8.95e+05 Hz (M6.gm +1.03, M7.gm +1.02); 2.35e+05 Hz, ζ 0.97 (Cc -0.77, Rc -0.50); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 1000 uA, 0 nF | 5.72e+07 Hz (Rz -0.63, M2.cgd -0.46); 3.05e+07 Hz (Cout -1.09, Mpass.gm +0.89); 2.67e+07 Hz (M3.gm +0.94, M1.cgd -0.31); 5.14e+06 Hz (M8.gm +1.01, Rz -0.68); 4.97e+06 Hz (M1.gm +0.68, M1.cgb -0.50); 1.28e+06 Hz (M6.gm +0.95, Rz +0.92); 2.28e+05 Hz, ζ 0.97 (Cc -0.66, Rc -0.49); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 5000 uA, 0 nF | 8.92e+07 Hz, ζ 0.83 (Rs -0.50, Cout -0.47); 6.95e+07 Hz (Rz -0.47, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.95, M1.cgd -0.31); 6.47e+06 Hz (M2.gm +0.56, M1.gm +0.44); 4.72e+06 Hz, ζ 0.91 (M7.gm +0.32, C2 -0.29); 2.3e+05 Hz, ζ 0.98 (Cc -0.55, Rc -0.48); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 0 uA, 0.9 nF | 5.33e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.66e+06 Hz (M8.gm +0.94, M6.cgb -0.65); 4.57e+06 Hz (M1.gm +0.69, M1.cgb -0.52); 7.89e+05 Hz (Rz +1.06, M6.gm +1.04); 3.5e+05 Hz (Cc -1.39, Rz -0.84); 6.89e+04 Hz, ζ 0.90 (Cext -0.74, Mpass.gm +0.65); 2.07e+04 Hz (R1 -1.56, Cp -0.94) |
-| tt, 10 uA, 0.9 nF | 5.34e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.67e+06 Hz (M8.gm +0.91, M6.cgb -0.64); 4.57e+06 Hz (M1.gm +0.66, M1.cgb -0.49); 7.84e+05 Hz (Rz +1.07, M6.gm +1.04); 3.62e+05 Hz (Cc -1.33, Rz -0.83); 1.15e+05 Hz, ζ 0.73 (Cext -0.48, Mpass.gm +0.43); 1.63e+04 Hz (R1 -1.09, Cint -0.67) |
-| tt, 30 uA, 0.9 nF | 5.35e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.7e+06 Hz (M8.gm +0.89, M6.cgb -0.62); 4.58e+06 Hz (M1.gm +0.62, M1.cgb -0.47); 7.78e+05 Hz (Rz +1.09, M6.gm +1.03); 3.91e+05 Hz (Cc -1.18, Rz -0.80); 1.65e+05 Hz, ζ 0.73 (Cext -0.40, Rc -0.39); 1.53e+04 Hz (R1 -1.02, Cint -0.65) |
-| tt, 50 uA, 0.9 nF | 5.36e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.73e+06 Hz (M8.gm +0.88, M6.cgb -0.61); 4.59e+06 Hz (M1.gm +0.60, M1.cgb -0.46); 7.73e+05 Hz (Rz +1.11, M6.gm +1.02); 4.3e+05 Hz (Cc -1.02, Rz -0.76); 1.94e+05 Hz, ζ 0.77 (Rc -0.41, Cc -0.37); 1.51e+04 Hz (R1 -1.00, Cint -0.65) |
-| tt, 100 uA, 0.9 nF | 5.38e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.79e+06 Hz (M8.gm +0.86, M6.cgb -0.60); 4.6e+06 Hz (M1.gm +0.58, M2.gm +0.45); 7.28e+05 Hz (Rz +1.82, Cc +1.44); 6.04e+05 Hz (Rz -1.24, Cc -1.19); 2.26e+05 Hz, ζ 0.86 (Cc -0.60, Rc -0.48); 1.49e+04 Hz (R1 -0.99, Cint -0.64) |
-| tt, 300 uA, 0.9 nF | 5.46e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.99e+06 Hz (M8.gm +0.83, M6.cgb -0.58); 4.68e+06 Hz (M1.gm +0.54, M2.gm +0.47); 1.03e+06 Hz, ζ 0.98 (M7.gm +0.48, M6.gm +0.48); 2.35e+05 Hz, ζ 0.94 (Cc -0.73, Rc -0.52); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
-| tt, 1000 uA, 0.9 nF | 5.71e+07 Hz (Rz -0.63, M2.cgd -0.46); 2.67e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.6e+06 Hz (M8.gm +0.75, M6.cgb -0.52); 4.96e+06 Hz (M1.gm +0.52, M2.gm +0.48); 2.2e+06 Hz (Cext -1.41, Mpass.gm +0.99); 1.52e+06 Hz (M6.gm +1.67, Rz +1.59); 2.29e+05 Hz, ζ 0.96 (Cc -0.66, Rc -0.50); 1.47e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 5000 uA, 0.9 nF | 6.97e+07 Hz (Rz -0.48, M2.cgd -0.43); 3.29e+07 Hz (M3.gm +0.96, M1.cgd -0.31); 9.02e+06 Hz (Cext -0.59, Mpass.gm +0.50); 6.47e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.33e+06 Hz, ζ 0.83 (M7.gm +0.31, M6.gm +0.27); 2.3e+05 Hz, ζ 0.98 (Cc -0.55, Rc -0.49); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 0 uA, 1 nF | 5.33e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.66e+06 Hz (M8.gm +0.94, M6.cgb -0.65); 4.57e+06 Hz (M1.gm +0.69, M1.cgb -0.52); 7.89e+05 Hz (Rz +1.06, M6.gm +1.04); 3.49e+05 Hz (Cc -1.40, Rz -0.85); 6.32e+04 Hz, ζ 0.94 (Cext -0.91, Mpass.gm +0.77); 2.24e+04 Hz (R1 -1.85, Cp -1.26) |
-| tt, 10 uA, 1 nF | 5.34e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.67e+06 Hz (M8.gm +0.91, M6.cgb -0.64); 4.57e+06 Hz (M1.gm +0.66, M1.cgb -0.49); 7.83e+05 Hz (Rz +1.07, M6.gm +1.04); 3.6e+05 Hz (Cc -1.35, Rz -0.84); 1.1e+05 Hz, ζ 0.74 (Cext -0.49, Mpass.gm +0.44); 1.65e+04 Hz (R1 -1.11, Cint -0.68) |
-| tt, 30 uA, 1 nF | 5.35e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.7e+06 Hz (M8.gm +0.89, M6.cgb -0.62); 4.58e+06 Hz (M1.gm +0.62, M1.cgb -0.47); 7.77e+05 Hz (Rz +1.09, M6.gm +1.03); 3.86e+05 Hz (Cc -1.22, Rz -0.81); 1.58e+05 Hz, ζ 0.73 (Cext -0.41, Rc -0.39); 1.54e+04 Hz (R1 -1.03, Cint -0.66) |
-| tt, 50 uA, 1 nF | 5.36e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.73e+06 Hz (M8.gm +0.88, M6.cgb -0.61); 4.59e+06 Hz (M1.gm +0.60, M1.cgb -0.46); 7.72e+05 Hz (Rz +1.11, M6.gm +1.03); 4.19e+05 Hz (Cc -1.08, Rz -0.78); 1.87e+05 Hz, ζ 0.76 (Rc -0.40, Cext -0.35); 1.51e+04 Hz (R1 -1.01, Cint -0.65) |
-| tt, 100 uA, 1 nF | 5.38e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.79e+06 Hz (M8.gm +0.86, M6.cgb -0.60); 4.6e+06 Hz (M1.gm +0.58, M2.gm +0.45); 7.4e+05 Hz (Rz +1.47, M7.gm +1.17); 5.58e+05 Hz (Cc -0.97, Rz -0.94); 2.22e+05 Hz, ζ 0.84 (Cc -0.55, Rc -0.46); 1.49e+04 Hz (R1 -0.99, Cint -0.65) |
-| tt, 300 uA, 1 nF | 5.46e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.99e+06 Hz (M8.gm +0.83, M6.cgb -0.58); 4.68e+06 Hz (M1.gm +0.54, M2.gm +0.47); 9.8e+05 Hz, ζ 0.97 (M7.gm +0.48, M6.gm +0.48); 2.35e+05 Hz, ζ 0.93 (Cc -0.73, Rc -0.52); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
-| tt, 1000 uA, 1 nF | 5.71e+07 Hz (Rz -0.63, M2.cgd -0.46); 2.67e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.57e+06 Hz (M8.gm +0.77, M6.cgb -0.53); 4.96e+06 Hz (M1.gm +0.52, M2.gm +0.48); 1.75e+06 Hz, ζ 1.00 (Cext -0.44, M7.gm +0.42); 2.29e+05 Hz, ζ 0.96 (Cc -0.66, Rc -0.50); 1.47e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 5000 uA, 1 nF | 6.97e+07 Hz (Rz -0.48, M2.cgd -0.43); 3.29e+07 Hz (M3.gm +0.96, M1.cgd -0.31); 8.5e+06 Hz (Cext -0.53, Mpass.gm +0.45); 6.47e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.24e+06 Hz, ζ 0.83 (M7.gm +0.31, M6.gm +0.27); 2.3e+05 Hz, ζ 0.98 (Cc -0.55, Rc -0.49); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 0 uA, 0 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.81e+06 Hz (M8.gm +1.40, Rz -1.31); 1.75e+06 Hz (Rz +1.59, M8.gm -1.17); 4.35e+05 Hz (Cout -0.85, Mpass.gm +0.63); 1.57e+05 Hz, ζ 0.95 (Cc -0.54, Rc -0.47); 9.29e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 10 uA, 0 nF | 4.61e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.87e+06 Hz (M8.gm +1.33, Rz -1.24); 1.68e+06 Hz (Rz +1.54, C2 -1.12); 1.05e+06 Hz (Cout -1.04, Mpass.gm +0.80); 1.61e+05 Hz, ζ 0.99 (Cc -0.60, Rc -0.49); 9.24e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 30 uA, 0 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.01e+06 Hz (M8.gm +1.14, Rz -1.04); 1.89e+06 Hz, ζ 0.98 (Rz +0.66, M6.gm +0.51); 1.77e+05 Hz (Cc -2.59, Cint +2.27); 1.46e+05 Hz (Cint -2.17, Rc -2.12); 9.22e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 50 uA, 0 nF | 4.63e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.28e+06 Hz (M8.gm +0.79, Rz -0.69); 2.24e+06 Hz, ζ 1.00 (Rz +0.49, M6.gm +0.42); 1.81e+05 Hz (Cc -2.19, Cint +1.78); 1.42e+05 Hz (Rc -1.77, Cint -1.68); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 100 uA, 0 nF | 4.65e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M2.gm +0.51, M1.gm +0.50); 5.83e+06 Hz (Cout -0.78, Mpass.gm +0.62); 3.25e+06 Hz (Rz -2.11, M8.gm +2.01); 2.02e+06 Hz (Rz +2.47, M8.gm -1.93); 1.84e+05 Hz (Cc -2.00, Cint +1.54); 1.39e+05 Hz (Rc -1.61, Cint -1.45); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 300 uA, 0 nF | 4.75e+07 Hz (Rz -0.49, M2.cgd -0.42); 2.84e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 1.31e+07 Hz (Cout -0.97, Mpass.gm +0.77); 6.03e+06 Hz (M2.gm +0.53, M1.gm +0.47); 3.31e+06 Hz (Rz -3.18, M8.gm +2.92); 2.35e+06 Hz (Rz +3.42, M8.gm -2.72); 1.85e+05 Hz (Cc -1.89, Cint +1.40); 1.38e+05 Hz (Rc -1.54, Cint -1.32); 9.2e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 1000 uA, 0 nF | 9.51e+07 Hz (Rs -1.31, Mpass.cgs -0.70); 5.07e+07 Hz (Rz -0.45, M2.cgd -0.42); 3.36e+07 Hz (Cout -1.13, Mpass.gm +0.94); 2.95e+07 Hz (M3.gm +0.81, M1.cgd -0.25); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 3.31e+06 Hz, ζ 0.93 (C2 -0.33, M7.gm +0.33); 1.85e+05 Hz (Cc -1.76, Cint +1.24); 1.36e+05 Hz (Rc -1.49, Cint -1.21); 9.2e+03 Hz (R1 -0.96, Cint -0.64) |
-| ss_cold, 5000 uA, 0 nF | 8.49e+07 Hz, ζ 0.80 (Rs -0.50, Cout -0.48); 6.59e+07 Hz (M2.cgd -0.38, M9.gm +0.33); 3.69e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 8.18e+06 Hz (M2.gm +0.53, M1.gm +0.47); 5.57e+06 Hz, ζ 0.65 (C2 -0.34, M7.gm +0.30); 2.04e+05 Hz (Cc -1.32, Rz -0.75); 1.29e+05 Hz (Rc -1.20, Cint -0.76); 9.19e+03 Hz (R1 -0.96, Cint -0.63) |
-| ss_cold, 0 uA, 0.9 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.81e+06 Hz (M8.gm +1.41, Rz -1.32); 1.75e+06 Hz (Rz +1.60, M8.gm -1.19); 2.41e+05 Hz (Cc -1.00, Rz -0.67); 6.63e+04 Hz, ζ 0.79 (Cext -0.51, Mpass.gm +0.47); 1.06e+04 Hz (R1 -1.12, Cint -0.68) |
-| ss_cold, 10 uA, 0.9 nF | 4.61e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.84e+06 Hz (M8.gm +1.37, Rz -1.28); 1.72e+06 Hz (Rz +1.57, M8.gm -1.16); 2.54e+05 Hz (Cc -0.89, Rz -0.62); 1.06e+05 Hz, ζ 0.76 (Cext -0.42, Rc -0.41); 9.69e+03 Hz (R1 -1.01, Cint -0.65) |
-| ss_cold, 30 uA, 0.9 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.89e+06 Hz (M8.gm +1.33, Rz -1.23); 1.69e+06 Hz (Rz +1.53, M8.gm -1.11); 3.01e+05 Hz (Cc -0.55, Rz -0.46); 1.44e+05 Hz, ζ 0.86 (Rc -0.44, Cc -0.33); 9.42e+03 Hz (R1 -0.99, Cint -0.64) |
-| ss_cold, 50 uA, 0.9 nF | 4.63e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.92e+06 Hz (M8.gm +1.30, Rz -1.21); 1.66e+06 Hz (Rz +1.51, M8.gm -1.09); 3.85e+05 Hz (Cext -0.71, Mpass.gm +0.60); 1.57e+05 Hz, ζ 0.92 (Cc -0.48, Rc -0.48); 9.35e+03 Hz (R1 -0.98, Cint -0.64) |
-| ss_cold, 100 uA, 0.9 nF | 4.65e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.98e+06 Hz (M8.gm +1.25, Rz -1.17); 1.58e+06 Hz (Rz +1.54, M6.gm +1.10); 6.73e+05 Hz (Cext -0.97, Mpass.gm +0.83); 1.61e+05 Hz, ζ 0.97 (Cc -0.57, Rc -0.50); 9.28e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 300 uA, 0.9 nF | 4.75e+07 Hz (Rz -0.49, M2.cgd -0.42); 2.84e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 6.03e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.16e+06 Hz (M8.gm +1.13, Rz -1.08); 1.63e+06 Hz, ζ 0.93 (Rz +0.65, M6.gm +0.49); 1.6e+05 Hz, ζ 1.00 (Cc -0.58, Rc -0.49); 9.23e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 1000 uA, 0.9 nF | 5.07e+07 Hz (Rz -0.45, M2.cgd -0.41); 2.98e+07 Hz (M3.gm +0.91, M1.cgd -0.29); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.86e+06 Hz (M8.gm +0.63, Rz -0.62); 2.69e+06 Hz, ζ 0.85 (Rz +0.39, M7.gm +0.37); 1.79e+05 Hz (Cc -2.10, Cint +1.66); 1.42e+05 Hz (Rc -1.81, Cint -1.63); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 5000 uA, 0.9 nF | 9.42e+07 Hz (Rs -1.04, Mpass.cgs -0.58); 6.59e+07 Hz (M2.cgd -0.38, M9.gm +0.34); 3.69e+07 Hz (M3.gm +0.93, M1.cgd -0.29); 9.48e+06 Hz (Cext -0.75, Mpass.gm +0.63); 8.18e+06 Hz (M2.gm +0.54, M1.gm +0.46); 5.25e+06 Hz, ζ 0.60 (C2 -0.31, M7.gm +0.29); 2.03e+05 Hz (Cc -1.34, Rz -0.75); 1.3e+05 Hz (Rc -1.23, Cint -0.79); 9.19e+03 Hz (R1 -0.96, Cint -0.63) |
-| ss_cold, 0 uA, 1 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.81e+06 Hz (M8.gm +1.41, Rz -1.32); 1.75e+06 Hz (Rz +1.61, M8.gm -1.19); 2.4e+05 Hz (Cc -1.00, Rz -0.67); 6.27e+04 Hz, ζ 0.80 (Cext -0.53, Mpass.gm +0.48); 1.08e+04 Hz (R1 -1.15, Cint -0.69) |
-| ss_cold, 10 uA, 1 nF | 4.61e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.84e+06 Hz (M8.gm +1.37, Rz -1.28); 1.72e+06 Hz (Rz +1.57, M8.gm -1.16); 2.52e+05 Hz (Cc -0.91, Rz -0.63); 1.01e+05 Hz, ζ 0.76 (Cext -0.44, Rc -0.41); 9.74e+03 Hz (R1 -1.02, Cint -0.65) |
-| ss_cold, 30 uA, 1 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.89e+06 Hz (M8.gm +1.33, Rz -1.24); 1.69e+06 Hz (Rz +1.53, M8.gm -1.12); 2.9e+05 Hz (Cc -0.62, Rz -0.50); 1.4e+05 Hz, ζ 0.84 (Rc -0.43, Cext -0.31); 9.44e+03 Hz (R1 -0.99, Cint -0.64) |
-| ss_cold, 50 uA, 1 nF | 4.63e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.92e+06 Hz (M8.gm +1.30, Rz -1.21); 1.66e+06 Hz (Rz +1.51, M8.gm -1.09); 3.59e+05 Hz (Cext -0.64, Mpass.gm +0.54); 1.55e+05 Hz, ζ 0.91 (Rc -0.47, Cc -0.45); 9.36e+03 Hz (R1 -0.98, Cint -0.64) |
-| ss_cold, 100 uA, 1 nF | 4.65e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.98e+06 Hz (M8.gm +1.26, Rz -1.18); 1.6e+06 Hz (Rz +1.53, M6.gm +1.09); 6.08e+05 Hz (Cext -0.95, Mpass.gm +0.80); 1.61e+05 Hz, ζ 0.97 (Cc -0.57, Rc -0.50); 9.29e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 300 uA, 1 nF | 4.75e+07 Hz (Rz -0.49, M2.cgd -0.42); 2.84e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 6.03e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.14e+06 Hz (M8.gm +1.16, Rz -1.11); 1.56e+06 Hz, ζ 0.94 (Rz +0.67, M6.gm +0.50); 1.6e+05 Hz, ζ 1.00 (Cc -0.58, Rc -0.49); 9.24e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 1000 uA, 1 nF | 5.07e+07 Hz (Rz -0.45, M2.cgd -0.41); 2.98e+07 Hz (M3.gm +0.91, M1.cgd -0.29); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.71e+06 Hz (Rz -0.73, M8.gm +0.72); 2.6e+06 Hz, ζ 0.85 (Rz +0.44, M7.gm +0.39); 1.78e+05 Hz (Cc -2.17, Cint +1.74); 1.42e+05 Hz (Rc -1.87, Cint -1.71); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 5000 uA, 1 nF | 9.47e+07 Hz (Rs -1.03, Mpass.cgs -0.58); 6.59e+07 Hz (M2.cgd -0.38, M9.gm +0.34); 3.69e+07 Hz (M3.gm +0.93, M1.cgd -0.29); 8.76e+06 Hz (Cext -0.73, Mpass.gm +0.62); 8.18e+06 Hz (M2.gm +0.55, M1.gm +0.45); 5.2e+06 Hz, ζ 0.60 (C2 -0.31, M7.gm +0.29); 2.03e+05 Hz (Cc -1.35, Rz -0.76); 1.3e+05 Hz (Rc -1.23, Cint -0.79); 9.19e+03 Hz (R1 -0.96, Cint -0.63) |
-| ff_hot, 0 uA, 0 nF | 7.45e+07 Hz (Rz -0.86, M2.cgd -0.50); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.49e+06 Hz (M8.gm +0.74, M6.cgb -0.61); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 6.52e+05 Hz (Cout -0.83, Mpass.gm +0.59); 4.51e+05 Hz (Cint -0.96, Cc -0.49); 2.65e+05 Hz, ζ 0.66 (Cc -0.47, Cint +0.34); 2.73e+04 Hz (R1 -1.03, Cint -0.68) |
-| ff_hot, 10 uA, 0 nF | 7.46e+07 Hz (Rz -0.86, M2.cgd -0.50); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.06e+06 Hz (Cout -0.78, Mpass.gm +0.59); 4.01e+05 Hz (Cint -0.87, M7.gm +0.38); 3.13e+05 Hz, ζ 0.67 (Cc -0.49, C2 -0.43); 2.69e+04 Hz (R1 -1.01, Cint -0.67) |
-| ff_hot, 30 uA, 0 nF | 7.46e+07 Hz (Rz -0.86, M2.cgd -0.50); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.54e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.85e+06 Hz (Cout -0.88, Mpass.gm +0.67); 3.85e+05 Hz (Cint -0.85, Rc -0.42); 3.41e+05 Hz, ζ 0.70 (Cc -0.51, C2 -0.48); 2.67e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 50 uA, 0 nF | 7.47e+07 Hz (Rz -0.85, M2.cgd -0.50); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.58e+06 Hz (M8.gm +0.72, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.61e+06 Hz (Cout -0.91, Mpass.gm +0.69); 3.81e+05 Hz (Cint -0.85, Rc -0.45); 3.5e+05 Hz, ζ 0.72 (Cc -0.52, C2 -0.50); 2.66e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 100 uA, 0 nF | 7.48e+07 Hz (Rz -0.85, M2.cgd -0.50); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.82e+06 Hz (M8.gm +0.45, M6.cgb -0.39); 4.23e+06 Hz (Cout -0.63, Mpass.gm +0.47); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 3.8e+05 Hz (Cint -0.87, Rc -0.47); 3.59e+05 Hz, ζ 0.74 (Cc -0.54, C2 -0.52); 2.66e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 300 uA, 0 nF | 7.53e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 1.06e+07 Hz (Cout -0.95, Mpass.gm +0.73); 4.8e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 3.94e+05 Hz (Cint -1.04, M7.gm +0.45); 3.72e+05 Hz, ζ 0.78 (Cc -0.61, C2 -0.55); 2.65e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 1000 uA, 0 nF | 7.69e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.66e+07 Hz (Cout -1.04, Mpass.gm +0.81); 2.2e+07 Hz (M3.gm +0.99, M1.cgd -0.35); 5.5e+06 Hz (M8.gm +0.75, M6.cgb -0.59); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.01e+05 Hz (Cint -1.88, M7.gm +1.13); 3.79e+05 Hz, ζ 0.87 (Cc -1.00, Cint +0.79); 2.65e+04 Hz (R1 -0.99, Cint -0.66) |
-| ff_hot, 5000 uA, 0 nF | 8.49e+07 Hz (Rz -0.69, M2.cgd -0.46); 9.14e+07 Hz, ζ 0.89 (Rs -0.50, Cout -0.47); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 7.63e+06 Hz (M8.gm +0.86, M6.cgb -0.57); 4.66e+06 Hz (M1.gm +0.50, M2.gm +0.50); 1.71e+06 Hz (M6.gm +0.86, M7.gm +0.84); 3.48e+05 Hz, ζ 0.93 (Cc -0.64, Rc -0.50); 2.66e+04 Hz (R1 -0.98, Cint -0.65) |
-| ff_hot, 0 uA, 0.9 nF | 7.45e+07 Hz (Rz -0.86, M2.cgd -0.50); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.49e+06 Hz (M8.gm +0.74, M6.cgb -0.61); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.49e+05 Hz, ζ 0.92 (C2 -0.39, M7.gm +0.35); 1.49e+05 Hz (Cp -1.48, Rc -0.95); 4.21e+04 Hz, ζ 0.73 (Mpass.gm +0.66, Cext -0.60) |
-| ff_hot, 10 uA, 0.9 nF | 7.46e+07 Hz (Rz -0.86, M2.cgd -0.50); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.61); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.56e+05 Hz, ζ 0.92 (C2 -0.37, Cint -0.35); 1.18e+05 Hz, ζ 0.82 (Cext -0.71, Mpass.gm +0.59); 3.72e+04 Hz (R1 -1.58, Cp -0.91) |
-| ff_hot, 30 uA, 0.9 nF | 7.46e+07 Hz (Rz -0.86, M2.cgd -0.50); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.54e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.71e+05 Hz, ζ 0.94 (Cint -0.38, M7.gm +0.33); 1.78e+05 Hz, ζ 0.67 (Cext -0.46, Mpass.gm +0.39); 3.01e+04 Hz (R1 -1.15, Cint -0.71) |
-| ff_hot, 50 uA, 0.9 nF | 7.47e+07 Hz (Rz -0.85, M2.cgd -0.50); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.56e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.86e+05 Hz, ζ 0.95 (Cint -0.39, M7.gm +0.31); 2.14e+05 Hz, ζ 0.64 (Cext -0.40, Cc -0.39); 2.87e+04 Hz (R1 -1.08, Cint -0.69) |
-| ff_hot, 100 uA, 0.9 nF | 7.48e+07 Hz (Rz -0.85, M2.cgd -0.50); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.63e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.27e+05 Hz, ζ 0.98 (Cint -0.41, M7.gm +0.27); 2.67e+05 Hz, ζ 0.63 (Cc -0.42, C2 -0.30); 2.77e+04 Hz (R1 -1.04, Cint -0.67) |
-| ff_hot, 300 uA, 0.9 nF | 7.53e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.87e+06 Hz (M8.gm +0.72, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.04e+06 Hz (Cext -0.83, Mpass.gm +0.66); 4.49e+05 Hz (Cint -1.10, M7.gm +0.53); 3.37e+05 Hz, ζ 0.71 (Cc -0.52, C2 -0.45); 2.7e+04 Hz (R1 -1.01, Cint -0.66) |
-| ff_hot, 1000 uA, 0.9 nF | 7.69e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.19e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 5.64e+06 Hz (M8.gm +0.71, M6.cgb -0.57); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.28e+06 Hz (Cext -0.91, Mpass.gm +0.69); 5.35e+05 Hz (Cint -1.71, M7.gm +1.05); 3.68e+05 Hz, ζ 0.84 (Cc -0.86, Cint +0.66); 2.67e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 5000 uA, 0.9 nF | 8.54e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 8.8e+06 Hz (M8.gm +0.50, M6.cgb -0.38); 5.15e+06 Hz (Cext -0.84, Mpass.gm +0.55); 4.66e+06 Hz (M1.gm +0.52, M2.gm +0.49); 1.85e+06 Hz (M6.gm +1.01, M7.gm +0.96); 3.48e+05 Hz, ζ 0.93 (Cc -0.63, Rc -0.50); 2.67e+04 Hz (R1 -0.99, Cint -0.65) |
-| ff_hot, 0 uA, 1 nF | 7.45e+07 Hz (Rz -0.86, M2.cgd -0.50); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.49e+06 Hz (M8.gm +0.74, M6.cgb -0.61); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.49e+05 Hz, ζ 0.92 (C2 -0.40, M7.gm +0.35); 1.54e+05 Hz (Cp -1.38, Rc -0.92); 3.96e+04 Hz, ζ 0.69 (Mpass.gm +0.62, Cext -0.57) |
-| ff_hot, 10 uA, 1 nF | 7.46e+07 Hz (Rz -0.86, M2.cgd -0.50); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.61); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.54e+05 Hz, ζ 0.92 (C2 -0.37, M7.gm +0.35); 1.09e+05 Hz, ζ 0.86 (Cext -0.85, Mpass.gm +0.69); 4e+04 Hz (R1 -1.83, Cp -1.17) |
-| ff_hot, 30 uA, 1 nF | 7.46e+07 Hz (Rz -0.86, M2.cgd -0.50); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.54e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.67e+05 Hz, ζ 0.93 (Cint -0.37, M7.gm +0.34); 1.69e+05 Hz, ζ 0.68 (Cext -0.48, Mpass.gm +0.41); 3.06e+04 Hz (R1 -1.17, Cint -0.72) |
-| ff_hot, 50 uA, 1 nF | 7.47e+07 Hz (Rz -0.85, M2.cgd -0.50); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.56e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.82e+05 Hz, ζ 0.95 (Cint -0.39, M7.gm +0.32); 2.05e+05 Hz, ζ 0.64 (Cext -0.42, Cc -0.39); 2.9e+04 Hz (R1 -1.10, Cint -0.69) |
-| ff_hot, 100 uA, 1 nF | 7.48e+07 Hz (Rz -0.85, M2.cgd -0.50); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.63e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.18e+05 Hz, ζ 0.97 (Cint -0.41, M7.gm +0.28); 2.58e+05 Hz, ζ 0.63 (Cc -0.42, Cext -0.32); 2.78e+04 Hz (R1 -1.05, Cint -0.67) |
-| ff_hot, 300 uA, 1 nF | 7.53e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.87e+06 Hz (M8.gm +0.73, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 9.53e+05 Hz (Cext -0.83, Mpass.gm +0.66); 4.57e+05 Hz (Cint -1.12, M7.gm +0.54); 3.32e+05 Hz, ζ 0.70 (Cc -0.51, C2 -0.44); 2.7e+04 Hz (R1 -1.01, Cint -0.66) |
-| ff_hot, 1000 uA, 1 nF | 7.69e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.19e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 5.63e+06 Hz (M8.gm +0.71, M6.cgb -0.57); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.07e+06 Hz (Cext -0.93, Mpass.gm +0.69); 5.4e+05 Hz (Cint -1.70, M7.gm +1.05); 3.67e+05 Hz, ζ 0.84 (Cc -0.85, Cint +0.65); 2.67e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 5000 uA, 1 nF | 8.54e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 8.63e+06 Hz (M8.gm +0.56, M6.cgb -0.42); 4.68e+06 Hz, ζ 1.00 (Cext -0.47, Mpass.gm +0.30); 1.88e+06 Hz (M6.gm +1.05, M7.gm +0.99); 3.48e+05 Hz, ζ 0.92 (Cc -0.63, Rc -0.50); 2.67e+04 Hz (R1 -0.99, Cint -0.65) |
+| tt, 0 uA, 0 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.12, M6.cgb -0.78); 4.57e+06 Hz (M1.gm +0.93, M1.cgb -0.68); 8.47e+05 Hz (Rz +0.89, M6.gm +0.82); 4.63e+05 Hz (Cc -0.46, Cout -0.37); 2.12e+05 Hz, ζ 0.84 (Cc -0.54, Rc -0.42); 1.49e+04 Hz (R1 -0.99, Cint -0.65) |
+| tt, 10 uA, 0 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +0.98, M6.cgb -0.68); 4.57e+06 Hz (M1.gm +0.76, M1.cgb -0.57); 1.09e+06 Hz (Cout -0.66, Mpass.gm +0.52); 6.55e+05 Hz (Cint -1.03, M7.gm +0.93); 2.37e+05 Hz, ζ 0.92 (Cc -0.81, Rc -0.50); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
+| tt, 30 uA, 0 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.89, M6.cgb -0.62); 4.58e+06 Hz (M1.gm +0.64, M1.cgb -0.48); 1.95e+06 Hz (Cout -0.92, Mpass.gm +0.71); 7.34e+05 Hz (M7.gm +1.14, M6.gm +1.14); 2.41e+05 Hz, ζ 0.95 (Cc -0.86, Rc -0.51); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
+| tt, 50 uA, 0 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.82, M6.cgb -0.58); 4.58e+06 Hz (M1.gm +0.58, M2.gm +0.46); 2.8e+06 Hz (Cout -0.92, Mpass.gm +0.71); 7.57e+05 Hz (M6.gm +1.14, M7.gm +1.13); 2.4e+05 Hz, ζ 0.96 (Cc -0.85, Rc -0.51); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
+| tt, 100 uA, 0 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.37e+06 Hz (Cout -0.56, Mpass.gm +0.45); 4.6e+06 Hz (M2.gm +0.54, M1.gm +0.46); 4.3e+06 Hz (M8.gm +0.61, Cout -0.41); 7.94e+05 Hz (M6.gm +1.11, M7.gm +1.10); 2.39e+05 Hz, ζ 0.96 (Cc -0.83, Rc -0.51); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
+| tt, 300 uA, 0 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 1.2e+07 Hz (Cout -0.96, Mpass.gm +0.75); 4.71e+06 Hz, ζ 1.00 (M8.gm +0.44, M6.cgb -0.29); 9.19e+05 Hz (M6.gm +1.02, M7.gm +1.01); 2.34e+05 Hz, ζ 0.97 (Cc -0.76, Rc -0.50); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
+| tt, 1000 uA, 0 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 3.05e+07 Hz (Cout -1.09, Mpass.gm +0.89); 2.67e+07 Hz (M3.gm +0.94, M1.cgd -0.31); 5e+06 Hz, ζ 1.00 (M8.gm +0.49, Rz -0.33); 1.36e+06 Hz (M6.gm +0.95, Rz +0.93); 2.27e+05 Hz, ζ 0.97 (Cc -0.65, Rc -0.49); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
+| tt, 5000 uA, 0 nF | 8.92e+07 Hz, ζ 0.83 (Rs -0.50, Cout -0.47); 6.87e+07 Hz (Rz -0.47, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.94, M1.cgd -0.31); 6.47e+06 Hz (M2.gm +0.55, M1.gm +0.45); 4.9e+06 Hz, ζ 0.87 (M7.gm +0.31, C2 -0.29); 2.28e+05 Hz, ζ 0.98 (Cc -0.55, Rc -0.48); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
+| tt, 0 uA, 0.9 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.13, M6.cgb -0.79); 4.57e+06 Hz (M1.gm +0.94, M1.cgb -0.69); 7.9e+05 Hz (Rz +1.06, M6.gm +1.04); 3.5e+05 Hz (Cc -1.39, Rz -0.84); 6.89e+04 Hz, ζ 0.90 (Cext -0.74, Mpass.gm +0.65); 2.07e+04 Hz (R1 -1.56, Cp -0.94) |
+| tt, 10 uA, 0.9 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +1.01, M6.cgb -0.70); 4.57e+06 Hz (M1.gm +0.79, M1.cgb -0.59); 7.85e+05 Hz (Rz +1.07, M6.gm +1.04); 3.62e+05 Hz (Cc -1.33, Rz -0.83); 1.15e+05 Hz, ζ 0.73 (Cext -0.48, Mpass.gm +0.43); 1.63e+04 Hz (R1 -1.09, Cint -0.67) |
+| tt, 30 uA, 0.9 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.67e+06 Hz (M8.gm +0.94, M6.cgb -0.65); 4.58e+06 Hz (M1.gm +0.69, M1.cgb -0.52); 7.81e+05 Hz (Rz +1.08, M6.gm +1.03); 3.91e+05 Hz (Cc -1.18, Rz -0.80); 1.65e+05 Hz, ζ 0.73 (Cext -0.40, Rc -0.39); 1.53e+04 Hz (R1 -1.02, Cint -0.65) |
+| tt, 50 uA, 0.9 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.91, M6.cgb -0.63); 4.59e+06 Hz (M1.gm +0.65, M1.cgb -0.49); 7.77e+05 Hz (Rz +1.11, M6.gm +1.02); 4.3e+05 Hz (Cc -1.01, Rz -0.75); 1.94e+05 Hz, ζ 0.78 (Rc -0.41, Cc -0.37); 1.51e+04 Hz (R1 -1.00, Cint -0.65) |
+| tt, 100 uA, 0.9 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.88, M6.cgb -0.61); 4.61e+06 Hz (M1.gm +0.61, M1.cgb -0.46); 7.37e+05 Hz (Rz +1.72, Cc +1.35); 6.02e+05 Hz (Rz -1.13, Cc -1.09); 2.26e+05 Hz, ζ 0.86 (Cc -0.59, Rc -0.48); 1.49e+04 Hz (R1 -0.99, Cint -0.64) |
+| tt, 300 uA, 0.9 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.94e+06 Hz (M8.gm +0.84, M6.cgb -0.58); 4.68e+06 Hz (M1.gm +0.55, M2.gm +0.46); 1.04e+06 Hz, ζ 0.97 (M7.gm +0.48, M6.gm +0.48); 2.34e+05 Hz, ζ 0.94 (Cc -0.73, Rc -0.51); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
+| tt, 1000 uA, 0.9 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 2.67e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.52e+06 Hz (M8.gm +0.76, M6.cgb -0.51); 4.96e+06 Hz (M1.gm +0.52, M2.gm +0.48); 2.01e+06 Hz (Cext -2.88, M6.gm -2.84); 1.76e+06 Hz (M6.gm +3.65, Rz +3.56); 2.27e+05 Hz, ζ 0.96 (Cc -0.65, Rc -0.50); 1.47e+04 Hz (R1 -0.97, Cint -0.64) |
+| tt, 5000 uA, 0.9 nF | 6.9e+07 Hz (Rz -0.48, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.95, M1.cgd -0.31); 9e+06 Hz (Cext -0.60, Mpass.gm +0.51); 6.47e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.5e+06 Hz, ζ 0.80 (M7.gm +0.31, M6.gm +0.26); 2.29e+05 Hz, ζ 0.97 (Cc -0.55, Rc -0.48); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
+| tt, 0 uA, 1 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.13, M6.cgb -0.79); 4.57e+06 Hz (M1.gm +0.94, M1.cgb -0.69); 7.9e+05 Hz (Rz +1.06, M6.gm +1.04); 3.49e+05 Hz (Cc -1.40, Rz -0.85); 6.32e+04 Hz, ζ 0.94 (Cext -0.91, Mpass.gm +0.77); 2.24e+04 Hz (R1 -1.85, Cp -1.26) |
+| tt, 10 uA, 1 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +1.01, M6.cgb -0.70); 4.57e+06 Hz (M1.gm +0.79, M1.cgb -0.59); 7.85e+05 Hz (Rz +1.07, M6.gm +1.04); 3.6e+05 Hz (Cc -1.34, Rz -0.84); 1.1e+05 Hz, ζ 0.74 (Cext -0.49, Mpass.gm +0.44); 1.65e+04 Hz (R1 -1.11, Cint -0.68) |
+| tt, 30 uA, 1 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.67e+06 Hz (M8.gm +0.94, M6.cgb -0.65); 4.58e+06 Hz (M1.gm +0.69, M1.cgb -0.52); 7.8e+05 Hz (Rz +1.08, M6.gm +1.03); 3.86e+05 Hz (Cc -1.21, Rz -0.81); 1.58e+05 Hz, ζ 0.73 (Cext -0.41, Rc -0.39); 1.54e+04 Hz (R1 -1.03, Cint -0.66) |
+| tt, 50 uA, 1 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.91, M6.cgb -0.63); 4.59e+06 Hz (M1.gm +0.65, M1.cgb -0.49); 7.76e+05 Hz (Rz +1.11, M6.gm +1.03); 4.19e+05 Hz (Cc -1.07, Rz -0.78); 1.87e+05 Hz, ζ 0.76 (Rc -0.40, Cext -0.35); 1.51e+04 Hz (R1 -1.01, Cint -0.65) |
+| tt, 100 uA, 1 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.88, M6.cgb -0.61); 4.61e+06 Hz (M1.gm +0.61, M1.cgb -0.46); 7.49e+05 Hz (Rz +1.43, M7.gm +1.14); 5.57e+05 Hz (Cc -0.93, Rz -0.90); 2.22e+05 Hz, ζ 0.85 (Cc -0.55, Rc -0.47); 1.49e+04 Hz (R1 -0.99, Cint -0.65) |
+| tt, 300 uA, 1 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.94e+06 Hz (M8.gm +0.84, M6.cgb -0.58); 4.69e+06 Hz (M1.gm +0.56, M2.gm +0.46); 9.91e+05 Hz, ζ 0.97 (M7.gm +0.48, M6.gm +0.47); 2.34e+05 Hz, ζ 0.93 (Cc -0.72, Rc -0.52); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
+| tt, 1000 uA, 1 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 2.67e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.49e+06 Hz (M8.gm +0.78, M6.cgb -0.52); 4.96e+06 Hz (M1.gm +0.53, M2.gm +0.48); 1.8e+06 Hz, ζ 0.99 (Cext -0.43, M7.gm +0.41); 2.27e+05 Hz, ζ 0.95 (Cc -0.64, Rc -0.50); 1.47e+04 Hz (R1 -0.97, Cint -0.64) |
+| tt, 5000 uA, 1 nF | 6.9e+07 Hz (Rz -0.48, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.95, M1.cgd -0.31); 8.46e+06 Hz (Cext -0.56, Mpass.gm +0.47); 6.47e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.42e+06 Hz, ζ 0.79 (M7.gm +0.31, M6.gm +0.27); 2.29e+05 Hz, ζ 0.97 (Cc -0.55, Rc -0.49); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 0 uA, 0 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.78e+06 Hz (M8.gm +1.42, Rz -1.33); 1.76e+06 Hz (Rz +1.61, M8.gm -1.19); 4.35e+05 Hz (Cout -0.85, Mpass.gm +0.63); 1.57e+05 Hz, ζ 0.95 (Cc -0.54, Rc -0.47); 9.29e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 10 uA, 0 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.83e+06 Hz (M8.gm +1.35, Rz -1.26); 1.68e+06 Hz (Rz +1.56, C2 -1.13); 1.05e+06 Hz (Cout -1.04, Mpass.gm +0.80); 1.61e+05 Hz, ζ 0.99 (Cc -0.60, Rc -0.49); 9.24e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 30 uA, 0 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.98e+06 Hz (M8.gm +1.14, Rz -1.04); 1.89e+06 Hz, ζ 0.98 (Rz +0.67, M6.gm +0.51); 1.77e+05 Hz (Cc -2.61, Cint +2.28); 1.46e+05 Hz (Cint -2.19, Rc -2.13); 9.22e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 50 uA, 0 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.26e+06 Hz (M8.gm +0.77, Rz -0.68); 2.24e+06 Hz, ζ 1.00 (Rz +0.48, M6.gm +0.42); 1.81e+05 Hz (Cc -2.21, Cint +1.79); 1.42e+05 Hz (Rc -1.78, Cint -1.70); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 100 uA, 0 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M1.gm +0.52, M2.gm +0.51); 5.86e+06 Hz (Cout -0.79, Mpass.gm +0.63); 3.18e+06 Hz (Rz -2.34, M8.gm +2.21); 2.07e+06 Hz (Rz +2.69, M8.gm -2.12); 1.84e+05 Hz (Cc -2.01, Cint +1.55); 1.4e+05 Hz (Rc -1.62, Cint -1.46); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 300 uA, 0 nF | 9.01e+07 Hz (Rs -1.08, Mpass.cgs -0.55); 4.72e+07 Hz (Rz -0.49, M2.cgd -0.42); 2.84e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 1.33e+07 Hz (Cout -1.00, Mpass.gm +0.79); 6.03e+06 Hz (M2.gm +0.53, M1.gm +0.47); 3.1e+06 Hz (Rz -5.44, M8.gm +4.83); 2.53e+06 Hz (Rz +5.68, M8.gm -4.63); 1.84e+05 Hz (Cc -1.91, Cint +1.42); 1.38e+05 Hz (Rc -1.56, Cint -1.35); 9.2e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 1000 uA, 0 nF | 6.03e+07 Hz (Rs -2.23, Mpass.cgs -1.13); 5.03e+07 Hz (Rz -0.50, M2.cgd -0.43); 3.96e+07 Hz (Cout -2.00, Mpass.gm +1.77); 2.95e+07 Hz (M3.gm +0.86, M1.cgd -0.27); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 3.36e+06 Hz, ζ 0.91 (C2 -0.33, M7.gm +0.33); 1.83e+05 Hz (Cc -1.80, Cint +1.29); 1.37e+05 Hz (Rc -1.53, Cint -1.26); 9.2e+03 Hz (R1 -0.96, Cint -0.64) |
+| ss_cold, 5000 uA, 0 nF | 6.52e+07 Hz (M2.cgd -0.37, M9.gm +0.33); 7.35e+07 Hz, ζ 0.74 (Rs -0.50, Cout -0.48); 3.68e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 8.18e+06 Hz (M2.gm +0.53, M1.gm +0.47); 5.76e+06 Hz, ζ 0.63 (C2 -0.34, M7.gm +0.30); 2.02e+05 Hz (Cc -1.33, Rz -0.74); 1.29e+05 Hz (Rc -1.21, Cint -0.77); 9.19e+03 Hz (R1 -0.96, Cint -0.63) |
+| ss_cold, 0 uA, 0.9 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.77e+06 Hz (M8.gm +1.42, Rz -1.34); 1.76e+06 Hz (Rz +1.63, M8.gm -1.21); 2.41e+05 Hz (Cc -1.00, Rz -0.67); 6.63e+04 Hz, ζ 0.79 (Cext -0.51, Mpass.gm +0.47); 1.06e+04 Hz (R1 -1.12, Cint -0.68) |
+| ss_cold, 10 uA, 0.9 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.81e+06 Hz (M8.gm +1.39, Rz -1.30); 1.73e+06 Hz (Rz +1.59, M8.gm -1.17); 2.54e+05 Hz (Cc -0.89, Rz -0.62); 1.06e+05 Hz, ζ 0.76 (Cext -0.42, Rc -0.41); 9.69e+03 Hz (R1 -1.01, Cint -0.65) |
+| ss_cold, 30 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.85e+06 Hz (M8.gm +1.34, Rz -1.26); 1.7e+06 Hz (Rz +1.55, M8.gm -1.13); 3.01e+05 Hz (Cc -0.55, Rz -0.46); 1.44e+05 Hz, ζ 0.86 (Rc -0.44, Cc -0.33); 9.42e+03 Hz (R1 -0.99, Cint -0.64) |
+| ss_cold, 50 uA, 0.9 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.88e+06 Hz (M8.gm +1.32, Rz -1.23); 1.67e+06 Hz (Rz +1.53, M8.gm -1.11); 3.85e+05 Hz (Cext -0.71, Mpass.gm +0.60); 1.57e+05 Hz, ζ 0.92 (Cc -0.48, Rc -0.48); 9.35e+03 Hz (R1 -0.98, Cint -0.64) |
+| ss_cold, 100 uA, 0.9 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.94e+06 Hz (M8.gm +1.28, Rz -1.20); 1.6e+06 Hz (Rz +1.57, M6.gm +1.12); 6.73e+05 Hz (Cext -0.97, Mpass.gm +0.83); 1.61e+05 Hz, ζ 0.97 (Cc -0.57, Rc -0.50); 9.28e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 300 uA, 0.9 nF | 9.43e+07 Hz (Rs -1.01, Mpass.cgs -0.52); 4.72e+07 Hz (Rz -0.48, M2.cgd -0.42); 2.83e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 6.03e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.1e+06 Hz (M8.gm +1.16, Rz -1.11); 1.65e+06 Hz, ζ 0.93 (Rz +0.67, M6.gm +0.50); 1.6e+05 Hz, ζ 1.00 (Cc -0.58, Rc -0.49); 9.23e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 1000 uA, 0.9 nF | 8.21e+07 Hz (Rs -1.02, Mpass.cgs -0.57); 5.03e+07 Hz (Rz -0.45, M2.cgd -0.41); 2.98e+07 Hz (M3.gm +0.91, M1.cgd -0.29); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.82e+06 Hz (M8.gm +0.60, Rz -0.60); 2.75e+06 Hz, ζ 0.84 (Rz +0.37, M7.gm +0.37); 1.76e+05 Hz (Cc -2.20, Cint +1.78); 1.42e+05 Hz (Rc -1.91, Cint -1.76); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 5000 uA, 0.9 nF | 6.95e+07 Hz (Rs -1.07, Mpass.cgs -0.60); 6.52e+07 Hz (M2.cgd -0.39, M9.gm +0.35); 3.69e+07 Hz (M3.gm +0.93, M1.cgd -0.29); 9.71e+06 Hz (Cext -0.77, Mpass.gm +0.66); 8.18e+06 Hz (M2.gm +0.54, M1.gm +0.46); 5.42e+06 Hz, ζ 0.58 (C2 -0.31, M7.gm +0.28); 2.01e+05 Hz (Cc -1.35, Rz -0.75); 1.3e+05 Hz (Rc -1.24, Cint -0.80); 9.19e+03 Hz (R1 -0.96, Cint -0.63) |
+| ss_cold, 0 uA, 1 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.77e+06 Hz (M8.gm +1.42, Rz -1.34); 1.76e+06 Hz (Rz +1.63, M8.gm -1.21); 2.4e+05 Hz (Cc -1.00, Rz -0.67); 6.27e+04 Hz, ζ 0.80 (Cext -0.53, Mpass.gm +0.48); 1.08e+04 Hz (R1 -1.15, Cint -0.69) |
+| ss_cold, 10 uA, 1 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.81e+06 Hz (M8.gm +1.39, Rz -1.30); 1.73e+06 Hz (Rz +1.59, M8.gm -1.17); 2.52e+05 Hz (Cc -0.91, Rz -0.63); 1.01e+05 Hz, ζ 0.76 (Cext -0.44, Rc -0.41); 9.74e+03 Hz (R1 -1.02, Cint -0.65) |
+| ss_cold, 30 uA, 1 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.85e+06 Hz (M8.gm +1.35, Rz -1.26); 1.7e+06 Hz (Rz +1.55, M8.gm -1.13); 2.9e+05 Hz (Cc -0.62, Rz -0.50); 1.4e+05 Hz, ζ 0.84 (Rc -0.43, Cext -0.31); 9.44e+03 Hz (R1 -0.99, Cint -0.64) |
+| ss_cold, 50 uA, 1 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.88e+06 Hz (M8.gm +1.32, Rz -1.23); 1.67e+06 Hz (Rz +1.53, M8.gm -1.11); 3.59e+05 Hz (Cext -0.64, Mpass.gm +0.54); 1.55e+05 Hz, ζ 0.91 (Rc -0.47, Cc -0.45); 9.36e+03 Hz (R1 -0.98, Cint -0.64) |
+| ss_cold, 100 uA, 1 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.93e+06 Hz (M8.gm +1.28, Rz -1.20); 1.61e+06 Hz (Rz +1.55, M6.gm +1.11); 6.09e+05 Hz (Cext -0.95, Mpass.gm +0.80); 1.61e+05 Hz, ζ 0.97 (Cc -0.57, Rc -0.50); 9.29e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 300 uA, 1 nF | 9.43e+07 Hz (Rs -1.00, Mpass.cgs -0.52); 4.72e+07 Hz (Rz -0.48, M2.cgd -0.42); 2.83e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 6.03e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.08e+06 Hz (M8.gm +1.19, Rz -1.14); 1.58e+06 Hz, ζ 0.94 (Rz +0.68, M6.gm +0.51); 1.6e+05 Hz, ζ 1.00 (Cc -0.58, Rc -0.49); 9.24e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 1000 uA, 1 nF | 8.22e+07 Hz (Rs -1.01, Mpass.cgs -0.57); 5.03e+07 Hz (Rz -0.45, M2.cgd -0.41); 2.98e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.66e+06 Hz (Rz -0.71, M8.gm +0.69); 2.66e+06 Hz, ζ 0.84 (Rz +0.43, M7.gm +0.38); 1.76e+05 Hz (Cc -2.28, Cint +1.88); 1.43e+05 Hz (Rc -1.98, Cint -1.85); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
+| ss_cold, 5000 uA, 1 nF | 7e+07 Hz (Rs -1.06, Mpass.cgs -0.60); 6.52e+07 Hz (M2.cgd -0.39, M9.gm +0.35); 3.69e+07 Hz (M3.gm +0.93, M1.cgd -0.29); 8.96e+06 Hz (Cext -0.76, Mpass.gm +0.64); 8.18e+06 Hz (M2.gm +0.54, M1.gm +0.46); 5.36e+06 Hz, ζ 0.58 (C2 -0.31, M7.gm +0.29); 2.01e+05 Hz (Cc -1.35, Rz -0.75); 1.31e+05 Hz (Rc -1.24, Cint -0.80); 9.19e+03 Hz (R1 -0.96, Cint -0.63) |
+| ff_hot, 0 uA, 0 nF | 7.4e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.47e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 6.52e+05 Hz (Cout -0.83, Mpass.gm +0.59); 4.51e+05 Hz (Cint -0.96, Cc -0.49); 2.65e+05 Hz, ζ 0.66 (Cc -0.47, Cint +0.34); 2.73e+04 Hz (R1 -1.03, Cint -0.68) |
+| ff_hot, 10 uA, 0 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.06e+06 Hz (Cout -0.78, Mpass.gm +0.59); 4.02e+05 Hz (Cint -0.87, M7.gm +0.38); 3.14e+05 Hz, ζ 0.67 (Cc -0.49, C2 -0.43); 2.69e+04 Hz (R1 -1.01, Cint -0.67) |
+| ff_hot, 30 uA, 0 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.85e+06 Hz (Cout -0.88, Mpass.gm +0.67); 3.86e+05 Hz (Cint -0.85, Rc -0.41); 3.41e+05 Hz, ζ 0.70 (Cc -0.51, C2 -0.49); 2.67e+04 Hz (R1 -1.00, Cint -0.66) |
+| ff_hot, 50 uA, 0 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.55e+06 Hz (M8.gm +0.72, M6.cgb -0.59); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.6e+06 Hz (Cout -0.90, Mpass.gm +0.69); 3.82e+05 Hz (Cint -0.85, Rc -0.45); 3.5e+05 Hz, ζ 0.72 (Cc -0.52, C2 -0.50); 2.66e+04 Hz (R1 -1.00, Cint -0.66) |
+| ff_hot, 100 uA, 0 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.79e+06 Hz (M8.gm +0.44, M6.cgb -0.38); 4.21e+06 Hz (Cout -0.61, Mpass.gm +0.46); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 3.82e+05 Hz (Cint -0.88, Rc -0.47); 3.6e+05 Hz, ζ 0.74 (Cc -0.54, C2 -0.52); 2.66e+04 Hz (R1 -1.00, Cint -0.66) |
+| ff_hot, 300 uA, 0 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 1.05e+07 Hz (Cout -0.94, Mpass.gm +0.72); 4.76e+06 Hz (M8.gm +0.74, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 3.98e+05 Hz (Cint -1.09, M7.gm +0.48); 3.73e+05 Hz, ζ 0.78 (Cc -0.63, C2 -0.55); 2.65e+04 Hz (R1 -1.00, Cint -0.66) |
+| ff_hot, 1000 uA, 0 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.56e+07 Hz (Cout -0.99, Mpass.gm +0.76); 2.2e+07 Hz (M3.gm +0.99, M1.cgd -0.35); 5.43e+06 Hz (M8.gm +0.76, M6.cgb -0.59); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.4e+05 Hz (Cint -1.86, M7.gm +1.21); 3.71e+05 Hz, ζ 0.88 (Cc -1.03, Cint +0.78); 2.65e+04 Hz (R1 -0.99, Cint -0.66) |
+| ff_hot, 5000 uA, 0 nF | 9.29e+07 Hz (Cout -1.64, Mpass.gm +1.45); 8.26e+07 Hz (Rz -0.56, M2.cgd -0.36); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 7.35e+06 Hz (M8.gm +0.92, M6.cgb -0.58); 4.66e+06 Hz (M1.gm +0.50, M2.gm +0.50); 1.95e+06 Hz (M6.gm +0.88, M7.gm +0.83); 3.43e+05 Hz, ζ 0.93 (Cc -0.62, Rc -0.49); 2.66e+04 Hz (R1 -0.98, Cint -0.65) |
+| ff_hot, 0 uA, 0.9 nF | 7.4e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.47e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.5e+05 Hz, ζ 0.92 (C2 -0.39, M7.gm +0.35); 1.49e+05 Hz (Cp -1.48, Rc -0.95); 4.21e+04 Hz, ζ 0.73 (Mpass.gm +0.66, Cext -0.60) |
+| ff_hot, 10 uA, 0.9 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.56e+05 Hz, ζ 0.92 (C2 -0.37, Cint -0.35); 1.18e+05 Hz, ζ 0.82 (Cext -0.71, Mpass.gm +0.59); 3.72e+04 Hz (R1 -1.58, Cp -0.91) |
+| ff_hot, 30 uA, 0.9 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.71e+05 Hz, ζ 0.94 (Cint -0.38, M7.gm +0.33); 1.78e+05 Hz, ζ 0.67 (Cext -0.46, Mpass.gm +0.39); 3.01e+04 Hz (R1 -1.15, Cint -0.71) |
+| ff_hot, 50 uA, 0.9 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.53e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.87e+05 Hz, ζ 0.95 (Cint -0.39, M7.gm +0.31); 2.14e+05 Hz, ζ 0.64 (Cext -0.40, Cc -0.39); 2.87e+04 Hz (R1 -1.08, Cint -0.69) |
+| ff_hot, 100 uA, 0.9 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.6e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.29e+05 Hz, ζ 0.98 (Cint -0.41, M7.gm +0.28); 2.67e+05 Hz, ζ 0.64 (Cc -0.42, C2 -0.30); 2.77e+04 Hz (R1 -1.04, Cint -0.67) |
+| ff_hot, 300 uA, 0.9 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.83e+06 Hz (M8.gm +0.73, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.04e+06 Hz (Cext -0.83, Mpass.gm +0.66); 4.55e+05 Hz (Cint -1.13, M7.gm +0.55); 3.37e+05 Hz, ζ 0.72 (Cc -0.53, C2 -0.45); 2.7e+04 Hz (R1 -1.01, Cint -0.66) |
+| ff_hot, 1000 uA, 0.9 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.19e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 5.58e+06 Hz (M8.gm +0.71, M6.cgb -0.56); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.27e+06 Hz (Cext -0.92, Mpass.gm +0.69); 5.75e+05 Hz (Cint -1.70, M7.gm +1.12); 3.63e+05 Hz, ζ 0.85 (Cc -0.88, Cint +0.65); 2.67e+04 Hz (R1 -1.00, Cint -0.66) |
+| ff_hot, 5000 uA, 0.9 nF | 8.44e+07 Hz (Rz -0.69, M2.cgd -0.46); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 8.65e+06 Hz (M8.gm +0.49, M6.cgb -0.36); 4.86e+06 Hz (Cext -0.90, M8.gm +0.67); 4.67e+06 Hz (M1.gm +0.58, M2.gm +0.45); 2.17e+06 Hz (M6.gm +1.11, M7.gm +1.03); 3.43e+05 Hz, ζ 0.93 (Cc -0.61, Rc -0.50); 2.67e+04 Hz (R1 -0.99, Cint -0.65) |
+| ff_hot, 0 uA, 1 nF | 7.4e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.47e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.49e+05 Hz, ζ 0.92 (C2 -0.40, M7.gm +0.35); 1.54e+05 Hz (Cp -1.38, Rc -0.92); 3.96e+04 Hz, ζ 0.69 (Mpass.gm +0.62, Cext -0.57) |
+| ff_hot, 10 uA, 1 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.55e+05 Hz, ζ 0.92 (C2 -0.37, M7.gm +0.35); 1.09e+05 Hz, ζ 0.86 (Cext -0.85, Mpass.gm +0.69); 4e+04 Hz (R1 -1.83, Cp -1.17) |
+| ff_hot, 30 uA, 1 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.68e+05 Hz, ζ 0.93 (Cint -0.37, M7.gm +0.34); 1.69e+05 Hz, ζ 0.68 (Cext -0.48, Mpass.gm +0.41); 3.06e+04 Hz (R1 -1.17, Cint -0.72) |
+| ff_hot, 50 uA, 1 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.53e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.82e+05 Hz, ζ 0.95 (Cint -0.39, M7.gm +0.32); 2.05e+05 Hz, ζ 0.64 (Cext -0.42, Cc -0.39); 2.9e+04 Hz (R1 -1.10, Cint -0.69) |
+| ff_hot, 100 uA, 1 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.6e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.2e+05 Hz, ζ 0.97 (Cint -0.41, M7.gm +0.28); 2.58e+05 Hz, ζ 0.63 (Cc -0.42, Cext -0.32); 2.78e+04 Hz (R1 -1.05, Cint -0.67) |
+| ff_hot, 300 uA, 1 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.83e+06 Hz (M8.gm +0.73, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 9.52e+05 Hz (Cext -0.83, Mpass.gm +0.66); 4.64e+05 Hz (Cint -1.15, M7.gm +0.56); 3.32e+05 Hz, ζ 0.71 (Cc -0.52, C2 -0.44); 2.7e+04 Hz (R1 -1.01, Cint -0.66) |
+| ff_hot, 1000 uA, 1 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.19e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 5.57e+06 Hz (M8.gm +0.72, M6.cgb -0.57); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.06e+06 Hz (Cext -0.93, Mpass.gm +0.69); 5.79e+05 Hz (Cint -1.69, M7.gm +1.11); 3.62e+05 Hz, ζ 0.85 (Cc -0.86, Cint +0.64); 2.67e+04 Hz (R1 -1.00, Cint -0.66) |
+| ff_hot, 5000 uA, 1 nF | 8.44e+07 Hz (Rz -0.69, M2.cgd -0.46); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 8.46e+06 Hz (M8.gm +0.56, M6.cgb -0.40); 4.66e+06 Hz (M2.gm +0.56, M1.gm +0.45); 4.41e+06 Hz (Cext -1.03, M8.gm +0.68); 2.22e+06 Hz (M6.gm +1.20, M7.gm +1.10); 3.43e+05 Hz, ζ 0.93 (Cc -0.61, Rc -0.50); 2.67e+04 Hz (R1 -0.99, Cint -0.65) |
 
 ![poles over load at tt](ldo_design/locus_load_tt.png)
 ![poles over load at ss_cold](ldo_design/locus_load_ss_cold.png)
@@ -342,14 +343,14 @@ As in section 7.4 of the reference thesis, the closed-loop poles are stepped ove
 
 | load | least damping, sourcing | least damping, sinking | unstable steps |
 |---|---|---|---|
-| 0 A | 0.170 | 0.602 | 0 |
-| 10 uA | 0.171 | 0.606 | 0 |
-| 30 uA | 0.173 | 0.611 | 0 |
-| 50 uA | 0.174 | 0.615 | 0 |
-| 100 uA | 0.175 | 0.623 | 0 |
-| 300 uA | 0.176 | 0.640 | 0 |
-| 1 mA | 0.170 | 0.668 | 0 |
-| 5 mA | 0.149 | 0.568 | 0 |
+| 0 A | 0.169 | 0.601 | 0 |
+| 10 uA | 0.170 | 0.604 | 0 |
+| 30 uA | 0.172 | 0.609 | 0 |
+| 50 uA | 0.173 | 0.613 | 0 |
+| 100 uA | 0.174 | 0.621 | 0 |
+| 300 uA | 0.175 | 0.639 | 0 |
+| 1 mA | 0.169 | 0.666 | 0 |
+| 5 mA | 0.150 | 0.565 | 0 |
 
 ![sourcing](ldo_design/locus_source.png) ![sinking](ldo_design/locus_sink.png)
 
@@ -363,14 +364,14 @@ VDD to VOUT at 1 mA of load, from the same small-signal circuit. The targets are
 | tt | 3 V | 1 nF | 57.3 dB | 48.2 dB |
 | tt | 3.6 V | 0 nF | 57.8 dB | 33.8 dB |
 | tt | 3.6 V | 1 nF | 57.7 dB | 48.8 dB |
-| ss_cold | 3 V | 0 nF | 54.9 dB | 33.5 dB |
-| ss_cold | 3 V | 1 nF | 54.9 dB | 47.6 dB |
-| ss_cold | 3.6 V | 0 nF | 54.8 dB | 33.9 dB |
-| ss_cold | 3.6 V | 1 nF | 54.8 dB | 48.0 dB |
-| ff_hot | 3 V | 0 nF | 59.6 dB | 33.3 dB |
-| ff_hot | 3 V | 1 nF | 59.6 dB | 49.6 dB |
-| ff_hot | 3.6 V | 0 nF | 60.6 dB | 33.9 dB |
-| ff_hot | 3.6 V | 1 nF | 60.6 dB | 50.2 dB |
+| ss_cold | 3 V | 0 nF | 54.9 dB | 33.0 dB |
+| ss_cold | 3 V | 1 nF | 54.9 dB | 47.2 dB |
+| ss_cold | 3.6 V | 0 nF | 54.8 dB | 33.4 dB |
+| ss_cold | 3.6 V | 1 nF | 54.8 dB | 47.7 dB |
+| ff_hot | 3 V | 0 nF | 59.6 dB | 33.6 dB |
+| ff_hot | 3 V | 1 nF | 59.6 dB | 49.8 dB |
+| ff_hot | 3.6 V | 0 nF | 60.6 dB | 34.1 dB |
+| ff_hot | 3.6 V | 1 nF | 60.6 dB | 50.3 dB |
 
 ## Start-up
 
@@ -398,12 +399,12 @@ The limit is 10 us.
 | target | figure | limit | status |
 |---|---|---|---|
 | least predicted phase margin | 62.27 | at least 50 deg | met |
-| least damping ratio | 0.6019 | at least 0.45 | met |
+| least damping ratio | 0.5776 | at least 0.45 | met |
 | least 10 kHz rejection | 54.82 | at least 40 dB | met |
-| least 16 MHz rejection | 33.27 | at least 20 dB | met |
+| least 16 MHz rejection | 33 | at least 20 dB | met |
 | greatest start-up estimate | 6.351 | at most 10 us | met |
-| quiescent current | 17.54 uA | at most 20 uA | met |
+| quiescent current | 18.29 uA | at most 20 uA | met |
 
 ## Run time
 
-`thumbrule size ip/ldo/design.toml` took 14.3 s of wall time on 2 cores, with the fit read from models/, on 2026-12-23.
+`thumbrule size ip/ldo/design.toml` took 14.2 s of wall time on 2 cores, with the fit read from models/, on 2026-12-23.

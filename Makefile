@@ -49,7 +49,7 @@ check: all size-check
 
 # the committed sizing must be exactly what the design procedure writes from design.toml and the fit
 size-check:
-	thumbrule size ip/ldo/design.toml --sizing build/size/sizing.toml --report build/size/ldo_design.md
+	thumbrule size ip/ldo/design.toml --sizing build/size/sizing.toml --report build/size/ldo_design.md --notes ip/ldo/schematic_check.md
 	@cmp -s build/size/sizing.toml ip/ldo/sizing.toml || (diff build/size/sizing.toml ip/ldo/sizing.toml; \
 	    echo "ip/ldo/sizing.toml is not what thumbrule size writes from ip/ldo/design.toml: run make size"; exit 1)
 
@@ -61,7 +61,7 @@ pending:
 
 # committed generated files: the corner models, the fit report, the sizing with its report, and the thesis plots
 size:
-	thumbrule size ip/ldo/design.toml --sizing ip/ldo/sizing.toml --report doc/ldo_design.md
+	thumbrule size ip/ldo/design.toml --sizing ip/ldo/sizing.toml --report doc/ldo_design.md --notes ip/ldo/schematic_check.md
 
 fit:
 	thumbrule fit models/fit.toml --models models --report doc/device_fit.md

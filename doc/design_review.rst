@@ -21,19 +21,19 @@ design description and the specification, and took in the sizing tool as
 well as the regulator. The third was followed by feasibility runs of the
 loop on a linear circuit.
 
-Of the regulator only the pass-stage cell ldo_pass is built. It contains
-the pass NMOS, its replica and the sense resistor, with a gate-voltage
-testbench and a layout. Of the tool the device fit, the loop analysis and
-the regulator's design procedure are built. The procedure
-(``thumbrule size ip/ldo/design.toml``) sizes the regulator from the fit of
-each corner and writes the sizing file and the regulator design report. Its
-margins, damping ratios, supply rejection and start-up times are the tool's
-small-signal predictions, not simulations of the regulator. The regulator's
-transistor schematic, its current limit and the hold-off after a limit, the
-tian, dc, iq, psrr, short, release and startup benches, the planted faults
-and the layout check are not written yet. No row of the specification has
-been run on the regulator's transistors, and many tests and rows named in the
-tables do not exist yet.
+Of the regulator the pass-stage cell ldo_pass is built with its layout, and
+the whole regulator is drawn as a transistor schematic (cell ldo) with its dc
+and iq testbenches, held by signoff to the vout, vout_mc and iq rows on the
+schematic at every corner. Of the tool the device fit, the loop analysis, the
+regulator's design procedure and the schematic writer are built. The
+procedure (``thumbrule size ip/ldo/design.toml``) sizes the regulator from
+the fit of each corner and writes the sizing file and the regulator design
+report. Its margins, damping ratios, supply rejection and start-up times are
+the tool's small-signal predictions. The current limit, the capped pull-up,
+the hold-off after a limit and the start-up aid are in the schematic, but the
+tian, psrr, short, release and startup benches, the other planted faults, the
+regulator's layout and the layout check are not written yet, so the rows that
+judge them have not been run on the regulator's transistors.
 
 First review
 ------------
@@ -60,8 +60,9 @@ project holds none of those runs.
      - FBA drives the diode-side, non-inverting input. The tool refuses a
        loop gain whose DC sign is positive.
      - The tool's tests refuse a wrong-sign loop gain and a wrong-sign cut
-       (``tests/test_loop.py``). The vout row at tt, where the dc bench
-       shows the sign on transistors, is not written yet.
+       (``tests/test_loop.py``). The dc bench prints the change of VOUT for
+       1 mV more on FBA, -2.00 mV at every corner on the schematic, and
+       ``tests/test_ldo_schematic.py`` holds it between -3 and -1 mV at tt.
    * - R2
      - Start-up tail. The PI zero leaves a slow closed-loop pole near
        Kp wz/(n + Kp), which the first budget left out. With the zero at
@@ -200,9 +201,10 @@ described under Review decks, and S1 by calculation only.
        releases a short, and the startup bench ramps VREF with VDD. No
        bench therefore winds up the integrator.
      - serious
-     - After a current limit the pull-up stays weak until FB nears VREF.
-       This rule goes into the description of the class-AB stage and the
-       current limit, which are not written yet. A project bench releases the
+     - After a current limit the pull-up stays weak until FB nears VREF
+       (ended instead when the amplifier output leaves its rail, R12). The
+       schematic holds the hold-off as a latch that turns the pull-up's cap
+       device off and leaves a weak 2 uA path. A project bench releases the
        short at no load at every corner with both capacitances, and peak
        VOUT must stay at or below 1.6 V, the VGS and VDS limit of the kit's
        sg13_lv model.
@@ -220,7 +222,11 @@ described under Review decks, and S1 by calculation only.
        fixed, because the Miller network lowers the local-loop crossover.
      - The pm row at the FBA break at every condition, the tool's loop model
        with both nodes, and the planted fault rs_shorted, which must be
-       checked again once the Miller network is in. None is written yet.
+       checked again once the Miller network is in. The tool's model and the
+       schematic carry Cc and Rz, and a test fails when the template lacks
+       an element of the tool's small-signal regulator
+       (``tests/test_ldo_template.py``). The pm row and the fault are not
+       written yet.
    * - S3
      - Margin between the pm load rows. With 100 pF the crossover nears its
        full-load value by about 100 uA, while the replica has added only
@@ -544,7 +550,8 @@ Circuit, Budgets and Data flow.
        until VOUT has stayed within 1 % of its final value after the
        hold-off has ended.
      - The release row at each corner with both capacitances. The hold-off
-       and the release bench are not written yet.
+       is in the schematic (Mreset clears the latch when A leaves its rail),
+       the release bench is not written yet.
    * - R13
      - Short current under the hold-off. The short current was budgeted
        with the capped pull-up, which the hold-off removes. In a sustained
@@ -558,7 +565,8 @@ Circuit, Budgets and Data flow.
        centring of R6. The hold-off is armed only once the bias is up, or
        the start-up estimate includes it.
      - The ilim row at VDD 3.0 and 3.6 V and the startup row. The current
-       limit, the hold-off and the short and startup benches are not
+       limit and the hold-off are in the schematic, with the latch armed by
+       the bias-up flag RDY, but the short and startup benches are not
        written yet, and the design procedure's start-up estimate does not
        include the hold-off.
    * - R14
@@ -701,9 +709,10 @@ cascode.
        within 0.3 %. The estimate, which takes the follower's time constant
        as C/(gm + gmb), is at most 6.4 us, at ff_hot with 1.1 nF.
      - The bleed counts against the iq limit, and a test refuses a branch
-       sum just over that limit (``tests/test_ldo.py``).
-       The startup row at no load and 1.1 nF at each corner, the comparison
-       of the tool's estimate with the startup bench and the iq row are not
+       sum just over that limit (``tests/test_ldo.py``). The iq row holds
+       the schematic at every corner (at most 18.65 uA at ff_hot and 3.6 V).
+       The startup row at no load and 1.1 nF at each corner and the
+       comparison of the tool's estimate with the startup bench are not
        written yet.
    * - R20
      - Pull-up in the 10 kHz supply path. Once the pass stage was improved
@@ -718,7 +727,8 @@ cascode.
        small-signal circuit and refuses a 10 kHz figure below 40 dB as in
        R16. A drain cascode would also lift the 16 MHz figure with 100 pF
        to about 38 dB, but the procedure takes L = 1 um without one.
-     - The test of R16 that refuses 39.9 dB at 10 kHz. A test of the
+     - The test of R16 that refuses 39.9 dB at 10 kHz. In the schematic the
+       PMOS stack Mstack_pu and Mstack_fp hangs from VDD. A test of the
        pull-up's VDD reference in the small-signal circuit, the psrr_10k
        and psrr_16m rows and the comparison of the tool's 10 kHz figure
        with the psrr bench are not written yet.

@@ -94,6 +94,14 @@ def test_output_tracking_must_follow_the_translinear_stacks(share, accepted):
             ldo.check_design(data, "design.toml")
 
 
+def test_missing_report_notes_are_refused(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "thumbrule.cli", "size", str(write_design(tmp_path)), "--models",
+                             str(MODELS), "--sizing", str(tmp_path / "out/sizing.toml"), "--report",
+                             str(tmp_path / "out/ldo_design.md"), "--notes", str(tmp_path / "absent.md")],
+                            capture_output=True, text=True)
+    refused(result, tmp_path / "out/sizing.toml", tmp_path / "out/ldo_design.md", "cannot read the notes")
+
+
 def test_missing_design_is_refused(tmp_path):
     refused(*run_size(tmp_path / "absent.toml", tmp_path), "cannot read")
 
@@ -371,6 +379,7 @@ def test_size_check_fails_when_the_sizing_is_not_reproduced(tmp_path):
     shutil.copytree(MODELS, tmp_path / "models")
     (tmp_path / "ip/ldo").mkdir(parents=True)
     (tmp_path / "ip/ldo/design.toml").write_text(design_text())
+    shutil.copy(ROOT / "ip/ldo/schematic_check.md", tmp_path / "ip/ldo")
     first = subprocess.run([sys.executable, "-m", "thumbrule.cli", "size", "ip/ldo/design.toml", "--sizing",
                             "ip/ldo/sizing.toml", "--report", "doc/ldo_design.md"], cwd=tmp_path, capture_output=True,
                            text=True)

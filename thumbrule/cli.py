@@ -207,7 +207,13 @@ def command_size(arguments):
     cores = len(os.sched_getaffinity(0))
     timing = (f"`thumbrule size {arguments.design}` took {elapsed:.1f} s of wall time on {cores} cores, with the fit "
               f"read from {arguments.models}/, on {datetime.date.today().isoformat()}.")
-    files[report_path] = ldo_report.markdown(result, arguments.design, folder.name, timing)
+    notes = None
+    if arguments.notes:
+        try:
+            notes = Path(arguments.notes).read_text()
+        except OSError as error:
+            raise ThumbruleError(f"cannot read the notes {arguments.notes}: {error.strerror or error}")
+    files[report_path] = ldo_report.markdown(result, arguments.design, folder.name, timing, notes)
     write_all(files)
     for path in files:
         print(f"wrote {path}")
@@ -334,6 +340,7 @@ def command_parser():
     sizing.add_argument("--models", default="models", help="folder of the corner files")
     sizing.add_argument("--sizing", default="build/ldo/sizing.toml")
     sizing.add_argument("--report", default="build/doc/ldo_design.md")
+    sizing.add_argument("--notes", help="a markdown section to put in the report, for figures made elsewhere")
     sizing.set_defaults(handler=command_size)
 
     prediction = commands.add_parser("predict", help="margins, rejection and start-up of the sized regulator")

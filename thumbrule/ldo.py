@@ -819,9 +819,9 @@ def passive_geometry(design, name, value):
     if kind in ("rhigh", "rppd"):
         width = geometry[f"{kind}_w_um"]
         squares = value / geometry[f"{kind}_ohm_per_square"]
-        # a bar shorter than its width is widened to a square of at least 1 um
+        # a bar shorter than 1 um is widened, on the 10 nm grid, until it is 1 um long or longer
         if squares * width < 1.0:
-            width = figure(1.0 / squares)
+            width = math.ceil(round(1.0 / squares / GRID_UM, 6)) * GRID_UM
         return {"model": kind, "ohm": figure(value), "w_um": width, "l_um": figure(squares * width)}
     side = math.sqrt(value / geometry["cmim_f_per_um2"])
     return {"model": kind, "farad": figure(value), "w_um": figure(side), "l_um": figure(side)}

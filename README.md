@@ -2,7 +2,7 @@
 
 thumbrule-sizer is a Python tool that sizes a feedback circuit the structured way (EKV fit, asymptotic-gain loop gain, root locus, then devices), together with the blocks designed with it on IHP SG13G2. The first block is an NMOS-follower regulator that takes 3.0 to 3.6 V and gives 1.20 V at 0 to 5 mA to a crystal-oscillator domain. The second is a Pierce crystal-oscillator core supplied by it. The specification is `signoff/ldo.limits.toml`, an exact copy of the locked file, and every item not yet built or met is listed in `signoff/pending`.
 
-Built so far are the regulator's pass stage and three steps of the tool: the device fit, the loop analysis and the regulator's design procedure, which sizes the whole regulator in its small-signal form. The regulator's transistor schematic, its testbenches and the oscillator core are not written yet.
+Built so far are the regulator's pass stage with its layout, the regulator's transistor schematic with its dc and iq testbenches, and four steps of the tool: the device fit, the loop analysis, the regulator's design procedure and the schematic writer. The regulator's loop and transient testbenches, its layout and the oscillator core are not written yet.
 
 ## Pass stage
 
@@ -23,11 +23,11 @@ The cell `ldo_pass` holds the pass device, its replica and the sense resistor of
 | replica | sg13_hv_nmos | 1 finger of 1.96 um, L = 1 um |
 | sense | rsil | W = 20 um, L = 40 um, 14.4 ohm at tt |
 
-The sizes are kept in `ip/ldo/sizing.toml`, which the design procedure writes. `ip/ldo/apply_sizing.py` copies them into the xschem template `ip/ldo/xschem/ldo_pass.sch`, and the Magic script `ip/ldo/layout/ldo_pass.tcl` reads the same file, so the schematic and the layout can't drift apart. Both refuse a finger wider than 10 um, the width per finger for which the hv model is stated valid.
+The sizes are kept in `ip/ldo/sizing.toml`, which the design procedure writes. `thumbrule schematic` copies them into the xschem template `ip/ldo/xschem/ldo_pass.sch`, and the Magic script `ip/ldo/layout/ldo_pass.tcl` reads the same file, so the schematic and the layout can't drift apart. Both refuse a finger wider than 10 um, the width per finger for which the hv model is stated valid.
 
 The layout is drawn with the kit's device generators. The 196 fingers form one row with the drains strapped on Metal2 over the upper half and the sources over the lower half, and the gate is joined on Metal2 above and below the row. The sense resistor lies across the top of the row and meets the drain strap at the right-hand end. `ip/ldo/layout/add_layers.py` adds to Magic's GDS the layers that Magic leaves out of rppd and rhigh (EXTBlock, and nSD on rhigh). The pass stage has neither, so the step only copies the GDS for now.
 
-## Results
+## Pass stage results
 
 The testbench `benches/tb_pass_vg.sch` holds VOUT at 1.2 V, sweeps G and reports the gate voltage at which 5 mA flows (`pass.vg_5ma`). The class-AB pull-up reaches about 2.8 V at VDD = 3.0 V, so the project's row `pass_vgate` holds it to at most 2.6 V. The figures below are from `signoff run signoff/ldo.toml` on the extracted netlist with wire resistance, run on 2026-12-23.
 
@@ -38,6 +38,43 @@ The testbench `benches/tb_pass_vg.sch` holds VOUT at 1.2 V, sweeps G and reports
 | ff_hot, 125 C | 3.6 V | 2.225 V | at most 2.6 V |
 
 A plain ngspice run of the bare device at tt (`tests/cases/pass_bare.sp` with the sizes of `ip/ldo/sizing.toml`, drain at 3.3 V) gives 2.305 V, and the bench on the schematic netlist 2.305 V. The 11 mV to the extracted cell come from the wiring. `tests/test_pass_gate.py` repeats the schematic comparison in every test run, within 10 mV.
+
+## Regulator
+
+The cell `ldo` (`ip/ldo/xschem/ldo.sch` with its symbol) is the whole regulator as a transistor schematic. It instances `ldo_pass` and holds every other device flat. Every current in it is mirrored from IBIAS, and no ideal element is inside. VREF and IBIAS are ideal sources in the testbenches only.
+
+| port | function |
+|---|---|
+| VDD | supply, 3.0 to 3.6 V |
+| VSS | ground and substrate |
+| VREF | 0.600 V reference |
+| IBIAS | 1 uA drawn out of the pin by the reference |
+| VOUT | output, 1.20 V at 0 to 5 mA |
+| SENSE | Kelvin sense of VOUT, top of R1, Cp and the start-up divider |
+| FB | divider tap, with Cint and C2 |
+| FBA | error amplifier input |
+
+The error amplifier is a PMOS pair (M1, M2) with its wells on the tail node and an NMOS mirror (M3, M4), and FBA drives M1 on the diode side. The class-AB output pair (M6 pull-up, M7 pull-down) is biased through the floating pair M8 and M9 by two translinear stacks. Mstack_pd and Mstack_fn stand on VSS and set M7, while Mstack_pu and Mstack_fp hang from VDD and set M6, so the pull-up's gate follows VDD. Cc with Rz, Cint, Rs (rhigh), R1 and R2 (rhigh, 1 um wide), Cp with Rc, C2 and 100 pF of Cout carry the names of the tool's small-signal regulator, and a test fails when the template and the tool differ in an element.
+
+Every current source copies the PMOS diode Mbias on IBIAS at the tail's length and density, or one of two NMOS lines at the mirror's. NB is fixed and feeds the 4 uA bleed on VOUT, the current limit and the pull-up cap. NT also takes a share of the replica's current, so M11 and the PMOS stack follow the load together with the tail and the NMOS stack (Mtrack_tail, Mtrack_float, Mtrack_stack, Mtrack_line from the replica's diode Mtrack). The dump transistor Mdump shares M7's gate and sinks about 0.4 uA from VOUT at rest and more when the pull-down works hard.
+
+The current limit compares the pass current with a trip set by two resistors. Mlimit_ref is a diode whose source sits on SNS, and Mlimit_sense shares its gate with its source at VDD through Rtrip (rppd, 216 kohm). Both carry 1 uA at the trip, where the drop on Rsense equals the drop on Rtrip, so the trip is 15 mA at tt and moves with the ratio of rppd to rsil (0.81 to 1.21 over the corners). Below the trip Mlimit_sink takes all of Mlimit_sense's current and Mlimiter is off. Above it only the excess flows into Mexcess, which is mirrored ten times into Mlimiter, and Mlimiter pulls X down. Mcap in series with M6 caps the pull-up near 300 uA. A limit event sets a latch through Mset once the bias-up flag RDY is high, and Mreset clears it when the amplifier output A has left its low rail. While the latch is set, Mhold turns Mcap off and only Mweak (2 uA from IBIAS) feeds the pull-up.
+
+RDY rises about 3 us after the bias is up, when Mready has charged Cready (0.5 pF) with 0.25 uA. Until then Maid1 and Maid2 put Raid1 and Raid2, copies of R1 and R2 eight times lower, across the divider, which makes the integrator eight times faster. This is a first start-up aid. The startup bench that judges it is not written yet.
+
+`ip/ldo/xschem/place_ldo.py` writes the template from its device table, with every pin tied to a labelled stub, and `make` sets the sizes with `thumbrule schematic` and netlists it with xschem. The sizes of the bias network come from the design procedure as well (regulator design report, section Bias network).
+
+| figure | limit | schematic, worst | where |
+|---|---|---|---|
+| vout | 1.164 to 1.236 V | 1.1986 V (greatest 1.2012 V) | ff_hot, VDD 3.0 V, no load |
+| vout under mismatch, 40 samples a corner | 1.164 to 1.236 V | 1.2179 V (least 1.1842 V) | ff_hot, VDD 3.6 V, 5 mA, sample 7 |
+| iq | at most 20 uA | 18.65 uA (least 15.26 uA) | ff_hot, VDD 3.6 V |
+
+The figures are from `signoff run signoff/ldo.toml --only spec` on the schematic on 2026-12-23. The dc testbench `benches/tb_ldo_dc.sch` also prints the loop's sign, the change of VOUT for 1 mV more on FBA, which is -2.00 mV at every corner, and `tests/test_ldo_schematic.py` holds it between -3 and -1 mV at tt. The planted fault divider_missized (R1 10 % too long) moves VOUT to 1.258 to 1.261 V and is caught by the vout row.
+
+The transistor schematic was compared with the procedure at tt and 3.3 V in `tests/test_ldo_schematic.py`. The supply current at no load is 16.41 uA against the branch budget of 16.26 uA, and every transistor carries its designed current within 20 % except Mdump (0.36 against 0.50 uA, a listed miss). Mdump's drain sits at VOUT, 0.77 V below the drain of M7 whose density it copies, and the drain-induced barrier lowering of the 0.45 um device is larger than the fit's Early constant gives. For the same reason the ratios of the translinear stacks were set from dc runs of the schematic at tt and entered in `design.toml`. At 1 mA and 100 pF the loop broken at SENSE gives 109.9 deg at 28.4 kHz against the tool's 108.4 deg at 24.8 kHz.
+
+The operating point of the dc and iq testbenches starts from a node set near regulation (X and G at 2 V, VOUT at 1.2 V). Without it, 1 or 2 of the 480 mismatch operating points settled with the pass gate near 1e17 V, because G's only DC path is Rs and the rhigh model's current saturates with the field across a 1 um bar.
 
 ## Device fit
 
@@ -87,32 +124,35 @@ The root-locus benchmark (`doc/loop_benchmark.md`) steps a 30-node circuit over 
 | figure | target | worst predicted | where |
 |---|---|---|---|
 | phase margin at SENSE and FBA | at least 50 deg | 62.3 deg | SENSE, ff_hot, no load, 1 nF |
-| damping ratio of a loop pair | at least 0.45 | 0.602 | ss_cold, 5 mA, 1 nF |
+| damping ratio of a loop pair | at least 0.45 | 0.578 | ss_cold, 5 mA, 1 nF |
 | VDD to VOUT at 10 kHz, 1 mA | at least 40 dB | 54.8 dB | ss_cold, 3.6 V |
-| VDD to VOUT at 16 MHz, 1 mA | at least 20 dB | 33.3 dB | tt and ff_hot, 3.0 V, 0 nF |
+| VDD to VOUT at 16 MHz, 1 mA | at least 20 dB | 33.0 dB | ss_cold, 3.0 V, 0 nF |
 | start-up estimate | at most 10 us | 6.35 us | ff_hot, no load, 1 nF |
-| quiescent current | at most 20 uA | 17.5 uA | ff_hot |
+| quiescent current | at most 20 uA | 18.3 uA | ff_hot |
 
-The figures are the tool's predictions from `make size` on 2026-12-23 (14.3 s on 2 cores), not simulations of a transistor circuit, which does not exist yet. The design report gives every condition, the pole table with the elements that set each pole, and the run time.
+The figures are the tool's predictions from `make size` on 2026-12-23 (15.7 s on 2 cores). The design report gives every condition, the pole table with the elements that set each pole, the sizes of the bias network and the run time. Only the dc and iq figures have been simulated on the transistor schematic so far (section Regulator).
+
+The procedure also sizes the devices outside the small-signal regulator from the [network] section of `design.toml`. Each current source is a copy of the IBIAS diode or of an NMOS line at the density of the tail or of the mirror, so the source_p and sink_n groups must share the length and inversion level of those two groups, and the design file is refused otherwise. The translinear stacks are the output and floating devices scaled to the stack current and by stack ratios that are design choices, and the output pair's load-tracking share must be the floating pair's times the ratio of their rest currents, because the stacks scale both. The current limit's Rtrip follows from the trip current and Rsense, the start-up divider from R1, and the switches and logic are fixed sizes.
 
 The choices in `design.toml` were reached in three steps on 2026-12-23, each run through the procedure's own evaluation of the 72 conditions. The first set (Kp = 5, the pair's wells on VDD, a 4 uA divider) left right-half-plane poles at 25 of the 72 conditions with Rs = 10 kohm and 44 dB at 10 kHz, because the pair's bulk carried the supply into FB. With the wells on the tail node and Kp = 2 the rejection rose to about 70 dB, but the FBA margin stayed at 18 to 27 deg at ff_hot. A seeded random search of 140 points at a time around that set (Kp, the Miller split, the Rc ratio, Rs, the tail, output, divider and bleed currents and the tracking shares), scored by the least of the five targets, gave the set that is now in `design.toml`, rounded by hand. The search script is not part of the project. Cint is placed at the corner that needs the largest value (ff_hot), because a placement at tt left ff_hot near 50 deg. The pass gate voltages that `design.toml` takes as operating points are held by a test to within 5 mV of an ngspice run of the sized pass device at each corner.
 
 ## Rules for the parts not yet built
 
-The project's design review (findings S1 to S3) adds these rules to the regulator's design description. Each is also an open item in `signoff/pending`.
+The project's design review (findings S1 to S3, R12 and R13) adds these rules to the regulator's design description. Each is also an open item in `signoff/pending`.
 
 | part | rule |
 |---|---|
-| class-AB stage and current limit | After a current limit the pull-up stays weak until FB nears VREF. A project bench releases an output short at no load at every corner with both capacitances, and peak VOUT stays at or below 1.6 V. |
-| integrator | A Miller capacitor with a series resistor runs from X to the amplifier output. It is in the tool's small-signal circuit and must be in the template. |
+| release bench | After a current limit the pull-up stays weak until the amplifier output has left its rail, and the hold-off is armed only once the bias is up. Both are in the schematic. A project bench releases an output short at no load at every corner with both capacitances, and peak VOUT stays at or below 1.6 V. |
 | Tian probes | The tool's conditions include 30, 50, 100 and 300 uA besides 0, 10 uA, 1 mA and 5 mA. The project's Tian run must hold the same 45 deg limit there. |
 
 ## Building and checking
 
 The kit is IHP SG13G2 under `$PDK_ROOT` (PDK=ihp-sg13g2). The flow uses ngspice, xschem, Magic, Netgen and KLayout.
 
-    make          # every netlist, testbench deck and GDS from source, into build/
+    make          # every sized schematic, netlist, testbench deck and GDS from source, into build/
     make check    # the size check, pytest, then signoff run signoff/ldo.toml
+
+`make` sets the sizes of `ip/ldo/sizing.toml` into the templates with `thumbrule schematic ip/ldo/sizing.toml TEMPLATE --out build/sch`, which refuses a finger wider than 10 um, a missing or garbled sizing file, and a kit device in a template that has no sizing section or names one the sizing file lacks, and writes nothing then.
 
 `signoff` is a tool the project needs and does not contain. It runs the kit's KLayout DRC deck, Magic and Netgen LVS, extraction and the testbenches on the extracted netlists at every corner. Its last line decides, and only SIGNOFF PASS is signed off. While `signoff/pending` holds rows, the best verdict is SIGNOFF OPEN. The kit's KLayout LVS deck is not run separately, because signoff's LVS is the project's LVS.
 

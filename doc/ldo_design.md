@@ -98,7 +98,7 @@ Rs is picked from its locus: at each step every condition of the loop rows is ev
 | R2 | 200 kohm | rhigh | 1 um | 135.1 um |
 | Rc | 79.36 kohm | rhigh | 1 um | 53.62 um |
 | Rz | 38.52 kohm | rhigh | 1 um | 26.02 um |
-| Rs | 300 ohm | rhigh | 4.933 um | 0.9999 um |
+| Rs | 300 ohm | rhigh | 4.94 um | 1.001 um |
 | Cint | 26.95 pF | cap_cmim | 133.7 um | 133.7 um |
 | Cp | 16.17 pF | cap_cmim | 103.6 um | 103.6 um |
 | C2 | 43.12 pF | cap_cmim | 169.1 um | 169.1 um |
@@ -122,6 +122,62 @@ Each width follows from the inversion coefficient chosen at the branch's typical
 | sink_n | M11 | sg13_hv_nmos | 3.75 um | 1 × 3.75 um | 2 um | 1 | 501.5 nA |
 | pass | Mpass | sg13_hv_nmos | 1958.04 um | 196 × 9.99 um | 1 um | 9.2 | 5.007 mA |
 | replica | Mreplica | sg13_hv_nmos | 1.96 um | 1 × 1.96 um | 1 um |  |  |
+
+## Bias network
+
+Every current source is a copy of the IBIAS diode at the tail's length and density, or of one of two NMOS lines at the mirror's (NB fixed, NT with the replica's share), so each width is the reference width times the current ratio. The translinear stack diodes are the output and floating devices scaled to the stack current and by the stack ratios of the design file. The current limit, the hold-off latch and the start-up aid follow the design file's [network] choices.
+
+| element | section | model | W | fingers | L | ID at rest, tt |
+|---|---|---|---|---|---|---|
+| Mbias | bias_diode | sg13_hv_pmos | 23.07 um | 3 × 7.69 um | 2 um | 1000 nA |
+| Mfeed_fixed | feed | sg13_hv_pmos | 5.77 um | 1 × 5.77 um | 2 um | 250 nA |
+| Mfeed_track | feed | sg13_hv_pmos | 5.77 um | 1 × 5.77 um | 2 um | 250 nA |
+| Mfeed_stack | feed | sg13_hv_pmos | 5.77 um | 1 × 5.77 um | 2 um | 250 nA |
+| Mline_fixed | line | sg13_hv_nmos | 1.87 um | 1 × 1.87 um | 2 um | 250 nA |
+| Mline_track | line | sg13_hv_nmos | 1.87 um | 1 × 1.87 um | 2 um | 250.7 nA |
+| Mstack_sink | line | sg13_hv_nmos | 1.87 um | 1 × 1.87 um | 2 um | 250.7 nA |
+| Mcap_sink | line | sg13_hv_nmos | 1.87 um | 1 × 1.87 um | 2 um | 250 nA |
+| Mstack_pd | stack_pulldown | sg13_hv_nmos | 17.52 um | 2 × 8.76 um | 0.45 um | 250.7 nA |
+| Mstack_fn | stack_float_n | sg13_hv_nmos | 2.34 um | 1 × 2.34 um | 1 um | 250.7 nA |
+| Mstack_pu | stack_pullup | sg13_hv_pmos | 23.16 um | 3 × 7.72 um | 0.45 um | 250.7 nA |
+| Mstack_fp | stack_float_p | sg13_hv_pmos | 7.16 um | 1 × 7.16 um | 1 um | 250.7 nA |
+| Mbleed | bleed | sg13_hv_nmos | 29.94 um | 3 × 9.98 um | 2 um | 4 uA |
+| Mdump | dump | sg13_hv_nmos | 13.48 um | 2 × 6.74 um | 0.45 um | 501.5 nA |
+| Mtrack | track_diode | sg13_hv_pmos | 27.57 um | 3 × 9.19 um | 1 um | 7.5 nA |
+| Mtrack_tail | track_tail | sg13_hv_pmos | 8.27 um | 1 × 8.27 um | 1 um | 2.25 nA |
+| Mtrack_float | track_float | sg13_hv_pmos | 5.52 um | 1 × 5.52 um | 1 um | 1.5 nA |
+| Mtrack_stack | track_stack | sg13_hv_pmos | 2.76 um | 1 × 2.76 um | 1 um | 750 pA |
+| Mtrack_line | track_stack | sg13_hv_pmos | 2.76 um | 1 × 2.76 um | 1 um | 750 pA |
+| Mcap | pullup | sg13_hv_pmos | 157.92 um | 16 × 9.87 um | 0.45 um | 1.705 uA |
+| Mcap_diode | cap_diode | sg13_hv_pmos | 0.5 um | 1 × 0.5 um | 1.7 um | 250 nA |
+| Mhold | hold | sg13_hv_pmos | 1 um | 1 × 1 um | 0.45 um | off |
+| Mweak | holdoff | sg13_hv_pmos | 46.15 um | 5 × 9.23 um | 2 um | off |
+| Rtrip | trip | rppd 216 kohm | 1 um | | 829.5 um | |
+| Mlimit_ref | limit_pair | sg13_hv_pmos | 23.07 um | 3 × 7.69 um | 2 um | 1000 nA |
+| Mlimit_sense | limit_pair | sg13_hv_pmos | 23.07 um | 3 × 7.69 um | 2 um | 297 nA |
+| Mlimit_bias | limit_sink | sg13_hv_nmos | 7.48 um | 1 × 7.48 um | 2 um | 1000 nA |
+| Mlimit_sink | limit_sink | sg13_hv_nmos | 7.48 um | 1 × 7.48 um | 2 um | 297 nA |
+| Mexcess | excess | sg13_hv_nmos | 2 um | 1 × 2 um | 1 um | off |
+| Mlimiter | limiter | sg13_hv_nmos | 20 um | 2 × 10 um | 1 um | off |
+| Mstarve_q | starve | sg13_hv_pmos | 1.16 um | 1 × 1.16 um | 2 um | off |
+| Mstarve_qb | starve | sg13_hv_pmos | 1.16 um | 1 × 1.16 um | 2 um | off |
+| Mlatch_qp | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
+| Mlatch_qbp | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
+| Mlatch_qn | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
+| Mlatch_qbn | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
+| Mset | latch_set | sg13_hv_nmos | 2 um | 1 × 2 um | 1 um | off |
+| Marm | latch_set | sg13_hv_nmos | 2 um | 1 × 2 um | 1 um | off |
+| Mreset | latch_reset | sg13_hv_nmos | 10 um | 1 × 10 um | 0.45 um | off |
+| Mready | feed | sg13_hv_pmos | 5.77 um | 1 × 5.77 um | 2 um | off |
+| Cready | ready_cap | cap_cmim 500 fF | 18.21 um | | 18.21 um | |
+| Mready_p1 | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
+| Mready_n1 | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
+| Mready_p2 | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
+| Mready_n2 | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
+| Raid1 | aid_divider | rhigh 25 kohm | 1 um | | 16.89 um | |
+| Raid2 | aid_divider | rhigh 25 kohm | 1 um | | 16.89 um | |
+| Maid1 | aid_switch | sg13_hv_nmos | 20 um | 2 × 10 um | 0.45 um | off |
+| Maid2 | aid_switch | sg13_hv_nmos | 20 um | 2 × 10 um | 0.45 um | off |
 
 ## Loop
 
@@ -405,6 +461,20 @@ The limit is 10 us.
 | greatest start-up estimate | 6.351 | at most 10 us | met |
 | quiescent current | 18.29 uA | at most 20 uA | met |
 
+## Transistor schematic against the procedure
+
+The sized transistor netlist of the regulator, `build/netlist/ldo.spice`, was run in ngspice at tt, 27 °C and a 3.3 V supply, with a 1 uA bias current, SENSE tied to VOUT and the package on VOUT. Its rest currents and its loop at SENSE were set beside the figures that the procedure gives from the sizing file. The figures below come from `python3 -m pytest -q -s tests/test_ldo_schematic.py`, run on 2026-12-23.
+
+| Quantity | Tool | Transistor schematic | Difference |
+|---|---|---|---|
+| Supply current at no load | 16.26 uA | 16.41 uA | +0.9 % |
+| Phase margin at SENSE, 1 mA, no external capacitance | 108.4° | 109.9° | −1.5° |
+| Unity-gain frequency at SENSE, same condition | 24.75 kHz | 28.43 kHz | ratio tool/schematic 0.871 |
+
+The loop was broken by a 0 V probe in the SENSE wire. Its return ratio was formed from a voltage and a current injection by Middlebrook's double injection, and it crosses unity once. The phase margins agree to within 1.5°. The tool puts the crossover 13 % lower than the schematic does, and this difference has not been traced. It does not come from the output stage's bias. At 1 mA the schematic runs M6 and M7 at 2.70 uA against the tool's 2.39 uA, but the tool given those currents moves its crossover by less than 0.1 %. The netlist has several parts that the small-signal regulator leaves out. These are the bias network, the tracking path from the pass gate through the replica into the tail and floating pair, Mcap in series with the source of M6, and the dump transistor, which is driven from node A onto VOUT. The small-signal regulator also gives its transistors only Cgs, Cgd and Cgb, so it has no junction capacitances. The current limit is off in this condition, since Mlimiter carries 0.2 pA.
+
+At rest every transistor carries its designed current to within 20 %, and every device that the design leaves below 50 nA stays below 50 nA, with one exception. The dump transistor Mdump carries 0.363 uA against 0.502 uA designed. The procedure gives it the current density of M7, which shares its gate. However, the drain of Mdump sits at VOUT (1.20 V), while the drain of M7 sits at the pass gate (1.97 V). For a 0.45 um device in weak inversion, drain-induced barrier lowering over that 0.77 V difference is worth a factor of 0.65. With 1.97 V on its drain, the same device carries 0.557 uA. The test keeps this as a listed miss.
+
 ## Run time
 
-`thumbrule size ip/ldo/design.toml` took 14.2 s of wall time on 2 cores, with the fit read from models/, on 2026-12-23.
+`thumbrule size ip/ldo/design.toml` took 15.7 s of wall time on 2 cores, with the fit read from models/, on 2026-12-23.

@@ -153,7 +153,9 @@ project holds none of those runs.
      - minor
      - The budgets were corrected. The divider uses units of W = 1 um or more
        in a common-centroid array.
-     - The iq row at ff_hot and the vout_mc row. Neither is written yet.
+     - The iq row at ff_hot and the vout_mc row, both held on the schematic,
+       where R1 and R2 are each four rhigh units of 1 by 33.8 um. The
+       common-centroid array is part of the layout, which is not drawn yet.
    * - R9
      - Finger width. 20 um fingers exceed the 10 um per finger for which the
        hv model is stated valid.
@@ -710,7 +712,7 @@ cascode.
        as C/(gm + gmb), is at most 6.4 us, at ff_hot with 1.1 nF.
      - The bleed counts against the iq limit, and a test refuses a branch
        sum just over that limit (``tests/test_ldo.py``). The iq row holds
-       the schematic at every corner (at most 18.65 uA at ff_hot and 3.6 V).
+       the schematic at every corner (at most 18.63 uA at ff_hot and 3.6 V).
        The startup row at no load and 1.1 nF at each corner and the
        comparison of the tool's estimate with the startup bench are not
        written yet.

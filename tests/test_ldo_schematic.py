@@ -31,10 +31,10 @@ TRANSISTORS = sorted(set(ldo.DEVICE_NODES) | {name for name in ldo_network.ELEME
 
 # devices outside their bar, with the figures of the run that found them
 MISSES = {
-    "Mdump": "carries 0.363 uA against 0.502 uA designed (-27.7 %). The tool gives it M7's current density, but "
-             "its drain sits at VOUT (1.20 V) where M7's sits at the pass gate (1.97 V), and drain-induced barrier "
-             "lowering of the 0.45 um device in weak inversion is worth a factor 0.65 over those 0.77 V. "
-             "At 1.97 V on its drain it carries 0.557 uA",
+    "Mdump": "carries 0.362 uA against 0.502 uA designed (-27.9 %). The tool gives it M7's current density, but "
+             "its drain sits at VOUT (1.20 V) where M7's sits at the pass gate (1.97 V), and the drain-induced barrier "
+             "lowering of the 0.45 um device in weak inversion over those 0.77 V is larger than the fit's Early "
+             "constant gives",
 }
 
 
@@ -230,6 +230,31 @@ def test_a_step_on_fba_moves_vout_down(tmp_path):
                                            (-2.99, True), (-3.01, False)])
 def test_the_sign_bar(change, right):
     assert (sign_change(1.2, 1.2 + change * 1e-3, 1e-3) is None) == right
+
+
+# pull-up cap
+
+def clamped(text, volts):
+    """The netlist with X held at a voltage by a source inside the cell, whose current is the pull-up's, and the
+    hold-off latch held clear (with A at its low rail both of its states, and a third between them, are
+    operating points)."""
+    header = re.search(r"^\.subckt ldo .*$", text, re.M)
+    if header is None:
+        raise OutputError("the netlist has no .subckt ldo")
+    sources = f"\nVclamp X XHELD 0\nVheld XHELD VSS {volts:g}\nVclear Q VSS 0"
+    return text[:header.end()] + sources + text[header.end():]
+
+
+def test_pull_up_cap_is_the_designed_one(tmp_path):
+    _, _, settings = ldo.load_plan(SIZING)
+    output = run(tmp_path, clamped(netlist(), 2.0), deck("ldo_schematic_cap.sp", REST, x="2"))
+    problem = off(figure(output, "cap"), settings["pullup_max"])
+    assert problem is None, f"pull-up cap at tt, 3.3 V, X at 2 V: {problem}"
+
+
+def test_a_netlist_without_the_cell_cannot_be_clamped():
+    with pytest.raises(OutputError, match="no .subckt ldo"):
+        clamped(".subckt ldo_pass VDD SNS G VOUT REP VSS\n.ends\n", 2.0)
 
 
 # loop at SENSE

@@ -17,10 +17,8 @@ def loop_elements():
     corner = ldo.load_corners(["tt"], ROOT / "models")["tt"]
     text = ldo.netlist(plan, corner, ldo.Condition("tt", 0.0, 0.0, supplies["tt"]))
     names = [line.split()[0] for line in text.splitlines()[1:] if line and not line.startswith(".")]
-    sections = {element: group for group, members in ldo.GROUP_ELEMENTS.items() for element in members}
-    sections.update({element: name for name, (element, _) in ldo.PASSIVE_ELEMENTS.items()})
-    sections["Rsense"] = "sense"
-    return {name: sections[name] for name in names
+    sections = ldo.element_sections()
+    return {name: sections.get(name) or name.split("_")[0].lower() for name in names
             if name not in ldo.BENCH_ELEMENTS and not name.startswith("W")}
 
 
@@ -50,7 +48,7 @@ def test_every_network_section_is_written_by_the_procedure():
     assert missing == []
 
 
-@pytest.mark.parametrize("name", ["Cint", "Rs", "M9"])
+@pytest.mark.parametrize("name", ["Cint", "Rs", "M9", "R2_3"])
 def test_template_without_an_element_of_the_tool_fails(name):
     text = TEMPLATES[0].read_text()
     pattern = rf"^C \{{[^}}]*\}} \S+ \S+ \S+ \S+ \{{name={name}\n.*?\n\}}\n"

@@ -92,7 +92,7 @@ SCHEMA = {
     "startup": {"ramp": positive, "handover": fraction, "pullup_max": positive, "current_limit": positive},
     "sense": {"model": text, "w_um": positive, "l_um": positive},
     "passives": {"rhigh_w_um": positive, "rhigh_ohm_per_square": positive, "rppd_w_um": positive,
-                 "rppd_ohm_per_square": positive, "cmim_f_per_um2": positive},
+                 "rppd_ohm_per_square": positive, "cmim_f_per_um2": positive, "divider_units": whole},
 }
 
 # targets that design.toml may list as out of reach, with the figure each stands for
@@ -216,6 +216,7 @@ class Plan:
     output: dict
     vout: float
     vref: float
+    divider_units: int = 1
 
     def divider(self, corner):
         return self.vout / ((self.passives["r1"] + self.passives["r2"]) * corner.passives["rhigh"])
@@ -275,6 +276,21 @@ class Condition:
         return ", ".join(parts)
 
 
+def units(name, start, end, value, count):
+    """A divider resistor as equal units in series, named and joined as in the schematic."""
+    nodes = [start] + [f"{name}M{index}" for index in range(1, count)] + [end]
+    return [f"{name}_{index + 1} {nodes[index]} {nodes[index + 1]} {value / count:.6g} kind=rhigh"
+            for index in range(count)]
+
+
+def element_sections():
+    """Sizing section of every element of the small-signal regulator that the block holds."""
+    sections = {element: group for group, members in GROUP_ELEMENTS.items() for element in members}
+    sections.update({element: name for name, (element, _) in PASSIVE_ELEMENTS.items() if name not in ("r1", "r2")})
+    sections["Rsense"] = "sense"
+    return sections
+
+
 def netlist(plan, corner, condition, rs=None):
     """The small-signal regulator at one condition, as a netlist of the tool's syntax."""
     currents = plan.currents(corner, condition.iload, condition.source, condition.sink)
@@ -292,8 +308,9 @@ def netlist(plan, corner, condition, rs=None):
         f"Cc X CZ {values['cc']:.6g} kind=cap_cmim", f"Rz CZ A {values['rz']:.6g} kind=rhigh",
         f"Cint X FB {values['cint']:.6g} kind=cap_cmim", "Rs X G {rs} kind=rhigh",
         f"Rsense VDD SNS {plan.operating['r_sense']:.6g} kind=rsil",
-        f"R1 SENSE FB {values['r1']:.6g} kind=rhigh", f"Cp SENSE CP {values['cp']:.6g} kind=cap_cmim",
-        f"Rc CP FB {values['rc']:.6g} kind=rhigh", f"R2 FB 0 {values['r2']:.6g} kind=rhigh",
+        *units("R1", "SENSE", "FB", values["r1"], plan.divider_units),
+        f"Cp SENSE CP {values['cp']:.6g} kind=cap_cmim",
+        f"Rc CP FB {values['rc']:.6g} kind=rhigh", *units("R2", "FB", "0", values["r2"], plan.divider_units),
         f"C2 FB 0 {values['c2']:.6g} kind=cap_cmim", f"Cout VOUT 0 {values['cout']:.6g} kind=cap_cmim",
         f"Cpad VOUT 0 {out['c_pad']:.6g}", f"Rbond VOUT PK {out['r_bond']:.6g}", f"Lbond PK EXT {out['l_bond']:.6g}",
         "Cext EXT 0 {cext}", "Wsense VOUT SENSE", "Wfba FB FBA"]
@@ -593,7 +610,7 @@ def initial_plan(design):
     operating = {key: value for key, value in design["operating"].items()}
     operating["full_load"] = max(design["conditions"]["loads"])
     return Plan({}, passives, bias, dict(design["tracking"]), operating, dict(design["output"]), targets["vout"],
-                targets["vref"])
+                targets["vref"], design["passives"]["divider_units"])
 
 
 def quiescent(plan, corner):
@@ -817,12 +834,16 @@ def passive_geometry(design, name, value):
     kind = PASSIVE_ELEMENTS[name][1]
     geometry = design["passives"]
     if kind in ("rhigh", "rppd"):
+        count = geometry["divider_units"] if name in ("r1", "r2") else 1
         width = geometry[f"{kind}_w_um"]
-        squares = value / geometry[f"{kind}_ohm_per_square"]
+        squares = value / count / geometry[f"{kind}_ohm_per_square"]
         # a bar shorter than 1 um is widened, on the 10 nm grid, until it is 1 um long or longer
         if squares * width < 1.0:
             width = math.ceil(round(1.0 / squares / GRID_UM, 6)) * GRID_UM
-        return {"model": kind, "ohm": figure(value), "w_um": width, "l_um": figure(squares * width)}
+        section = {"model": kind, "ohm": figure(value), "w_um": width, "l_um": figure(squares * width)}
+        if name in ("r1", "r2"):
+            section["units"] = count
+        return section
     side = math.sqrt(value / geometry["cmim_f_per_um2"])
     return {"model": kind, "farad": figure(value), "w_um": figure(side), "l_um": figure(side)}
 
@@ -908,7 +929,11 @@ def load_plan(path):
         operating["pass_gate"][corner] = [low, high]
     output = dict(section("output", ("cout", "r_bond", "l_bond", "c_pad")))
     regulator = section("regulator", ("vout", "vref"))
-    plan = Plan(devices, passives, bias, tracking, operating, output, float(regulator["vout"]), float(regulator["vref"]))
+    counts = {data[name].get("units") for name in ("r1", "r2")}
+    if len(counts) != 1 or not whole(next(iter(counts))):
+        raise DesignError(f"{path}: [r1] and [r2] must hold the same number of units, of at least 2")
+    plan = Plan(devices, passives, bias, tracking, operating, output, float(regulator["vout"]), float(regulator["vref"]),
+                counts.pop())
     settings = dict(section("startup", ("ramp", "handover", "pullup_max", "current_limit")))
     return plan, vdd, settings
 

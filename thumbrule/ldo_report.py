@@ -246,10 +246,13 @@ def markdown(result, source, plot_folder, timing, appendix=None):
             continue
         lines.append(f"| {si(row['rs'], 'ohm')}{mark} | {row['pm_deg']:.1f} deg | {row['pm_break']}, "
                      f"{row['pm_condition'].label()} | {row['damping']:.3f} | {row['psrr_16m_db']:.1f} dB |")
-    lines += ["", "| element | value | kind | W | L |", "|---|---|---|---|---|"]
+    lines += ["", "R1 and R2 are each drawn as equal units in series, and their W and L are those of one unit.", "",
+              "| element | value | kind | W | L |", "|---|---|---|---|---|"]
     for name, (element, kind) in ldo.PASSIVE_ELEMENTS.items():
         geometry = ldo.passive_geometry(design, name, plan.passives[name])
         unit = "ohm" if "ohm" in geometry else "F"
+        if "units" in geometry:
+            element = f"{element} ({geometry['units']} units)"
         lines.append(f"| {element} | {si(plan.passives[name], unit)} | {kind} | {geometry['w_um']:g} um | "
                      f"{geometry['l_um']:g} um |")
     lines.append("")

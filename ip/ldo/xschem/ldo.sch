@@ -1112,21 +1112,7 @@ N 760 2310 800 2310 {lab=X}
 C {devices/lab_pin.sym} 800 2310 0 1 {name=l253 sig_type=std_logic lab=X}
 N 760 2370 800 2370 {lab=G}
 C {devices/lab_pin.sym} 800 2370 0 1 {name=l254 sig_type=std_logic lab=G}
-C {sg13g2_pr/rhigh.sym} 980 2340 0 0 {name=R1
-w=1e-6
-l=1e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-sizing=r1
-}
-N 980 2310 1020 2310 {lab=SENSE}
-C {devices/lab_pin.sym} 1020 2310 0 1 {name=l255 sig_type=std_logic lab=SENSE}
-N 980 2370 1020 2370 {lab=FB}
-C {devices/lab_pin.sym} 1020 2370 0 1 {name=l256 sig_type=std_logic lab=FB}
-C {sg13g2_pr/cap_cmim.sym} 1200 2340 0 0 {name=Cp
+C {sg13g2_pr/cap_cmim.sym} 980 2340 0 0 {name=Cp
 model=cap_cmim
 w=1e-6
 l=1e-6
@@ -1134,11 +1120,11 @@ m=1
 spiceprefix=X
 sizing=cp
 }
-N 1200 2310 1240 2310 {lab=SENSE}
-C {devices/lab_pin.sym} 1240 2310 0 1 {name=l257 sig_type=std_logic lab=SENSE}
-N 1200 2370 1240 2370 {lab=CP}
-C {devices/lab_pin.sym} 1240 2370 0 1 {name=l258 sig_type=std_logic lab=CP}
-C {sg13g2_pr/rhigh.sym} 1420 2340 0 0 {name=Rc
+N 980 2310 1020 2310 {lab=SENSE}
+C {devices/lab_pin.sym} 1020 2310 0 1 {name=l255 sig_type=std_logic lab=SENSE}
+N 980 2370 1020 2370 {lab=CP}
+C {devices/lab_pin.sym} 1020 2370 0 1 {name=l256 sig_type=std_logic lab=CP}
+C {sg13g2_pr/rhigh.sym} 1200 2340 0 0 {name=Rc
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1148,11 +1134,92 @@ b=0
 m=1
 sizing=rc
 }
-N 1420 2310 1460 2310 {lab=CP}
-C {devices/lab_pin.sym} 1460 2310 0 1 {name=l259 sig_type=std_logic lab=CP}
-N 1420 2370 1460 2370 {lab=FB}
-C {devices/lab_pin.sym} 1460 2370 0 1 {name=l260 sig_type=std_logic lab=FB}
-C {sg13g2_pr/rhigh.sym} 1640 2340 0 0 {name=R2
+N 1200 2310 1240 2310 {lab=CP}
+C {devices/lab_pin.sym} 1240 2310 0 1 {name=l257 sig_type=std_logic lab=CP}
+N 1200 2370 1240 2370 {lab=FB}
+C {devices/lab_pin.sym} 1240 2370 0 1 {name=l258 sig_type=std_logic lab=FB}
+C {sg13g2_pr/cap_cmim.sym} 1420 2340 0 0 {name=C2
+model=cap_cmim
+w=1e-6
+l=1e-6
+m=1
+spiceprefix=X
+sizing=c2
+}
+N 1420 2310 1460 2310 {lab=FB}
+C {devices/lab_pin.sym} 1460 2310 0 1 {name=l259 sig_type=std_logic lab=FB}
+N 1420 2370 1460 2370 {lab=VSS}
+C {devices/lab_pin.sym} 1460 2370 0 1 {name=l260 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1640 2340 0 0 {name=Cout
+model=cap_cmim
+w=1e-6
+l=1e-6
+m=1
+spiceprefix=X
+sizing=cout
+}
+N 1640 2310 1680 2310 {lab=VOUT}
+C {devices/lab_pin.sym} 1680 2310 0 1 {name=l261 sig_type=std_logic lab=VOUT}
+N 1640 2370 1680 2370 {lab=VSS}
+C {devices/lab_pin.sym} 1680 2370 0 1 {name=l262 sig_type=std_logic lab=VSS}
+T {divider: R1 and R2 in equal units} 0 2500 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 100 2600 0 0 {name=R1_1
+w=1e-6
+l=1e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+sizing=r1
+}
+N 100 2570 140 2570 {lab=SENSE}
+C {devices/lab_pin.sym} 140 2570 0 1 {name=l263 sig_type=std_logic lab=SENSE}
+N 100 2630 140 2630 {lab=R1M1}
+C {devices/lab_pin.sym} 140 2630 0 1 {name=l264 sig_type=std_logic lab=R1M1}
+C {sg13g2_pr/rhigh.sym} 320 2600 0 0 {name=R1_2
+w=1e-6
+l=1e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+sizing=r1
+}
+N 320 2570 360 2570 {lab=R1M1}
+C {devices/lab_pin.sym} 360 2570 0 1 {name=l265 sig_type=std_logic lab=R1M1}
+N 320 2630 360 2630 {lab=R1M2}
+C {devices/lab_pin.sym} 360 2630 0 1 {name=l266 sig_type=std_logic lab=R1M2}
+C {sg13g2_pr/rhigh.sym} 540 2600 0 0 {name=R1_3
+w=1e-6
+l=1e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+sizing=r1
+}
+N 540 2570 580 2570 {lab=R1M2}
+C {devices/lab_pin.sym} 580 2570 0 1 {name=l267 sig_type=std_logic lab=R1M2}
+N 540 2630 580 2630 {lab=R1M3}
+C {devices/lab_pin.sym} 580 2630 0 1 {name=l268 sig_type=std_logic lab=R1M3}
+C {sg13g2_pr/rhigh.sym} 760 2600 0 0 {name=R1_4
+w=1e-6
+l=1e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+sizing=r1
+}
+N 760 2570 800 2570 {lab=R1M3}
+C {devices/lab_pin.sym} 800 2570 0 1 {name=l269 sig_type=std_logic lab=R1M3}
+N 760 2630 800 2630 {lab=FB}
+C {devices/lab_pin.sym} 800 2630 0 1 {name=l270 sig_type=std_logic lab=FB}
+C {sg13g2_pr/rhigh.sym} 980 2600 0 0 {name=R2_1
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1162,31 +1229,49 @@ b=0
 m=1
 sizing=r2
 }
-N 1640 2310 1680 2310 {lab=FB}
-C {devices/lab_pin.sym} 1680 2310 0 1 {name=l261 sig_type=std_logic lab=FB}
-N 1640 2370 1680 2370 {lab=VSS}
-C {devices/lab_pin.sym} 1680 2370 0 1 {name=l262 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1860 2340 0 0 {name=C2
-model=cap_cmim
+N 980 2570 1020 2570 {lab=FB}
+C {devices/lab_pin.sym} 1020 2570 0 1 {name=l271 sig_type=std_logic lab=FB}
+N 980 2630 1020 2630 {lab=R2M1}
+C {devices/lab_pin.sym} 1020 2630 0 1 {name=l272 sig_type=std_logic lab=R2M1}
+C {sg13g2_pr/rhigh.sym} 1200 2600 0 0 {name=R2_2
 w=1e-6
 l=1e-6
-m=1
+model=rhigh
+body=VSS
 spiceprefix=X
-sizing=c2
+b=0
+m=1
+sizing=r2
 }
-N 1860 2310 1900 2310 {lab=FB}
-C {devices/lab_pin.sym} 1900 2310 0 1 {name=l263 sig_type=std_logic lab=FB}
-N 1860 2370 1900 2370 {lab=VSS}
-C {devices/lab_pin.sym} 1900 2370 0 1 {name=l264 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 2080 2340 0 0 {name=Cout
-model=cap_cmim
+N 1200 2570 1240 2570 {lab=R2M1}
+C {devices/lab_pin.sym} 1240 2570 0 1 {name=l273 sig_type=std_logic lab=R2M1}
+N 1200 2630 1240 2630 {lab=R2M2}
+C {devices/lab_pin.sym} 1240 2630 0 1 {name=l274 sig_type=std_logic lab=R2M2}
+C {sg13g2_pr/rhigh.sym} 1420 2600 0 0 {name=R2_3
 w=1e-6
 l=1e-6
-m=1
+model=rhigh
+body=VSS
 spiceprefix=X
-sizing=cout
+b=0
+m=1
+sizing=r2
 }
-N 2080 2310 2120 2310 {lab=VOUT}
-C {devices/lab_pin.sym} 2120 2310 0 1 {name=l265 sig_type=std_logic lab=VOUT}
-N 2080 2370 2120 2370 {lab=VSS}
-C {devices/lab_pin.sym} 2120 2370 0 1 {name=l266 sig_type=std_logic lab=VSS}
+N 1420 2570 1460 2570 {lab=R2M2}
+C {devices/lab_pin.sym} 1460 2570 0 1 {name=l275 sig_type=std_logic lab=R2M2}
+N 1420 2630 1460 2630 {lab=R2M3}
+C {devices/lab_pin.sym} 1460 2630 0 1 {name=l276 sig_type=std_logic lab=R2M3}
+C {sg13g2_pr/rhigh.sym} 1640 2600 0 0 {name=R2_4
+w=1e-6
+l=1e-6
+model=rhigh
+body=VSS
+spiceprefix=X
+b=0
+m=1
+sizing=r2
+}
+N 1640 2570 1680 2570 {lab=R2M3}
+C {devices/lab_pin.sym} 1680 2570 0 1 {name=l277 sig_type=std_logic lab=R2M3}
+N 1640 2630 1680 2630 {lab=VSS}
+C {devices/lab_pin.sym} 1680 2630 0 1 {name=l278 sig_type=std_logic lab=VSS}

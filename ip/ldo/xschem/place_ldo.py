@@ -89,12 +89,20 @@ GROUPS = [
         ("Rz", RHIGH, "CZ A", "rz"),
         ("Cint", CMIM, "X FB", "cint"),
         ("Rs", RHIGH, "X G", "rs"),
-        ("R1", RHIGH, "SENSE FB", "r1"),
         ("Cp", CMIM, "SENSE CP", "cp"),
         ("Rc", RHIGH, "CP FB", "rc"),
-        ("R2", RHIGH, "FB VSS", "r2"),
         ("C2", CMIM, "FB VSS", "c2"),
         ("Cout", CMIM, "VOUT VSS", "cout"),
+    ]),
+    ("divider: R1 and R2 in equal units", [
+        ("R1_1", RHIGH, "SENSE R1M1", "r1"),
+        ("R1_2", RHIGH, "R1M1 R1M2", "r1"),
+        ("R1_3", RHIGH, "R1M2 R1M3", "r1"),
+        ("R1_4", RHIGH, "R1M3 FB", "r1"),
+        ("R2_1", RHIGH, "FB R2M1", "r2"),
+        ("R2_2", RHIGH, "R2M1 R2M2", "r2"),
+        ("R2_3", RHIGH, "R2M2 R2M3", "r2"),
+        ("R2_4", RHIGH, "R2M3 VSS", "r2"),
     ]),
 ]
 

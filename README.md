@@ -54,11 +54,11 @@ The cell `ldo` (`ip/ldo/xschem/ldo.sch` with its symbol) is the whole regulator 
 | FB | divider tap, with Cint and C2 |
 | FBA | error amplifier input |
 
-The error amplifier is a PMOS pair (M1, M2) with its wells on the tail node and an NMOS mirror (M3, M4), and FBA drives M1 on the diode side. The class-AB output pair (M6 pull-up, M7 pull-down) is biased through the floating pair M8 and M9 by two translinear stacks. Mstack_pd and Mstack_fn stand on VSS and set M7, while Mstack_pu and Mstack_fp hang from VDD and set M6, so the pull-up's gate follows VDD. Cc with Rz, Cint, Rs (rhigh), R1 and R2 (rhigh, 1 um wide), Cp with Rc, C2 and 100 pF of Cout carry the names of the tool's small-signal regulator, and a test fails when the template and the tool differ in an element.
+The error amplifier is a PMOS pair (M1, M2) with its wells on the tail node and an NMOS mirror (M3, M4), and FBA drives M1 on the diode side. The class-AB output pair (M6 pull-up, M7 pull-down) is biased through the floating pair M8 and M9 by two translinear stacks. Mstack_pd and Mstack_fn stand on VSS and set M7, while Mstack_pu and Mstack_fp hang from VDD and set M6, so the pull-up's gate follows VDD. Cc with Rz, Cint, Rs (rhigh), R1 and R2 (each four equal rhigh units of 1 by 33.8 um in series, R1_1 to R1_4 and R2_1 to R2_4), Cp with Rc, C2 and 100 pF of Cout carry the names of the tool's small-signal regulator, and a test fails when the template and the tool differ in an element.
 
 Every current source copies the PMOS diode Mbias on IBIAS at the tail's length and density, or one of two NMOS lines at the mirror's. NB is fixed and feeds the 4 uA bleed on VOUT, the current limit and the pull-up cap. NT also takes a share of the replica's current, so M11 and the PMOS stack follow the load together with the tail and the NMOS stack (Mtrack_tail, Mtrack_float, Mtrack_stack, Mtrack_line from the replica's diode Mtrack). The dump transistor Mdump shares M7's gate and sinks about 0.4 uA from VOUT at rest and more when the pull-down works hard.
 
-The current limit compares the pass current with a trip set by two resistors. Mlimit_ref is a diode whose source sits on SNS, and Mlimit_sense shares its gate with its source at VDD through Rtrip (rppd, 216 kohm). Both carry 1 uA at the trip, where the drop on Rsense equals the drop on Rtrip, so the trip is 15 mA at tt and moves with the ratio of rppd to rsil (0.81 to 1.21 over the corners). Below the trip Mlimit_sink takes all of Mlimit_sense's current and Mlimiter is off. Above it only the excess flows into Mexcess, which is mirrored ten times into Mlimiter, and Mlimiter pulls X down. Mcap in series with M6 caps the pull-up near 300 uA. A limit event sets a latch through Mset once the bias-up flag RDY is high, and Mreset clears it when the amplifier output A has left its low rail. While the latch is set, Mhold turns Mcap off and only Mweak (2 uA from IBIAS) feeds the pull-up.
+The current limit compares the pass current with a trip set by two resistors. Mlimit_ref is a diode whose source sits on SNS, and Mlimit_sense shares its gate with its source at VDD through Rtrip (rppd, 216 kohm). Both carry 1 uA at the trip, where the drop on Rsense equals the drop on Rtrip, so the trip is 15 mA at tt and moves with the ratio of rppd to rsil (0.81 to 1.21 over the corners). Below the trip Mlimit_sink takes all of Mlimit_sense's current and Mlimiter is off. Above it only the excess flows into Mexcess, which is mirrored ten times into Mlimiter, and Mlimiter pulls X down. Mcap in series with M6 caps the pull-up at the 300 uA that the start-up estimate takes (309 uA at tt with X held at 2 V in `tests/test_ldo_schematic.py`, which holds it within 20 %; the diode Mcap_diode was widened from 0.5 to 0.8 um after a first run gave 431 uA). A limit event sets a latch through Mset once the bias-up flag RDY is high, and Mreset clears it when the amplifier output A has left its low rail. While the latch is set, Mhold turns Mcap off and only Mweak (2 uA from IBIAS) feeds the pull-up.
 
 RDY rises about 3 us after the bias is up, when Mready has charged Cready (0.5 pF) with 0.25 uA. Until then Maid1 and Maid2 put Raid1 and Raid2, copies of R1 and R2 eight times lower, across the divider, which makes the integrator eight times faster. This is a first start-up aid. The startup bench that judges it is not written yet.
 
@@ -67,12 +67,12 @@ RDY rises about 3 us after the bias is up, when Mready has charged Cready (0.5 p
 | figure | limit | schematic, worst | where |
 |---|---|---|---|
 | vout | 1.164 to 1.236 V | 1.1986 V (greatest 1.2012 V) | ff_hot, VDD 3.0 V, no load |
-| vout under mismatch, 40 samples a corner | 1.164 to 1.236 V | 1.2179 V (least 1.1842 V) | ff_hot, VDD 3.6 V, 5 mA, sample 7 |
-| iq | at most 20 uA | 18.65 uA (least 15.26 uA) | ff_hot, VDD 3.6 V |
+| vout under mismatch, 40 samples a corner | 1.164 to 1.236 V | 1.1824 V (greatest 1.2162 V) | ff_hot, VDD 3.0 V, no load, sample 32 |
+| iq | at most 20 uA | 18.63 uA (least 15.26 uA) | ff_hot, VDD 3.6 V |
 
-The figures are from `signoff run signoff/ldo.toml --only spec` on the schematic on 2026-12-23. The dc testbench `benches/tb_ldo_dc.sch` also prints the loop's sign, the change of VOUT for 1 mV more on FBA, which is -2.00 mV at every corner, and `tests/test_ldo_schematic.py` holds it between -3 and -1 mV at tt. The planted fault divider_missized (R1 10 % too long) moves VOUT to 1.258 to 1.261 V and is caught by the vout row.
+The figures are from `signoff run signoff/ldo.toml --only spec,faults` on the schematic on 2026-12-23. The dc testbench `benches/tb_ldo_dc.sch` also prints the loop's sign, the change of VOUT for 1 mV more on FBA, which is -2.00 mV at every corner, and `tests/test_ldo_schematic.py` holds it between -3 and -1 mV at tt. The planted fault divider_missized (R1 10 % too long) moves VOUT to 1.258 to 1.261 V and is caught by the vout row (`signoff run signoff/ldo.toml --only spec,faults` on 2026-12-23).
 
-The transistor schematic was compared with the procedure at tt and 3.3 V in `tests/test_ldo_schematic.py`. The supply current at no load is 16.41 uA against the branch budget of 16.26 uA, and every transistor carries its designed current within 20 % except Mdump (0.36 against 0.50 uA, a listed miss). Mdump's drain sits at VOUT, 0.77 V below the drain of M7 whose density it copies, and the drain-induced barrier lowering of the 0.45 um device is larger than the fit's Early constant gives. For the same reason the ratios of the translinear stacks were set from dc runs of the schematic at tt and entered in `design.toml`. At 1 mA and 100 pF the loop broken at SENSE gives 109.9 deg at 28.4 kHz against the tool's 108.4 deg at 24.8 kHz.
+The transistor schematic was compared with the procedure at tt and 3.3 V in `tests/test_ldo_schematic.py`. The supply current at no load is 16.40 uA against the branch budget of 16.26 uA, and every transistor carries its designed current within 20 % except Mdump (0.36 against 0.50 uA, a listed miss). Mdump's drain sits at VOUT, 0.77 V below the drain of M7 whose density it copies, and the drain-induced barrier lowering of the 0.45 um device is larger than the fit's Early constant gives. For the same reason the ratios of the translinear stacks were set from dc runs of the schematic at tt and entered in `design.toml`. At 1 mA and 100 pF the loop broken at SENSE gives 109.9 deg at 28.4 kHz against the tool's 108.4 deg at 24.8 kHz (regulator design report, section Transistor schematic against the procedure).
 
 The operating point of the dc and iq testbenches starts from a node set near regulation (X and G at 2 V, VOUT at 1.2 V). Without it, 1 or 2 of the 480 mismatch operating points settled with the pass gate near 1e17 V, because G's only DC path is Rs and the rhigh model's current saturates with the field across a 1 um bar.
 

@@ -92,10 +92,12 @@ Rs is picked from its locus: at each step every condition of the loop rows is ev
 | 20.4 kohm | 61.9 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.609 | 20.1 dB |
 | 30 kohm | 61.7 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.606 | 20.2 dB |
 
+R1 and R2 are each drawn as equal units in series, and their W and L are those of one unit.
+
 | element | value | kind | W | L |
 |---|---|---|---|---|
-| R1 | 200 kohm | rhigh | 1 um | 135.1 um |
-| R2 | 200 kohm | rhigh | 1 um | 135.1 um |
+| R1 (4 units) | 200 kohm | rhigh | 1 um | 33.78 um |
+| R2 (4 units) | 200 kohm | rhigh | 1 um | 33.78 um |
 | Rc | 79.36 kohm | rhigh | 1 um | 53.62 um |
 | Rz | 38.52 kohm | rhigh | 1 um | 26.02 um |
 | Rs | 300 ohm | rhigh | 4.94 um | 1.001 um |
@@ -149,7 +151,7 @@ Every current source is a copy of the IBIAS diode at the tail's length and densi
 | Mtrack_stack | track_stack | sg13_hv_pmos | 2.76 um | 1 × 2.76 um | 1 um | 750 pA |
 | Mtrack_line | track_stack | sg13_hv_pmos | 2.76 um | 1 × 2.76 um | 1 um | 750 pA |
 | Mcap | pullup | sg13_hv_pmos | 157.92 um | 16 × 9.87 um | 0.45 um | 1.705 uA |
-| Mcap_diode | cap_diode | sg13_hv_pmos | 0.5 um | 1 × 0.5 um | 1.7 um | 250 nA |
+| Mcap_diode | cap_diode | sg13_hv_pmos | 0.8 um | 1 × 0.8 um | 1.7 um | 250 nA |
 | Mhold | hold | sg13_hv_pmos | 1 um | 1 × 1 um | 0.45 um | off |
 | Mweak | holdoff | sg13_hv_pmos | 46.15 um | 5 × 9.23 um | 2 um | off |
 | Rtrip | trip | rppd 216 kohm | 1 um | | 829.5 um | |
@@ -314,78 +316,78 @@ Closed-loop poles below 100 MHz at each condition of the loop rows, each with th
 
 | condition | poles (elements) |
 |---|---|
-| tt, 0 uA, 0 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.12, M6.cgb -0.78); 4.57e+06 Hz (M1.gm +0.93, M1.cgb -0.68); 8.47e+05 Hz (Rz +0.89, M6.gm +0.82); 4.63e+05 Hz (Cc -0.46, Cout -0.37); 2.12e+05 Hz, ζ 0.84 (Cc -0.54, Rc -0.42); 1.49e+04 Hz (R1 -0.99, Cint -0.65) |
-| tt, 10 uA, 0 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +0.98, M6.cgb -0.68); 4.57e+06 Hz (M1.gm +0.76, M1.cgb -0.57); 1.09e+06 Hz (Cout -0.66, Mpass.gm +0.52); 6.55e+05 Hz (Cint -1.03, M7.gm +0.93); 2.37e+05 Hz, ζ 0.92 (Cc -0.81, Rc -0.50); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
-| tt, 30 uA, 0 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.89, M6.cgb -0.62); 4.58e+06 Hz (M1.gm +0.64, M1.cgb -0.48); 1.95e+06 Hz (Cout -0.92, Mpass.gm +0.71); 7.34e+05 Hz (M7.gm +1.14, M6.gm +1.14); 2.41e+05 Hz, ζ 0.95 (Cc -0.86, Rc -0.51); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
-| tt, 50 uA, 0 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.82, M6.cgb -0.58); 4.58e+06 Hz (M1.gm +0.58, M2.gm +0.46); 2.8e+06 Hz (Cout -0.92, Mpass.gm +0.71); 7.57e+05 Hz (M6.gm +1.14, M7.gm +1.13); 2.4e+05 Hz, ζ 0.96 (Cc -0.85, Rc -0.51); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
-| tt, 100 uA, 0 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.37e+06 Hz (Cout -0.56, Mpass.gm +0.45); 4.6e+06 Hz (M2.gm +0.54, M1.gm +0.46); 4.3e+06 Hz (M8.gm +0.61, Cout -0.41); 7.94e+05 Hz (M6.gm +1.11, M7.gm +1.10); 2.39e+05 Hz, ζ 0.96 (Cc -0.83, Rc -0.51); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 300 uA, 0 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 1.2e+07 Hz (Cout -0.96, Mpass.gm +0.75); 4.71e+06 Hz, ζ 1.00 (M8.gm +0.44, M6.cgb -0.29); 9.19e+05 Hz (M6.gm +1.02, M7.gm +1.01); 2.34e+05 Hz, ζ 0.97 (Cc -0.76, Rc -0.50); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 1000 uA, 0 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 3.05e+07 Hz (Cout -1.09, Mpass.gm +0.89); 2.67e+07 Hz (M3.gm +0.94, M1.cgd -0.31); 5e+06 Hz, ζ 1.00 (M8.gm +0.49, Rz -0.33); 1.36e+06 Hz (M6.gm +0.95, Rz +0.93); 2.27e+05 Hz, ζ 0.97 (Cc -0.65, Rc -0.49); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 5000 uA, 0 nF | 8.92e+07 Hz, ζ 0.83 (Rs -0.50, Cout -0.47); 6.87e+07 Hz (Rz -0.47, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.94, M1.cgd -0.31); 6.47e+06 Hz (M2.gm +0.55, M1.gm +0.45); 4.9e+06 Hz, ζ 0.87 (M7.gm +0.31, C2 -0.29); 2.28e+05 Hz, ζ 0.98 (Cc -0.55, Rc -0.48); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 0 uA, 0.9 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.13, M6.cgb -0.79); 4.57e+06 Hz (M1.gm +0.94, M1.cgb -0.69); 7.9e+05 Hz (Rz +1.06, M6.gm +1.04); 3.5e+05 Hz (Cc -1.39, Rz -0.84); 6.89e+04 Hz, ζ 0.90 (Cext -0.74, Mpass.gm +0.65); 2.07e+04 Hz (R1 -1.56, Cp -0.94) |
-| tt, 10 uA, 0.9 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +1.01, M6.cgb -0.70); 4.57e+06 Hz (M1.gm +0.79, M1.cgb -0.59); 7.85e+05 Hz (Rz +1.07, M6.gm +1.04); 3.62e+05 Hz (Cc -1.33, Rz -0.83); 1.15e+05 Hz, ζ 0.73 (Cext -0.48, Mpass.gm +0.43); 1.63e+04 Hz (R1 -1.09, Cint -0.67) |
-| tt, 30 uA, 0.9 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.67e+06 Hz (M8.gm +0.94, M6.cgb -0.65); 4.58e+06 Hz (M1.gm +0.69, M1.cgb -0.52); 7.81e+05 Hz (Rz +1.08, M6.gm +1.03); 3.91e+05 Hz (Cc -1.18, Rz -0.80); 1.65e+05 Hz, ζ 0.73 (Cext -0.40, Rc -0.39); 1.53e+04 Hz (R1 -1.02, Cint -0.65) |
-| tt, 50 uA, 0.9 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.91, M6.cgb -0.63); 4.59e+06 Hz (M1.gm +0.65, M1.cgb -0.49); 7.77e+05 Hz (Rz +1.11, M6.gm +1.02); 4.3e+05 Hz (Cc -1.01, Rz -0.75); 1.94e+05 Hz, ζ 0.78 (Rc -0.41, Cc -0.37); 1.51e+04 Hz (R1 -1.00, Cint -0.65) |
-| tt, 100 uA, 0.9 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.88, M6.cgb -0.61); 4.61e+06 Hz (M1.gm +0.61, M1.cgb -0.46); 7.37e+05 Hz (Rz +1.72, Cc +1.35); 6.02e+05 Hz (Rz -1.13, Cc -1.09); 2.26e+05 Hz, ζ 0.86 (Cc -0.59, Rc -0.48); 1.49e+04 Hz (R1 -0.99, Cint -0.64) |
-| tt, 300 uA, 0.9 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.94e+06 Hz (M8.gm +0.84, M6.cgb -0.58); 4.68e+06 Hz (M1.gm +0.55, M2.gm +0.46); 1.04e+06 Hz, ζ 0.97 (M7.gm +0.48, M6.gm +0.48); 2.34e+05 Hz, ζ 0.94 (Cc -0.73, Rc -0.51); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
-| tt, 1000 uA, 0.9 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 2.67e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.52e+06 Hz (M8.gm +0.76, M6.cgb -0.51); 4.96e+06 Hz (M1.gm +0.52, M2.gm +0.48); 2.01e+06 Hz (Cext -2.88, M6.gm -2.84); 1.76e+06 Hz (M6.gm +3.65, Rz +3.56); 2.27e+05 Hz, ζ 0.96 (Cc -0.65, Rc -0.50); 1.47e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 5000 uA, 0.9 nF | 6.9e+07 Hz (Rz -0.48, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.95, M1.cgd -0.31); 9e+06 Hz (Cext -0.60, Mpass.gm +0.51); 6.47e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.5e+06 Hz, ζ 0.80 (M7.gm +0.31, M6.gm +0.26); 2.29e+05 Hz, ζ 0.97 (Cc -0.55, Rc -0.48); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 0 uA, 1 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.13, M6.cgb -0.79); 4.57e+06 Hz (M1.gm +0.94, M1.cgb -0.69); 7.9e+05 Hz (Rz +1.06, M6.gm +1.04); 3.49e+05 Hz (Cc -1.40, Rz -0.85); 6.32e+04 Hz, ζ 0.94 (Cext -0.91, Mpass.gm +0.77); 2.24e+04 Hz (R1 -1.85, Cp -1.26) |
-| tt, 10 uA, 1 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +1.01, M6.cgb -0.70); 4.57e+06 Hz (M1.gm +0.79, M1.cgb -0.59); 7.85e+05 Hz (Rz +1.07, M6.gm +1.04); 3.6e+05 Hz (Cc -1.34, Rz -0.84); 1.1e+05 Hz, ζ 0.74 (Cext -0.49, Mpass.gm +0.44); 1.65e+04 Hz (R1 -1.11, Cint -0.68) |
-| tt, 30 uA, 1 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.67e+06 Hz (M8.gm +0.94, M6.cgb -0.65); 4.58e+06 Hz (M1.gm +0.69, M1.cgb -0.52); 7.8e+05 Hz (Rz +1.08, M6.gm +1.03); 3.86e+05 Hz (Cc -1.21, Rz -0.81); 1.58e+05 Hz, ζ 0.73 (Cext -0.41, Rc -0.39); 1.54e+04 Hz (R1 -1.03, Cint -0.66) |
-| tt, 50 uA, 1 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.91, M6.cgb -0.63); 4.59e+06 Hz (M1.gm +0.65, M1.cgb -0.49); 7.76e+05 Hz (Rz +1.11, M6.gm +1.03); 4.19e+05 Hz (Cc -1.07, Rz -0.78); 1.87e+05 Hz, ζ 0.76 (Rc -0.40, Cext -0.35); 1.51e+04 Hz (R1 -1.01, Cint -0.65) |
-| tt, 100 uA, 1 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.88, M6.cgb -0.61); 4.61e+06 Hz (M1.gm +0.61, M1.cgb -0.46); 7.49e+05 Hz (Rz +1.43, M7.gm +1.14); 5.57e+05 Hz (Cc -0.93, Rz -0.90); 2.22e+05 Hz, ζ 0.85 (Cc -0.55, Rc -0.47); 1.49e+04 Hz (R1 -0.99, Cint -0.65) |
-| tt, 300 uA, 1 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.94e+06 Hz (M8.gm +0.84, M6.cgb -0.58); 4.69e+06 Hz (M1.gm +0.56, M2.gm +0.46); 9.91e+05 Hz, ζ 0.97 (M7.gm +0.48, M6.gm +0.47); 2.34e+05 Hz, ζ 0.93 (Cc -0.72, Rc -0.52); 1.47e+04 Hz (R1 -0.98, Cint -0.64) |
-| tt, 1000 uA, 1 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 2.67e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.49e+06 Hz (M8.gm +0.78, M6.cgb -0.52); 4.96e+06 Hz (M1.gm +0.53, M2.gm +0.48); 1.8e+06 Hz, ζ 0.99 (Cext -0.43, M7.gm +0.41); 2.27e+05 Hz, ζ 0.95 (Cc -0.64, Rc -0.50); 1.47e+04 Hz (R1 -0.97, Cint -0.64) |
-| tt, 5000 uA, 1 nF | 6.9e+07 Hz (Rz -0.48, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.95, M1.cgd -0.31); 8.46e+06 Hz (Cext -0.56, Mpass.gm +0.47); 6.47e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.42e+06 Hz, ζ 0.79 (M7.gm +0.31, M6.gm +0.27); 2.29e+05 Hz, ζ 0.97 (Cc -0.55, Rc -0.49); 1.46e+04 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 0 uA, 0 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.78e+06 Hz (M8.gm +1.42, Rz -1.33); 1.76e+06 Hz (Rz +1.61, M8.gm -1.19); 4.35e+05 Hz (Cout -0.85, Mpass.gm +0.63); 1.57e+05 Hz, ζ 0.95 (Cc -0.54, Rc -0.47); 9.29e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 10 uA, 0 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.83e+06 Hz (M8.gm +1.35, Rz -1.26); 1.68e+06 Hz (Rz +1.56, C2 -1.13); 1.05e+06 Hz (Cout -1.04, Mpass.gm +0.80); 1.61e+05 Hz, ζ 0.99 (Cc -0.60, Rc -0.49); 9.24e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 30 uA, 0 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.98e+06 Hz (M8.gm +1.14, Rz -1.04); 1.89e+06 Hz, ζ 0.98 (Rz +0.67, M6.gm +0.51); 1.77e+05 Hz (Cc -2.61, Cint +2.28); 1.46e+05 Hz (Cint -2.19, Rc -2.13); 9.22e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 50 uA, 0 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.26e+06 Hz (M8.gm +0.77, Rz -0.68); 2.24e+06 Hz, ζ 1.00 (Rz +0.48, M6.gm +0.42); 1.81e+05 Hz (Cc -2.21, Cint +1.79); 1.42e+05 Hz (Rc -1.78, Cint -1.70); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 100 uA, 0 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M1.gm +0.52, M2.gm +0.51); 5.86e+06 Hz (Cout -0.79, Mpass.gm +0.63); 3.18e+06 Hz (Rz -2.34, M8.gm +2.21); 2.07e+06 Hz (Rz +2.69, M8.gm -2.12); 1.84e+05 Hz (Cc -2.01, Cint +1.55); 1.4e+05 Hz (Rc -1.62, Cint -1.46); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 300 uA, 0 nF | 9.01e+07 Hz (Rs -1.08, Mpass.cgs -0.55); 4.72e+07 Hz (Rz -0.49, M2.cgd -0.42); 2.84e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 1.33e+07 Hz (Cout -1.00, Mpass.gm +0.79); 6.03e+06 Hz (M2.gm +0.53, M1.gm +0.47); 3.1e+06 Hz (Rz -5.44, M8.gm +4.83); 2.53e+06 Hz (Rz +5.68, M8.gm -4.63); 1.84e+05 Hz (Cc -1.91, Cint +1.42); 1.38e+05 Hz (Rc -1.56, Cint -1.35); 9.2e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 1000 uA, 0 nF | 6.03e+07 Hz (Rs -2.23, Mpass.cgs -1.13); 5.03e+07 Hz (Rz -0.50, M2.cgd -0.43); 3.96e+07 Hz (Cout -2.00, Mpass.gm +1.77); 2.95e+07 Hz (M3.gm +0.86, M1.cgd -0.27); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 3.36e+06 Hz, ζ 0.91 (C2 -0.33, M7.gm +0.33); 1.83e+05 Hz (Cc -1.80, Cint +1.29); 1.37e+05 Hz (Rc -1.53, Cint -1.26); 9.2e+03 Hz (R1 -0.96, Cint -0.64) |
-| ss_cold, 5000 uA, 0 nF | 6.52e+07 Hz (M2.cgd -0.37, M9.gm +0.33); 7.35e+07 Hz, ζ 0.74 (Rs -0.50, Cout -0.48); 3.68e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 8.18e+06 Hz (M2.gm +0.53, M1.gm +0.47); 5.76e+06 Hz, ζ 0.63 (C2 -0.34, M7.gm +0.30); 2.02e+05 Hz (Cc -1.33, Rz -0.74); 1.29e+05 Hz (Rc -1.21, Cint -0.77); 9.19e+03 Hz (R1 -0.96, Cint -0.63) |
-| ss_cold, 0 uA, 0.9 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.77e+06 Hz (M8.gm +1.42, Rz -1.34); 1.76e+06 Hz (Rz +1.63, M8.gm -1.21); 2.41e+05 Hz (Cc -1.00, Rz -0.67); 6.63e+04 Hz, ζ 0.79 (Cext -0.51, Mpass.gm +0.47); 1.06e+04 Hz (R1 -1.12, Cint -0.68) |
-| ss_cold, 10 uA, 0.9 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.81e+06 Hz (M8.gm +1.39, Rz -1.30); 1.73e+06 Hz (Rz +1.59, M8.gm -1.17); 2.54e+05 Hz (Cc -0.89, Rz -0.62); 1.06e+05 Hz, ζ 0.76 (Cext -0.42, Rc -0.41); 9.69e+03 Hz (R1 -1.01, Cint -0.65) |
-| ss_cold, 30 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.85e+06 Hz (M8.gm +1.34, Rz -1.26); 1.7e+06 Hz (Rz +1.55, M8.gm -1.13); 3.01e+05 Hz (Cc -0.55, Rz -0.46); 1.44e+05 Hz, ζ 0.86 (Rc -0.44, Cc -0.33); 9.42e+03 Hz (R1 -0.99, Cint -0.64) |
-| ss_cold, 50 uA, 0.9 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.88e+06 Hz (M8.gm +1.32, Rz -1.23); 1.67e+06 Hz (Rz +1.53, M8.gm -1.11); 3.85e+05 Hz (Cext -0.71, Mpass.gm +0.60); 1.57e+05 Hz, ζ 0.92 (Cc -0.48, Rc -0.48); 9.35e+03 Hz (R1 -0.98, Cint -0.64) |
-| ss_cold, 100 uA, 0.9 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.94e+06 Hz (M8.gm +1.28, Rz -1.20); 1.6e+06 Hz (Rz +1.57, M6.gm +1.12); 6.73e+05 Hz (Cext -0.97, Mpass.gm +0.83); 1.61e+05 Hz, ζ 0.97 (Cc -0.57, Rc -0.50); 9.28e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 300 uA, 0.9 nF | 9.43e+07 Hz (Rs -1.01, Mpass.cgs -0.52); 4.72e+07 Hz (Rz -0.48, M2.cgd -0.42); 2.83e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 6.03e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.1e+06 Hz (M8.gm +1.16, Rz -1.11); 1.65e+06 Hz, ζ 0.93 (Rz +0.67, M6.gm +0.50); 1.6e+05 Hz, ζ 1.00 (Cc -0.58, Rc -0.49); 9.23e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 1000 uA, 0.9 nF | 8.21e+07 Hz (Rs -1.02, Mpass.cgs -0.57); 5.03e+07 Hz (Rz -0.45, M2.cgd -0.41); 2.98e+07 Hz (M3.gm +0.91, M1.cgd -0.29); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.82e+06 Hz (M8.gm +0.60, Rz -0.60); 2.75e+06 Hz, ζ 0.84 (Rz +0.37, M7.gm +0.37); 1.76e+05 Hz (Cc -2.20, Cint +1.78); 1.42e+05 Hz (Rc -1.91, Cint -1.76); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 5000 uA, 0.9 nF | 6.95e+07 Hz (Rs -1.07, Mpass.cgs -0.60); 6.52e+07 Hz (M2.cgd -0.39, M9.gm +0.35); 3.69e+07 Hz (M3.gm +0.93, M1.cgd -0.29); 9.71e+06 Hz (Cext -0.77, Mpass.gm +0.66); 8.18e+06 Hz (M2.gm +0.54, M1.gm +0.46); 5.42e+06 Hz, ζ 0.58 (C2 -0.31, M7.gm +0.28); 2.01e+05 Hz (Cc -1.35, Rz -0.75); 1.3e+05 Hz (Rc -1.24, Cint -0.80); 9.19e+03 Hz (R1 -0.96, Cint -0.63) |
-| ss_cold, 0 uA, 1 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.77e+06 Hz (M8.gm +1.42, Rz -1.34); 1.76e+06 Hz (Rz +1.63, M8.gm -1.21); 2.4e+05 Hz (Cc -1.00, Rz -0.67); 6.27e+04 Hz, ζ 0.80 (Cext -0.53, Mpass.gm +0.48); 1.08e+04 Hz (R1 -1.15, Cint -0.69) |
-| ss_cold, 10 uA, 1 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.81e+06 Hz (M8.gm +1.39, Rz -1.30); 1.73e+06 Hz (Rz +1.59, M8.gm -1.17); 2.52e+05 Hz (Cc -0.91, Rz -0.63); 1.01e+05 Hz, ζ 0.76 (Cext -0.44, Rc -0.41); 9.74e+03 Hz (R1 -1.02, Cint -0.65) |
-| ss_cold, 30 uA, 1 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.85e+06 Hz (M8.gm +1.35, Rz -1.26); 1.7e+06 Hz (Rz +1.55, M8.gm -1.13); 2.9e+05 Hz (Cc -0.62, Rz -0.50); 1.4e+05 Hz, ζ 0.84 (Rc -0.43, Cext -0.31); 9.44e+03 Hz (R1 -0.99, Cint -0.64) |
-| ss_cold, 50 uA, 1 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.88e+06 Hz (M8.gm +1.32, Rz -1.23); 1.67e+06 Hz (Rz +1.53, M8.gm -1.11); 3.59e+05 Hz (Cext -0.64, Mpass.gm +0.54); 1.55e+05 Hz, ζ 0.91 (Rc -0.47, Cc -0.45); 9.36e+03 Hz (R1 -0.98, Cint -0.64) |
-| ss_cold, 100 uA, 1 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.93e+06 Hz (M8.gm +1.28, Rz -1.20); 1.61e+06 Hz (Rz +1.55, M6.gm +1.11); 6.09e+05 Hz (Cext -0.95, Mpass.gm +0.80); 1.61e+05 Hz, ζ 0.97 (Cc -0.57, Rc -0.50); 9.29e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 300 uA, 1 nF | 9.43e+07 Hz (Rs -1.00, Mpass.cgs -0.52); 4.72e+07 Hz (Rz -0.48, M2.cgd -0.42); 2.83e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 6.03e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.08e+06 Hz (M8.gm +1.19, Rz -1.14); 1.58e+06 Hz, ζ 0.94 (Rz +0.68, M6.gm +0.51); 1.6e+05 Hz, ζ 1.00 (Cc -0.58, Rc -0.49); 9.24e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 1000 uA, 1 nF | 8.22e+07 Hz (Rs -1.01, Mpass.cgs -0.57); 5.03e+07 Hz (Rz -0.45, M2.cgd -0.41); 2.98e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.66e+06 Hz (Rz -0.71, M8.gm +0.69); 2.66e+06 Hz, ζ 0.84 (Rz +0.43, M7.gm +0.38); 1.76e+05 Hz (Cc -2.28, Cint +1.88); 1.43e+05 Hz (Rc -1.98, Cint -1.85); 9.21e+03 Hz (R1 -0.97, Cint -0.64) |
-| ss_cold, 5000 uA, 1 nF | 7e+07 Hz (Rs -1.06, Mpass.cgs -0.60); 6.52e+07 Hz (M2.cgd -0.39, M9.gm +0.35); 3.69e+07 Hz (M3.gm +0.93, M1.cgd -0.29); 8.96e+06 Hz (Cext -0.76, Mpass.gm +0.64); 8.18e+06 Hz (M2.gm +0.54, M1.gm +0.46); 5.36e+06 Hz, ζ 0.58 (C2 -0.31, M7.gm +0.29); 2.01e+05 Hz (Cc -1.35, Rz -0.75); 1.31e+05 Hz (Rc -1.24, Cint -0.80); 9.19e+03 Hz (R1 -0.96, Cint -0.63) |
-| ff_hot, 0 uA, 0 nF | 7.4e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.47e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 6.52e+05 Hz (Cout -0.83, Mpass.gm +0.59); 4.51e+05 Hz (Cint -0.96, Cc -0.49); 2.65e+05 Hz, ζ 0.66 (Cc -0.47, Cint +0.34); 2.73e+04 Hz (R1 -1.03, Cint -0.68) |
-| ff_hot, 10 uA, 0 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.06e+06 Hz (Cout -0.78, Mpass.gm +0.59); 4.02e+05 Hz (Cint -0.87, M7.gm +0.38); 3.14e+05 Hz, ζ 0.67 (Cc -0.49, C2 -0.43); 2.69e+04 Hz (R1 -1.01, Cint -0.67) |
-| ff_hot, 30 uA, 0 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.85e+06 Hz (Cout -0.88, Mpass.gm +0.67); 3.86e+05 Hz (Cint -0.85, Rc -0.41); 3.41e+05 Hz, ζ 0.70 (Cc -0.51, C2 -0.49); 2.67e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 50 uA, 0 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.55e+06 Hz (M8.gm +0.72, M6.cgb -0.59); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.6e+06 Hz (Cout -0.90, Mpass.gm +0.69); 3.82e+05 Hz (Cint -0.85, Rc -0.45); 3.5e+05 Hz, ζ 0.72 (Cc -0.52, C2 -0.50); 2.66e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 100 uA, 0 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.79e+06 Hz (M8.gm +0.44, M6.cgb -0.38); 4.21e+06 Hz (Cout -0.61, Mpass.gm +0.46); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 3.82e+05 Hz (Cint -0.88, Rc -0.47); 3.6e+05 Hz, ζ 0.74 (Cc -0.54, C2 -0.52); 2.66e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 300 uA, 0 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 1.05e+07 Hz (Cout -0.94, Mpass.gm +0.72); 4.76e+06 Hz (M8.gm +0.74, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 3.98e+05 Hz (Cint -1.09, M7.gm +0.48); 3.73e+05 Hz, ζ 0.78 (Cc -0.63, C2 -0.55); 2.65e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 1000 uA, 0 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.56e+07 Hz (Cout -0.99, Mpass.gm +0.76); 2.2e+07 Hz (M3.gm +0.99, M1.cgd -0.35); 5.43e+06 Hz (M8.gm +0.76, M6.cgb -0.59); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.4e+05 Hz (Cint -1.86, M7.gm +1.21); 3.71e+05 Hz, ζ 0.88 (Cc -1.03, Cint +0.78); 2.65e+04 Hz (R1 -0.99, Cint -0.66) |
-| ff_hot, 5000 uA, 0 nF | 9.29e+07 Hz (Cout -1.64, Mpass.gm +1.45); 8.26e+07 Hz (Rz -0.56, M2.cgd -0.36); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 7.35e+06 Hz (M8.gm +0.92, M6.cgb -0.58); 4.66e+06 Hz (M1.gm +0.50, M2.gm +0.50); 1.95e+06 Hz (M6.gm +0.88, M7.gm +0.83); 3.43e+05 Hz, ζ 0.93 (Cc -0.62, Rc -0.49); 2.66e+04 Hz (R1 -0.98, Cint -0.65) |
+| tt, 0 uA, 0 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.12, M6.cgb -0.78); 4.57e+06 Hz (M1.gm +0.93, M1.cgb -0.68); 8.47e+05 Hz (Rz +0.89, M6.gm +0.82); 4.63e+05 Hz (Cc -0.46, Cout -0.37); 2.12e+05 Hz, ζ 0.84 (Cc -0.54, Rc -0.42); 1.49e+04 Hz (Cint -0.65, Cp -0.39) |
+| tt, 10 uA, 0 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +0.98, M6.cgb -0.68); 4.57e+06 Hz (M1.gm +0.76, M1.cgb -0.57); 1.09e+06 Hz (Cout -0.66, Mpass.gm +0.52); 6.55e+05 Hz (Cint -1.03, M7.gm +0.93); 2.37e+05 Hz, ζ 0.92 (Cc -0.81, Rc -0.50); 1.47e+04 Hz (Cint -0.64, Cp -0.38) |
+| tt, 30 uA, 0 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.89, M6.cgb -0.62); 4.58e+06 Hz (M1.gm +0.64, M1.cgb -0.48); 1.95e+06 Hz (Cout -0.92, Mpass.gm +0.71); 7.34e+05 Hz (M7.gm +1.14, M6.gm +1.14); 2.41e+05 Hz, ζ 0.95 (Cc -0.86, Rc -0.51); 1.47e+04 Hz (Cint -0.64, Cp -0.37) |
+| tt, 50 uA, 0 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.82, M6.cgb -0.58); 4.58e+06 Hz (M1.gm +0.58, M2.gm +0.46); 2.8e+06 Hz (Cout -0.92, Mpass.gm +0.71); 7.57e+05 Hz (M6.gm +1.14, M7.gm +1.13); 2.4e+05 Hz, ζ 0.96 (Cc -0.85, Rc -0.51); 1.47e+04 Hz (Cint -0.64, Cp -0.37) |
+| tt, 100 uA, 0 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.37e+06 Hz (Cout -0.56, Mpass.gm +0.45); 4.6e+06 Hz (M2.gm +0.54, M1.gm +0.46); 4.3e+06 Hz (M8.gm +0.61, Cout -0.41); 7.94e+05 Hz (M6.gm +1.11, M7.gm +1.10); 2.39e+05 Hz, ζ 0.96 (Cc -0.83, Rc -0.51); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
+| tt, 300 uA, 0 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 1.2e+07 Hz (Cout -0.96, Mpass.gm +0.75); 4.71e+06 Hz, ζ 1.00 (M8.gm +0.44, M6.cgb -0.29); 9.19e+05 Hz (M6.gm +1.02, M7.gm +1.01); 2.34e+05 Hz, ζ 0.97 (Cc -0.76, Rc -0.50); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
+| tt, 1000 uA, 0 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 3.05e+07 Hz (Cout -1.09, Mpass.gm +0.89); 2.67e+07 Hz (M3.gm +0.94, M1.cgd -0.31); 5e+06 Hz, ζ 1.00 (M8.gm +0.49, Rz -0.33); 1.36e+06 Hz (M6.gm +0.95, Rz +0.93); 2.27e+05 Hz, ζ 0.97 (Cc -0.65, Rc -0.49); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
+| tt, 5000 uA, 0 nF | 8.92e+07 Hz, ζ 0.83 (Rs -0.50, Cout -0.47); 6.87e+07 Hz (Rz -0.47, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.94, M1.cgd -0.31); 6.47e+06 Hz (M2.gm +0.55, M1.gm +0.45); 4.9e+06 Hz, ζ 0.87 (M7.gm +0.31, C2 -0.29); 2.28e+05 Hz, ζ 0.98 (Cc -0.55, Rc -0.48); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
+| tt, 0 uA, 0.9 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.13, M6.cgb -0.79); 4.57e+06 Hz (M1.gm +0.94, M1.cgb -0.69); 7.9e+05 Hz (Rz +1.06, M6.gm +1.04); 3.5e+05 Hz (Cc -1.39, Rz -0.84); 6.89e+04 Hz, ζ 0.90 (Cext -0.74, Mpass.gm +0.65); 2.07e+04 Hz (Cp -0.94, Cint -0.79) |
+| tt, 10 uA, 0.9 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +1.01, M6.cgb -0.70); 4.57e+06 Hz (M1.gm +0.79, M1.cgb -0.59); 7.85e+05 Hz (Rz +1.07, M6.gm +1.04); 3.62e+05 Hz (Cc -1.33, Rz -0.83); 1.15e+05 Hz, ζ 0.73 (Cext -0.48, Mpass.gm +0.43); 1.63e+04 Hz (Cint -0.67, Cp -0.48) |
+| tt, 30 uA, 0.9 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.67e+06 Hz (M8.gm +0.94, M6.cgb -0.65); 4.58e+06 Hz (M1.gm +0.69, M1.cgb -0.52); 7.81e+05 Hz (Rz +1.08, M6.gm +1.03); 3.91e+05 Hz (Cc -1.18, Rz -0.80); 1.65e+05 Hz, ζ 0.73 (Cext -0.40, Rc -0.39); 1.53e+04 Hz (Cint -0.65, Cp -0.41) |
+| tt, 50 uA, 0.9 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.91, M6.cgb -0.63); 4.59e+06 Hz (M1.gm +0.65, M1.cgb -0.49); 7.77e+05 Hz (Rz +1.11, M6.gm +1.02); 4.3e+05 Hz (Cc -1.01, Rz -0.75); 1.94e+05 Hz, ζ 0.78 (Rc -0.41, Cc -0.37); 1.51e+04 Hz (Cint -0.65, Cp -0.40) |
+| tt, 100 uA, 0.9 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.88, M6.cgb -0.61); 4.61e+06 Hz (M1.gm +0.61, M1.cgb -0.46); 7.37e+05 Hz (Rz +1.72, Cc +1.35); 6.02e+05 Hz (Rz -1.13, Cc -1.09); 2.26e+05 Hz, ζ 0.86 (Cc -0.59, Rc -0.48); 1.49e+04 Hz (Cint -0.64, Cp -0.39) |
+| tt, 300 uA, 0.9 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.94e+06 Hz (M8.gm +0.84, M6.cgb -0.58); 4.68e+06 Hz (M1.gm +0.55, M2.gm +0.46); 1.04e+06 Hz, ζ 0.97 (M7.gm +0.48, M6.gm +0.48); 2.34e+05 Hz, ζ 0.94 (Cc -0.73, Rc -0.51); 1.47e+04 Hz (Cint -0.64, Cp -0.38) |
+| tt, 1000 uA, 0.9 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 2.67e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.52e+06 Hz (M8.gm +0.76, M6.cgb -0.51); 4.96e+06 Hz (M1.gm +0.52, M2.gm +0.48); 2.01e+06 Hz (Cext -2.88, M6.gm -2.84); 1.76e+06 Hz (M6.gm +3.65, Rz +3.56); 2.27e+05 Hz, ζ 0.96 (Cc -0.65, Rc -0.50); 1.47e+04 Hz (Cint -0.64, Cp -0.37) |
+| tt, 5000 uA, 0.9 nF | 6.9e+07 Hz (Rz -0.48, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.95, M1.cgd -0.31); 9e+06 Hz (Cext -0.60, Mpass.gm +0.51); 6.47e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.5e+06 Hz, ζ 0.80 (M7.gm +0.31, M6.gm +0.26); 2.29e+05 Hz, ζ 0.97 (Cc -0.55, Rc -0.48); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
+| tt, 0 uA, 1 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.13, M6.cgb -0.79); 4.57e+06 Hz (M1.gm +0.94, M1.cgb -0.69); 7.9e+05 Hz (Rz +1.06, M6.gm +1.04); 3.49e+05 Hz (Cc -1.40, Rz -0.85); 6.32e+04 Hz, ζ 0.94 (Cext -0.91, Mpass.gm +0.77); 2.24e+04 Hz (Cp -1.26, Cext +0.94) |
+| tt, 10 uA, 1 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +1.01, M6.cgb -0.70); 4.57e+06 Hz (M1.gm +0.79, M1.cgb -0.59); 7.85e+05 Hz (Rz +1.07, M6.gm +1.04); 3.6e+05 Hz (Cc -1.34, Rz -0.84); 1.1e+05 Hz, ζ 0.74 (Cext -0.49, Mpass.gm +0.44); 1.65e+04 Hz (Cint -0.68, Cp -0.49) |
+| tt, 30 uA, 1 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.67e+06 Hz (M8.gm +0.94, M6.cgb -0.65); 4.58e+06 Hz (M1.gm +0.69, M1.cgb -0.52); 7.8e+05 Hz (Rz +1.08, M6.gm +1.03); 3.86e+05 Hz (Cc -1.21, Rz -0.81); 1.58e+05 Hz, ζ 0.73 (Cext -0.41, Rc -0.39); 1.54e+04 Hz (Cint -0.66, Cp -0.42) |
+| tt, 50 uA, 1 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.91, M6.cgb -0.63); 4.59e+06 Hz (M1.gm +0.65, M1.cgb -0.49); 7.76e+05 Hz (Rz +1.11, M6.gm +1.03); 4.19e+05 Hz (Cc -1.07, Rz -0.78); 1.87e+05 Hz, ζ 0.76 (Rc -0.40, Cext -0.35); 1.51e+04 Hz (Cint -0.65, Cp -0.40) |
+| tt, 100 uA, 1 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.88, M6.cgb -0.61); 4.61e+06 Hz (M1.gm +0.61, M1.cgb -0.46); 7.49e+05 Hz (Rz +1.43, M7.gm +1.14); 5.57e+05 Hz (Cc -0.93, Rz -0.90); 2.22e+05 Hz, ζ 0.85 (Cc -0.55, Rc -0.47); 1.49e+04 Hz (Cint -0.65, Cp -0.39) |
+| tt, 300 uA, 1 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.94e+06 Hz (M8.gm +0.84, M6.cgb -0.58); 4.69e+06 Hz (M1.gm +0.56, M2.gm +0.46); 9.91e+05 Hz, ζ 0.97 (M7.gm +0.48, M6.gm +0.47); 2.34e+05 Hz, ζ 0.93 (Cc -0.72, Rc -0.52); 1.47e+04 Hz (Cint -0.64, Cp -0.38) |
+| tt, 1000 uA, 1 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 2.67e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.49e+06 Hz (M8.gm +0.78, M6.cgb -0.52); 4.96e+06 Hz (M1.gm +0.53, M2.gm +0.48); 1.8e+06 Hz, ζ 0.99 (Cext -0.43, M7.gm +0.41); 2.27e+05 Hz, ζ 0.95 (Cc -0.64, Rc -0.50); 1.47e+04 Hz (Cint -0.64, Cp -0.37) |
+| tt, 5000 uA, 1 nF | 6.9e+07 Hz (Rz -0.48, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.95, M1.cgd -0.31); 8.46e+06 Hz (Cext -0.56, Mpass.gm +0.47); 6.47e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.42e+06 Hz, ζ 0.79 (M7.gm +0.31, M6.gm +0.27); 2.29e+05 Hz, ζ 0.97 (Cc -0.55, Rc -0.49); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
+| ss_cold, 0 uA, 0 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.78e+06 Hz (M8.gm +1.42, Rz -1.33); 1.76e+06 Hz (Rz +1.61, M8.gm -1.19); 4.35e+05 Hz (Cout -0.85, Mpass.gm +0.63); 1.57e+05 Hz, ζ 0.95 (Cc -0.54, Rc -0.47); 9.29e+03 Hz (Cint -0.64, Cp -0.38) |
+| ss_cold, 10 uA, 0 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.83e+06 Hz (M8.gm +1.35, Rz -1.26); 1.68e+06 Hz (Rz +1.56, C2 -1.13); 1.05e+06 Hz (Cout -1.04, Mpass.gm +0.80); 1.61e+05 Hz, ζ 0.99 (Cc -0.60, Rc -0.49); 9.24e+03 Hz (Cint -0.64, Cp -0.37) |
+| ss_cold, 30 uA, 0 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.98e+06 Hz (M8.gm +1.14, Rz -1.04); 1.89e+06 Hz, ζ 0.98 (Rz +0.67, M6.gm +0.51); 1.77e+05 Hz (Cc -2.61, Cint +2.28); 1.46e+05 Hz (Cint -2.19, Rc -2.13); 9.22e+03 Hz (Cint -0.64, Cp -0.37) |
+| ss_cold, 50 uA, 0 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.26e+06 Hz (M8.gm +0.77, Rz -0.68); 2.24e+06 Hz, ζ 1.00 (Rz +0.48, M6.gm +0.42); 1.81e+05 Hz (Cc -2.21, Cint +1.79); 1.42e+05 Hz (Rc -1.78, Cint -1.70); 9.21e+03 Hz (Cint -0.64, Cp -0.37) |
+| ss_cold, 100 uA, 0 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M1.gm +0.52, M2.gm +0.51); 5.86e+06 Hz (Cout -0.79, Mpass.gm +0.63); 3.18e+06 Hz (Rz -2.34, M8.gm +2.21); 2.07e+06 Hz (Rz +2.69, M8.gm -2.12); 1.84e+05 Hz (Cc -2.01, Cint +1.55); 1.4e+05 Hz (Rc -1.62, Cint -1.46); 9.21e+03 Hz (Cint -0.64, Cp -0.37) |
+| ss_cold, 300 uA, 0 nF | 9.01e+07 Hz (Rs -1.08, Mpass.cgs -0.55); 4.72e+07 Hz (Rz -0.49, M2.cgd -0.42); 2.84e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 1.33e+07 Hz (Cout -1.00, Mpass.gm +0.79); 6.03e+06 Hz (M2.gm +0.53, M1.gm +0.47); 3.1e+06 Hz (Rz -5.44, M8.gm +4.83); 2.53e+06 Hz (Rz +5.68, M8.gm -4.63); 1.84e+05 Hz (Cc -1.91, Cint +1.42); 1.38e+05 Hz (Rc -1.56, Cint -1.35); 9.2e+03 Hz (Cint -0.64, Cp -0.37) |
+| ss_cold, 1000 uA, 0 nF | 6.03e+07 Hz (Rs -2.23, Mpass.cgs -1.13); 5.03e+07 Hz (Rz -0.50, M2.cgd -0.43); 3.96e+07 Hz (Cout -2.00, Mpass.gm +1.77); 2.95e+07 Hz (M3.gm +0.86, M1.cgd -0.27); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 3.36e+06 Hz, ζ 0.91 (C2 -0.33, M7.gm +0.33); 1.83e+05 Hz (Cc -1.80, Cint +1.29); 1.37e+05 Hz (Rc -1.53, Cint -1.26); 9.2e+03 Hz (Cint -0.64, Cp -0.37) |
+| ss_cold, 5000 uA, 0 nF | 6.52e+07 Hz (M2.cgd -0.37, M9.gm +0.33); 7.35e+07 Hz, ζ 0.74 (Rs -0.50, Cout -0.48); 3.68e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 8.18e+06 Hz (M2.gm +0.53, M1.gm +0.47); 5.76e+06 Hz, ζ 0.63 (C2 -0.34, M7.gm +0.30); 2.02e+05 Hz (Cc -1.33, Rz -0.74); 1.29e+05 Hz (Rc -1.21, Cint -0.77); 9.19e+03 Hz (Cint -0.63, Cp -0.37) |
+| ss_cold, 0 uA, 0.9 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.77e+06 Hz (M8.gm +1.42, Rz -1.34); 1.76e+06 Hz (Rz +1.63, M8.gm -1.21); 2.41e+05 Hz (Cc -1.00, Rz -0.67); 6.63e+04 Hz, ζ 0.79 (Cext -0.51, Mpass.gm +0.47); 1.06e+04 Hz (Cint -0.68, Cp -0.52) |
+| ss_cold, 10 uA, 0.9 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.81e+06 Hz (M8.gm +1.39, Rz -1.30); 1.73e+06 Hz (Rz +1.59, M8.gm -1.17); 2.54e+05 Hz (Cc -0.89, Rz -0.62); 1.06e+05 Hz, ζ 0.76 (Cext -0.42, Rc -0.41); 9.69e+03 Hz (Cint -0.65, Cp -0.42) |
+| ss_cold, 30 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.85e+06 Hz (M8.gm +1.34, Rz -1.26); 1.7e+06 Hz (Rz +1.55, M8.gm -1.13); 3.01e+05 Hz (Cc -0.55, Rz -0.46); 1.44e+05 Hz, ζ 0.86 (Rc -0.44, Cc -0.33); 9.42e+03 Hz (Cint -0.64, Cp -0.39) |
+| ss_cold, 50 uA, 0.9 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.88e+06 Hz (M8.gm +1.32, Rz -1.23); 1.67e+06 Hz (Rz +1.53, M8.gm -1.11); 3.85e+05 Hz (Cext -0.71, Mpass.gm +0.60); 1.57e+05 Hz, ζ 0.92 (Cc -0.48, Rc -0.48); 9.35e+03 Hz (Cint -0.64, Cp -0.38) |
+| ss_cold, 100 uA, 0.9 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.94e+06 Hz (M8.gm +1.28, Rz -1.20); 1.6e+06 Hz (Rz +1.57, M6.gm +1.12); 6.73e+05 Hz (Cext -0.97, Mpass.gm +0.83); 1.61e+05 Hz, ζ 0.97 (Cc -0.57, Rc -0.50); 9.28e+03 Hz (Cint -0.64, Cp -0.38) |
+| ss_cold, 300 uA, 0.9 nF | 9.43e+07 Hz (Rs -1.01, Mpass.cgs -0.52); 4.72e+07 Hz (Rz -0.48, M2.cgd -0.42); 2.83e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 6.03e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.1e+06 Hz (M8.gm +1.16, Rz -1.11); 1.65e+06 Hz, ζ 0.93 (Rz +0.67, M6.gm +0.50); 1.6e+05 Hz, ζ 1.00 (Cc -0.58, Rc -0.49); 9.23e+03 Hz (Cint -0.64, Cp -0.37) |
+| ss_cold, 1000 uA, 0.9 nF | 8.21e+07 Hz (Rs -1.02, Mpass.cgs -0.57); 5.03e+07 Hz (Rz -0.45, M2.cgd -0.41); 2.98e+07 Hz (M3.gm +0.91, M1.cgd -0.29); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.82e+06 Hz (M8.gm +0.60, Rz -0.60); 2.75e+06 Hz, ζ 0.84 (Rz +0.37, M7.gm +0.37); 1.76e+05 Hz (Cc -2.20, Cint +1.78); 1.42e+05 Hz (Rc -1.91, Cint -1.76); 9.21e+03 Hz (Cint -0.64, Cp -0.37) |
+| ss_cold, 5000 uA, 0.9 nF | 6.95e+07 Hz (Rs -1.07, Mpass.cgs -0.60); 6.52e+07 Hz (M2.cgd -0.39, M9.gm +0.35); 3.69e+07 Hz (M3.gm +0.93, M1.cgd -0.29); 9.71e+06 Hz (Cext -0.77, Mpass.gm +0.66); 8.18e+06 Hz (M2.gm +0.54, M1.gm +0.46); 5.42e+06 Hz, ζ 0.58 (C2 -0.31, M7.gm +0.28); 2.01e+05 Hz (Cc -1.35, Rz -0.75); 1.3e+05 Hz (Rc -1.24, Cint -0.80); 9.19e+03 Hz (Cint -0.63, Cp -0.37) |
+| ss_cold, 0 uA, 1 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.77e+06 Hz (M8.gm +1.42, Rz -1.34); 1.76e+06 Hz (Rz +1.63, M8.gm -1.21); 2.4e+05 Hz (Cc -1.00, Rz -0.67); 6.27e+04 Hz, ζ 0.80 (Cext -0.53, Mpass.gm +0.48); 1.08e+04 Hz (Cint -0.69, Cp -0.55) |
+| ss_cold, 10 uA, 1 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.81e+06 Hz (M8.gm +1.39, Rz -1.30); 1.73e+06 Hz (Rz +1.59, M8.gm -1.17); 2.52e+05 Hz (Cc -0.91, Rz -0.63); 1.01e+05 Hz, ζ 0.76 (Cext -0.44, Rc -0.41); 9.74e+03 Hz (Cint -0.65, Cp -0.42) |
+| ss_cold, 30 uA, 1 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.85e+06 Hz (M8.gm +1.35, Rz -1.26); 1.7e+06 Hz (Rz +1.55, M8.gm -1.13); 2.9e+05 Hz (Cc -0.62, Rz -0.50); 1.4e+05 Hz, ζ 0.84 (Rc -0.43, Cext -0.31); 9.44e+03 Hz (Cint -0.64, Cp -0.39) |
+| ss_cold, 50 uA, 1 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.88e+06 Hz (M8.gm +1.32, Rz -1.23); 1.67e+06 Hz (Rz +1.53, M8.gm -1.11); 3.59e+05 Hz (Cext -0.64, Mpass.gm +0.54); 1.55e+05 Hz, ζ 0.91 (Rc -0.47, Cc -0.45); 9.36e+03 Hz (Cint -0.64, Cp -0.39) |
+| ss_cold, 100 uA, 1 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.93e+06 Hz (M8.gm +1.28, Rz -1.20); 1.61e+06 Hz (Rz +1.55, M6.gm +1.11); 6.09e+05 Hz (Cext -0.95, Mpass.gm +0.80); 1.61e+05 Hz, ζ 0.97 (Cc -0.57, Rc -0.50); 9.29e+03 Hz (Cint -0.64, Cp -0.38) |
+| ss_cold, 300 uA, 1 nF | 9.43e+07 Hz (Rs -1.00, Mpass.cgs -0.52); 4.72e+07 Hz (Rz -0.48, M2.cgd -0.42); 2.83e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 6.03e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.08e+06 Hz (M8.gm +1.19, Rz -1.14); 1.58e+06 Hz, ζ 0.94 (Rz +0.68, M6.gm +0.51); 1.6e+05 Hz, ζ 1.00 (Cc -0.58, Rc -0.49); 9.24e+03 Hz (Cint -0.64, Cp -0.37) |
+| ss_cold, 1000 uA, 1 nF | 8.22e+07 Hz (Rs -1.01, Mpass.cgs -0.57); 5.03e+07 Hz (Rz -0.45, M2.cgd -0.41); 2.98e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.66e+06 Hz (Rz -0.71, M8.gm +0.69); 2.66e+06 Hz, ζ 0.84 (Rz +0.43, M7.gm +0.38); 1.76e+05 Hz (Cc -2.28, Cint +1.88); 1.43e+05 Hz (Rc -1.98, Cint -1.85); 9.21e+03 Hz (Cint -0.64, Cp -0.37) |
+| ss_cold, 5000 uA, 1 nF | 7e+07 Hz (Rs -1.06, Mpass.cgs -0.60); 6.52e+07 Hz (M2.cgd -0.39, M9.gm +0.35); 3.69e+07 Hz (M3.gm +0.93, M1.cgd -0.29); 8.96e+06 Hz (Cext -0.76, Mpass.gm +0.64); 8.18e+06 Hz (M2.gm +0.54, M1.gm +0.46); 5.36e+06 Hz, ζ 0.58 (C2 -0.31, M7.gm +0.29); 2.01e+05 Hz (Cc -1.35, Rz -0.75); 1.31e+05 Hz (Rc -1.24, Cint -0.80); 9.19e+03 Hz (Cint -0.63, Cp -0.37) |
+| ff_hot, 0 uA, 0 nF | 7.4e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.47e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 6.52e+05 Hz (Cout -0.83, Mpass.gm +0.59); 4.51e+05 Hz (Cint -0.96, Cc -0.49); 2.65e+05 Hz, ζ 0.66 (Cc -0.47, Cint +0.34); 2.73e+04 Hz (Cint -0.68, Cp -0.39) |
+| ff_hot, 10 uA, 0 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.06e+06 Hz (Cout -0.78, Mpass.gm +0.59); 4.02e+05 Hz (Cint -0.87, M7.gm +0.38); 3.14e+05 Hz, ζ 0.67 (Cc -0.49, C2 -0.43); 2.69e+04 Hz (Cint -0.67, Cp -0.38) |
+| ff_hot, 30 uA, 0 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.85e+06 Hz (Cout -0.88, Mpass.gm +0.67); 3.86e+05 Hz (Cint -0.85, Rc -0.41); 3.41e+05 Hz, ζ 0.70 (Cc -0.51, C2 -0.49); 2.67e+04 Hz (Cint -0.66, Cp -0.37) |
+| ff_hot, 50 uA, 0 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.55e+06 Hz (M8.gm +0.72, M6.cgb -0.59); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.6e+06 Hz (Cout -0.90, Mpass.gm +0.69); 3.82e+05 Hz (Cint -0.85, Rc -0.45); 3.5e+05 Hz, ζ 0.72 (Cc -0.52, C2 -0.50); 2.66e+04 Hz (Cint -0.66, Cp -0.37) |
+| ff_hot, 100 uA, 0 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.79e+06 Hz (M8.gm +0.44, M6.cgb -0.38); 4.21e+06 Hz (Cout -0.61, Mpass.gm +0.46); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 3.82e+05 Hz (Cint -0.88, Rc -0.47); 3.6e+05 Hz, ζ 0.74 (Cc -0.54, C2 -0.52); 2.66e+04 Hz (Cint -0.66, Cp -0.37) |
+| ff_hot, 300 uA, 0 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 1.05e+07 Hz (Cout -0.94, Mpass.gm +0.72); 4.76e+06 Hz (M8.gm +0.74, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 3.98e+05 Hz (Cint -1.09, M7.gm +0.48); 3.73e+05 Hz, ζ 0.78 (Cc -0.63, C2 -0.55); 2.65e+04 Hz (Cint -0.66, Cp -0.37) |
+| ff_hot, 1000 uA, 0 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.56e+07 Hz (Cout -0.99, Mpass.gm +0.76); 2.2e+07 Hz (M3.gm +0.99, M1.cgd -0.35); 5.43e+06 Hz (M8.gm +0.76, M6.cgb -0.59); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.4e+05 Hz (Cint -1.86, M7.gm +1.21); 3.71e+05 Hz, ζ 0.88 (Cc -1.03, Cint +0.78); 2.65e+04 Hz (Cint -0.66, Cp -0.37) |
+| ff_hot, 5000 uA, 0 nF | 9.29e+07 Hz (Cout -1.64, Mpass.gm +1.45); 8.26e+07 Hz (Rz -0.56, M2.cgd -0.36); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 7.35e+06 Hz (M8.gm +0.92, M6.cgb -0.58); 4.66e+06 Hz (M1.gm +0.50, M2.gm +0.50); 1.95e+06 Hz (M6.gm +0.88, M7.gm +0.83); 3.43e+05 Hz, ζ 0.93 (Cc -0.62, Rc -0.49); 2.66e+04 Hz (Cint -0.65, Cp -0.37) |
 | ff_hot, 0 uA, 0.9 nF | 7.4e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.47e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.5e+05 Hz, ζ 0.92 (C2 -0.39, M7.gm +0.35); 1.49e+05 Hz (Cp -1.48, Rc -0.95); 4.21e+04 Hz, ζ 0.73 (Mpass.gm +0.66, Cext -0.60) |
-| ff_hot, 10 uA, 0.9 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.56e+05 Hz, ζ 0.92 (C2 -0.37, Cint -0.35); 1.18e+05 Hz, ζ 0.82 (Cext -0.71, Mpass.gm +0.59); 3.72e+04 Hz (R1 -1.58, Cp -0.91) |
-| ff_hot, 30 uA, 0.9 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.71e+05 Hz, ζ 0.94 (Cint -0.38, M7.gm +0.33); 1.78e+05 Hz, ζ 0.67 (Cext -0.46, Mpass.gm +0.39); 3.01e+04 Hz (R1 -1.15, Cint -0.71) |
-| ff_hot, 50 uA, 0.9 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.53e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.87e+05 Hz, ζ 0.95 (Cint -0.39, M7.gm +0.31); 2.14e+05 Hz, ζ 0.64 (Cext -0.40, Cc -0.39); 2.87e+04 Hz (R1 -1.08, Cint -0.69) |
-| ff_hot, 100 uA, 0.9 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.6e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.29e+05 Hz, ζ 0.98 (Cint -0.41, M7.gm +0.28); 2.67e+05 Hz, ζ 0.64 (Cc -0.42, C2 -0.30); 2.77e+04 Hz (R1 -1.04, Cint -0.67) |
-| ff_hot, 300 uA, 0.9 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.83e+06 Hz (M8.gm +0.73, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.04e+06 Hz (Cext -0.83, Mpass.gm +0.66); 4.55e+05 Hz (Cint -1.13, M7.gm +0.55); 3.37e+05 Hz, ζ 0.72 (Cc -0.53, C2 -0.45); 2.7e+04 Hz (R1 -1.01, Cint -0.66) |
-| ff_hot, 1000 uA, 0.9 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.19e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 5.58e+06 Hz (M8.gm +0.71, M6.cgb -0.56); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.27e+06 Hz (Cext -0.92, Mpass.gm +0.69); 5.75e+05 Hz (Cint -1.70, M7.gm +1.12); 3.63e+05 Hz, ζ 0.85 (Cc -0.88, Cint +0.65); 2.67e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 5000 uA, 0.9 nF | 8.44e+07 Hz (Rz -0.69, M2.cgd -0.46); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 8.65e+06 Hz (M8.gm +0.49, M6.cgb -0.36); 4.86e+06 Hz (Cext -0.90, M8.gm +0.67); 4.67e+06 Hz (M1.gm +0.58, M2.gm +0.45); 2.17e+06 Hz (M6.gm +1.11, M7.gm +1.03); 3.43e+05 Hz, ζ 0.93 (Cc -0.61, Rc -0.50); 2.67e+04 Hz (R1 -0.99, Cint -0.65) |
+| ff_hot, 10 uA, 0.9 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.56e+05 Hz, ζ 0.92 (C2 -0.37, Cint -0.35); 1.18e+05 Hz, ζ 0.82 (Cext -0.71, Mpass.gm +0.59); 3.72e+04 Hz (Cp -0.91, Cint -0.84) |
+| ff_hot, 30 uA, 0.9 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.71e+05 Hz, ζ 0.94 (Cint -0.38, M7.gm +0.33); 1.78e+05 Hz, ζ 0.67 (Cext -0.46, Mpass.gm +0.39); 3.01e+04 Hz (Cint -0.71, Cp -0.50) |
+| ff_hot, 50 uA, 0.9 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.53e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.87e+05 Hz, ζ 0.95 (Cint -0.39, M7.gm +0.31); 2.14e+05 Hz, ζ 0.64 (Cext -0.40, Cc -0.39); 2.87e+04 Hz (Cint -0.69, Cp -0.44) |
+| ff_hot, 100 uA, 0.9 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.6e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.29e+05 Hz, ζ 0.98 (Cint -0.41, M7.gm +0.28); 2.67e+05 Hz, ζ 0.64 (Cc -0.42, C2 -0.30); 2.77e+04 Hz (Cint -0.67, Cp -0.41) |
+| ff_hot, 300 uA, 0.9 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.83e+06 Hz (M8.gm +0.73, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.04e+06 Hz (Cext -0.83, Mpass.gm +0.66); 4.55e+05 Hz (Cint -1.13, M7.gm +0.55); 3.37e+05 Hz, ζ 0.72 (Cc -0.53, C2 -0.45); 2.7e+04 Hz (Cint -0.66, Cp -0.38) |
+| ff_hot, 1000 uA, 0.9 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.19e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 5.58e+06 Hz (M8.gm +0.71, M6.cgb -0.56); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.27e+06 Hz (Cext -0.92, Mpass.gm +0.69); 5.75e+05 Hz (Cint -1.70, M7.gm +1.12); 3.63e+05 Hz, ζ 0.85 (Cc -0.88, Cint +0.65); 2.67e+04 Hz (Cint -0.66, Cp -0.37) |
+| ff_hot, 5000 uA, 0.9 nF | 8.44e+07 Hz (Rz -0.69, M2.cgd -0.46); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 8.65e+06 Hz (M8.gm +0.49, M6.cgb -0.36); 4.86e+06 Hz (Cext -0.90, M8.gm +0.67); 4.67e+06 Hz (M1.gm +0.58, M2.gm +0.45); 2.17e+06 Hz (M6.gm +1.11, M7.gm +1.03); 3.43e+05 Hz, ζ 0.93 (Cc -0.61, Rc -0.50); 2.67e+04 Hz (Cint -0.65, Cp -0.37) |
 | ff_hot, 0 uA, 1 nF | 7.4e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.47e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.49e+05 Hz, ζ 0.92 (C2 -0.40, M7.gm +0.35); 1.54e+05 Hz (Cp -1.38, Rc -0.92); 3.96e+04 Hz, ζ 0.69 (Mpass.gm +0.62, Cext -0.57) |
-| ff_hot, 10 uA, 1 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.55e+05 Hz, ζ 0.92 (C2 -0.37, M7.gm +0.35); 1.09e+05 Hz, ζ 0.86 (Cext -0.85, Mpass.gm +0.69); 4e+04 Hz (R1 -1.83, Cp -1.17) |
-| ff_hot, 30 uA, 1 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.68e+05 Hz, ζ 0.93 (Cint -0.37, M7.gm +0.34); 1.69e+05 Hz, ζ 0.68 (Cext -0.48, Mpass.gm +0.41); 3.06e+04 Hz (R1 -1.17, Cint -0.72) |
-| ff_hot, 50 uA, 1 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.53e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.82e+05 Hz, ζ 0.95 (Cint -0.39, M7.gm +0.32); 2.05e+05 Hz, ζ 0.64 (Cext -0.42, Cc -0.39); 2.9e+04 Hz (R1 -1.10, Cint -0.69) |
-| ff_hot, 100 uA, 1 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.6e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.2e+05 Hz, ζ 0.97 (Cint -0.41, M7.gm +0.28); 2.58e+05 Hz, ζ 0.63 (Cc -0.42, Cext -0.32); 2.78e+04 Hz (R1 -1.05, Cint -0.67) |
-| ff_hot, 300 uA, 1 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.83e+06 Hz (M8.gm +0.73, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 9.52e+05 Hz (Cext -0.83, Mpass.gm +0.66); 4.64e+05 Hz (Cint -1.15, M7.gm +0.56); 3.32e+05 Hz, ζ 0.71 (Cc -0.52, C2 -0.44); 2.7e+04 Hz (R1 -1.01, Cint -0.66) |
-| ff_hot, 1000 uA, 1 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.19e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 5.57e+06 Hz (M8.gm +0.72, M6.cgb -0.57); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.06e+06 Hz (Cext -0.93, Mpass.gm +0.69); 5.79e+05 Hz (Cint -1.69, M7.gm +1.11); 3.62e+05 Hz, ζ 0.85 (Cc -0.86, Cint +0.64); 2.67e+04 Hz (R1 -1.00, Cint -0.66) |
-| ff_hot, 5000 uA, 1 nF | 8.44e+07 Hz (Rz -0.69, M2.cgd -0.46); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 8.46e+06 Hz (M8.gm +0.56, M6.cgb -0.40); 4.66e+06 Hz (M2.gm +0.56, M1.gm +0.45); 4.41e+06 Hz (Cext -1.03, M8.gm +0.68); 2.22e+06 Hz (M6.gm +1.20, M7.gm +1.10); 3.43e+05 Hz, ζ 0.93 (Cc -0.61, Rc -0.50); 2.67e+04 Hz (R1 -0.99, Cint -0.65) |
+| ff_hot, 10 uA, 1 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.55e+05 Hz, ζ 0.92 (C2 -0.37, M7.gm +0.35); 1.09e+05 Hz, ζ 0.86 (Cext -0.85, Mpass.gm +0.69); 4e+04 Hz (Cp -1.17, Cint -0.89) |
+| ff_hot, 30 uA, 1 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.68e+05 Hz, ζ 0.93 (Cint -0.37, M7.gm +0.34); 1.69e+05 Hz, ζ 0.68 (Cext -0.48, Mpass.gm +0.41); 3.06e+04 Hz (Cint -0.72, Cp -0.52) |
+| ff_hot, 50 uA, 1 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.53e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.82e+05 Hz, ζ 0.95 (Cint -0.39, M7.gm +0.32); 2.05e+05 Hz, ζ 0.64 (Cext -0.42, Cc -0.39); 2.9e+04 Hz (Cint -0.69, Cp -0.45) |
+| ff_hot, 100 uA, 1 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.6e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.2e+05 Hz, ζ 0.97 (Cint -0.41, M7.gm +0.28); 2.58e+05 Hz, ζ 0.63 (Cc -0.42, Cext -0.32); 2.78e+04 Hz (Cint -0.67, Cp -0.41) |
+| ff_hot, 300 uA, 1 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.83e+06 Hz (M8.gm +0.73, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 9.52e+05 Hz (Cext -0.83, Mpass.gm +0.66); 4.64e+05 Hz (Cint -1.15, M7.gm +0.56); 3.32e+05 Hz, ζ 0.71 (Cc -0.52, C2 -0.44); 2.7e+04 Hz (Cint -0.66, Cp -0.38) |
+| ff_hot, 1000 uA, 1 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.19e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 5.57e+06 Hz (M8.gm +0.72, M6.cgb -0.57); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.06e+06 Hz (Cext -0.93, Mpass.gm +0.69); 5.79e+05 Hz (Cint -1.69, M7.gm +1.11); 3.62e+05 Hz, ζ 0.85 (Cc -0.86, Cint +0.64); 2.67e+04 Hz (Cint -0.66, Cp -0.37) |
+| ff_hot, 5000 uA, 1 nF | 8.44e+07 Hz (Rz -0.69, M2.cgd -0.46); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 8.46e+06 Hz (M8.gm +0.56, M6.cgb -0.40); 4.66e+06 Hz (M2.gm +0.56, M1.gm +0.45); 4.41e+06 Hz (Cext -1.03, M8.gm +0.68); 2.22e+06 Hz (M6.gm +1.20, M7.gm +1.10); 3.43e+05 Hz, ζ 0.93 (Cc -0.61, Rc -0.50); 2.67e+04 Hz (Cint -0.65, Cp -0.37) |
 
 ![poles over load at tt](ldo_design/locus_load_tt.png)
 ![poles over load at ss_cold](ldo_design/locus_load_ss_cold.png)
@@ -467,14 +469,14 @@ The sized transistor netlist of the regulator, `build/netlist/ldo.spice`, was ru
 
 | Quantity | Tool | Transistor schematic | Difference |
 |---|---|---|---|
-| Supply current at no load | 16.26 uA | 16.41 uA | +0.9 % |
+| Supply current at no load | 16.26 uA | 16.40 uA | +0.9 % |
 | Phase margin at SENSE, 1 mA, no external capacitance | 108.4° | 109.9° | −1.5° |
-| Unity-gain frequency at SENSE, same condition | 24.75 kHz | 28.43 kHz | ratio tool/schematic 0.871 |
+| Unity-gain frequency at SENSE, same condition | 24.75 kHz | 28.36 kHz | ratio tool/schematic 0.873 |
 
-The loop was broken by a 0 V probe in the SENSE wire. Its return ratio was formed from a voltage and a current injection by Middlebrook's double injection, and it crosses unity once. The phase margins agree to within 1.5°. The tool puts the crossover 13 % lower than the schematic does, and this difference has not been traced. It does not come from the output stage's bias. At 1 mA the schematic runs M6 and M7 at 2.70 uA against the tool's 2.39 uA, but the tool given those currents moves its crossover by less than 0.1 %. The netlist has several parts that the small-signal regulator leaves out. These are the bias network, the tracking path from the pass gate through the replica into the tail and floating pair, Mcap in series with the source of M6, and the dump transistor, which is driven from node A onto VOUT. The small-signal regulator also gives its transistors only Cgs, Cgd and Cgb, so it has no junction capacitances. The current limit is off in this condition, since Mlimiter carries 0.2 pA.
+The loop was broken by a 0 V probe in the SENSE wire. Its return ratio was formed from a voltage and a current injection by Middlebrook's double injection, and it crosses unity once. The phase margins agree to within 1.5°. The tool puts the crossover 13 % lower than the schematic does, and this difference has not been traced. The output stage's bias is not the cause. At 1 mA the schematic runs M6 and M7 at 2.70 uA against the tool's 2.39 uA, and a one-off run of the procedure with those currents, which is not kept, moved its crossover by less than 0.1 %. The netlist has several parts that the small-signal regulator leaves out. These are the bias network, the tracking path from the pass gate through the replica into the tail and floating pair, Mcap in series with the source of M6, and the dump transistor, which is driven from node A onto VOUT. The small-signal regulator also gives its transistors only Cgs, Cgd and Cgb, so it has no junction capacitances. The current limit is off in this condition, since Mlimiter carries 0.2 pA.
 
-At rest every transistor carries its designed current to within 20 %, and every device that the design leaves below 50 nA stays below 50 nA, with one exception. The dump transistor Mdump carries 0.363 uA against 0.502 uA designed. The procedure gives it the current density of M7, which shares its gate. However, the drain of Mdump sits at VOUT (1.20 V), while the drain of M7 sits at the pass gate (1.97 V). For a 0.45 um device in weak inversion, drain-induced barrier lowering over that 0.77 V difference is worth a factor of 0.65. With 1.97 V on its drain, the same device carries 0.557 uA. The test keeps this as a listed miss.
+At rest every transistor carries its designed current to within 20 %, and every device that the design leaves below 50 nA stays below 50 nA, with one exception. The dump transistor Mdump carries 0.362 uA against 0.502 uA designed. The procedure gives it the current density of M7, which shares its gate. However, the drain of Mdump sits at VOUT (1.20 V), while the drain of M7 sits at the pass gate (1.97 V). Drain-induced barrier lowering of the 0.45 um device in weak inversion over that 0.77 V difference, which the fit's single Early constant underestimates, accounts for the shortfall. The test keeps this as a listed miss.
 
 ## Run time
 
-`thumbrule size ip/ldo/design.toml` took 15.7 s of wall time on 2 cores, with the fit read from models/, on 2026-12-23.
+`thumbrule size ip/ldo/design.toml` took 18.5 s of wall time on 2 cores, with the fit read from models/, on 2026-12-23.

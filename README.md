@@ -160,4 +160,4 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (PDK=ihp-sg13g2). The flow uses ngspice,
 
 ## Run time
 
-`.ci/run` from a clean clone, on 2 cores (`taskset -c 0,1`) with an empty HOME and the Python packages already installed, took 158 s of wall time on 2026-12-23 (the size check, 321 tests and one listed miss in 93 s, then signoff on the pass stage). The device fit is not part of it; `make fit` took 137 s with 6 jobs on 8 cores. The run will grow with the regulator's benches.
+`.ci/run` from a clean clone, on 2 cores (`taskset -c 0,1`) with an empty HOME and the Python packages already installed, took 347 s of wall time on 2026-12-23. The size check and 435 tests with two listed misses took 124 s, and signoff then ran the pass stage's drc, lvs and pex, the spec rows held on the regulator's schematic (186 s, with 480 mismatch operating points) and the divider_missized fault. The device fit is not part of it; `make fit` took 137 s with 6 jobs on 8 cores. The run will grow with the regulator's loop and transient benches.

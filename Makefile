@@ -11,11 +11,12 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
 CELLS := ldo_pass ldo
 LAYOUTS := ldo_pass
-BENCHES := tb_pass_vg tb_ldo_dc tb_ldo_iq
+BENCHES := tb_pass_vg tb_ldo_dc tb_ldo_iq tb_ldo_tian
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
+NOTES := ip/ldo/schematic_check.md ip/ldo/loop_check.md
 
 all: $(NETLISTS) $(DECKS) $(GDS)
 
@@ -49,7 +50,7 @@ check: all size-check
 
 # the committed sizing must be exactly what the design procedure writes from design.toml and the fit
 size-check:
-	thumbrule size ip/ldo/design.toml --sizing build/size/sizing.toml --report build/size/ldo_design.md --notes ip/ldo/schematic_check.md
+	thumbrule size ip/ldo/design.toml --sizing build/size/sizing.toml --report build/size/ldo_design.md --notes $(NOTES)
 	@cmp -s build/size/sizing.toml ip/ldo/sizing.toml || (diff build/size/sizing.toml ip/ldo/sizing.toml; \
 	    echo "ip/ldo/sizing.toml is not what thumbrule size writes from ip/ldo/design.toml: run make size"; exit 1)
 
@@ -61,7 +62,11 @@ pending:
 
 # committed generated files: the corner models, the fit report, the sizing with its report, and the thesis plots
 size:
-	thumbrule size ip/ldo/design.toml --sizing ip/ldo/sizing.toml --report doc/ldo_design.md --notes ip/ldo/schematic_check.md
+	thumbrule size ip/ldo/design.toml --sizing ip/ldo/sizing.toml --report doc/ldo_design.md --notes $(NOTES)
+
+# the loop comparison of the design report, from the tian runs of the last signoff run
+loop-table:
+	python3 ip/ldo/loop_table.py build/signoff/ldo/spec/tian --out ip/ldo/loop_check.md
 
 fit:
 	thumbrule fit models/fit.toml --models models --report doc/device_fit.md
@@ -72,4 +77,4 @@ plots:
 clean:
 	rm -rf build
 
-.PHONY: all check size-check pending size fit plots clean
+.PHONY: all check size-check pending size loop-table fit plots clean

@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {Vfba joins FBA to FB. The second operating point sets it to 1 mV, so the
-closed loop must pull VOUT down by about 2 mV; a rise means the loop sign is wrong.} -460 -320 0 0 0.3 0.3 {}
+T {Vfba joins FBA to FB. The dc sweep takes it from 0 to 1 mV, so the closed loop
+must pull VOUT down by about 2 mV; a rise means the loop sign is wrong.} -460 -320 0 0 0.3 0.3 {}
 N 0 -100 0 -140 {lab=vdd}
 N -100 -40 -160 -40 {lab=vref}
 N -100 0 -160 0 {lab=ibias}
@@ -70,13 +70,13 @@ value="
 
 .control
 set num_threads=1
-op
-print vout
 
-* 1 mV on the amplifier input
-alter Vfba dc=1m
-op
-let loop_sign_mv = 1000 * (op2.vout - op1.vout)
-print loop_sign_mv
+* 0 and 1 mV on the amplifier input
+dc Vfba 0 1m 1m
+let loop_sign = 1000 * (v(vout) - v(vout)[0])
+meas dc loop_sign_mv find loop_sign at=1m
+
+* the measure's vector takes the node's name, so it comes last
+meas dc vout find v(vout) at=0
 .endc
 "}

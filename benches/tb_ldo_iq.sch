@@ -66,8 +66,10 @@ value="
 
 .control
 set num_threads=1
-op
-let iq_ua = -1e6 * i(Vsup)
-print iq_ua
+
+* a measure needs two points, so the sweep goes on to 1 mV on FBA, which is not read
+dc Vfba 0 1m 1m
+let iq = -1e6 * i(Vsup)
+meas dc iq_ua find iq at=0
 .endc
 "}

@@ -1,9 +1,15 @@
+import importlib.util
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TIAN_BENCH = ROOT / "build/benches/tb_ldo_tian.spice"
+TIAN_POST = ROOT / "benches/tian_post.py"
 
 # kit files that the schematic and layout steps must refuse, with the message of each
 BAD_KIT_FILES = [
@@ -31,3 +37,30 @@ def run_kit_deck(folder, text):
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
+
+
+def tian_deck(parameters, lines, cells=None):
+    """The netlisted Tian bench with its parameters set and lines (models, a temperature) after its title. Where
+    cells is given, it takes the place of the bench's ldo and ldo_pass."""
+    if not TIAN_BENCH.exists():
+        pytest.fail(f"{TIAN_BENCH.relative_to(ROOT)} is missing: run make build/benches/tb_ldo_tian.spice")
+    text = TIAN_BENCH.read_text()
+    values = " ".join(f"{name}={value:g}" for name, value in parameters.items())
+    text, count = re.subn(r"(?m)^\.param iload=0 cload=0$", f".param {values}", text)
+    if count != 1:
+        pytest.fail(f"{TIAN_BENCH.name} holds {count} lines '.param iload=0 cload=0', not one")
+    if cells is not None:
+        text, count = re.subn(r"(?ms)^\.subckt (?:ldo|ldo_pass) .*?^\.ends\n", "", text)
+        if count != 2:
+            pytest.fail(f"{TIAN_BENCH.name} holds {count} of the subcircuits ldo and ldo_pass, not both")
+        lines = [*lines, cells]
+    title, body = text.split("\n", 1)
+    return "\n".join([title, *lines, body])
+
+
+def tian_post():
+    """benches/tian_post.py as a module, for its readers of the bench's log."""
+    spec = importlib.util.spec_from_file_location("tian_post", TIAN_POST)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module

@@ -107,6 +107,7 @@ def test_width_command_prints_the_sizing_of_the_fit(capsys):
     (("--device", "nosuch"), "has no fitted nosuch"),
     (("--gm", "10m"), "weak-inversion limit"),
     (("--id", "lots"), "--id lots is not a number"),
+    (("--vsb", "1.3"), "VSB = 1.3 V lies outside the fitted source-bulk voltages"),
     (("--corner", "nosuch"), "nosuch"),
 ])
 def test_width_command_refuses(capsys, change, message):

@@ -25,9 +25,13 @@ def plain_entry(l_um=1.0, n=1.3, i0=1e-7, **values):
     return ekv.Length(**settings)
 
 
-def plain_model(n=1.3, i0=1e-7, theta=0.0, e_crit=1e30, lengths=(1.0,), drains=(0.6, 3.0)):
+JUNCTION = ekv.Junction(end=3e-10, shared=3.2e-10, phi=0.7, m=0.3, v_max=3.6)
+
+
+def plain_model(n=1.3, i0=1e-7, theta=0.0, e_crit=1e30, lengths=(1.0,), drains=(0.6, 3.0), psi=0.8):
     return ekv.Model("sg13_hv_nmos", 27.0, tuple(
-        ekv.Drain(vds, theta, e_crit, tuple(plain_entry(length, n, i0) for length in lengths)) for vds in drains))
+        ekv.Drain(vds, theta, e_crit, tuple(plain_entry(length, n, i0) for length in lengths)) for vds in drains),
+        tuple((length, psi) for length in lengths), 1.2, JUNCTION)
 
 
 def fitted(corner="tt", device="sg13_hv_nmos"):
@@ -74,6 +78,83 @@ def test_gmb_is_n_minus_one_times_gm():
     model = fitted()
     gm = ekv.gm(model, 50e-6, 10e-6, 1e-6, 2.0)
     assert ekv.gmb(model, 50e-6, 10e-6, 1e-6, 2.0) == pytest.approx((model.at(1e-6, 2.0).n - 1) * gm, rel=1e-12)
+
+
+def test_slope_factor_at_a_body_bias_by_hand():
+    model = plain_model()
+
+    # n - 1 = 0.3 sqrt(0.8/1.4) = 0.3 x 0.7559289 = 0.2267787
+    entry = model.at(1e-6, 1.5, 0.6)
+    assert entry.n == pytest.approx(1.2267787, rel=1e-7)
+    assert entry.i0 == pytest.approx(1e-7 * 1.2267787 / 1.3, rel=1e-7)
+    # (n - 1)/n = 0.1848571 against 0.2307692 at VSB = 0
+    assert entry.cgb_weak == pytest.approx(4e-10 * 0.1848571 / 0.2307692, rel=1e-6)
+    plain = model.at(1e-6, 1.5)
+    assert (entry.cgb_strong, entry.cgs_weak, entry.val) == (plain.cgb_strong, plain.cgs_weak, plain.val)
+
+    # deep in weak inversion gm/ID is 1/(n UT), and gmb/gm is n - 1
+    gm = ekv.gm(model, 1e-12, 10e-6, 1e-6, 1.5, 0.6)
+    assert gm / ekv.gm(model, 1e-12, 10e-6, 1e-6, 1.5) == pytest.approx(1.3 / 1.2267787, rel=1e-4)
+    assert ekv.gmb(model, 1e-12, 10e-6, 1e-6, 1.5, 0.6) / gm == pytest.approx(0.2267787, rel=1e-6)
+    assert model.at(1e-6, 1.5, 0.0) == model.at(1e-6, 1.5)
+
+
+def test_psi_interpolates_linearly_in_log_length():
+    model = replace(plain_model(lengths=(0.45, 5.0)), psi=((0.45, 0.6), (5.0, 1.0)))
+    assert model.psi_at(math.sqrt(0.45 * 5.0) * 1e-6) == pytest.approx(0.8, rel=1e-12)
+    assert model.psi_at(5e-6) == 1.0
+
+
+def test_junctions_by_hand():
+    model = plain_model()
+    w, vds, vsb = 40e-6, 1.5, 0.6
+
+    # at 2.1 V the depletion factor is (1 + 2.1/0.7)^-0.3 = 4^-0.3 = 0.659754, and at 0.6 V (13/7)^-0.3 = 0.830513
+    drain, source = 0.659754, 0.830513
+    one = ekv.junctions(model, w, vds, 1, vsb)
+    assert one["cdb"] == pytest.approx(w * 3e-10 * drain, rel=1e-5)
+    assert one["csb"] == pytest.approx(w * 3e-10 * source, rel=1e-5)
+
+    # four fingers of 10 um: two shared drains, and a source of one shared diffusion and both ends
+    four = ekv.junctions(model, w, vds, 4, vsb)
+    assert four["cdb"] == pytest.approx(10e-6 * 2 * 3.2e-10 * drain, rel=1e-5)
+    assert four["csb"] == pytest.approx(10e-6 * (3.2e-10 + 2 * 3e-10) * source, rel=1e-5)
+
+    # three fingers: one shared and one end on either side
+    three = ekv.junctions(model, 30e-6, vds, 3, 0.0)
+    assert three["csb"] == pytest.approx(10e-6 * (3.2e-10 + 3e-10), rel=1e-9)
+    assert ekv.diffusions(196) == {"cdb": (98, 0), "csb": (97, 2)}
+
+
+def body_points(ratio):
+    currents = np.logspace(np.log10(2e-8), np.log10(5e-5), 20)
+    gm = currents / 0.05
+    return {"l": np.full(20, 1e-6), "w": np.full(20, 10e-6), "id": currents, "gm": gm, "gmb": ratio * gm}
+
+
+def test_psi_from_the_ratio_of_gmb_over_gm_by_hand():
+    # gmb/gm falls from 0.3 to 0.18, so q = 0.6 and psi = 1.2 x 0.36/0.64 = 0.675 V
+    psi = fit.fit_psi(plain_model(), body_points(0.3), body_points(0.18), 1.5, 1.2, (0.01, 100.0))
+    assert psi == ((1.0, pytest.approx(0.675, rel=1e-9)),)
+    with pytest.raises(fit.FitError, match="gmb/gm at VSB = 1.2 V is 1 times that at 0 V"):
+        fit.fit_psi(plain_model(), body_points(0.3), body_points(0.3), 1.5, 1.2, (0.01, 100.0))
+
+
+def test_junction_fit_returns_the_form_it_was_given():
+    groups = []
+    for vds, vsb, fingers in ((0.6, 0.0, 1), (3.0, 0.0, 1), (2.4, 1.2, 1), (1.8, 0.0, 2)):
+        sweep = Sweep("ihp-sg13g2", "sg13_hv_nmos", "tt", 27.0, 10.0 * fingers, 1.0, vds, (0.6, 0.9), fingers, vsb)
+        counts = ekv.diffusions(fingers)
+        result = {field: np.full(2, JUNCTION.value(10e-6, counts[name], reverse))
+                  for name, field, reverse in (("cdb", "cjd", vds + vsb), ("csb", "cjs", vsb))}
+        groups.append(([result], [sweep]))
+    found = fit.fit_junction(groups, "case")
+    for name in ("end", "shared", "phi", "m"):
+        assert getattr(found, name) == pytest.approx(getattr(JUNCTION, name), rel=1e-5), name
+    assert found.v_max == 3.6
+    groups[1][0][0]["cjs"][1] = 0.0
+    with pytest.raises(fit.FitError, match="cjs is not positive at every point"):
+        fit.fit_junction(groups, "case")
 
 
 def test_triode_capacitances_by_hand():
@@ -241,6 +322,53 @@ def test_pass_device_cgd_against_the_kit(tmp_path):
     assert abs(ekv.capacitances(fitted(), current, w_um * 1e-6, 1e-6, vds)["cgd"] / kit["cgd"] - 1) > 0.4
 
 
+def kit_fields(tmp_path, lines, fields):
+    """Operating-point fields of the kit devices in lines, by instance and field name."""
+    prints = "".join(f"print @n.{instance}[{name}]\n" for instance, names in fields.items() for name in names)
+    output = run_kit_deck(tmp_path, "kit devices\n.lib cornerMOShv.lib mos_tt\n.temp 27\n" + lines
+                          + f".control\nset num_threads=1\nop\n{prints}.endc\n.end\n")
+    found = {(instance, name): float(value) for instance, name, value in
+             re.findall(r"^@n\.(\S+)\[(\w+)\] = (\S+)", output, re.M)}
+    assert set(found) == {(instance, name) for instance, names in fields.items() for name in names}, output
+    return found
+
+
+@pytest.mark.parametrize("vgs, gm_bar, gmb_bar", [(0.8, 0.06, 0.06), (1.0, 0.10, 0.20)])
+def test_gm_and_gmb_at_a_body_bias_against_ngspice(tmp_path, vgs, gm_bar, gmb_bar):
+    # the pass device's bias: source 1.2 V over the bulk, IC 0.04 and 3.5 at the two gate voltages
+    instance = "xm.nsg13_hv_nmos"
+    kit = kit_fields(tmp_path, f"Vd d 0 2.4\nVg g 0 {vgs}\nVs s 0 0\nVb b 0 -1.2\n"
+                               "XM d g s b sg13_hv_nmos w=10u l=1u ng=1\n", {instance: ("ids", "gm", "gmb")})
+    current = kit[instance, "ids"]
+    gm = ekv.gm(fitted(), current, 10e-6, 1e-6, 2.4, 1.2)
+    assert abs(gm / kit[instance, "gm"] - 1) < gm_bar
+    assert abs(ekv.gmb(fitted(), current, 10e-6, 1e-6, 2.4, 1.2) / kit[instance, "gmb"] - 1) < gmb_bar
+    # without the body effect gmb would be 39 % and more too high
+    assert ekv.gmb(fitted(), current, 10e-6, 1e-6, 2.4) / kit[instance, "gmb"] > 1.3
+
+
+def test_junctions_against_the_kit(tmp_path):
+    # the pass device (196 fingers, source at VOUT), the pair's M1 (32 fingers, source on its well) and a device of
+    # 2 fingers, whose drain is one shared diffusion and whose source holds both ends
+    devices = {
+        "xpass.nsg13_hv_nmos": ("sg13_hv_nmos", 1958.04, 1.0, 196, 3.3, 2.0, 1.2, 0.0, 0.10),
+        "xpair.nsg13_hv_pmos": ("sg13_hv_pmos", 318.08, 2.0, 32, 0.7, 0.6, 1.4, 1.4, 0.10),
+        "xtwo.nsg13_hv_nmos": ("sg13_hv_nmos", 20.0, 1.0, 2, 2.4, 1.0, 0.6, 0.0, 0.02),
+    }
+    lines = ""
+    for instance, (device, w_um, l_um, fingers, drain, gate, source, bulk, _) in devices.items():
+        name = instance.split(".")[0][1:]
+        lines += (f"V{name}d {name}d 0 {drain}\nV{name}g {name}g 0 {gate}\nV{name}s {name}s 0 {source}\n"
+                  f"V{name}b {name}b 0 {bulk}\n"
+                  f"X{name} {name}d {name}g {name}s {name}b {device} w={w_um}u l={l_um}u ng={fingers}\n")
+    kit = kit_fields(tmp_path, lines, {instance: ("cjd", "cjs") for instance in devices})
+    for instance, (device, w_um, _, fingers, drain, _, source, bulk, bar) in devices.items():
+        vds, vsb = abs(drain - source), abs(source - bulk)
+        tool = ekv.junctions(fitted("tt", device), w_um * 1e-6, vds, fingers, vsb)
+        assert abs(tool["cdb"] / kit[instance, "cjd"] - 1) < bar, instance
+        assert abs(tool["csb"] / kit[instance, "cjs"] - 1) < bar, instance
+
+
 def rhigh_by_operating_point(tmp_path, case, temp):
     output = run_kit_deck(tmp_path,
         f"rhigh 1 by 100 um\n.lib cornerRES.lib res_{case}\n.temp {temp}\n"
@@ -363,6 +491,29 @@ def test_drain_voltage_outside_the_fit_is_refused(vds):
         ekv.gm(fitted(), 1e-5, 1e-5, 1e-6, vds)
 
 
+@pytest.mark.parametrize("vsb", [0.0, 1.2])
+def test_source_bulk_voltage_at_the_fitted_ends_is_accepted(vsb):
+    assert fitted().at(1e-6, 1.8, vsb).n <= fitted().at(1e-6, 1.8).n
+    assert ekv.junctions(fitted(), 1e-5, 1.8, 1, vsb)["csb"] > 0
+
+
+@pytest.mark.parametrize("vsb", [1.201, -0.001])
+def test_source_bulk_voltage_outside_the_fit_is_refused(vsb):
+    message = "outside the fitted source-bulk voltages of sg13_hv_nmos \\(0 to 1.2 V\\)"
+    with pytest.raises(ekv.SizingError, match=message):
+        fitted().at(1e-6, 1.8, vsb)
+    with pytest.raises(ekv.SizingError, match=message):
+        ekv.gm(fitted(), 1e-5, 1e-5, 1e-6, 1.8, vsb)
+    with pytest.raises(ekv.SizingError, match=message):
+        ekv.junctions(fitted(), 1e-5, 1.8, 1, vsb)
+
+
+def test_junction_voltage_past_the_fit_is_refused():
+    ekv.junctions(fitted(), 1e-5, 2.4, 1, 1.2)
+    with pytest.raises(ekv.SizingError, match="VDB = 3.7 V lies outside the fitted junction reverse voltages"):
+        ekv.junctions(fitted(), 1e-5, 2.5, 1, 1.2)
+
+
 def test_length_outside_the_fit_is_refused():
     model = plain_model(lengths=(0.45, 5.0))
     with pytest.raises(ekv.SizingError, match="outside the fitted lengths"):
@@ -450,6 +601,12 @@ def test_unknown_kit_fails(tmp_path):
     ("check_lengths_um = [0.45, 5.0]", "check_lengths_um = [0.45, 3.0]", "some of the fitted lengths"),
     ("check_lengths_um = [0.45, 5.0]", "", r"\[fingers\] needs exactly count"),
     ("[fingers]", "[finger]", "has no fingers"),
+    ("drain_v = 2.4", "drain_v = 2.1", "must be one of the swept drain voltages"),
+    ("check_vsb_v = 0.6", "check_vsb_v = 1.2", "check_vsb_v = 1.2 V must lie below vsb_v"),
+    ("vsb_v = 1.2", "vsb_v = -1.2", "vsb_v = -1.2 must be a positive voltage"),
+    ("check_drains_v = [1.2, 3.0]", "check_drains_v = [1.2, 3.3]", "check_drains_v must list drain voltages"),
+    ("check_drains_v = [1.2, 3.0]\n", "", r"\[body\] needs exactly"),
+    ("[body]", "[bodies]", "has no body"),
 ])
 def test_garbled_config_fails(tmp_path, old, new, message):
     with pytest.raises(fit.FitError, match=message):
@@ -516,6 +673,37 @@ def test_finger_sweep_that_does_not_match_the_single_finger_one_fails(old, new, 
         fit.edges_of(single_points(), [parse(text.replace(old, new), finger_sweep())], [finger_sweep()])
 
 
+def test_body_sweep_deck_biases_the_bulk_away_from_the_source():
+    biased = replace(case_sweep(), vsb=1.2)
+    assert biased.name == "sg13_hv_nmos_tt_27C_l0.45_vds1.5_vsb1.2"
+    assert "Vb b 0 dc -1.2 ac 0\n" in deck(biased)
+    assert "Vb b 0 dc 0 ac 0\n" in deck(case_sweep())
+    pmos = replace(biased, device="sg13_hv_pmos")
+    assert "Vb b 0 dc 1.2 ac 0\n" in deck(pmos) and "Vd d 0 dc -1.5 ac 0\n" in deck(pmos)
+    assert "let cjd = @n.xm.nsg13_hv_pmos[cjd]\n" in deck(pmos)
+    with pytest.raises(SweepError, match="source-bulk voltage must be at least 0 V"):
+        deck(replace(case_sweep(), vsb=-0.6))
+
+
+def test_junction_fields_parse():
+    data = parse((CASES / "sweep_good.out").read_text(), case_sweep())
+    assert data["cjd"][2] == 2.51721e-15 and data["cjs"][0] == 3.37151e-15
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("point 1 cjd 2.51721E-15 cjs 3.37151E-15\n", "", "point 1 lacks cjd, cjs"),
+    ("point 1 cjd 2.51721E-15 cjs 3.37151E-15", "point 1 cjd 2.51721E-15", "point 1 lacks cjs"),
+    ("point 1 cjd 2.51721E-15 cjs 3.37151E-15", "point 1 cjd 2.51721E-15 cjs", "line 8 is garbled"),
+    ("point 1 cjd 2.51721E-15 cjs 3.37151E-15", "point 1 cjd 2.51721E-15 cjs fF", "line 8 is garbled"),
+    ("point 1 cjd 2.51721E-15 cjs 3.37151E-15", "point 1 cjd 2.51721E-15 cjs nan", "not finite"),
+])
+def test_sweep_with_a_junction_field_missing_or_garbled_fails(old, new, message):
+    text = (CASES / "sweep_good.out").read_text()
+    assert old in text
+    with pytest.raises(SweepError, match=message):
+        parse(text.replace(old, new), case_sweep())
+
+
 def test_sweep_with_a_point_missing_fails():
     text = "\n".join(line for line in (CASES / "sweep_good.out").read_text().splitlines() if not line.startswith("point 2"))
     with pytest.raises(SweepError, match="expected 3 points"):
@@ -567,6 +755,8 @@ def test_corner_file_loads():
     assert corner.passives == {"rhigh": 1.454097, "rsil": 0.901295, "rppd": 1.089099, "cap_cmim": 1.099214}
     assert corner.models["sg13_hv_nmos"].vds_range == (0.6, 1.2)
     assert corner.models["sg13_hv_nmos"].at(0.45e-6, 1.2).cgd_edge == 1.2035999999999999e-10
+    assert corner.models["sg13_hv_nmos"].psi == ((0.45, 0.8971631205669314),)
+    assert corner.models["sg13_hv_nmos"].junction.v_max == 3.6
 
 
 def test_corner_file_from_before_the_finger_fit_fails():
@@ -583,6 +773,20 @@ def test_corner_file_from_before_the_finger_fit_fails():
 ])
 def test_corner_file_with_a_bad_edge_fails(name, message):
     with pytest.raises(fit.FitError, match=message):
+        fit.load_corner(CASES / name)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("fit_body_missing.toml", "sg13_hv_nmos has no body section, so the file was written before the fit measured "
+                              "the body effect; regenerate it with make fit"),
+    ("fit_body_psi_missing.toml", "sg13_hv_nmos has no psi at L = 0.45 um"),
+    ("fit_body_psi_text.toml", "sg13_hv_nmos at L = 0.45 um: psi = '0.9 V' is not a positive voltage"),
+    ("fit_body_psi_zero.toml", "sg13_hv_nmos at L = 0.45 um: psi = 0.0 is not a positive voltage"),
+    ("fit_junction_missing.toml", "sg13_hv_nmos has no junction section"),
+    ("fit_junction_phi_zero.toml", "the junction's phi = 0.0 is not a positive number"),
+])
+def test_corner_file_with_a_bad_body_or_junction_fails(name, message):
+    with pytest.raises(fit.FitError, match=re.escape(message)):
         fit.load_corner(CASES / name)
 
 
@@ -665,6 +869,11 @@ def test_small_fit_writes_its_files(tmp_path):
     assert "| sg13_hv_pmos | 0.9 |" in report_text
     assert re.search(r"\| 0\.45 \| 1\.8 \| [\d.]+ / [\d.]+ \|", report_text)
     assert "made 10 sweeps at 2 fingers and 5 at 8 fingers" in report_text
+    nmos = corner.models["sg13_hv_nmos"]
+    assert nmos.vsb_max == 1.2 and 0.3 < nmos.psi[0][1] < 2.0
+    assert nmos.junction.end == pytest.approx(3.34e-10, rel=0.02) and nmos.junction.v_max == 3.6
+    assert "| sg13_hv_nmos | 0.6 | 1.2 |" in report_text
+    assert re.search(r"\| sg13_hv_pmos \| ff_hot \| 0\.3\d+ \| 0\.3\d+ \|", report_text)
 
 
 def test_fit_without_the_check_corner_says_so(tmp_path):

@@ -69,6 +69,11 @@ def small_result(tmp_path_factory):
     ({r"^corners = .*$": 'corners = ["tt", "nokit"]'}, "", "corners names 'nokit'"),
     ({r"^pass_gate = .*$": "pass_gate = { tt = [1.97, 2.30], ss_cold = [2.09, 2.38] }"}, "",
      "pass_gate.ff_hot must be the gate voltages"),
+    ({r"^replica_share = .*$": "replica_share = { tt = [1.05, 1.14], ss_cold = [1.05, 1.24] }"}, "",
+     "replica_share.ff_hot must be the replica's current"),
+    ({r"^replica_share = .*$": "replica_share = { tt = [1.05, 1.14], ss_cold = [1.05, 1.24], ff_hot = [1.04, 0] }"},
+     "", "replica_share.ff_hot must be the replica's current"),
+    ({r"^replica_share = .*$": ""}, "", "replica_share.tt must be the replica's current"),
     ({}, "\n[unmet.psrr_16m_min_db]\nattempts = [\"one\", \"two\"]\n", "three or more recorded attempts"),
     ({}, "\n[unmet.vout]\nattempts = [\"one\", \"two\", \"three\"]\n", "is not a target that can be listed"),
     ({r"^trip = .*$": ""}, "", "[network] trip = None is not a positive number"),
@@ -346,6 +351,26 @@ def test_predict_refusals(arguments, message):
     assert message in result.stderr, result.stderr
 
 
+@pytest.mark.parametrize("line", ["replica_ss_cold_full_load", "gate_tt_no_load"])
+def test_predict_refuses_a_sizing_without_an_operating_figure(tmp_path, line):
+    text = re.sub(rf"(?m)^{line} = .*\n", "", SIZING.read_text())
+    (tmp_path / "sizing.toml").write_text(text)
+    with pytest.raises(ldo.DesignError, match="has no (gate voltages|replica shares) for"):
+        ldo.load_plan(tmp_path / "sizing.toml")
+
+
+def test_replica_current_takes_its_share_at_each_end_of_the_load():
+    plan, _, _ = ldo.load_plan(SIZING)
+    corner = ldo.load_corners(["ss_cold"], MODELS)["ss_cold"]
+    rest_share, full_share = plan.operating["replica_share"]["ss_cold"]
+    rest = plan.rest(corner)
+    for load, share in ((0.0, rest_share), (plan.operating["full_load"], full_share)):
+        expected = (load + rest) * share / plan.tracking["replica_ratio"]
+        assert plan.currents(corner, load)["Mreplica"] == pytest.approx(expected, rel=1e-9)
+    middle = plan.currents(corner, 1e-3)["Mreplica"] * plan.tracking["replica_ratio"] / (1e-3 + rest)
+    assert rest_share < middle < full_share
+
+
 def test_predict_refuses_a_garbled_sizing(tmp_path):
     text = SIZING.read_text().replace("[tracking]", "[tracked]")
     (tmp_path / "sizing.toml").write_text(text)
@@ -379,7 +404,8 @@ def test_size_check_fails_when_the_sizing_is_not_reproduced(tmp_path):
     shutil.copytree(MODELS, tmp_path / "models")
     (tmp_path / "ip/ldo").mkdir(parents=True)
     (tmp_path / "ip/ldo/design.toml").write_text(design_text())
-    shutil.copy(ROOT / "ip/ldo/schematic_check.md", tmp_path / "ip/ldo")
+    for notes in ("schematic_check.md", "loop_check.md"):
+        shutil.copy(ROOT / "ip/ldo" / notes, tmp_path / "ip/ldo")
     first = subprocess.run([sys.executable, "-m", "thumbrule.cli", "size", "ip/ldo/design.toml", "--sizing",
                             "ip/ldo/sizing.toml", "--report", "doc/ldo_design.md"], cwd=tmp_path, capture_output=True,
                            text=True)

@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import numpy as np
 import pytest
-from conftest import run_kit_deck
+from conftest import run_kit_deck, tian_deck, tian_post
 
 from thumbrule import ldo, ldo_network, loop
 
@@ -23,6 +23,11 @@ LOADED = ldo.Condition("tt", 1e-3, 0.0, 3.3)
 # bars of the rest currents
 SHARE = 0.20
 FLOOR = 50e-9
+
+# the Tian bench against the double injection at SENSE
+TIAN_DEG = 2.0
+TIAN_SHARE = 0.10
+KIT_TT = [".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ", ".temp 27"]
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:e[-+]?\d+)?"
 CELLS = {"ldo": "xdut", "ldo_pass": "xdut.xpass"}
@@ -273,6 +278,17 @@ def test_loop_at_sense_is_stable_and_compared_with_the_tool(sense_loop, tool):
           f"transistor netlist {measured.pm_deg:.1f} deg, difference {predicted.pm_deg - measured.pm_deg:+.1f} deg; "
           f"unity-gain frequency tool {predicted.ugf_hz:.4g} Hz, transistor netlist {measured.ugf_hz:.4g} Hz, "
           f"ratio tool/netlist {predicted.ugf_hz / measured.ugf_hz:.3f}; crossings of the netlist: {crossings}")
+
+
+def test_tian_bench_at_sense_agrees_with_the_double_injection(sense_loop, tmp_path):
+    parameters = {"vdd": LOADED.vdd, "iload": LOADED.iload, "cload": LOADED.cload}
+    output = run_kit_deck(tmp_path, tian_deck(parameters, KIT_TT))
+    pm, ugf = tian_post().probed(output)["sense"]
+    _, measured = sense_loop
+    print(f"\nSENSE at {LOADED.label()}, VDD {LOADED.vdd:g} V: Tian bench {pm:.2f} deg at {ugf:.4g} Hz, "
+          f"double injection {measured.pm_deg:.2f} deg at {measured.ugf_hz:.4g} Hz")
+    assert abs(pm - measured.pm_deg) < TIAN_DEG
+    assert abs(ugf / measured.ugf_hz - 1) < TIAN_SHARE
 
 
 def write_columns(path, names, values):

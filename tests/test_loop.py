@@ -221,10 +221,34 @@ def test_mos_element_expands_from_the_fitted_model():
     # the output conductance is held as its resistance, under a name that says so
     assert system.values["M1.rds"] == pytest.approx(1 / float(ekv.gds(model, 100e-6, 0.45e-6, 1.5)))
     assert "M1.gds" not in system.values
+    junctions = ekv.junctions(model, 10e-6, 1.5)
+    assert system.values["M1.cdb"] == pytest.approx(junctions["cdb"], rel=1e-12)
+    assert system.values["M1.csb"] == pytest.approx(junctions["csb"], rel=1e-12)
+    assert system.element("M1.cdb").nodes == ("d", "0") and system.element("M1.csb").nodes == ("0", "0")
     with pytest.raises(mna.CircuitError, match="no fitted model 'nmos'"):
         mna.build(circuit, {})
     with pytest.raises(mna.CircuitError, match="vds is missing"):
         mna.build(mna.Circuit.parse(circuit_text_without_vds()), {"nmos": model})
+
+
+def test_mos_element_takes_its_source_bulk_voltage():
+    from thumbrule import ekv, fit
+
+    model = fit.load_model(ROOT / "models/tt.toml", "sg13_hv_nmos")
+    text = "V1 g 0 0\nM1 d g s 0 model=nmos id=20u w=10u l=1u vds=2.1 vsb=1.2 fingers=2\nR_d d 0 10k\nR_s s 0 10k\n"
+    system = mna.build(mna.Circuit.parse(text), {"nmos": model})
+    assert system.values["M1.gm"] == pytest.approx(float(ekv.gm(model, 20e-6, 10e-6, 1e-6, 2.1, 1.2)), rel=1e-12)
+    assert system.values["M1.gmb"] == pytest.approx(float(ekv.gmb(model, 20e-6, 10e-6, 1e-6, 2.1, 1.2)), rel=1e-12)
+    assert system.values["M1.cgb"] == pytest.approx(
+        float(ekv.capacitances(model, 20e-6, 10e-6, 1e-6, 2.1, 2, 1.2)["cgb"]), rel=1e-12)
+    assert system.values["M1.csb"] == pytest.approx(ekv.junctions(model, 10e-6, 2.1, 2, 1.2)["csb"], rel=1e-12)
+    assert system.element("M1.csb").nodes == ("s", "0")
+    assert system.values["M1.gmb"] < mna.build(mna.Circuit.parse(text.replace(" vsb=1.2", "")),
+                                               {"nmos": model}).values["M1.gmb"]
+    with pytest.raises(mna.CircuitError, match="M1: vsb=1.2V is not a number"):
+        mna.build(mna.Circuit.parse(text.replace("vsb=1.2", "vsb=1.2V")), {"nmos": model})
+    with pytest.raises(mna.CircuitError, match="M1: VSB = 1.3 V lies outside the fitted source-bulk voltages"):
+        mna.build(mna.Circuit.parse(text.replace("vsb=1.2", "vsb=1.3")), {"nmos": model})
 
 
 def circuit_text_without_vds():
@@ -426,7 +450,8 @@ def test_corner_gives_the_mos_elements_their_model(tmp_path, capsys):
     model = corner.models["sg13_hv_nmos"]
     rds = 1 / float(ekv.gds(model, 100e-6, 0.45e-6, 1.5))
     resistance = 1 / (1 / rds + 1 / (10e3 * corner.passives["rhigh"]))
-    capacitance = 1e-12 * corner.passives["cap_cmim"] + float(ekv.capacitances(model, 100e-6, 10e-6, 0.45e-6, 1.5)["cgd"])
+    capacitance = (1e-12 * corner.passives["cap_cmim"] + float(ekv.capacitances(model, 100e-6, 10e-6, 0.45e-6, 1.5)["cgd"])
+                   + ekv.junctions(model, 10e-6, 1.5)["cdb"])
     found = re.search(r"\| (-\S+) \| (\S+) \|", capsys.readouterr().out)
     assert found and float(found.group(2)) == pytest.approx(1 / (2 * math.pi * resistance * capacitance), rel=1e-3)
 

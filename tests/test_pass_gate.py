@@ -88,3 +88,35 @@ def test_design_pass_gate_agrees_with_the_sized_device(tmp_path, corner_name):
 def test_gate_figure_refuses_a_missing_measure():
     with pytest.raises(AssertionError):
         gate_figure("vg_full = 2.3\n", "vg_rest")
+
+
+# the replica's current share that the design procedure takes as an operating point
+
+SHARE_TOLERANCE = 0.01
+CASES = {"tt": ("tt", "typ", 27), "ss_cold": ("ss", "wcs", -40), "ff_hot": ("ff", "bcs", 125)}
+
+
+@pytest.mark.parametrize("corner_name", sorted(CASES))
+def test_design_replica_share_agrees_with_the_cell(tmp_path, corner_name):
+    import shutil
+
+    from thumbrule import ldo
+
+    cell = ROOT / "build/netlist/ldo_pass.spice"
+    if not cell.exists():
+        pytest.fail(f"{cell.relative_to(ROOT)} is missing: run make first")
+    design = ldo.read_design(ROOT / "ip/ldo/design.toml")
+    plan, supplies, _ = ldo.load_plan(ROOT / "ip/ldo/sizing.toml")
+    corner = ldo.load_corners([corner_name], ROOT / "models")[corner_name]
+    rest = plan.rest(corner)
+    process, res, temp = CASES[corner_name]
+    vdd = supplies[corner_name]
+    text = (ROOT / "tests/cases/ldo_pass_replica.sp").read_text().format(
+        process=process, res=res, temp=temp, vdd=vdd, vout=plan.vout, rep=vdd - plan.operating["vsg_bias"],
+        ratio=plan.tracking["replica_ratio"], rest=f"{rest:.6e}", full=f"{rest + plan.operating['full_load']:.6e}")
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    shutil.copy(cell, tmp_path / "ldo_pass.spice")
+    output = run_kit_deck(tmp_path, text)
+    stated = design["operating"]["replica_share"][corner_name]
+    assert abs(gate_figure(output, "share_rest") - stated[0]) < SHARE_TOLERANCE
+    assert abs(gate_figure(output, "share_full") - stated[1]) < SHARE_TOLERANCE

@@ -55,7 +55,8 @@ def command_fit(arguments):
     drains = len(config["drains_v"]) + len(config["checks_v"])
     sweeps = len(config["lengths_um"]) * drains * len(config["chosen"]) * len(config["device"])
     fingered, check = fit.finger_plan(config)
-    sweeps += sum(len(group) for group in list(fingered.values()) + list(check.values()))
+    extra = list(fingered.values()) + list(check.values()) + list(fit.body_plan(config).values())
+    sweeps += sum(len(group) for group in extra)
     cores = len(os.sched_getaffinity(0))
     command = " ".join(["thumbrule fit", str(arguments.config), f"--jobs {arguments.jobs}"]
                        + [f"--corner {name}" for name in arguments.corner or []])
@@ -180,13 +181,14 @@ def command_width(arguments):
     if arguments.device not in corner.models:
         raise mna.CircuitError(f"the corner {arguments.corner} has no fitted {arguments.device}")
     values = {}
-    for key in ("gm", "id", "l", "vds"):
+    for key in ("gm", "id", "l", "vds", "vsb"):
         values[key] = mna.number(getattr(arguments, key))
         if values[key] is None:
             raise mna.CircuitError(f"--{key} {getattr(arguments, key)} is not a number")
-    sized = ekv.size_for_gm(corner.models[arguments.device], values["gm"], values["id"], values["l"], values["vds"])
+    sized = ekv.size_for_gm(corner.models[arguments.device], values["gm"], values["id"], values["l"], values["vds"],
+                            values["vsb"])
     print(f"{arguments.device} at {arguments.corner}: gm = {values['gm']:.4g} S at ID = {values['id']:.4g} A, "
-          f"L = {values['l'] * 1e6:g} um, VDS = {values['vds']:g} V")
+          f"L = {values['l'] * 1e6:g} um, VDS = {values['vds']:g} V, VSB = {values['vsb']:g} V")
     print(f"W = {sized['w_um']:.4g} um in {sized['fingers']} fingers of {sized['w_finger_um']:.4g} um, "
           f"IC = {sized['ic']:.3g}, gm/ID = {values['gm'] / values['id']:.3g} 1/V")
     return 0
@@ -209,10 +211,13 @@ def command_size(arguments):
               f"read from {arguments.models}/, on {datetime.date.today().isoformat()}.")
     notes = None
     if arguments.notes:
-        try:
-            notes = Path(arguments.notes).read_text()
-        except OSError as error:
-            raise ThumbruleError(f"cannot read the notes {arguments.notes}: {error.strerror or error}")
+        parts = []
+        for path in arguments.notes:
+            try:
+                parts.append(Path(path).read_text().strip() + "\n")
+            except OSError as error:
+                raise ThumbruleError(f"cannot read the notes {path}: {error.strerror or error}")
+        notes = "\n".join(parts)
     files[report_path] = ldo_report.markdown(result, arguments.design, folder.name, timing, notes)
     write_all(files)
     for path in files:
@@ -333,6 +338,7 @@ def command_parser():
     width.add_argument("--id", required=True, help="drain current, A")
     width.add_argument("--l", required=True, help="channel length, m")
     width.add_argument("--vds", required=True, help="drain-source voltage, V (its magnitude for a PMOS)")
+    width.add_argument("--vsb", default="0", help="source-bulk voltage, V (its magnitude for a PMOS)")
     width.set_defaults(handler=command_width)
 
     sizing = commands.add_parser("size", help="the regulator's design procedure")
@@ -340,7 +346,7 @@ def command_parser():
     sizing.add_argument("--models", default="models", help="folder of the corner files")
     sizing.add_argument("--sizing", default="build/ldo/sizing.toml")
     sizing.add_argument("--report", default="build/doc/ldo_design.md")
-    sizing.add_argument("--notes", help="a markdown section to put in the report, for figures made elsewhere")
+    sizing.add_argument("--notes", nargs="+", help="markdown sections to put in the report, for figures made elsewhere")
     sizing.set_defaults(handler=command_size)
 
     prediction = commands.add_parser("predict", help="margins, rejection and start-up of the sized regulator")

@@ -74,6 +74,24 @@ class Drain:
     lengths: tuple
 
 
+@dataclass(frozen=True)
+class Junction:
+    """Depletion capacitance per finger width of a diffusion at one end of the row and of one shared by two
+    fingers, at zero reverse voltage, with their common built-in voltage and grading."""
+    end: float
+    shared: float
+    phi: float
+    m: float
+    v_max: float
+
+    def per_width(self, kind, reverse):
+        return getattr(self, kind) / (1.0 + reverse / self.phi) ** self.m
+
+    def value(self, finger, counts, reverse):
+        shared, end = counts
+        return finger * (shared * self.per_width("shared", reverse) + end * self.per_width("end", reverse))
+
+
 def blend(left, right, share, **fixed):
     mixed = {}
     for name, value in left.__dict__.items():
@@ -105,6 +123,9 @@ class Model:
     device: str
     temp: float
     drains: tuple
+    psi: tuple = ()
+    vsb_max: float = 0.0
+    junction: Junction = None
 
     @property
     def ut(self):
@@ -122,15 +143,34 @@ class Model:
         share = math.log(l_um / table[left].l_um) / math.log(table[right].l_um / table[left].l_um)
         return blend(table[left], table[right], share, l_um=l_um)
 
-    def at(self, l, vds):
-        """Parameters at channel length l (m) and drain voltage vds (V, the magnitude for a PMOS), linear in log L
-        between the fitted lengths and linear in VDS between the fitted drain voltages."""
+    def at(self, l, vds, vsb=0.0):
+        """Parameters at channel length l (m), drain voltage vds and source-bulk voltage vsb (V, magnitudes for a
+        PMOS), linear in log L between the fitted lengths and linear in VDS between the fitted drain voltages."""
         # the interpolation is kept per model, because a loop sweep asks for the same few points many times
         cache = self.__dict__.setdefault("_points", {})
-        key = (float(l), float(vds))
+        key = (float(l), float(vds), float(vsb))
         if key not in cache:
-            cache[key] = self.interpolate(l, vds)
+            cache[key] = self.with_body(self.interpolate(l, vds), l, vsb)
         return cache[key]
+
+    def psi_at(self, l):
+        lengths = [l_um for l_um, _ in self.psi]
+        left, right = bracket(lengths, l * 1e6, "L", "lengths of the body fit", "um", self.device)
+        if left == right:
+            return self.psi[left][1]
+        share = math.log(l * 1e6 / lengths[left]) / math.log(lengths[right] / lengths[left])
+        return (1 - share) * self.psi[left][1] + share * self.psi[right][1]
+
+    def with_body(self, entry, l, vsb):
+        """The slope factor at VSB from n - 1 = (n0 - 1) sqrt(psi/(psi + VSB)), with the specific current in
+        proportion to n and the weak-inversion Cgb in proportion to (n - 1)/n."""
+        bracket([0.0, self.vsb_max], vsb, "VSB", "source-bulk voltages", "V", self.device)
+        if vsb == 0:
+            return entry
+        psi = self.psi_at(l)
+        depletion = math.sqrt(psi / (psi + vsb))
+        n = 1.0 + (entry.n - 1.0) * depletion
+        return replace(entry, n=n, i0=entry.i0 * n / entry.n, cgb_weak=entry.cgb_weak * depletion * entry.n / n)
 
     def interpolate(self, l, vds):
         l_um = l * 1e6
@@ -147,12 +187,12 @@ def critical(entry, ut, l):
     return 1.0 / (8.0 * (entry.n * ut) ** 2 * (entry.theta + 1.0 / (l * entry.e_crit)) ** 2)
 
 
-def ic_crit(model, l, vds):
-    return critical(model.at(l, vds), model.ut, l)
+def ic_crit(model, l, vds, vsb=0.0):
+    return critical(model.at(l, vds, vsb), model.ut, l)
 
 
-def inversion(model, i_d, w, l, vds):
-    return i_d * l / (w * model.at(l, vds).i0)
+def inversion(model, i_d, w, l, vds, vsb=0.0):
+    return i_d * l / (w * model.at(l, vds, vsb).i0)
 
 
 def gm_over_id(entry, ut, l, ic):
@@ -160,17 +200,17 @@ def gm_over_id(entry, ut, l, ic):
     return 1.0 / (entry.n * ut * np.sqrt(x + 0.5 * np.sqrt(x) + 1.0))
 
 
-def gm(model, i_d, w, l, vds):
-    entry = model.at(l, vds)
+def gm(model, i_d, w, l, vds, vsb=0.0):
+    entry = model.at(l, vds, vsb)
     return i_d * gm_over_id(entry, model.ut, l, i_d * l / (w * entry.i0))
 
 
-def gds(model, i_d, l, vds):
-    return i_d / (model.at(l, vds).val * l)
+def gds(model, i_d, l, vds, vsb=0.0):
+    return i_d / (model.at(l, vds, vsb).val * l)
 
 
-def gmb(model, i_d, w, l, vds):
-    return (model.at(l, vds).n - 1.0) * gm(model, i_d, w, l, vds)
+def gmb(model, i_d, w, l, vds, vsb=0.0):
+    return (model.at(l, vds, vsb).n - 1.0) * gm(model, i_d, w, l, vds, vsb)
 
 
 def inverted(value, corner, slope):
@@ -187,22 +227,52 @@ def capacitance_curves(entry, density, vds):
             for name in ("cgs", "cgd", "cgb")}
 
 
-def capacitances(model, i_d, w, l, vds, fingers=1):
+def check_count(fingers):
+    if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 1:
+        raise SizingError(f"fingers = {fingers!r} is not a whole number of at least 1")
+    return fingers
+
+
+def capacitances(model, i_d, w, l, vds, fingers=1, vsb=0.0):
     """Cgs, Cgd and Cgb of a device of total width w in the given number of fingers. Each has an edge part per
     width that a device of ng fingers has only 1/ng of, so the value per width is the single-finger one less
     edge (1 - 1/ng). The edge is held to at most the single-finger value."""
-    if isinstance(fingers, bool) or not isinstance(fingers, numbers.Integral) or fingers < 1:
-        raise SizingError(f"fingers = {fingers!r} is not a whole number of at least 1")
-    entry = model.at(l, vds)
+    check_count(fingers)
+    entry = model.at(l, vds, vsb)
     curves = capacitance_curves(entry, i_d * l / w, vds)
     return {name: w * (value - np.minimum(getattr(entry, f"{name}_edge"), value) * (1.0 - 1.0 / fingers))
             for name, value in curves.items()}
 
 
-def width(model, i_d, l, ic, vds):
+def diffusions(fingers):
+    """Shared and end diffusions of the drain and of the source as the kit draws them. With an even count every
+    drain diffusion is shared and the source holds both ends."""
+    check_count(fingers)
+    if fingers % 2:
+        half = (fingers - 1) // 2
+        return {"cdb": (half, 1), "csb": (half, 1)}
+    return {"cdb": (fingers // 2, 0), "csb": (fingers // 2 - 1, 2)}
+
+
+def junctions(model, w, vds, fingers=1, vsb=0.0):
+    """Drain-bulk and source-bulk junction capacitances of a device of total width w, at the reverse voltages
+    VDS + VSB and VSB."""
+    if model.junction is None:
+        raise SizingError(f"{model.device} has no fitted junction capacitances")
+    junction = model.junction
+    bracket([0.0, model.vsb_max], vsb, "VSB", "source-bulk voltages", "V", model.device)
+    finger = w / fingers
+    values = {}
+    for name, label, reverse in (("cdb", "VDB", vds + vsb), ("csb", "VSB", vsb)):
+        bracket([0.0, junction.v_max], reverse, label, "junction reverse voltages", "V", model.device)
+        values[name] = junction.value(finger, diffusions(fingers)[name], reverse)
+    return values
+
+
+def width(model, i_d, l, ic, vds, vsb=0.0):
     if min(i_d, l, ic) <= 0:
         raise SizingError("current, length and inversion coefficient must be positive")
-    return i_d * l / (ic * model.at(l, vds).i0)
+    return i_d * l / (ic * model.at(l, vds, vsb).i0)
 
 
 def check_finger(w_finger_um):
@@ -220,21 +290,21 @@ def fingers(w_um):
     return count, check_finger(round(w_um / count, 9))
 
 
-def size(model, i_d, l, ic, vds):
-    w = width(model, i_d, l, ic, vds)
+def size(model, i_d, l, ic, vds, vsb=0.0):
+    w = width(model, i_d, l, ic, vds, vsb)
     count, finger = fingers(w * 1e6)
     return {"w_um": w * 1e6, "fingers": count, "w_finger_um": finger, "l_um": l * 1e6}
 
 
-def ic_for_gm(model, gm, i_d, l, vds):
+def ic_for_gm(model, gm, i_d, l, vds, vsb=0.0):
     if min(gm, i_d, l) <= 0:
         raise SizingError("gm, current and length must be positive")
-    entry = model.at(l, vds)
+    entry = model.at(l, vds, vsb)
     ratio = gm / i_d
     limit = 1.0 / (entry.n * model.ut)
     if ratio >= limit:
         raise SizingError(f"gm/ID = {ratio:.4g} 1/V is not below the weak-inversion limit 1/(N UT) = {limit:.4g} 1/V "
-                          f"of {model.device} at L = {l * 1e6:g} um, VDS = {vds:g} V")
+                          f"of {model.device} at L = {l * 1e6:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
 
     # invert gm/ID for sqrt(x), then x = IC (1 + IC/IC_crit) for IC
     square = (limit / ratio) ** 2
@@ -243,10 +313,10 @@ def ic_for_gm(model, gm, i_d, l, vds):
     return 2.0 * x / (1.0 + math.sqrt(1.0 + 4.0 * x / critical(entry, model.ut, l)))
 
 
-def width_for_gm(model, gm, i_d, l, vds):
-    return width(model, i_d, l, ic_for_gm(model, gm, i_d, l, vds), vds)
+def width_for_gm(model, gm, i_d, l, vds, vsb=0.0):
+    return width(model, i_d, l, ic_for_gm(model, gm, i_d, l, vds, vsb), vds, vsb)
 
 
-def size_for_gm(model, gm, i_d, l, vds):
-    ic = ic_for_gm(model, gm, i_d, l, vds)
-    return {**size(model, i_d, l, ic, vds), "ic": ic}
+def size_for_gm(model, gm, i_d, l, vds, vsb=0.0):
+    ic = ic_for_gm(model, gm, i_d, l, vds, vsb)
+    return {**size(model, i_d, l, ic, vds, vsb), "ic": ic}

@@ -11,6 +11,8 @@ from .sweep import CASES, PASSIVES, Passive, Sweep, SweepError, device_info, kit
 
 CAPACITANCES = ("cgs", "cgd", "cgb")
 EDGES = tuple(f"{name}_edge" for name in CAPACITANCES)
+JUNCTIONS = {"cdb": "cjd", "csb": "cjs"}
+JUNCTION_KEYS = ("end", "shared", "phi", "m", "v_max")
 REFERENCE = ("typ", "typ", 27.0)
 
 
@@ -30,6 +32,10 @@ class DeviceFit:
     fingers: dict = field(default_factory=dict)
     fingers_check: dict = field(default_factory=dict)
     fingers_share: dict = field(default_factory=dict)
+    body: dict = field(default_factory=dict)
+    body_checks: dict = field(default_factory=dict)
+    body_strong: dict = field(default_factory=dict)
+    junctions: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -66,7 +72,7 @@ def load_config(path, corners=None):
     config = read_toml(path)
 
     for key in ("kit", "width_um", "lengths_um", "drains_v", "checks_v", "vgs_step", "ic_range", "id_floor",
-                "bars", "device", "corner", "passive", "fingers"):
+                "bars", "device", "corner", "passive", "fingers", "body"):
         if key not in config:
             raise FitError(f"{path} has no {key}")
     try:
@@ -91,6 +97,7 @@ def load_config(path, corners=None):
             raise FitError(f"{path}: [passive.{kind}] needs a positive w_um and l_um")
 
     finger_settings(config, path)
+    body_settings(config, path)
 
     chosen = corners or list(config["corner"])
     for name in chosen:
@@ -131,6 +138,28 @@ def finger_settings(config, path):
         raise FitError(f"{path}: [fingers] check_lengths_um must list some of the fitted lengths")
 
 
+def body_settings(config, path):
+    settings = config["body"]
+    keys = ("vsb_v", "drain_v", "check_vsb_v", "check_drains_v")
+    if not isinstance(settings, dict) or set(settings) != set(keys):
+        raise FitError(f"{path}: [body] needs exactly {', '.join(keys)}")
+    for key in ("vsb_v", "drain_v", "check_vsb_v"):
+        if not positive(settings[key]):
+            raise FitError(f"{path}: [body] {key} = {settings[key]!r} must be a positive voltage")
+    drains = config["drains_v"]
+    if settings["drain_v"] not in drains:
+        raise FitError(f"{path}: [body] drain_v = {settings['drain_v']:g} V must be one of the swept drain voltages, "
+                       "where the fit has the same device at VSB = 0")
+    if not settings["check_vsb_v"] < settings["vsb_v"]:
+        raise FitError(f"{path}: [body] check_vsb_v = {settings['check_vsb_v']:g} V must lie below vsb_v = "
+                       f"{settings['vsb_v']:g} V")
+    checks = settings["check_drains_v"]
+    if not isinstance(checks, list) or not checks or not all(positive(value) and drains[0] <= value <= drains[-1]
+                                                             for value in checks):
+        raise FitError(f"{path}: [body] check_drains_v must list drain voltages from {drains[0]:g} to "
+                       f"{drains[-1]:g} V")
+
+
 def sweeps_for(config, device, corner_name, vds):
     corner = config["corner"][corner_name]
     settings = config["device"][device]
@@ -142,6 +171,17 @@ def sweeps_for(config, device, corner_name, vds):
 
 def with_fingers(sweeps, count):
     return [replace(sweep, w_um=sweep.w_um * count, fingers=count) for sweep in sweeps]
+
+
+def body_plan(config):
+    """Every device, corner and length again with the bulk at vsb_v from the source at drain_v, and at check_vsb_v
+    at each of check_drains_v, keyed by corner, device, drain and source-bulk voltage."""
+    settings = config["body"]
+    points = [(settings["drain_v"], settings["vsb_v"])] + [(vds, settings["check_vsb_v"])
+                                                          for vds in settings["check_drains_v"]]
+    return {(corner, device, float(vds), float(vsb)): [replace(sweep, vsb=float(vsb))
+                                                       for sweep in sweeps_for(config, device, corner, vds)]
+            for corner in config["chosen"] for device in config["device"] for vds, vsb in points}
 
 
 def passive_for(config, res, cap, temp):
@@ -299,28 +339,113 @@ def gathered(results, sweeps, id_floor):
     return {key: value[alive] for key, value in points.items()}
 
 
-def inside_range(model, points, length, vds, ic_range):
+def inside_range(model, points, length, vds, ic_range, vsb=0.0):
     at = points["l"] == length
-    ic = ekv.inversion(model, points["id"][at], points["w"][at], length, vds)
+    ic = ekv.inversion(model, points["id"][at], points["w"][at], length, vds, vsb)
     inside = np.flatnonzero(at)[(ic >= ic_range[0]) & (ic <= ic_range[1])]
     if len(inside) < 8:
         raise FitError(f"too few points inside the inversion range at L = {length * 1e6:g} um, VDS = {vds:g} V")
     return inside
 
 
-def errors_of(model, points, vds, ic_range, fingers=1):
+def errors_of(model, points, vds, ic_range, fingers=1, vsb=0.0):
     errors, kept = {}, np.zeros(len(points["id"]), bool)
     for length in sorted(set(points["l"])):
-        inside = inside_range(model, points, length, vds, ic_range)
+        inside = inside_range(model, points, length, vds, ic_range, vsb)
         kept[inside] = True
         i_d, w = points["id"][inside], points["w"][inside]
-        caps = ekv.capacitances(model, i_d, w, length, vds, fingers)
+        caps = ekv.capacitances(model, i_d, w, length, vds, fingers, vsb)
         errors[round(length * 1e6, 4)] = {
-            "gm": summary(relative(ekv.gm(model, i_d, w, length, vds), points["gm"][inside])),
-            "gds": summary(relative(ekv.gds(model, i_d, length, vds), points["gds"][inside])),
+            "gm": summary(relative(ekv.gm(model, i_d, w, length, vds, vsb), points["gm"][inside])),
+            "gmb": summary(relative(ekv.gmb(model, i_d, w, length, vds, vsb), points["gmb"][inside])),
+            "gds": summary(relative(ekv.gds(model, i_d, length, vds, vsb), points["gds"][inside])),
             **{name: summary(relative(caps[name], points[name][inside])) for name in CAPACITANCES},
         }
     return errors, {key: value[kept] for key, value in points.items()}
+
+
+def fit_psi(model, plain, biased, vds, vsb, ic_range):
+    """psi of each length from q, the geometric mean of the ratio of gmb/gm at the body bias to gmb/gm at VSB = 0 at
+    the same drain current, over the currents that the fit uses at VSB = 0. At a single body bias this is the
+    least-squares fit of sqrt(psi/(psi + VSB)) to the log of the ratio, and psi = VSB q^2/(1 - q^2)."""
+    psi = []
+    for length in sorted(set(plain["l"])):
+        where = f"{model.device} at L = {length * 1e6:g} um"
+        inside = inside_range(model, plain, length, vds, ic_range)
+        order = inside[np.argsort(plain["id"][inside])]
+        currents = plain["id"][order]
+        at = np.flatnonzero((biased["l"] == length) & (biased["id"] >= currents[0]) & (biased["id"] <= currents[-1]))
+        if len(at) < 8:
+            raise FitError(f"{where}: too few points of the sweep at VSB = {vsb:g} V inside the currents of the fit")
+        base = np.interp(np.log(biased["id"][at]), np.log(currents), plain["gmb"][order] / plain["gm"][order])
+        with np.errstate(invalid="ignore", divide="ignore"):
+            q = float(np.exp(np.mean(np.log(biased["gmb"][at] / biased["gm"][at] / base))))
+        if not 0 < q < 1:
+            raise FitError(f"{where}: gmb/gm at VSB = {vsb:g} V is {q:.3g} times that at 0 V, so the body effect "
+                           "gives no psi")
+        psi.append((round(length * 1e6, 6), vsb * q * q / (1 - q * q)))
+    return tuple(psi)
+
+
+def strong_cgb_errors(model, points, vds, vsb, ic_range):
+    """The Cgb error that scaling the strong-inversion value by (n - 1)/n as well would leave, for the report."""
+    errors = {}
+    for length in sorted(set(points["l"])):
+        inside = inside_range(model, points, length, vds, ic_range, vsb)
+        plain, entry = model.at(length, vds), model.at(length, vds, vsb)
+        factor = math.sqrt(model.psi_at(length) / (model.psi_at(length) + vsb)) * plain.n / entry.n
+        entry = replace(entry, cgb_strong=entry.cgb_strong * factor)
+        i_d, w = points["id"][inside], points["w"][inside]
+        cgb = w * ekv.capacitance_curves(entry, i_d * length / w, vds)["cgb"]
+        errors[round(length * 1e6, 4)] = summary(relative(cgb, points["cgb"][inside]))
+    return errors
+
+
+def junction_samples(groups):
+    """(name, measured values, reverse voltage, finger width, diffusion counts) of each terminal of each sweep."""
+    samples = []
+    for results, sweeps in groups:
+        for result, sweep in zip(results, sweeps):
+            counts = ekv.diffusions(sweep.fingers)
+            for name, reverse in (("cdb", sweep.vds + sweep.vsb), ("csb", sweep.vsb)):
+                values = result[JUNCTIONS[name]]
+                if not np.all(values > 0):
+                    raise FitError(f"{sweep.name}: {JUNCTIONS[name]} is not positive at every point")
+                samples.append((name, values, reverse, sweep.w_um / sweep.fingers * 1e-6, counts[name]))
+    return samples
+
+
+def fit_junction(groups, device):
+    """The depletion form C0/(1 + V/phi)^m of an end and of a shared diffusion per finger width, with phi and m in
+    common, fitted to every point of the sweeps."""
+    samples = junction_samples(groups)
+    if not any(counts[0] for _, _, _, _, counts in samples):
+        raise FitError(f"{device}: no sweep holds a shared diffusion, so the junction fit has no shared value")
+    v_max = round(max(reverse for _, _, reverse, _, _ in samples), 9)
+
+    def junction_of(vector):
+        return ekv.Junction(end=math.exp(vector[0]), shared=math.exp(vector[1]), phi=math.exp(vector[2]), m=vector[3],
+                            v_max=v_max)
+
+    def residual(vector):
+        junction = junction_of(vector)
+        return np.concatenate([np.log(junction.value(finger, counts, reverse) / values)
+                               for _, values, reverse, finger, counts in samples])
+
+    start = np.array([math.log(3e-10), math.log(3e-10), math.log(0.7), 0.3])
+    lower = np.array([math.log(1e-13), math.log(1e-13), math.log(0.05), 0.01])
+    upper = np.array([math.log(1e-7), math.log(1e-7), math.log(5.0), 1.5])
+    result = least_squares(residual, start, bounds=(lower, upper), x_scale="jac", max_nfev=2000)
+    if not result.success or not np.all(np.isfinite(result.x)):
+        raise FitError(f"the junction fit of {device} did not converge: {result.message}")
+    return junction_of(result.x)
+
+
+def junction_errors(junction, groups):
+    samples = junction_samples(groups)
+    return {name: summary(np.concatenate([relative(junction.value(finger, counts, reverse), values)
+                                          for kind, values, reverse, finger, counts in samples if kind == name]))
+            for name in JUNCTIONS}
 
 
 def fit_device(chunks, ic_range, id_floor):
@@ -397,6 +522,14 @@ def share_errors(model, points, shares, vds, ic_range, fingers):
     return errors
 
 
+def check_junction_bars(errors, bars, label):
+    faults = [f"{name} RMS error {figures[name]['rms_pct']:.2f} % in the {kind} sweeps"
+              for kind, figures in errors.items() for name in JUNCTIONS
+              if not figures[name]["rms_pct"] <= bars["cap_rms_pct"]]
+    if faults:
+        raise FitError(f"{label}: the junction fit misses its bar: " + "; ".join(faults))
+
+
 def check_bars(errors, bars, label, names=("gm",) + CAPACITANCES):
     faults = []
     for vds, table in errors.items():
@@ -445,10 +578,12 @@ def fit_all(config, work, jobs):
     plan = [(corner, device, vds, sweeps_for(config, device, corner, vds))
             for corner in config["chosen"] for device in config["device"] for vds in drains + checks]
     fingered, check = finger_plan(config)
+    bodies = body_plan(config)
     cases = {REFERENCE} | {(config["corner"][corner]["res"], config["corner"][corner]["cap"],
                             float(config["corner"][corner]["temp"])) for corner in config["chosen"]}
     cases = sorted(cases, key=str)
-    groups = [sweeps for _, _, _, sweeps in plan] + list(fingered.values()) + list(check.values())
+    groups = ([sweeps for _, _, _, sweeps in plan] + list(fingered.values()) + list(check.values())
+              + list(bodies.values()))
     flat = [sweep for sweeps in groups for sweep in sweeps] + [passive_for(config, *case) for case in cases]
     try:
         results = run_all(flat, work, jobs)
@@ -462,7 +597,10 @@ def fit_all(config, work, jobs):
     chunks = {(corner, device, vds): taken(sweeps) for corner, device, vds, sweeps in plan}
     fingered = {key: taken(sweeps) for key, sweeps in fingered.items()}
     check = {vds: taken(sweeps) for vds, sweeps in check.items()}
+    bodies = {key: taken(sweeps) for key, sweeps in bodies.items()}
     passives = dict(zip(cases, produced))
+    body = config["body"]
+    drain, vsb, check_vsb = body["drain_v"], body["vsb_v"], body["check_vsb_v"]
 
     fits = []
     for corner in config["chosen"]:
@@ -474,6 +612,25 @@ def fit_all(config, work, jobs):
             for vds in drains:
                 edges[vds], shares[vds] = edges_of(data[vds], *fingered[corner, device, vds])
             model = with_edges(model, edges)
+
+            # body effect and junctions
+            biased = gathered(*bodies[corner, device, drain, vsb], id_floor)
+            psi = fit_psi(model, gathered(*chunks[corner, device, drain], id_floor), biased, drain, vsb, ic_range)
+            fitted = ([chunks[corner, device, vds] for vds in drains]
+                      + [fingered[corner, device, vds] for vds in drains] + [bodies[corner, device, drain, vsb]])
+            junction = fit_junction(fitted, label)
+            model = replace(model, psi=psi, vsb_max=vsb, junction=junction)
+            body_errors = {drain: errors_of(model, biased, drain, ic_range, vsb=vsb)[0]}
+            body_strong = {(drain, vsb): strong_cgb_errors(model, biased, drain, vsb, ic_range)}
+            body_checks = {}
+            for vds in body["check_drains_v"]:
+                points = gathered(*bodies[corner, device, vds, check_vsb], id_floor)
+                body_checks[vds], _ = errors_of(model, points, vds, ic_range, vsb=check_vsb)
+                body_strong[vds, check_vsb] = strong_cgb_errors(model, points, vds, check_vsb, ic_range)
+            check_bars(body_checks, bars, f"{label} at VSB = {check_vsb:g} V", ("gm",))
+            junctions = {"fitted": junction_errors(junction, fitted),
+                         "body check": junction_errors(junction, [bodies[corner, device, vds, check_vsb]
+                                                                  for vds in body["check_drains_v"]])}
 
             found = {}
             for vds in checks:
@@ -495,8 +652,10 @@ def fit_all(config, work, jobs):
                     fingers_share[vds] = share_errors(model, points, shares[vds], vds, ic_range,
                                                       settings["check_count"])
                 check_bars(fingers_check, bars, f"{label} in {settings['check_count']} fingers", CAPACITANCES)
+                junctions["finger check"] = junction_errors(junction, list(check.values()))
+            check_junction_bars(junctions, bars, label)
             fits.append(DeviceFit(device, corner, model, errors, found, data, float(config["width_um"]), fingers,
-                                  fingers_check, fingers_share))
+                                  fingers_check, fingers_share, body_errors, body_checks, body_strong, junctions))
     return fits, passive_ratios(config, passives), passives
 
 
@@ -530,6 +689,21 @@ def model_text(corner, fits, config, source, ratios):
                 for name in ("gm", "gds") + CAPACITANCES:
                     lines += [f"{name}_rms_pct = {errors[name]['rms_pct']:.3f}",
                               f"{name}_worst_pct = {errors[name]['worst_pct']:.3f}"]
+        body = config["body"]
+        lines += ["", f"# psi of each length from the sweep at VSB = {body['vsb_v']:g} V and VDS = {body['drain_v']:g} V, "
+                      "with the errors there", f"[{fit.device}.body]",
+                  f"vsb_max = {toml_value(fit.model.vsb_max)}"]
+        for l_um, psi in fit.model.psi:
+            errors = fit.body[body["drain_v"]][round(l_um, 4)]
+            lines += ["", f"[[{fit.device}.body.length]]", f"l_um = {toml_value(l_um)}", f"psi = {toml_value(psi)}",
+                      "", f"[{fit.device}.body.length.error]"]
+            for name in ("gm", "gmb") + CAPACITANCES:
+                lines += [f"{name}_rms_pct = {errors[name]['rms_pct']:.3f}",
+                          f"{name}_worst_pct = {errors[name]['worst_pct']:.3f}"]
+        junction = fit.model.junction
+        lines += ["", "# junction capacitance per finger width of an end and of a shared diffusion, C0/(1 + V/phi)^m",
+                  f"[{fit.device}.junction]"]
+        lines += [f"{name} = {toml_value(getattr(junction, name))}" for name in JUNCTION_KEYS]
     return "\n".join(lines) + "\n"
 
 
@@ -554,9 +728,47 @@ def model_from(data, device, path):
         drains.sort(key=lambda drain: drain.vds)
         if len({drain.vds for drain in drains}) != len(drains):
             raise ValueError("two drains at one voltage")
-        return ekv.Model(device, float(data["temp"]), tuple(drains))
+        lengths = sorted({entry.l_um for drain in drains for entry in drain.lengths})
+        psi, vsb_max = body_from(section.get("body"), lengths, f"{path}: {device}")
+        junction = junction_from(section.get("junction"), f"{path}: {device}")
+        return ekv.Model(device, float(data["temp"]), tuple(drains), psi, vsb_max, junction)
     except (KeyError, TypeError, ValueError) as error:
         raise FitError(f"{path}: {device} is incomplete ({error})")
+
+
+def body_from(body, lengths, where):
+    if not isinstance(body, dict):
+        raise FitError(f"{where} has no body section, so the file was written before the fit measured the body "
+                       "effect; regenerate it with make fit")
+    if not positive(body.get("vsb_max")):
+        raise FitError(f"{where}: the body section's vsb_max = {body.get('vsb_max')!r} is not a positive voltage")
+    entries = body.get("length")
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise FitError(f"{where}: the body section has no psi per length")
+    psi = []
+    for entry in entries:
+        if not positive(entry.get("l_um")):
+            raise FitError(f"{where}: a body length has l_um = {entry.get('l_um')!r}")
+        if "psi" not in entry:
+            raise FitError(f"{where} has no psi at L = {entry['l_um']:g} um")
+        if not positive(entry["psi"]):
+            raise FitError(f"{where} at L = {entry['l_um']:g} um: psi = {entry['psi']!r} is not a positive voltage")
+        psi.append((float(entry["l_um"]), float(entry["psi"])))
+    psi.sort()
+    if [l_um for l_um, _ in psi] != lengths:
+        raise FitError(f"{where}: psi is given at L = {', '.join(f'{l_um:g}' for l_um, _ in psi) or 'none'} um, "
+                       f"not at the fitted lengths {', '.join(f'{l_um:g}' for l_um in lengths)} um")
+    return tuple(psi), float(body["vsb_max"])
+
+
+def junction_from(junction, where):
+    if not isinstance(junction, dict):
+        raise FitError(f"{where} has no junction section, so the file was written before the fit measured the "
+                       "junctions; regenerate it with make fit")
+    for name in JUNCTION_KEYS:
+        if not positive(junction.get(name)):
+            raise FitError(f"{where}: the junction's {name} = {junction.get(name)!r} is not a positive number")
+    return ekv.Junction(**{name: float(junction[name]) for name in JUNCTION_KEYS})
 
 
 def check_edges(entry, where):

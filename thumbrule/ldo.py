@@ -7,6 +7,7 @@ import numpy as np
 
 from . import ekv, ldo_network, loop, mna
 from .errors import ThumbruleError
+from .sweep import KITS
 
 CORNER_NAMES = ("tt", "ss_cold", "ff_hot")
 FREQUENCIES = np.logspace(1, 9, 241)
@@ -87,7 +88,8 @@ SCHEMA = {
     "tracking": {"replica_ratio": positive, "tail": not_negative, "floating": not_negative, "output": not_negative},
     "operating": {"vgs_mirror": positive, "vsg_pair": positive, "vsg_pullup": positive, "vsg_bias": positive,
                   "r_sense": positive},
-    "compensation": {"kp": positive, "local_split": positive, "rz_cancel": flag, "rc_over_load_crossover": positive,
+    "compensation": {"kp": positive, "local_split": positive, "rz_cancel": flag, "rz_load": not_negative,
+                     "rc_over_load_crossover": positive,
                      "rs_range": span, "rs_steps": whole, "bandwidth_zeta": fraction},
     "startup": {"ramp": positive, "handover": fraction, "pullup_max": positive, "current_limit": positive},
     "sense": {"model": text, "w_um": positive, "l_um": positive},
@@ -138,7 +140,7 @@ def check_design(data, path):
     if unknown:
         raise DesignError(f"{path}: unknown key or section '{unknown[0]}'")
     for name, keys in SCHEMA.items():
-        check_section(data, name, keys, path, extra=("pass_gate",) if name == "operating" else ())
+        check_section(data, name, keys, path, extra=("pass_gate", "replica_share") if name == "operating" else ())
 
     corners = data["conditions"]["corners"]
     for corner in corners:
@@ -166,6 +168,11 @@ def check_design(data, path):
         if not (isinstance(values, list) and len(values) == 2 and all(positive(item) for item in values)):
             raise DesignError(f"{path}: [operating] pass_gate.{corner} must be the gate voltages at no load and "
                               f"at the greatest load, got {values!r}")
+        shares = data["operating"].get("replica_share", {}).get(corner) \
+            if isinstance(data["operating"].get("replica_share"), dict) else None
+        if not (isinstance(shares, list) and len(shares) == 2 and all(positive(item) for item in shares)):
+            raise DesignError(f"{path}: [operating] replica_share.{corner} must be the replica's current over its "
+                              f"width share of the pass current at no load and at the greatest load, got {shares!r}")
 
     for target, entry in data.get("unmet", {}).items():
         if target not in UNMET_TARGETS:
@@ -205,6 +212,25 @@ DEVICE_NODES = {"M1": "N1 FBA T T", "M2": "A VREF T T", "M3": "N1 N1 0 0", "M4":
                 "M10": "P VDD VDD VDD", "M11": "A 0 0 0", "Mpass": "SNS G VOUT 0", "Mreplica": "VDD G VOUT 0"}
 
 
+def body_biases(plan, vdd):
+    """Source-bulk voltage of each device, the magnitude for a PMOS, from the node estimates of Plan.drains, and 0
+    where source and bulk are one node."""
+    op = plan.operating
+    nodes = {"VDD": vdd, "0": 0.0, "A": op["vgs_mirror"], "P": vdd - op["vsg_pullup"], "VOUT": plan.vout}
+    biases = {}
+    for name, text in DEVICE_NODES.items():
+        _, _, source, bulk = text.split()
+        if source == bulk:
+            biases[name] = 0.0
+            continue
+        missing = [node for node in (source, bulk) if node not in nodes]
+        if missing:
+            raise DesignError(f"{name}: the procedure has no voltage estimate for node {missing[0]}")
+        polarity = KITS["ihp-sg13g2"][plan.width(name)["model"]][1]
+        biases[name] = polarity * (nodes[source] - nodes[bulk])
+    return biases
+
+
 @dataclass
 class Plan:
     """Everything the small-signal regulator needs: sizes, values, bias and operating points."""
@@ -226,7 +252,7 @@ class Plan:
 
     def currents(self, corner, iload, source=None, sink=None):
         i_pass = iload + self.rest(corner)
-        i_rep = i_pass / self.tracking["replica_ratio"]
+        i_rep = i_pass * self.replica_share(corner, i_pass) / self.tracking["replica_ratio"]
         tail = self.bias["tail"] + self.tracking["tail"] * i_rep
         floating = self.bias["floating"] + self.tracking["floating"] * i_rep
         out = self.bias["output"] + self.tracking["output"] * i_rep
@@ -235,11 +261,18 @@ class Plan:
                 "M8": floating / 2, "M9": floating / 2, "M10": floating, "M11": floating,
                 "Mpass": i_pass, "Mreplica": i_rep}
 
-    def gate(self, corner, i_pass):
-        low, high = self.operating["pass_gate"][corner.name]
+    def along_load(self, corner, values, i_pass):
+        """A figure stated at the rest current and at the greatest load, taken linearly in log current between."""
+        low, high = values[corner.name]
         rest, full = self.rest(corner), self.rest(corner) + self.operating["full_load"]
         share = (math.log(i_pass) - math.log(rest)) / (math.log(full) - math.log(rest))
         return low + (high - low) * share
+
+    def gate(self, corner, i_pass):
+        return self.along_load(corner, self.operating["pass_gate"], i_pass)
+
+    def replica_share(self, corner, i_pass):
+        return self.along_load(corner, self.operating["replica_share"], i_pass)
 
     def drains(self, corner, vdd, currents):
         op = self.operating
@@ -295,6 +328,7 @@ def netlist(plan, corner, condition, rs=None):
     """The small-signal regulator at one condition, as a netlist of the tool's syntax."""
     currents = plan.currents(corner, condition.iload, condition.source, condition.sink)
     drains = plan.drains(corner, condition.vdd, currents)
+    biases = body_biases(plan, condition.vdd)
     values = dict(plan.passives)
     lines = [f".title regulator at {condition.label()}",
              f".param rs={values['rs'] if rs is None else rs:.6g} cext={condition.cload:.6g}",
@@ -302,7 +336,8 @@ def netlist(plan, corner, condition, rs=None):
     for name, nodes in DEVICE_NODES.items():
         device = plan.width(name)
         lines.append(f"{name} {nodes} model={device['model']} id={currents[name]:.6g} w={device['w_um'] * 1e-6:.6g} "
-                     f"l={device['l_um'] * 1e-6:.6g} vds={drains[name]:.6g} fingers={device['fingers']}")
+                     f"l={device['l_um'] * 1e-6:.6g} vds={drains[name]:.6g} vsb={biases[name]:.6g} "
+                     f"fingers={device['fingers']}")
     out = plan.output
     lines += [
         f"Cc X CZ {values['cc']:.6g} kind=cap_cmim", f"Rz CZ A {values['rz']:.6g} kind=rhigh",
@@ -526,14 +561,15 @@ def on_grid(model, l_um, fingers, finger_um):
 def small_signal(plan, corner, condition, names):
     currents = plan.currents(corner, condition.iload, condition.source, condition.sink)
     drains = plan.drains(corner, condition.vdd, currents)
+    biases = body_biases(plan, condition.vdd)
     result = {}
     for name in names:
         device = plan.width(name)
         model = corner.models[device["model"]]
         w, l = device["w_um"] * 1e-6, device["l_um"] * 1e-6
-        result[name] = {"gm": ekv.gm(model, currents[name], w, l, drains[name]),
-                        "gmb": ekv.gmb(model, currents[name], w, l, drains[name]),
-                        "caps": ekv.capacitances(model, currents[name], w, l, drains[name], device["fingers"])}
+        bias = (currents[name], w, l, drains[name])
+        result[name] = {"gm": ekv.gm(model, *bias, biases[name]), "gmb": ekv.gmb(model, *bias, biases[name]),
+                        "caps": ekv.capacitances(model, *bias, device["fingers"], biases[name])}
     return result
 
 
@@ -576,7 +612,13 @@ def compensate(design, plan, corners):
     gm_output = parts["M7"]["gm"] + parts["M6"]["gm"] * parts["M9"]["gm"] / parts["M8"]["gm"]
     node_x = cint * (1 - beta) + parts["M6"]["caps"]["cgd"] + parts["M7"]["caps"]["cgd"]
     cc = choice["local_split"] * beta * gm_input * node_x / gm_output
-    rz = (1 + node_x / cc) / gm_output if choice["rz_cancel"] else 1 / gm_output
+
+    # Rz cancels the output pole at rz_load; the load-tracking bias raises the output pair's gm with the load, so
+    # at lighter loads the zero lies above the pole, and at heavier ones below it, where it leaves a shelf in the
+    # loop gain at the FBA break
+    cancel = small_signal(plan, first, Condition(first.name, choice["rz_load"], 0.0, vdd), ["M6", "M7", "M8", "M9"])
+    gm_cancel = cancel["M7"]["gm"] + cancel["M6"]["gm"] * cancel["M9"]["gm"] / cancel["M8"]["gm"]
+    rz = (1 + node_x / cc) / gm_cancel if choice["rz_cancel"] else 1 / gm_output
     notes.update(gm_input=gm_input, gm_output=gm_output, node_x=node_x, local_hz=beta * gm_input / cc / (2 * np.pi))
 
     # Rc from the full-load crossover against the local loop's bandwidth
@@ -839,7 +881,7 @@ def passive_geometry(design, name, value):
         squares = value / count / geometry[f"{kind}_ohm_per_square"]
         # a bar shorter than 1 um is widened, on the 10 nm grid, until it is 1 um long or longer
         if squares * width < 1.0:
-            width = math.ceil(round(1.0 / squares / GRID_UM, 6)) * GRID_UM
+            width = round(math.ceil(round(1.0 / squares / GRID_UM, 6)) * GRID_UM, 4)
         section = {"model": kind, "ohm": figure(value), "w_um": width, "l_um": figure(squares * width)}
         if name in ("r1", "r2"):
             section["units"] = count
@@ -864,10 +906,12 @@ def sizing_sections(result):
     sections.update(result.network)
     sections["bias"] = {key: figure(value) for key, value in plan.bias.items()}
     sections["tracking"] = {key: figure(value) for key, value in plan.tracking.items()}
-    operating = {key: figure(value) for key, value in plan.operating.items() if key != "pass_gate"}
-    for corner, (low, high) in plan.operating["pass_gate"].items():
-        operating[f"gate_{corner}_no_load"] = figure(low)
-        operating[f"gate_{corner}_full_load"] = figure(high)
+    operating = {key: figure(value) for key, value in plan.operating.items()
+                 if key not in ("pass_gate", "replica_share")}
+    for name, prefix in (("pass_gate", "gate"), ("replica_share", "replica")):
+        for corner, (low, high) in plan.operating[name].items():
+            operating[f"{prefix}_{corner}_no_load"] = figure(low)
+            operating[f"{prefix}_{corner}_full_load"] = figure(high)
     sections["operating"] = operating
     sections["output"] = {key: figure(value) for key, value in plan.output.items()}
     sections["regulator"] = {"vout": plan.vout, "vref": plan.vref}
@@ -921,12 +965,13 @@ def load_plan(path):
     operating = dict(section("operating", ("vgs_mirror", "vsg_pair", "vsg_pullup", "vsg_bias", "r_sense",
                                            "full_load")))
     vdd = dict(section("corner_vdd", ()))
-    operating["pass_gate"] = {}
-    for corner in vdd:
-        low, high = (operating.pop(f"gate_{corner}_{end}", None) for end in ("no_load", "full_load"))
-        if low is None or high is None:
-            raise DesignError(f"{path}: [operating] has no gate voltages for {corner}")
-        operating["pass_gate"][corner] = [low, high]
+    for name, prefix, what in (("pass_gate", "gate", "gate voltages"), ("replica_share", "replica", "replica shares")):
+        operating[name] = {}
+        for corner in vdd:
+            low, high = (operating.pop(f"{prefix}_{corner}_{end}", None) for end in ("no_load", "full_load"))
+            if not (positive(low) and positive(high)):
+                raise DesignError(f"{path}: [operating] has no {what} for {corner}")
+            operating[name][corner] = [low, high]
     output = dict(section("output", ("cout", "r_bond", "l_bond", "c_pad")))
     regulator = section("regulator", ("vout", "vref"))
     counts = {data[name].get("units") for name in ("r1", "r2")}

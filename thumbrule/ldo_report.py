@@ -218,7 +218,9 @@ def markdown(result, source, plot_folder, timing, appendix=None):
               f"times its unity-gain frequency at no load, with gm = {si(notes['gm_input'], 'S')} of the input pair "
               f"and {si(notes['gm_output'], 'S')} of the class-AB stage, which gives a local bandwidth of "
               f"{si(notes['local_hz'], 'Hz')} at no load and {si(notes['local_full_hz'], 'Hz')} at full load. Rz "
-              + ("cancels the second pole." if design["compensation"]["rz_cancel"] else "moves the zero to infinity."),
+              + (f"cancels the second pole at a load of {si(design['compensation']['rz_load'], 'A')}, so the zero lies "
+                 "above the pole at lighter loads and below it at heavier ones, where it leaves a shelf in the loop "
+                 "gain at the FBA break." if design["compensation"]["rz_cancel"] else "moves the zero to infinity."),
               "",
               "The dominant pair at no load with the largest capacitance is placed with damping "
               f"{design['compensation']['bandwidth_zeta']:.4g} from the follower pole (gm + gmb)/C, the follower gain "

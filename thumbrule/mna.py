@@ -18,7 +18,7 @@ TERMINALS = {"R": 2, "C": 2, "L": 2, "G": 4, "E": 4, "V": 2, "I": 2, "W": 2, "M"
 VALUED = "RCLGE"
 BRANCHES = "VWEL"
 DC_PATHS = "RLVWE"
-DEVICE_PARTS = {"gm": "G", "gmb": "G", "rds": "R", "cgs": "C", "cgd": "C", "cgb": "C"}
+DEVICE_PARTS = {"gm": "G", "gmb": "G", "rds": "R", "cgs": "C", "cgd": "C", "cgb": "C", "cdb": "C", "csb": "C"}
 
 
 class CircuitError(ThumbruleError):
@@ -217,14 +217,19 @@ def expand_mos(element, models):
         if sizes[key] is None:
             raise CircuitError(f"{element.name}: {key}={element.options[key]} is not a number")
     i_d, w, l, vds = sizes["id"], sizes["w"], sizes["l"], sizes["vds"]
+    vsb = number(element.options.get("vsb", "0"))
+    if vsb is None:
+        raise CircuitError(f"{element.name}: vsb={element.options['vsb']} is not a number")
     fingers = element.options.get("fingers", "1")
     if not fingers.isdigit() or int(fingers) < 1:
         raise CircuitError(f"{element.name}: fingers={fingers} is not a whole number of at least 1")
     try:
-        gm = float(ekv.gm(model, i_d, w, l, vds))
-        gmb = float(ekv.gmb(model, i_d, w, l, vds))
-        gds = float(ekv.gds(model, i_d, l, vds))
-        caps = {name: float(value) for name, value in ekv.capacitances(model, i_d, w, l, vds, int(fingers)).items()}
+        gm = float(ekv.gm(model, i_d, w, l, vds, vsb))
+        gmb = float(ekv.gmb(model, i_d, w, l, vds, vsb))
+        gds = float(ekv.gds(model, i_d, l, vds, vsb))
+        caps = {name: float(value)
+                for name, value in ekv.capacitances(model, i_d, w, l, vds, int(fingers), vsb).items()}
+        caps.update({name: float(value) for name, value in ekv.junctions(model, w, vds, int(fingers), vsb).items()})
     except ekv.SizingError as error:
         raise CircuitError(f"{element.name}: {error}")
     d, g, s, b = element.nodes
@@ -236,6 +241,8 @@ def expand_mos(element, models):
         Element(prefix + "cgs", (g, s), caps["cgs"]),
         Element(prefix + "cgd", (g, d), caps["cgd"]),
         Element(prefix + "cgb", (g, b), caps["cgb"]),
+        Element(prefix + "cdb", (d, b), caps["cdb"]),
+        Element(prefix + "csb", (s, b), caps["csb"]),
     ]
 
 

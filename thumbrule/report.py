@@ -6,7 +6,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from . import ekv
-from .fit import CAPACITANCES, REFERENCE
+from .fit import CAPACITANCES, JUNCTIONS, REFERENCE
 from .sweep import PASSIVES
 
 UNITS = {"rhigh": ("kohm", 1e-3), "rsil": ("ohm", 1.0), "rppd": ("kohm", 1e-3), "cap_cmim": ("pF", 1e12)}
@@ -150,6 +150,129 @@ def finger_section(fits, config):
     return lines
 
 
+def worst_body(fits, table, vsb, drains=None):
+    rows = {}
+    for fit in fits:
+        for vds, lengths in getattr(fit, table).items():
+            if drains is not None and vds not in drains:
+                continue
+            for length, errors in lengths.items():
+                row = rows.setdefault((fit.device, vsb, vds), {})
+                strong = fit.body_strong[vds, vsb][length] if vsb else errors["cgb"]
+                figures = {**{(name, kind): errors[name][kind] for name in ("gm", "gmb") + CAPACITANCES
+                              for kind in ("rms_pct", "worst_pct")}, ("strong", "rms_pct"): strong["rms_pct"]}
+                for key, value in figures.items():
+                    row[key] = max(row.get(key, (-1.0,)), (value, fit.corner, length))
+    return rows
+
+
+def body_section(fits, config):
+    body = config["body"]
+    devices = list(dict.fromkeys(fit.device for fit in fits))
+    corners = list(dict.fromkeys(fit.corner for fit in fits))
+    checks = " and ".join(f"{vds:g}" for vds in body["check_drains_v"])
+    lines = [
+        "## Body bias",
+        "",
+        "The sweeps above join source and bulk, so N, I0 and Cgb are those of VSB = 0. At a source-bulk voltage the "
+        "tool moves the slope factor as the EKV model does, n - 1 = (n0 - 1) sqrt(psi/(psi + VSB)), with n0 the "
+        "fitted N and psi one fitted voltage per device, corner and length. The specific current follows n "
+        "(I0 n/n0), and Cgb's weak-inversion value follows (n - 1)/n, as the oxide and depletion capacitances in "
+        "series do. psi is interpolated linearly in log L between the fitted lengths. A VSB below 0 or above the "
+        f"swept {body['vsb_v']:g} V is refused. For a PMOS, VSB is the magnitude with the bulk above the source.",
+        "",
+        f"Each device, corner and length is swept once more with the bulk {body['vsb_v']:g} V from the source at "
+        f"VDS = {body['drain_v']:g} V. psi follows from q, the geometric mean of the ratio of gmb/gm in that sweep "
+        "to gmb/gm at VSB = 0 at the same drain current, over the currents that the fit uses at VSB = 0. At a single "
+        "body bias this is the least-squares fit of sqrt(psi/(psi + VSB)) to the log of the ratio, and psi = "
+        "VSB q^2/(1 - q^2). psi is taken from the ratio and not fitted to gm, because gm changes little with n once "
+        "I0 follows n, so a fit to gm leaves psi loose and gmb far off.",
+        "",
+        "psi in volts:",
+        "",
+        "| device | L (um) | " + " | ".join(corners) + " |",
+        "|---|---|" + "---|" * len(corners),
+    ]
+    for device in devices:
+        models = {fit.corner: fit.model for fit in fits if fit.device == device}
+        for index, length in enumerate(config["lengths_um"]):
+            cells = [f"{models[corner].psi[index][1]:.3f}" for corner in corners]
+            lines.append(f"| {device} | {length:g} | " + " | ".join(cells) + " |")
+
+    rows = {**worst_body(fits, "errors", 0.0, [body["drain_v"]]), **worst_body(fits, "body", body["vsb_v"]),
+            **worst_body(fits, "body_checks", body["check_vsb_v"])}
+    lines += [
+        "",
+        f"The model is checked against fresh sweeps at VSB = {body['check_vsb_v']:g} V and VDS = {checks} V. The gm "
+        "bars hold there, and a fit that misses them writes nothing. The errors at the swept VSB are given without a "
+        "bar, and the rows at VSB = 0 are those of the fit for comparison. The largest errors over the corners and "
+        "lengths, in percent, with the Cgb error that scaling the strong value by (n - 1)/n as well would leave:",
+        "",
+        "| device | VSB (V) | VDS (V) | gm RMS | gm worst | gmb RMS | Cgs RMS | Cgd RMS | Cgb RMS | Cgb RMS, strong "
+        "value scaled too | gm worst at |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
+    ]
+    for (device, vsb, vds), row in sorted(rows.items()):
+        cells = [f"{row[key][0]:.1f}" for key in (("gm", "rms_pct"), ("gm", "worst_pct"), ("gmb", "rms_pct"),
+                                                 ("cgs", "rms_pct"), ("cgd", "rms_pct"), ("cgb", "rms_pct"),
+                                                 ("strong", "rms_pct"))]
+        _, corner, length = row["gm", "worst_pct"]
+        lines.append(f"| {device} | {vsb:g} | {vds:g} | " + " | ".join(cells) + f" | {corner}, L = {length:g} um |")
+    lines += [
+        "",
+        "The gm error at a body bias is largest in moderate inversion, where the model gives more gm than the kit, "
+        "and gmb keeps the misfit of n0 at VSB = 0, which is largest at the shortest length.",
+    ]
+    return lines
+
+
+def junction_section(fits, config):
+    devices = list(dict.fromkeys(fit.device for fit in fits))
+    v_max = max(fit.model.junction.v_max for fit in fits)
+    kinds = list(dict.fromkeys(kind for fit in fits for kind in fit.junctions))
+    lines = [
+        "## Junction capacitances",
+        "",
+        "Each sweep point also records the drain and source junction capacitances of the PSP operating point (cjd "
+        "and cjs). The kit draws a device of ng fingers with (ng - 1)/2 shared diffusions and one end diffusion on "
+        "each side when ng is odd, and with ng/2 shared drain diffusions and a source of ng/2 - 1 shared diffusions "
+        "and both ends when ng is even. The tool holds the capacitance per finger width of an end diffusion and of a "
+        "shared one, each in the depletion form C0/(1 + V/phi)^m at the junction's reverse voltage with phi and m in "
+        "common, and gives each device Cdb at VDS + VSB and Csb at VSB. The form is fitted per device and corner to "
+        "every point of the single-finger sweeps, the sweep at the body bias and the sweeps at "
+        f"{config['fingers']['count']} fingers, whose drain is one shared diffusion. A reverse voltage below 0 or above "
+        f"the largest swept one ({v_max:g} V) is refused. The fit has one finger width, {config['width_um']:g} um, so "
+        "the parts of each diffusion's edge that do not scale with the finger width are spread over it.",
+        "",
+        "| device | corner | end (fF/um) | shared (fF/um) | phi (V) | m |",
+        "|---|---|---|---|---|---|",
+    ]
+    for device in devices:
+        for fit in fits:
+            if fit.device == device:
+                junction = fit.model.junction
+                lines.append(f"| {device} | {fit.corner} | {junction.end * 1e9:.4f} | {junction.shared * 1e9:.4f} | "
+                             f"{junction.phi:.3f} | {junction.m:.3f} |")
+    lines += [
+        "",
+        f"The capacitance bar of {config['bars']['cap_rms_pct']:g} % RMS holds for both junctions in the fitted "
+        "sweeps, in the body check and at "
+        f"{config['fingers']['check_count']} fingers. The largest errors over the corners, RMS / worst in percent:",
+        "",
+        "| device | " + " | ".join(f"Cdb, {kind} | Csb, {kind}" for kind in kinds) + " |",
+        "|---|" + "---|---|" * len(kinds),
+    ]
+    for device in devices:
+        cells = []
+        for kind in kinds:
+            for name in JUNCTIONS:
+                found = [fit.junctions[kind][name] for fit in fits if fit.device == device and kind in fit.junctions]
+                cells.append(f"{max(item['rms_pct'] for item in found):.2f} / "
+                             f"{max(item['worst_pct'] for item in found):.2f}" if found else "none")
+        lines.append(f"| {device} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def markdown(fits, config, source, timing, ratios, passives):
     devices = list(dict.fromkeys(fit.device for fit in fits))
     corners = list(dict.fromkeys(fit.corner for fit in fits))
@@ -187,7 +310,8 @@ def markdown(fits, config, source, timing, ratios, passives):
         f"{config['width_um']:g} um (one finger), L of {', '.join(f'{length:g}' for length in config['lengths_um'])} um, "
         f"the gate in steps of {config['vgs_step'] * 1000:g} mV and the drain at {drains} V. Each point is an "
         "operating point followed by one AC run per driven terminal at 1 MHz, which gives gm, gds, gmb and the gate "
-        f"capacitances. The fit uses the points with IC from {config['ic_range'][0]:g} to {config['ic_range'][1]:g} "
+        "capacitances. The operating point also gives the junction capacitances. The fit uses the points with IC "
+        f"from {config['ic_range'][0]:g} to {config['ic_range'][1]:g} "
         f"and drain current above {config['id_floor']:g} A, where leakage is still small, and the model is not "
         "checked outside that range. The interpolated model is "
         f"checked against fresh sweeps of the same devices and corners at the unswept drain voltages {checks} V, "
@@ -223,6 +347,10 @@ def markdown(fits, config, source, timing, ratios, passives):
         *error_table(checked),
         "",
         *finger_section(fits, config),
+        "",
+        *body_section(fits, config),
+        "",
+        *junction_section(fits, config),
         "",
         "## Output conductance",
         "",

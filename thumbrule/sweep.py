@@ -18,7 +18,7 @@ KITS = {
     },
 }
 
-FIELDS = ("vgs", "id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb")
+FIELDS = ("vgs", "id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cgb", "cjd", "cjs")
 FREQUENCY = 1e6
 PASSIVES = {"rhigh": "resistor", "rsil": "resistor", "rppd": "resistor", "cap_cmim": "capacitor"}
 CASES = ("typ", "wcs", "bcs")
@@ -40,10 +40,13 @@ class Sweep:
     vds: float
     vgs: tuple
     fingers: int = 1
+    vsb: float = 0.0
 
     @property
     def name(self):
         name = f"{self.device}_{self.process}_{self.temp:g}C_l{self.l_um:g}_vds{self.vds:g}"
+        if self.vsb:
+            name += f"_vsb{self.vsb:g}"
         return name if self.fingers == 1 else f"{name}_ng{self.fingers}"
 
 
@@ -69,15 +72,18 @@ def deck(sweep):
     library, polarity = device_info(sweep.kit, sweep.device)
     if not isinstance(sweep.fingers, int) or sweep.fingers < 1:
         raise SweepError(f"{sweep.name}: the finger count must be a whole number of at least 1")
+    if not sweep.vsb >= 0:
+        raise SweepError(f"{sweep.name}: the source-bulk voltage must be at least 0 V")
     omega = 2 * np.pi * FREQUENCY
+    instance = f"@n.xm.n{sweep.device}"
     lines = [
-        f"{sweep.name}: vds {sweep.vds:g} V, w {sweep.w_um:g} um",
+        f"{sweep.name}: vds {sweep.vds:g} V, vsb {sweep.vsb:g} V, w {sweep.w_um:g} um",
         f".lib {library} mos_{sweep.process}",
         f".temp {sweep.temp:g}",
         f"Vd d 0 dc {polarity * sweep.vds:g} ac 0",
         "Vg g 0 dc 0 ac 0",
         "Vs s 0 dc 0 ac 0",
-        "Vb b 0 dc 0 ac 0",
+        f"Vb b 0 dc {-polarity * sweep.vsb or 0.0:g} ac 0",
         f"XM d g s b {sweep.device} w={sweep.w_um:g}u l={sweep.l_um:g}u ng={sweep.fingers}",
         ".control",
         "set noaskquit",
@@ -90,7 +96,10 @@ def deck(sweep):
             f"alter vg dc = {polarity * vgs:.6g}",
             "op",
             "let id = abs(i(vd))",
+            f"let cjd = {instance}[cjd]",
+            f"let cjs = {instance}[cjs]",
             f"echo point {index} vgs {vgs:.6g} id $&id",
+            f"echo point {index} cjd $&cjd cjs $&cjs",
         ]
         for source, names in (("vg", ("gm", "cgg")), ("vd", ("gds", "cgd")), ("vb", ("gmb", "cgb")), ("vs", (None, "cgs"))):
             lines += [f"alter @{source}[acmag] = 1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}"]

@@ -65,3 +65,17 @@ triode_slope = 0.5665682337038558
 cgs_edge = 1.2035999999999993e-10
 cgd_edge = 1.2035999999999999e-10
 cgb_edge = 0.0
+
+[sg13_hv_nmos.body]
+vsb_max = 1.2
+
+[[sg13_hv_nmos.body.length]]
+l_um = 0.45
+psi = 0.8971631205669314
+
+[sg13_hv_nmos.junction]
+end = 3.5107651539698055e-10
+shared = 3.719226025200477e-10
+phi = 0.8124132775362727
+m = 0.2560816973553715
+v_max = 3.6

@@ -2,7 +2,7 @@
 
 thumbrule-sizer is a Python tool that sizes a feedback circuit the structured way (EKV fit, asymptotic-gain loop gain, root locus, then devices), together with the blocks designed with it on IHP SG13G2. The first block is an NMOS-follower regulator that takes 3.0 to 3.6 V and gives 1.20 V at 0 to 5 mA to a crystal-oscillator domain. The second is a Pierce crystal-oscillator core supplied by it. The specification is `signoff/ldo.limits.toml`, an exact copy of the locked file, and every item not yet built or met is listed in `signoff/pending`.
 
-Built so far are the regulator's pass stage with its layout, the regulator's transistor schematic with its dc and iq testbenches, and four steps of the tool: the device fit, the loop analysis, the regulator's design procedure and the schematic writer. The regulator's loop and transient testbenches, its layout and the oscillator core are not written yet.
+Built so far are the regulator's pass stage with its layout, the regulator's transistor schematic with its dc, iq and Tian testbenches, and four steps of the tool: the device fit, the loop analysis, the regulator's design procedure and the schematic writer. The regulator's transient and supply-rejection testbenches, its layout and the oscillator core are not written yet.
 
 ## Pass stage
 
@@ -66,13 +66,33 @@ RDY rises about 3 us after the bias is up, when Mready has charged Cready (0.5 p
 
 | figure | limit | schematic, worst | where |
 |---|---|---|---|
-| vout | 1.164 to 1.236 V | 1.1986 V (greatest 1.2012 V) | ff_hot, VDD 3.0 V, no load |
-| vout under mismatch, 40 samples a corner | 1.164 to 1.236 V | 1.1824 V (greatest 1.2162 V) | ff_hot, VDD 3.0 V, no load, sample 32 |
+| vout | 1.164 to 1.236 V | 1.1986 V (greatest 1.2011 V) | ff_hot, VDD 3.0 V, no load |
+| vout under mismatch, 40 samples a corner | 1.164 to 1.236 V | 1.1824 V (greatest 1.2158 V) | ff_hot, VDD 3.0 V, no load, sample 32 |
 | iq | at most 20 uA | 18.63 uA (least 15.26 uA) | ff_hot, VDD 3.6 V |
+| pm, both breaks | at least 45 deg | 56.8 deg | FBA, ff_hot, no load, 0 nF |
+| pm_between, both breaks | at least 45 deg | 56.6 deg | FBA, ff_hot, 30 uA, 0.33 nF |
+| pm_prediction | at most 10 deg | 6.09 deg | FBA, ss_cold, 1 mA, 1 nF |
+| ugf_prediction | 0.6667 to 1.5 | 0.816 (greatest 0.999) | FBA, ss_cold, 5 mA, 1 nF |
 
-The figures are from `signoff run signoff/ldo.toml --only spec,faults` on the schematic on 2026-12-23. The dc testbench `benches/tb_ldo_dc.sch` also prints the loop's sign, the change of VOUT for 1 mV more on FBA, which is -2.00 mV at every corner, and `tests/test_ldo_schematic.py` holds it between -3 and -1 mV at tt. The planted fault divider_missized (R1 10 % too long) moves VOUT to 1.258 to 1.261 V and is caught by the vout row (`signoff run signoff/ldo.toml --only spec,faults` on 2026-12-23).
+The figures are from `signoff run signoff/ldo.toml` on the schematic on 2026-12-23. The testbenches state their figures with meas lines. The dc testbench `benches/tb_ldo_dc.sch` also prints the loop's sign, the change of VOUT for 1 mV more on FBA, which is -2.00 mV at every corner, and `tests/test_ldo_schematic.py` holds it between -3 and -1 mV at tt. The planted fault divider_missized (R1 10 % too long) moves VOUT to 1.258 to 1.261 V and is caught by the vout row (`signoff run signoff/ldo.toml --only spec,faults` on 2026-12-23).
 
-The transistor schematic was compared with the procedure at tt and 3.3 V in `tests/test_ldo_schematic.py`. The supply current at no load is 16.40 uA against the branch budget of 16.26 uA, and every transistor carries its designed current within 20 % except Mdump (0.36 against 0.50 uA, a listed miss). Mdump's drain sits at VOUT, 0.77 V below the drain of M7 whose density it copies, and the drain-induced barrier lowering of the 0.45 um device is larger than the fit's Early constant gives. For the same reason the ratios of the translinear stacks were set from dc runs of the schematic at tt and entered in `design.toml`. At 1 mA and 100 pF the loop broken at SENSE gives 109.9 deg at 28.4 kHz against the tool's 108.4 deg at 24.8 kHz (regulator design report, section Transistor schematic against the procedure).
+The transistor schematic was compared with the procedure at tt and 3.3 V in `tests/test_ldo_schematic.py`. The supply current at no load is 16.40 uA against the branch budget of 16.26 uA, and every transistor carries its designed current within 20 % except Mdump (0.36 against 0.50 uA, a listed miss). Mdump's drain sits at VOUT, 0.77 V below the drain of M7 whose density it copies, and the drain-induced barrier lowering of the 0.45 um device is larger than the fit's Early constant gives. For the same reason the ratios of the translinear stacks were set from dc runs of the schematic at tt and entered in `design.toml`. At 1 mA and 100 pF the loop broken at SENSE gives 109.6 deg at 27.5 kHz against the tool's 109.4 deg at 27.0 kHz (regulator design report, section Transistor schematic against the procedure).
+
+## Regulator loop
+
+The testbench `benches/tb_ldo_tian.sch` holds two copies of the regulator, each with its own bias source, load and package. The first has its loop broken at SENSE by a 0 V source from VOUT and a current source into VOUT, the second at FBA by the same pair from FB, and in each the other break is joined. A voltage and then a current are injected in two AC runs from 10 Hz to 1 GHz, and the control block forms the return ratio by Middlebrook's formula, as `thumbrule.loop` does. Every crossing of unity is measured, pm_deg is the least margin over them and ugf_hz the last crossing, first for SENSE and then for FBA, each after a line that names its break. The post script `benches/tian_post.py` runs `thumbrule predict` of its own tree for the run's corner, supply, load and external capacitance and prints pm_error_deg and ugf_ratio for each break. It exits non-zero on a missing, garbled or non-finite figure of either run. `tests/test_tian.py` runs the bench's control block on a linear stand-in of the cell with three crossings, and `tests/test_ldo_schematic.py` holds the bench against the double-injection run at tt, 1 mA and 0 nF within 2 deg and 10 %.
+
+The project row pm_between holds the same 45 deg at 30, 50, 100 and 300 uA with 0, 0.33, 0.9 and 1 nF outside, every condition of the tool's loads that the locked rows leave out (design review S3). One Tian run takes about 2 s, of which the post script takes 0.7 s.
+
+The first signoff run of this bench missed the FBA break at ss_cold and 5 mA by 29 to 35 deg. The tool's small-signal regulator was then set beside the ngspice operating point of every device, which led to three repairs of the model (the replica's measured current share, the body effect and the junction capacitances) and to one change of the design (Rz cancels the output pole at 1 mA, not at rest, so that the FBA break no longer crosses unity on a shelf of the return ratio). The comparison, its table and the figures of every condition are in the regulator design report, sections Small-signal regulator against the operating point of the netlist and Loop of the transistor schematic against the prediction. The split of the floating pair between M8 and M9 is still not computed by the procedure, and it leaves the tool 3 to 4 deg optimistic at the FBA break at ff_hot and light load.
+
+| planted fault | must fail | result |
+|---|---|---|
+| divider_missized, R1 10 % too long | vout | caught, VOUT 1.258 to 1.261 V |
+| rs_shorted, Rs replaced by a 0 V source | pm | not caught: the least margin stays 56.8 deg, because Rs is 300 ohm and the Miller network holds the local loop |
+| gm_gds_swapped, gm and gds exchanged in `thumbrule/mna.py` | pm_prediction | not caught: the patched tool refuses every condition, so the post script exits non-zero and signoff counts no value rather than a failed item |
+
+The two faults that are not caught stay open in `signoff/pending`.
 
 The operating point of the dc and iq testbenches starts from a node set near regulation (X and G at 2 V, VOUT at 1.2 V). Without it, 1 or 2 of the 480 mismatch operating points settled with the pass gate near 1e17 V, because G's only DC path is Rs and the rhigh model's current saturates with the field across a 1 um bar.
 
@@ -86,6 +106,8 @@ The tool is the Python package `thumbrule` (`pip install -e .`, command `thumbru
 | gm, worst error | 15 % | 12.5 % (sg13_hv_pmos, ff_hot, L = 5 um, 0.6 V) |
 | Cgs, Cgd, Cgb, RMS error | 6 % | 4.0 % (Cgd of sg13_hv_nmos, ff_hot, L = 5 um, 0.9 V, interpolated) |
 | gds, RMS error | none | 235 % (sg13_hv_pmos, ff_hot, L = 5 um, 0.6 V) |
+| gm at VSB = 0.6 V, RMS / worst error | 8 / 15 % | 6.6 / 11.8 % (sg13_hv_nmos, ss_cold, L = 5 um, 1.2 V) |
+| Cdb, Csb, RMS error | 6 % | 0.68 % (Csb of sg13_hv_nmos in 8 fingers, tt) |
 
 | passive | ss_cold | ff_hot |
 |---|---|---|
@@ -94,9 +116,11 @@ The tool is the Python package `thumbrule` (`pip install -e .`, command `thumbru
 | rppd | 1.089 | 0.918 |
 | cap_cmim | 1.099 | 0.901 |
 
-The kit's Cgs and Cgd per width fall with the finger count, so every device is swept a second time at 2 fingers and the fit keeps an edge capacitance per width that a device of ng fingers has only 1/ng of. The form is checked at 8 fingers, and the 196-finger pass device's Cgd comes within 1.3 % of an AC run of the kit device, where the single-finger fit was 56 % high. The figures are from `thumbrule fit models/fit.toml --jobs 6 --models models --report doc/device_fit.md` on 8 cores on 2026-12-23, which took 137 s for 1018 sweeps and 3 passive runs. A single Early constant per length cannot follow gds over the current range, so gds is reported and not barred, and every figure that rests on gds must come from simulation. The model is fitted for inversion coefficients from 0.01 to 100 and is not valid above that at low drain voltage (gm 35 % high at IC 237 and 0.65 V), which it does not refuse yet.
+The kit's Cgs and Cgd per width fall with the finger count, so every device is swept a second time at 2 fingers and the fit keeps an edge capacitance per width that a device of ng fingers has only 1/ng of. The form is checked at 8 fingers, and the 196-finger pass device's Cgd comes within 1.3 % of an AC run of the kit device, where the single-finger fit was 56 % high. The figures are from `thumbrule fit models/fit.toml --jobs 6 --models models --report doc/device_fit.md` on 8 cores on 2026-12-23, which took 140 s for 1186 sweeps and 3 passive runs. A single Early constant per length cannot follow gds over the current range, so gds is reported and not barred, and every figure that rests on gds must come from simulation. The model is fitted for inversion coefficients from 0.01 to 100 and is not valid above that at low drain voltage (gm 35 % high at IC 237 and 0.65 V), which it does not refuse yet.
 
-`thumbrule width` gives the width for a stated gm at a stated drain current, length and drain voltage (the gm/ID question), within 1 to 3 % of a plain ngspice run of the sized device at three points. A width is split into fingers of at most 10 um, the limit that `thumbrule/kit.toml` holds for the tool, the schematic step and the layout script, and a wider finger is refused.
+The sweeps join source and bulk. At a source-bulk voltage the slope factor moves as in EKV, n - 1 = (n0 - 1) sqrt(psi/(psi + VSB)), the specific current in proportion to n and the weak-inversion Cgb in proportion to (n - 1)/n. psi is fitted per device, corner and length from one more sweep with the bulk 1.2 V from the source at 2.4 V on the drain (0.60 to 1.14 V for the NMOS, 0.96 to 1.31 V for the PMOS), and a VSB below 0 or above 1.2 V is refused. gmb keeps the misfit of N at VSB = 0, which reaches 53 % RMS for the NMOS at L = 0.45 um, and Cgb at a body bias is off by up to 16 % RMS. Neither has a bar. Every sweep point also gives the junction capacitances of the PSP operating point, which the fit holds per finger width for an end and for a shared diffusion in the depletion form C0/(1 + V/phi)^m, counted as the kit draws the fingers. The tool's Cdb and Csb of the 196-finger pass device and of M1 (32 fingers) come within 1.4 % of a plain ngspice run.
+
+`thumbrule width` gives the width for a stated gm at a stated drain current, length, drain voltage and source-bulk voltage (the gm/ID question), within 1 to 3 % of a plain ngspice run of the sized device at three points. A width is split into fingers of at most 10 um, the limit that `thumbrule/kit.toml` holds for the tool, the schematic step and the layout script, and a wider finger is refused.
 
 ## Loop analysis
 
@@ -108,7 +132,7 @@ The netlist commands read a small-signal netlist in the tool's SPICE-like syntax
 | `thumbrule gain` | gain, asymptotic gain, loop gain, servo function and direct transfer over frequency |
 | `thumbrule locus` | closed-loop poles stepped over a parameter, plotted into `build/locus.png`, refused at any closed-loop pole in the right half-plane |
 | `thumbrule explain` | every pole and zero with the elements that set it |
-| `thumbrule width` | the width for a stated gm at a stated drain current, length and drain voltage, from the fit |
+| `thumbrule width` | the width for a stated gm at a stated drain current, length, drain voltage and source-bulk voltage, from the fit |
 | `thumbrule thesis` | the circuit of figure 7-3 of the reference thesis, its poles beside table 7-2 |
 
 The loop analysis reference (`doc/loop_analysis.md`) describes the netlist, the methods and the comparison with the thesis. `make plots` writes the committed thesis plots in `doc/thesis/`.
@@ -117,24 +141,24 @@ The root-locus benchmark (`doc/loop_benchmark.md`) steps a 30-node circuit over 
 
 ## Design procedure
 
-`thumbrule size ip/ldo/design.toml` designs the regulator loop first and devices last. The hand-written `ip/ldo/design.toml` holds the targets, the quiescent budget per branch, the load-tracking shares, the inversion level and length of each device group, and the compensation choices. The procedure sets the divider and the ideal gain, checks the branch currents against the iq limit at every corner, builds the small-signal regulator at each condition from the fit of its corner (each device at its own drain voltage, every R and C of the kit at its corner ratio), and then chooses the Miller network Cc and Rz for the integrator's local loop, Cint by Butterworth placement of the no-load pair with the largest capacitance, Cp = Kp Cint, C2 = R1 (Cp + Cint)/R2 and Rc. Rs is taken from its locus over every condition, bounded by the margin, the damping and VDD to VOUT at 16 MHz. The procedure then holds every one of the 72 conditions (eight loads, 0, 0.9 and 1 nF outside, three corners) and the capacitances 0.33 and 0.6 nF between them to a predicted margin of at least 50 deg at both breaks and a damping ratio of at least 0.45, and checks VDD to VOUT at 10 kHz and 16 MHz at 1 mA and both supplies and the start-up estimate. Only then are the widths rounded into fingers of at most 10 um. A target it can't meet is refused with the condition and the figure, and nothing is written, unless `design.toml` lists the target as out of reach with three recorded attempts.
+`thumbrule size ip/ldo/design.toml` designs the regulator loop first and devices last. The hand-written `ip/ldo/design.toml` holds the targets, the quiescent budget per branch, the load-tracking shares, the inversion level and length of each device group, and the compensation choices. The procedure sets the divider and the ideal gain, checks the branch currents against the iq limit at every corner, builds the small-signal regulator at each condition from the fit of its corner (each device at its own drain and source-bulk voltage with its junction capacitances, every R and C of the kit at its corner ratio), and then chooses the Miller network Cc and Rz for the integrator's local loop, Cint by Butterworth placement of the no-load pair with the largest capacitance, Cp = Kp Cint, C2 = R1 (Cp + Cint)/R2 and Rc. Rs is taken from its locus over every condition, bounded by the margin, the damping and VDD to VOUT at 16 MHz. The procedure then holds every one of the 72 conditions (eight loads, 0, 0.9 and 1 nF outside, three corners) and the capacitances 0.33 and 0.6 nF between them to a predicted margin of at least 50 deg at both breaks and a damping ratio of at least 0.45, and checks VDD to VOUT at 10 kHz and 16 MHz at 1 mA and both supplies and the start-up estimate. Only then are the widths rounded into fingers of at most 10 um. A target it can't meet is refused with the condition and the figure, and nothing is written, unless `design.toml` lists the target as out of reach with three recorded attempts.
 
 `make size` writes `ip/ldo/sizing.toml` (generated, and it says so) and the regulator design report `doc/ldo_design.md` with its root-locus and Bode plots. `make check` fails when `thumbrule size` no longer reproduces the committed sizing. `thumbrule predict CORNER --iload I --cload C` gives the margin and unity-gain frequency at both breaks, the rejection at 10 kHz and 16 MHz and the start-up estimate from the fit and the sizing alone.
 
 | figure | target | worst predicted | where |
 |---|---|---|---|
-| phase margin at SENSE and FBA | at least 50 deg | 62.3 deg | SENSE, ff_hot, no load, 1 nF |
-| damping ratio of a loop pair | at least 0.45 | 0.578 | ss_cold, 5 mA, 1 nF |
-| VDD to VOUT at 10 kHz, 1 mA | at least 40 dB | 54.8 dB | ss_cold, 3.6 V |
-| VDD to VOUT at 16 MHz, 1 mA | at least 20 dB | 33.0 dB | ss_cold, 3.0 V, 0 nF |
-| start-up estimate | at most 10 us | 6.35 us | ff_hot, no load, 1 nF |
+| phase margin at SENSE and FBA | at least 50 deg | 60.0 deg | FBA, ff_hot, 30 uA, 0.33 nF |
+| damping ratio of a loop pair | at least 0.45 | 0.584 | ff_hot, 50 uA, 0.6 nF |
+| VDD to VOUT at 10 kHz, 1 mA | at least 40 dB | 54.9 dB | ss_cold, 3.0 V |
+| VDD to VOUT at 16 MHz, 1 mA | at least 20 dB | 32.1 dB | ss_cold, 3.0 V, 0 nF |
+| start-up estimate | at most 10 us | 6.30 us | ff_hot, no load, 1 nF |
 | quiescent current | at most 20 uA | 18.3 uA | ff_hot |
 
-The figures are the tool's predictions from `make size` on 2026-12-23 (15.7 s on 2 cores). The design report gives every condition, the pole table with the elements that set each pole, the sizes of the bias network and the run time. Only the dc and iq figures have been simulated on the transistor schematic so far (section Regulator).
+The figures are the tool's predictions from `make size` on 2026-12-23 (17 s on 8 cores). The design report gives every condition, the pole table with the elements that set each pole, the sizes of the bias network and the run time. The dc, iq and loop figures have been simulated on the transistor schematic (sections Regulator and Regulator loop).
 
 The procedure also sizes the devices outside the small-signal regulator from the [network] section of `design.toml`. Each current source is a copy of the IBIAS diode or of an NMOS line at the density of the tail or of the mirror, so the source_p and sink_n groups must share the length and inversion level of those two groups, and the design file is refused otherwise. The translinear stacks are the output and floating devices scaled to the stack current and by stack ratios that are design choices, and the output pair's load-tracking share must be the floating pair's times the ratio of their rest currents, because the stacks scale both. The current limit's Rtrip follows from the trip current and Rsense, the start-up divider from R1, and the switches and logic are fixed sizes.
 
-The choices in `design.toml` were reached in three steps on 2026-12-23, each run through the procedure's own evaluation of the 72 conditions. The first set (Kp = 5, the pair's wells on VDD, a 4 uA divider) left right-half-plane poles at 25 of the 72 conditions with Rs = 10 kohm and 44 dB at 10 kHz, because the pair's bulk carried the supply into FB. With the wells on the tail node and Kp = 2 the rejection rose to about 70 dB, but the FBA margin stayed at 18 to 27 deg at ff_hot. A seeded random search of 140 points at a time around that set (Kp, the Miller split, the Rc ratio, Rs, the tail, output, divider and bleed currents and the tracking shares), scored by the least of the five targets, gave the set that is now in `design.toml`, rounded by hand. The search script is not part of the project. Cint is placed at the corner that needs the largest value (ff_hot), because a placement at tt left ff_hot near 50 deg. The pass gate voltages that `design.toml` takes as operating points are held by a test to within 5 mV of an ngspice run of the sized pass device at each corner.
+The choices in `design.toml` were reached in three steps on 2026-12-23, each run through the procedure's own evaluation of the 72 conditions. The first set (Kp = 5, the pair's wells on VDD, a 4 uA divider) left right-half-plane poles at 25 of the 72 conditions with Rs = 10 kohm and 44 dB at 10 kHz, because the pair's bulk carried the supply into FB. With the wells on the tail node and Kp = 2 the rejection rose to about 70 dB, but the FBA margin stayed at 18 to 27 deg at ff_hot. A seeded random search of 140 points at a time around that set (Kp, the Miller split, the Rc ratio, Rs, the tail, output, divider and bleed currents and the tracking shares), scored by the least of the five targets, gave the set that is now in `design.toml`, rounded by hand. The search script is not part of the project. Cint is placed at the corner that needs the largest value (ff_hot), because a placement at tt left ff_hot near 50 deg. The pass gate voltages that `design.toml` takes as operating points are held by a test to within 5 mV of an ngspice run of the sized pass device at each corner, and the replica's current over its width share of the pass current (1.040 to 1.237, because its single 1.96 um finger carries more current per width than the pass device's 9.99 um fingers) to within 0.01 of a run of the ldo_pass cell. Rz cancels the output pole at the load `rz_load` of `design.toml` (1 mA). Cancelled at rest, its zero fell below the output pole at full load, where the load-tracking bias raises the output stage's transconductance, and the return ratio at FBA then crossed unity on a shelf within 3 dB of unity.
 
 ## Rules for the parts not yet built
 
@@ -143,7 +167,6 @@ The project's design review (findings S1 to S3, R12 and R13) adds these rules to
 | part | rule |
 |---|---|
 | release bench | After a current limit the pull-up stays weak until the amplifier output has left its rail, and the hold-off is armed only once the bias is up. Both are in the schematic. A project bench releases an output short at no load at every corner with both capacitances, and peak VOUT stays at or below 1.6 V. |
-| Tian probes | The tool's conditions include 30, 50, 100 and 300 uA besides 0, 10 uA, 1 mA and 5 mA. The project's Tian run must hold the same 45 deg limit there. |
 
 ## Building and checking
 
@@ -151,6 +174,8 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (PDK=ihp-sg13g2). The flow uses ngspice,
 
     make          # every sized schematic, netlist, testbench deck and GDS from source, into build/
     make check    # the size check, pytest, then signoff run signoff/ldo.toml
+    make size     # ip/ldo/sizing.toml and the regulator design report from ip/ldo/design.toml and the fit
+    make loop-table  # ip/ldo/loop_check.md, the report's loop table, from the Tian runs of the last signoff run
 
 `make` sets the sizes of `ip/ldo/sizing.toml` into the templates with `thumbrule schematic ip/ldo/sizing.toml TEMPLATE --out build/sch`, which refuses a finger wider than 10 um, a missing or garbled sizing file, and a kit device in a template that has no sizing section or names one the sizing file lacks, and writes nothing then.
 
@@ -160,4 +185,4 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (PDK=ihp-sg13g2). The flow uses ngspice,
 
 ## Run time
 
-`.ci/run` from a clean clone, on 2 cores (`taskset -c 0,1`) with an empty HOME and the Python packages already installed, took 347 s of wall time on 2026-12-23. The size check and 435 tests with two listed misses took 124 s, and signoff then ran the pass stage's drc, lvs and pex, the spec rows held on the regulator's schematic (186 s, with 480 mismatch operating points) and the divider_missized fault. The device fit is not part of it; `make fit` took 137 s with 6 jobs on 8 cores. The run will grow with the regulator's loop and transient benches.
+`.ci/run` from a clean clone, on 2 cores (`taskset -c 0,1`) with an empty HOME and the Python packages already installed, took 347 s of wall time on 2026-12-23. The size check and 435 tests with two listed misses took 124 s, and signoff then ran the pass stage's drc, lvs and pex, the spec rows held on the regulator's schematic (186 s, with 480 mismatch operating points) and the divider_missized fault. The device fit is not part of it; it took 140 s with 6 jobs on 8 cores, and `make fit` with its default of 4 jobs 171 s. The run will grow with the regulator's loop and transient benches.

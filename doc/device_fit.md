@@ -9,7 +9,7 @@ Between the fitted lengths the parameters are interpolated linearly in log L, an
 
 ## Sweep
 
-The kit's sg13_hv_nmos, sg13_hv_pmos were swept at the corners tt, ss, ff, sf, fs, ss_cold, ff_hot with W = 10 um (one finger), L of 0.45, 1, 2, 5 um, the gate in steps of 20 mV and the drain at 0.6, 1.2, 1.8, 2.4, 3 V. Each point is an operating point followed by one AC run per driven terminal at 1 MHz, which gives gm, gds, gmb and the gate capacitances. The fit uses the points with IC from 0.01 to 100 and drain current above 1e-12 A, where leakage is still small, and the model is not checked outside that range. The interpolated model is checked against fresh sweeps of the same devices and corners at the unswept drain voltages 0.65, 0.75, 0.9, 1.05, 1.5, 2.1, 2.7, 2.95 V, on the same points.
+The kit's sg13_hv_nmos, sg13_hv_pmos were swept at the corners tt, ss, ff, sf, fs, ss_cold, ff_hot with W = 10 um (one finger), L of 0.45, 1, 2, 5 um, the gate in steps of 20 mV and the drain at 0.6, 1.2, 1.8, 2.4, 3 V. Each point is an operating point followed by one AC run per driven terminal at 1 MHz, which gives gm, gds, gmb and the gate capacitances. The operating point also gives the junction capacitances. The fit uses the points with IC from 0.01 to 100 and drain current above 1e-12 A, where leakage is still small, and the model is not checked outside that range. The interpolated model is checked against fresh sweeps of the same devices and corners at the unswept drain voltages 0.65, 0.75, 0.9, 1.05, 1.5, 2.1, 2.7, 2.95 V, on the same points.
 
 ## Fit error
 
@@ -111,6 +111,68 @@ The form is checked on sg13_hv_nmos at tt in 8 fingers of 10 um at L = 0.45, 5 u
 
 The run below made 280 sweeps at 2 fingers and 10 at 8 fingers besides the single-finger sweeps that its line counts.
 
+## Body bias
+
+The sweeps above join source and bulk, so N, I0 and Cgb are those of VSB = 0. At a source-bulk voltage the tool moves the slope factor as the EKV model does, n - 1 = (n0 - 1) sqrt(psi/(psi + VSB)), with n0 the fitted N and psi one fitted voltage per device, corner and length. The specific current follows n (I0 n/n0), and Cgb's weak-inversion value follows (n - 1)/n, as the oxide and depletion capacitances in series do. psi is interpolated linearly in log L between the fitted lengths. A VSB below 0 or above the swept 1.2 V is refused. For a PMOS, VSB is the magnitude with the bulk above the source.
+
+Each device, corner and length is swept once more with the bulk 1.2 V from the source at VDS = 2.4 V. psi follows from q, the geometric mean of the ratio of gmb/gm in that sweep to gmb/gm at VSB = 0 at the same drain current, over the currents that the fit uses at VSB = 0. At a single body bias this is the least-squares fit of sqrt(psi/(psi + VSB)) to the log of the ratio, and psi = VSB q^2/(1 - q^2). psi is taken from the ratio and not fitted to gm, because gm changes little with n once I0 follows n, so a fit to gm leaves psi loose and gmb far off.
+
+psi in volts:
+
+| device | L (um) | tt | ss | ff | sf | fs | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| sg13_hv_nmos | 0.45 | 0.773 | 0.827 | 0.707 | 0.797 | 0.747 | 0.897 | 0.601 |
+| sg13_hv_nmos | 1 | 0.962 | 1.005 | 0.930 | 0.985 | 0.944 | 1.078 | 0.803 |
+| sg13_hv_nmos | 2 | 1.001 | 1.036 | 0.970 | 1.020 | 0.984 | 1.115 | 0.847 |
+| sg13_hv_nmos | 5 | 1.017 | 1.049 | 0.984 | 1.033 | 1.003 | 1.136 | 0.863 |
+| sg13_hv_pmos | 0.45 | 1.158 | 1.195 | 1.117 | 1.138 | 1.170 | 1.307 | 0.963 |
+| sg13_hv_pmos | 1 | 1.175 | 1.199 | 1.144 | 1.160 | 1.190 | 1.305 | 0.998 |
+| sg13_hv_pmos | 2 | 1.173 | 1.199 | 1.156 | 1.165 | 1.188 | 1.301 | 1.004 |
+| sg13_hv_pmos | 5 | 1.182 | 1.200 | 1.158 | 1.163 | 1.193 | 1.297 | 1.008 |
+
+The model is checked against fresh sweeps at VSB = 0.6 V and VDS = 1.2 and 3 V. The gm bars hold there, and a fit that misses them writes nothing. The errors at the swept VSB are given without a bar, and the rows at VSB = 0 are those of the fit for comparison. The largest errors over the corners and lengths, in percent, with the Cgb error that scaling the strong value by (n - 1)/n as well would leave:
+
+| device | VSB (V) | VDS (V) | gm RMS | gm worst | gmb RMS | Cgs RMS | Cgd RMS | Cgb RMS | Cgb RMS, strong value scaled too | gm worst at |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sg13_hv_nmos | 0 | 2.4 | 6.1 | 9.7 | 52.7 | 2.1 | 1.6 | 2.9 | 2.9 | ss_cold, L = 5 um |
+| sg13_hv_nmos | 0.6 | 1.2 | 6.6 | 11.8 | 49.7 | 2.2 | 1.7 | 8.6 | 13.2 | ss_cold, L = 5 um |
+| sg13_hv_nmos | 0.6 | 3 | 6.3 | 11.2 | 53.0 | 2.8 | 1.7 | 8.8 | 13.2 | ss_cold, L = 5 um |
+| sg13_hv_nmos | 1.2 | 2.4 | 7.5 | 13.0 | 53.9 | 2.5 | 2.5 | 15.2 | 19.1 | ss_cold, L = 5 um |
+| sg13_hv_pmos | 0 | 2.4 | 1.6 | 4.3 | 9.4 | 2.1 | 1.6 | 2.7 | 2.7 | ff_hot, L = 5 um |
+| sg13_hv_pmos | 0.6 | 1.2 | 4.9 | 7.2 | 8.2 | 4.8 | 4.2 | 9.8 | 5.4 | ss, L = 0.45 um |
+| sg13_hv_pmos | 0.6 | 3 | 4.8 | 7.2 | 10.3 | 4.8 | 1.6 | 9.3 | 5.6 | ss_cold, L = 2 um |
+| sg13_hv_pmos | 1.2 | 2.4 | 9.1 | 12.1 | 10.5 | 7.2 | 3.2 | 16.2 | 8.9 | ss_cold, L = 2 um |
+
+The gm error at a body bias is largest in moderate inversion, where the model gives more gm than the kit, and gmb keeps the misfit of n0 at VSB = 0, which is largest at the shortest length.
+
+## Junction capacitances
+
+Each sweep point also records the drain and source junction capacitances of the PSP operating point (cjd and cjs). The kit draws a device of ng fingers with (ng - 1)/2 shared diffusions and one end diffusion on each side when ng is odd, and with ng/2 shared drain diffusions and a source of ng/2 - 1 shared diffusions and both ends when ng is even. The tool holds the capacitance per finger width of an end diffusion and of a shared one, each in the depletion form C0/(1 + V/phi)^m at the junction's reverse voltage with phi and m in common, and gives each device Cdb at VDS + VSB and Csb at VSB. The form is fitted per device and corner to every point of the single-finger sweeps, the sweep at the body bias and the sweeps at 2 fingers, whose drain is one shared diffusion. A reverse voltage below 0 or above the largest swept one (3.6 V) is refused. The fit has one finger width, 10 um, so the parts of each diffusion's edge that do not scale with the finger width are spread over it.
+
+| device | corner | end (fF/um) | shared (fF/um) | phi (V) | m |
+|---|---|---|---|---|---|
+| sg13_hv_nmos | tt | 0.3372 | 0.3576 | 0.715 | 0.258 |
+| sg13_hv_nmos | ss | 0.3641 | 0.3862 | 0.714 | 0.258 |
+| sg13_hv_nmos | ff | 0.3102 | 0.3290 | 0.714 | 0.258 |
+| sg13_hv_nmos | sf | 0.3507 | 0.3719 | 0.714 | 0.258 |
+| sg13_hv_nmos | fs | 0.3237 | 0.3433 | 0.715 | 0.258 |
+| sg13_hv_nmos | ss_cold | 0.3511 | 0.3719 | 0.812 | 0.256 |
+| sg13_hv_nmos | ff_hot | 0.3339 | 0.3547 | 0.531 | 0.257 |
+| sg13_hv_pmos | tt | 0.3589 | 0.3747 | 0.736 | 0.332 |
+| sg13_hv_pmos | ss | 0.3876 | 0.4046 | 0.736 | 0.332 |
+| sg13_hv_pmos | ff | 0.3302 | 0.3447 | 0.736 | 0.332 |
+| sg13_hv_pmos | sf | 0.3446 | 0.3597 | 0.736 | 0.332 |
+| sg13_hv_pmos | fs | 0.3733 | 0.3897 | 0.736 | 0.332 |
+| sg13_hv_pmos | ss_cold | 0.3704 | 0.3865 | 0.848 | 0.333 |
+| sg13_hv_pmos | ff_hot | 0.3608 | 0.3768 | 0.551 | 0.329 |
+
+The capacitance bar of 6 % RMS holds for both junctions in the fitted sweeps, in the body check and at 8 fingers. The largest errors over the corners, RMS / worst in percent:
+
+| device | Cdb, fitted | Csb, fitted | Cdb, body check | Csb, body check | Cdb, finger check | Csb, finger check |
+|---|---|---|---|---|---|---|
+| sg13_hv_nmos | 0.19 / 0.40 | 0.03 / 0.10 | 0.15 / 0.21 | 0.19 / 0.19 | 0.21 / 0.35 | 0.68 / 0.83 |
+| sg13_hv_pmos | 0.33 / 0.65 | 0.05 / 0.18 | 0.27 / 0.38 | 0.37 / 0.37 | none | none |
+
 ## Output conductance
 
 One Early constant per length and drain voltage cannot follow gds over the whole current range, and at the lower drain voltages the device leaves saturation within the fitted range. The gds columns above are the resulting misfit of ID/(VAL L). A loop that depends on gds (the pass device's drain rejection, a mirror's output resistance) must therefore be checked by simulation and not trusted to the fit.
@@ -145,4 +207,4 @@ Each plot shows the tt corner at the swept drain voltages, from the run below.
 
 ## Run
 
-`thumbrule fit models/fit.toml --jobs 6` ran 1018 sweeps, 3 passive runs and the fit in 137.4 s of wall time with 6 jobs on 8 cores, on 2026-12-23.
+`thumbrule fit models/fit.toml --jobs 6` ran 1186 sweeps, 3 passive runs and the fit in 140.3 s of wall time with 6 jobs on 8 cores, on 2026-12-23.

@@ -62,35 +62,35 @@ The limit is 20 uA at no load.
 
 ## Compensation
 
-The integrator's local loop has the feedback factor β = Cint/(Cint + Cp + C2) = 0.312. The Miller capacitor puts the local loop's second pole at 3.5 times its unity-gain frequency at no load, with gm = 32.88 uS of the input pair and 93.35 uS of the class-AB stage, which gives a local bandwidth of 228.6 kHz at no load and 339 kHz at full load. Rz cancels the second pole.
+The integrator's local loop has the feedback factor β = Cint/(Cint + Cp + C2) = 0.312. The Miller capacitor puts the local loop's second pole at 3.5 times its unity-gain frequency at no load, with gm = 32.89 uS of the input pair and 92.55 uS of the class-AB stage, which gives a local bandwidth of 218.3 kHz at no load and 337.7 kHz at full load. Rz cancels the second pole at a load of 1 mA, so the zero lies above the pole at lighter loads and below it at heavier ones, where it leaves a shelf in the loop gain at the FBA break.
 
 The dominant pair at no load with the largest capacitance is placed with damping 0.7071 from the follower pole (gm + gmb)/C, the follower gain a = gm/(gm + gmb) and Kp = Cp/Cint = 0.6, which needs Cint = 4 ζ² a/(R1 p (1 + a Kp)²). The corner that needs the largest Cint sets it.
 
 | corner | follower pole | follower gain | Cint needed |
 |---|---|---|---|
-| tt | 40.37 kHz | 0.760 | 14.13 pF |
-| ss_cold | 44.82 kHz | 0.761 | 7.969 pF |
-| ff_hot (sets Cint) | 39.07 kHz | 0.743 | 26.95 pF |
+| tt | 40.3 kHz | 0.826 | 14.58 pF |
+| ss_cold | 44.74 kHz | 0.823 | 8.207 pF |
+| ff_hot (sets Cint) | 38.99 kHz | 0.820 | 27.99 pF |
 
-Cp = Kp Cint, C2 = R1 (Cp + Cint)/R2 cancels the slow pole of the reference path, and Rc puts the full-load crossover at 56.49 kHz, 6 times below the local bandwidth. The PI zero 1/(R1 Cp) is at 49.21 kHz and the Rc Cp corner at 124 kHz.
+Cp = Kp Cint, C2 = R1 (Cp + Cint)/R2 cancels the slow pole of the reference path, and Rc puts the full-load crossover at 56.29 kHz, 6 times below the local bandwidth. The PI zero 1/(R1 Cp) is at 47.38 kHz and the Rc Cp corner at 113.7 kHz.
 
 Rs is picked from its locus: at each step every condition of the loop rows is evaluated, and the step farthest from the margin, damping and 16 MHz targets is taken.
 
 | Rs | least margin | where | least damping | 16 MHz at 1 mA, 0 nF |
 |---|---|---|---|---|
-| 300 ohm (chosen) | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.578 | 33.0 dB |
-| 440 ohm | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.578 | 31.9 dB |
-| 646 ohm | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.578 | 30.1 dB |
-| 949 ohm | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.578 | 27.6 dB |
-| 1.39 kohm | 62.3 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.578 | 25.0 dB |
-| 2.04 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.580 | 22.7 dB |
-| 3 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.584 | 21.1 dB |
-| 4.4 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.595 | 20.3 dB |
-| 6.46 kohm | 62.2 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.615 | 20.0 dB |
-| 9.49 kohm | 62.1 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.625 | 20.0 dB |
-| 13.9 kohm | 62.0 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.615 | 20.1 dB |
-| 20.4 kohm | 61.9 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.609 | 20.1 dB |
-| 30 kohm | 61.7 deg | SENSE, ff_hot, 0 uA, 1 nF | 0.606 | 20.2 dB |
+| 300 ohm (chosen) | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 32.1 dB |
+| 440 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 30.9 dB |
+| 646 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 29.0 dB |
+| 949 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.585 | 26.5 dB |
+| 1.39 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.585 | 23.7 dB |
+| 2.04 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.584 | 21.3 dB |
+| 3 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.584 | 19.6 dB |
+| 4.4 kohm | 60.0 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.583 | 18.8 dB |
+| 6.46 kohm | 60.0 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.581 | 18.6 dB |
+| 9.49 kohm | 59.9 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.578 | 18.6 dB |
+| 13.9 kohm | 59.8 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.575 | 18.8 dB |
+| 20.4 kohm | 59.6 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.569 | 18.9 dB |
+| 30 kohm | 59.4 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.561 | 19.0 dB |
 
 R1 and R2 are each drawn as equal units in series, and their W and L are those of one unit.
 
@@ -98,13 +98,13 @@ R1 and R2 are each drawn as equal units in series, and their W and L are those o
 |---|---|---|---|---|
 | R1 (4 units) | 200 kohm | rhigh | 1 um | 33.78 um |
 | R2 (4 units) | 200 kohm | rhigh | 1 um | 33.78 um |
-| Rc | 79.36 kohm | rhigh | 1 um | 53.62 um |
-| Rz | 38.52 kohm | rhigh | 1 um | 26.02 um |
+| Rc | 83.37 kohm | rhigh | 1 um | 56.33 um |
+| Rz | 27.19 kohm | rhigh | 1 um | 18.37 um |
 | Rs | 300 ohm | rhigh | 4.94 um | 1.001 um |
-| Cint | 26.95 pF | cap_cmim | 133.7 um | 133.7 um |
-| Cp | 16.17 pF | cap_cmim | 103.6 um | 103.6 um |
-| C2 | 43.12 pF | cap_cmim | 169.1 um | 169.1 um |
-| Cc | 7.153 pF | cap_cmim | 68.87 um | 68.87 um |
+| Cint | 27.99 pF | cap_cmim | 136.2 um | 136.2 um |
+| Cp | 16.79 pF | cap_cmim | 105.5 um | 105.5 um |
+| C2 | 44.79 pF | cap_cmim | 172.3 um | 172.3 um |
+| Cc | 7.494 pF | cap_cmim | 70.49 um | 70.49 um |
 | Cout | 100 pF | cap_cmim | 257.5 um | 257.5 um |
 
 ## Devices
@@ -118,10 +118,10 @@ Each width follows from the inversion coefficient chosen at the branch's typical
 | tail | M5 | sg13_hv_pmos | 64.61 um | 7 × 9.23 um | 2 um | 1 | 2.802 uA |
 | pullup | M6 | sg13_hv_pmos | 157.92 um | 16 × 9.87 um | 0.45 um | 0.05 | 1.705 uA |
 | pulldown | M7 | sg13_hv_nmos | 45.95 um | 5 × 9.19 um | 0.45 um | 0.05 | 1.705 uA |
-| float_p | M8 | sg13_hv_pmos | 5.52 um | 1 × 5.52 um | 1 um | 0.5 | 250.7 nA |
-| float_n | M9 | sg13_hv_nmos | 1.8 um | 1 × 1.8 um | 1 um | 0.5 | 250.7 nA |
-| source_p | M10 | sg13_hv_pmos | 11.44 um | 2 × 5.72 um | 2 um | 1 | 501.5 nA |
-| sink_n | M11 | sg13_hv_nmos | 3.75 um | 1 × 3.75 um | 2 um | 1 | 501.5 nA |
+| float_p | M8 | sg13_hv_pmos | 5.53 um | 1 × 5.53 um | 1 um | 0.5 | 250.8 nA |
+| float_n | M9 | sg13_hv_nmos | 1.8 um | 1 × 1.8 um | 1 um | 0.5 | 250.8 nA |
+| source_p | M10 | sg13_hv_pmos | 11.44 um | 2 × 5.72 um | 2 um | 1 | 501.6 nA |
+| sink_n | M11 | sg13_hv_nmos | 3.75 um | 1 × 3.75 um | 2 um | 1 | 501.6 nA |
 | pass | Mpass | sg13_hv_nmos | 1958.04 um | 196 × 9.99 um | 1 um | 9.2 | 5.007 mA |
 | replica | Mreplica | sg13_hv_nmos | 1.96 um | 1 × 1.96 um | 1 um |  |  |
 
@@ -136,20 +136,20 @@ Every current source is a copy of the IBIAS diode at the tail's length and densi
 | Mfeed_track | feed | sg13_hv_pmos | 5.77 um | 1 × 5.77 um | 2 um | 250 nA |
 | Mfeed_stack | feed | sg13_hv_pmos | 5.77 um | 1 × 5.77 um | 2 um | 250 nA |
 | Mline_fixed | line | sg13_hv_nmos | 1.87 um | 1 × 1.87 um | 2 um | 250 nA |
-| Mline_track | line | sg13_hv_nmos | 1.87 um | 1 × 1.87 um | 2 um | 250.7 nA |
-| Mstack_sink | line | sg13_hv_nmos | 1.87 um | 1 × 1.87 um | 2 um | 250.7 nA |
+| Mline_track | line | sg13_hv_nmos | 1.87 um | 1 × 1.87 um | 2 um | 250.8 nA |
+| Mstack_sink | line | sg13_hv_nmos | 1.87 um | 1 × 1.87 um | 2 um | 250.8 nA |
 | Mcap_sink | line | sg13_hv_nmos | 1.87 um | 1 × 1.87 um | 2 um | 250 nA |
-| Mstack_pd | stack_pulldown | sg13_hv_nmos | 17.52 um | 2 × 8.76 um | 0.45 um | 250.7 nA |
-| Mstack_fn | stack_float_n | sg13_hv_nmos | 2.34 um | 1 × 2.34 um | 1 um | 250.7 nA |
-| Mstack_pu | stack_pullup | sg13_hv_pmos | 23.16 um | 3 × 7.72 um | 0.45 um | 250.7 nA |
-| Mstack_fp | stack_float_p | sg13_hv_pmos | 7.16 um | 1 × 7.16 um | 1 um | 250.7 nA |
+| Mstack_pd | stack_pulldown | sg13_hv_nmos | 17.52 um | 2 × 8.76 um | 0.45 um | 250.8 nA |
+| Mstack_fn | stack_float_n | sg13_hv_nmos | 2.34 um | 1 × 2.34 um | 1 um | 250.8 nA |
+| Mstack_pu | stack_pullup | sg13_hv_pmos | 23.16 um | 3 × 7.72 um | 0.45 um | 250.8 nA |
+| Mstack_fp | stack_float_p | sg13_hv_pmos | 7.17 um | 1 × 7.17 um | 1 um | 250.8 nA |
 | Mbleed | bleed | sg13_hv_nmos | 29.94 um | 3 × 9.98 um | 2 um | 4 uA |
-| Mdump | dump | sg13_hv_nmos | 13.48 um | 2 × 6.74 um | 0.45 um | 501.5 nA |
-| Mtrack | track_diode | sg13_hv_pmos | 27.57 um | 3 × 9.19 um | 1 um | 7.5 nA |
-| Mtrack_tail | track_tail | sg13_hv_pmos | 8.27 um | 1 × 8.27 um | 1 um | 2.25 nA |
-| Mtrack_float | track_float | sg13_hv_pmos | 5.52 um | 1 × 5.52 um | 1 um | 1.5 nA |
-| Mtrack_stack | track_stack | sg13_hv_pmos | 2.76 um | 1 × 2.76 um | 1 um | 750 pA |
-| Mtrack_line | track_stack | sg13_hv_pmos | 2.76 um | 1 × 2.76 um | 1 um | 750 pA |
+| Mdump | dump | sg13_hv_nmos | 13.48 um | 2 × 6.74 um | 0.45 um | 501.6 nA |
+| Mtrack | track_diode | sg13_hv_pmos | 31.4 um | 4 × 7.85 um | 1 um | 7.882 nA |
+| Mtrack_tail | track_tail | sg13_hv_pmos | 9.42 um | 1 × 9.42 um | 1 um | 2.365 nA |
+| Mtrack_float | track_float | sg13_hv_pmos | 6.28 um | 1 × 6.28 um | 1 um | 1.577 nA |
+| Mtrack_stack | track_stack | sg13_hv_pmos | 3.14 um | 1 × 3.14 um | 1 um | 788.3 pA |
+| Mtrack_line | track_stack | sg13_hv_pmos | 3.14 um | 1 × 3.14 um | 1 um | 788.3 pA |
 | Mcap | pullup | sg13_hv_pmos | 157.92 um | 16 × 9.87 um | 0.45 um | 1.705 uA |
 | Mcap_diode | cap_diode | sg13_hv_pmos | 0.8 um | 1 × 0.8 um | 1.7 um | 250 nA |
 | Mhold | hold | sg13_hv_pmos | 1 um | 1 × 1 um | 0.45 um | off |
@@ -183,130 +183,130 @@ Every current source is a copy of the IBIAS diode at the tail's length and densi
 
 ## Loop
 
-The least predicted margin is 62.3 deg at the SENSE break, ff_hot, 0 uA, 1 nF, against 50 deg (the 45 deg limit and a 5 deg guard for the prediction's error). The least damping ratio of a closed-loop pair is 0.578 at ss_cold, 5000 uA, 1 nF, against 0.45. A pole within 1 % of a pole of the loop opened at FBA is not moved by the loop and is left out of the damping bar; the package's own resonance (1.7 nH against the on-chip and external capacitance) is one.
+The least predicted margin is 60.0 deg at the FBA break, ff_hot, 30 uA, 0.33 nF, against 50 deg (the 45 deg limit and a 5 deg guard for the prediction's error). The least damping ratio of a closed-loop pair is 0.584 at ff_hot, 50 uA, 0.6 nF, against 0.45. A pole within 1 % of a pole of the loop opened at FBA is not moved by the loop and is left out of the damping bar; the package's own resonance (1.7 nH against the on-chip and external capacitance) is one.
 
 | corner | external C | load | SENSE pm | SENSE ugf | FBA pm | FBA ugf | least damping |
 |---|---|---|---|---|---|---|---|
-| tt | 0 nF | 0 A | 104.0 deg | 23.92 kHz | 81.4 deg | 254.9 kHz | 0.840 |
-| tt | 0 nF | 10 uA | 106.1 deg | 24.31 kHz | 81.0 deg | 273.8 kHz | 0.922 |
-| tt | 0 nF | 30 uA | 107.0 deg | 24.46 kHz | 81.7 deg | 283.7 kHz | 0.951 |
-| tt | 0 nF | 50 uA | 107.3 deg | 24.51 kHz | 82.1 deg | 287.4 kHz | 0.959 |
-| tt | 0 nF | 100 uA | 107.6 deg | 24.56 kHz | 82.9 deg | 291.9 kHz | 0.964 |
-| tt | 0 nF | 300 uA | 107.9 deg | 24.62 kHz | 85.1 deg | 302.1 kHz | 0.966 |
-| tt | 0 nF | 1 mA | 108.4 deg | 24.75 kHz | 90.7 deg | 332.2 kHz | 0.965 |
-| tt | 0 nF | 5 mA | 110.1 deg | 25.32 kHz | 110.0 deg | 523.4 kHz | 0.870 |
-| tt | 0.9 nF | 0 A | 81.0 deg | 21 kHz | 94.1 deg | 237.2 kHz | 0.900 |
-| tt | 0.9 nF | 10 uA | 94.2 deg | 23.46 kHz | 90.4 deg | 229.9 kHz | 0.734 |
-| tt | 0.9 nF | 30 uA | 101.0 deg | 24.24 kHz | 84.6 deg | 236.6 kHz | 0.734 |
-| tt | 0.9 nF | 50 uA | 103.3 deg | 24.41 kHz | 82.4 deg | 247.6 kHz | 0.775 |
-| tt | 0.9 nF | 100 uA | 105.3 deg | 24.53 kHz | 81.4 deg | 265.9 kHz | 0.859 |
-| tt | 0.9 nF | 300 uA | 107.0 deg | 24.62 kHz | 83.7 deg | 291.4 kHz | 0.935 |
-| tt | 0.9 nF | 1 mA | 108.0 deg | 24.75 kHz | 90.0 deg | 327.7 kHz | 0.955 |
-| tt | 0.9 nF | 5 mA | 110.0 deg | 25.32 kHz | 109.7 deg | 520 kHz | 0.799 |
-| tt | 1 nF | 0 A | 79.1 deg | 20.62 kHz | 94.4 deg | 238.1 kHz | 0.943 |
-| tt | 1 nF | 10 uA | 93.0 deg | 23.31 kHz | 91.0 deg | 230.5 kHz | 0.741 |
-| tt | 1 nF | 30 uA | 100.4 deg | 24.2 kHz | 85.3 deg | 234.7 kHz | 0.728 |
-| tt | 1 nF | 50 uA | 102.8 deg | 24.39 kHz | 82.8 deg | 245 kHz | 0.763 |
-| tt | 1 nF | 100 uA | 105.0 deg | 24.52 kHz | 81.5 deg | 263.4 kHz | 0.845 |
-| tt | 1 nF | 300 uA | 106.8 deg | 24.62 kHz | 83.6 deg | 290.2 kHz | 0.931 |
-| tt | 1 nF | 1 mA | 108.0 deg | 24.75 kHz | 89.9 deg | 327.1 kHz | 0.954 |
-| tt | 1 nF | 5 mA | 109.9 deg | 25.32 kHz | 109.7 deg | 519.6 kHz | 0.793 |
-| ss_cold | 0 nF | 0 A | 108.6 deg | 15.99 kHz | 103.4 deg | 364.7 kHz | 0.951 |
-| ss_cold | 0 nF | 10 uA | 110.1 deg | 16.17 kHz | 102.4 deg | 387.9 kHz | 0.994 |
-| ss_cold | 0 nF | 30 uA | 110.7 deg | 16.23 kHz | 102.8 deg | 402.9 kHz | 0.979 |
-| ss_cold | 0 nF | 50 uA | 110.9 deg | 16.25 kHz | 103.2 deg | 409.1 kHz | 0.996 |
-| ss_cold | 0 nF | 100 uA | 111.0 deg | 16.27 kHz | 103.9 deg | 418.2 kHz | 1.000 |
-| ss_cold | 0 nF | 300 uA | 111.2 deg | 16.29 kHz | 106.4 deg | 444.3 kHz | 1.000 |
-| ss_cold | 0 nF | 1 mA | 111.5 deg | 16.33 kHz | 113.1 deg | 541.4 kHz | 0.912 |
-| ss_cold | 0 nF | 5 mA | 112.5 deg | 16.5 kHz | 113.9 deg | 2.086 MHz | 0.628 |
-| ss_cold | 0.9 nF | 0 A | 93.2 deg | 15.04 kHz | 108.9 deg | 370.2 kHz | 0.790 |
-| ss_cold | 0.9 nF | 10 uA | 103.3 deg | 15.97 kHz | 107.6 deg | 361.6 kHz | 0.764 |
-| ss_cold | 0.9 nF | 30 uA | 107.5 deg | 16.19 kHz | 105.2 deg | 360 kHz | 0.859 |
-| ss_cold | 0.9 nF | 50 uA | 108.7 deg | 16.23 kHz | 103.9 deg | 367.5 kHz | 0.923 |
-| ss_cold | 0.9 nF | 100 uA | 109.8 deg | 16.26 kHz | 103.4 deg | 387.6 kHz | 0.972 |
-| ss_cold | 0.9 nF | 300 uA | 110.7 deg | 16.29 kHz | 105.6 deg | 430.8 kHz | 0.929 |
-| ss_cold | 0.9 nF | 1 mA | 111.3 deg | 16.33 kHz | 112.6 deg | 536.2 kHz | 0.839 |
-| ss_cold | 0.9 nF | 5 mA | 112.4 deg | 16.5 kHz | 111.5 deg | 2.143 MHz | 0.579 |
-| ss_cold | 1 nF | 0 A | 91.7 deg | 14.89 kHz | 108.9 deg | 370.9 kHz | 0.803 |
-| ss_cold | 1 nF | 10 uA | 102.6 deg | 15.93 kHz | 107.8 deg | 362.7 kHz | 0.758 |
-| ss_cold | 1 nF | 30 uA | 107.1 deg | 16.18 kHz | 105.5 deg | 359.6 kHz | 0.843 |
-| ss_cold | 1 nF | 50 uA | 108.5 deg | 16.23 kHz | 104.2 deg | 365.8 kHz | 0.909 |
-| ss_cold | 1 nF | 100 uA | 109.7 deg | 16.26 kHz | 103.4 deg | 385.1 kHz | 0.967 |
-| ss_cold | 1 nF | 300 uA | 110.6 deg | 16.29 kHz | 105.5 deg | 429.2 kHz | 0.939 |
-| ss_cold | 1 nF | 1 mA | 111.3 deg | 16.33 kHz | 112.6 deg | 535.5 kHz | 0.840 |
-| ss_cold | 1 nF | 5 mA | 112.4 deg | 16.5 kHz | 111.2 deg | 2.145 MHz | 0.578 |
-| ff_hot | 0 nF | 0 A | 94.6 deg | 37.42 kHz | 65.3 deg | 207.5 kHz | 0.657 |
-| ff_hot | 0 nF | 10 uA | 97.2 deg | 38.29 kHz | 65.6 deg | 222.4 kHz | 0.674 |
-| ff_hot | 0 nF | 30 uA | 98.6 deg | 38.7 kHz | 66.6 deg | 230.4 kHz | 0.703 |
-| ff_hot | 0 nF | 50 uA | 99.1 deg | 38.84 kHz | 67.2 deg | 233.4 kHz | 0.718 |
-| ff_hot | 0 nF | 100 uA | 99.5 deg | 38.98 kHz | 68.1 deg | 236.8 kHz | 0.738 |
-| ff_hot | 0 nF | 300 uA | 100.2 deg | 39.17 kHz | 70.0 deg | 244.1 kHz | 0.783 |
-| ff_hot | 0 nF | 1 mA | 101.2 deg | 39.58 kHz | 74.5 deg | 264.2 kHz | 0.882 |
-| ff_hot | 0 nF | 5 mA | 104.3 deg | 41.53 kHz | 87.0 deg | 366 kHz | 0.933 |
-| ff_hot | 0.9 nF | 0 A | 64.3 deg | 29.85 kHz | 85.3 deg | 157.2 kHz | 0.729 |
-| ff_hot | 0.9 nF | 10 uA | 77.5 deg | 34.92 kHz | 77.1 deg | 159.4 kHz | 0.825 |
-| ff_hot | 0.9 nF | 30 uA | 87.4 deg | 37.56 kHz | 68.8 deg | 177 kHz | 0.672 |
-| ff_hot | 0.9 nF | 50 uA | 91.2 deg | 38.28 kHz | 66.2 deg | 190.9 kHz | 0.638 |
-| ff_hot | 0.9 nF | 100 uA | 95.0 deg | 38.79 kHz | 65.0 deg | 210.5 kHz | 0.636 |
-| ff_hot | 0.9 nF | 300 uA | 98.3 deg | 39.14 kHz | 67.6 deg | 234.2 kHz | 0.716 |
-| ff_hot | 0.9 nF | 1 mA | 100.4 deg | 39.58 kHz | 73.2 deg | 260.2 kHz | 0.853 |
-| ff_hot | 0.9 nF | 5 mA | 104.1 deg | 41.53 kHz | 86.4 deg | 363.4 kHz | 0.926 |
-| ff_hot | 1 nF | 0 A | 62.3 deg | 29.08 kHz | 86.0 deg | 157.8 kHz | 0.690 |
-| ff_hot | 1 nF | 10 uA | 75.8 deg | 34.41 kHz | 78.4 deg | 158.1 kHz | 0.864 |
-| ff_hot | 1 nF | 30 uA | 86.2 deg | 37.35 kHz | 69.8 deg | 173.8 kHz | 0.684 |
-| ff_hot | 1 nF | 50 uA | 90.4 deg | 38.16 kHz | 66.7 deg | 187.5 kHz | 0.644 |
-| ff_hot | 1 nF | 100 uA | 94.5 deg | 38.75 kHz | 65.1 deg | 207.7 kHz | 0.634 |
-| ff_hot | 1 nF | 300 uA | 98.1 deg | 39.13 kHz | 67.4 deg | 232.9 kHz | 0.709 |
-| ff_hot | 1 nF | 1 mA | 100.3 deg | 39.58 kHz | 73.1 deg | 259.7 kHz | 0.849 |
-| ff_hot | 1 nF | 5 mA | 104.0 deg | 41.53 kHz | 86.4 deg | 363.1 kHz | 0.926 |
-| tt | 0.33 nF | 0 A | 94.3 deg | 23.16 kHz | 90.2 deg | 229.9 kHz | 0.743 |
-| tt | 0.33 nF | 10 uA | 101.6 deg | 24.14 kHz | 83.8 deg | 238.5 kHz | 0.748 |
-| tt | 0.33 nF | 30 uA | 104.8 deg | 24.42 kHz | 81.1 deg | 259.4 kHz | 0.840 |
-| tt | 0.33 nF | 50 uA | 105.8 deg | 24.49 kHz | 81.0 deg | 270.2 kHz | 0.891 |
-| tt | 0.33 nF | 100 uA | 106.7 deg | 24.55 kHz | 81.8 deg | 282.3 kHz | 0.933 |
-| tt | 0.33 nF | 300 uA | 107.5 deg | 24.62 kHz | 84.5 deg | 298.4 kHz | 0.956 |
-| tt | 0.33 nF | 1 mA | 108.3 deg | 24.75 kHz | 90.5 deg | 330.6 kHz | 0.962 |
-| tt | 0.33 nF | 5 mA | 110.0 deg | 25.32 kHz | 109.9 deg | 522.2 kHz | 0.846 |
-| tt | 0.6 nF | 0 A | 87.4 deg | 22.19 kHz | 93.0 deg | 233.6 kHz | 0.802 |
-| tt | 0.6 nF | 10 uA | 98.0 deg | 23.87 kHz | 87.5 deg | 230.4 kHz | 0.724 |
-| tt | 0.6 nF | 30 uA | 103.0 deg | 24.35 kHz | 82.5 deg | 245.5 kHz | 0.770 |
-| tt | 0.6 nF | 50 uA | 104.6 deg | 24.46 kHz | 81.3 deg | 257.9 kHz | 0.827 |
-| tt | 0.6 nF | 100 uA | 106.0 deg | 24.54 kHz | 81.4 deg | 274.2 kHz | 0.900 |
-| tt | 0.6 nF | 300 uA | 107.3 deg | 24.62 kHz | 84.1 deg | 295.2 kHz | 0.947 |
-| tt | 0.6 nF | 1 mA | 108.1 deg | 24.75 kHz | 90.2 deg | 329.3 kHz | 0.959 |
-| tt | 0.6 nF | 5 mA | 110.0 deg | 25.32 kHz | 109.8 deg | 521.2 kHz | 0.821 |
-| ss_cold | 0.33 nF | 0 A | 102.6 deg | 15.78 kHz | 107.8 deg | 361.7 kHz | 0.769 |
-| ss_cold | 0.33 nF | 10 uA | 107.6 deg | 16.13 kHz | 104.9 deg | 358.2 kHz | 0.876 |
-| ss_cold | 0.33 nF | 30 uA | 109.5 deg | 16.22 kHz | 102.9 deg | 375.3 kHz | 0.965 |
-| ss_cold | 0.33 nF | 50 uA | 110.1 deg | 16.25 kHz | 102.8 deg | 388.3 kHz | 0.985 |
-| ss_cold | 0.33 nF | 100 uA | 110.6 deg | 16.27 kHz | 103.4 deg | 406.2 kHz | 0.958 |
-| ss_cold | 0.33 nF | 300 uA | 111.0 deg | 16.29 kHz | 106.0 deg | 439.8 kHz | 0.930 |
-| ss_cold | 0.33 nF | 1 mA | 111.4 deg | 16.33 kHz | 112.9 deg | 539.8 kHz | 0.876 |
-| ss_cold | 0.33 nF | 5 mA | 112.4 deg | 16.5 kHz | 113.0 deg | 2.112 MHz | 0.605 |
-| ss_cold | 0.6 nF | 0 A | 98.0 deg | 15.48 kHz | 108.6 deg | 367 kHz | 0.762 |
-| ss_cold | 0.6 nF | 10 uA | 105.6 deg | 16.07 kHz | 106.6 deg | 358.3 kHz | 0.801 |
-| ss_cold | 0.6 nF | 30 uA | 108.5 deg | 16.21 kHz | 104.0 deg | 364.2 kHz | 0.916 |
-| ss_cold | 0.6 nF | 50 uA | 109.4 deg | 16.24 kHz | 103.2 deg | 375.9 kHz | 0.959 |
-| ss_cold | 0.6 nF | 100 uA | 110.2 deg | 16.27 kHz | 103.2 deg | 396.5 kHz | 0.987 |
-| ss_cold | 0.6 nF | 300 uA | 110.9 deg | 16.29 kHz | 105.8 deg | 435.6 kHz | 0.913 |
-| ss_cold | 0.6 nF | 1 mA | 111.4 deg | 16.33 kHz | 112.8 deg | 538.2 kHz | 0.848 |
-| ss_cold | 0.6 nF | 5 mA | 112.4 deg | 16.5 kHz | 112.2 deg | 2.129 MHz | 0.589 |
-| ff_hot | 0.33 nF | 0 A | 80.3 deg | 35.05 kHz | 75.1 deg | 162.6 kHz | 0.788 |
-| ff_hot | 0.33 nF | 10 uA | 89.2 deg | 37.51 kHz | 67.5 deg | 182.6 kHz | 0.660 |
-| ff_hot | 0.33 nF | 30 uA | 94.3 deg | 38.48 kHz | 64.8 deg | 205.6 kHz | 0.633 |
-| ff_hot | 0.33 nF | 50 uA | 96.1 deg | 38.73 kHz | 64.9 deg | 216.3 kHz | 0.645 |
-| ff_hot | 0.33 nF | 100 uA | 97.9 deg | 38.94 kHz | 66.1 deg | 227.7 kHz | 0.683 |
-| ff_hot | 0.33 nF | 300 uA | 99.5 deg | 39.16 kHz | 69.0 deg | 240.9 kHz | 0.759 |
-| ff_hot | 0.33 nF | 1 mA | 100.9 deg | 39.58 kHz | 74.0 deg | 262.8 kHz | 0.872 |
-| ff_hot | 0.33 nF | 5 mA | 104.2 deg | 41.53 kHz | 86.8 deg | 365.1 kHz | 0.931 |
-| ff_hot | 0.6 nF | 0 A | 71.5 deg | 32.47 kHz | 81.5 deg | 156.7 kHz | 0.922 |
-| ff_hot | 0.6 nF | 10 uA | 83.3 deg | 36.39 kHz | 72.3 deg | 167.1 kHz | 0.728 |
-| ff_hot | 0.6 nF | 30 uA | 90.9 deg | 38.12 kHz | 66.3 deg | 189.4 kHz | 0.641 |
-| ff_hot | 0.6 nF | 50 uA | 93.8 deg | 38.56 kHz | 65.0 deg | 203 kHz | 0.631 |
-| ff_hot | 0.6 nF | 100 uA | 96.5 deg | 38.88 kHz | 65.3 deg | 219.4 kHz | 0.653 |
-| ff_hot | 0.6 nF | 300 uA | 98.9 deg | 39.15 kHz | 68.2 deg | 237.8 kHz | 0.738 |
-| ff_hot | 0.6 nF | 1 mA | 100.7 deg | 39.58 kHz | 73.6 deg | 261.6 kHz | 0.863 |
-| ff_hot | 0.6 nF | 5 mA | 104.2 deg | 41.53 kHz | 86.6 deg | 364.3 kHz | 0.929 |
+| tt | 0 nF | 0 A | 104.5 deg | 25.98 kHz | 74.0 deg | 239.5 kHz | 0.816 |
+| tt | 0 nF | 10 uA | 106.8 deg | 26.46 kHz | 73.3 deg | 256.9 kHz | 0.912 |
+| tt | 0 nF | 30 uA | 107.8 deg | 26.65 kHz | 73.9 deg | 265.7 kHz | 0.959 |
+| tt | 0 nF | 50 uA | 108.1 deg | 26.7 kHz | 74.4 deg | 268.9 kHz | 0.971 |
+| tt | 0 nF | 100 uA | 108.4 deg | 26.76 kHz | 75.1 deg | 272.8 kHz | 0.979 |
+| tt | 0 nF | 300 uA | 108.8 deg | 26.84 kHz | 77.2 deg | 281.8 kHz | 0.977 |
+| tt | 0 nF | 1 mA | 109.4 deg | 27.01 kHz | 82.8 deg | 308.3 kHz | 0.971 |
+| tt | 0 nF | 5 mA | 111.5 deg | 27.76 kHz | 100.0 deg | 460.8 kHz | 0.946 |
+| tt | 0.9 nF | 0 A | 80.4 deg | 22.29 kHz | 88.2 deg | 220.2 kHz | 0.849 |
+| tt | 0.9 nF | 10 uA | 94.1 deg | 25.32 kHz | 83.8 deg | 213.3 kHz | 0.704 |
+| tt | 0.9 nF | 30 uA | 101.3 deg | 26.34 kHz | 77.4 deg | 221.5 kHz | 0.709 |
+| tt | 0.9 nF | 50 uA | 103.7 deg | 26.56 kHz | 75.0 deg | 232.5 kHz | 0.749 |
+| tt | 0.9 nF | 100 uA | 105.9 deg | 26.71 kHz | 73.9 deg | 249.6 kHz | 0.834 |
+| tt | 0.9 nF | 300 uA | 107.8 deg | 26.83 kHz | 76.0 deg | 272.5 kHz | 0.931 |
+| tt | 0.9 nF | 1 mA | 109.0 deg | 27 kHz | 82.1 deg | 304.3 kHz | 0.958 |
+| tt | 0.9 nF | 5 mA | 111.3 deg | 27.76 kHz | 99.7 deg | 458.2 kHz | 0.850 |
+| tt | 1 nF | 0 A | 78.5 deg | 21.84 kHz | 88.4 deg | 221.1 kHz | 0.884 |
+| tt | 1 nF | 10 uA | 92.8 deg | 25.12 kHz | 84.6 deg | 213.7 kHz | 0.710 |
+| tt | 1 nF | 30 uA | 100.6 deg | 26.28 kHz | 78.2 deg | 219.4 kHz | 0.703 |
+| tt | 1 nF | 50 uA | 103.2 deg | 26.53 kHz | 75.5 deg | 229.9 kHz | 0.737 |
+| tt | 1 nF | 100 uA | 105.6 deg | 26.7 kHz | 74.0 deg | 247.3 kHz | 0.820 |
+| tt | 1 nF | 300 uA | 107.6 deg | 26.83 kHz | 75.9 deg | 271.4 kHz | 0.925 |
+| tt | 1 nF | 1 mA | 108.9 deg | 27 kHz | 82.0 deg | 303.8 kHz | 0.956 |
+| tt | 1 nF | 5 mA | 111.3 deg | 27.76 kHz | 99.6 deg | 457.8 kHz | 0.842 |
+| ss_cold | 0 nF | 0 A | 109.5 deg | 17.33 kHz | 91.3 deg | 300.8 kHz | 0.961 |
+| ss_cold | 0 nF | 10 uA | 111.2 deg | 17.54 kHz | 90.4 deg | 317.7 kHz | 0.997 |
+| ss_cold | 0 nF | 30 uA | 111.8 deg | 17.61 kHz | 90.8 deg | 327 kHz | 1.000 |
+| ss_cold | 0 nF | 50 uA | 112.0 deg | 17.64 kHz | 91.2 deg | 330.7 kHz | 1.000 |
+| ss_cold | 0 nF | 100 uA | 112.2 deg | 17.66 kHz | 92.0 deg | 336.1 kHz | 1.000 |
+| ss_cold | 0 nF | 300 uA | 112.4 deg | 17.68 kHz | 94.4 deg | 351.2 kHz | 1.000 |
+| ss_cold | 0 nF | 1 mA | 112.8 deg | 17.74 kHz | 101.6 deg | 402.9 kHz | 1.000 |
+| ss_cold | 0 nF | 5 mA | 114.0 deg | 17.99 kHz | 126.0 deg | 965.7 kHz | 0.677 |
+| ss_cold | 0.9 nF | 0 A | 93.1 deg | 16.08 kHz | 98.2 deg | 300.3 kHz | 0.761 |
+| ss_cold | 0.9 nF | 10 uA | 103.8 deg | 17.26 kHz | 96.4 deg | 293 kHz | 0.749 |
+| ss_cold | 0.9 nF | 30 uA | 108.3 deg | 17.55 kHz | 93.2 deg | 294.2 kHz | 0.851 |
+| ss_cold | 0.9 nF | 50 uA | 109.6 deg | 17.61 kHz | 91.8 deg | 301.6 kHz | 0.923 |
+| ss_cold | 0.9 nF | 100 uA | 110.8 deg | 17.65 kHz | 91.3 deg | 316.3 kHz | 0.990 |
+| ss_cold | 0.9 nF | 300 uA | 111.8 deg | 17.68 kHz | 93.7 deg | 342.9 kHz | 0.925 |
+| ss_cold | 0.9 nF | 1 mA | 112.5 deg | 17.74 kHz | 101.1 deg | 399.1 kHz | 0.893 |
+| ss_cold | 0.9 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.8 deg | 970.9 kHz | 0.619 |
+| ss_cold | 1 nF | 0 A | 91.5 deg | 15.89 kHz | 98.3 deg | 300.9 kHz | 0.771 |
+| ss_cold | 1 nF | 10 uA | 103.0 deg | 17.21 kHz | 96.7 deg | 293.8 kHz | 0.742 |
+| ss_cold | 1 nF | 30 uA | 107.9 deg | 17.53 kHz | 93.6 deg | 293.4 kHz | 0.834 |
+| ss_cold | 1 nF | 50 uA | 109.3 deg | 17.6 kHz | 92.1 deg | 299.9 kHz | 0.907 |
+| ss_cold | 1 nF | 100 uA | 110.7 deg | 17.64 kHz | 91.4 deg | 314.5 kHz | 0.982 |
+| ss_cold | 1 nF | 300 uA | 111.7 deg | 17.68 kHz | 93.6 deg | 341.9 kHz | 0.926 |
+| ss_cold | 1 nF | 1 mA | 112.5 deg | 17.74 kHz | 101.1 deg | 398.6 kHz | 0.887 |
+| ss_cold | 1 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.7 deg | 971.4 kHz | 0.619 |
+| ff_hot | 0 nF | 0 A | 94.4 deg | 41.02 kHz | 60.5 deg | 202.9 kHz | 0.609 |
+| ff_hot | 0 nF | 10 uA | 97.2 deg | 42.08 kHz | 60.7 deg | 218.1 kHz | 0.619 |
+| ff_hot | 0 nF | 30 uA | 98.7 deg | 42.58 kHz | 61.8 deg | 226.2 kHz | 0.645 |
+| ff_hot | 0 nF | 50 uA | 99.2 deg | 42.74 kHz | 62.4 deg | 229.2 kHz | 0.658 |
+| ff_hot | 0 nF | 100 uA | 99.7 deg | 42.9 kHz | 63.2 deg | 232.6 kHz | 0.678 |
+| ff_hot | 0 nF | 300 uA | 100.4 deg | 43.12 kHz | 65.2 deg | 239.7 kHz | 0.721 |
+| ff_hot | 0 nF | 1 mA | 101.6 deg | 43.62 kHz | 69.6 deg | 258.9 kHz | 0.829 |
+| ff_hot | 0 nF | 5 mA | 105.3 deg | 45.99 kHz | 81.2 deg | 355.9 kHz | 0.913 |
+| ff_hot | 0.9 nF | 0 A | 63.0 deg | 31.63 kHz | 82.5 deg | 148.8 kHz | 0.724 |
+| ff_hot | 0.9 nF | 10 uA | 76.3 deg | 37.62 kHz | 73.0 deg | 152.3 kHz | 0.765 |
+| ff_hot | 0.9 nF | 30 uA | 86.5 deg | 41 kHz | 64.2 deg | 171.5 kHz | 0.625 |
+| ff_hot | 0.9 nF | 50 uA | 90.6 deg | 41.96 kHz | 61.4 deg | 185.9 kHz | 0.593 |
+| ff_hot | 0.9 nF | 100 uA | 94.7 deg | 42.64 kHz | 60.1 deg | 205.9 kHz | 0.588 |
+| ff_hot | 0.9 nF | 300 uA | 98.4 deg | 43.08 kHz | 62.6 deg | 229.6 kHz | 0.658 |
+| ff_hot | 0.9 nF | 1 mA | 100.8 deg | 43.61 kHz | 68.3 deg | 254.9 kHz | 0.798 |
+| ff_hot | 0.9 nF | 5 mA | 105.0 deg | 45.99 kHz | 80.7 deg | 353.3 kHz | 0.905 |
+| ff_hot | 1 nF | 0 A | 61.0 deg | 30.74 kHz | 83.4 deg | 149.3 kHz | 0.684 |
+| ff_hot | 1 nF | 10 uA | 74.5 deg | 36.99 kHz | 74.5 deg | 150.7 kHz | 0.797 |
+| ff_hot | 1 nF | 30 uA | 85.2 deg | 40.71 kHz | 65.2 deg | 168.2 kHz | 0.637 |
+| ff_hot | 1 nF | 50 uA | 89.7 deg | 41.8 kHz | 61.9 deg | 182.4 kHz | 0.598 |
+| ff_hot | 1 nF | 100 uA | 94.2 deg | 42.58 kHz | 60.2 deg | 203 kHz | 0.586 |
+| ff_hot | 1 nF | 300 uA | 98.1 deg | 43.07 kHz | 62.4 deg | 228.3 kHz | 0.652 |
+| ff_hot | 1 nF | 1 mA | 100.7 deg | 43.61 kHz | 68.2 deg | 254.4 kHz | 0.795 |
+| ff_hot | 1 nF | 5 mA | 104.9 deg | 45.99 kHz | 80.6 deg | 353 kHz | 0.904 |
+| tt | 0.33 nF | 0 A | 94.2 deg | 24.98 kHz | 83.7 deg | 213.3 kHz | 0.714 |
+| tt | 0.33 nF | 10 uA | 101.9 deg | 26.23 kHz | 76.5 deg | 223.5 kHz | 0.723 |
+| tt | 0.33 nF | 30 uA | 105.4 deg | 26.59 kHz | 73.6 deg | 243.7 kHz | 0.814 |
+| tt | 0.33 nF | 50 uA | 106.5 deg | 26.68 kHz | 73.4 deg | 253.6 kHz | 0.871 |
+| tt | 0.33 nF | 100 uA | 107.5 deg | 26.75 kHz | 74.1 deg | 264.4 kHz | 0.929 |
+| tt | 0.33 nF | 300 uA | 108.4 deg | 26.84 kHz | 76.7 deg | 278.6 kHz | 0.962 |
+| tt | 0.33 nF | 1 mA | 109.3 deg | 27.01 kHz | 82.5 deg | 306.9 kHz | 0.967 |
+| tt | 0.33 nF | 5 mA | 111.4 deg | 27.76 kHz | 99.8 deg | 459.9 kHz | 0.916 |
+| tt | 0.6 nF | 0 A | 87.0 deg | 23.73 kHz | 86.9 deg | 216.6 kHz | 0.764 |
+| tt | 0.6 nF | 10 uA | 98.1 deg | 25.86 kHz | 80.6 deg | 214.6 kHz | 0.697 |
+| tt | 0.6 nF | 30 uA | 103.4 deg | 26.49 kHz | 75.1 deg | 230.5 kHz | 0.744 |
+| tt | 0.6 nF | 50 uA | 105.2 deg | 26.63 kHz | 73.8 deg | 242.3 kHz | 0.800 |
+| tt | 0.6 nF | 100 uA | 106.7 deg | 26.74 kHz | 73.8 deg | 257.2 kHz | 0.883 |
+| tt | 0.6 nF | 300 uA | 108.1 deg | 26.83 kHz | 76.3 deg | 275.8 kHz | 0.948 |
+| tt | 0.6 nF | 1 mA | 109.1 deg | 27.01 kHz | 82.3 deg | 305.7 kHz | 0.962 |
+| tt | 0.6 nF | 5 mA | 111.4 deg | 27.76 kHz | 99.8 deg | 459.1 kHz | 0.883 |
+| ss_cold | 0.33 nF | 0 A | 103.1 deg | 17.04 kHz | 96.7 deg | 293 kHz | 0.753 |
+| ss_cold | 0.33 nF | 10 uA | 108.5 deg | 17.49 kHz | 92.8 deg | 293.5 kHz | 0.870 |
+| ss_cold | 0.33 nF | 30 uA | 110.5 deg | 17.6 kHz | 90.8 deg | 308.6 kHz | 0.981 |
+| ss_cold | 0.33 nF | 50 uA | 111.1 deg | 17.63 kHz | 90.7 deg | 317.5 kHz | 0.988 |
+| ss_cold | 0.33 nF | 100 uA | 111.7 deg | 17.65 kHz | 91.4 deg | 328.7 kHz | 0.958 |
+| ss_cold | 0.33 nF | 300 uA | 112.2 deg | 17.68 kHz | 94.1 deg | 348.4 kHz | 1.000 |
+| ss_cold | 0.33 nF | 1 mA | 112.7 deg | 17.74 kHz | 101.4 deg | 401.6 kHz | 0.978 |
+| ss_cold | 0.33 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.9 deg | 967.8 kHz | 0.650 |
+| ss_cold | 0.6 nF | 0 A | 98.1 deg | 16.64 kHz | 97.8 deg | 297.4 kHz | 0.740 |
+| ss_cold | 0.6 nF | 10 uA | 106.3 deg | 17.4 kHz | 95.0 deg | 291.2 kHz | 0.789 |
+| ss_cold | 0.6 nF | 30 uA | 109.4 deg | 17.58 kHz | 91.8 deg | 299.2 kHz | 0.916 |
+| ss_cold | 0.6 nF | 50 uA | 110.4 deg | 17.62 kHz | 91.0 deg | 308.6 kHz | 0.972 |
+| ss_cold | 0.6 nF | 100 uA | 111.3 deg | 17.65 kHz | 91.2 deg | 322.6 kHz | 0.968 |
+| ss_cold | 0.6 nF | 300 uA | 112.0 deg | 17.68 kHz | 93.9 deg | 345.8 kHz | 0.942 |
+| ss_cold | 0.6 nF | 1 mA | 112.6 deg | 17.74 kHz | 101.3 deg | 400.4 kHz | 0.927 |
+| ss_cold | 0.6 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.8 deg | 969.4 kHz | 0.630 |
+| ff_hot | 0.33 nF | 0 A | 79.1 deg | 37.87 kHz | 70.9 deg | 155.9 kHz | 0.734 |
+| ff_hot | 0.33 nF | 10 uA | 88.4 deg | 41.01 kHz | 62.9 deg | 177.4 kHz | 0.614 |
+| ff_hot | 0.33 nF | 30 uA | 94.0 deg | 42.27 kHz | 60.0 deg | 201 kHz | 0.585 |
+| ff_hot | 0.33 nF | 50 uA | 96.0 deg | 42.59 kHz | 60.0 deg | 211.9 kHz | 0.594 |
+| ff_hot | 0.33 nF | 100 uA | 97.9 deg | 42.86 kHz | 61.2 deg | 223.4 kHz | 0.627 |
+| ff_hot | 0.33 nF | 300 uA | 99.7 deg | 43.12 kHz | 64.1 deg | 236.4 kHz | 0.698 |
+| ff_hot | 0.33 nF | 1 mA | 101.3 deg | 43.61 kHz | 69.1 deg | 257.5 kHz | 0.818 |
+| ff_hot | 0.33 nF | 5 mA | 105.2 deg | 45.99 kHz | 81.0 deg | 355 kHz | 0.910 |
+| ff_hot | 0.6 nF | 0 A | 70.2 deg | 34.69 kHz | 78.1 deg | 148.7 kHz | 0.892 |
+| ff_hot | 0.6 nF | 10 uA | 82.2 deg | 39.51 kHz | 67.9 deg | 161 kHz | 0.678 |
+| ff_hot | 0.6 nF | 30 uA | 90.3 deg | 41.76 kHz | 61.5 deg | 184.5 kHz | 0.595 |
+| ff_hot | 0.6 nF | 50 uA | 93.4 deg | 42.35 kHz | 60.1 deg | 198.3 kHz | 0.584 |
+| ff_hot | 0.6 nF | 100 uA | 96.4 deg | 42.77 kHz | 60.4 deg | 215 kHz | 0.600 |
+| ff_hot | 0.6 nF | 300 uA | 99.1 deg | 43.1 kHz | 63.3 deg | 233.3 kHz | 0.678 |
+| ff_hot | 0.6 nF | 1 mA | 101.0 deg | 43.61 kHz | 68.7 deg | 256.3 kHz | 0.809 |
+| ff_hot | 0.6 nF | 5 mA | 105.1 deg | 45.99 kHz | 80.8 deg | 354.2 kHz | 0.908 |
 
 ![return ratio where the margin is least](ldo_design/bode_least_margin.png)
 
@@ -316,78 +316,78 @@ Closed-loop poles below 100 MHz at each condition of the loop rows, each with th
 
 | condition | poles (elements) |
 |---|---|
-| tt, 0 uA, 0 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.12, M6.cgb -0.78); 4.57e+06 Hz (M1.gm +0.93, M1.cgb -0.68); 8.47e+05 Hz (Rz +0.89, M6.gm +0.82); 4.63e+05 Hz (Cc -0.46, Cout -0.37); 2.12e+05 Hz, ζ 0.84 (Cc -0.54, Rc -0.42); 1.49e+04 Hz (Cint -0.65, Cp -0.39) |
-| tt, 10 uA, 0 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +0.98, M6.cgb -0.68); 4.57e+06 Hz (M1.gm +0.76, M1.cgb -0.57); 1.09e+06 Hz (Cout -0.66, Mpass.gm +0.52); 6.55e+05 Hz (Cint -1.03, M7.gm +0.93); 2.37e+05 Hz, ζ 0.92 (Cc -0.81, Rc -0.50); 1.47e+04 Hz (Cint -0.64, Cp -0.38) |
-| tt, 30 uA, 0 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.89, M6.cgb -0.62); 4.58e+06 Hz (M1.gm +0.64, M1.cgb -0.48); 1.95e+06 Hz (Cout -0.92, Mpass.gm +0.71); 7.34e+05 Hz (M7.gm +1.14, M6.gm +1.14); 2.41e+05 Hz, ζ 0.95 (Cc -0.86, Rc -0.51); 1.47e+04 Hz (Cint -0.64, Cp -0.37) |
-| tt, 50 uA, 0 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.82, M6.cgb -0.58); 4.58e+06 Hz (M1.gm +0.58, M2.gm +0.46); 2.8e+06 Hz (Cout -0.92, Mpass.gm +0.71); 7.57e+05 Hz (M6.gm +1.14, M7.gm +1.13); 2.4e+05 Hz, ζ 0.96 (Cc -0.85, Rc -0.51); 1.47e+04 Hz (Cint -0.64, Cp -0.37) |
-| tt, 100 uA, 0 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.37e+06 Hz (Cout -0.56, Mpass.gm +0.45); 4.6e+06 Hz (M2.gm +0.54, M1.gm +0.46); 4.3e+06 Hz (M8.gm +0.61, Cout -0.41); 7.94e+05 Hz (M6.gm +1.11, M7.gm +1.10); 2.39e+05 Hz, ζ 0.96 (Cc -0.83, Rc -0.51); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
-| tt, 300 uA, 0 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 1.2e+07 Hz (Cout -0.96, Mpass.gm +0.75); 4.71e+06 Hz, ζ 1.00 (M8.gm +0.44, M6.cgb -0.29); 9.19e+05 Hz (M6.gm +1.02, M7.gm +1.01); 2.34e+05 Hz, ζ 0.97 (Cc -0.76, Rc -0.50); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
-| tt, 1000 uA, 0 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 3.05e+07 Hz (Cout -1.09, Mpass.gm +0.89); 2.67e+07 Hz (M3.gm +0.94, M1.cgd -0.31); 5e+06 Hz, ζ 1.00 (M8.gm +0.49, Rz -0.33); 1.36e+06 Hz (M6.gm +0.95, Rz +0.93); 2.27e+05 Hz, ζ 0.97 (Cc -0.65, Rc -0.49); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
-| tt, 5000 uA, 0 nF | 8.92e+07 Hz, ζ 0.83 (Rs -0.50, Cout -0.47); 6.87e+07 Hz (Rz -0.47, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.94, M1.cgd -0.31); 6.47e+06 Hz (M2.gm +0.55, M1.gm +0.45); 4.9e+06 Hz, ζ 0.87 (M7.gm +0.31, C2 -0.29); 2.28e+05 Hz, ζ 0.98 (Cc -0.55, Rc -0.48); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
-| tt, 0 uA, 0.9 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.13, M6.cgb -0.79); 4.57e+06 Hz (M1.gm +0.94, M1.cgb -0.69); 7.9e+05 Hz (Rz +1.06, M6.gm +1.04); 3.5e+05 Hz (Cc -1.39, Rz -0.84); 6.89e+04 Hz, ζ 0.90 (Cext -0.74, Mpass.gm +0.65); 2.07e+04 Hz (Cp -0.94, Cint -0.79) |
-| tt, 10 uA, 0.9 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +1.01, M6.cgb -0.70); 4.57e+06 Hz (M1.gm +0.79, M1.cgb -0.59); 7.85e+05 Hz (Rz +1.07, M6.gm +1.04); 3.62e+05 Hz (Cc -1.33, Rz -0.83); 1.15e+05 Hz, ζ 0.73 (Cext -0.48, Mpass.gm +0.43); 1.63e+04 Hz (Cint -0.67, Cp -0.48) |
-| tt, 30 uA, 0.9 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.67e+06 Hz (M8.gm +0.94, M6.cgb -0.65); 4.58e+06 Hz (M1.gm +0.69, M1.cgb -0.52); 7.81e+05 Hz (Rz +1.08, M6.gm +1.03); 3.91e+05 Hz (Cc -1.18, Rz -0.80); 1.65e+05 Hz, ζ 0.73 (Cext -0.40, Rc -0.39); 1.53e+04 Hz (Cint -0.65, Cp -0.41) |
-| tt, 50 uA, 0.9 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.91, M6.cgb -0.63); 4.59e+06 Hz (M1.gm +0.65, M1.cgb -0.49); 7.77e+05 Hz (Rz +1.11, M6.gm +1.02); 4.3e+05 Hz (Cc -1.01, Rz -0.75); 1.94e+05 Hz, ζ 0.78 (Rc -0.41, Cc -0.37); 1.51e+04 Hz (Cint -0.65, Cp -0.40) |
-| tt, 100 uA, 0.9 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.88, M6.cgb -0.61); 4.61e+06 Hz (M1.gm +0.61, M1.cgb -0.46); 7.37e+05 Hz (Rz +1.72, Cc +1.35); 6.02e+05 Hz (Rz -1.13, Cc -1.09); 2.26e+05 Hz, ζ 0.86 (Cc -0.59, Rc -0.48); 1.49e+04 Hz (Cint -0.64, Cp -0.39) |
-| tt, 300 uA, 0.9 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.94e+06 Hz (M8.gm +0.84, M6.cgb -0.58); 4.68e+06 Hz (M1.gm +0.55, M2.gm +0.46); 1.04e+06 Hz, ζ 0.97 (M7.gm +0.48, M6.gm +0.48); 2.34e+05 Hz, ζ 0.94 (Cc -0.73, Rc -0.51); 1.47e+04 Hz (Cint -0.64, Cp -0.38) |
-| tt, 1000 uA, 0.9 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 2.67e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.52e+06 Hz (M8.gm +0.76, M6.cgb -0.51); 4.96e+06 Hz (M1.gm +0.52, M2.gm +0.48); 2.01e+06 Hz (Cext -2.88, M6.gm -2.84); 1.76e+06 Hz (M6.gm +3.65, Rz +3.56); 2.27e+05 Hz, ζ 0.96 (Cc -0.65, Rc -0.50); 1.47e+04 Hz (Cint -0.64, Cp -0.37) |
-| tt, 5000 uA, 0.9 nF | 6.9e+07 Hz (Rz -0.48, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.95, M1.cgd -0.31); 9e+06 Hz (Cext -0.60, Mpass.gm +0.51); 6.47e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.5e+06 Hz, ζ 0.80 (M7.gm +0.31, M6.gm +0.26); 2.29e+05 Hz, ζ 0.97 (Cc -0.55, Rc -0.48); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
-| tt, 0 uA, 1 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.62e+06 Hz (M8.gm +1.13, M6.cgb -0.79); 4.57e+06 Hz (M1.gm +0.94, M1.cgb -0.69); 7.9e+05 Hz (Rz +1.06, M6.gm +1.04); 3.49e+05 Hz (Cc -1.40, Rz -0.85); 6.32e+04 Hz, ζ 0.94 (Cext -0.91, Mpass.gm +0.77); 2.24e+04 Hz (Cp -1.26, Cext +0.94) |
-| tt, 10 uA, 1 nF | 5.3e+07 Hz (Rz -0.70, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.64e+06 Hz (M8.gm +1.01, M6.cgb -0.70); 4.57e+06 Hz (M1.gm +0.79, M1.cgb -0.59); 7.85e+05 Hz (Rz +1.07, M6.gm +1.04); 3.6e+05 Hz (Cc -1.34, Rz -0.84); 1.1e+05 Hz, ζ 0.74 (Cext -0.49, Mpass.gm +0.44); 1.65e+04 Hz (Cint -0.68, Cp -0.49) |
-| tt, 30 uA, 1 nF | 5.31e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.5e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.67e+06 Hz (M8.gm +0.94, M6.cgb -0.65); 4.58e+06 Hz (M1.gm +0.69, M1.cgb -0.52); 7.8e+05 Hz (Rz +1.08, M6.gm +1.03); 3.86e+05 Hz (Cc -1.21, Rz -0.81); 1.58e+05 Hz, ζ 0.73 (Cext -0.41, Rc -0.39); 1.54e+04 Hz (Cint -0.66, Cp -0.42) |
-| tt, 50 uA, 1 nF | 5.32e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.51e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.69e+06 Hz (M8.gm +0.91, M6.cgb -0.63); 4.59e+06 Hz (M1.gm +0.65, M1.cgb -0.49); 7.76e+05 Hz (Rz +1.11, M6.gm +1.03); 4.19e+05 Hz (Cc -1.07, Rz -0.78); 1.87e+05 Hz, ζ 0.76 (Rc -0.40, Cext -0.35); 1.51e+04 Hz (Cint -0.65, Cp -0.40) |
-| tt, 100 uA, 1 nF | 5.34e+07 Hz (Rz -0.69, M2.cgd -0.47); 2.52e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.75e+06 Hz (M8.gm +0.88, M6.cgb -0.61); 4.61e+06 Hz (M1.gm +0.61, M1.cgb -0.46); 7.49e+05 Hz (Rz +1.43, M7.gm +1.14); 5.57e+05 Hz (Cc -0.93, Rz -0.90); 2.22e+05 Hz, ζ 0.85 (Cc -0.55, Rc -0.47); 1.49e+04 Hz (Cint -0.65, Cp -0.39) |
-| tt, 300 uA, 1 nF | 5.42e+07 Hz (Rz -0.68, M2.cgd -0.47); 2.55e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 4.94e+06 Hz (M8.gm +0.84, M6.cgb -0.58); 4.69e+06 Hz (M1.gm +0.56, M2.gm +0.46); 9.91e+05 Hz, ζ 0.97 (M7.gm +0.48, M6.gm +0.47); 2.34e+05 Hz, ζ 0.93 (Cc -0.72, Rc -0.52); 1.47e+04 Hz (Cint -0.64, Cp -0.38) |
-| tt, 1000 uA, 1 nF | 5.67e+07 Hz (Rz -0.63, M2.cgd -0.46); 2.67e+07 Hz (M3.gm +0.96, M1.cgd -0.32); 5.49e+06 Hz (M8.gm +0.78, M6.cgb -0.52); 4.96e+06 Hz (M1.gm +0.53, M2.gm +0.48); 1.8e+06 Hz, ζ 0.99 (Cext -0.43, M7.gm +0.41); 2.27e+05 Hz, ζ 0.95 (Cc -0.64, Rc -0.50); 1.47e+04 Hz (Cint -0.64, Cp -0.37) |
-| tt, 5000 uA, 1 nF | 6.9e+07 Hz (Rz -0.48, M2.cgd -0.42); 3.29e+07 Hz (M3.gm +0.95, M1.cgd -0.31); 8.46e+06 Hz (Cext -0.56, Mpass.gm +0.47); 6.47e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.42e+06 Hz, ζ 0.79 (M7.gm +0.31, M6.gm +0.27); 2.29e+05 Hz, ζ 0.97 (Cc -0.55, Rc -0.49); 1.46e+04 Hz (Cint -0.64, Cp -0.37) |
-| ss_cold, 0 uA, 0 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.78e+06 Hz (M8.gm +1.42, Rz -1.33); 1.76e+06 Hz (Rz +1.61, M8.gm -1.19); 4.35e+05 Hz (Cout -0.85, Mpass.gm +0.63); 1.57e+05 Hz, ζ 0.95 (Cc -0.54, Rc -0.47); 9.29e+03 Hz (Cint -0.64, Cp -0.38) |
-| ss_cold, 10 uA, 0 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.83e+06 Hz (M8.gm +1.35, Rz -1.26); 1.68e+06 Hz (Rz +1.56, C2 -1.13); 1.05e+06 Hz (Cout -1.04, Mpass.gm +0.80); 1.61e+05 Hz, ζ 0.99 (Cc -0.60, Rc -0.49); 9.24e+03 Hz (Cint -0.64, Cp -0.37) |
-| ss_cold, 30 uA, 0 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.98e+06 Hz (M8.gm +1.14, Rz -1.04); 1.89e+06 Hz, ζ 0.98 (Rz +0.67, M6.gm +0.51); 1.77e+05 Hz (Cc -2.61, Cint +2.28); 1.46e+05 Hz (Cint -2.19, Rc -2.13); 9.22e+03 Hz (Cint -0.64, Cp -0.37) |
-| ss_cold, 50 uA, 0 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.26e+06 Hz (M8.gm +0.77, Rz -0.68); 2.24e+06 Hz, ζ 1.00 (Rz +0.48, M6.gm +0.42); 1.81e+05 Hz (Cc -2.21, Cint +1.79); 1.42e+05 Hz (Rc -1.78, Cint -1.70); 9.21e+03 Hz (Cint -0.64, Cp -0.37) |
-| ss_cold, 100 uA, 0 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M1.gm +0.52, M2.gm +0.51); 5.86e+06 Hz (Cout -0.79, Mpass.gm +0.63); 3.18e+06 Hz (Rz -2.34, M8.gm +2.21); 2.07e+06 Hz (Rz +2.69, M8.gm -2.12); 1.84e+05 Hz (Cc -2.01, Cint +1.55); 1.4e+05 Hz (Rc -1.62, Cint -1.46); 9.21e+03 Hz (Cint -0.64, Cp -0.37) |
-| ss_cold, 300 uA, 0 nF | 9.01e+07 Hz (Rs -1.08, Mpass.cgs -0.55); 4.72e+07 Hz (Rz -0.49, M2.cgd -0.42); 2.84e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 1.33e+07 Hz (Cout -1.00, Mpass.gm +0.79); 6.03e+06 Hz (M2.gm +0.53, M1.gm +0.47); 3.1e+06 Hz (Rz -5.44, M8.gm +4.83); 2.53e+06 Hz (Rz +5.68, M8.gm -4.63); 1.84e+05 Hz (Cc -1.91, Cint +1.42); 1.38e+05 Hz (Rc -1.56, Cint -1.35); 9.2e+03 Hz (Cint -0.64, Cp -0.37) |
-| ss_cold, 1000 uA, 0 nF | 6.03e+07 Hz (Rs -2.23, Mpass.cgs -1.13); 5.03e+07 Hz (Rz -0.50, M2.cgd -0.43); 3.96e+07 Hz (Cout -2.00, Mpass.gm +1.77); 2.95e+07 Hz (M3.gm +0.86, M1.cgd -0.27); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 3.36e+06 Hz, ζ 0.91 (C2 -0.33, M7.gm +0.33); 1.83e+05 Hz (Cc -1.80, Cint +1.29); 1.37e+05 Hz (Rc -1.53, Cint -1.26); 9.2e+03 Hz (Cint -0.64, Cp -0.37) |
-| ss_cold, 5000 uA, 0 nF | 6.52e+07 Hz (M2.cgd -0.37, M9.gm +0.33); 7.35e+07 Hz, ζ 0.74 (Rs -0.50, Cout -0.48); 3.68e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 8.18e+06 Hz (M2.gm +0.53, M1.gm +0.47); 5.76e+06 Hz, ζ 0.63 (C2 -0.34, M7.gm +0.30); 2.02e+05 Hz (Cc -1.33, Rz -0.74); 1.29e+05 Hz (Rc -1.21, Cint -0.77); 9.19e+03 Hz (Cint -0.63, Cp -0.37) |
-| ss_cold, 0 uA, 0.9 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.77e+06 Hz (M8.gm +1.42, Rz -1.34); 1.76e+06 Hz (Rz +1.63, M8.gm -1.21); 2.41e+05 Hz (Cc -1.00, Rz -0.67); 6.63e+04 Hz, ζ 0.79 (Cext -0.51, Mpass.gm +0.47); 1.06e+04 Hz (Cint -0.68, Cp -0.52) |
-| ss_cold, 10 uA, 0.9 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.81e+06 Hz (M8.gm +1.39, Rz -1.30); 1.73e+06 Hz (Rz +1.59, M8.gm -1.17); 2.54e+05 Hz (Cc -0.89, Rz -0.62); 1.06e+05 Hz, ζ 0.76 (Cext -0.42, Rc -0.41); 9.69e+03 Hz (Cint -0.65, Cp -0.42) |
-| ss_cold, 30 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.85e+06 Hz (M8.gm +1.34, Rz -1.26); 1.7e+06 Hz (Rz +1.55, M8.gm -1.13); 3.01e+05 Hz (Cc -0.55, Rz -0.46); 1.44e+05 Hz, ζ 0.86 (Rc -0.44, Cc -0.33); 9.42e+03 Hz (Cint -0.64, Cp -0.39) |
-| ss_cold, 50 uA, 0.9 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.88e+06 Hz (M8.gm +1.32, Rz -1.23); 1.67e+06 Hz (Rz +1.53, M8.gm -1.11); 3.85e+05 Hz (Cext -0.71, Mpass.gm +0.60); 1.57e+05 Hz, ζ 0.92 (Cc -0.48, Rc -0.48); 9.35e+03 Hz (Cint -0.64, Cp -0.38) |
-| ss_cold, 100 uA, 0.9 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.94e+06 Hz (M8.gm +1.28, Rz -1.20); 1.6e+06 Hz (Rz +1.57, M6.gm +1.12); 6.73e+05 Hz (Cext -0.97, Mpass.gm +0.83); 1.61e+05 Hz, ζ 0.97 (Cc -0.57, Rc -0.50); 9.28e+03 Hz (Cint -0.64, Cp -0.38) |
-| ss_cold, 300 uA, 0.9 nF | 9.43e+07 Hz (Rs -1.01, Mpass.cgs -0.52); 4.72e+07 Hz (Rz -0.48, M2.cgd -0.42); 2.83e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 6.03e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.1e+06 Hz (M8.gm +1.16, Rz -1.11); 1.65e+06 Hz, ζ 0.93 (Rz +0.67, M6.gm +0.50); 1.6e+05 Hz, ζ 1.00 (Cc -0.58, Rc -0.49); 9.23e+03 Hz (Cint -0.64, Cp -0.37) |
-| ss_cold, 1000 uA, 0.9 nF | 8.21e+07 Hz (Rs -1.02, Mpass.cgs -0.57); 5.03e+07 Hz (Rz -0.45, M2.cgd -0.41); 2.98e+07 Hz (M3.gm +0.91, M1.cgd -0.29); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.82e+06 Hz (M8.gm +0.60, Rz -0.60); 2.75e+06 Hz, ζ 0.84 (Rz +0.37, M7.gm +0.37); 1.76e+05 Hz (Cc -2.20, Cint +1.78); 1.42e+05 Hz (Rc -1.91, Cint -1.76); 9.21e+03 Hz (Cint -0.64, Cp -0.37) |
-| ss_cold, 5000 uA, 0.9 nF | 6.95e+07 Hz (Rs -1.07, Mpass.cgs -0.60); 6.52e+07 Hz (M2.cgd -0.39, M9.gm +0.35); 3.69e+07 Hz (M3.gm +0.93, M1.cgd -0.29); 9.71e+06 Hz (Cext -0.77, Mpass.gm +0.66); 8.18e+06 Hz (M2.gm +0.54, M1.gm +0.46); 5.42e+06 Hz, ζ 0.58 (C2 -0.31, M7.gm +0.28); 2.01e+05 Hz (Cc -1.35, Rz -0.75); 1.3e+05 Hz (Rc -1.24, Cint -0.80); 9.19e+03 Hz (Cint -0.63, Cp -0.37) |
-| ss_cold, 0 uA, 1 nF | 4.57e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.77e+06 Hz (M8.gm +1.42, Rz -1.34); 1.76e+06 Hz (Rz +1.63, M8.gm -1.21); 2.4e+05 Hz (Cc -1.00, Rz -0.67); 6.27e+04 Hz, ζ 0.80 (Cext -0.53, Mpass.gm +0.48); 1.08e+04 Hz (Cint -0.69, Cp -0.55) |
-| ss_cold, 10 uA, 1 nF | 4.58e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.77e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.88e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.81e+06 Hz (M8.gm +1.39, Rz -1.30); 1.73e+06 Hz (Rz +1.59, M8.gm -1.17); 2.52e+05 Hz (Cc -0.91, Rz -0.63); 1.01e+05 Hz, ζ 0.76 (Cext -0.44, Rc -0.41); 9.74e+03 Hz (Cint -0.65, Cp -0.42) |
-| ss_cold, 30 uA, 1 nF | 4.59e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.89e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.85e+06 Hz (M8.gm +1.35, Rz -1.26); 1.7e+06 Hz (Rz +1.55, M8.gm -1.13); 2.9e+05 Hz (Cc -0.62, Rz -0.50); 1.4e+05 Hz, ζ 0.84 (Rc -0.43, Cext -0.31); 9.44e+03 Hz (Cint -0.64, Cp -0.39) |
-| ss_cold, 50 uA, 1 nF | 4.6e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.78e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.9e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.88e+06 Hz (M8.gm +1.32, Rz -1.23); 1.67e+06 Hz (Rz +1.53, M8.gm -1.11); 3.59e+05 Hz (Cext -0.64, Mpass.gm +0.54); 1.55e+05 Hz, ζ 0.91 (Rc -0.47, Cc -0.45); 9.36e+03 Hz (Cint -0.64, Cp -0.39) |
-| ss_cold, 100 uA, 1 nF | 4.62e+07 Hz (Rz -0.50, M2.cgd -0.42); 2.79e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 5.93e+06 Hz (M2.gm +0.52, M1.gm +0.48); 3.93e+06 Hz (M8.gm +1.28, Rz -1.20); 1.61e+06 Hz (Rz +1.55, M6.gm +1.11); 6.09e+05 Hz (Cext -0.95, Mpass.gm +0.80); 1.61e+05 Hz, ζ 0.97 (Cc -0.57, Rc -0.50); 9.29e+03 Hz (Cint -0.64, Cp -0.38) |
-| ss_cold, 300 uA, 1 nF | 9.43e+07 Hz (Rs -1.00, Mpass.cgs -0.52); 4.72e+07 Hz (Rz -0.48, M2.cgd -0.42); 2.83e+07 Hz (M3.gm +0.90, M1.cgd -0.28); 6.03e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.08e+06 Hz (M8.gm +1.19, Rz -1.14); 1.58e+06 Hz, ζ 0.94 (Rz +0.68, M6.gm +0.51); 1.6e+05 Hz, ζ 1.00 (Cc -0.58, Rc -0.49); 9.24e+03 Hz (Cint -0.64, Cp -0.37) |
-| ss_cold, 1000 uA, 1 nF | 8.22e+07 Hz (Rs -1.01, Mpass.cgs -0.57); 5.03e+07 Hz (Rz -0.45, M2.cgd -0.41); 2.98e+07 Hz (M3.gm +0.91, M1.cgd -0.28); 6.37e+06 Hz (M2.gm +0.53, M1.gm +0.47); 4.66e+06 Hz (Rz -0.71, M8.gm +0.69); 2.66e+06 Hz, ζ 0.84 (Rz +0.43, M7.gm +0.38); 1.76e+05 Hz (Cc -2.28, Cint +1.88); 1.43e+05 Hz (Rc -1.98, Cint -1.85); 9.21e+03 Hz (Cint -0.64, Cp -0.37) |
-| ss_cold, 5000 uA, 1 nF | 7e+07 Hz (Rs -1.06, Mpass.cgs -0.60); 6.52e+07 Hz (M2.cgd -0.39, M9.gm +0.35); 3.69e+07 Hz (M3.gm +0.93, M1.cgd -0.29); 8.96e+06 Hz (Cext -0.76, Mpass.gm +0.64); 8.18e+06 Hz (M2.gm +0.54, M1.gm +0.46); 5.36e+06 Hz, ζ 0.58 (C2 -0.31, M7.gm +0.29); 2.01e+05 Hz (Cc -1.35, Rz -0.75); 1.31e+05 Hz (Rc -1.24, Cint -0.80); 9.19e+03 Hz (Cint -0.63, Cp -0.37) |
-| ff_hot, 0 uA, 0 nF | 7.4e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.47e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 6.52e+05 Hz (Cout -0.83, Mpass.gm +0.59); 4.51e+05 Hz (Cint -0.96, Cc -0.49); 2.65e+05 Hz, ζ 0.66 (Cc -0.47, Cint +0.34); 2.73e+04 Hz (Cint -0.68, Cp -0.39) |
-| ff_hot, 10 uA, 0 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.06e+06 Hz (Cout -0.78, Mpass.gm +0.59); 4.02e+05 Hz (Cint -0.87, M7.gm +0.38); 3.14e+05 Hz, ζ 0.67 (Cc -0.49, C2 -0.43); 2.69e+04 Hz (Cint -0.67, Cp -0.38) |
-| ff_hot, 30 uA, 0 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.85e+06 Hz (Cout -0.88, Mpass.gm +0.67); 3.86e+05 Hz (Cint -0.85, Rc -0.41); 3.41e+05 Hz, ζ 0.70 (Cc -0.51, C2 -0.49); 2.67e+04 Hz (Cint -0.66, Cp -0.37) |
-| ff_hot, 50 uA, 0 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.55e+06 Hz (M8.gm +0.72, M6.cgb -0.59); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.6e+06 Hz (Cout -0.90, Mpass.gm +0.69); 3.82e+05 Hz (Cint -0.85, Rc -0.45); 3.5e+05 Hz, ζ 0.72 (Cc -0.52, C2 -0.50); 2.66e+04 Hz (Cint -0.66, Cp -0.37) |
-| ff_hot, 100 uA, 0 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.79e+06 Hz (M8.gm +0.44, M6.cgb -0.38); 4.21e+06 Hz (Cout -0.61, Mpass.gm +0.46); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 3.82e+05 Hz (Cint -0.88, Rc -0.47); 3.6e+05 Hz, ζ 0.74 (Cc -0.54, C2 -0.52); 2.66e+04 Hz (Cint -0.66, Cp -0.37) |
-| ff_hot, 300 uA, 0 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 1.05e+07 Hz (Cout -0.94, Mpass.gm +0.72); 4.76e+06 Hz (M8.gm +0.74, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 3.98e+05 Hz (Cint -1.09, M7.gm +0.48); 3.73e+05 Hz, ζ 0.78 (Cc -0.63, C2 -0.55); 2.65e+04 Hz (Cint -0.66, Cp -0.37) |
-| ff_hot, 1000 uA, 0 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.56e+07 Hz (Cout -0.99, Mpass.gm +0.76); 2.2e+07 Hz (M3.gm +0.99, M1.cgd -0.35); 5.43e+06 Hz (M8.gm +0.76, M6.cgb -0.59); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.4e+05 Hz (Cint -1.86, M7.gm +1.21); 3.71e+05 Hz, ζ 0.88 (Cc -1.03, Cint +0.78); 2.65e+04 Hz (Cint -0.66, Cp -0.37) |
-| ff_hot, 5000 uA, 0 nF | 9.29e+07 Hz (Cout -1.64, Mpass.gm +1.45); 8.26e+07 Hz (Rz -0.56, M2.cgd -0.36); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 7.35e+06 Hz (M8.gm +0.92, M6.cgb -0.58); 4.66e+06 Hz (M1.gm +0.50, M2.gm +0.50); 1.95e+06 Hz (M6.gm +0.88, M7.gm +0.83); 3.43e+05 Hz, ζ 0.93 (Cc -0.62, Rc -0.49); 2.66e+04 Hz (Cint -0.65, Cp -0.37) |
-| ff_hot, 0 uA, 0.9 nF | 7.4e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.47e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.5e+05 Hz, ζ 0.92 (C2 -0.39, M7.gm +0.35); 1.49e+05 Hz (Cp -1.48, Rc -0.95); 4.21e+04 Hz, ζ 0.73 (Mpass.gm +0.66, Cext -0.60) |
-| ff_hot, 10 uA, 0.9 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.56e+05 Hz, ζ 0.92 (C2 -0.37, Cint -0.35); 1.18e+05 Hz, ζ 0.82 (Cext -0.71, Mpass.gm +0.59); 3.72e+04 Hz (Cp -0.91, Cint -0.84) |
-| ff_hot, 30 uA, 0.9 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.71e+05 Hz, ζ 0.94 (Cint -0.38, M7.gm +0.33); 1.78e+05 Hz, ζ 0.67 (Cext -0.46, Mpass.gm +0.39); 3.01e+04 Hz (Cint -0.71, Cp -0.50) |
-| ff_hot, 50 uA, 0.9 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.53e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.87e+05 Hz, ζ 0.95 (Cint -0.39, M7.gm +0.31); 2.14e+05 Hz, ζ 0.64 (Cext -0.40, Cc -0.39); 2.87e+04 Hz (Cint -0.69, Cp -0.44) |
-| ff_hot, 100 uA, 0.9 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.6e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.29e+05 Hz, ζ 0.98 (Cint -0.41, M7.gm +0.28); 2.67e+05 Hz, ζ 0.64 (Cc -0.42, C2 -0.30); 2.77e+04 Hz (Cint -0.67, Cp -0.41) |
-| ff_hot, 300 uA, 0.9 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.83e+06 Hz (M8.gm +0.73, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 1.04e+06 Hz (Cext -0.83, Mpass.gm +0.66); 4.55e+05 Hz (Cint -1.13, M7.gm +0.55); 3.37e+05 Hz, ζ 0.72 (Cc -0.53, C2 -0.45); 2.7e+04 Hz (Cint -0.66, Cp -0.38) |
-| ff_hot, 1000 uA, 0.9 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.19e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 5.58e+06 Hz (M8.gm +0.71, M6.cgb -0.56); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.27e+06 Hz (Cext -0.92, Mpass.gm +0.69); 5.75e+05 Hz (Cint -1.70, M7.gm +1.12); 3.63e+05 Hz, ζ 0.85 (Cc -0.88, Cint +0.65); 2.67e+04 Hz (Cint -0.66, Cp -0.37) |
-| ff_hot, 5000 uA, 0.9 nF | 8.44e+07 Hz (Rz -0.69, M2.cgd -0.46); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 8.65e+06 Hz (M8.gm +0.49, M6.cgb -0.36); 4.86e+06 Hz (Cext -0.90, M8.gm +0.67); 4.67e+06 Hz (M1.gm +0.58, M2.gm +0.45); 2.17e+06 Hz (M6.gm +1.11, M7.gm +1.03); 3.43e+05 Hz, ζ 0.93 (Cc -0.61, Rc -0.50); 2.67e+04 Hz (Cint -0.65, Cp -0.37) |
-| ff_hot, 0 uA, 1 nF | 7.4e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.47e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.49e+05 Hz, ζ 0.92 (C2 -0.40, M7.gm +0.35); 1.54e+05 Hz (Cp -1.38, Rc -0.92); 3.96e+04 Hz, ζ 0.69 (Mpass.gm +0.62, Cext -0.57) |
-| ff_hot, 10 uA, 1 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.48e+06 Hz (M8.gm +0.74, M6.cgb -0.60); 3.23e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.55e+05 Hz, ζ 0.92 (C2 -0.37, M7.gm +0.35); 1.09e+05 Hz, ζ 0.86 (Cext -0.85, Mpass.gm +0.69); 4e+04 Hz (Cp -1.17, Cint -0.89) |
-| ff_hot, 30 uA, 1 nF | 7.41e+07 Hz (Rz -0.86, M2.cgd -0.49); 2.05e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.51e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.68e+05 Hz, ζ 0.93 (Cint -0.37, M7.gm +0.34); 1.69e+05 Hz, ζ 0.68 (Cext -0.48, Mpass.gm +0.41); 3.06e+04 Hz (Cint -0.72, Cp -0.52) |
-| ff_hot, 50 uA, 1 nF | 7.42e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.53e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.24e+06 Hz (M2.gm +0.51, M1.gm +0.49); 4.82e+05 Hz, ζ 0.95 (Cint -0.39, M7.gm +0.32); 2.05e+05 Hz, ζ 0.64 (Cext -0.42, Cc -0.39); 2.9e+04 Hz (Cint -0.69, Cp -0.45) |
-| ff_hot, 100 uA, 1 nF | 7.43e+07 Hz (Rz -0.85, M2.cgd -0.49); 2.06e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.6e+06 Hz (M8.gm +0.73, M6.cgb -0.60); 3.26e+06 Hz (M2.gm +0.51, M1.gm +0.49); 5.2e+05 Hz, ζ 0.97 (Cint -0.41, M7.gm +0.28); 2.58e+05 Hz, ζ 0.63 (Cc -0.42, Cext -0.32); 2.78e+04 Hz (Cint -0.67, Cp -0.41) |
-| ff_hot, 300 uA, 1 nF | 7.48e+07 Hz (Rz -0.84, M2.cgd -0.49); 2.09e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 4.83e+06 Hz (M8.gm +0.73, M6.cgb -0.59); 3.32e+06 Hz (M2.gm +0.51, M1.gm +0.49); 9.52e+05 Hz (Cext -0.83, Mpass.gm +0.66); 4.64e+05 Hz (Cint -1.15, M7.gm +0.56); 3.32e+05 Hz, ζ 0.71 (Cc -0.52, C2 -0.44); 2.7e+04 Hz (Cint -0.66, Cp -0.38) |
-| ff_hot, 1000 uA, 1 nF | 7.63e+07 Hz (Rz -0.82, M2.cgd -0.49); 2.19e+07 Hz (M3.gm +0.98, M1.cgd -0.35); 5.57e+06 Hz (M8.gm +0.72, M6.cgb -0.57); 3.53e+06 Hz (M2.gm +0.51, M1.gm +0.49); 2.06e+06 Hz (Cext -0.93, Mpass.gm +0.69); 5.79e+05 Hz (Cint -1.69, M7.gm +1.11); 3.62e+05 Hz, ζ 0.85 (Cc -0.86, Cint +0.64); 2.67e+04 Hz (Cint -0.66, Cp -0.37) |
-| ff_hot, 5000 uA, 1 nF | 8.44e+07 Hz (Rz -0.69, M2.cgd -0.46); 2.71e+07 Hz (M3.gm +0.97, M1.cgd -0.33); 8.46e+06 Hz (M8.gm +0.56, M6.cgb -0.40); 4.66e+06 Hz (M2.gm +0.56, M1.gm +0.45); 4.41e+06 Hz (Cext -1.03, M8.gm +0.68); 2.22e+06 Hz (M6.gm +1.20, M7.gm +1.10); 3.43e+05 Hz, ζ 0.93 (Cc -0.61, Rc -0.50); 2.67e+04 Hz (Cint -0.65, Cp -0.37) |
+| tt, 0 uA, 0 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 5.75e+05 Hz, ζ 1.00 (Cint -0.55, M7.gm +0.44); 2.14e+05 Hz, ζ 0.82 (Cc -0.56, Rc -0.39); 1.51e+04 Hz (Cint -0.62, Cp -0.41) |
+| tt, 10 uA, 0 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.03e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 1.02e+06 Hz (Cout -0.84, Mpass.gm +0.71); 5.21e+05 Hz (Cint -2.11, M7.gm +1.39); 2.55e+05 Hz, ζ 0.91 (Cc -1.12, Cint +0.85); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
+| tt, 30 uA, 0 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.07e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 1.92e+06 Hz (Cout -0.93, Mpass.gm +0.79); 5.21e+05 Hz (Cint -2.65, Cc +1.99); 2.66e+05 Hz, ζ 0.96 (Cc -1.46, Cint +1.12); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 50 uA, 0 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.12e+06 Hz (M8.gm +0.79, M6.cgb -0.51); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.46); 2.77e+06 Hz (Cout -0.93, Mpass.gm +0.79); 5.31e+05 Hz (Cint -2.64, Cc +2.06); 2.67e+05 Hz, ζ 0.97 (Cc -1.49, Cint +1.12); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 100 uA, 0 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.5e+06 Hz (M8.gm +0.48, Cout -0.34); 4.59e+06 Hz (M1.gm +0.36, M2.gm +0.32); 4.4e+06 Hz (Cout -0.35, M8.gm +0.32); 5.63e+05 Hz (Cint -2.32, Cc +1.82); 2.64e+05 Hz, ζ 0.98 (Cc -1.38, Cint +0.96); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 300 uA, 0 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.01, M1.cgd -0.26); 1.17e+07 Hz (Cout -0.96, Mpass.gm +0.83); 5.22e+06 Hz (M8.gm +0.83, M6.cgb -0.51); 4.58e+06 Hz (M2.gm +0.50, M1.gm +0.44); 6.9e+05 Hz (Cint -1.53, M7.gm +1.30); 2.52e+05 Hz, ζ 0.98 (Cc -1.02, Cint +0.57); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 1000 uA, 0 nF | 4.86e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.96e+07 Hz (Cout -1.12, Mpass.gm +1.00); 2.08e+07 Hz (M3.gm +1.00, M1.cgd -0.25); 5.76e+06 Hz (M8.gm +0.89, M6.cgb -0.52); 4.88e+06 Hz (M2.gm +0.50, M1.gm +0.44); 1.1e+06 Hz (M6.gm +0.97, M7.gm +0.95); 2.37e+05 Hz, ζ 0.97 (Cc -0.73, Rc -0.49); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 5000 uA, 0 nF | 8.67e+07 Hz, ζ 0.81 (Rs -0.50, Cout -0.47); 5.78e+07 Hz (Rz -0.55, M2.cgd -0.29); 2.63e+07 Hz (M3.gm +0.99, M1.cdb -0.25); 6.81e+06 Hz (M1.gm +0.52, M2.gm +0.47); 4.95e+06 Hz, ζ 0.95 (M7.gm +0.34, M6.gm +0.30); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 0 uA, 0.9 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 4.98e+05 Hz, ζ 0.99 (C2 -0.47, Cc -0.32); 6.82e+04 Hz, ζ 0.85 (Cext -0.71, Mpass.gm +0.67); 2.06e+04 Hz (Cp -0.95, Cint -0.71) |
+| tt, 10 uA, 0.9 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.02e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.04e+05 Hz, ζ 0.98 (C2 -0.44, M6.gm +0.32); 1.13e+05 Hz, ζ 0.70 (Cext -0.48, Mpass.gm +0.46); 1.65e+04 Hz (Cint -0.64, Cp -0.51) |
+| tt, 30 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.05e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.2e+05 Hz, ζ 0.98 (C2 -0.38, M6.gm +0.34); 1.62e+05 Hz, ζ 0.71 (Cext -0.41, Mpass.gm +0.40); 1.55e+04 Hz (Cint -0.63, Cp -0.44) |
+| tt, 50 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.08e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.4e+05 Hz, ζ 0.97 (M6.gm +0.37, M7.gm +0.37); 1.92e+05 Hz, ζ 0.75 (Rc -0.40, Cc -0.38); 1.53e+04 Hz (Cint -0.62, Cp -0.43) |
+| tt, 100 uA, 0.9 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.15e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.5e+06 Hz (M2.gm +0.50, M1.gm +0.45); 6.06e+05 Hz, ζ 0.96 (Cint -0.56, M7.gm +0.47); 2.29e+05 Hz, ζ 0.83 (Cc -0.63, Rc -0.44); 1.51e+04 Hz (Cint -0.62, Cp -0.42) |
+| tt, 300 uA, 0.9 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.39e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.59e+06 Hz (M2.gm +0.51, M1.gm +0.46); 9.09e+05 Hz, ζ 0.99 (Cint -0.63, M7.gm +0.56); 2.47e+05 Hz, ζ 0.93 (Cc -0.88, Rc -0.50); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
+| tt, 1000 uA, 0.9 nF | 4.85e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.07e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 6.12e+06 Hz (M8.gm +0.79, M6.cgb -0.49); 4.9e+06 Hz (M2.gm +0.52, M1.gm +0.47); 2.24e+06 Hz (Cext -1.20, Mpass.gm +0.98); 1.27e+06 Hz (Cint -1.36, M6.gm +1.34); 2.36e+05 Hz, ζ 0.96 (Cc -0.71, Rc -0.49); 1.49e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 5000 uA, 0.9 nF | 5.81e+07 Hz (Rz -0.56, M2.cgd -0.29); 2.62e+07 Hz (M3.gm +1.00, M1.cdb -0.25); 9.37e+06 Hz (Cext -0.45, Mpass.gm +0.42); 6.65e+06 Hz (M2.gm +0.52, M1.gm +0.49); 4.41e+06 Hz, ζ 0.85 (M7.gm +0.32, M6.gm +0.28); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 0 uA, 1 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 4.98e+05 Hz, ζ 0.99 (C2 -0.47, Cc -0.33); 6.29e+04 Hz, ζ 0.88 (Cext -0.83, Mpass.gm +0.78); 2.2e+04 Hz (Cp -1.19, Cext +0.78) |
+| tt, 10 uA, 1 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.02e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.03e+05 Hz, ζ 0.98 (C2 -0.44, M6.gm +0.32); 1.08e+05 Hz, ζ 0.71 (Cext -0.49, Mpass.gm +0.47); 1.67e+04 Hz (Cint -0.64, Cp -0.53) |
+| tt, 30 uA, 1 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.05e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.17e+05 Hz, ζ 0.98 (C2 -0.39, M6.gm +0.34); 1.55e+05 Hz, ζ 0.70 (Cext -0.42, Mpass.gm +0.41); 1.56e+04 Hz (Cint -0.63, Cp -0.45) |
+| tt, 50 uA, 1 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.08e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.34e+05 Hz, ζ 0.97 (M6.gm +0.36, M7.gm +0.36); 1.85e+05 Hz, ζ 0.74 (Rc -0.39, Cext -0.37); 1.53e+04 Hz (Cint -0.62, Cp -0.43) |
+| tt, 100 uA, 1 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.15e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.5e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.91e+05 Hz, ζ 0.96 (Cint -0.52, M7.gm +0.45); 2.24e+05 Hz, ζ 0.82 (Cc -0.58, Rc -0.43); 1.51e+04 Hz (Cint -0.62, Cp -0.42) |
+| tt, 300 uA, 1 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.39e+06 Hz (M8.gm +0.82, M6.cgb -0.52); 4.59e+06 Hz (M2.gm +0.51, M1.gm +0.46); 8.7e+05 Hz, ζ 0.98 (Cint -0.62, M7.gm +0.55); 2.46e+05 Hz, ζ 0.92 (Cc -0.86, Rc -0.50); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
+| tt, 1000 uA, 1 nF | 4.85e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.07e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 6.1e+06 Hz (M8.gm +0.80, M6.cgb -0.49); 4.9e+06 Hz (M2.gm +0.52, M1.gm +0.47); 1.95e+06 Hz (Cext -1.49, Mpass.gm +1.19); 1.33e+06 Hz (Cint -1.72, M6.gm +1.65); 2.36e+05 Hz, ζ 0.96 (Cc -0.71, Rc -0.49); 1.49e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 5000 uA, 1 nF | 5.81e+07 Hz (Rz -0.56, M2.cgd -0.29); 2.62e+07 Hz (M3.gm +1.00, M1.cdb -0.25); 8.96e+06 Hz (M8.gm +0.42, Cext -0.39); 6.63e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.3e+06 Hz, ζ 0.84 (M7.gm +0.32, M6.gm +0.29); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 0 uA, 0 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.19e+06 Hz (Rz +1.05, M6.gm +0.92); 4.56e+05 Hz (Cout -0.71, Mpass.gm +0.59); 1.64e+05 Hz, ζ 0.96 (Cc -0.56, Rc -0.45); 9.37e+03 Hz (Cint -0.62, Cp -0.41) |
+| ss_cold, 10 uA, 0 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.6e+06 Hz (M8.gm +0.93, Rz -0.66); 1.09e+06 Hz, ζ 1.00 (Rz +0.51, M6.gm +0.48); 2.12e+05 Hz (Cc -2.05, Cint +1.85); 1.39e+05 Hz (Rc -1.58, Cint -1.54); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 30 uA, 0 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.68e+06 Hz (M8.gm +0.87, Rz -0.62); 1.94e+06 Hz (Cout -1.11, Mpass.gm +0.91); 1.27e+06 Hz (Rz +1.33, M6.gm +1.25); 2.26e+05 Hz (Cc -1.79, Cint +1.38); 1.31e+05 Hz (Rc -1.30, Cint -1.10); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 50 uA, 0 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.95e+06 Hz (M1.gm +0.52, M2.gm +0.43); 4.8e+06 Hz (M8.gm +0.76, Rz -0.53); 2.84e+06 Hz (Cout -0.95, Mpass.gm +0.78); 1.26e+06 Hz (Rz +1.20, M6.gm +1.10); 2.29e+05 Hz (Cc -1.74, Cint +1.30); 1.29e+05 Hz (Rc -1.26, Cint -1.02); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 100 uA, 0 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.33, Cout -0.25); 5.71e+06 Hz (Cout -0.41, Mpass.gm +0.36); 4.09e+06 Hz (M8.gm +0.89, Rz -0.70); 1.3e+06 Hz (Rz +1.16, M6.gm +1.05); 2.3e+05 Hz (Cc -1.69, Cint +1.23); 1.28e+05 Hz (Rc -1.23, Cint -0.97); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 300 uA, 0 nF | 9.13e+07 Hz (Rs -1.09, Mpass.cgs -0.59); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 1.3e+07 Hz (Cout -1.00, Mpass.gm +0.87); 6.08e+06 Hz (M1.gm +0.53, M2.gm +0.46); 4.44e+06 Hz (M8.gm +1.11, Rz -0.89); 1.5e+06 Hz (Rz +1.20, M6.gm +1.05); 2.27e+05 Hz (Cc -1.62, Cint +1.14); 1.27e+05 Hz (Rc -1.21, Cint -0.93); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 1000 uA, 0 nF | 5.83e+07 Hz (Rs -2.46, Mpass.gm -1.35); 4.05e+07 Hz (Cout -1.05, Mpass.gm +1.00); 3.81e+07 Hz (Cout -1.19, Mpass.gm +1.12); 2.37e+07 Hz (M3.gm +0.99, M1.cdb -0.27); 6.52e+06 Hz (M1.gm +0.54, M2.gm +0.46); 4.04e+06 Hz (M8.gm +2.28, Rz -2.27); 2.57e+06 Hz (Rz +2.45, M8.gm -2.15); 2.22e+05 Hz (Cc -1.50, Cint +1.00); 1.26e+05 Hz (Rc -1.21, Cint -0.89); 9.28e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 5000 uA, 0 nF | 5.23e+07 Hz (Rz -0.38, M9.gm +0.36); 7.15e+07 Hz, ζ 0.72 (Rs -0.50, Cout -0.48); 3.02e+07 Hz (M3.gm +0.99, M1.cdb -0.27); 8.74e+06 Hz (M1.gm +0.55, M2.gm +0.52); 5.99e+06 Hz, ζ 0.68 (C2 -0.33, M7.gm +0.30); 2.48e+05 Hz (Cc -1.22, Rz -0.62); 1.2e+05 Hz (Rc -1.09, Cint -0.65); 9.27e+03 Hz (Cint -0.61, Cp -0.39) |
+| ss_cold, 0 uA, 0.9 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.18e+06 Hz (Rz +1.07, M6.gm +0.95); 2.9e+05 Hz (Cc -1.18, Rz -0.70); 6.49e+04 Hz, ζ 0.76 (Cext -0.51, Mpass.gm +0.50); 1.07e+04 Hz (Cint -0.64, Cp -0.55) |
+| ss_cold, 10 uA, 0.9 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.59e+06 Hz (M8.gm +0.94, Rz -0.66); 1.16e+06 Hz (Rz +1.07, M6.gm +0.95); 3.03e+05 Hz (Cc -1.08, Rz -0.67); 1.04e+05 Hz, ζ 0.75 (Cext -0.43, Mpass.gm +0.43); 9.76e+03 Hz (Cint -0.62, Cp -0.44) |
+| ss_cold, 30 uA, 0.9 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.62e+06 Hz (M8.gm +0.92, Rz -0.66); 1.14e+06 Hz (Rz +1.08, M6.gm +0.95); 3.47e+05 Hz (Cc -0.79, Rz -0.56); 1.44e+05 Hz, ζ 0.85 (Rc -0.42, Mpass.gm +0.32); 9.5e+03 Hz (Cint -0.62, Cp -0.42) |
+| ss_cold, 50 uA, 0.9 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.94e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.65e+06 Hz (M8.gm +0.91, Rz -0.65); 1.11e+06 Hz (Rz +1.11, M6.gm +0.96); 4.25e+05 Hz (Cext -0.59, Mpass.gm +0.55); 1.61e+05 Hz, ζ 0.92 (Cc -0.47, Rc -0.46); 9.43e+03 Hz (Cint -0.61, Cp -0.41) |
+| ss_cold, 100 uA, 0.9 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.98e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.7e+06 Hz (M8.gm +0.89, Rz -0.65); 9.89e+05 Hz (Rz +1.82, M6.gm +1.48); 7.58e+05 Hz (Cext -1.42, Mpass.gm +1.36); 1.7e+05 Hz, ζ 0.99 (Cc -0.61, Rc -0.49); 9.36e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 300 uA, 0.9 nF | 9.6e+07 Hz (Rs -1.01, Mpass.cgs -0.56); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.53, M2.gm +0.42); 4.86e+06 Hz (M8.gm +0.84, Rz -0.65); 1.38e+06 Hz, ζ 0.93 (Rz +0.47, M6.gm +0.44); 2.12e+05 Hz (Cc -1.84, Cint +1.52); 1.36e+05 Hz (Rc -1.47, Cint -1.31); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 1000 uA, 0.9 nF | 8.21e+07 Hz (Rs -1.02, Mpass.cgs -0.59); 3.94e+07 Hz (Rz -0.59, M2.cdb -0.32); 2.37e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.6e+06 Hz (M1.gm +0.53, M2.gm +0.38); 5.37e+06 Hz (M8.gm +0.62, Rz -0.56); 2.44e+06 Hz, ζ 0.89 (Rz +0.38, M7.gm +0.38); 2.17e+05 Hz (Cc -1.56, Cint +1.11); 1.29e+05 Hz (Rc -1.28, Cint -1.00); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 5000 uA, 0.9 nF | 6.86e+07 Hz (Rs -1.08, Mpass.cgs -0.62); 5.24e+07 Hz (Rz -0.39, M9.gm +0.36); 3e+07 Hz (M3.gm +1.02, M1.cdb -0.27); 9.99e+06 Hz (Cext -0.61, Mpass.gm +0.57); 8.55e+06 Hz (M2.gm +0.51, M1.gm +0.40); 5.52e+06 Hz, ζ 0.62 (M7.gm +0.29, C2 -0.29); 2.47e+05 Hz (Cc -1.23, Cint +0.63); 1.21e+05 Hz (Rc -1.10, Cint -0.67); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 0 uA, 1 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.18e+06 Hz (Rz +1.07, M6.gm +0.95); 2.89e+05 Hz (Cc -1.19, Rz -0.70); 6.15e+04 Hz, ζ 0.77 (Cext -0.53, Mpass.gm +0.51); 1.09e+04 Hz (Cint -0.65, Cp -0.58) |
+| ss_cold, 10 uA, 1 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.59e+06 Hz (M8.gm +0.94, Rz -0.66); 1.16e+06 Hz (Rz +1.07, M6.gm +0.95); 3.01e+05 Hz (Cc -1.10, Rz -0.68); 9.93e+04 Hz, ζ 0.74 (Cext -0.44, Mpass.gm +0.43); 9.81e+03 Hz (Cint -0.62, Cp -0.45) |
+| ss_cold, 30 uA, 1 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.62e+06 Hz (M8.gm +0.92, Rz -0.66); 1.14e+06 Hz (Rz +1.08, M6.gm +0.95); 3.38e+05 Hz (Cc -0.85, Rz -0.59); 1.39e+05 Hz, ζ 0.83 (Rc -0.42, Cext -0.34); 9.52e+03 Hz (Cint -0.62, Cp -0.42) |
+| ss_cold, 50 uA, 1 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.94e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.65e+06 Hz (M8.gm +0.91, Rz -0.65); 1.12e+06 Hz (Rz +1.10, M6.gm +0.96); 4.01e+05 Hz (Cc -0.55, Cext -0.52); 1.58e+05 Hz, ζ 0.91 (Rc -0.45, Cc -0.42); 9.44e+03 Hz (Cint -0.61, Cp -0.41) |
+| ss_cold, 100 uA, 1 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.98e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.7e+06 Hz (M8.gm +0.89, Rz -0.65); 1.03e+06 Hz (Rz +1.41, M6.gm +1.18); 6.67e+05 Hz (Cext -1.09, Mpass.gm +1.02); 1.69e+05 Hz, ζ 0.98 (Cc -0.60, Rc -0.49); 9.37e+03 Hz (Cint -0.61, Cp -0.41) |
+| ss_cold, 300 uA, 1 nF | 9.61e+07 Hz (Rs -1.00, Mpass.cgs -0.56); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.53, M2.gm +0.42); 4.85e+06 Hz (M8.gm +0.85, Rz -0.65); 1.32e+06 Hz, ζ 0.93 (Rz +0.47, M6.gm +0.44); 2.1e+05 Hz (Cc -1.89, Cint +1.60); 1.37e+05 Hz (Rc -1.52, Cint -1.39); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 1000 uA, 1 nF | 8.22e+07 Hz (Rs -1.01, Mpass.cgs -0.59); 3.94e+07 Hz (Rz -0.59, M2.cdb -0.32); 2.37e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.6e+06 Hz (M1.gm +0.53, M2.gm +0.39); 5.29e+06 Hz (M8.gm +0.68, Rz -0.61); 2.35e+06 Hz, ζ 0.89 (Rz +0.41, M6.gm +0.39); 2.17e+05 Hz (Cc -1.57, Cint +1.13); 1.29e+05 Hz (Rc -1.29, Cint -1.01); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 5000 uA, 1 nF | 6.91e+07 Hz (Rs -1.06, Mpass.cgs -0.61); 5.24e+07 Hz (Rz -0.39, M9.gm +0.36); 3e+07 Hz (M3.gm +1.02, M1.cdb -0.27); 9.44e+06 Hz (Cext -0.45, Mpass.gm +0.42); 8.39e+06 Hz (M2.gm +0.43, M1.gm +0.26); 5.44e+06 Hz, ζ 0.62 (M7.gm +0.29, C2 -0.29); 2.47e+05 Hz (Cc -1.23, Cint +0.64); 1.21e+05 Hz (Rc -1.10, Cint -0.67); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
+| ff_hot, 0 uA, 0 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.9e+05 Hz (Cout -1.36, Mpass.gm +1.03); 4.71e+05 Hz (Cint -1.37, Cout +0.93); 2.57e+05 Hz, ζ 0.61 (Cc -0.48, C2 -0.35); 2.81e+04 Hz (Cint -0.65, Cp -0.43) |
+| ff_hot, 10 uA, 0 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 1.03e+06 Hz (Cout -0.82, Mpass.gm +0.67); 3.94e+05 Hz (Cint -0.93, M7.gm +0.39); 3.02e+05 Hz, ζ 0.62 (Cc -0.50, C2 -0.44); 2.76e+04 Hz (Cint -0.64, Cp -0.42) |
+| ff_hot, 30 uA, 0 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.56e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 1.81e+06 Hz (Cout -0.88, Mpass.gm +0.74); 3.75e+05 Hz (Cint -0.89, Rc -0.44); 3.28e+05 Hz, ζ 0.64 (Cc -0.51, C2 -0.49); 2.75e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 50 uA, 0 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.6e+06 Hz (M8.gm +0.79, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 2.56e+06 Hz (Cout -0.90, Mpass.gm +0.76); 3.7e+05 Hz (Cint -0.89, Rc -0.47); 3.37e+05 Hz, ζ 0.66 (Cc -0.52, C2 -0.51); 2.74e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 100 uA, 0 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.81e+06 Hz (M8.gm +0.56, M6.cgb -0.43); 4.15e+06 Hz (Cout -0.70, Mpass.gm +0.59); 3.21e+06 Hz (M2.gm +0.51, M1.gm +0.51); 3.69e+05 Hz (Cint -0.91, Rc -0.49); 3.46e+05 Hz, ζ 0.68 (Cc -0.54, C2 -0.53); 2.73e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 300 uA, 0 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 1.02e+07 Hz (Cout -0.94, Mpass.gm +0.80); 4.84e+06 Hz (M8.gm +0.81, M6.cgb -0.58); 3.27e+06 Hz (M2.gm +0.51, M1.gm +0.51); 3.84e+05 Hz (Cint -1.07, Rc -0.47); 3.6e+05 Hz, ζ 0.72 (Cc -0.60, C2 -0.56); 2.73e+04 Hz (Cint -0.63, Cp -0.40) |
+| ff_hot, 1000 uA, 0 nF | 7.1e+07 Hz (Rz -0.88, M2.cgd -0.34); 2.46e+07 Hz (Cout -0.99, Mpass.gm +0.85); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.61e+06 Hz (M8.gm +0.83, M6.cgb -0.57); 3.49e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.91e+05 Hz (Cint -1.87, M7.gm +1.00); 3.71e+05 Hz, ζ 0.83 (Cc -0.95, Cint +0.76); 2.73e+04 Hz (Cint -0.63, Cp -0.40) |
+| ff_hot, 5000 uA, 0 nF | 8.91e+07 Hz (Cout -1.97, Mpass.gm +1.89); 7.58e+07 Hz (Rz -0.73, M2.cgd -0.30); 2.12e+07 Hz (M3.gm +0.99, M1.cgd -0.26); 8.08e+06 Hz (M8.gm +0.94, M6.cgb -0.54); 4.68e+06 Hz (M2.gm +0.52, M1.gm +0.51); 1.75e+06 Hz (M6.gm +0.86, Cint -0.86); 3.46e+05 Hz, ζ 0.91 (Cc -0.65, Rc -0.49); 2.73e+04 Hz (Cint -0.62, Cp -0.40) |
+| ff_hot, 0 uA, 0.9 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.33e+05 Hz, ζ 0.89 (C2 -0.40, M6.gm +0.34); 1.32e+05 Hz (Cp -1.67, Rc -1.04); 4.45e+04 Hz, ζ 0.72 (Mpass.gm +0.72, Cext -0.65) |
+| ff_hot, 10 uA, 0.9 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.39e+05 Hz, ζ 0.90 (C2 -0.37, Cint -0.35); 1.16e+05 Hz, ζ 0.76 (Cext -0.68, Mpass.gm +0.63); 3.77e+04 Hz (Cp -0.94, Cint -0.74) |
+| ff_hot, 30 uA, 0.9 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.55e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.54e+05 Hz, ζ 0.91 (Cint -0.39, M7.gm +0.33); 1.74e+05 Hz, ζ 0.63 (Cext -0.45, Mpass.gm +0.42); 3.09e+04 Hz (Cint -0.67, Cp -0.54) |
+| ff_hot, 50 uA, 0.9 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.58e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.7e+05 Hz, ζ 0.93 (Cint -0.42, M7.gm +0.31); 2.08e+05 Hz, ζ 0.59 (Cc -0.40, Cext -0.39); 2.95e+04 Hz (Cint -0.65, Cp -0.49) |
+| ff_hot, 100 uA, 0.9 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.65e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.21e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.13e+05 Hz, ζ 0.96 (Cint -0.43, M7.gm +0.27); 2.58e+05 Hz, ζ 0.59 (Cc -0.44, C2 -0.32); 2.85e+04 Hz (Cint -0.64, Cp -0.45) |
+| ff_hot, 300 uA, 0.9 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.92e+06 Hz (M8.gm +0.79, M6.cgb -0.57); 3.27e+06 Hz (M1.gm +0.51, M2.gm +0.51); 9.92e+05 Hz (Cext -0.87, Mpass.gm +0.77); 4.49e+05 Hz (Cint -1.21, M7.gm +0.55); 3.24e+05 Hz, ζ 0.66 (Cc -0.53, C2 -0.47); 2.77e+04 Hz (Cint -0.63, Cp -0.42) |
+| ff_hot, 1000 uA, 0.9 nF | 7.1e+07 Hz (Rz -0.88, M2.cgd -0.34); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.75e+06 Hz (M8.gm +0.78, M6.cgb -0.55); 3.49e+06 Hz (M1.gm +0.52, M2.gm +0.51); 2.17e+06 Hz (Cext -0.92, Mpass.gm +0.79); 5.35e+05 Hz (Cint -1.76, M7.gm +0.98); 3.59e+05 Hz, ζ 0.80 (Cc -0.83, Cint +0.65); 2.75e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 5000 uA, 0.9 nF | 7.66e+07 Hz (Rz -0.77, M2.cgd -0.32); 2.11e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 9.08e+06 Hz (M8.gm +0.63, M6.cgb -0.41); 4.83e+06 Hz (Cext -0.89, Mpass.gm +0.69); 4.67e+06 Hz (M2.gm +0.49, M1.gm +0.43); 1.95e+06 Hz (Cint -1.10, M6.gm +1.05); 3.46e+05 Hz, ζ 0.90 (Cc -0.64, Rc -0.49); 2.74e+04 Hz (Cint -0.62, Cp -0.40) |
+| ff_hot, 0 uA, 1 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.32e+05 Hz, ζ 0.89 (C2 -0.40, M6.gm +0.34); 1.37e+05 Hz (Cp -1.53, Rc -0.99); 4.17e+04 Hz, ζ 0.68 (Mpass.gm +0.67, Cext -0.61) |
+| ff_hot, 10 uA, 1 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.38e+05 Hz, ζ 0.89 (C2 -0.37, Cint -0.34); 1.08e+05 Hz, ζ 0.80 (Cext -0.79, Mpass.gm +0.72); 4.02e+04 Hz (Cp -1.16, Cint -0.76) |
+| ff_hot, 30 uA, 1 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.55e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.51e+05 Hz, ζ 0.91 (Cint -0.39, M7.gm +0.33); 1.65e+05 Hz, ζ 0.64 (Cext -0.48, Mpass.gm +0.44); 3.14e+04 Hz (Cint -0.67, Cp -0.57) |
+| ff_hot, 50 uA, 1 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.58e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.65e+05 Hz, ζ 0.92 (Cint -0.41, M7.gm +0.31); 1.99e+05 Hz, ζ 0.60 (Cext -0.41, Cc -0.39); 2.98e+04 Hz (Cint -0.66, Cp -0.50) |
+| ff_hot, 100 uA, 1 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.65e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.21e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.03e+05 Hz, ζ 0.96 (Cint -0.43, M7.gm +0.28); 2.5e+05 Hz, ζ 0.59 (Cc -0.43, Cext -0.31); 2.86e+04 Hz (Cint -0.64, Cp -0.45) |
+| ff_hot, 300 uA, 1 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.91e+06 Hz (M8.gm +0.79, M6.cgb -0.57); 3.27e+06 Hz (M1.gm +0.51, M2.gm +0.51); 9.04e+05 Hz (Cext -0.90, Mpass.gm +0.78); 4.6e+05 Hz (Cint -1.25, M7.gm +0.57); 3.2e+05 Hz, ζ 0.65 (Cc -0.53, C2 -0.45); 2.78e+04 Hz (Cint -0.63, Cp -0.42) |
+| ff_hot, 1000 uA, 1 nF | 7.1e+07 Hz (Rz -0.88, M2.cgd -0.34); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.74e+06 Hz (M8.gm +0.78, M6.cgb -0.55); 3.49e+06 Hz (M1.gm +0.51, M2.gm +0.51); 1.96e+06 Hz (Cext -0.94, Mpass.gm +0.79); 5.41e+05 Hz (Cint -1.76, M7.gm +0.98); 3.57e+05 Hz, ζ 0.79 (Cc -0.82, Cint +0.64); 2.75e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 5000 uA, 1 nF | 7.66e+07 Hz (Rz -0.77, M2.cgd -0.32); 2.11e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 8.96e+06 Hz (M8.gm +0.68, M6.cgb -0.43); 4.68e+06 Hz (M1.gm +0.52, M2.gm +0.50); 4.33e+06 Hz (Cext -1.05, Mpass.gm +0.80); 1.99e+06 Hz (Cint -1.19, M6.gm +1.12); 3.46e+05 Hz, ζ 0.90 (Cc -0.64, Rc -0.49); 2.74e+04 Hz (Cint -0.62, Cp -0.40) |
 
 ![poles over load at tt](ldo_design/locus_load_tt.png)
 ![poles over load at ss_cold](ldo_design/locus_load_ss_cold.png)
@@ -401,14 +401,14 @@ As in section 7.4 of the reference thesis, the closed-loop poles are stepped ove
 
 | load | least damping, sourcing | least damping, sinking | unstable steps |
 |---|---|---|---|
-| 0 A | 0.169 | 0.601 | 0 |
-| 10 uA | 0.170 | 0.604 | 0 |
-| 30 uA | 0.172 | 0.609 | 0 |
-| 50 uA | 0.173 | 0.613 | 0 |
-| 100 uA | 0.174 | 0.621 | 0 |
-| 300 uA | 0.175 | 0.639 | 0 |
-| 1 mA | 0.169 | 0.666 | 0 |
-| 5 mA | 0.150 | 0.565 | 0 |
+| 0 A | 0.183 | 0.653 | 0 |
+| 10 uA | 0.184 | 0.656 | 0 |
+| 30 uA | 0.186 | 0.662 | 0 |
+| 50 uA | 0.187 | 0.666 | 0 |
+| 100 uA | 0.189 | 0.673 | 0 |
+| 300 uA | 0.190 | 0.688 | 0 |
+| 1 mA | 0.185 | 0.704 | 0 |
+| 5 mA | 0.169 | 0.593 | 0 |
 
 ![sourcing](ldo_design/locus_source.png) ![sinking](ldo_design/locus_sink.png)
 
@@ -418,18 +418,18 @@ VDD to VOUT at 1 mA of load, from the same small-signal circuit. The targets are
 
 | corner | VDD | external C | 10 kHz | 16 MHz |
 |---|---|---|---|---|
-| tt | 3 V | 0 nF | 57.3 dB | 33.3 dB |
-| tt | 3 V | 1 nF | 57.3 dB | 48.2 dB |
-| tt | 3.6 V | 0 nF | 57.8 dB | 33.8 dB |
-| tt | 3.6 V | 1 nF | 57.7 dB | 48.8 dB |
-| ss_cold | 3 V | 0 nF | 54.9 dB | 33.0 dB |
-| ss_cold | 3 V | 1 nF | 54.9 dB | 47.2 dB |
-| ss_cold | 3.6 V | 0 nF | 54.8 dB | 33.4 dB |
-| ss_cold | 3.6 V | 1 nF | 54.8 dB | 47.7 dB |
-| ff_hot | 3 V | 0 nF | 59.6 dB | 33.6 dB |
-| ff_hot | 3 V | 1 nF | 59.6 dB | 49.8 dB |
-| ff_hot | 3.6 V | 0 nF | 60.6 dB | 34.1 dB |
-| ff_hot | 3.6 V | 1 nF | 60.6 dB | 50.3 dB |
+| tt | 3 V | 0 nF | 57.4 dB | 32.3 dB |
+| tt | 3 V | 1 nF | 57.4 dB | 47.6 dB |
+| tt | 3.6 V | 0 nF | 57.9 dB | 32.9 dB |
+| tt | 3.6 V | 1 nF | 57.9 dB | 48.1 dB |
+| ss_cold | 3 V | 0 nF | 54.9 dB | 32.1 dB |
+| ss_cold | 3 V | 1 nF | 54.9 dB | 46.6 dB |
+| ss_cold | 3.6 V | 0 nF | 54.9 dB | 32.5 dB |
+| ss_cold | 3.6 V | 1 nF | 54.9 dB | 47.1 dB |
+| ff_hot | 3 V | 0 nF | 59.8 dB | 32.5 dB |
+| ff_hot | 3 V | 1 nF | 59.7 dB | 49.0 dB |
+| ff_hot | 3.6 V | 0 nF | 60.8 dB | 33.1 dB |
+| ff_hot | 3.6 V | 1 nF | 60.8 dB | 49.6 dB |
 
 ## Start-up
 
@@ -438,15 +438,15 @@ The estimate adds the supply ramp, the slew of the pass gate at the pull-up's gr
 | corner | load | external C | ramp | slew | settling | total | time constant |
 |---|---|---|---|---|---|---|---|
 | tt | 0 A | 0 nF | 1.00 us | 0.027 us | 0.46 us | 1.49 us | 0.371 us |
-| tt | 0 A | 1 nF | 1.00 us | 0.102 us | 4.29 us | 5.40 us | 3.943 us |
+| tt | 0 A | 1 nF | 1.00 us | 0.102 us | 4.25 us | 5.35 us | 3.943 us |
 | tt | 5 mA | 0 nF | 1.00 us | 0.060 us | 0.01 us | 1.07 us | 0.002 us |
 | tt | 5 mA | 1 nF | 1.00 us | 0.169 us | 0.05 us | 1.22 us | 0.020 us |
 | ss_cold | 0 A | 0 nF | 1.00 us | 0.029 us | 0.37 us | 1.40 us | 0.363 us |
-| ss_cold | 0 A | 1 nF | 1.00 us | 0.104 us | 3.29 us | 4.39 us | 3.551 us |
+| ss_cold | 0 A | 1 nF | 1.00 us | 0.104 us | 3.26 us | 4.36 us | 3.551 us |
 | ss_cold | 5 mA | 0 nF | 1.00 us | 0.062 us | 0.01 us | 1.07 us | 0.002 us |
 | ss_cold | 5 mA | 1 nF | 1.00 us | 0.171 us | 0.04 us | 1.21 us | 0.018 us |
 | ff_hot | 0 A | 0 nF | 1.00 us | 0.026 us | 0.53 us | 1.55 us | 0.350 us |
-| ff_hot | 0 A | 1 nF | 1.00 us | 0.101 us | 5.25 us | 6.35 us | 4.074 us |
+| ff_hot | 0 A | 1 nF | 1.00 us | 0.101 us | 5.20 us | 6.30 us | 4.074 us |
 | ff_hot | 5 mA | 0 nF | 1.00 us | 0.057 us | 0.01 us | 1.06 us | 0.002 us |
 | ff_hot | 5 mA | 1 nF | 1.00 us | 0.166 us | 0.06 us | 1.22 us | 0.023 us |
 
@@ -456,11 +456,11 @@ The limit is 10 us.
 
 | target | figure | limit | status |
 |---|---|---|---|
-| least predicted phase margin | 62.27 | at least 50 deg | met |
-| least damping ratio | 0.5776 | at least 0.45 | met |
-| least 10 kHz rejection | 54.82 | at least 40 dB | met |
-| least 16 MHz rejection | 33 | at least 20 dB | met |
-| greatest start-up estimate | 6.351 | at most 10 us | met |
+| least predicted phase margin | 59.99 | at least 50 deg | met |
+| least damping ratio | 0.5835 | at least 0.45 | met |
+| least 10 kHz rejection | 54.87 | at least 40 dB | met |
+| least 16 MHz rejection | 32.09 | at least 20 dB | met |
+| greatest start-up estimate | 6.301 | at most 10 us | met |
 | quiescent current | 18.29 uA | at most 20 uA | met |
 
 ## Transistor schematic against the procedure
@@ -470,13 +470,147 @@ The sized transistor netlist of the regulator, `build/netlist/ldo.spice`, was ru
 | Quantity | Tool | Transistor schematic | Difference |
 |---|---|---|---|
 | Supply current at no load | 16.26 uA | 16.40 uA | +0.9 % |
-| Phase margin at SENSE, 1 mA, no external capacitance | 108.4° | 109.9° | −1.5° |
-| Unity-gain frequency at SENSE, same condition | 24.75 kHz | 28.36 kHz | ratio tool/schematic 0.873 |
+| Phase margin at SENSE, 1 mA, no external capacitance | 109.4° | 109.6° | −0.2° |
+| Unity-gain frequency at SENSE, same condition | 27.0 kHz | 27.45 kHz | ratio tool/schematic 0.984 |
 
-The loop was broken by a 0 V probe in the SENSE wire. Its return ratio was formed from a voltage and a current injection by Middlebrook's double injection, and it crosses unity once. The phase margins agree to within 1.5°. The tool puts the crossover 13 % lower than the schematic does, and this difference has not been traced. The output stage's bias is not the cause. At 1 mA the schematic runs M6 and M7 at 2.70 uA against the tool's 2.39 uA, and a one-off run of the procedure with those currents, which is not kept, moved its crossover by less than 0.1 %. The netlist has several parts that the small-signal regulator leaves out. These are the bias network, the tracking path from the pass gate through the replica into the tail and floating pair, Mcap in series with the source of M6, and the dump transistor, which is driven from node A onto VOUT. The small-signal regulator also gives its transistors only Cgs, Cgd and Cgb, so it has no junction capacitances. The current limit is off in this condition, since Mlimiter carries 0.2 pA.
+The loop was broken by a 0 V probe in the SENSE wire, and its return ratio was formed by Middlebrook's double injection. The Tian bench gives the same 109.62° at 27.45 kHz at this condition, and the same test holds the two within 2° and 10 %.
 
 At rest every transistor carries its designed current to within 20 %, and every device that the design leaves below 50 nA stays below 50 nA, with one exception. The dump transistor Mdump carries 0.362 uA against 0.502 uA designed. The procedure gives it the current density of M7, which shares its gate. However, the drain of Mdump sits at VOUT (1.20 V), while the drain of M7 sits at the pass gate (1.97 V). Drain-induced barrier lowering of the 0.45 um device in weak inversion over that 0.77 V difference, which the fit's single Early constant underestimates, accounts for the shortfall. The test keeps this as a listed miss.
 
+## Small-signal regulator against the operating point of the netlist
+
+The first signoff run of the Tian bench met the pm rows everywhere, but the tool missed the FBA break at ss_cold and 5 mA by 29 to 35° (76.2° at 3.56 MHz probed against 111.2° at 2.15 MHz with 1 nF outside), and its crossover at SENSE was 13 to 15 % low at every condition. The tool's small-signal regulator was set beside the ngspice operating point of every transistor of the netlist (gm, gmb, gds, the gate capacitances with their overlap parts, and the junction capacitances), and the tool's elements were replaced one kind at a time by the simulated ones at that condition. The figures below are from one-off scripts of this comparison, which are not kept, run on the design as it stood before the changes.
+
+| Change in the tool, ss_cold, 5 mA, 1 nF | FBA margin | FBA crossover |
+|---|---|---|
+| none | 111.2° | 2.15 MHz |
+| gds of every device from ngspice | 112.6° | 2.09 MHz |
+| every gate capacitance from ngspice | 110.8° | 2.17 MHz |
+| replica current share of the cell (below) | 102.5° | 2.85 MHz |
+| the same and the junction capacitances | 97.7° | 2.91 MHz |
+| the same and gm of M8 and M9 from ngspice | 86.6° | 3.46 MHz |
+| the same and gm and gmb of every device from ngspice | 82.8° | 3.64 MHz |
+| probe | 76.2° | 3.56 MHz |
+
+On the netlist side, holding the replica's drain REP at AC ground moved the probe to 80.1°, removing Mcap to 74.5° and removing Mdump to 77.0°.
+
+The causes, and what was done with each, are these.
+
+- The replica's single 1.96 um finger carries 4 to 24 % more current per width than the pass device's 9.99 um fingers at the same gate-source voltage, so the load-tracking bias was larger than the procedure's bias calculation gave it. `design.toml` now states the replica's share at rest and at 5 mA from ngspice runs of the ldo_pass cell with REP at VDD − vsg_bias (1.047 to 1.237), as it states the pass gate voltages, and `tests/test_pass_gate.py` holds both within 0.01 of a fresh run of the cell.
+- The fit swept every device with its source on its bulk, so the pass device, whose source sits 1.2 V above its bulk, had gmb/gm of 0.32 against 0.20 and gm 11 % low at rest. This was the cause of the low crossover at SENSE. The fit now follows EKV's slope factor with the source-bulk voltage (section Device fit of the README), and each device of the small-signal regulator has its source-bulk voltage from the procedure's node estimates.
+- The small-signal MOS had no junction capacitances. It now has the drain-bulk and source-bulk junctions of the fit.
+- gds of the 0.45 um devices is up to 3.4 times that of the fit's Early constant, but it moved the FBA margin by 1.4° and is left as it is.
+- The translinear loops set the split of the floating pair between M8 and M9 (41 to 59 % at ss_cold, 5 mA, and 62 to 38 % at ff_hot, no load, where the procedure takes halves). The pull-up's gate follows A by about gm9/gm8, so the split sets the pull-up's share of the output stage's transconductance. The procedure does not compute it, because that needs the threshold voltages with the drain and source-bulk voltages of each device to a few millivolts, which the fit does not give. This remains the largest difference between the tool and the netlist, and it leaves the tool 3 to 4° optimistic at the FBA break at ff_hot and light load.
+- The tracking path from the pass gate through the replica, Mcap and Mdump are still outside the small-signal regulator. Together they moved the probed margin by less than 4°.
+
+The FBA break at ss_cold and 5 mA was also badly conditioned. Rz had been set to cancel the output pole at rest, and the load-tracking bias raises the output stage's transconductance about 3.5 times at full load, so the Rz zero fell below the output pole and left a shelf in the return ratio between 0.4 and 2.5 MHz at 2 to 3 dB above unity. On that shelf 1 dB of gain error moved the crossover by a factor of about 1.6 and the margin by tens of degrees. Rz now cancels the output pole at 1 mA (`rz_load` in `design.toml`). The same one-off runs gave these figures on the transistor netlist with Rz changed alone, against the tool with the replica share but before the body effect and the junctions were added (its crossover at SENSE was still 13 to 15 % low then).
+
+| Rz | least probed margin | largest margin difference | unity-gain ratio farthest from 1 |
+|---|---|---|---|
+| 38.5 kohm, cancelling at rest | 59.4° | 26.0° | 0.76 |
+| 34 kohm | 58.1° | 25.3° | 0.70 |
+| 30 kohm | 57.0° | 14.7° | 0.60 |
+| 26 kohm | 55.8° | 5.8° | 0.85 |
+| 20 kohm | 54.1° | 5.9° | 0.85 |
+| 10.7 kohm, zero at infinity | 51.4° | 5.9° | 0.85 |
+
+The procedure with all the changes above sets Rz to 27.2 kohm. The figures of every condition on the signoff run follow in the next section.
+
+<!-- generated by ip/ldo/loop_table.py from signoff run signoff/ldo.toml of 2026-12-23; run it again, do not edit -->
+## Loop of the transistor schematic against the prediction
+
+Each row is one condition of the pm and pm_between rows, from signoff run signoff/ldo.toml of 2026-12-23. The probe figures come from the Tian bench on the transistor schematic, and the tool figures from `thumbrule predict` for the same corner, supply, load and external capacitance, as the bench's post script prints them.
+
+At the SENSE break the largest margin difference is 0.8 deg (ff_hot, 0 uA, 1 nF) and the ratio of unity-gain frequencies farthest from 1 is 0.970 (ff_hot, 5000 uA, 0 nF).
+At the FBA break the largest margin difference is 6.4 deg (ss_cold, 300 uA, 1 nF) and the ratio of unity-gain frequencies farthest from 1 is 0.816 (ss_cold, 5000 uA, 1 nF).
+
+| corner | load | outside | SENSE probe | SENSE tool | FBA probe | FBA tool |
+|---|---|---|---|---|---|---|
+| tt | 0 uA | 0 nF | 104.8° at 26.2 kHz | 104.5° at 26 kHz | 74.3° at 243 kHz | 74.0° at 240 kHz |
+| tt | 0 uA | 0.9 nF | 81.1° at 22.6 kHz | 80.4° at 22.3 kHz | 88.2° at 222 kHz | 88.2° at 220 kHz |
+| tt | 0 uA | 1 nF | 79.1° at 22.1 kHz | 78.5° at 21.8 kHz | 88.5° at 223 kHz | 88.4° at 221 kHz |
+| tt | 10 uA | 0 nF | 107.0° at 26.7 kHz | 106.8° at 26.5 kHz | 74.1° at 260 kHz | 73.3° at 257 kHz |
+| tt | 10 uA | 0.9 nF | 94.5° at 25.6 kHz | 94.0° at 25.3 kHz | 84.1° at 217 kHz | 83.8° at 213 kHz |
+| tt | 10 uA | 1 nF | 93.3° at 25.4 kHz | 92.8° at 25.1 kHz | 84.8° at 217 kHz | 84.6° at 214 kHz |
+| tt | 30 uA | 0 nF | 107.9° at 26.9 kHz | 107.8° at 26.6 kHz | 75.0° at 269 kHz | 73.9° at 266 kHz |
+| tt | 30 uA | 0.33 nF | 105.6° at 26.9 kHz | 105.4° at 26.6 kHz | 74.7° at 248 kHz | 73.6° at 244 kHz |
+| tt | 30 uA | 0.9 nF | 101.6° at 26.6 kHz | 101.3° at 26.3 kHz | 78.2° at 227 kHz | 77.4° at 221 kHz |
+| tt | 30 uA | 1 nF | 101.0° at 26.6 kHz | 100.6° at 26.3 kHz | 79.0° at 225 kHz | 78.2° at 219 kHz |
+| tt | 50 uA | 0 nF | 108.2° at 27 kHz | 108.1° at 26.7 kHz | 75.6° at 272 kHz | 74.4° at 269 kHz |
+| tt | 50 uA | 0.33 nF | 106.7° at 27 kHz | 106.5° at 26.7 kHz | 74.8° at 258 kHz | 73.4° at 254 kHz |
+| tt | 50 uA | 0.9 nF | 104.0° at 26.9 kHz | 103.7° at 26.6 kHz | 76.3° at 238 kHz | 75.0° at 232 kHz |
+| tt | 50 uA | 1 nF | 103.5° at 26.8 kHz | 103.2° at 26.5 kHz | 76.7° at 236 kHz | 75.5° at 230 kHz |
+| tt | 100 uA | 0 nF | 108.5° at 27.1 kHz | 108.4° at 26.8 kHz | 76.6° at 277 kHz | 75.1° at 273 kHz |
+| tt | 100 uA | 0.33 nF | 107.6° at 27.1 kHz | 107.5° at 26.8 kHz | 75.9° at 269 kHz | 74.2° at 264 kHz |
+| tt | 100 uA | 0.9 nF | 106.1° at 27 kHz | 105.9° at 26.7 kHz | 75.8° at 256 kHz | 73.9° at 250 kHz |
+| tt | 100 uA | 1 nF | 105.8° at 27 kHz | 105.6° at 26.7 kHz | 76.0° at 254 kHz | 74.0° at 247 kHz |
+| tt | 300 uA | 0 nF | 108.9° at 27.2 kHz | 108.8° at 26.8 kHz | 79.2° at 287 kHz | 77.2° at 282 kHz |
+| tt | 300 uA | 0.33 nF | 108.6° at 27.2 kHz | 108.4° at 26.8 kHz | 78.9° at 284 kHz | 76.7° at 279 kHz |
+| tt | 300 uA | 0.9 nF | 107.9° at 27.2 kHz | 107.8° at 26.8 kHz | 78.6° at 279 kHz | 76.0° at 272 kHz |
+| tt | 300 uA | 1 nF | 107.8° at 27.2 kHz | 107.6° at 26.8 kHz | 78.6° at 279 kHz | 75.9° at 271 kHz |
+| tt | 1000 uA | 0 nF | 109.6° at 27.4 kHz | 109.4° at 27 kHz | 84.9° at 315 kHz | 82.8° at 308 kHz |
+| tt | 1000 uA | 0.9 nF | 109.1° at 27.4 kHz | 109.0° at 27 kHz | 85.0° at 313 kHz | 82.1° at 304 kHz |
+| tt | 1000 uA | 1 nF | 109.1° at 27.4 kHz | 108.9° at 27 kHz | 85.0° at 313 kHz | 82.0° at 304 kHz |
+| tt | 5000 uA | 0 nF | 111.7° at 28.4 kHz | 111.5° at 27.8 kHz | 100.8° at 472 kHz | 100.0° at 461 kHz |
+| tt | 5000 uA | 0.9 nF | 111.5° at 28.4 kHz | 111.3° at 27.8 kHz | 101.1° at 470 kHz | 99.7° at 458 kHz |
+| tt | 5000 uA | 1 nF | 111.5° at 28.4 kHz | 111.3° at 27.8 kHz | 101.1° at 470 kHz | 99.6° at 458 kHz |
+| ss_cold | 0 uA | 0 nF | 109.8° at 17.6 kHz | 109.5° at 17.3 kHz | 95.2° at 313 kHz | 91.2° at 301 kHz |
+| ss_cold | 0 uA | 0.9 nF | 93.4° at 16.3 kHz | 93.1° at 16.1 kHz | 101.8° at 314 kHz | 98.2° at 300 kHz |
+| ss_cold | 0 uA | 1 nF | 91.9° at 16.1 kHz | 91.5° at 15.9 kHz | 101.8° at 314 kHz | 98.3° at 301 kHz |
+| ss_cold | 10 uA | 0 nF | 111.4° at 17.8 kHz | 111.2° at 17.5 kHz | 94.9° at 332 kHz | 90.4° at 318 kHz |
+| ss_cold | 10 uA | 0.9 nF | 104.2° at 17.5 kHz | 103.8° at 17.3 kHz | 100.3° at 309 kHz | 96.4° at 293 kHz |
+| ss_cold | 10 uA | 1 nF | 103.4° at 17.5 kHz | 103.0° at 17.2 kHz | 100.6° at 309 kHz | 96.7° at 294 kHz |
+| ss_cold | 30 uA | 0 nF | 112.0° at 17.9 kHz | 111.8° at 17.6 kHz | 95.6° at 342 kHz | 90.8° at 327 kHz |
+| ss_cold | 30 uA | 0.33 nF | 110.7° at 17.9 kHz | 110.5° at 17.6 kHz | 95.7° at 324 kHz | 90.8° at 309 kHz |
+| ss_cold | 30 uA | 0.9 nF | 108.5° at 17.8 kHz | 108.2° at 17.6 kHz | 97.9° at 312 kHz | 93.2° at 294 kHz |
+| ss_cold | 30 uA | 1 nF | 108.1° at 17.8 kHz | 107.9° at 17.5 kHz | 98.3° at 311 kHz | 93.6° at 293 kHz |
+| ss_cold | 50 uA | 0 nF | 112.2° at 17.9 kHz | 112.0° at 17.6 kHz | 96.2° at 347 kHz | 91.2° at 331 kHz |
+| ss_cold | 50 uA | 0.33 nF | 111.3° at 17.9 kHz | 111.1° at 17.6 kHz | 95.9° at 334 kHz | 90.7° at 318 kHz |
+| ss_cold | 50 uA | 0.9 nF | 109.8° at 17.9 kHz | 109.6° at 17.6 kHz | 97.0° at 320 kHz | 91.8° at 302 kHz |
+| ss_cold | 50 uA | 1 nF | 109.6° at 17.9 kHz | 109.3° at 17.6 kHz | 97.3° at 319 kHz | 92.1° at 300 kHz |
+| ss_cold | 100 uA | 0 nF | 112.4° at 18 kHz | 112.2° at 17.6 kHz | 97.2° at 353 kHz | 92.0° at 336 kHz |
+| ss_cold | 100 uA | 0.33 nF | 111.9° at 18 kHz | 111.7° at 17.6 kHz | 96.9° at 346 kHz | 91.4° at 329 kHz |
+| ss_cold | 100 uA | 0.9 nF | 111.0° at 18 kHz | 110.8° at 17.6 kHz | 97.1° at 336 kHz | 91.3° at 316 kHz |
+| ss_cold | 100 uA | 1 nF | 110.8° at 18 kHz | 110.7° at 17.6 kHz | 97.2° at 335 kHz | 91.4° at 314 kHz |
+| ss_cold | 300 uA | 0 nF | 112.6° at 18 kHz | 112.4° at 17.7 kHz | 99.9° at 370 kHz | 94.5° at 351 kHz |
+| ss_cold | 300 uA | 0.33 nF | 112.4° at 18 kHz | 112.2° at 17.7 kHz | 99.9° at 368 kHz | 94.1° at 348 kHz |
+| ss_cold | 300 uA | 0.9 nF | 112.0° at 18 kHz | 111.8° at 17.7 kHz | 100.0° at 365 kHz | 93.7° at 343 kHz |
+| ss_cold | 300 uA | 1 nF | 111.9° at 18 kHz | 111.7° at 17.7 kHz | 100.0° at 365 kHz | 93.6° at 342 kHz |
+| ss_cold | 1000 uA | 0 nF | 113.0° at 18.1 kHz | 112.8° at 17.7 kHz | 106.6° at 427 kHz | 101.5° at 403 kHz |
+| ss_cold | 1000 uA | 0.9 nF | 112.7° at 18.1 kHz | 112.5° at 17.7 kHz | 107.1° at 427 kHz | 101.1° at 399 kHz |
+| ss_cold | 1000 uA | 1 nF | 112.7° at 18.1 kHz | 112.5° at 17.7 kHz | 107.2° at 427 kHz | 101.1° at 399 kHz |
+| ss_cold | 5000 uA | 0 nF | 114.3° at 18.5 kHz | 114.0° at 18 kHz | 127.5° at 1.09 MHz | 126.0° at 966 kHz |
+| ss_cold | 5000 uA | 0.9 nF | 114.2° at 18.5 kHz | 113.9° at 18 kHz | 127.5° at 1.18 MHz | 125.8° at 971 kHz |
+| ss_cold | 5000 uA | 1 nF | 114.2° at 18.5 kHz | 113.8° at 18 kHz | 127.4° at 1.19 MHz | 125.8° at 971 kHz |
+| ff_hot | 0 uA | 0 nF | 94.8° at 41.7 kHz | 94.3° at 41 kHz | 56.8° at 205 kHz | 60.5° at 203 kHz |
+| ff_hot | 0 uA | 0.9 nF | 63.8° at 32.3 kHz | 63.0° at 31.6 kHz | 78.8° at 149 kHz | 82.5° at 149 kHz |
+| ff_hot | 0 uA | 1 nF | 61.8° at 31.4 kHz | 61.0° at 30.7 kHz | 79.7° at 150 kHz | 83.4° at 149 kHz |
+| ff_hot | 10 uA | 0 nF | 97.4° at 42.9 kHz | 97.2° at 42.1 kHz | 57.2° at 219 kHz | 60.7° at 218 kHz |
+| ff_hot | 10 uA | 0.9 nF | 76.9° at 38.4 kHz | 76.2° at 37.6 kHz | 69.2° at 155 kHz | 73.0° at 152 kHz |
+| ff_hot | 10 uA | 1 nF | 75.2° at 37.8 kHz | 74.5° at 37 kHz | 70.7° at 153 kHz | 74.5° at 151 kHz |
+| ff_hot | 30 uA | 0 nF | 98.8° at 43.4 kHz | 98.7° at 42.6 kHz | 58.4° at 227 kHz | 61.8° at 226 kHz |
+| ff_hot | 30 uA | 0.33 nF | 94.3° at 43.1 kHz | 94.0° at 42.3 kHz | 56.6° at 204 kHz | 60.0° at 201 kHz |
+| ff_hot | 30 uA | 0.9 nF | 87.0° at 41.9 kHz | 86.5° at 41 kHz | 60.6° at 176 kHz | 64.2° at 172 kHz |
+| ff_hot | 30 uA | 1 nF | 85.8° at 41.6 kHz | 85.2° at 40.7 kHz | 61.6° at 172 kHz | 65.2° at 168 kHz |
+| ff_hot | 50 uA | 0 nF | 99.3° at 43.6 kHz | 99.2° at 42.7 kHz | 59.2° at 230 kHz | 62.4° at 229 kHz |
+| ff_hot | 50 uA | 0.33 nF | 96.1° at 43.5 kHz | 96.0° at 42.6 kHz | 56.9° at 215 kHz | 60.0° at 212 kHz |
+| ff_hot | 50 uA | 0.9 nF | 90.9° at 42.8 kHz | 90.6° at 42 kHz | 58.2° at 190 kHz | 61.4° at 186 kHz |
+| ff_hot | 50 uA | 1 nF | 90.0° at 42.7 kHz | 89.7° at 41.8 kHz | 58.7° at 187 kHz | 61.9° at 182 kHz |
+| ff_hot | 100 uA | 0 nF | 99.8° at 43.8 kHz | 99.7° at 42.9 kHz | 60.3° at 234 kHz | 63.2° at 233 kHz |
+| ff_hot | 100 uA | 0.33 nF | 98.0° at 43.8 kHz | 97.9° at 42.9 kHz | 58.4° at 226 kHz | 61.2° at 223 kHz |
+| ff_hot | 100 uA | 0.9 nF | 95.0° at 43.6 kHz | 94.7° at 42.6 kHz | 57.4° at 211 kHz | 60.1° at 206 kHz |
+| ff_hot | 100 uA | 1 nF | 94.4° at 43.5 kHz | 94.2° at 42.6 kHz | 57.5° at 208 kHz | 60.2° at 203 kHz |
+| ff_hot | 300 uA | 0 nF | 100.5° at 44.2 kHz | 100.4° at 43.1 kHz | 62.3° at 242 kHz | 65.2° at 240 kHz |
+| ff_hot | 300 uA | 0.33 nF | 99.8° at 44.2 kHz | 99.7° at 43.1 kHz | 61.4° at 239 kHz | 64.1° at 236 kHz |
+| ff_hot | 300 uA | 0.9 nF | 98.5° at 44.1 kHz | 98.4° at 43.1 kHz | 60.1° at 234 kHz | 62.6° at 230 kHz |
+| ff_hot | 300 uA | 1 nF | 98.2° at 44.1 kHz | 98.1° at 43.1 kHz | 60.0° at 233 kHz | 62.4° at 228 kHz |
+| ff_hot | 1000 uA | 0 nF | 101.9° at 44.8 kHz | 101.6° at 43.6 kHz | 68.3° at 264 kHz | 69.6° at 259 kHz |
+| ff_hot | 1000 uA | 0.9 nF | 101.0° at 44.7 kHz | 100.8° at 43.6 kHz | 67.6° at 262 kHz | 68.3° at 255 kHz |
+| ff_hot | 1000 uA | 1 nF | 100.9° at 44.7 kHz | 100.7° at 43.6 kHz | 67.5° at 262 kHz | 68.2° at 254 kHz |
+| ff_hot | 5000 uA | 0 nF | 105.7° at 47.4 kHz | 105.3° at 46 kHz | 80.3° at 366 kHz | 81.2° at 356 kHz |
+| ff_hot | 5000 uA | 0.9 nF | 105.3° at 47.4 kHz | 105.0° at 46 kHz | 80.2° at 364 kHz | 80.7° at 353 kHz |
+| ff_hot | 5000 uA | 1 nF | 105.3° at 47.4 kHz | 104.9° at 46 kHz | 80.2° at 364 kHz | 80.6° at 353 kHz |
+
 ## Run time
 
-`thumbrule size ip/ldo/design.toml` took 18.5 s of wall time on 2 cores, with the fit read from models/, on 2026-12-23.
+`thumbrule size ip/ldo/design.toml` took 17.7 s of wall time on 8 cores, with the fit read from models/, on 2026-12-23.

@@ -13,9 +13,9 @@ The circuit is written in a SPICE-like netlist that `thumbrule.mna` reads.
 | E (voltage gain) | out+ out- ctrl+ ctrl- | gain |
 | V, I (independent source) | + - | AC magnitude |
 | W (wire, a loop break) | return forward | none |
-| M (transistor from the fit) | d g s b | `model=DEVICE id= w= l= vds=` |
+| M (transistor from the fit) | d g s b | `model=DEVICE id= w= l= vds=`, optionally `vsb=` and `fingers=` |
 
-Values follow SLiCAP's suffixes, which are case-sensitive (M is mega and m is milli), and may name a `.param` or be an expression in braces. A line that begins with `+` continues the one before it. An M element is expanded from the fitted EKV parameters at its drain current, size and drain-source voltage (the magnitude for a PMOS) into M1.gm, M1.gmb, M1.rds (the output resistance 1/gds), M1.cgs, M1.cgd and M1.cgb. An inductor is a branch with its own current, so it is a DC path. A node without a DC path to ground through R, L, V, W or E, an empty circuit, an unknown element and an undefined parameter are refused. A capacitor gives no DC path.
+Values follow SLiCAP's suffixes, which are case-sensitive (M is mega and m is milli), and may name a `.param` or be an expression in braces. A line that begins with `+` continues the one before it. An M element is expanded from the fitted EKV parameters at its drain current, size, drain-source voltage and source-bulk voltage (magnitudes for a PMOS, VSB 0 unless given) into M1.gm, M1.gmb, M1.rds (the output resistance 1/gds), M1.cgs, M1.cgd and M1.cgb, and into the junction capacitances M1.cdb from drain to bulk at VDS + VSB and M1.csb from source to bulk at VSB. The finger count (1 unless given) sets the edge part of the gate capacitances and how many diffusions the fingers share. An inductor is a branch with its own current, so it is a DC path. A node without a DC path to ground through R, L, V, W or E, an empty circuit, an unknown element and an undefined parameter are refused. A capacitor gives no DC path.
 
 The commands take `--corner NAME`, which reads `models/NAME.toml` (another folder with `--models`). The corner's fitted devices serve the M elements, whose `model=` names the kit device (sg13_hv_nmos), and every R or C element marked `kind=rhigh`, `kind=rsil`, `kind=rppd` or `kind=cap_cmim` is scaled by that passive's ratio to its typical value at the corner. Without `--corner` the drawn values stand, and a corner without its file, or a kind the corner file lacks, is refused.
 

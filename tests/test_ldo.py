@@ -74,6 +74,7 @@ def small_result(tmp_path_factory):
     ({r"^replica_share = .*$": "replica_share = { tt = [1.05, 1.14], ss_cold = [1.05, 1.24], ff_hot = [1.04, 0] }"},
      "", "replica_share.ff_hot must be the replica's current"),
     ({r"^replica_share = .*$": ""}, "", "replica_share.tt must be the replica's current"),
+    ({r"^rz_load = .*$": "rz_load = -1e-3"}, "", "rz_load = -0.001 is not a number of at least 0"),
     ({}, "\n[unmet.psrr_16m_min_db]\nattempts = [\"one\", \"two\"]\n", "three or more recorded attempts"),
     ({}, "\n[unmet.vout]\nattempts = [\"one\", \"two\", \"three\"]\n", "is not a target that can be listed"),
     ({r"^trip = .*$": ""}, "", "[network] trip = None is not a positive number"),
@@ -423,6 +424,25 @@ def test_size_check_fails_when_the_sizing_is_not_reproduced(tmp_path):
     committed.unlink()
     result = make_size_check(tmp_path)
     assert result.returncode != 0
+
+
+def test_rz_cancels_the_output_pole_at_its_load():
+    design = ldo.read_design(DESIGN)
+    corners = ldo.load_corners(design["conditions"]["corners"], MODELS)
+    first = corners[design["conditions"]["corners"][0]]
+    vdd = design["corner_vdd"][first.name]
+    values = {}
+    for load in (0.0, 1e-3):
+        design["compensation"]["rz_load"] = load
+        plan = ldo.initial_plan(design)
+        plan.devices = ldo.size_devices(design, plan, first, vdd)
+        notes = ldo.compensate(design, plan, corners)
+        parts = ldo.small_signal(plan, first, ldo.Condition(first.name, load, 0.0, vdd), ["M6", "M7", "M8", "M9"])
+        cc = plan.passives["cc"]
+        assert plan.passives["rz"] == pytest.approx((1 + notes["node_x"] / cc) / ldo.output_gm(parts), rel=1e-9)
+        values[load] = plan.passives["rz"]
+    # the load-tracking bias raises the output stage's gm, so cancelling at 1 mA takes a smaller Rz
+    assert 0.5 < values[1e-3] / values[0.0] < 0.9
 
 
 @pytest.mark.parametrize("order", [0, 1])

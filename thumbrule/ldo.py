@@ -168,8 +168,8 @@ def check_design(data, path):
         if not (isinstance(values, list) and len(values) == 2 and all(positive(item) for item in values)):
             raise DesignError(f"{path}: [operating] pass_gate.{corner} must be the gate voltages at no load and "
                               f"at the greatest load, got {values!r}")
-        shares = data["operating"].get("replica_share", {}).get(corner) \
-            if isinstance(data["operating"].get("replica_share"), dict) else None
+        shares = data["operating"].get("replica_share")
+        shares = shares.get(corner) if isinstance(shares, dict) else None
         if not (isinstance(shares, list) and len(shares) == 2 and all(positive(item) for item in shares)):
             raise DesignError(f"{path}: [operating] replica_share.{corner} must be the replica's current over its "
                               f"width share of the pass current at no load and at the greatest load, got {shares!r}")
@@ -573,6 +573,11 @@ def small_signal(plan, corner, condition, names):
     return result
 
 
+def output_gm(parts):
+    """Transconductance of the class-AB stage from A to X; the pull-up's gate follows A by gm9/gm8."""
+    return parts["M7"]["gm"] + parts["M6"]["gm"] * parts["M9"]["gm"] / parts["M8"]["gm"]
+
+
 def compensate(design, plan, corners):
     """Miller network, Butterworth placement of the no-load pair, Cp, C2 and Rc; notes of each step."""
     choice = design["compensation"]
@@ -609,7 +614,7 @@ def compensate(design, plan, corners):
     rest = Condition(first.name, 0.0, 0.0, vdd)
     parts = small_signal(plan, first, rest, ["M1", "M6", "M7", "M8", "M9"])
     gm_input = parts["M1"]["gm"]
-    gm_output = parts["M7"]["gm"] + parts["M6"]["gm"] * parts["M9"]["gm"] / parts["M8"]["gm"]
+    gm_output = output_gm(parts)
     node_x = cint * (1 - beta) + parts["M6"]["caps"]["cgd"] + parts["M7"]["caps"]["cgd"]
     cc = choice["local_split"] * beta * gm_input * node_x / gm_output
 
@@ -617,8 +622,7 @@ def compensate(design, plan, corners):
     # at lighter loads the zero lies above the pole, and at heavier ones below it, where it leaves a shelf in the
     # loop gain at the FBA break
     cancel = small_signal(plan, first, Condition(first.name, choice["rz_load"], 0.0, vdd), ["M6", "M7", "M8", "M9"])
-    gm_cancel = cancel["M7"]["gm"] + cancel["M6"]["gm"] * cancel["M9"]["gm"] / cancel["M8"]["gm"]
-    rz = (1 + node_x / cc) / gm_cancel if choice["rz_cancel"] else 1 / gm_output
+    rz = (1 + node_x / cc) / output_gm(cancel) if choice["rz_cancel"] else 1 / gm_output
     notes.update(gm_input=gm_input, gm_output=gm_output, node_x=node_x, local_hz=beta * gm_input / cc / (2 * np.pi))
 
     # Rc from the full-load crossover against the local loop's bandwidth

@@ -185,4 +185,4 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (PDK=ihp-sg13g2). The flow uses ngspice,
 
 ## Run time
 
-`.ci/run` from a clean clone, on 2 cores (`taskset -c 0,1`) with an empty HOME and the Python packages already installed, took 347 s of wall time on 2026-12-23. The size check and 435 tests with two listed misses took 124 s, and signoff then ran the pass stage's drc, lvs and pex, the spec rows held on the regulator's schematic (186 s, with 480 mismatch operating points) and the divider_missized fault. The device fit is not part of it; it took 140 s with 6 jobs on 8 cores, and `make fit` with its default of 4 jobs 171 s. The run will grow with the regulator's loop and transient benches.
+`.ci/run` (which runs `make check`) from a clean clone, on 2 cores (`taskset -c 0,1`) with an empty HOME and the Python packages already installed, took 609 s of wall time on 2026-12-23. The 531 tests with two listed misses took 175 s after the size check, and signoff then ran the pass stage's drc, lvs and pex, the spec rows held on the regulator's schematic (290 s, with 480 mismatch operating points and 168 Tian runs) and the three planted faults (102 s). The device fit is not part of it; it took 140 s with 6 jobs on 8 cores, and `make fit` with its default of 4 jobs 171 s. The run will grow with the regulator's transient benches.

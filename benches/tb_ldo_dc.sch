@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {Vfba joins FBA to FB. The dc sweep takes it from 0 to 1 mV, so the closed loop
-must pull VOUT down by about 2 mV; a rise means the loop sign is wrong.} -460 -320 0 0 0.3 0.3 {}
+must pull VOUT down by about 2 mV; a rise means the loop sign is wrong.
+aid_state (AID over VDD) and holdoff_state (QB over VDD) must be near 0 and 1; otherwise no other figure is printed.} -460 -320 0 0 0.3 0.3 {}
 N 0 -100 0 -140 {lab=vdd}
 N -100 -40 -160 -40 {lab=vref}
 N -100 0 -160 0 {lab=ibias}
@@ -73,10 +74,20 @@ set num_threads=1
 
 * 0 and 1 mV on the amplifier input
 dc Vfba 0 1m 1m
-let loop_sign = 1000 * (v(vout) - v(vout)[0])
-meas dc loop_sign_mv find loop_sign at=1m
 
-* the measure's vector takes the node's name, so it comes last
-meas dc vout find v(vout) at=0
+* state of the aid (AID low) and of the hold-off latch (QB high), as fractions of VDD
+let aid_v = v(xdut.aid)/v(vdd)
+let holdoff_v = v(xdut.qb)/v(vdd)
+meas dc aid_state find aid_v at=0
+meas dc holdoff_state find holdoff_v at=0
+if (aid_state gt 0.1) | (holdoff_state lt 0.9)
+  echo dc: the aid or the hold-off latch is not in its normal state, so no figure is printed
+else
+  let loop_sign = 1000 * (v(vout) - v(vout)[0])
+  meas dc loop_sign_mv find loop_sign at=1m
+
+  * the measure's vector takes the node's name, so it comes last
+  meas dc vout find v(vout) at=0
+end
 .endc
 "}

@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {iq_ua is the current into VDD at no load. The 1 uA that Ibias draws out of IBIAS
-comes from VDD through the block, so it is counted.} -460 -320 0 0 0.3 0.3 {}
+comes from VDD through the block, so it is counted.
+aid_state (AID over VDD) and holdoff_state (QB over VDD) must be near 0 and 1; otherwise iq_ua is not printed.} -460 -320 0 0 0.3 0.3 {}
 N 0 -100 0 -140 {lab=vdd}
 N -100 -40 -160 -40 {lab=vref}
 N -100 0 -160 0 {lab=ibias}
@@ -69,7 +70,17 @@ set num_threads=1
 
 * a measure needs two points, so the sweep goes on to 1 mV on FBA, which is not read
 dc Vfba 0 1m 1m
-let iq = -1e6 * i(Vsup)
-meas dc iq_ua find iq at=0
+
+* state of the aid (AID low) and of the hold-off latch (QB high), as fractions of VDD
+let aid_v = v(xdut.aid)/v(vdd)
+let holdoff_v = v(xdut.qb)/v(vdd)
+meas dc aid_state find aid_v at=0
+meas dc holdoff_state find holdoff_v at=0
+if (aid_state gt 0.1) | (holdoff_state lt 0.9)
+  echo iq: the aid or the hold-off latch is not in its normal state, so no figure is printed
+else
+  let iq = -1e6 * i(Vsup)
+  meas dc iq_ua find iq at=0
+end
 .endc
 "}

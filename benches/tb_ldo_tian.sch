@@ -11,7 +11,9 @@ in the second.
 pm_deg is the least margin over every crossing of unity and ugf_hz the last crossing, as in thumbrule.loop.margins.
 Each break prints them after its line "loop broken at sense" or "loop broken at fba", SENSE first, and
 benches/tian_post.py tells the breaks apart by those lines. Where the return ratio never crosses unity, the
-measures find no crossing and fail, so that break prints no figure.} -560 -420 0 0 0.3 0.3 {}
+measures find no crossing and fail, so that break prints no figure.
+The operating point comes first: aid_state (AID over VDD) and holdoff_state (QB over VDD) of each copy must be near
+0 and 1, or the run stops with no loop figure.} -560 -420 0 0 0.3 0.3 {}
 C {ldo.sym} 0 0 0 0 {name=xsense}
 N 0 -100 0 -140 {lab=vdd}
 C {devices/lab_pin.sym} 0 -140 0 0 {name=l1 sig_type=std_logic lab=vdd}
@@ -129,6 +131,18 @@ value="
 
 .control
 set num_threads=1
+
+* state of the aid (AID low) and of the hold-off latch (QB high) in both copies, as fractions of VDD
+op
+let aid_state = v(xsense.aid)/v(vdd)
+let holdoff_state = v(xsense.qb)/v(vdd)
+let aid_state_fba = v(xfba.aid)/v(vdd)
+let holdoff_state_fba = v(xfba.qb)/v(vdd)
+print aid_state holdoff_state aid_state_fba holdoff_state_fba
+if (aid_state gt 0.1) | (holdoff_state lt 0.9) | (aid_state_fba gt 0.1) | (holdoff_state_fba lt 0.9)
+  echo tian: the aid or the hold-off latch is not in its normal state, so no figure is printed
+  quit 1
+end
 
 * voltage injection, then current injection
 alter @vprobe_sense[acmag]=1

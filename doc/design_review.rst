@@ -22,8 +22,8 @@ well as the regulator. The third was followed by feasibility runs of the
 loop on a linear circuit.
 
 Of the regulator the pass-stage cell ldo_pass is built with its layout, and
-the whole regulator is drawn as a transistor schematic (cell ldo) with its dc
-and iq testbenches, held by signoff to the vout, vout_mc and iq rows on the
+the whole regulator is drawn as a transistor schematic (cell ldo) with its dc,
+iq, tian and startup testbenches, held by signoff to their rows on the
 schematic at every corner. Of the tool the device fit, the loop analysis, the
 regulator's design procedure and the schematic writer are built. The
 procedure (``thumbrule size ip/ldo/design.toml``) sizes the regulator from
@@ -31,9 +31,9 @@ the fit of each corner and writes the sizing file and the regulator design
 report. Its margins, damping ratios, supply rejection and start-up times are
 the tool's small-signal predictions. The current limit, the capped pull-up,
 the hold-off after a limit and the start-up aid are in the schematic, but the
-tian, psrr, short, release and startup benches, the other planted faults, the
-regulator's layout and the layout check are not written yet, so the rows that
-judge them have not been run on the regulator's transistors.
+psrr, short and release benches, the other planted faults, the regulator's
+layout and the layout check are not written yet, so the rows that judge them
+have not been run on the regulator's transistors.
 
 First review
 ------------
@@ -567,10 +567,10 @@ Circuit, Budgets and Data flow.
        centring of R6. The hold-off is armed only once the bias is up, or
        the start-up estimate includes it.
      - The ilim row at VDD 3.0 and 3.6 V and the startup row. The current
-       limit and the hold-off are in the schematic, with the latch armed by
-       the bias-up flag RDY, but the short and startup benches are not
-       written yet, and the design procedure's start-up estimate does not
-       include the hold-off.
+       limit and the hold-off are in the schematic, with the latch armed at
+       the start-up aid's end (R25). The startup bench runs; the short bench
+       is not written yet, and the design procedure's start-up estimate does
+       not include the hold-off.
    * - R14
      - Margin accepted below the pm rows. A damping ratio of 0.4 is about
        43 deg for a second-order pair, and the planned size step did not hold
@@ -707,15 +707,15 @@ cascode.
        start-up aid hands over within about 1 % of the final value, and the
        start-up estimate models the hand-over. In the design procedure the
        bleed is 4 uA beside a 3 uA divider, so the rest current is 7.5 uA
-       at tt, 6.6 uA at ss_cold and 9.5 uA at ff_hot, and the hand-over is
-       within 0.3 %. The estimate, which takes the follower's time constant
-       as C/(gm + gmb), is at most 6.4 us, at ff_hot with 1.1 nF.
+       at tt, 6.6 uA at ss_cold and 9.5 uA at ff_hot. The estimate takes
+       the hand-over from the aid as built (R21 to R28); it first assumed a
+       hand-over within 0.3 %, which no aid delivered.
      - The bleed counts against the iq limit, and a test refuses a branch
        sum just over that limit (``tests/test_ldo.py``). The iq row holds
-       the schematic at every corner (at most 18.63 uA at ff_hot and 3.6 V).
-       The startup row at no load and 1.1 nF at each corner and the
-       comparison of the tool's estimate with the startup bench are not
-       written yet.
+       the schematic at every corner (at most 18.68 uA at ff_hot and 3.6 V).
+       The startup row runs at no load and 1 nF at each corner (R21 to R26
+       for its figures), and the tool's estimate is compared with the
+       startup bench at two points.
    * - R20
      - Pull-up in the 10 kHz supply path. Once the pass stage was improved
        the class-AB pull-up dominated. The drain path fell to -53 dB
@@ -734,3 +734,120 @@ cascode.
        pull-up's VDD reference in the small-signal circuit, the psrr_10k
        and psrr_16m rows and the comparison of the tool's 10 kHz figure
        with the psrr bench are not written yet.
+
+Start-up review
+---------------
+
+The start-up review read the start-up of the first transistor schematic (a
+divider eight times faster than R1 and R2 until a bias-up flag) and the plan
+to hold the FB plates. Its failing cases came from plain ngspice runs of that
+schematic and of the hold with ideal time-controlled switches. The fixes are
+built in the schematic as the aid below, and the startup bench
+(``benches/tb_ldo_startup.sch``) judges them. Figures of the bench are those
+of the signoff run of 2026-12-23 on the schematic.
+
+The aid as built: while AID is high, Mplate holds FBH, the FB plates of Cint,
+Rc and C2, at VREF, and Mlead_on puts Clead (4 pF) from SENSE on FB. AID
+falls when A has left its low rail (Mrail) for the settling delay of Csettle,
+or at the timeout of Cready from power-up. Mjoin then joins FBH to FB and
+Mlead_off puts Clead's plate on VREF. Mrestart_on restarts the delay only
+while AID is high, so the aid cannot come back. The hold-off latch is armed
+by AIDB, and during the aid the limit holds the pull-up weak through
+Mlimit_hold without latching.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 29 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R21
+     - Aid current switched off at the hand-over. The first aid's divider
+       drew 24 uA beside 7.5 uA of rest current at tt, no load and 1.1 nF;
+       switching it off with the gate held raises VOUT by UT ln(31.5/7.5),
+       37 mV.
+     - serious
+     - The aid draws no current from VOUT or SENSE; its only element there
+       is Clead, whose plate goes from FB to VREF, both at 0.6 V, so no
+       charge steps SENSE either (a first attempt with the plate to VSS
+       kicked SENSE by about 15 mV). The estimate takes any aid current as
+       UT ln(1 + I_aid/I_rest) (aid_vout_current, 0 here).
+     - ``tests/test_ldo_startup.py`` holds that term to the hand figure of
+       37 mV for 24 uA. The startup row at no load and 1 nF is missed at
+       ff_hot (23.4 us), for the reason of R22.
+   * - R22
+     - The start-up state's own loop. With the plates held, the Miller
+       amplifier drives the follower with Cint as a load on X, and its
+       margin at no load is low.
+     - serious
+     - Clead adds a lead to the held loop. The design procedure computes
+       that loop at no load and 1 nF at every corner (margin and travel of
+       X) and holds the margin to 45 deg. It gives 23.0, 31.9 and 15.4 deg
+       at tt, ss_cold and ff_hot, so the target is listed as out of reach
+       with its attempts in ``ip/ldo/design.toml``. Clead's zero follows
+       rhigh, so a larger Clead that helps ff_hot puts a slow pole at
+       ss_cold. No slew boost is built: X travels at the tail's Miller slew,
+       5.3 us at tt in the estimate.
+     - ``tests/test_ldo_startup.py`` holds the tool's margin of that state
+       at tt to the Tian bench with both copies forced into it (23.0
+       against 23.9 deg). The startup row: 6.4 to 9.4 us at 11 of 12
+       conditions, 23.4 us at ff_hot, no load, 1 nF, where the held loop
+       overshoots to 1.223 V.
+   * - R23
+     - Latches and operating points.
+     - serious
+     - The aid's state is the charge of Csettle and Cready, which their
+       current sources hold at VDD at every operating point, so AID is low
+       there; the hold-off latch is reset while A is within its range. The
+       dc, iq and tian benches print aid_state and holdoff_state (AID and QB
+       over VDD) and print no other figure when either is not normal.
+     - ``tests/test_ldo_startup.py`` forces AID high in the dc bench and sees
+       it print no vout. The signoff run read aid_state below 1e-7 and
+       holdoff_state above 0.9999 at every corner and sample.
+   * - R24
+     - Arrival window below the offset spread.
+     - serious
+     - The aid ends on A leaving its rail after the settling delay, with the
+       timeout; there is no window detector. The startup_mc row runs the
+       bench on 40 fixed seeds at ss_cold and ff_hot.
+     - startup_mc on the schematic: every sample hands over. At ss_cold 15
+       to 18 of 40 samples per condition settle after 10 us (up to 25.5 us)
+       and 8 runs are still moving in their last 10 us; at ff_hot the no-load
+       1 nF case misses on every sample and the others stay below 6.8 us.
+       The slow samples are those whose offset makes the join step of R28
+       leave the band.
+   * - R25
+     - The hold-off latches during a normal start-up.
+     - serious
+     - Marm takes AIDB, so the hold-off is armed at the aid's end; during
+       the aid Mlimit_aid and Mlimit_on pull LN low while the limit acts,
+       and Mlimit_hold holds the pull-up at the hold-off current.
+     - The startup row at 5 mA and 1 nF: 6.4 to 9.1 us at every corner, and
+       QB stays high. The short and release benches with the power-up into
+       a short are not written yet.
+   * - R26
+     - The estimate's tolerance and the overshoot's decay.
+     - minor
+     - The design procedure holds its estimate to 7.7 us and decays an
+       overshoot no faster than I_rest/C. Its greatest estimate is 29.7 us
+       (ff_hot, no load, 1 nF), listed as out of reach.
+     - ``tests/test_ldo_startup.py``: the estimate against the bench at tt,
+       5 mA, 1 nF (7.20 against 7.57 us) and at the bench's slowest
+       condition, ff_hot, no load, 1 nF (29.7 against 23.4 us), within 30 %.
+   * - R27
+     - Two levers do not act at no load.
+     - minor
+     - Neither the tail nor the bleed was used for start-up; the levers
+       tried were Clead and the join's timing, recorded as attempts.
+     - ``ip/ldo/design.toml``, [unmet.startup_max_us].
+   * - R28
+     - The reference's load and the join offset.
+     - minor
+     - VREF carries the plates' current while they are held; the ports table
+       of the README states it. The estimate adds one sigma of offset at FB,
+       2.6 mV, to the hand-over error.
+     - startup_mc shows the join offset's cost (R24). No local buffer is
+       built.

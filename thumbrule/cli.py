@@ -244,7 +244,8 @@ def command_predict(arguments):
     print(f"psrr_16m_db = {figures.psrr_16m_db:.2f}")
     print(f"damping = {figures.damping:.3f}")
     print(f"startup_us = {estimate['total'] * 1e6:.3f} (ramp {estimate['ramp'] * 1e6:.3f}, slew "
-          f"{estimate['slew'] * 1e6:.3f}, settling {estimate['settle'] * 1e6:.3f})")
+          f"{estimate['slew'] * 1e6:.3f}, settling {estimate['settle'] * 1e6:.3f}, join {estimate['join'] * 1e6:.3f}, "
+          f"error at the join {estimate['handover'] * 100:.3f} %)")
     return 0
 
 

@@ -77,7 +77,7 @@ DEVICE_KEYS = {"model": text, "l_um": positive, "ic": positive}
 SCHEMA = {
     "targets": {"vout": positive, "vref": positive, "iq_max": positive, "pm_min_deg": positive,
                 "damping_min": fraction, "psrr_10k_min_db": positive, "psrr_16m_min_db": positive,
-                "startup_max_us": positive},
+                "startup_max_us": positive, "held_pm_min_deg": positive},
     "conditions": {"corners": names, "loads": currents, "cloads": currents, "cloads_between": currents,
                    "psrr_load": positive, "psrr_vdd": voltages, "psrr_cloads": currents, "startup_loads": currents,
                    "startup_cloads": currents, "iq_vdd": positive},
@@ -91,7 +91,8 @@ SCHEMA = {
     "compensation": {"kp": positive, "local_split": positive, "rz_cancel": flag, "rz_load": not_negative,
                      "rc_over_load_crossover": positive,
                      "rs_range": span, "rs_steps": whole, "bandwidth_zeta": fraction},
-    "startup": {"ramp": positive, "handover": fraction, "pullup_max": positive, "current_limit": positive},
+    "startup": {"ramp": positive, "pullup_max": positive, "current_limit": positive, "join_offset": not_negative,
+                "aid_vout_current": not_negative},
     "sense": {"model": text, "w_um": positive, "l_um": positive},
     "passives": {"rhigh_w_um": positive, "rhigh_ohm_per_square": positive, "rppd_w_um": positive,
                  "rppd_ohm_per_square": positive, "cmim_f_per_um2": positive, "divider_units": whole},
@@ -100,7 +101,8 @@ SCHEMA = {
 # targets that design.toml may list as out of reach, with the figure each stands for
 UNMET_TARGETS = {"pm_min_deg": "least predicted phase margin", "damping_min": "least damping ratio",
                  "psrr_10k_min_db": "least 10 kHz rejection", "psrr_16m_min_db": "least 16 MHz rejection",
-                 "startup_max_us": "greatest start-up estimate"}
+                 "startup_max_us": "greatest start-up estimate",
+                 "held_pm_min_deg": "least margin of the start-up state at no load and 1.1 nF"}
 
 
 def read_toml(path):
@@ -243,6 +245,7 @@ class Plan:
     vout: float
     vref: float
     divider_units: int = 1
+    lead_cap: float = 0.0
 
     def divider(self, corner):
         return self.vout / ((self.passives["r1"] + self.passives["r2"]) * corner.passives["rhigh"])
@@ -321,6 +324,7 @@ def element_sections():
     sections = {element: group for group, members in GROUP_ELEMENTS.items() for element in members}
     sections.update({element: name for name, (element, _) in PASSIVE_ELEMENTS.items() if name not in ("r1", "r2")})
     sections["Rsense"] = "sense"
+    sections["Clead"] = "lead_cap"
     return sections
 
 
@@ -346,7 +350,8 @@ def netlist(plan, corner, condition, rs=None):
         *units("R1", "SENSE", "FB", values["r1"], plan.divider_units),
         f"Cp SENSE CP {values['cp']:.6g} kind=cap_cmim",
         f"Rc CP FB {values['rc']:.6g} kind=rhigh", *units("R2", "FB", "0", values["r2"], plan.divider_units),
-        f"C2 FB 0 {values['c2']:.6g} kind=cap_cmim", f"Cout VOUT 0 {values['cout']:.6g} kind=cap_cmim",
+        f"C2 FB 0 {values['c2']:.6g} kind=cap_cmim", f"Clead SENSE VREF {plan.lead_cap:.6g} kind=cap_cmim",
+        f"Cout VOUT 0 {values['cout']:.6g} kind=cap_cmim",
         f"Cpad VOUT 0 {out['c_pad']:.6g}", f"Rbond VOUT PK {out['r_bond']:.6g}", f"Lbond PK EXT {out['l_bond']:.6g}",
         "Cext EXT 0 {cext}", "Wsense VOUT SENSE", "Wfba FB FBA"]
     return "\n".join(lines) + "\n"
@@ -476,38 +481,114 @@ def step_response(system, source, detector, times):
 
 STARTUP_TIMES = np.concatenate([np.linspace(0, 5e-6, 2501), np.linspace(5e-6, 200e-6, 3901)[1:]])
 
+# the start-up state: Cint, Rc and C2 on the plates that the aid holds at VREF, Clead from SENSE to FB, and the
+# amplifier's reference input on a source of its own, so that a step of it is the held loop's step
+HELD = {"M2": (" A VREF T T ", " A VSET T T "), "Cint": (" X FB ", " X VREF "), "Rc": (" CP FB ", " CP VREF "),
+        "C2": (" FB 0 ", " VREF 0 "), "Clead": (" SENSE VREF ", " SENSE FB ")}
+
+
+def held_netlist(plan, corner, condition, rs=None):
+    """The small-signal regulator in the aid's state, before the plates join FB."""
+    lines = []
+    for line in netlist(plan, corner, condition, rs).splitlines():
+        name = line.split()[0] if line.strip() else ""
+        if name in HELD:
+            old, new = HELD[name]
+            if old not in f"{line} ":
+                raise DesignError(f"the start-up state cannot move {name}: its line is '{line}'")
+            line = f"{line} ".replace(old, new, 1).rstrip()
+        lines.append(line)
+        if name == "Vref":
+            lines.append("Vset VSET 0 0")
+    return "\n".join(lines) + "\n"
+
+
+def held_circuit(plan, corner, condition, rs=None):
+    return mna.Circuit.parse(held_netlist(plan, corner, condition, rs)).at_corner(corner.passives)
+
+
+def held_margin(plan, corner, condition, rs=None):
+    """Margin (deg) of the start-up state's own loop, broken at FBA."""
+    frequencies = np.logspace(1, 9, 801)
+    ratio = loop.tian(held_circuit(plan, corner, condition, rs), "Wfba", frequencies, corner.models)
+    return loop.margins(frequencies, ratio).pm_deg
+
+
+def aid_times(plan, corner, condition, settings):
+    """Time (s) after the ramp's start at which the aid joins the plates to FB: A leaves its rail once the bias is
+    up at the end of the ramp, the settling capacitor then charges to the inverter's threshold, half of VDD, and
+    the timeout capacitor forces the join from the ramp's start."""
+    threshold = condition.vdd / 2
+    cap = corner.passives["cap_cmim"]
+    settle = settings["settle_cap"] * cap * threshold / settings["aid_charge"]
+    timeout = settings["ready_cap"] * cap * threshold / settings["aid_charge"]
+    return {"rail": settings["ramp"], "join": min(settings["ramp"] + settle, timeout), "timeout": timeout}
+
 
 def startup(plan, corner, condition, settings, rs=None):
-    """Start-up estimate (s) and its parts at one condition."""
-    built = circuit(plan, corner, condition, rs)
-    system = mna.build(built, corner.models)
+    """Start-up estimate (s) and its parts at one condition, from the aid as built."""
     currents = plan.currents(corner, condition.iload)
     drains = plan.drains(corner, condition.vdd, currents)
     device = plan.devices["pass"]
     model = corner.models[device["model"]]
     w, l = device["w_um"] * 1e-6, device["l_um"] * 1e-6
     i_pass = currents["Mpass"]
-    conductance = ekv.gm(model, i_pass, w, l, drains["Mpass"]) + ekv.gmb(model, i_pass, w, l, drains["Mpass"])
+    rest = plan.rest(corner)
+    cap = corner.passives["cap_cmim"]
     gate = sum(ekv.capacitances(model, i_pass, w, l, drains["Mpass"], device["fingers"]).values())
-    total = plan.passives["cout"] * corner.passives["cap_cmim"] + plan.output["c_pad"] + condition.cload
+    total = plan.passives["cout"] * cap + plan.output["c_pad"] + condition.cload
 
-    slew = (gate * plan.gate(corner, i_pass) / settings["pullup_max"]
-            + total * plan.vout / (settings["current_limit"] - condition.iload))
-    # follower with its gate held: the weak-inversion approach from far below, scaled by I/(gm + gmb)
-    level = i_pass / conductance
-    tau = total / conductance
+    # X travels from 0 to its final value at the Miller slew of the tail into Cc, or at the capped pull-up into
+    # Cint and the gate, whichever is slower; the output charges at the current limit meanwhile
+    x_final = plan.gate(corner, i_pass)
+    rate = min(currents["M5"] / (plan.passives["cc"] * cap),
+               settings["pullup_max"] / (plan.passives["cint"] * cap + gate))
+    travel = x_final / rate
+    slew = max(travel, total * plan.vout / (settings["current_limit"] - condition.iload))
+    start = settings["ramp"] + slew
+
+    # the slew ends when the error at FB falls into the pair's linear range, ID/gm of the tail; the held loop
+    # settles the rest as its step response to the reference, and an overshoot decays no faster than the
+    # follower's rest current discharges the output
+    pair = plan.devices["pair"]
+    linear = currents["M5"] / ekv.gm(corner.models[pair["model"]], currents["M1"], pair["w_um"] * 1e-6,
+                                     pair["l_um"] * 1e-6, drains["M1"])
+    entry = min(linear / plan.vref, 1.0)
     times = STARTUP_TIMES
-    with np.errstate(divide="ignore"):
-        follower = -level * np.log1p(-np.exp(-np.maximum(times, 1e-15) / tau)) / plan.vout
-    loop_error = settings["handover"] * np.abs(1.0 - step_response(system, "Vref", "VOUT", times))
-    error = follower + loop_error
-    outside = np.nonzero(error > 0.01)[0]
+    held = mna.build(held_circuit(plan, corner, condition, rs), corner.models)
+    response = step_response(held, "Vset", "VOUT", times)
+    error = entry * np.abs(1.0 - response)
+    peak_index = int(np.argmax(response))
+    overshoot = entry * float(response[peak_index] - 1.0)
+    if overshoot > 0:
+        floor = overshoot - (times - times[peak_index]) * rest / (total * plan.vout)
+        after = times >= times[peak_index]
+        error[after] = np.maximum(error[after], floor[after])
+
+    # the hand-over: the held loop's error at the join, the amplifier's offset and any aid current let go on VOUT
+    aid = aid_times(plan, corner, condition, settings)
+    released = model.ut * math.log1p(settings["aid_vout_current"] / rest) / plan.vout
+    offset = settings["join_offset"] / plan.vref
+    join_at = aid["join"] - start
+    held_at_join = float(np.interp(max(join_at, 0.0), times, error))
+    handover = held_at_join + offset + released
+
+    # after the join the normal loop settles the hand-over error as a step of its reference
+    normal = mna.build(circuit(plan, corner, condition, rs), corner.models)
+    decay = np.abs(1.0 - step_response(normal, "Vref", "VOUT", times))
+    clock = start + times
+    combined = np.where(clock < aid["join"], error, handover * np.interp(clock - aid["join"], times, decay))
+    if join_at < 0:
+        combined = handover * np.interp(clock - aid["join"], times, decay)
+    outside = np.nonzero(combined > 0.01)[0]
     if len(outside) and outside[-1] == len(times) - 1:
         raise DesignError(f"the start-up estimate at {condition.label()} does not settle within "
-                          f"{times[-1] * 1e6:g} us")
+                          f"{(start + times[-1]) * 1e6:g} us")
     settle = times[outside[-1] + 1] if len(outside) else 0.0
-    return {"total": settings["ramp"] + slew + settle, "ramp": settings["ramp"], "slew": slew, "settle": settle,
-            "tau": tau}
+    return {"total": start + settle, "ramp": settings["ramp"], "slew": slew, "travel": travel,
+            "settle": settle, "entry": entry, "overshoot": max(overshoot, 0.0), "join": aid["join"], "handover": handover,
+            "held_at_join": held_at_join, "tau": total / (ekv.gm(model, i_pass, w, l, drains["Mpass"])
+                                                         + ekv.gmb(model, i_pass, w, l, drains["Mpass"]))}
 
 
 # the design procedure
@@ -646,6 +727,18 @@ def conditions(design, loads=None, cloads=None):
             for load in (chosen["loads"] if loads is None else loads)]
 
 
+STARTUP_KEYS = ("ramp", "pullup_max", "current_limit", "join_offset", "aid_vout_current", "settle_cap", "ready_cap",
+                "aid_charge")
+
+
+def startup_settings(design):
+    """The start-up settings with the aid as built: its settling and timeout capacitors and their charging current,
+    a copy of the bias lines."""
+    network = design["network"]
+    return {**design["startup"], "settle_cap": network["settle_cap"], "ready_cap": network["ready_cap"],
+            "aid_charge": network["line"]}
+
+
 def initial_plan(design):
     targets, budget = design["targets"], design["budget"]
     r_total = targets["vout"] / budget["divider"]
@@ -656,7 +749,7 @@ def initial_plan(design):
     operating = {key: value for key, value in design["operating"].items()}
     operating["full_load"] = max(design["conditions"]["loads"])
     return Plan({}, passives, bias, dict(design["tracking"]), operating, dict(design["output"]), targets["vout"],
-                targets["vref"], design["passives"]["divider_units"])
+                targets["vref"], design["passives"]["divider_units"], design["network"]["lead_cap"])
 
 
 def quiescent(plan, corner):
@@ -697,6 +790,7 @@ class Result:
     class_ab: dict
     unmet: dict
     network: dict
+    held: list
 
 
 def sweep_rs(design, plan, corners):
@@ -829,16 +923,26 @@ def size(design_path, models_dir="models"):
         for load in chosen_conditions["startup_loads"]:
             for cload in chosen_conditions["startup_cloads"]:
                 condition = Condition(name, load, cload, design["corner_vdd"][name])
-                estimate = startup(plan, corners[name], condition, design["startup"])
+                estimate = startup(plan, corners[name], condition, startup_settings(design))
                 judge.check("startup_max_us", estimate["total"] * 1e6, condition.label(), lower_bound=False, unit=" us")
                 startups.append((condition, estimate))
+
+    # the start-up state's own loop at no load and the greatest external capacitance (design review R22)
+    held = []
+    for name in names:
+        condition = Condition(name, 0.0, max(chosen_conditions["startup_cloads"]), design["corner_vdd"][name])
+        margin = held_margin(plan, corners[name], condition)
+        judge.check("held_pm_min_deg", margin, condition.label(), unit=" deg")
+        travel = next(estimate["travel"] for item, estimate in startups
+                      if item.corner == name and item.iload == 0.0 and item.cload == condition.cload)
+        held.append((condition, margin, travel))
 
     class_ab = class_ab_loci(design, plan, corners[names[0]])
 
     # bias network, current limit, hold-off and start-up aid
     network = ldo_network.sections(design, plan, corners[names[0]], design["corner_vdd"][names[0]])
     return Result(design, plan, corners, notes, totals, rs_table, figures, between, psrr, startups, class_ab,
-                  judge.unmet, network)
+                  judge.unmet, network, held)
 
 
 def class_ab_loci(design, plan, corner):
@@ -920,7 +1024,7 @@ def sizing_sections(result):
     sections["output"] = {key: figure(value) for key, value in plan.output.items()}
     sections["regulator"] = {"vout": plan.vout, "vref": plan.vref}
     sections["corner_vdd"] = {name: design["corner_vdd"][name] for name in design["conditions"]["corners"]}
-    sections["startup"] = {key: figure(value) for key, value in design["startup"].items()}
+    sections["startup"] = {key: figure(value) for key, value in startup_settings(design).items()}
     return sections
 
 
@@ -983,7 +1087,8 @@ def load_plan(path):
         raise DesignError(f"{path}: [r1] and [r2] must hold the same number of units, of at least 2")
     plan = Plan(devices, passives, bias, tracking, operating, output, float(regulator["vout"]), float(regulator["vref"]),
                 counts.pop())
-    settings = dict(section("startup", ("ramp", "handover", "pullup_max", "current_limit")))
+    settings = dict(section("startup", STARTUP_KEYS))
+    plan.lead_cap = float(section("lead_cap", ("farad",))["farad"])
     return plan, vdd, settings
 
 

@@ -22,8 +22,9 @@ NETWORK_KEYS = {"line": "current of each NMOS bias line and of each translinear 
                 "limit_gain": "limiting NMOS over its excess diode",
                 "holdoff_pullup": "pull-up current under the hold-off, A",
                 "latch": "current that starves each latch inverter, A",
-                "ready_cap": "capacitance of the bias-up delay, F",
-                "aid_speed": "the start-up divider's conductance over the divider's"}
+                "ready_cap": "capacitance of the aid's timeout from power-up, F",
+                "settle_cap": "capacitance of the aid's settling delay after A has left its rail, F",
+                "lead_cap": "capacitance from SENSE to FB while the aid holds the FB plates, F"}
 FIXED = ("cap_diode", "hold", "excess", "logic_p", "logic_n", "latch_set", "latch_reset", "aid_switch")
 FIXED_KEYS = ("model", "w_um", "l_um", "fingers")
 
@@ -41,9 +42,14 @@ ELEMENTS = {
     "Mstarve_q": "starve", "Mstarve_qb": "starve", "Mlatch_qp": "logic_p", "Mlatch_qbp": "logic_p",
     "Mlatch_qn": "logic_n", "Mlatch_qbn": "logic_n", "Mset": "latch_set", "Marm": "latch_set",
     "Mreset": "latch_reset",
+    "Mlimit_up": "starve", "Mlimit_aid": "latch_set", "Mlimit_on": "latch_set", "Mlimit_hold": "hold",
+    "Mrail_up": "starve", "Mrail": "latch_reset", "Msettle": "feed", "Csettle": "settle_cap",
+    "Mrestart": "logic_n", "Mrestart_on": "logic_n",
     "Mready": "feed", "Cready": "ready_cap", "Mready_p1": "logic_p", "Mready_n1": "logic_n",
-    "Mready_p2": "logic_p", "Mready_n2": "logic_n",
-    "Raid1": "aid_divider", "Raid2": "aid_divider", "Maid1": "aid_switch", "Maid2": "aid_switch",
+    "Msettled_p": "logic_p", "Msettled_n": "logic_n", "Mnand_p1": "logic_p", "Mnand_p2": "logic_p",
+    "Mnand_n1": "logic_n", "Mnand_n2": "logic_n", "Maid_p": "logic_p", "Maid_n": "logic_n",
+    "Mjoin": "aid_switch", "Mplate": "aid_switch", "Clead": "lead_cap", "Mlead_on": "logic_n",
+    "Mlead_off": "logic_n",
 }
 
 
@@ -123,15 +129,11 @@ def sections(design, plan, corner, vdd):
     excess = fixed["excess"]
     result["limiter"] = device(excess["model"], excess["l_um"], excess["w_um"] * network["limit_gain"])
 
-    # start-up: bias-up delay and the faster divider
-    side = math.sqrt(network["ready_cap"] / geometry["cmim_f_per_um2"])
-    result["ready_cap"] = {"model": "cap_cmim", "farad": network["ready_cap"], "w_um": float(f"{side:.4g}"),
-                           "l_um": float(f"{side:.4g}")}
-    r_aid = plan.passives["r1"] / network["aid_speed"]
-    result["aid_divider"] = {"model": "rhigh", "ohm": float(f"{r_aid:.4g}"), "w_um": geometry["rhigh_w_um"],
-                             "l_um": float(f"{r_aid / geometry['rhigh_ohm_per_square'] * geometry['rhigh_w_um']:.4g}")}
-    if abs(plan.passives["r1"] - plan.passives["r2"]) > 1e-6 * plan.passives["r1"]:
-        raise NetworkError("the start-up divider copies R1 and R2 with one bar, so R1 must equal R2")
+    # start-up aid: timeout, settling delay and lead capacitor, cap_cmim squares
+    for key in ("ready_cap", "settle_cap", "lead_cap"):
+        side = math.sqrt(network[key] / geometry["cmim_f_per_um2"])
+        result[key] = {"model": "cap_cmim", "farad": network[key], "w_um": float(f"{side:.4g}"),
+                       "l_um": float(f"{side:.4g}")}
 
     for name in FIXED:
         entry = fixed[name]
@@ -178,6 +180,7 @@ def currents(plan, corner, iload, network):
                   Mtrack=replica, Mtrack_tail=plan.tracking["tail"] * replica,
                   Mtrack_float=plan.tracking["floating"] * replica, Mtrack_stack=stack_share * replica,
                   Mtrack_line=stack_share * replica, Mcap=loop["M6"], Mcap_diode=line,
-                  Mlimit_ref=network["limit_reference"], Mlimit_bias=network["limit_reference"])
+                  Mlimit_ref=network["limit_reference"], Mlimit_bias=network["limit_reference"],
+                  Mrail_up=network["latch"], Mrail=network["latch"])
     values["Mlimit_sense"] = values["Mlimit_sink"] = limit_rest(plan, corner, network)
     return values

@@ -344,9 +344,9 @@ def markdown(result, source, plot_folder, timing, appendix=None):
               "held to stability only.", "",
               "| load | least damping, sourcing | least damping, sinking | unstable steps |", "|---|---|---|---|"]
     for load in design["conditions"]["loads"]:
-        source, sink = result.class_ab[("source", load)], result.class_ab[("sink", load)]
-        unstable = len(source["unstable"]) + len(sink["unstable"])
-        lines.append(f"| {si(load, 'A')} | {source['damping']:.3f} | {sink['damping']:.3f} | {unstable} |")
+        sourcing, sinking = result.class_ab[("source", load)], result.class_ab[("sink", load)]
+        unstable = len(sourcing["unstable"]) + len(sinking["unstable"])
+        lines.append(f"| {si(load, 'A')} | {sourcing['damping']:.3f} | {sinking['damping']:.3f} | {unstable} |")
     lines += ["", f"![sourcing]({plot_folder}/locus_source.png) ![sinking]({plot_folder}/locus_sink.png)", ""]
 
     # rejection
@@ -364,19 +364,30 @@ def markdown(result, source, plot_folder, timing, appendix=None):
     # start-up
     settings = design["startup"]
     lines += ["## Start-up", "",
-              "The estimate adds the supply ramp, the slew of the pass gate at the pull-up's greatest current and of "
-              "the output at the current limit, and the settling into 1 % of the final value. The start-up aid "
-              f"presets the integrator and hands over within {settings['handover'] * 100:g} % of the final value. "
-              "The settling is the sum of the follower's approach with its gate held (the weak-inversion solution "
-              "with time constant C/(gm + gmb)) and the closed-loop VREF-to-VOUT step response scaled to the "
-              "hand-over error, and ends when that sum stays within 1 %.", "",
-              "| corner | load | external C | ramp | slew | settling | total | time constant |",
-              "|---|---|---|---|---|---|---|---|"]
+              "The aid holds the FB plates of Cint, Rc and C2 at VREF and puts Clead from SENSE on FB until A has "
+              "left its low rail for the settling delay, or until the timeout; then the plates join FB and Clead "
+              "goes to VREF. The estimate adds the supply ramp, the travel of X to its final value (the tail's "
+              "Miller slew into Cc, or the capped pull-up into Cint and the gate, whichever is slower) or the "
+              "output's charge at the current limit, and the settling into 1 % of the final value. The held loop "
+              "starts from the error at which the pair leaves its slew, ID/gm of the tail over VREF, and settles "
+              "as its step response to the reference; an overshoot decays no faster than the rest current "
+              "discharges the output. At the join the hand-over error is the held loop's error then, "
+              f"{settings['join_offset'] * 1e3:g} mV of amplifier offset at FB and UT ln(1 + I_aid/I_rest) for "
+              f"{settings['aid_vout_current'] * 1e6:g} uA of aid current let go on VOUT, and the normal loop "
+              "settles it as a step of its reference.", "",
+              "| corner | load | external C | travel of X | join | error at the join | overshoot | settling | "
+              "total |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for condition, estimate in result.startups:
         lines.append(f"| {condition.corner} | {si(condition.iload, 'A')} | {condition.cload * 1e9:g} nF | "
-                     f"{estimate['ramp'] * 1e6:.2f} us | {estimate['slew'] * 1e6:.3f} us | "
-                     f"{estimate['settle'] * 1e6:.2f} us | {estimate['total'] * 1e6:.2f} us | "
-                     f"{estimate['tau'] * 1e6:.3f} us |")
+                     f"{estimate['travel'] * 1e6:.2f} us | {estimate['join'] * 1e6:.2f} us | "
+                     f"{estimate['handover'] * 100:.2f} % | {estimate['overshoot'] * 100:.2f} % | "
+                     f"{estimate['settle'] * 1e6:.2f} us | {estimate['total'] * 1e6:.2f} us |")
+    lines += ["", "The start-up state's own loop, broken at FBA, at no load (design review R22):", "",
+              "| corner | external C | margin | travel of X |", "|---|---|---|---|"]
+    for condition, margin, travel in result.held:
+        lines.append(f"| {condition.corner} | {condition.cload * 1e9:g} nF | {margin:.1f} deg | "
+                     f"{travel * 1e6:.2f} us |")
     lines += ["", f"The limit is {targets['startup_max_us']:g} us.", ""]
 
     # targets
@@ -388,7 +399,9 @@ def markdown(result, source, plot_folder, timing, appendix=None):
                ("psrr_16m_min_db", min(item.psrr_16m_db for item in result.psrr),
                 f"at least {targets['psrr_16m_min_db']:g} dB"),
                ("startup_max_us", max(estimate["total"] for _, estimate in result.startups) * 1e6,
-                f"at most {targets['startup_max_us']:g} us")]
+                f"at most {targets['startup_max_us']:g} us"),
+               ("held_pm_min_deg", min(margin for _, margin, _ in result.held),
+                f"at least {targets['held_pm_min_deg']:g} deg")]
     for target, value, limit in summary:
         if target in result.unmet:
             status = f"unmet, best {result.unmet[target][0]:.4g} at {result.unmet[target][1]}"

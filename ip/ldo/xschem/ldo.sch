@@ -796,7 +796,7 @@ N 1000 1590 1040 1590 {lab=VSS}
 C {devices/lab_pin.sym} 1040 1590 0 1 {name=l187 sig_type=std_logic lab=VSS}
 N 1000 1560 1080 1560 {lab=VSS}
 C {devices/lab_pin.sym} 1080 1560 0 1 {name=l188 sig_type=std_logic lab=VSS}
-T {hold-off latch: set by the limit once RDY, reset when A leaves its rail} 0 1720 0 0 0.3 0.3 {}
+T {hold-off latch: set by the limit once the aid has ended (AIDB), reset when A leaves its rail} 0 1720 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 1820 0 0 {name=Mlatch_qp
 l=1u
 w=1u
@@ -893,8 +893,8 @@ sizing=latch_set
 }
 N 1220 1790 1260 1790 {lab=ARM}
 C {devices/lab_pin.sym} 1260 1790 0 1 {name=l209 sig_type=std_logic lab=ARM}
-N 1180 1820 1140 1820 {lab=RDY}
-C {devices/lab_pin.sym} 1140 1820 0 0 {name=l210 sig_type=std_logic lab=RDY}
+N 1180 1820 1140 1820 {lab=AIDB}
+C {devices/lab_pin.sym} 1140 1820 0 0 {name=l210 sig_type=std_logic lab=AIDB}
 N 1220 1850 1260 1850 {lab=VSS}
 C {devices/lab_pin.sym} 1260 1850 0 1 {name=l211 sig_type=std_logic lab=VSS}
 N 1220 1820 1300 1820 {lab=VSS}
@@ -916,8 +916,174 @@ N 1440 1850 1480 1850 {lab=VSS}
 C {devices/lab_pin.sym} 1480 1850 0 1 {name=l215 sig_type=std_logic lab=VSS}
 N 1440 1820 1520 1820 {lab=VSS}
 C {devices/lab_pin.sym} 1520 1820 0 1 {name=l216 sig_type=std_logic lab=VSS}
-T {bias-up delay and start-up aid} 0 1980 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2080 0 0 {name=Cready
+T {during the aid the limit holds the pull-up weak without latching} 0 1980 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2080 0 0 {name=Mlimit_up
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+sizing=starve
+}
+N 120 2110 160 2110 {lab=LN}
+C {devices/lab_pin.sym} 160 2110 0 1 {name=l217 sig_type=std_logic lab=LN}
+N 80 2080 40 2080 {lab=IBIAS}
+C {devices/lab_pin.sym} 40 2080 0 0 {name=l218 sig_type=std_logic lab=IBIAS}
+N 120 2050 160 2050 {lab=VDD}
+C {devices/lab_pin.sym} 160 2050 0 1 {name=l219 sig_type=std_logic lab=VDD}
+N 120 2080 200 2080 {lab=VDD}
+C {devices/lab_pin.sym} 200 2080 0 1 {name=l220 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 2080 0 0 {name=Mlimit_aid
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+sizing=latch_set
+}
+N 340 2050 380 2050 {lab=LN}
+C {devices/lab_pin.sym} 380 2050 0 1 {name=l221 sig_type=std_logic lab=LN}
+N 300 2080 260 2080 {lab=L}
+C {devices/lab_pin.sym} 260 2080 0 0 {name=l222 sig_type=std_logic lab=L}
+N 340 2110 380 2110 {lab=LM}
+C {devices/lab_pin.sym} 380 2110 0 1 {name=l223 sig_type=std_logic lab=LM}
+N 340 2080 420 2080 {lab=VSS}
+C {devices/lab_pin.sym} 420 2080 0 1 {name=l224 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 540 2080 0 0 {name=Mlimit_on
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+sizing=latch_set
+}
+N 560 2050 600 2050 {lab=LM}
+C {devices/lab_pin.sym} 600 2050 0 1 {name=l225 sig_type=std_logic lab=LM}
+N 520 2080 480 2080 {lab=AID}
+C {devices/lab_pin.sym} 480 2080 0 0 {name=l226 sig_type=std_logic lab=AID}
+N 560 2110 600 2110 {lab=VSS}
+C {devices/lab_pin.sym} 600 2110 0 1 {name=l227 sig_type=std_logic lab=VSS}
+N 560 2080 640 2080 {lab=VSS}
+C {devices/lab_pin.sym} 640 2080 0 1 {name=l228 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 760 2080 0 0 {name=Mlimit_hold
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+sizing=hold
+}
+N 780 2110 820 2110 {lab=HC}
+C {devices/lab_pin.sym} 820 2110 0 1 {name=l229 sig_type=std_logic lab=HC}
+N 740 2080 700 2080 {lab=LN}
+C {devices/lab_pin.sym} 700 2080 0 0 {name=l230 sig_type=std_logic lab=LN}
+N 780 2050 820 2050 {lab=VDD}
+C {devices/lab_pin.sym} 820 2050 0 1 {name=l231 sig_type=std_logic lab=VDD}
+N 780 2080 860 2080 {lab=VDD}
+C {devices/lab_pin.sym} 860 2080 0 1 {name=l232 sig_type=std_logic lab=VDD}
+T {aid timing: A off its rail (DA low) for the settling delay, or the timeout from power-up} 0 2240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2340 0 0 {name=Mrail_up
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+sizing=starve
+}
+N 120 2370 160 2370 {lab=DA}
+C {devices/lab_pin.sym} 160 2370 0 1 {name=l233 sig_type=std_logic lab=DA}
+N 80 2340 40 2340 {lab=IBIAS}
+C {devices/lab_pin.sym} 40 2340 0 0 {name=l234 sig_type=std_logic lab=IBIAS}
+N 120 2310 160 2310 {lab=VDD}
+C {devices/lab_pin.sym} 160 2310 0 1 {name=l235 sig_type=std_logic lab=VDD}
+N 120 2340 200 2340 {lab=VDD}
+C {devices/lab_pin.sym} 200 2340 0 1 {name=l236 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 2340 0 0 {name=Mrail
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+sizing=latch_reset
+}
+N 340 2310 380 2310 {lab=DA}
+C {devices/lab_pin.sym} 380 2310 0 1 {name=l237 sig_type=std_logic lab=DA}
+N 300 2340 260 2340 {lab=A}
+C {devices/lab_pin.sym} 260 2340 0 0 {name=l238 sig_type=std_logic lab=A}
+N 340 2370 380 2370 {lab=VSS}
+C {devices/lab_pin.sym} 380 2370 0 1 {name=l239 sig_type=std_logic lab=VSS}
+N 340 2340 420 2340 {lab=VSS}
+C {devices/lab_pin.sym} 420 2340 0 1 {name=l240 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 540 2340 0 0 {name=Msettle
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+sizing=feed
+}
+N 560 2370 600 2370 {lab=DL}
+C {devices/lab_pin.sym} 600 2370 0 1 {name=l241 sig_type=std_logic lab=DL}
+N 520 2340 480 2340 {lab=IBIAS}
+C {devices/lab_pin.sym} 480 2340 0 0 {name=l242 sig_type=std_logic lab=IBIAS}
+N 560 2310 600 2310 {lab=VDD}
+C {devices/lab_pin.sym} 600 2310 0 1 {name=l243 sig_type=std_logic lab=VDD}
+N 560 2340 640 2340 {lab=VDD}
+C {devices/lab_pin.sym} 640 2340 0 1 {name=l244 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 760 2340 0 0 {name=Csettle
+model=cap_cmim
+w=1e-6
+l=1e-6
+m=1
+spiceprefix=X
+sizing=settle_cap
+}
+N 760 2310 800 2310 {lab=DL}
+C {devices/lab_pin.sym} 800 2310 0 1 {name=l245 sig_type=std_logic lab=DL}
+N 760 2370 800 2370 {lab=VSS}
+C {devices/lab_pin.sym} 800 2370 0 1 {name=l246 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 2340 0 0 {name=Mrestart
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+sizing=logic_n
+}
+N 1000 2310 1040 2310 {lab=DL}
+C {devices/lab_pin.sym} 1040 2310 0 1 {name=l247 sig_type=std_logic lab=DL}
+N 960 2340 920 2340 {lab=DA}
+C {devices/lab_pin.sym} 920 2340 0 0 {name=l248 sig_type=std_logic lab=DA}
+N 1000 2370 1040 2370 {lab=DR}
+C {devices/lab_pin.sym} 1040 2370 0 1 {name=l249 sig_type=std_logic lab=DR}
+N 1000 2340 1080 2340 {lab=VSS}
+C {devices/lab_pin.sym} 1080 2340 0 1 {name=l250 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 2340 0 0 {name=Mrestart_on
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+sizing=logic_n
+}
+N 1220 2310 1260 2310 {lab=DR}
+C {devices/lab_pin.sym} 1260 2310 0 1 {name=l251 sig_type=std_logic lab=DR}
+N 1180 2340 1140 2340 {lab=AID}
+C {devices/lab_pin.sym} 1140 2340 0 0 {name=l252 sig_type=std_logic lab=AID}
+N 1220 2370 1260 2370 {lab=VSS}
+C {devices/lab_pin.sym} 1260 2370 0 1 {name=l253 sig_type=std_logic lab=VSS}
+N 1220 2340 1300 2340 {lab=VSS}
+C {devices/lab_pin.sym} 1300 2340 0 1 {name=l254 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1420 2340 0 0 {name=Cready
 model=cap_cmim
 w=1e-6
 l=1e-6
@@ -925,11 +1091,11 @@ m=1
 spiceprefix=X
 sizing=ready_cap
 }
-N 100 2050 140 2050 {lab=RC}
-C {devices/lab_pin.sym} 140 2050 0 1 {name=l217 sig_type=std_logic lab=RC}
-N 100 2110 140 2110 {lab=VSS}
-C {devices/lab_pin.sym} 140 2110 0 1 {name=l218 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 320 2080 0 0 {name=Mready_p1
+N 1420 2310 1460 2310 {lab=RC}
+C {devices/lab_pin.sym} 1460 2310 0 1 {name=l255 sig_type=std_logic lab=RC}
+N 1420 2370 1460 2370 {lab=VSS}
+C {devices/lab_pin.sym} 1460 2370 0 1 {name=l256 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1640 2340 0 0 {name=Mready_p1
 l=1u
 w=1u
 ng=1
@@ -938,15 +1104,15 @@ model=sg13_hv_pmos
 spiceprefix=X
 sizing=logic_p
 }
-N 340 2110 380 2110 {lab=RDB}
-C {devices/lab_pin.sym} 380 2110 0 1 {name=l219 sig_type=std_logic lab=RDB}
-N 300 2080 260 2080 {lab=RC}
-C {devices/lab_pin.sym} 260 2080 0 0 {name=l220 sig_type=std_logic lab=RC}
-N 340 2050 380 2050 {lab=VDD}
-C {devices/lab_pin.sym} 380 2050 0 1 {name=l221 sig_type=std_logic lab=VDD}
-N 340 2080 420 2080 {lab=VDD}
-C {devices/lab_pin.sym} 420 2080 0 1 {name=l222 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 540 2080 0 0 {name=Mready_n1
+N 1660 2370 1700 2370 {lab=RDB}
+C {devices/lab_pin.sym} 1700 2370 0 1 {name=l257 sig_type=std_logic lab=RDB}
+N 1620 2340 1580 2340 {lab=RC}
+C {devices/lab_pin.sym} 1580 2340 0 0 {name=l258 sig_type=std_logic lab=RC}
+N 1660 2310 1700 2310 {lab=VDD}
+C {devices/lab_pin.sym} 1700 2310 0 1 {name=l259 sig_type=std_logic lab=VDD}
+N 1660 2340 1740 2340 {lab=VDD}
+C {devices/lab_pin.sym} 1740 2340 0 1 {name=l260 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 2340 0 0 {name=Mready_n1
 l=1u
 w=1u
 ng=1
@@ -955,15 +1121,15 @@ model=sg13_hv_nmos
 spiceprefix=X
 sizing=logic_n
 }
-N 560 2050 600 2050 {lab=RDB}
-C {devices/lab_pin.sym} 600 2050 0 1 {name=l223 sig_type=std_logic lab=RDB}
-N 520 2080 480 2080 {lab=RC}
-C {devices/lab_pin.sym} 480 2080 0 0 {name=l224 sig_type=std_logic lab=RC}
-N 560 2110 600 2110 {lab=VSS}
-C {devices/lab_pin.sym} 600 2110 0 1 {name=l225 sig_type=std_logic lab=VSS}
-N 560 2080 640 2080 {lab=VSS}
-C {devices/lab_pin.sym} 640 2080 0 1 {name=l226 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 760 2080 0 0 {name=Mready_p2
+N 1880 2310 1920 2310 {lab=RDB}
+C {devices/lab_pin.sym} 1920 2310 0 1 {name=l261 sig_type=std_logic lab=RDB}
+N 1840 2340 1800 2340 {lab=RC}
+C {devices/lab_pin.sym} 1800 2340 0 0 {name=l262 sig_type=std_logic lab=RC}
+N 1880 2370 1920 2370 {lab=VSS}
+C {devices/lab_pin.sym} 1920 2370 0 1 {name=l263 sig_type=std_logic lab=VSS}
+N 1880 2340 1960 2340 {lab=VSS}
+C {devices/lab_pin.sym} 1960 2340 0 1 {name=l264 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2080 2340 0 0 {name=Msettled_p
 l=1u
 w=1u
 ng=1
@@ -972,15 +1138,15 @@ model=sg13_hv_pmos
 spiceprefix=X
 sizing=logic_p
 }
-N 780 2110 820 2110 {lab=RDY}
-C {devices/lab_pin.sym} 820 2110 0 1 {name=l227 sig_type=std_logic lab=RDY}
-N 740 2080 700 2080 {lab=RDB}
-C {devices/lab_pin.sym} 700 2080 0 0 {name=l228 sig_type=std_logic lab=RDB}
-N 780 2050 820 2050 {lab=VDD}
-C {devices/lab_pin.sym} 820 2050 0 1 {name=l229 sig_type=std_logic lab=VDD}
-N 780 2080 860 2080 {lab=VDD}
-C {devices/lab_pin.sym} 860 2080 0 1 {name=l230 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 980 2080 0 0 {name=Mready_n2
+N 2100 2370 2140 2370 {lab=DLB}
+C {devices/lab_pin.sym} 2140 2370 0 1 {name=l265 sig_type=std_logic lab=DLB}
+N 2060 2340 2020 2340 {lab=DL}
+C {devices/lab_pin.sym} 2020 2340 0 0 {name=l266 sig_type=std_logic lab=DL}
+N 2100 2310 2140 2310 {lab=VDD}
+C {devices/lab_pin.sym} 2140 2310 0 1 {name=l267 sig_type=std_logic lab=VDD}
+N 2100 2340 2180 2340 {lab=VDD}
+C {devices/lab_pin.sym} 2180 2340 0 1 {name=l268 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 2340 0 0 {name=Msettled_n
 l=1u
 w=1u
 ng=1
@@ -989,29 +1155,118 @@ model=sg13_hv_nmos
 spiceprefix=X
 sizing=logic_n
 }
-N 1000 2050 1040 2050 {lab=RDY}
-C {devices/lab_pin.sym} 1040 2050 0 1 {name=l231 sig_type=std_logic lab=RDY}
-N 960 2080 920 2080 {lab=RDB}
-C {devices/lab_pin.sym} 920 2080 0 0 {name=l232 sig_type=std_logic lab=RDB}
-N 1000 2110 1040 2110 {lab=VSS}
-C {devices/lab_pin.sym} 1040 2110 0 1 {name=l233 sig_type=std_logic lab=VSS}
-N 1000 2080 1080 2080 {lab=VSS}
-C {devices/lab_pin.sym} 1080 2080 0 1 {name=l234 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1200 2080 0 0 {name=Raid1
-w=1e-6
-l=1e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
+N 2320 2310 2360 2310 {lab=DLB}
+C {devices/lab_pin.sym} 2360 2310 0 1 {name=l269 sig_type=std_logic lab=DLB}
+N 2280 2340 2240 2340 {lab=DL}
+C {devices/lab_pin.sym} 2240 2340 0 0 {name=l270 sig_type=std_logic lab=DL}
+N 2320 2370 2360 2370 {lab=VSS}
+C {devices/lab_pin.sym} 2360 2370 0 1 {name=l271 sig_type=std_logic lab=VSS}
+N 2320 2340 2400 2340 {lab=VSS}
+C {devices/lab_pin.sym} 2400 2340 0 1 {name=l272 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2520 2340 0 0 {name=Mnand_p1
+l=1u
+w=1u
+ng=1
 m=1
-sizing=aid_divider
+model=sg13_hv_pmos
+spiceprefix=X
+sizing=logic_p
 }
-N 1200 2050 1240 2050 {lab=SENSE}
-C {devices/lab_pin.sym} 1240 2050 0 1 {name=l235 sig_type=std_logic lab=SENSE}
-N 1200 2110 1240 2110 {lab=R1S}
-C {devices/lab_pin.sym} 1240 2110 0 1 {name=l236 sig_type=std_logic lab=R1S}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1420 2080 0 0 {name=Maid1
+N 2540 2370 2580 2370 {lab=AIDB}
+C {devices/lab_pin.sym} 2580 2370 0 1 {name=l273 sig_type=std_logic lab=AIDB}
+N 2500 2340 2460 2340 {lab=DLB}
+C {devices/lab_pin.sym} 2460 2340 0 0 {name=l274 sig_type=std_logic lab=DLB}
+N 2540 2310 2580 2310 {lab=VDD}
+C {devices/lab_pin.sym} 2580 2310 0 1 {name=l275 sig_type=std_logic lab=VDD}
+N 2540 2340 2620 2340 {lab=VDD}
+C {devices/lab_pin.sym} 2620 2340 0 1 {name=l276 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 2340 0 0 {name=Mnand_p2
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+sizing=logic_p
+}
+N 2760 2370 2800 2370 {lab=AIDB}
+C {devices/lab_pin.sym} 2800 2370 0 1 {name=l277 sig_type=std_logic lab=AIDB}
+N 2720 2340 2680 2340 {lab=RDB}
+C {devices/lab_pin.sym} 2680 2340 0 0 {name=l278 sig_type=std_logic lab=RDB}
+N 2760 2310 2800 2310 {lab=VDD}
+C {devices/lab_pin.sym} 2800 2310 0 1 {name=l279 sig_type=std_logic lab=VDD}
+N 2760 2340 2840 2340 {lab=VDD}
+C {devices/lab_pin.sym} 2840 2340 0 1 {name=l280 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2960 2340 0 0 {name=Mnand_n1
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+sizing=logic_n
+}
+N 2980 2310 3020 2310 {lab=AIDB}
+C {devices/lab_pin.sym} 3020 2310 0 1 {name=l281 sig_type=std_logic lab=AIDB}
+N 2940 2340 2900 2340 {lab=DLB}
+C {devices/lab_pin.sym} 2900 2340 0 0 {name=l282 sig_type=std_logic lab=DLB}
+N 2980 2370 3020 2370 {lab=NA}
+C {devices/lab_pin.sym} 3020 2370 0 1 {name=l283 sig_type=std_logic lab=NA}
+N 2980 2340 3060 2340 {lab=VSS}
+C {devices/lab_pin.sym} 3060 2340 0 1 {name=l284 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3180 2340 0 0 {name=Mnand_n2
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+sizing=logic_n
+}
+N 3200 2310 3240 2310 {lab=NA}
+C {devices/lab_pin.sym} 3240 2310 0 1 {name=l285 sig_type=std_logic lab=NA}
+N 3160 2340 3120 2340 {lab=RDB}
+C {devices/lab_pin.sym} 3120 2340 0 0 {name=l286 sig_type=std_logic lab=RDB}
+N 3200 2370 3240 2370 {lab=VSS}
+C {devices/lab_pin.sym} 3240 2370 0 1 {name=l287 sig_type=std_logic lab=VSS}
+N 3200 2340 3280 2340 {lab=VSS}
+C {devices/lab_pin.sym} 3280 2340 0 1 {name=l288 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3400 2340 0 0 {name=Maid_p
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+sizing=logic_p
+}
+N 3420 2370 3460 2370 {lab=AID}
+C {devices/lab_pin.sym} 3460 2370 0 1 {name=l289 sig_type=std_logic lab=AID}
+N 3380 2340 3340 2340 {lab=AIDB}
+C {devices/lab_pin.sym} 3340 2340 0 0 {name=l290 sig_type=std_logic lab=AIDB}
+N 3420 2310 3460 2310 {lab=VDD}
+C {devices/lab_pin.sym} 3460 2310 0 1 {name=l291 sig_type=std_logic lab=VDD}
+N 3420 2340 3500 2340 {lab=VDD}
+C {devices/lab_pin.sym} 3500 2340 0 1 {name=l292 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3620 2340 0 0 {name=Maid_n
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+sizing=logic_n
+}
+N 3640 2310 3680 2310 {lab=AID}
+C {devices/lab_pin.sym} 3680 2310 0 1 {name=l293 sig_type=std_logic lab=AID}
+N 3600 2340 3560 2340 {lab=AIDB}
+C {devices/lab_pin.sym} 3560 2340 0 0 {name=l294 sig_type=std_logic lab=AIDB}
+N 3640 2370 3680 2370 {lab=VSS}
+C {devices/lab_pin.sym} 3680 2370 0 1 {name=l295 sig_type=std_logic lab=VSS}
+N 3640 2340 3720 2340 {lab=VSS}
+C {devices/lab_pin.sym} 3720 2340 0 1 {name=l296 sig_type=std_logic lab=VSS}
+T {start-up aid: the FB plates (FBH) held at VREF and a lead capacitor on FB while AID is high, on VREF after} 0 2500 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2600 0 0 {name=Mjoin
 l=1u
 w=1u
 ng=1
@@ -1020,29 +1275,15 @@ model=sg13_hv_nmos
 spiceprefix=X
 sizing=aid_switch
 }
-N 1440 2050 1480 2050 {lab=R1S}
-C {devices/lab_pin.sym} 1480 2050 0 1 {name=l237 sig_type=std_logic lab=R1S}
-N 1400 2080 1360 2080 {lab=RDB}
-C {devices/lab_pin.sym} 1360 2080 0 0 {name=l238 sig_type=std_logic lab=RDB}
-N 1440 2110 1480 2110 {lab=FB}
-C {devices/lab_pin.sym} 1480 2110 0 1 {name=l239 sig_type=std_logic lab=FB}
-N 1440 2080 1520 2080 {lab=VSS}
-C {devices/lab_pin.sym} 1520 2080 0 1 {name=l240 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rhigh.sym} 1640 2080 0 0 {name=Raid2
-w=1e-6
-l=1e-6
-model=rhigh
-body=VSS
-spiceprefix=X
-b=0
-m=1
-sizing=aid_divider
-}
-N 1640 2050 1680 2050 {lab=FB}
-C {devices/lab_pin.sym} 1680 2050 0 1 {name=l241 sig_type=std_logic lab=FB}
-N 1640 2110 1680 2110 {lab=R2S}
-C {devices/lab_pin.sym} 1680 2110 0 1 {name=l242 sig_type=std_logic lab=R2S}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1860 2080 0 0 {name=Maid2
+N 120 2570 160 2570 {lab=FBH}
+C {devices/lab_pin.sym} 160 2570 0 1 {name=l297 sig_type=std_logic lab=FBH}
+N 80 2600 40 2600 {lab=AIDB}
+C {devices/lab_pin.sym} 40 2600 0 0 {name=l298 sig_type=std_logic lab=AIDB}
+N 120 2630 160 2630 {lab=FB}
+C {devices/lab_pin.sym} 160 2630 0 1 {name=l299 sig_type=std_logic lab=FB}
+N 120 2600 200 2600 {lab=VSS}
+C {devices/lab_pin.sym} 200 2600 0 1 {name=l300 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 2600 0 0 {name=Mplate
 l=1u
 w=1u
 ng=1
@@ -1051,16 +1292,62 @@ model=sg13_hv_nmos
 spiceprefix=X
 sizing=aid_switch
 }
-N 1880 2050 1920 2050 {lab=R2S}
-C {devices/lab_pin.sym} 1920 2050 0 1 {name=l243 sig_type=std_logic lab=R2S}
-N 1840 2080 1800 2080 {lab=RDB}
-C {devices/lab_pin.sym} 1800 2080 0 0 {name=l244 sig_type=std_logic lab=RDB}
-N 1880 2110 1920 2110 {lab=VSS}
-C {devices/lab_pin.sym} 1920 2110 0 1 {name=l245 sig_type=std_logic lab=VSS}
-N 1880 2080 1960 2080 {lab=VSS}
-C {devices/lab_pin.sym} 1960 2080 0 1 {name=l246 sig_type=std_logic lab=VSS}
-T {compensation, divider and output capacitor} 0 2240 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 2340 0 0 {name=Cc
+N 340 2570 380 2570 {lab=FBH}
+C {devices/lab_pin.sym} 380 2570 0 1 {name=l301 sig_type=std_logic lab=FBH}
+N 300 2600 260 2600 {lab=AID}
+C {devices/lab_pin.sym} 260 2600 0 0 {name=l302 sig_type=std_logic lab=AID}
+N 340 2630 380 2630 {lab=VREF}
+C {devices/lab_pin.sym} 380 2630 0 1 {name=l303 sig_type=std_logic lab=VREF}
+N 340 2600 420 2600 {lab=VSS}
+C {devices/lab_pin.sym} 420 2600 0 1 {name=l304 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 540 2600 0 0 {name=Clead
+model=cap_cmim
+w=1e-6
+l=1e-6
+m=1
+spiceprefix=X
+sizing=lead_cap
+}
+N 540 2570 580 2570 {lab=SENSE}
+C {devices/lab_pin.sym} 580 2570 0 1 {name=l305 sig_type=std_logic lab=SENSE}
+N 540 2630 580 2630 {lab=FBL}
+C {devices/lab_pin.sym} 580 2630 0 1 {name=l306 sig_type=std_logic lab=FBL}
+C {sg13g2_pr/sg13_hv_nmos.sym} 760 2600 0 0 {name=Mlead_on
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+sizing=logic_n
+}
+N 780 2570 820 2570 {lab=FBL}
+C {devices/lab_pin.sym} 820 2570 0 1 {name=l307 sig_type=std_logic lab=FBL}
+N 740 2600 700 2600 {lab=AID}
+C {devices/lab_pin.sym} 700 2600 0 0 {name=l308 sig_type=std_logic lab=AID}
+N 780 2630 820 2630 {lab=FB}
+C {devices/lab_pin.sym} 820 2630 0 1 {name=l309 sig_type=std_logic lab=FB}
+N 780 2600 860 2600 {lab=VSS}
+C {devices/lab_pin.sym} 860 2600 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 980 2600 0 0 {name=Mlead_off
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+sizing=logic_n
+}
+N 1000 2570 1040 2570 {lab=FBL}
+C {devices/lab_pin.sym} 1040 2570 0 1 {name=l311 sig_type=std_logic lab=FBL}
+N 960 2600 920 2600 {lab=AIDB}
+C {devices/lab_pin.sym} 920 2600 0 0 {name=l312 sig_type=std_logic lab=AIDB}
+N 1000 2630 1040 2630 {lab=VREF}
+C {devices/lab_pin.sym} 1040 2630 0 1 {name=l313 sig_type=std_logic lab=VREF}
+N 1000 2600 1080 2600 {lab=VSS}
+C {devices/lab_pin.sym} 1080 2600 0 1 {name=l314 sig_type=std_logic lab=VSS}
+T {compensation, divider and output capacitor} 0 2760 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 100 2860 0 0 {name=Cc
 model=cap_cmim
 w=1e-6
 l=1e-6
@@ -1068,11 +1355,11 @@ m=1
 spiceprefix=X
 sizing=cc
 }
-N 100 2310 140 2310 {lab=X}
-C {devices/lab_pin.sym} 140 2310 0 1 {name=l247 sig_type=std_logic lab=X}
-N 100 2370 140 2370 {lab=CZ}
-C {devices/lab_pin.sym} 140 2370 0 1 {name=l248 sig_type=std_logic lab=CZ}
-C {sg13g2_pr/rhigh.sym} 320 2340 0 0 {name=Rz
+N 100 2830 140 2830 {lab=X}
+C {devices/lab_pin.sym} 140 2830 0 1 {name=l315 sig_type=std_logic lab=X}
+N 100 2890 140 2890 {lab=CZ}
+C {devices/lab_pin.sym} 140 2890 0 1 {name=l316 sig_type=std_logic lab=CZ}
+C {sg13g2_pr/rhigh.sym} 320 2860 0 0 {name=Rz
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1082,11 +1369,11 @@ b=0
 m=1
 sizing=rz
 }
-N 320 2310 360 2310 {lab=CZ}
-C {devices/lab_pin.sym} 360 2310 0 1 {name=l249 sig_type=std_logic lab=CZ}
-N 320 2370 360 2370 {lab=A}
-C {devices/lab_pin.sym} 360 2370 0 1 {name=l250 sig_type=std_logic lab=A}
-C {sg13g2_pr/cap_cmim.sym} 540 2340 0 0 {name=Cint
+N 320 2830 360 2830 {lab=CZ}
+C {devices/lab_pin.sym} 360 2830 0 1 {name=l317 sig_type=std_logic lab=CZ}
+N 320 2890 360 2890 {lab=A}
+C {devices/lab_pin.sym} 360 2890 0 1 {name=l318 sig_type=std_logic lab=A}
+C {sg13g2_pr/cap_cmim.sym} 540 2860 0 0 {name=Cint
 model=cap_cmim
 w=1e-6
 l=1e-6
@@ -1094,11 +1381,11 @@ m=1
 spiceprefix=X
 sizing=cint
 }
-N 540 2310 580 2310 {lab=X}
-C {devices/lab_pin.sym} 580 2310 0 1 {name=l251 sig_type=std_logic lab=X}
-N 540 2370 580 2370 {lab=FB}
-C {devices/lab_pin.sym} 580 2370 0 1 {name=l252 sig_type=std_logic lab=FB}
-C {sg13g2_pr/rhigh.sym} 760 2340 0 0 {name=Rs
+N 540 2830 580 2830 {lab=X}
+C {devices/lab_pin.sym} 580 2830 0 1 {name=l319 sig_type=std_logic lab=X}
+N 540 2890 580 2890 {lab=FBH}
+C {devices/lab_pin.sym} 580 2890 0 1 {name=l320 sig_type=std_logic lab=FBH}
+C {sg13g2_pr/rhigh.sym} 760 2860 0 0 {name=Rs
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1108,11 +1395,11 @@ b=0
 m=1
 sizing=rs
 }
-N 760 2310 800 2310 {lab=X}
-C {devices/lab_pin.sym} 800 2310 0 1 {name=l253 sig_type=std_logic lab=X}
-N 760 2370 800 2370 {lab=G}
-C {devices/lab_pin.sym} 800 2370 0 1 {name=l254 sig_type=std_logic lab=G}
-C {sg13g2_pr/cap_cmim.sym} 980 2340 0 0 {name=Cp
+N 760 2830 800 2830 {lab=X}
+C {devices/lab_pin.sym} 800 2830 0 1 {name=l321 sig_type=std_logic lab=X}
+N 760 2890 800 2890 {lab=G}
+C {devices/lab_pin.sym} 800 2890 0 1 {name=l322 sig_type=std_logic lab=G}
+C {sg13g2_pr/cap_cmim.sym} 980 2860 0 0 {name=Cp
 model=cap_cmim
 w=1e-6
 l=1e-6
@@ -1120,11 +1407,11 @@ m=1
 spiceprefix=X
 sizing=cp
 }
-N 980 2310 1020 2310 {lab=SENSE}
-C {devices/lab_pin.sym} 1020 2310 0 1 {name=l255 sig_type=std_logic lab=SENSE}
-N 980 2370 1020 2370 {lab=CP}
-C {devices/lab_pin.sym} 1020 2370 0 1 {name=l256 sig_type=std_logic lab=CP}
-C {sg13g2_pr/rhigh.sym} 1200 2340 0 0 {name=Rc
+N 980 2830 1020 2830 {lab=SENSE}
+C {devices/lab_pin.sym} 1020 2830 0 1 {name=l323 sig_type=std_logic lab=SENSE}
+N 980 2890 1020 2890 {lab=CP}
+C {devices/lab_pin.sym} 1020 2890 0 1 {name=l324 sig_type=std_logic lab=CP}
+C {sg13g2_pr/rhigh.sym} 1200 2860 0 0 {name=Rc
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1134,11 +1421,11 @@ b=0
 m=1
 sizing=rc
 }
-N 1200 2310 1240 2310 {lab=CP}
-C {devices/lab_pin.sym} 1240 2310 0 1 {name=l257 sig_type=std_logic lab=CP}
-N 1200 2370 1240 2370 {lab=FB}
-C {devices/lab_pin.sym} 1240 2370 0 1 {name=l258 sig_type=std_logic lab=FB}
-C {sg13g2_pr/cap_cmim.sym} 1420 2340 0 0 {name=C2
+N 1200 2830 1240 2830 {lab=CP}
+C {devices/lab_pin.sym} 1240 2830 0 1 {name=l325 sig_type=std_logic lab=CP}
+N 1200 2890 1240 2890 {lab=FBH}
+C {devices/lab_pin.sym} 1240 2890 0 1 {name=l326 sig_type=std_logic lab=FBH}
+C {sg13g2_pr/cap_cmim.sym} 1420 2860 0 0 {name=C2
 model=cap_cmim
 w=1e-6
 l=1e-6
@@ -1146,11 +1433,11 @@ m=1
 spiceprefix=X
 sizing=c2
 }
-N 1420 2310 1460 2310 {lab=FB}
-C {devices/lab_pin.sym} 1460 2310 0 1 {name=l259 sig_type=std_logic lab=FB}
-N 1420 2370 1460 2370 {lab=VSS}
-C {devices/lab_pin.sym} 1460 2370 0 1 {name=l260 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1640 2340 0 0 {name=Cout
+N 1420 2830 1460 2830 {lab=FBH}
+C {devices/lab_pin.sym} 1460 2830 0 1 {name=l327 sig_type=std_logic lab=FBH}
+N 1420 2890 1460 2890 {lab=VSS}
+C {devices/lab_pin.sym} 1460 2890 0 1 {name=l328 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1640 2860 0 0 {name=Cout
 model=cap_cmim
 w=1e-6
 l=1e-6
@@ -1158,12 +1445,12 @@ m=1
 spiceprefix=X
 sizing=cout
 }
-N 1640 2310 1680 2310 {lab=VOUT}
-C {devices/lab_pin.sym} 1680 2310 0 1 {name=l261 sig_type=std_logic lab=VOUT}
-N 1640 2370 1680 2370 {lab=VSS}
-C {devices/lab_pin.sym} 1680 2370 0 1 {name=l262 sig_type=std_logic lab=VSS}
-T {divider: R1 and R2 in equal units} 0 2500 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 100 2600 0 0 {name=R1_1
+N 1640 2830 1680 2830 {lab=VOUT}
+C {devices/lab_pin.sym} 1680 2830 0 1 {name=l329 sig_type=std_logic lab=VOUT}
+N 1640 2890 1680 2890 {lab=VSS}
+C {devices/lab_pin.sym} 1680 2890 0 1 {name=l330 sig_type=std_logic lab=VSS}
+T {divider: R1 and R2 in equal units} 0 3020 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 100 3120 0 0 {name=R1_1
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1173,11 +1460,11 @@ b=0
 m=1
 sizing=r1
 }
-N 100 2570 140 2570 {lab=SENSE}
-C {devices/lab_pin.sym} 140 2570 0 1 {name=l263 sig_type=std_logic lab=SENSE}
-N 100 2630 140 2630 {lab=R1M1}
-C {devices/lab_pin.sym} 140 2630 0 1 {name=l264 sig_type=std_logic lab=R1M1}
-C {sg13g2_pr/rhigh.sym} 320 2600 0 0 {name=R1_2
+N 100 3090 140 3090 {lab=SENSE}
+C {devices/lab_pin.sym} 140 3090 0 1 {name=l331 sig_type=std_logic lab=SENSE}
+N 100 3150 140 3150 {lab=R1M1}
+C {devices/lab_pin.sym} 140 3150 0 1 {name=l332 sig_type=std_logic lab=R1M1}
+C {sg13g2_pr/rhigh.sym} 320 3120 0 0 {name=R1_2
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1187,11 +1474,11 @@ b=0
 m=1
 sizing=r1
 }
-N 320 2570 360 2570 {lab=R1M1}
-C {devices/lab_pin.sym} 360 2570 0 1 {name=l265 sig_type=std_logic lab=R1M1}
-N 320 2630 360 2630 {lab=R1M2}
-C {devices/lab_pin.sym} 360 2630 0 1 {name=l266 sig_type=std_logic lab=R1M2}
-C {sg13g2_pr/rhigh.sym} 540 2600 0 0 {name=R1_3
+N 320 3090 360 3090 {lab=R1M1}
+C {devices/lab_pin.sym} 360 3090 0 1 {name=l333 sig_type=std_logic lab=R1M1}
+N 320 3150 360 3150 {lab=R1M2}
+C {devices/lab_pin.sym} 360 3150 0 1 {name=l334 sig_type=std_logic lab=R1M2}
+C {sg13g2_pr/rhigh.sym} 540 3120 0 0 {name=R1_3
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1201,11 +1488,11 @@ b=0
 m=1
 sizing=r1
 }
-N 540 2570 580 2570 {lab=R1M2}
-C {devices/lab_pin.sym} 580 2570 0 1 {name=l267 sig_type=std_logic lab=R1M2}
-N 540 2630 580 2630 {lab=R1M3}
-C {devices/lab_pin.sym} 580 2630 0 1 {name=l268 sig_type=std_logic lab=R1M3}
-C {sg13g2_pr/rhigh.sym} 760 2600 0 0 {name=R1_4
+N 540 3090 580 3090 {lab=R1M2}
+C {devices/lab_pin.sym} 580 3090 0 1 {name=l335 sig_type=std_logic lab=R1M2}
+N 540 3150 580 3150 {lab=R1M3}
+C {devices/lab_pin.sym} 580 3150 0 1 {name=l336 sig_type=std_logic lab=R1M3}
+C {sg13g2_pr/rhigh.sym} 760 3120 0 0 {name=R1_4
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1215,11 +1502,11 @@ b=0
 m=1
 sizing=r1
 }
-N 760 2570 800 2570 {lab=R1M3}
-C {devices/lab_pin.sym} 800 2570 0 1 {name=l269 sig_type=std_logic lab=R1M3}
-N 760 2630 800 2630 {lab=FB}
-C {devices/lab_pin.sym} 800 2630 0 1 {name=l270 sig_type=std_logic lab=FB}
-C {sg13g2_pr/rhigh.sym} 980 2600 0 0 {name=R2_1
+N 760 3090 800 3090 {lab=R1M3}
+C {devices/lab_pin.sym} 800 3090 0 1 {name=l337 sig_type=std_logic lab=R1M3}
+N 760 3150 800 3150 {lab=FB}
+C {devices/lab_pin.sym} 800 3150 0 1 {name=l338 sig_type=std_logic lab=FB}
+C {sg13g2_pr/rhigh.sym} 980 3120 0 0 {name=R2_1
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1229,11 +1516,11 @@ b=0
 m=1
 sizing=r2
 }
-N 980 2570 1020 2570 {lab=FB}
-C {devices/lab_pin.sym} 1020 2570 0 1 {name=l271 sig_type=std_logic lab=FB}
-N 980 2630 1020 2630 {lab=R2M1}
-C {devices/lab_pin.sym} 1020 2630 0 1 {name=l272 sig_type=std_logic lab=R2M1}
-C {sg13g2_pr/rhigh.sym} 1200 2600 0 0 {name=R2_2
+N 980 3090 1020 3090 {lab=FB}
+C {devices/lab_pin.sym} 1020 3090 0 1 {name=l339 sig_type=std_logic lab=FB}
+N 980 3150 1020 3150 {lab=R2M1}
+C {devices/lab_pin.sym} 1020 3150 0 1 {name=l340 sig_type=std_logic lab=R2M1}
+C {sg13g2_pr/rhigh.sym} 1200 3120 0 0 {name=R2_2
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1243,11 +1530,11 @@ b=0
 m=1
 sizing=r2
 }
-N 1200 2570 1240 2570 {lab=R2M1}
-C {devices/lab_pin.sym} 1240 2570 0 1 {name=l273 sig_type=std_logic lab=R2M1}
-N 1200 2630 1240 2630 {lab=R2M2}
-C {devices/lab_pin.sym} 1240 2630 0 1 {name=l274 sig_type=std_logic lab=R2M2}
-C {sg13g2_pr/rhigh.sym} 1420 2600 0 0 {name=R2_3
+N 1200 3090 1240 3090 {lab=R2M1}
+C {devices/lab_pin.sym} 1240 3090 0 1 {name=l341 sig_type=std_logic lab=R2M1}
+N 1200 3150 1240 3150 {lab=R2M2}
+C {devices/lab_pin.sym} 1240 3150 0 1 {name=l342 sig_type=std_logic lab=R2M2}
+C {sg13g2_pr/rhigh.sym} 1420 3120 0 0 {name=R2_3
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1257,11 +1544,11 @@ b=0
 m=1
 sizing=r2
 }
-N 1420 2570 1460 2570 {lab=R2M2}
-C {devices/lab_pin.sym} 1460 2570 0 1 {name=l275 sig_type=std_logic lab=R2M2}
-N 1420 2630 1460 2630 {lab=R2M3}
-C {devices/lab_pin.sym} 1460 2630 0 1 {name=l276 sig_type=std_logic lab=R2M3}
-C {sg13g2_pr/rhigh.sym} 1640 2600 0 0 {name=R2_4
+N 1420 3090 1460 3090 {lab=R2M2}
+C {devices/lab_pin.sym} 1460 3090 0 1 {name=l343 sig_type=std_logic lab=R2M2}
+N 1420 3150 1460 3150 {lab=R2M3}
+C {devices/lab_pin.sym} 1460 3150 0 1 {name=l344 sig_type=std_logic lab=R2M3}
+C {sg13g2_pr/rhigh.sym} 1640 3120 0 0 {name=R2_4
 w=1e-6
 l=1e-6
 model=rhigh
@@ -1271,7 +1558,7 @@ b=0
 m=1
 sizing=r2
 }
-N 1640 2570 1680 2570 {lab=R2M3}
-C {devices/lab_pin.sym} 1680 2570 0 1 {name=l277 sig_type=std_logic lab=R2M3}
-N 1640 2630 1680 2630 {lab=VSS}
-C {devices/lab_pin.sym} 1680 2630 0 1 {name=l278 sig_type=std_logic lab=VSS}
+N 1640 3090 1680 3090 {lab=R2M3}
+C {devices/lab_pin.sym} 1680 3090 0 1 {name=l345 sig_type=std_logic lab=R2M3}
+N 1640 3150 1680 3150 {lab=VSS}
+C {devices/lab_pin.sym} 1680 3150 0 1 {name=l346 sig_type=std_logic lab=VSS}

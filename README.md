@@ -47,32 +47,35 @@ The cell `ldo` (`ip/ldo/xschem/ldo.sch` with its symbol) is the whole regulator 
 |---|---|
 | VDD | supply, 3.0 to 3.6 V |
 | VSS | ground and substrate |
-| VREF | 0.600 V reference |
+| VREF | 0.600 V reference; while the start-up aid holds the FB plates it carries their current, Cint dX/dt and Cp dVOUT/dt, up to about 0.2 mA (design review R28) |
 | IBIAS | 1 uA drawn out of the pin by the reference |
 | VOUT | output, 1.20 V at 0 to 5 mA |
-| SENSE | Kelvin sense of VOUT, top of R1, Cp and the start-up divider |
-| FB | divider tap, with Cint and C2 |
+| SENSE | Kelvin sense of VOUT, top of R1, Cp and Clead |
+| FB | divider tap; Cint, Rc and C2 join it through Mjoin when the start-up aid ends |
 | FBA | error amplifier input |
 
 The error amplifier is a PMOS pair (M1, M2) with its wells on the tail node and an NMOS mirror (M3, M4), and FBA drives M1 on the diode side. The class-AB output pair (M6 pull-up, M7 pull-down) is biased through the floating pair M8 and M9 by two translinear stacks. Mstack_pd and Mstack_fn stand on VSS and set M7, while Mstack_pu and Mstack_fp hang from VDD and set M6, so the pull-up's gate follows VDD. Cc with Rz, Cint, Rs (rhigh), R1 and R2 (each four equal rhigh units of 1 by 33.8 um in series, R1_1 to R1_4 and R2_1 to R2_4), Cp with Rc, C2 and 100 pF of Cout carry the names of the tool's small-signal regulator, and a test fails when the template and the tool differ in an element.
 
 Every current source copies the PMOS diode Mbias on IBIAS at the tail's length and density, or one of two NMOS lines at the mirror's. NB is fixed and feeds the 4 uA bleed on VOUT, the current limit and the pull-up cap. NT also takes a share of the replica's current, so M11 and the PMOS stack follow the load together with the tail and the NMOS stack (Mtrack_tail, Mtrack_float, Mtrack_stack, Mtrack_line from the replica's diode Mtrack). The dump transistor Mdump shares M7's gate and sinks about 0.4 uA from VOUT at rest and more when the pull-down works hard.
 
-The current limit compares the pass current with a trip set by two resistors. Mlimit_ref is a diode whose source sits on SNS, and Mlimit_sense shares its gate with its source at VDD through Rtrip (rppd, 216 kohm). Both carry 1 uA at the trip, where the drop on Rsense equals the drop on Rtrip, so the trip is 15 mA at tt and moves with the ratio of rppd to rsil (0.81 to 1.21 over the corners). Below the trip Mlimit_sink takes all of Mlimit_sense's current and Mlimiter is off. Above it only the excess flows into Mexcess, which is mirrored ten times into Mlimiter, and Mlimiter pulls X down. Mcap in series with M6 caps the pull-up at the 300 uA that the start-up estimate takes (309 uA at tt with X held at 2 V in `tests/test_ldo_schematic.py`, which holds it within 20 %; the diode Mcap_diode was widened from 0.5 to 0.8 um after a first run gave 431 uA). A limit event sets a latch through Mset once the bias-up flag RDY is high, and Mreset clears it when the amplifier output A has left its low rail. While the latch is set, Mhold turns Mcap off and only Mweak (2 uA from IBIAS) feeds the pull-up.
+The current limit compares the pass current with a trip set by two resistors. Mlimit_ref is a diode whose source sits on SNS, and Mlimit_sense shares its gate with its source at VDD through Rtrip (rppd, 216 kohm). Both carry 1 uA at the trip, where the drop on Rsense equals the drop on Rtrip, so the trip is 15 mA at tt and moves with the ratio of rppd to rsil (0.81 to 1.21 over the corners). Below the trip Mlimit_sink takes all of Mlimit_sense's current and Mlimiter is off. Above it only the excess flows into Mexcess, which is mirrored ten times into Mlimiter, and Mlimiter pulls X down. Mcap in series with M6 caps the pull-up at the 300 uA that the start-up estimate takes (309 uA at tt with X held at 2 V in `tests/test_ldo_schematic.py`, which holds it within 20 %; the diode Mcap_diode was widened from 0.5 to 0.8 um after a first run gave 431 uA). A limit event sets a latch through Mset once the start-up aid has ended (AIDB high), and Mreset clears it when the amplifier output A has left its low rail. While the latch is set, Mhold turns Mcap off and only Mweak (2 uA from IBIAS) feeds the pull-up. During the aid the limit does the same without latching: Mlimit_aid and Mlimit_on pull LN low while the limit acts, and Mlimit_hold turns Mcap off (design review R25).
 
-RDY rises about 3 us after the bias is up, when Mready has charged Cready (0.5 pF) with 0.25 uA. Until then Maid1 and Maid2 put Raid1 and Raid2, copies of R1 and R2 eight times lower, across the divider, which makes the integrator eight times faster. This is a first start-up aid. The startup bench that judges it is not written yet.
+The start-up aid holds FBH, the FB plates of Cint, Rc and C2, at VREF through Mplate while AID is high, and Mlead_on puts Clead (4 pF) from SENSE on FB, a lead for the held loop, whose amplifier then drives the follower with Cint as a load on X. AID is high from power-up. Mrail detects A leaving its low rail (DA low); from then Msettle charges Csettle (2 pF) with 0.25 uA, and when it passes the inverter's threshold AID falls, near 11 to 12 us in the startup bench. Cready (3 pF) charged by Mready is the timeout. Mrestart and Mrestart_on discharge Csettle while A is at its rail, only while AID is high, so once ended the aid cannot return. When AID falls, Mjoin joins FBH to FB and Mlead_off puts Clead's plate on VREF, so no charge steps SENSE. Both capacitors are held at VDD by their current sources at any operating point, so AID is low there (design review R23). The aid draws no current from VOUT.
 
 `ip/ldo/xschem/place_ldo.py` writes the template from its device table, with every pin tied to a labelled stub, and `make` sets the sizes with `thumbrule schematic` and netlists it with xschem. The sizes of the bias network come from the design procedure as well (regulator design report, section Bias network).
 
 | figure | limit | schematic, worst | where |
 |---|---|---|---|
-| vout | 1.164 to 1.236 V | 1.1986 V (greatest 1.2011 V) | ff_hot, VDD 3.0 V, no load |
-| vout under mismatch, 40 samples a corner | 1.164 to 1.236 V | 1.1824 V (greatest 1.2158 V) | ff_hot, VDD 3.0 V, no load, sample 32 |
-| iq | at most 20 uA | 18.63 uA (least 15.26 uA) | ff_hot, VDD 3.6 V |
-| pm, both breaks | at least 45 deg | 56.8 deg | FBA, ff_hot, no load, 0 nF |
-| pm_between, both breaks | at least 45 deg | 56.6 deg | FBA, ff_hot, 30 uA, 0.33 nF |
-| pm_prediction | at most 10 deg | 6.09 deg | FBA, ss_cold, 1 mA, 1 nF |
-| ugf_prediction | 0.6667 to 1.5 | 0.816 (greatest 0.999) | FBA, ss_cold, 5 mA, 1 nF |
+| vout | 1.164 to 1.236 V | 1.1985 V (greatest 1.2010 V) | ff_hot, VDD 3.0 V, no load |
+| vout under mismatch, 40 samples a corner | 1.164 to 1.236 V | 1.1883 V (greatest 1.2140 V) | ff_hot, VDD 3.0 V, no load, sample 8 |
+| iq | at most 20 uA | 18.68 uA (least 15.31 uA) | ff_hot, VDD 3.6 V |
+| pm, both breaks | at least 45 deg | 56.7 deg | FBA, ff_hot, no load, 0 nF |
+| pm_between, both breaks | at least 45 deg | 56.5 deg | FBA, ff_hot, 30 uA, 0.33 nF |
+| pm_prediction | at most 10 deg | 6.03 deg | FBA, ss_cold, 1 mA, 1 nF |
+| ugf_prediction | 0.6667 to 1.5 | 0.814 (greatest 1.001) | FBA, ss_cold, 5 mA, 1 nF |
+| startup | at most 10 us | 23.4 us, unmet (6.4 to 9.4 us at the other 11 conditions) | ff_hot, no load, 1 nF |
+| startup_mc, 40 samples at ss_cold and ff_hot | at most 10 us | 25.5 us, unmet; at ss_cold 15 to 18 of 40 samples a condition over 10 us and 8 runs still moving | ss_cold, no load, 1 nF |
+| startup_peak | at most 1.6 V | 1.223 V | ff_hot, no load, 1 nF |
 
 The figures are from `signoff run signoff/ldo.toml` on the schematic on 2026-12-23. The testbenches state their figures with meas lines. The dc testbench `benches/tb_ldo_dc.sch` also prints the loop's sign, the change of VOUT for 1 mV more on FBA, which is -2.00 mV at every corner, and `tests/test_ldo_schematic.py` holds it between -3 and -1 mV at tt. The planted fault divider_missized (R1 10 % too long) moves VOUT to 1.258 to 1.261 V and is caught by the vout row (`signoff run signoff/ldo.toml --only spec,faults` on 2026-12-23).
 
@@ -89,12 +92,28 @@ The first signoff run of this bench missed the FBA break at ss_cold and 5 mA by 
 | planted fault | must fail | result |
 |---|---|---|
 | divider_missized, R1 10 % too long | vout | caught, VOUT 1.258 to 1.261 V |
-| rs_shorted, Rs replaced by a 0 V source | pm | not caught: the least margin stays 56.8 deg, because Rs is 300 ohm and the Miller network holds the local loop |
+| rs_shorted, Rs replaced by a 0 V source | pm | not caught: the least margin stays 56.7 deg, because Rs is 300 ohm and the Miller network holds the local loop |
 | gm_gds_swapped, gm and gds exchanged in `thumbrule/mna.py` | pm_prediction | not caught: the patched tool refuses every condition, so the post script exits non-zero and signoff counts no value rather than a failed item |
 
 The two faults that are not caught stay open in `signoff/pending`.
 
 The operating point of the dc and iq testbenches starts from a node set near regulation (X and G at 2 V, VOUT at 1.2 V). Without it, 1 or 2 of the 480 mismatch operating points settled with the pass gate near 1e17 V, because G's only DC path is Rs and the rhigh model's current saturates with the field across a 1 um bar.
+
+## Regulator start-up
+
+The testbench `benches/tb_ldo_startup.sch` ramps VDD, VREF and IBIAS together from 0 in 1 us and loads VOUT with Rload, 240 ohm for 5 mA and open at no load, so that no current is forced before the regulator is up. It runs 60 us and prints `t_settle_us`, the last time VOUT lies outside 1 % of its final value (the mean of the last 0.5 us), and `vout_peak`. When VOUT still moves by more than 0.1 % in the last 10 us it prints neither, so that row fails with no value. `tests/test_ldo_startup.py` runs the bench's measures on a stand-in whose VOUT is a piecewise-linear wave: an excursion out of the band at 10.02 and 9.95 us, a peak of 1.601 V, two unequal excursions in both orders, and a wave still moving at the end.
+
+The project rows are startup_mc (the startup figure on the 40 fixed seeds at ss_cold and ff_hot, design review R24) and startup_peak (vout_peak at most 1.6 V). The dc, iq and tian benches print aid_state and holdoff_state, AID and QB over VDD, and print no other figure when the aid is on or the hold-off is set; a test forces AID high in the dc bench and sees vout go missing.
+
+The design procedure's start-up estimate follows the aid as built (regulator design report, section Start-up): the travel of X at the tail's Miller slew, the held loop's step response from the pair's linear range, an overshoot that decays at I_rest/C, the join at the settling delay or the timeout, and the hand-over error settled by the normal loop. It is held against the bench in `tests/test_ldo_startup.py` within 30 %: 7.20 against 7.57 us at tt, 5 mA, 1 nF, and 29.7 against 23.4 us at ff_hot, no load, 1 nF, the bench's slowest condition. It puts the join at 14.0 to 14.2 us, where the bench's AID falls at 10.9 to 12.1 us, because it takes the inverter's threshold at half of VDD, and at tt with no load and 1 nF it gives 18.9 us where the bench gives 7.4 us. The start-up state's margin that the procedure computes is held at tt, no load and 1 nF to the Tian bench with AID forced high and AIDB low in both copies, 23.0 against 23.9 deg. The procedure holds the estimate to 7.7 us and the start-up state's margin at no load and 1 nF to 45 deg; both are listed as out of reach in `ip/ldo/design.toml` with three recorded attempts each, and the report prints them as unmet.
+
+| attempt | startup bench (plain ngspice runs of the schematic, 2026-12-23) |
+|---|---|
+| plates held, Clead 5 pF, join near 9 us, Clead's plate on VSS after the aid | tt 7.9 to 15.6 us, ss_cold 27.8 to 28.1 us, ff_hot 6.7 to 13.8 us |
+| Clead's plate on VREF after the aid, join near 12 us, Clead 3 pF | 6.1 to 8.5 us, but 19.1 us at tt and 24.6 us at ff_hot with no load and 1 nF |
+| Clead 4 pF, as built | 6.4 to 9.4 us, but 23.4 us at ff_hot with no load and 1 nF (peak 1.223 V) |
+
+Clead's zero 1/(R1 Clead) follows rhigh. At ff_hot, with the lowest rhigh, the held loop has 15 deg at no load and 1 nF, overshoots, winds X below its final value and then leaves an undershoot that the normal loop's slow no-load pole recovers; a larger Clead that helps ff_hot becomes a slow closed-loop pole at ss_cold (22 to 25 us with 6 and 8 pF). Under mismatch the join's step, the amplifier's offset across the plates held at VREF (design review R28), leaves the band at ss_cold in 15 to 18 of 40 samples. Neither a slew boost of X nor a buffer that holds the plates at FB's own level is built.
 
 ## Device fit
 
@@ -156,7 +175,7 @@ The root-locus benchmark (`doc/loop_benchmark.md`) steps a 30-node circuit over 
 
 The figures are the tool's predictions from `make size` on 2026-12-23 (17 s on 8 cores). The design report gives every condition, the pole table with the elements that set each pole, the sizes of the bias network and the run time. The dc, iq and loop figures have been simulated on the transistor schematic (sections Regulator and Regulator loop).
 
-The procedure also sizes the devices outside the small-signal regulator from the [network] section of `design.toml`. Each current source is a copy of the IBIAS diode or of an NMOS line at the density of the tail or of the mirror, so the source_p and sink_n groups must share the length and inversion level of those two groups, and the design file is refused otherwise. The translinear stacks are the output and floating devices scaled to the stack current and by stack ratios that are design choices, and the output pair's load-tracking share must be the floating pair's times the ratio of their rest currents, because the stacks scale both. The current limit's Rtrip follows from the trip current and Rsense, the start-up divider from R1, and the switches and logic are fixed sizes.
+The procedure also sizes the devices outside the small-signal regulator from the [network] section of `design.toml`. Each current source is a copy of the IBIAS diode or of an NMOS line at the density of the tail or of the mirror, so the source_p and sink_n groups must share the length and inversion level of those two groups, and the design file is refused otherwise. The translinear stacks are the output and floating devices scaled to the stack current and by stack ratios that are design choices, and the output pair's load-tracking share must be the floating pair's times the ratio of their rest currents, because the stacks scale both. The current limit's Rtrip follows from the trip current and Rsense, the start-up aid's Cready, Csettle and Clead are cap_cmim squares of the values in [network], and the switches and logic are fixed sizes.
 
 The choices in `design.toml` were reached in three steps on 2026-12-23, each run through the procedure's own evaluation of the 72 conditions. The first set (Kp = 5, the pair's wells on VDD, a 4 uA divider) left right-half-plane poles at 25 of the 72 conditions with Rs = 10 kohm and 44 dB at 10 kHz, because the pair's bulk carried the supply into FB. With the wells on the tail node and Kp = 2 the rejection rose to about 70 dB, but the FBA margin stayed at 18 to 27 deg at ff_hot. A seeded random search of 140 points at a time around that set (Kp, the Miller split, the Rc ratio, Rs, the tail, output, divider and bleed currents and the tracking shares), scored by the least of the five targets, gave the set that is now in `design.toml`, rounded by hand. The search script is not part of the project. Cint is placed at the corner that needs the largest value (ff_hot), because a placement at tt left ff_hot near 50 deg. The pass gate voltages that `design.toml` takes as operating points are held by a test to within 5 mV of an ngspice run of the sized pass device at each corner, and the replica's current over its width share of the pass current (1.040 to 1.237, because its single 1.96 um finger carries more current per width than the pass device's 9.99 um fingers) to within 0.01 of a run of the ldo_pass cell. Rz cancels the output pole at the load `rz_load` of `design.toml` (1 mA). Cancelled at rest, its zero fell below the output pole at full load, where the load-tracking bias raises the output stage's transconductance, and the return ratio at FBA then crossed unity on a shelf within 3 dB of unity.
 

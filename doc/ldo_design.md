@@ -78,19 +78,19 @@ Rs is picked from its locus: at each step every condition of the loop rows is ev
 
 | Rs | least margin | where | least damping | 16 MHz at 1 mA, 0 nF |
 |---|---|---|---|---|
-| 300 ohm (chosen) | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 32.1 dB |
-| 440 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 30.9 dB |
-| 646 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 29.0 dB |
-| 949 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.585 | 26.5 dB |
-| 1.39 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.585 | 23.7 dB |
-| 2.04 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.584 | 21.3 dB |
-| 3 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.584 | 19.6 dB |
-| 4.4 kohm | 60.0 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.583 | 18.8 dB |
-| 6.46 kohm | 60.0 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.581 | 18.6 dB |
-| 9.49 kohm | 59.9 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.578 | 18.6 dB |
-| 13.9 kohm | 59.8 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.575 | 18.8 dB |
-| 20.4 kohm | 59.6 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.569 | 18.9 dB |
-| 30 kohm | 59.4 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.561 | 19.0 dB |
+| 300 ohm (chosen) | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 32.2 dB |
+| 440 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 31.0 dB |
+| 646 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 29.1 dB |
+| 949 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.585 | 26.6 dB |
+| 1.39 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.585 | 23.8 dB |
+| 2.04 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.584 | 21.4 dB |
+| 3 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.584 | 19.7 dB |
+| 4.4 kohm | 60.0 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.582 | 19.0 dB |
+| 6.46 kohm | 60.0 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.581 | 18.8 dB |
+| 9.49 kohm | 59.9 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.578 | 18.9 dB |
+| 13.9 kohm | 59.8 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.575 | 19.0 dB |
+| 20.4 kohm | 59.6 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.569 | 19.1 dB |
+| 30 kohm | 59.4 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.561 | 19.2 dB |
 
 R1 and R2 are each drawn as equal units in series, and their W and L are those of one unit.
 
@@ -170,16 +170,33 @@ Every current source is a copy of the IBIAS diode at the tail's length and densi
 | Mset | latch_set | sg13_hv_nmos | 2 um | 1 × 2 um | 1 um | off |
 | Marm | latch_set | sg13_hv_nmos | 2 um | 1 × 2 um | 1 um | off |
 | Mreset | latch_reset | sg13_hv_nmos | 10 um | 1 × 10 um | 0.45 um | off |
+| Mlimit_up | starve | sg13_hv_pmos | 1.16 um | 1 × 1.16 um | 2 um | off |
+| Mlimit_aid | latch_set | sg13_hv_nmos | 2 um | 1 × 2 um | 1 um | off |
+| Mlimit_on | latch_set | sg13_hv_nmos | 2 um | 1 × 2 um | 1 um | off |
+| Mlimit_hold | hold | sg13_hv_pmos | 1 um | 1 × 1 um | 0.45 um | off |
+| Mrail_up | starve | sg13_hv_pmos | 1.16 um | 1 × 1.16 um | 2 um | 50 nA |
+| Mrail | latch_reset | sg13_hv_nmos | 10 um | 1 × 10 um | 0.45 um | 50 nA |
+| Msettle | feed | sg13_hv_pmos | 5.77 um | 1 × 5.77 um | 2 um | off |
+| Csettle | settle_cap | cap_cmim 2 pF | 36.42 um | | 36.42 um | |
+| Mrestart | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
+| Mrestart_on | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
 | Mready | feed | sg13_hv_pmos | 5.77 um | 1 × 5.77 um | 2 um | off |
-| Cready | ready_cap | cap_cmim 500 fF | 18.21 um | | 18.21 um | |
+| Cready | ready_cap | cap_cmim 3 pF | 44.6 um | | 44.6 um | |
 | Mready_p1 | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
 | Mready_n1 | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
-| Mready_p2 | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
-| Mready_n2 | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
-| Raid1 | aid_divider | rhigh 25 kohm | 1 um | | 16.89 um | |
-| Raid2 | aid_divider | rhigh 25 kohm | 1 um | | 16.89 um | |
-| Maid1 | aid_switch | sg13_hv_nmos | 20 um | 2 × 10 um | 0.45 um | off |
-| Maid2 | aid_switch | sg13_hv_nmos | 20 um | 2 × 10 um | 0.45 um | off |
+| Msettled_p | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
+| Msettled_n | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
+| Mnand_p1 | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
+| Mnand_p2 | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
+| Mnand_n1 | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
+| Mnand_n2 | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
+| Maid_p | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
+| Maid_n | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
+| Mjoin | aid_switch | sg13_hv_nmos | 20 um | 2 × 10 um | 0.45 um | off |
+| Mplate | aid_switch | sg13_hv_nmos | 20 um | 2 × 10 um | 0.45 um | off |
+| Clead | lead_cap | cap_cmim 4 pF | 51.5 um | | 51.5 um | |
+| Mlead_on | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
+| Mlead_off | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
 
 ## Loop
 
@@ -187,124 +204,124 @@ The least predicted margin is 60.0 deg at the FBA break, ff_hot, 30 uA, 0.33 nF,
 
 | corner | external C | load | SENSE pm | SENSE ugf | FBA pm | FBA ugf | least damping |
 |---|---|---|---|---|---|---|---|
-| tt | 0 nF | 0 A | 104.5 deg | 25.98 kHz | 74.0 deg | 239.5 kHz | 0.816 |
-| tt | 0 nF | 10 uA | 106.8 deg | 26.46 kHz | 73.3 deg | 256.9 kHz | 0.912 |
-| tt | 0 nF | 30 uA | 107.8 deg | 26.65 kHz | 73.9 deg | 265.7 kHz | 0.959 |
-| tt | 0 nF | 50 uA | 108.1 deg | 26.7 kHz | 74.4 deg | 268.9 kHz | 0.971 |
-| tt | 0 nF | 100 uA | 108.4 deg | 26.76 kHz | 75.1 deg | 272.8 kHz | 0.979 |
+| tt | 0 nF | 0 A | 104.4 deg | 25.98 kHz | 74.1 deg | 238.5 kHz | 0.810 |
+| tt | 0 nF | 10 uA | 106.8 deg | 26.46 kHz | 73.3 deg | 256.3 kHz | 0.908 |
+| tt | 0 nF | 30 uA | 107.8 deg | 26.65 kHz | 73.9 deg | 265.4 kHz | 0.957 |
+| tt | 0 nF | 50 uA | 108.1 deg | 26.7 kHz | 74.3 deg | 268.7 kHz | 0.970 |
+| tt | 0 nF | 100 uA | 108.4 deg | 26.76 kHz | 75.1 deg | 272.7 kHz | 0.978 |
 | tt | 0 nF | 300 uA | 108.8 deg | 26.84 kHz | 77.2 deg | 281.8 kHz | 0.977 |
-| tt | 0 nF | 1 mA | 109.4 deg | 27.01 kHz | 82.8 deg | 308.3 kHz | 0.971 |
+| tt | 0 nF | 1 mA | 109.4 deg | 27.01 kHz | 82.7 deg | 308.3 kHz | 0.971 |
 | tt | 0 nF | 5 mA | 111.5 deg | 27.76 kHz | 100.0 deg | 460.8 kHz | 0.946 |
-| tt | 0.9 nF | 0 A | 80.4 deg | 22.29 kHz | 88.2 deg | 220.2 kHz | 0.849 |
-| tt | 0.9 nF | 10 uA | 94.1 deg | 25.32 kHz | 83.8 deg | 213.3 kHz | 0.704 |
-| tt | 0.9 nF | 30 uA | 101.3 deg | 26.34 kHz | 77.4 deg | 221.5 kHz | 0.709 |
-| tt | 0.9 nF | 50 uA | 103.7 deg | 26.56 kHz | 75.0 deg | 232.5 kHz | 0.749 |
-| tt | 0.9 nF | 100 uA | 105.9 deg | 26.71 kHz | 73.9 deg | 249.6 kHz | 0.834 |
-| tt | 0.9 nF | 300 uA | 107.8 deg | 26.83 kHz | 76.0 deg | 272.5 kHz | 0.931 |
-| tt | 0.9 nF | 1 mA | 109.0 deg | 27 kHz | 82.1 deg | 304.3 kHz | 0.958 |
-| tt | 0.9 nF | 5 mA | 111.3 deg | 27.76 kHz | 99.7 deg | 458.2 kHz | 0.850 |
-| tt | 1 nF | 0 A | 78.5 deg | 21.84 kHz | 88.4 deg | 221.1 kHz | 0.884 |
-| tt | 1 nF | 10 uA | 92.8 deg | 25.12 kHz | 84.6 deg | 213.7 kHz | 0.710 |
-| tt | 1 nF | 30 uA | 100.6 deg | 26.28 kHz | 78.2 deg | 219.4 kHz | 0.703 |
-| tt | 1 nF | 50 uA | 103.2 deg | 26.53 kHz | 75.5 deg | 229.9 kHz | 0.737 |
-| tt | 1 nF | 100 uA | 105.6 deg | 26.7 kHz | 74.0 deg | 247.3 kHz | 0.820 |
-| tt | 1 nF | 300 uA | 107.6 deg | 26.83 kHz | 75.9 deg | 271.4 kHz | 0.925 |
+| tt | 0.9 nF | 0 A | 80.3 deg | 22.28 kHz | 88.2 deg | 220.3 kHz | 0.850 |
+| tt | 0.9 nF | 10 uA | 94.0 deg | 25.31 kHz | 83.9 deg | 213.4 kHz | 0.704 |
+| tt | 0.9 nF | 30 uA | 101.3 deg | 26.34 kHz | 77.4 deg | 221.4 kHz | 0.709 |
+| tt | 0.9 nF | 50 uA | 103.7 deg | 26.56 kHz | 75.0 deg | 232.4 kHz | 0.749 |
+| tt | 0.9 nF | 100 uA | 105.9 deg | 26.71 kHz | 73.9 deg | 249.5 kHz | 0.833 |
+| tt | 0.9 nF | 300 uA | 107.8 deg | 26.83 kHz | 76.0 deg | 272.4 kHz | 0.931 |
+| tt | 0.9 nF | 1 mA | 109.0 deg | 27 kHz | 82.1 deg | 304.3 kHz | 0.957 |
+| tt | 0.9 nF | 5 mA | 111.3 deg | 27.76 kHz | 99.7 deg | 458.1 kHz | 0.850 |
+| tt | 1 nF | 0 A | 78.4 deg | 21.82 kHz | 88.4 deg | 221.2 kHz | 0.885 |
+| tt | 1 nF | 10 uA | 92.7 deg | 25.11 kHz | 84.6 deg | 213.7 kHz | 0.710 |
+| tt | 1 nF | 30 uA | 100.6 deg | 26.28 kHz | 78.2 deg | 219.4 kHz | 0.702 |
+| tt | 1 nF | 50 uA | 103.2 deg | 26.53 kHz | 75.5 deg | 229.8 kHz | 0.737 |
+| tt | 1 nF | 100 uA | 105.6 deg | 26.7 kHz | 74.0 deg | 247.2 kHz | 0.819 |
+| tt | 1 nF | 300 uA | 107.6 deg | 26.83 kHz | 75.9 deg | 271.3 kHz | 0.925 |
 | tt | 1 nF | 1 mA | 108.9 deg | 27 kHz | 82.0 deg | 303.8 kHz | 0.956 |
 | tt | 1 nF | 5 mA | 111.3 deg | 27.76 kHz | 99.6 deg | 457.8 kHz | 0.842 |
-| ss_cold | 0 nF | 0 A | 109.5 deg | 17.33 kHz | 91.3 deg | 300.8 kHz | 0.961 |
-| ss_cold | 0 nF | 10 uA | 111.2 deg | 17.54 kHz | 90.4 deg | 317.7 kHz | 0.997 |
-| ss_cold | 0 nF | 30 uA | 111.8 deg | 17.61 kHz | 90.8 deg | 327 kHz | 1.000 |
-| ss_cold | 0 nF | 50 uA | 112.0 deg | 17.64 kHz | 91.2 deg | 330.7 kHz | 1.000 |
-| ss_cold | 0 nF | 100 uA | 112.2 deg | 17.66 kHz | 92.0 deg | 336.1 kHz | 1.000 |
+| ss_cold | 0 nF | 0 A | 109.5 deg | 17.32 kHz | 91.3 deg | 300.1 kHz | 0.955 |
+| ss_cold | 0 nF | 10 uA | 111.1 deg | 17.54 kHz | 90.4 deg | 317.2 kHz | 0.998 |
+| ss_cold | 0 nF | 30 uA | 111.8 deg | 17.61 kHz | 90.8 deg | 326.8 kHz | 1.000 |
+| ss_cold | 0 nF | 50 uA | 112.0 deg | 17.64 kHz | 91.2 deg | 330.6 kHz | 1.000 |
+| ss_cold | 0 nF | 100 uA | 112.2 deg | 17.66 kHz | 91.9 deg | 336 kHz | 1.000 |
 | ss_cold | 0 nF | 300 uA | 112.4 deg | 17.68 kHz | 94.4 deg | 351.2 kHz | 1.000 |
-| ss_cold | 0 nF | 1 mA | 112.8 deg | 17.74 kHz | 101.6 deg | 402.9 kHz | 1.000 |
+| ss_cold | 0 nF | 1 mA | 112.8 deg | 17.74 kHz | 101.6 deg | 402.8 kHz | 1.000 |
 | ss_cold | 0 nF | 5 mA | 114.0 deg | 17.99 kHz | 126.0 deg | 965.7 kHz | 0.677 |
-| ss_cold | 0.9 nF | 0 A | 93.1 deg | 16.08 kHz | 98.2 deg | 300.3 kHz | 0.761 |
-| ss_cold | 0.9 nF | 10 uA | 103.8 deg | 17.26 kHz | 96.4 deg | 293 kHz | 0.749 |
-| ss_cold | 0.9 nF | 30 uA | 108.3 deg | 17.55 kHz | 93.2 deg | 294.2 kHz | 0.851 |
-| ss_cold | 0.9 nF | 50 uA | 109.6 deg | 17.61 kHz | 91.8 deg | 301.6 kHz | 0.923 |
-| ss_cold | 0.9 nF | 100 uA | 110.8 deg | 17.65 kHz | 91.3 deg | 316.3 kHz | 0.990 |
-| ss_cold | 0.9 nF | 300 uA | 111.8 deg | 17.68 kHz | 93.7 deg | 342.9 kHz | 0.925 |
+| ss_cold | 0.9 nF | 0 A | 93.0 deg | 16.07 kHz | 98.2 deg | 300.3 kHz | 0.761 |
+| ss_cold | 0.9 nF | 10 uA | 103.8 deg | 17.26 kHz | 96.4 deg | 293.1 kHz | 0.749 |
+| ss_cold | 0.9 nF | 30 uA | 108.2 deg | 17.55 kHz | 93.2 deg | 294.1 kHz | 0.850 |
+| ss_cold | 0.9 nF | 50 uA | 109.6 deg | 17.61 kHz | 91.8 deg | 301.5 kHz | 0.922 |
+| ss_cold | 0.9 nF | 100 uA | 110.8 deg | 17.65 kHz | 91.3 deg | 316.3 kHz | 0.989 |
+| ss_cold | 0.9 nF | 300 uA | 111.8 deg | 17.68 kHz | 93.7 deg | 342.8 kHz | 0.925 |
 | ss_cold | 0.9 nF | 1 mA | 112.5 deg | 17.74 kHz | 101.1 deg | 399.1 kHz | 0.893 |
 | ss_cold | 0.9 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.8 deg | 970.9 kHz | 0.619 |
-| ss_cold | 1 nF | 0 A | 91.5 deg | 15.89 kHz | 98.3 deg | 300.9 kHz | 0.771 |
+| ss_cold | 1 nF | 0 A | 91.5 deg | 15.88 kHz | 98.3 deg | 301 kHz | 0.772 |
 | ss_cold | 1 nF | 10 uA | 103.0 deg | 17.21 kHz | 96.7 deg | 293.8 kHz | 0.742 |
-| ss_cold | 1 nF | 30 uA | 107.9 deg | 17.53 kHz | 93.6 deg | 293.4 kHz | 0.834 |
-| ss_cold | 1 nF | 50 uA | 109.3 deg | 17.6 kHz | 92.1 deg | 299.9 kHz | 0.907 |
-| ss_cold | 1 nF | 100 uA | 110.7 deg | 17.64 kHz | 91.4 deg | 314.5 kHz | 0.982 |
-| ss_cold | 1 nF | 300 uA | 111.7 deg | 17.68 kHz | 93.6 deg | 341.9 kHz | 0.926 |
+| ss_cold | 1 nF | 30 uA | 107.8 deg | 17.53 kHz | 93.6 deg | 293.3 kHz | 0.833 |
+| ss_cold | 1 nF | 50 uA | 109.3 deg | 17.6 kHz | 92.1 deg | 299.8 kHz | 0.906 |
+| ss_cold | 1 nF | 100 uA | 110.6 deg | 17.64 kHz | 91.4 deg | 314.4 kHz | 0.982 |
+| ss_cold | 1 nF | 300 uA | 111.7 deg | 17.68 kHz | 93.6 deg | 341.8 kHz | 0.926 |
 | ss_cold | 1 nF | 1 mA | 112.5 deg | 17.74 kHz | 101.1 deg | 398.6 kHz | 0.887 |
 | ss_cold | 1 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.7 deg | 971.4 kHz | 0.619 |
-| ff_hot | 0 nF | 0 A | 94.4 deg | 41.02 kHz | 60.5 deg | 202.9 kHz | 0.609 |
-| ff_hot | 0 nF | 10 uA | 97.2 deg | 42.08 kHz | 60.7 deg | 218.1 kHz | 0.619 |
-| ff_hot | 0 nF | 30 uA | 98.7 deg | 42.58 kHz | 61.8 deg | 226.2 kHz | 0.645 |
-| ff_hot | 0 nF | 50 uA | 99.2 deg | 42.74 kHz | 62.4 deg | 229.2 kHz | 0.658 |
-| ff_hot | 0 nF | 100 uA | 99.7 deg | 42.9 kHz | 63.2 deg | 232.6 kHz | 0.678 |
-| ff_hot | 0 nF | 300 uA | 100.4 deg | 43.12 kHz | 65.2 deg | 239.7 kHz | 0.721 |
+| ff_hot | 0 nF | 0 A | 94.2 deg | 41 kHz | 60.6 deg | 201.9 kHz | 0.608 |
+| ff_hot | 0 nF | 10 uA | 97.1 deg | 42.08 kHz | 60.7 deg | 217.5 kHz | 0.617 |
+| ff_hot | 0 nF | 30 uA | 98.6 deg | 42.57 kHz | 61.7 deg | 225.9 kHz | 0.643 |
+| ff_hot | 0 nF | 50 uA | 99.2 deg | 42.74 kHz | 62.3 deg | 229 kHz | 0.657 |
+| ff_hot | 0 nF | 100 uA | 99.7 deg | 42.9 kHz | 63.2 deg | 232.6 kHz | 0.677 |
+| ff_hot | 0 nF | 300 uA | 100.4 deg | 43.12 kHz | 65.2 deg | 239.6 kHz | 0.721 |
 | ff_hot | 0 nF | 1 mA | 101.6 deg | 43.62 kHz | 69.6 deg | 258.9 kHz | 0.829 |
 | ff_hot | 0 nF | 5 mA | 105.3 deg | 45.99 kHz | 81.2 deg | 355.9 kHz | 0.913 |
-| ff_hot | 0.9 nF | 0 A | 63.0 deg | 31.63 kHz | 82.5 deg | 148.8 kHz | 0.724 |
-| ff_hot | 0.9 nF | 10 uA | 76.3 deg | 37.62 kHz | 73.0 deg | 152.3 kHz | 0.765 |
-| ff_hot | 0.9 nF | 30 uA | 86.5 deg | 41 kHz | 64.2 deg | 171.5 kHz | 0.625 |
-| ff_hot | 0.9 nF | 50 uA | 90.6 deg | 41.96 kHz | 61.4 deg | 185.9 kHz | 0.593 |
-| ff_hot | 0.9 nF | 100 uA | 94.7 deg | 42.64 kHz | 60.1 deg | 205.9 kHz | 0.588 |
-| ff_hot | 0.9 nF | 300 uA | 98.4 deg | 43.08 kHz | 62.6 deg | 229.6 kHz | 0.658 |
-| ff_hot | 0.9 nF | 1 mA | 100.8 deg | 43.61 kHz | 68.3 deg | 254.9 kHz | 0.798 |
-| ff_hot | 0.9 nF | 5 mA | 105.0 deg | 45.99 kHz | 80.7 deg | 353.3 kHz | 0.905 |
-| ff_hot | 1 nF | 0 A | 61.0 deg | 30.74 kHz | 83.4 deg | 149.3 kHz | 0.684 |
-| ff_hot | 1 nF | 10 uA | 74.5 deg | 36.99 kHz | 74.5 deg | 150.7 kHz | 0.797 |
-| ff_hot | 1 nF | 30 uA | 85.2 deg | 40.71 kHz | 65.2 deg | 168.2 kHz | 0.637 |
-| ff_hot | 1 nF | 50 uA | 89.7 deg | 41.8 kHz | 61.9 deg | 182.4 kHz | 0.598 |
-| ff_hot | 1 nF | 100 uA | 94.2 deg | 42.58 kHz | 60.2 deg | 203 kHz | 0.586 |
-| ff_hot | 1 nF | 300 uA | 98.1 deg | 43.07 kHz | 62.4 deg | 228.3 kHz | 0.652 |
-| ff_hot | 1 nF | 1 mA | 100.7 deg | 43.61 kHz | 68.2 deg | 254.4 kHz | 0.795 |
-| ff_hot | 1 nF | 5 mA | 104.9 deg | 45.99 kHz | 80.6 deg | 353 kHz | 0.904 |
-| tt | 0.33 nF | 0 A | 94.2 deg | 24.98 kHz | 83.7 deg | 213.3 kHz | 0.714 |
-| tt | 0.33 nF | 10 uA | 101.9 deg | 26.23 kHz | 76.5 deg | 223.5 kHz | 0.723 |
-| tt | 0.33 nF | 30 uA | 105.4 deg | 26.59 kHz | 73.6 deg | 243.7 kHz | 0.814 |
-| tt | 0.33 nF | 50 uA | 106.5 deg | 26.68 kHz | 73.4 deg | 253.6 kHz | 0.871 |
-| tt | 0.33 nF | 100 uA | 107.5 deg | 26.75 kHz | 74.1 deg | 264.4 kHz | 0.929 |
-| tt | 0.33 nF | 300 uA | 108.4 deg | 26.84 kHz | 76.7 deg | 278.6 kHz | 0.962 |
-| tt | 0.33 nF | 1 mA | 109.3 deg | 27.01 kHz | 82.5 deg | 306.9 kHz | 0.967 |
-| tt | 0.33 nF | 5 mA | 111.4 deg | 27.76 kHz | 99.8 deg | 459.9 kHz | 0.916 |
-| tt | 0.6 nF | 0 A | 87.0 deg | 23.73 kHz | 86.9 deg | 216.6 kHz | 0.764 |
-| tt | 0.6 nF | 10 uA | 98.1 deg | 25.86 kHz | 80.6 deg | 214.6 kHz | 0.697 |
-| tt | 0.6 nF | 30 uA | 103.4 deg | 26.49 kHz | 75.1 deg | 230.5 kHz | 0.744 |
-| tt | 0.6 nF | 50 uA | 105.2 deg | 26.63 kHz | 73.8 deg | 242.3 kHz | 0.800 |
-| tt | 0.6 nF | 100 uA | 106.7 deg | 26.74 kHz | 73.8 deg | 257.2 kHz | 0.883 |
-| tt | 0.6 nF | 300 uA | 108.1 deg | 26.83 kHz | 76.3 deg | 275.8 kHz | 0.948 |
+| ff_hot | 0.9 nF | 0 A | 62.9 deg | 31.6 kHz | 82.5 deg | 148.8 kHz | 0.722 |
+| ff_hot | 0.9 nF | 10 uA | 76.2 deg | 37.6 kHz | 73.1 deg | 152.2 kHz | 0.766 |
+| ff_hot | 0.9 nF | 30 uA | 86.4 deg | 40.99 kHz | 64.2 deg | 171.4 kHz | 0.626 |
+| ff_hot | 0.9 nF | 50 uA | 90.6 deg | 41.95 kHz | 61.4 deg | 185.8 kHz | 0.593 |
+| ff_hot | 0.9 nF | 100 uA | 94.7 deg | 42.64 kHz | 60.1 deg | 205.7 kHz | 0.587 |
+| ff_hot | 0.9 nF | 300 uA | 98.4 deg | 43.08 kHz | 62.6 deg | 229.5 kHz | 0.658 |
+| ff_hot | 0.9 nF | 1 mA | 100.7 deg | 43.61 kHz | 68.3 deg | 254.9 kHz | 0.798 |
+| ff_hot | 0.9 nF | 5 mA | 104.9 deg | 45.99 kHz | 80.7 deg | 353.3 kHz | 0.905 |
+| ff_hot | 1 nF | 0 A | 61.0 deg | 30.71 kHz | 83.4 deg | 149.4 kHz | 0.682 |
+| ff_hot | 1 nF | 10 uA | 74.5 deg | 36.97 kHz | 74.5 deg | 150.7 kHz | 0.799 |
+| ff_hot | 1 nF | 30 uA | 85.2 deg | 40.7 kHz | 65.2 deg | 168.1 kHz | 0.638 |
+| ff_hot | 1 nF | 50 uA | 89.7 deg | 41.8 kHz | 61.9 deg | 182.3 kHz | 0.598 |
+| ff_hot | 1 nF | 100 uA | 94.1 deg | 42.58 kHz | 60.2 deg | 202.9 kHz | 0.586 |
+| ff_hot | 1 nF | 300 uA | 98.1 deg | 43.07 kHz | 62.4 deg | 228.2 kHz | 0.652 |
+| ff_hot | 1 nF | 1 mA | 100.7 deg | 43.61 kHz | 68.2 deg | 254.4 kHz | 0.794 |
+| ff_hot | 1 nF | 5 mA | 104.9 deg | 45.99 kHz | 80.6 deg | 352.9 kHz | 0.904 |
+| tt | 0.33 nF | 0 A | 94.1 deg | 24.96 kHz | 83.8 deg | 213.4 kHz | 0.714 |
+| tt | 0.33 nF | 10 uA | 101.9 deg | 26.22 kHz | 76.6 deg | 223.3 kHz | 0.723 |
+| tt | 0.33 nF | 30 uA | 105.4 deg | 26.59 kHz | 73.6 deg | 243.5 kHz | 0.812 |
+| tt | 0.33 nF | 50 uA | 106.5 deg | 26.68 kHz | 73.4 deg | 253.4 kHz | 0.870 |
+| tt | 0.33 nF | 100 uA | 107.5 deg | 26.75 kHz | 74.1 deg | 264.3 kHz | 0.928 |
+| tt | 0.33 nF | 300 uA | 108.4 deg | 26.84 kHz | 76.7 deg | 278.6 kHz | 0.961 |
+| tt | 0.33 nF | 1 mA | 109.3 deg | 27.01 kHz | 82.5 deg | 306.9 kHz | 0.966 |
+| tt | 0.33 nF | 5 mA | 111.4 deg | 27.76 kHz | 99.8 deg | 459.9 kHz | 0.915 |
+| tt | 0.6 nF | 0 A | 86.9 deg | 23.71 kHz | 86.9 deg | 216.7 kHz | 0.765 |
+| tt | 0.6 nF | 10 uA | 98.0 deg | 25.85 kHz | 80.7 deg | 214.6 kHz | 0.697 |
+| tt | 0.6 nF | 30 uA | 103.4 deg | 26.49 kHz | 75.1 deg | 230.4 kHz | 0.744 |
+| tt | 0.6 nF | 50 uA | 105.2 deg | 26.63 kHz | 73.8 deg | 242.2 kHz | 0.799 |
+| tt | 0.6 nF | 100 uA | 106.7 deg | 26.74 kHz | 73.8 deg | 257.1 kHz | 0.882 |
+| tt | 0.6 nF | 300 uA | 108.1 deg | 26.83 kHz | 76.3 deg | 275.7 kHz | 0.947 |
 | tt | 0.6 nF | 1 mA | 109.1 deg | 27.01 kHz | 82.3 deg | 305.7 kHz | 0.962 |
 | tt | 0.6 nF | 5 mA | 111.4 deg | 27.76 kHz | 99.8 deg | 459.1 kHz | 0.883 |
-| ss_cold | 0.33 nF | 0 A | 103.1 deg | 17.04 kHz | 96.7 deg | 293 kHz | 0.753 |
-| ss_cold | 0.33 nF | 10 uA | 108.5 deg | 17.49 kHz | 92.8 deg | 293.5 kHz | 0.870 |
-| ss_cold | 0.33 nF | 30 uA | 110.5 deg | 17.6 kHz | 90.8 deg | 308.6 kHz | 0.981 |
-| ss_cold | 0.33 nF | 50 uA | 111.1 deg | 17.63 kHz | 90.7 deg | 317.5 kHz | 0.988 |
-| ss_cold | 0.33 nF | 100 uA | 111.7 deg | 17.65 kHz | 91.4 deg | 328.7 kHz | 0.958 |
-| ss_cold | 0.33 nF | 300 uA | 112.2 deg | 17.68 kHz | 94.1 deg | 348.4 kHz | 1.000 |
-| ss_cold | 0.33 nF | 1 mA | 112.7 deg | 17.74 kHz | 101.4 deg | 401.6 kHz | 0.978 |
-| ss_cold | 0.33 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.9 deg | 967.8 kHz | 0.650 |
-| ss_cold | 0.6 nF | 0 A | 98.1 deg | 16.64 kHz | 97.8 deg | 297.4 kHz | 0.740 |
-| ss_cold | 0.6 nF | 10 uA | 106.3 deg | 17.4 kHz | 95.0 deg | 291.2 kHz | 0.789 |
-| ss_cold | 0.6 nF | 30 uA | 109.4 deg | 17.58 kHz | 91.8 deg | 299.2 kHz | 0.916 |
-| ss_cold | 0.6 nF | 50 uA | 110.4 deg | 17.62 kHz | 91.0 deg | 308.6 kHz | 0.972 |
-| ss_cold | 0.6 nF | 100 uA | 111.3 deg | 17.65 kHz | 91.2 deg | 322.6 kHz | 0.968 |
-| ss_cold | 0.6 nF | 300 uA | 112.0 deg | 17.68 kHz | 93.9 deg | 345.8 kHz | 0.942 |
+| ss_cold | 0.33 nF | 0 A | 103.0 deg | 17.03 kHz | 96.7 deg | 293.1 kHz | 0.752 |
+| ss_cold | 0.33 nF | 10 uA | 108.4 deg | 17.48 kHz | 92.8 deg | 293.4 kHz | 0.868 |
+| ss_cold | 0.33 nF | 30 uA | 110.5 deg | 17.6 kHz | 90.8 deg | 308.4 kHz | 0.980 |
+| ss_cold | 0.33 nF | 50 uA | 111.1 deg | 17.63 kHz | 90.7 deg | 317.4 kHz | 0.989 |
+| ss_cold | 0.33 nF | 100 uA | 111.7 deg | 17.65 kHz | 91.4 deg | 328.6 kHz | 0.958 |
+| ss_cold | 0.33 nF | 300 uA | 112.2 deg | 17.68 kHz | 94.1 deg | 348.3 kHz | 1.000 |
+| ss_cold | 0.33 nF | 1 mA | 112.7 deg | 17.74 kHz | 101.4 deg | 401.5 kHz | 0.978 |
+| ss_cold | 0.33 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.9 deg | 967.9 kHz | 0.649 |
+| ss_cold | 0.6 nF | 0 A | 98.0 deg | 16.63 kHz | 97.8 deg | 297.5 kHz | 0.740 |
+| ss_cold | 0.6 nF | 10 uA | 106.2 deg | 17.4 kHz | 95.0 deg | 291.2 kHz | 0.788 |
+| ss_cold | 0.6 nF | 30 uA | 109.4 deg | 17.58 kHz | 91.8 deg | 299.1 kHz | 0.915 |
+| ss_cold | 0.6 nF | 50 uA | 110.4 deg | 17.62 kHz | 91.0 deg | 308.5 kHz | 0.971 |
+| ss_cold | 0.6 nF | 100 uA | 111.3 deg | 17.65 kHz | 91.2 deg | 322.5 kHz | 0.969 |
+| ss_cold | 0.6 nF | 300 uA | 112.0 deg | 17.68 kHz | 93.9 deg | 345.8 kHz | 0.941 |
 | ss_cold | 0.6 nF | 1 mA | 112.6 deg | 17.74 kHz | 101.3 deg | 400.4 kHz | 0.927 |
 | ss_cold | 0.6 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.8 deg | 969.4 kHz | 0.630 |
-| ff_hot | 0.33 nF | 0 A | 79.1 deg | 37.87 kHz | 70.9 deg | 155.9 kHz | 0.734 |
-| ff_hot | 0.33 nF | 10 uA | 88.4 deg | 41.01 kHz | 62.9 deg | 177.4 kHz | 0.614 |
-| ff_hot | 0.33 nF | 30 uA | 94.0 deg | 42.27 kHz | 60.0 deg | 201 kHz | 0.585 |
-| ff_hot | 0.33 nF | 50 uA | 96.0 deg | 42.59 kHz | 60.0 deg | 211.9 kHz | 0.594 |
-| ff_hot | 0.33 nF | 100 uA | 97.9 deg | 42.86 kHz | 61.2 deg | 223.4 kHz | 0.627 |
-| ff_hot | 0.33 nF | 300 uA | 99.7 deg | 43.12 kHz | 64.1 deg | 236.4 kHz | 0.698 |
+| ff_hot | 0.33 nF | 0 A | 79.0 deg | 37.82 kHz | 71.0 deg | 155.7 kHz | 0.736 |
+| ff_hot | 0.33 nF | 10 uA | 88.4 deg | 40.99 kHz | 62.9 deg | 177.1 kHz | 0.615 |
+| ff_hot | 0.33 nF | 30 uA | 93.9 deg | 42.26 kHz | 60.0 deg | 200.8 kHz | 0.585 |
+| ff_hot | 0.33 nF | 50 uA | 95.9 deg | 42.59 kHz | 60.0 deg | 211.7 kHz | 0.594 |
+| ff_hot | 0.33 nF | 100 uA | 97.9 deg | 42.86 kHz | 61.2 deg | 223.2 kHz | 0.626 |
+| ff_hot | 0.33 nF | 300 uA | 99.7 deg | 43.12 kHz | 64.1 deg | 236.3 kHz | 0.697 |
 | ff_hot | 0.33 nF | 1 mA | 101.3 deg | 43.61 kHz | 69.1 deg | 257.5 kHz | 0.818 |
 | ff_hot | 0.33 nF | 5 mA | 105.2 deg | 45.99 kHz | 81.0 deg | 355 kHz | 0.910 |
-| ff_hot | 0.6 nF | 0 A | 70.2 deg | 34.69 kHz | 78.1 deg | 148.7 kHz | 0.892 |
-| ff_hot | 0.6 nF | 10 uA | 82.2 deg | 39.51 kHz | 67.9 deg | 161 kHz | 0.678 |
-| ff_hot | 0.6 nF | 30 uA | 90.3 deg | 41.76 kHz | 61.5 deg | 184.5 kHz | 0.595 |
-| ff_hot | 0.6 nF | 50 uA | 93.4 deg | 42.35 kHz | 60.1 deg | 198.3 kHz | 0.584 |
-| ff_hot | 0.6 nF | 100 uA | 96.4 deg | 42.77 kHz | 60.4 deg | 215 kHz | 0.600 |
-| ff_hot | 0.6 nF | 300 uA | 99.1 deg | 43.1 kHz | 63.3 deg | 233.3 kHz | 0.678 |
+| ff_hot | 0.6 nF | 0 A | 70.1 deg | 34.65 kHz | 78.2 deg | 148.7 kHz | 0.892 |
+| ff_hot | 0.6 nF | 10 uA | 82.1 deg | 39.48 kHz | 68.0 deg | 160.8 kHz | 0.679 |
+| ff_hot | 0.6 nF | 30 uA | 90.3 deg | 41.76 kHz | 61.5 deg | 184.3 kHz | 0.596 |
+| ff_hot | 0.6 nF | 50 uA | 93.4 deg | 42.34 kHz | 60.2 deg | 198.2 kHz | 0.584 |
+| ff_hot | 0.6 nF | 100 uA | 96.4 deg | 42.77 kHz | 60.3 deg | 214.9 kHz | 0.600 |
+| ff_hot | 0.6 nF | 300 uA | 99.0 deg | 43.1 kHz | 63.3 deg | 233.3 kHz | 0.678 |
 | ff_hot | 0.6 nF | 1 mA | 101.0 deg | 43.61 kHz | 68.7 deg | 256.3 kHz | 0.809 |
 | ff_hot | 0.6 nF | 5 mA | 105.1 deg | 45.99 kHz | 80.8 deg | 354.2 kHz | 0.908 |
 
@@ -316,78 +333,78 @@ Closed-loop poles below 100 MHz at each condition of the loop rows, each with th
 
 | condition | poles (elements) |
 |---|---|
-| tt, 0 uA, 0 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 5.75e+05 Hz, ζ 1.00 (Cint -0.55, M7.gm +0.44); 2.14e+05 Hz, ζ 0.82 (Cc -0.56, Rc -0.39); 1.51e+04 Hz (Cint -0.62, Cp -0.41) |
-| tt, 10 uA, 0 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.03e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 1.02e+06 Hz (Cout -0.84, Mpass.gm +0.71); 5.21e+05 Hz (Cint -2.11, M7.gm +1.39); 2.55e+05 Hz, ζ 0.91 (Cc -1.12, Cint +0.85); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
-| tt, 30 uA, 0 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.07e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 1.92e+06 Hz (Cout -0.93, Mpass.gm +0.79); 5.21e+05 Hz (Cint -2.65, Cc +1.99); 2.66e+05 Hz, ζ 0.96 (Cc -1.46, Cint +1.12); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
-| tt, 50 uA, 0 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.12e+06 Hz (M8.gm +0.79, M6.cgb -0.51); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.46); 2.77e+06 Hz (Cout -0.93, Mpass.gm +0.79); 5.31e+05 Hz (Cint -2.64, Cc +2.06); 2.67e+05 Hz, ζ 0.97 (Cc -1.49, Cint +1.12); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
-| tt, 100 uA, 0 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.5e+06 Hz (M8.gm +0.48, Cout -0.34); 4.59e+06 Hz (M1.gm +0.36, M2.gm +0.32); 4.4e+06 Hz (Cout -0.35, M8.gm +0.32); 5.63e+05 Hz (Cint -2.32, Cc +1.82); 2.64e+05 Hz, ζ 0.98 (Cc -1.38, Cint +0.96); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
-| tt, 300 uA, 0 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.01, M1.cgd -0.26); 1.17e+07 Hz (Cout -0.96, Mpass.gm +0.83); 5.22e+06 Hz (M8.gm +0.83, M6.cgb -0.51); 4.58e+06 Hz (M2.gm +0.50, M1.gm +0.44); 6.9e+05 Hz (Cint -1.53, M7.gm +1.30); 2.52e+05 Hz, ζ 0.98 (Cc -1.02, Cint +0.57); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 1000 uA, 0 nF | 4.86e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.96e+07 Hz (Cout -1.12, Mpass.gm +1.00); 2.08e+07 Hz (M3.gm +1.00, M1.cgd -0.25); 5.76e+06 Hz (M8.gm +0.89, M6.cgb -0.52); 4.88e+06 Hz (M2.gm +0.50, M1.gm +0.44); 1.1e+06 Hz (M6.gm +0.97, M7.gm +0.95); 2.37e+05 Hz, ζ 0.97 (Cc -0.73, Rc -0.49); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 5000 uA, 0 nF | 8.67e+07 Hz, ζ 0.81 (Rs -0.50, Cout -0.47); 5.78e+07 Hz (Rz -0.55, M2.cgd -0.29); 2.63e+07 Hz (M3.gm +0.99, M1.cdb -0.25); 6.81e+06 Hz (M1.gm +0.52, M2.gm +0.47); 4.95e+06 Hz, ζ 0.95 (M7.gm +0.34, M6.gm +0.30); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 0 uA, 0.9 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 4.98e+05 Hz, ζ 0.99 (C2 -0.47, Cc -0.32); 6.82e+04 Hz, ζ 0.85 (Cext -0.71, Mpass.gm +0.67); 2.06e+04 Hz (Cp -0.95, Cint -0.71) |
-| tt, 10 uA, 0.9 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.02e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.04e+05 Hz, ζ 0.98 (C2 -0.44, M6.gm +0.32); 1.13e+05 Hz, ζ 0.70 (Cext -0.48, Mpass.gm +0.46); 1.65e+04 Hz (Cint -0.64, Cp -0.51) |
-| tt, 30 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.05e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.2e+05 Hz, ζ 0.98 (C2 -0.38, M6.gm +0.34); 1.62e+05 Hz, ζ 0.71 (Cext -0.41, Mpass.gm +0.40); 1.55e+04 Hz (Cint -0.63, Cp -0.44) |
-| tt, 50 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.08e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.4e+05 Hz, ζ 0.97 (M6.gm +0.37, M7.gm +0.37); 1.92e+05 Hz, ζ 0.75 (Rc -0.40, Cc -0.38); 1.53e+04 Hz (Cint -0.62, Cp -0.43) |
-| tt, 100 uA, 0.9 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.15e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.5e+06 Hz (M2.gm +0.50, M1.gm +0.45); 6.06e+05 Hz, ζ 0.96 (Cint -0.56, M7.gm +0.47); 2.29e+05 Hz, ζ 0.83 (Cc -0.63, Rc -0.44); 1.51e+04 Hz (Cint -0.62, Cp -0.42) |
-| tt, 300 uA, 0.9 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.39e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.59e+06 Hz (M2.gm +0.51, M1.gm +0.46); 9.09e+05 Hz, ζ 0.99 (Cint -0.63, M7.gm +0.56); 2.47e+05 Hz, ζ 0.93 (Cc -0.88, Rc -0.50); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
-| tt, 1000 uA, 0.9 nF | 4.85e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.07e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 6.12e+06 Hz (M8.gm +0.79, M6.cgb -0.49); 4.9e+06 Hz (M2.gm +0.52, M1.gm +0.47); 2.24e+06 Hz (Cext -1.20, Mpass.gm +0.98); 1.27e+06 Hz (Cint -1.36, M6.gm +1.34); 2.36e+05 Hz, ζ 0.96 (Cc -0.71, Rc -0.49); 1.49e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 5000 uA, 0.9 nF | 5.81e+07 Hz (Rz -0.56, M2.cgd -0.29); 2.62e+07 Hz (M3.gm +1.00, M1.cdb -0.25); 9.37e+06 Hz (Cext -0.45, Mpass.gm +0.42); 6.65e+06 Hz (M2.gm +0.52, M1.gm +0.49); 4.41e+06 Hz, ζ 0.85 (M7.gm +0.32, M6.gm +0.28); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 0 uA, 1 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 4.98e+05 Hz, ζ 0.99 (C2 -0.47, Cc -0.33); 6.29e+04 Hz, ζ 0.88 (Cext -0.83, Mpass.gm +0.78); 2.2e+04 Hz (Cp -1.19, Cext +0.78) |
-| tt, 10 uA, 1 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.02e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.03e+05 Hz, ζ 0.98 (C2 -0.44, M6.gm +0.32); 1.08e+05 Hz, ζ 0.71 (Cext -0.49, Mpass.gm +0.47); 1.67e+04 Hz (Cint -0.64, Cp -0.53) |
+| tt, 0 uA, 0 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 5.71e+05 Hz, ζ 1.00 (Cint -0.53, M7.gm +0.43); 2.11e+05 Hz, ζ 0.81 (Cc -0.54, Rc -0.39); 1.51e+04 Hz (Cint -0.63, Cp -0.42) |
+| tt, 10 uA, 0 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.03e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 9.84e+05 Hz (Cout -0.80, Mpass.gm +0.70); 5.23e+05 Hz (Cint -2.06, M7.gm +1.35); 2.54e+05 Hz, ζ 0.91 (Cc -1.09, Cint +0.83); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
+| tt, 30 uA, 0 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.07e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 1.85e+06 Hz (Cout -0.89, Mpass.gm +0.79); 5.22e+05 Hz (Cint -2.62, Cc +1.95); 2.66e+05 Hz, ζ 0.96 (Cc -1.44, Cint +1.10); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 50 uA, 0 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.12e+06 Hz (M8.gm +0.79, M6.cgb -0.51); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.46); 2.67e+06 Hz (Cout -0.90, Mpass.gm +0.79); 5.32e+05 Hz (Cint -2.62, Cc +2.04); 2.67e+05 Hz, ζ 0.97 (Cc -1.48, Cint +1.11); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 100 uA, 0 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.43e+06 Hz (M8.gm +0.54, M6.cgb -0.37); 4.55e+06 Hz (M1.gm +0.44, M2.gm +0.43); 4.32e+06 Hz (Cout -0.53, Mpass.gm +0.46); 5.64e+05 Hz (Cint -2.31, Cc +1.82); 2.64e+05 Hz, ζ 0.98 (Cc -1.37, Cint +0.96); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 300 uA, 0 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.01, M1.cgd -0.26); 1.13e+07 Hz (Cout -0.92, Mpass.gm +0.83); 5.22e+06 Hz (M8.gm +0.83, M6.cgb -0.51); 4.58e+06 Hz (M2.gm +0.50, M1.gm +0.44); 6.9e+05 Hz (Cint -1.53, M7.gm +1.30); 2.52e+05 Hz, ζ 0.98 (Cc -1.02, Cint +0.57); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 1000 uA, 0 nF | 4.86e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.83e+07 Hz (Cout -1.07, Mpass.gm +0.98); 2.08e+07 Hz (M3.gm +1.00, M1.cgd -0.25); 5.76e+06 Hz (M8.gm +0.89, M6.cgb -0.52); 4.88e+06 Hz (M2.gm +0.50, M1.gm +0.44); 1.1e+06 Hz (M6.gm +0.97, M7.gm +0.95); 2.37e+05 Hz, ζ 0.97 (Cc -0.73, Rc -0.49); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 5000 uA, 0 nF | 8.51e+07 Hz, ζ 0.82 (Rs -0.50, Cout -0.46); 5.78e+07 Hz (Rz -0.55, M2.cgd -0.29); 2.63e+07 Hz (M3.gm +0.99, M1.cdb -0.25); 6.8e+06 Hz (M1.gm +0.52, M2.gm +0.47); 4.95e+06 Hz, ζ 0.95 (M7.gm +0.34, M6.gm +0.30); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 0 uA, 0.9 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 4.98e+05 Hz, ζ 0.99 (C2 -0.47, Cc -0.32); 6.79e+04 Hz, ζ 0.85 (Cext -0.71, Mpass.gm +0.67); 2.06e+04 Hz (Cp -0.96, Cint -0.71) |
+| tt, 10 uA, 0.9 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.02e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.04e+05 Hz, ζ 0.98 (C2 -0.44, M6.gm +0.32); 1.13e+05 Hz, ζ 0.70 (Cext -0.48, Mpass.gm +0.47); 1.65e+04 Hz (Cint -0.64, Cp -0.51) |
+| tt, 30 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.05e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.2e+05 Hz, ζ 0.98 (C2 -0.38, M6.gm +0.34); 1.62e+05 Hz, ζ 0.71 (Cext -0.40, Mpass.gm +0.40); 1.55e+04 Hz (Cint -0.63, Cp -0.44) |
+| tt, 50 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.08e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.4e+05 Hz, ζ 0.97 (M6.gm +0.37, M7.gm +0.37); 1.92e+05 Hz, ζ 0.75 (Rc -0.40, Cc -0.37); 1.53e+04 Hz (Cint -0.62, Cp -0.43) |
+| tt, 100 uA, 0.9 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.15e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.5e+06 Hz (M2.gm +0.50, M1.gm +0.45); 6.05e+05 Hz, ζ 0.96 (Cint -0.56, M7.gm +0.47); 2.29e+05 Hz, ζ 0.83 (Cc -0.63, Rc -0.44); 1.51e+04 Hz (Cint -0.62, Cp -0.42) |
+| tt, 300 uA, 0.9 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.39e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.59e+06 Hz (M2.gm +0.51, M1.gm +0.46); 9.07e+05 Hz, ζ 0.99 (Cint -0.63, M7.gm +0.56); 2.47e+05 Hz, ζ 0.93 (Cc -0.87, Rc -0.50); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
+| tt, 1000 uA, 0.9 nF | 4.85e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.07e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 6.12e+06 Hz (M8.gm +0.79, M6.cgb -0.49); 4.9e+06 Hz (M2.gm +0.52, M1.gm +0.47); 2.23e+06 Hz (Cext -1.20, Mpass.gm +0.99); 1.27e+06 Hz (Cint -1.37, M6.gm +1.35); 2.36e+05 Hz, ζ 0.96 (Cc -0.71, Rc -0.49); 1.49e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 5000 uA, 0.9 nF | 5.81e+07 Hz (Rz -0.56, M2.cgd -0.29); 2.62e+07 Hz (M3.gm +1.00, M1.cdb -0.25); 9.35e+06 Hz (Cext -0.44, Mpass.gm +0.42); 6.65e+06 Hz (M2.gm +0.52, M1.gm +0.49); 4.41e+06 Hz, ζ 0.85 (M7.gm +0.32, M6.gm +0.28); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 0 uA, 1 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 4.98e+05 Hz, ζ 0.99 (C2 -0.47, Cc -0.33); 6.27e+04 Hz, ζ 0.89 (Cext -0.84, Mpass.gm +0.78); 2.21e+04 Hz (Cp -1.21, Cext +0.79) |
+| tt, 10 uA, 1 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.02e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.03e+05 Hz, ζ 0.98 (C2 -0.44, M6.gm +0.32); 1.07e+05 Hz, ζ 0.71 (Cext -0.49, Mpass.gm +0.48); 1.67e+04 Hz (Cint -0.64, Cp -0.53) |
 | tt, 30 uA, 1 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.05e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.17e+05 Hz, ζ 0.98 (C2 -0.39, M6.gm +0.34); 1.55e+05 Hz, ζ 0.70 (Cext -0.42, Mpass.gm +0.41); 1.56e+04 Hz (Cint -0.63, Cp -0.45) |
 | tt, 50 uA, 1 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.08e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.34e+05 Hz, ζ 0.97 (M6.gm +0.36, M7.gm +0.36); 1.85e+05 Hz, ζ 0.74 (Rc -0.39, Cext -0.37); 1.53e+04 Hz (Cint -0.62, Cp -0.43) |
-| tt, 100 uA, 1 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.15e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.5e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.91e+05 Hz, ζ 0.96 (Cint -0.52, M7.gm +0.45); 2.24e+05 Hz, ζ 0.82 (Cc -0.58, Rc -0.43); 1.51e+04 Hz (Cint -0.62, Cp -0.42) |
-| tt, 300 uA, 1 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.39e+06 Hz (M8.gm +0.82, M6.cgb -0.52); 4.59e+06 Hz (M2.gm +0.51, M1.gm +0.46); 8.7e+05 Hz, ζ 0.98 (Cint -0.62, M7.gm +0.55); 2.46e+05 Hz, ζ 0.92 (Cc -0.86, Rc -0.50); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
-| tt, 1000 uA, 1 nF | 4.85e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.07e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 6.1e+06 Hz (M8.gm +0.80, M6.cgb -0.49); 4.9e+06 Hz (M2.gm +0.52, M1.gm +0.47); 1.95e+06 Hz (Cext -1.49, Mpass.gm +1.19); 1.33e+06 Hz (Cint -1.72, M6.gm +1.65); 2.36e+05 Hz, ζ 0.96 (Cc -0.71, Rc -0.49); 1.49e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 5000 uA, 1 nF | 5.81e+07 Hz (Rz -0.56, M2.cgd -0.29); 2.62e+07 Hz (M3.gm +1.00, M1.cdb -0.25); 8.96e+06 Hz (M8.gm +0.42, Cext -0.39); 6.63e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.3e+06 Hz, ζ 0.84 (M7.gm +0.32, M6.gm +0.29); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 0 uA, 0 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.19e+06 Hz (Rz +1.05, M6.gm +0.92); 4.56e+05 Hz (Cout -0.71, Mpass.gm +0.59); 1.64e+05 Hz, ζ 0.96 (Cc -0.56, Rc -0.45); 9.37e+03 Hz (Cint -0.62, Cp -0.41) |
-| ss_cold, 10 uA, 0 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.6e+06 Hz (M8.gm +0.93, Rz -0.66); 1.09e+06 Hz, ζ 1.00 (Rz +0.51, M6.gm +0.48); 2.12e+05 Hz (Cc -2.05, Cint +1.85); 1.39e+05 Hz (Rc -1.58, Cint -1.54); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 30 uA, 0 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.68e+06 Hz (M8.gm +0.87, Rz -0.62); 1.94e+06 Hz (Cout -1.11, Mpass.gm +0.91); 1.27e+06 Hz (Rz +1.33, M6.gm +1.25); 2.26e+05 Hz (Cc -1.79, Cint +1.38); 1.31e+05 Hz (Rc -1.30, Cint -1.10); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 50 uA, 0 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.95e+06 Hz (M1.gm +0.52, M2.gm +0.43); 4.8e+06 Hz (M8.gm +0.76, Rz -0.53); 2.84e+06 Hz (Cout -0.95, Mpass.gm +0.78); 1.26e+06 Hz (Rz +1.20, M6.gm +1.10); 2.29e+05 Hz (Cc -1.74, Cint +1.30); 1.29e+05 Hz (Rc -1.26, Cint -1.02); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 100 uA, 0 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.33, Cout -0.25); 5.71e+06 Hz (Cout -0.41, Mpass.gm +0.36); 4.09e+06 Hz (M8.gm +0.89, Rz -0.70); 1.3e+06 Hz (Rz +1.16, M6.gm +1.05); 2.3e+05 Hz (Cc -1.69, Cint +1.23); 1.28e+05 Hz (Rc -1.23, Cint -0.97); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 300 uA, 0 nF | 9.13e+07 Hz (Rs -1.09, Mpass.cgs -0.59); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 1.3e+07 Hz (Cout -1.00, Mpass.gm +0.87); 6.08e+06 Hz (M1.gm +0.53, M2.gm +0.46); 4.44e+06 Hz (M8.gm +1.11, Rz -0.89); 1.5e+06 Hz (Rz +1.20, M6.gm +1.05); 2.27e+05 Hz (Cc -1.62, Cint +1.14); 1.27e+05 Hz (Rc -1.21, Cint -0.93); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 1000 uA, 0 nF | 5.83e+07 Hz (Rs -2.46, Mpass.gm -1.35); 4.05e+07 Hz (Cout -1.05, Mpass.gm +1.00); 3.81e+07 Hz (Cout -1.19, Mpass.gm +1.12); 2.37e+07 Hz (M3.gm +0.99, M1.cdb -0.27); 6.52e+06 Hz (M1.gm +0.54, M2.gm +0.46); 4.04e+06 Hz (M8.gm +2.28, Rz -2.27); 2.57e+06 Hz (Rz +2.45, M8.gm -2.15); 2.22e+05 Hz (Cc -1.50, Cint +1.00); 1.26e+05 Hz (Rc -1.21, Cint -0.89); 9.28e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 5000 uA, 0 nF | 5.23e+07 Hz (Rz -0.38, M9.gm +0.36); 7.15e+07 Hz, ζ 0.72 (Rs -0.50, Cout -0.48); 3.02e+07 Hz (M3.gm +0.99, M1.cdb -0.27); 8.74e+06 Hz (M1.gm +0.55, M2.gm +0.52); 5.99e+06 Hz, ζ 0.68 (C2 -0.33, M7.gm +0.30); 2.48e+05 Hz (Cc -1.22, Rz -0.62); 1.2e+05 Hz (Rc -1.09, Cint -0.65); 9.27e+03 Hz (Cint -0.61, Cp -0.39) |
-| ss_cold, 0 uA, 0.9 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.18e+06 Hz (Rz +1.07, M6.gm +0.95); 2.9e+05 Hz (Cc -1.18, Rz -0.70); 6.49e+04 Hz, ζ 0.76 (Cext -0.51, Mpass.gm +0.50); 1.07e+04 Hz (Cint -0.64, Cp -0.55) |
+| tt, 100 uA, 1 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.15e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.5e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.9e+05 Hz, ζ 0.96 (Cint -0.52, M7.gm +0.45); 2.24e+05 Hz, ζ 0.82 (Cc -0.57, Rc -0.43); 1.51e+04 Hz (Cint -0.62, Cp -0.42) |
+| tt, 300 uA, 1 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.39e+06 Hz (M8.gm +0.82, M6.cgb -0.52); 4.59e+06 Hz (M2.gm +0.51, M1.gm +0.46); 8.69e+05 Hz, ζ 0.98 (Cint -0.62, M7.gm +0.55); 2.46e+05 Hz, ζ 0.92 (Cc -0.86, Rc -0.50); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
+| tt, 1000 uA, 1 nF | 4.85e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.07e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 6.1e+06 Hz (M8.gm +0.80, M6.cgb -0.49); 4.9e+06 Hz (M2.gm +0.52, M1.gm +0.47); 1.94e+06 Hz (Cext -1.50, Mpass.gm +1.21); 1.33e+06 Hz (Cint -1.75, M6.gm +1.68); 2.36e+05 Hz, ζ 0.96 (Cc -0.71, Rc -0.49); 1.49e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 5000 uA, 1 nF | 5.81e+07 Hz (Rz -0.56, M2.cgd -0.29); 2.62e+07 Hz (M3.gm +1.00, M1.cdb -0.25); 8.95e+06 Hz (M8.gm +0.42, Cext -0.38); 6.63e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.29e+06 Hz, ζ 0.84 (M7.gm +0.32, M6.gm +0.29); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 0 uA, 0 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.19e+06 Hz (Rz +1.05, M6.gm +0.92); 4.44e+05 Hz (Cout -0.66, Mpass.gm +0.57); 1.63e+05 Hz, ζ 0.96 (Cc -0.54, Rc -0.45); 9.38e+03 Hz (Cint -0.62, Cp -0.41) |
+| ss_cold, 10 uA, 0 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.6e+06 Hz (M8.gm +0.93, Rz -0.66); 1.07e+06 Hz, ζ 1.00 (Rz +0.51, M6.gm +0.48); 2.1e+05 Hz (Cc -2.09, Cint +1.91); 1.4e+05 Hz (Rc -1.62, Cint -1.60); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 30 uA, 0 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.67e+06 Hz (M8.gm +0.87, Rz -0.62); 1.85e+06 Hz (Cout -1.11, Mpass.gm +0.95); 1.28e+06 Hz (Rz +1.39, M6.gm +1.31); 2.26e+05 Hz (Cc -1.79, Cint +1.40); 1.31e+05 Hz (Rc -1.31, Cint -1.11); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 50 uA, 0 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.95e+06 Hz (M1.gm +0.52, M2.gm +0.44); 4.79e+06 Hz (M8.gm +0.77, Rz -0.54); 2.74e+06 Hz (Cout -0.93, Mpass.gm +0.80); 1.27e+06 Hz (Rz +1.21, M6.gm +1.11); 2.29e+05 Hz (Cc -1.74, Cint +1.31); 1.29e+05 Hz (Rc -1.26, Cint -1.03); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 100 uA, 0 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 6.07e+06 Hz (M1.gm +0.41, M2.gm +0.27); 5.62e+06 Hz (Cout -0.45, Mpass.gm +0.40); 4.03e+06 Hz (M8.gm +0.85, Rz -0.68); 1.3e+06 Hz (Rz +1.16, M6.gm +1.05); 2.3e+05 Hz (Cc -1.69, Cint +1.23); 1.28e+05 Hz (Rc -1.23, Cint -0.97); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 300 uA, 0 nF | 9.15e+07 Hz (Rs -1.09, Mpass.cgs -0.59); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 1.25e+07 Hz (Cout -0.96, Mpass.gm +0.86); 6.08e+06 Hz (M1.gm +0.53, M2.gm +0.46); 4.43e+06 Hz (M8.gm +1.11, Rz -0.90); 1.5e+06 Hz (Rz +1.20, M6.gm +1.05); 2.27e+05 Hz (Cc -1.62, Cint +1.15); 1.27e+05 Hz (Rc -1.22, Cint -0.93); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 1000 uA, 0 nF | 6.09e+07 Hz (Rs -2.02, Mpass.cgs -1.07); 3.98e+07 Hz (Rz -0.60, M2.cdb -0.32); 3.59e+07 Hz (Cout -1.62, Mpass.gm +1.57); 2.37e+07 Hz (M3.gm +0.99, M1.cdb -0.27); 6.52e+06 Hz (M1.gm +0.54, M2.gm +0.46); 4.03e+06 Hz (M8.gm +2.30, Rz -2.29); 2.58e+06 Hz (Rz +2.47, M8.gm -2.17); 2.22e+05 Hz (Cc -1.50, Cint +1.00); 1.26e+05 Hz (Rc -1.21, Cint -0.89); 9.28e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 5000 uA, 0 nF | 5.23e+07 Hz (Rz -0.38, M9.gm +0.36); 7.02e+07 Hz, ζ 0.73 (Rs -0.50, Cout -0.46); 3.02e+07 Hz (M3.gm +0.99, M1.cdb -0.26); 8.74e+06 Hz (M1.gm +0.55, M2.gm +0.52); 5.99e+06 Hz, ζ 0.68 (C2 -0.33, M7.gm +0.30); 2.48e+05 Hz (Cc -1.22, Rz -0.62); 1.2e+05 Hz (Rc -1.09, Cint -0.65); 9.27e+03 Hz (Cint -0.61, Cp -0.39) |
+| ss_cold, 0 uA, 0.9 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.18e+06 Hz (Rz +1.07, M6.gm +0.95); 2.9e+05 Hz (Cc -1.18, Rz -0.70); 6.48e+04 Hz, ζ 0.76 (Cext -0.51, Mpass.gm +0.50); 1.07e+04 Hz (Cint -0.64, Cp -0.55) |
 | ss_cold, 10 uA, 0.9 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.59e+06 Hz (M8.gm +0.94, Rz -0.66); 1.16e+06 Hz (Rz +1.07, M6.gm +0.95); 3.03e+05 Hz (Cc -1.08, Rz -0.67); 1.04e+05 Hz, ζ 0.75 (Cext -0.43, Mpass.gm +0.43); 9.76e+03 Hz (Cint -0.62, Cp -0.44) |
 | ss_cold, 30 uA, 0.9 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.62e+06 Hz (M8.gm +0.92, Rz -0.66); 1.14e+06 Hz (Rz +1.08, M6.gm +0.95); 3.47e+05 Hz (Cc -0.79, Rz -0.56); 1.44e+05 Hz, ζ 0.85 (Rc -0.42, Mpass.gm +0.32); 9.5e+03 Hz (Cint -0.62, Cp -0.42) |
-| ss_cold, 50 uA, 0.9 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.94e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.65e+06 Hz (M8.gm +0.91, Rz -0.65); 1.11e+06 Hz (Rz +1.11, M6.gm +0.96); 4.25e+05 Hz (Cext -0.59, Mpass.gm +0.55); 1.61e+05 Hz, ζ 0.92 (Cc -0.47, Rc -0.46); 9.43e+03 Hz (Cint -0.61, Cp -0.41) |
-| ss_cold, 100 uA, 0.9 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.98e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.7e+06 Hz (M8.gm +0.89, Rz -0.65); 9.89e+05 Hz (Rz +1.82, M6.gm +1.48); 7.58e+05 Hz (Cext -1.42, Mpass.gm +1.36); 1.7e+05 Hz, ζ 0.99 (Cc -0.61, Rc -0.49); 9.36e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 300 uA, 0.9 nF | 9.6e+07 Hz (Rs -1.01, Mpass.cgs -0.56); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.53, M2.gm +0.42); 4.86e+06 Hz (M8.gm +0.84, Rz -0.65); 1.38e+06 Hz, ζ 0.93 (Rz +0.47, M6.gm +0.44); 2.12e+05 Hz (Cc -1.84, Cint +1.52); 1.36e+05 Hz (Rc -1.47, Cint -1.31); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 1000 uA, 0.9 nF | 8.21e+07 Hz (Rs -1.02, Mpass.cgs -0.59); 3.94e+07 Hz (Rz -0.59, M2.cdb -0.32); 2.37e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.6e+06 Hz (M1.gm +0.53, M2.gm +0.38); 5.37e+06 Hz (M8.gm +0.62, Rz -0.56); 2.44e+06 Hz, ζ 0.89 (Rz +0.38, M7.gm +0.38); 2.17e+05 Hz (Cc -1.56, Cint +1.11); 1.29e+05 Hz (Rc -1.28, Cint -1.00); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 5000 uA, 0.9 nF | 6.86e+07 Hz (Rs -1.08, Mpass.cgs -0.62); 5.24e+07 Hz (Rz -0.39, M9.gm +0.36); 3e+07 Hz (M3.gm +1.02, M1.cdb -0.27); 9.99e+06 Hz (Cext -0.61, Mpass.gm +0.57); 8.55e+06 Hz (M2.gm +0.51, M1.gm +0.40); 5.52e+06 Hz, ζ 0.62 (M7.gm +0.29, C2 -0.29); 2.47e+05 Hz (Cc -1.23, Cint +0.63); 1.21e+05 Hz (Rc -1.10, Cint -0.67); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 0 uA, 1 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.18e+06 Hz (Rz +1.07, M6.gm +0.95); 2.89e+05 Hz (Cc -1.19, Rz -0.70); 6.15e+04 Hz, ζ 0.77 (Cext -0.53, Mpass.gm +0.51); 1.09e+04 Hz (Cint -0.65, Cp -0.58) |
-| ss_cold, 10 uA, 1 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.59e+06 Hz (M8.gm +0.94, Rz -0.66); 1.16e+06 Hz (Rz +1.07, M6.gm +0.95); 3.01e+05 Hz (Cc -1.10, Rz -0.68); 9.93e+04 Hz, ζ 0.74 (Cext -0.44, Mpass.gm +0.43); 9.81e+03 Hz (Cint -0.62, Cp -0.45) |
-| ss_cold, 30 uA, 1 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.62e+06 Hz (M8.gm +0.92, Rz -0.66); 1.14e+06 Hz (Rz +1.08, M6.gm +0.95); 3.38e+05 Hz (Cc -0.85, Rz -0.59); 1.39e+05 Hz, ζ 0.83 (Rc -0.42, Cext -0.34); 9.52e+03 Hz (Cint -0.62, Cp -0.42) |
-| ss_cold, 50 uA, 1 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.94e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.65e+06 Hz (M8.gm +0.91, Rz -0.65); 1.12e+06 Hz (Rz +1.10, M6.gm +0.96); 4.01e+05 Hz (Cc -0.55, Cext -0.52); 1.58e+05 Hz, ζ 0.91 (Rc -0.45, Cc -0.42); 9.44e+03 Hz (Cint -0.61, Cp -0.41) |
-| ss_cold, 100 uA, 1 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.98e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.7e+06 Hz (M8.gm +0.89, Rz -0.65); 1.03e+06 Hz (Rz +1.41, M6.gm +1.18); 6.67e+05 Hz (Cext -1.09, Mpass.gm +1.02); 1.69e+05 Hz, ζ 0.98 (Cc -0.60, Rc -0.49); 9.37e+03 Hz (Cint -0.61, Cp -0.41) |
-| ss_cold, 300 uA, 1 nF | 9.61e+07 Hz (Rs -1.00, Mpass.cgs -0.56); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.53, M2.gm +0.42); 4.85e+06 Hz (M8.gm +0.85, Rz -0.65); 1.32e+06 Hz, ζ 0.93 (Rz +0.47, M6.gm +0.44); 2.1e+05 Hz (Cc -1.89, Cint +1.60); 1.37e+05 Hz (Rc -1.52, Cint -1.39); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 1000 uA, 1 nF | 8.22e+07 Hz (Rs -1.01, Mpass.cgs -0.59); 3.94e+07 Hz (Rz -0.59, M2.cdb -0.32); 2.37e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.6e+06 Hz (M1.gm +0.53, M2.gm +0.39); 5.29e+06 Hz (M8.gm +0.68, Rz -0.61); 2.35e+06 Hz, ζ 0.89 (Rz +0.41, M6.gm +0.39); 2.17e+05 Hz (Cc -1.57, Cint +1.13); 1.29e+05 Hz (Rc -1.29, Cint -1.01); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 5000 uA, 1 nF | 6.91e+07 Hz (Rs -1.06, Mpass.cgs -0.61); 5.24e+07 Hz (Rz -0.39, M9.gm +0.36); 3e+07 Hz (M3.gm +1.02, M1.cdb -0.27); 9.44e+06 Hz (Cext -0.45, Mpass.gm +0.42); 8.39e+06 Hz (M2.gm +0.43, M1.gm +0.26); 5.44e+06 Hz, ζ 0.62 (M7.gm +0.29, C2 -0.29); 2.47e+05 Hz (Cc -1.23, Cint +0.64); 1.21e+05 Hz (Rc -1.10, Cint -0.67); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
-| ff_hot, 0 uA, 0 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.9e+05 Hz (Cout -1.36, Mpass.gm +1.03); 4.71e+05 Hz (Cint -1.37, Cout +0.93); 2.57e+05 Hz, ζ 0.61 (Cc -0.48, C2 -0.35); 2.81e+04 Hz (Cint -0.65, Cp -0.43) |
-| ff_hot, 10 uA, 0 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 1.03e+06 Hz (Cout -0.82, Mpass.gm +0.67); 3.94e+05 Hz (Cint -0.93, M7.gm +0.39); 3.02e+05 Hz, ζ 0.62 (Cc -0.50, C2 -0.44); 2.76e+04 Hz (Cint -0.64, Cp -0.42) |
-| ff_hot, 30 uA, 0 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.56e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 1.81e+06 Hz (Cout -0.88, Mpass.gm +0.74); 3.75e+05 Hz (Cint -0.89, Rc -0.44); 3.28e+05 Hz, ζ 0.64 (Cc -0.51, C2 -0.49); 2.75e+04 Hz (Cint -0.63, Cp -0.41) |
-| ff_hot, 50 uA, 0 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.6e+06 Hz (M8.gm +0.79, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 2.56e+06 Hz (Cout -0.90, Mpass.gm +0.76); 3.7e+05 Hz (Cint -0.89, Rc -0.47); 3.37e+05 Hz, ζ 0.66 (Cc -0.52, C2 -0.51); 2.74e+04 Hz (Cint -0.63, Cp -0.41) |
-| ff_hot, 100 uA, 0 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.81e+06 Hz (M8.gm +0.56, M6.cgb -0.43); 4.15e+06 Hz (Cout -0.70, Mpass.gm +0.59); 3.21e+06 Hz (M2.gm +0.51, M1.gm +0.51); 3.69e+05 Hz (Cint -0.91, Rc -0.49); 3.46e+05 Hz, ζ 0.68 (Cc -0.54, C2 -0.53); 2.73e+04 Hz (Cint -0.63, Cp -0.41) |
-| ff_hot, 300 uA, 0 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 1.02e+07 Hz (Cout -0.94, Mpass.gm +0.80); 4.84e+06 Hz (M8.gm +0.81, M6.cgb -0.58); 3.27e+06 Hz (M2.gm +0.51, M1.gm +0.51); 3.84e+05 Hz (Cint -1.07, Rc -0.47); 3.6e+05 Hz, ζ 0.72 (Cc -0.60, C2 -0.56); 2.73e+04 Hz (Cint -0.63, Cp -0.40) |
-| ff_hot, 1000 uA, 0 nF | 7.1e+07 Hz (Rz -0.88, M2.cgd -0.34); 2.46e+07 Hz (Cout -0.99, Mpass.gm +0.85); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.61e+06 Hz (M8.gm +0.83, M6.cgb -0.57); 3.49e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.91e+05 Hz (Cint -1.87, M7.gm +1.00); 3.71e+05 Hz, ζ 0.83 (Cc -0.95, Cint +0.76); 2.73e+04 Hz (Cint -0.63, Cp -0.40) |
-| ff_hot, 5000 uA, 0 nF | 8.91e+07 Hz (Cout -1.97, Mpass.gm +1.89); 7.58e+07 Hz (Rz -0.73, M2.cgd -0.30); 2.12e+07 Hz (M3.gm +0.99, M1.cgd -0.26); 8.08e+06 Hz (M8.gm +0.94, M6.cgb -0.54); 4.68e+06 Hz (M2.gm +0.52, M1.gm +0.51); 1.75e+06 Hz (M6.gm +0.86, Cint -0.86); 3.46e+05 Hz, ζ 0.91 (Cc -0.65, Rc -0.49); 2.73e+04 Hz (Cint -0.62, Cp -0.40) |
-| ff_hot, 0 uA, 0.9 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.33e+05 Hz, ζ 0.89 (C2 -0.40, M6.gm +0.34); 1.32e+05 Hz (Cp -1.67, Rc -1.04); 4.45e+04 Hz, ζ 0.72 (Mpass.gm +0.72, Cext -0.65) |
-| ff_hot, 10 uA, 0.9 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.39e+05 Hz, ζ 0.90 (C2 -0.37, Cint -0.35); 1.16e+05 Hz, ζ 0.76 (Cext -0.68, Mpass.gm +0.63); 3.77e+04 Hz (Cp -0.94, Cint -0.74) |
-| ff_hot, 30 uA, 0.9 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.55e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.54e+05 Hz, ζ 0.91 (Cint -0.39, M7.gm +0.33); 1.74e+05 Hz, ζ 0.63 (Cext -0.45, Mpass.gm +0.42); 3.09e+04 Hz (Cint -0.67, Cp -0.54) |
+| ss_cold, 50 uA, 0.9 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.94e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.65e+06 Hz (M8.gm +0.91, Rz -0.65); 1.11e+06 Hz (Rz +1.11, M6.gm +0.96); 4.23e+05 Hz (Cext -0.58, Mpass.gm +0.55); 1.61e+05 Hz, ζ 0.92 (Cc -0.46, Rc -0.45); 9.43e+03 Hz (Cint -0.61, Cp -0.41) |
+| ss_cold, 100 uA, 0.9 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.98e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.7e+06 Hz (M8.gm +0.89, Rz -0.65); 9.92e+05 Hz (Rz +1.78, M6.gm +1.45); 7.53e+05 Hz (Cext -1.39, Mpass.gm +1.33); 1.7e+05 Hz, ζ 0.99 (Cc -0.61, Rc -0.49); 9.37e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 300 uA, 0.9 nF | 9.61e+07 Hz (Rs -1.01, Mpass.cgs -0.56); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.53, M2.gm +0.42); 4.86e+06 Hz (M8.gm +0.84, Rz -0.65); 1.38e+06 Hz, ζ 0.93 (Rz +0.47, M6.gm +0.44); 2.12e+05 Hz (Cc -1.84, Cint +1.53); 1.36e+05 Hz (Rc -1.47, Cint -1.32); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 1000 uA, 0.9 nF | 8.21e+07 Hz (Rs -1.02, Mpass.cgs -0.59); 3.94e+07 Hz (Rz -0.59, M2.cdb -0.32); 2.37e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.6e+06 Hz (M1.gm +0.53, M2.gm +0.38); 5.36e+06 Hz (M8.gm +0.62, Rz -0.56); 2.44e+06 Hz, ζ 0.89 (Rz +0.39, M7.gm +0.38); 2.17e+05 Hz (Cc -1.56, Cint +1.11); 1.29e+05 Hz (Rc -1.28, Cint -1.00); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 5000 uA, 0.9 nF | 6.87e+07 Hz (Rs -1.08, Mpass.cgs -0.62); 5.24e+07 Hz (Rz -0.39, M9.gm +0.36); 3e+07 Hz (M3.gm +1.02, M1.cdb -0.27); 9.96e+06 Hz (Cext -0.60, Mpass.gm +0.57); 8.54e+06 Hz (M2.gm +0.51, M1.gm +0.39); 5.51e+06 Hz, ζ 0.62 (M7.gm +0.29, C2 -0.29); 2.47e+05 Hz (Cc -1.23, Cint +0.63); 1.21e+05 Hz (Rc -1.10, Cint -0.67); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 0 uA, 1 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.18e+06 Hz (Rz +1.07, M6.gm +0.95); 2.89e+05 Hz (Cc -1.19, Rz -0.70); 6.13e+04 Hz, ζ 0.77 (Cext -0.53, Mpass.gm +0.51); 1.09e+04 Hz (Cint -0.65, Cp -0.58) |
+| ss_cold, 10 uA, 1 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.59e+06 Hz (M8.gm +0.94, Rz -0.66); 1.16e+06 Hz (Rz +1.07, M6.gm +0.95); 3.01e+05 Hz (Cc -1.10, Rz -0.68); 9.92e+04 Hz, ζ 0.74 (Cext -0.44, Mpass.gm +0.44); 9.82e+03 Hz (Cint -0.62, Cp -0.45) |
+| ss_cold, 30 uA, 1 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.62e+06 Hz (M8.gm +0.92, Rz -0.66); 1.14e+06 Hz (Rz +1.08, M6.gm +0.95); 3.37e+05 Hz (Cc -0.85, Rz -0.59); 1.39e+05 Hz, ζ 0.83 (Rc -0.42, Cext -0.34); 9.52e+03 Hz (Cint -0.62, Cp -0.42) |
+| ss_cold, 50 uA, 1 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.94e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.65e+06 Hz (M8.gm +0.91, Rz -0.65); 1.12e+06 Hz (Rz +1.10, M6.gm +0.96); 4e+05 Hz (Cc -0.56, Cext -0.51); 1.58e+05 Hz, ζ 0.91 (Rc -0.45, Cc -0.42); 9.44e+03 Hz (Cint -0.61, Cp -0.41) |
+| ss_cold, 100 uA, 1 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.98e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.7e+06 Hz (M8.gm +0.89, Rz -0.65); 1.03e+06 Hz (Rz +1.40, M6.gm +1.17); 6.64e+05 Hz (Cext -1.08, Mpass.gm +1.01); 1.69e+05 Hz, ζ 0.98 (Cc -0.60, Rc -0.49); 9.37e+03 Hz (Cint -0.61, Cp -0.41) |
+| ss_cold, 300 uA, 1 nF | 9.61e+07 Hz (Rs -1.00, Mpass.cgs -0.56); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.53, M2.gm +0.42); 4.85e+06 Hz (M8.gm +0.85, Rz -0.65); 1.31e+06 Hz, ζ 0.93 (Rz +0.47, M6.gm +0.44); 2.1e+05 Hz (Cc -1.89, Cint +1.60); 1.38e+05 Hz (Rc -1.52, Cint -1.39); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 1000 uA, 1 nF | 8.22e+07 Hz (Rs -1.01, Mpass.cgs -0.59); 3.94e+07 Hz (Rz -0.59, M2.cdb -0.32); 2.37e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.6e+06 Hz (M1.gm +0.53, M2.gm +0.39); 5.29e+06 Hz (M8.gm +0.68, Rz -0.62); 2.34e+06 Hz, ζ 0.89 (Rz +0.41, M6.gm +0.39); 2.17e+05 Hz (Cc -1.57, Cint +1.13); 1.29e+05 Hz (Rc -1.29, Cint -1.01); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 5000 uA, 1 nF | 6.92e+07 Hz (Rs -1.06, Mpass.cgs -0.61); 5.24e+07 Hz (Rz -0.39, M9.gm +0.36); 3e+07 Hz (M3.gm +1.02, M1.cdb -0.27); 9.42e+06 Hz (Cext -0.44, Mpass.gm +0.41); 8.38e+06 Hz (M2.gm +0.43, Cext -0.26); 5.44e+06 Hz, ζ 0.62 (M7.gm +0.29, C2 -0.29); 2.47e+05 Hz (Cc -1.23, Cint +0.64); 1.21e+05 Hz (Rc -1.10, Cint -0.67); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
+| ff_hot, 0 uA, 0 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.51e+05 Hz (Cout -2.47, Mpass.gm +1.89); 4.96e+05 Hz (Cint -2.21, Cout +2.07); 2.54e+05 Hz, ζ 0.61 (Cc -0.48, C2 -0.34); 2.81e+04 Hz (Cint -0.65, Cp -0.43) |
+| ff_hot, 10 uA, 0 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 1e+06 Hz (Cout -0.78, Mpass.gm +0.67); 3.96e+05 Hz (Cint -0.93, M7.gm +0.39); 3e+05 Hz, ζ 0.62 (Cc -0.49, C2 -0.43); 2.77e+04 Hz (Cint -0.64, Cp -0.42) |
+| ff_hot, 30 uA, 0 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.56e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 1.75e+06 Hz (Cout -0.85, Mpass.gm +0.74); 3.76e+05 Hz (Cint -0.89, Rc -0.43); 3.27e+05 Hz, ζ 0.64 (Cc -0.51, C2 -0.49); 2.75e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 50 uA, 0 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.6e+06 Hz (M8.gm +0.79, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 2.47e+06 Hz (Cout -0.87, Mpass.gm +0.76); 3.71e+05 Hz (Cint -0.89, Rc -0.46); 3.36e+05 Hz, ζ 0.66 (Cc -0.52, C2 -0.51); 2.74e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 100 uA, 0 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.78e+06 Hz (M8.gm +0.63, M6.cgb -0.47); 4.04e+06 Hz (Cout -0.74, Mpass.gm +0.65); 3.21e+06 Hz (M2.gm +0.51, M1.gm +0.51); 3.7e+05 Hz (Cint -0.91, Rc -0.48); 3.46e+05 Hz, ζ 0.68 (Cc -0.54, C2 -0.53); 2.73e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 300 uA, 0 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 9.83e+06 Hz (Cout -0.90, Mpass.gm +0.80); 4.84e+06 Hz (M8.gm +0.81, M6.cgb -0.58); 3.27e+06 Hz (M2.gm +0.51, M1.gm +0.51); 3.84e+05 Hz (Cint -1.07, Rc -0.47); 3.6e+05 Hz, ζ 0.72 (Cc -0.60, C2 -0.56); 2.73e+04 Hz (Cint -0.63, Cp -0.40) |
+| ff_hot, 1000 uA, 0 nF | 7.1e+07 Hz (Rz -0.88, M2.cgd -0.34); 2.37e+07 Hz (Cout -0.95, Mpass.gm +0.85); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.6e+06 Hz (M8.gm +0.83, M6.cgb -0.57); 3.49e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.92e+05 Hz (Cint -1.87, M7.gm +1.00); 3.71e+05 Hz, ζ 0.83 (Cc -0.95, Cint +0.76); 2.73e+04 Hz (Cint -0.63, Cp -0.40) |
+| ff_hot, 5000 uA, 0 nF | 8.33e+07 Hz (Cout -1.43, Mpass.gm +1.41); 7.52e+07 Hz (Rz -0.65, Cout -0.28); 2.12e+07 Hz (M3.gm +0.99, M1.cgd -0.26); 8.07e+06 Hz (M8.gm +0.94, M6.cgb -0.54); 4.68e+06 Hz (M2.gm +0.52, M1.gm +0.51); 1.75e+06 Hz (M6.gm +0.86, Cint -0.86); 3.46e+05 Hz, ζ 0.91 (Cc -0.65, Rc -0.49); 2.73e+04 Hz (Cint -0.62, Cp -0.40) |
+| ff_hot, 0 uA, 0.9 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.33e+05 Hz, ζ 0.89 (C2 -0.40, M6.gm +0.34); 1.32e+05 Hz (Cp -1.66, Rc -1.04); 4.44e+04 Hz, ζ 0.72 (Mpass.gm +0.72, Cext -0.65) |
+| ff_hot, 10 uA, 0.9 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.39e+05 Hz, ζ 0.90 (C2 -0.37, Cint -0.35); 1.16e+05 Hz, ζ 0.77 (Cext -0.68, Mpass.gm +0.63); 3.78e+04 Hz (Cp -0.95, Cint -0.74) |
+| ff_hot, 30 uA, 0.9 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.55e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.54e+05 Hz, ζ 0.91 (Cint -0.39, M7.gm +0.33); 1.73e+05 Hz, ζ 0.63 (Cext -0.45, Mpass.gm +0.42); 3.09e+04 Hz (Cint -0.67, Cp -0.54) |
 | ff_hot, 50 uA, 0.9 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.58e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.7e+05 Hz, ζ 0.93 (Cint -0.42, M7.gm +0.31); 2.08e+05 Hz, ζ 0.59 (Cc -0.40, Cext -0.39); 2.95e+04 Hz (Cint -0.65, Cp -0.49) |
-| ff_hot, 100 uA, 0.9 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.65e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.21e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.13e+05 Hz, ζ 0.96 (Cint -0.43, M7.gm +0.27); 2.58e+05 Hz, ζ 0.59 (Cc -0.44, C2 -0.32); 2.85e+04 Hz (Cint -0.64, Cp -0.45) |
-| ff_hot, 300 uA, 0.9 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.92e+06 Hz (M8.gm +0.79, M6.cgb -0.57); 3.27e+06 Hz (M1.gm +0.51, M2.gm +0.51); 9.92e+05 Hz (Cext -0.87, Mpass.gm +0.77); 4.49e+05 Hz (Cint -1.21, M7.gm +0.55); 3.24e+05 Hz, ζ 0.66 (Cc -0.53, C2 -0.47); 2.77e+04 Hz (Cint -0.63, Cp -0.42) |
-| ff_hot, 1000 uA, 0.9 nF | 7.1e+07 Hz (Rz -0.88, M2.cgd -0.34); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.75e+06 Hz (M8.gm +0.78, M6.cgb -0.55); 3.49e+06 Hz (M1.gm +0.52, M2.gm +0.51); 2.17e+06 Hz (Cext -0.92, Mpass.gm +0.79); 5.35e+05 Hz (Cint -1.76, M7.gm +0.98); 3.59e+05 Hz, ζ 0.80 (Cc -0.83, Cint +0.65); 2.75e+04 Hz (Cint -0.63, Cp -0.41) |
-| ff_hot, 5000 uA, 0.9 nF | 7.66e+07 Hz (Rz -0.77, M2.cgd -0.32); 2.11e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 9.08e+06 Hz (M8.gm +0.63, M6.cgb -0.41); 4.83e+06 Hz (Cext -0.89, Mpass.gm +0.69); 4.67e+06 Hz (M2.gm +0.49, M1.gm +0.43); 1.95e+06 Hz (Cint -1.10, M6.gm +1.05); 3.46e+05 Hz, ζ 0.90 (Cc -0.64, Rc -0.49); 2.74e+04 Hz (Cint -0.62, Cp -0.40) |
-| ff_hot, 0 uA, 1 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.32e+05 Hz, ζ 0.89 (C2 -0.40, M6.gm +0.34); 1.37e+05 Hz (Cp -1.53, Rc -0.99); 4.17e+04 Hz, ζ 0.68 (Mpass.gm +0.67, Cext -0.61) |
-| ff_hot, 10 uA, 1 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.38e+05 Hz, ζ 0.89 (C2 -0.37, Cint -0.34); 1.08e+05 Hz, ζ 0.80 (Cext -0.79, Mpass.gm +0.72); 4.02e+04 Hz (Cp -1.16, Cint -0.76) |
-| ff_hot, 30 uA, 1 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.55e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.51e+05 Hz, ζ 0.91 (Cint -0.39, M7.gm +0.33); 1.65e+05 Hz, ζ 0.64 (Cext -0.48, Mpass.gm +0.44); 3.14e+04 Hz (Cint -0.67, Cp -0.57) |
+| ff_hot, 100 uA, 0.9 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.65e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.21e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.12e+05 Hz, ζ 0.96 (Cint -0.43, M7.gm +0.27); 2.58e+05 Hz, ζ 0.59 (Cc -0.44, C2 -0.32); 2.85e+04 Hz (Cint -0.64, Cp -0.45) |
+| ff_hot, 300 uA, 0.9 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.92e+06 Hz (M8.gm +0.79, M6.cgb -0.57); 3.27e+06 Hz (M1.gm +0.51, M2.gm +0.51); 9.88e+05 Hz (Cext -0.87, Mpass.gm +0.77); 4.49e+05 Hz (Cint -1.21, M7.gm +0.55); 3.24e+05 Hz, ζ 0.66 (Cc -0.53, C2 -0.46); 2.77e+04 Hz (Cint -0.63, Cp -0.42) |
+| ff_hot, 1000 uA, 0.9 nF | 7.1e+07 Hz (Rz -0.88, M2.cgd -0.34); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.75e+06 Hz (M8.gm +0.78, M6.cgb -0.55); 3.49e+06 Hz (M1.gm +0.52, M2.gm +0.51); 2.16e+06 Hz (Cext -0.92, Mpass.gm +0.79); 5.35e+05 Hz (Cint -1.76, M7.gm +0.98); 3.59e+05 Hz, ζ 0.80 (Cc -0.83, Cint +0.65); 2.75e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 5000 uA, 0.9 nF | 7.66e+07 Hz (Rz -0.77, M2.cgd -0.32); 2.11e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 9.08e+06 Hz (M8.gm +0.63, M6.cgb -0.41); 4.82e+06 Hz (Cext -0.87, Mpass.gm +0.68); 4.67e+06 Hz (M2.gm +0.48, M1.gm +0.41); 1.95e+06 Hz (Cint -1.11, M6.gm +1.06); 3.46e+05 Hz, ζ 0.90 (Cc -0.64, Rc -0.49); 2.74e+04 Hz (Cint -0.62, Cp -0.40) |
+| ff_hot, 0 uA, 1 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.32e+05 Hz, ζ 0.89 (C2 -0.40, M6.gm +0.34); 1.38e+05 Hz (Cp -1.52, Rc -0.99); 4.16e+04 Hz, ζ 0.68 (Mpass.gm +0.67, Cext -0.61) |
+| ff_hot, 10 uA, 1 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.38e+05 Hz, ζ 0.89 (C2 -0.37, Cint -0.34); 1.07e+05 Hz, ζ 0.80 (Cext -0.79, Mpass.gm +0.72); 4.03e+04 Hz (Cp -1.17, Cint -0.76) |
+| ff_hot, 30 uA, 1 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.55e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.51e+05 Hz, ζ 0.91 (Cint -0.39, M7.gm +0.33); 1.65e+05 Hz, ζ 0.64 (Cext -0.47, Mpass.gm +0.44); 3.14e+04 Hz (Cint -0.67, Cp -0.57) |
 | ff_hot, 50 uA, 1 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.58e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.65e+05 Hz, ζ 0.92 (Cint -0.41, M7.gm +0.31); 1.99e+05 Hz, ζ 0.60 (Cext -0.41, Cc -0.39); 2.98e+04 Hz (Cint -0.66, Cp -0.50) |
 | ff_hot, 100 uA, 1 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.65e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.21e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.03e+05 Hz, ζ 0.96 (Cint -0.43, M7.gm +0.28); 2.5e+05 Hz, ζ 0.59 (Cc -0.43, Cext -0.31); 2.86e+04 Hz (Cint -0.64, Cp -0.45) |
-| ff_hot, 300 uA, 1 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.91e+06 Hz (M8.gm +0.79, M6.cgb -0.57); 3.27e+06 Hz (M1.gm +0.51, M2.gm +0.51); 9.04e+05 Hz (Cext -0.90, Mpass.gm +0.78); 4.6e+05 Hz (Cint -1.25, M7.gm +0.57); 3.2e+05 Hz, ζ 0.65 (Cc -0.53, C2 -0.45); 2.78e+04 Hz (Cint -0.63, Cp -0.42) |
+| ff_hot, 300 uA, 1 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.91e+06 Hz (M8.gm +0.79, M6.cgb -0.57); 3.27e+06 Hz (M1.gm +0.51, M2.gm +0.51); 9.01e+05 Hz (Cext -0.90, Mpass.gm +0.78); 4.6e+05 Hz (Cint -1.25, M7.gm +0.57); 3.19e+05 Hz, ζ 0.65 (Cc -0.52, C2 -0.45); 2.78e+04 Hz (Cint -0.63, Cp -0.42) |
 | ff_hot, 1000 uA, 1 nF | 7.1e+07 Hz (Rz -0.88, M2.cgd -0.34); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.74e+06 Hz (M8.gm +0.78, M6.cgb -0.55); 3.49e+06 Hz (M1.gm +0.51, M2.gm +0.51); 1.96e+06 Hz (Cext -0.94, Mpass.gm +0.79); 5.41e+05 Hz (Cint -1.76, M7.gm +0.98); 3.57e+05 Hz, ζ 0.79 (Cc -0.82, Cint +0.64); 2.75e+04 Hz (Cint -0.63, Cp -0.41) |
-| ff_hot, 5000 uA, 1 nF | 7.66e+07 Hz (Rz -0.77, M2.cgd -0.32); 2.11e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 8.96e+06 Hz (M8.gm +0.68, M6.cgb -0.43); 4.68e+06 Hz (M1.gm +0.52, M2.gm +0.50); 4.33e+06 Hz (Cext -1.05, Mpass.gm +0.80); 1.99e+06 Hz (Cint -1.19, M6.gm +1.12); 3.46e+05 Hz, ζ 0.90 (Cc -0.64, Rc -0.49); 2.74e+04 Hz (Cint -0.62, Cp -0.40) |
+| ff_hot, 5000 uA, 1 nF | 7.66e+07 Hz (Rz -0.77, M2.cgd -0.32); 2.11e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 8.96e+06 Hz (M8.gm +0.68, M6.cgb -0.43); 4.68e+06 Hz (M1.gm +0.52, M2.gm +0.50); 4.31e+06 Hz (Cext -1.05, Mpass.gm +0.80); 1.99e+06 Hz (Cint -1.19, M6.gm +1.12); 3.46e+05 Hz, ζ 0.90 (Cc -0.64, Rc -0.49); 2.74e+04 Hz (Cint -0.62, Cp -0.40) |
 
 ![poles over load at tt](ldo_design/locus_load_tt.png)
 ![poles over load at ss_cold](ldo_design/locus_load_ss_cold.png)
@@ -418,50 +435,71 @@ VDD to VOUT at 1 mA of load, from the same small-signal circuit. The targets are
 
 | corner | VDD | external C | 10 kHz | 16 MHz |
 |---|---|---|---|---|
-| tt | 3 V | 0 nF | 57.4 dB | 32.3 dB |
+| tt | 3 V | 0 nF | 57.4 dB | 32.4 dB |
 | tt | 3 V | 1 nF | 57.4 dB | 47.6 dB |
 | tt | 3.6 V | 0 nF | 57.9 dB | 32.9 dB |
 | tt | 3.6 V | 1 nF | 57.9 dB | 48.1 dB |
-| ss_cold | 3 V | 0 nF | 54.9 dB | 32.1 dB |
+| ss_cold | 3 V | 0 nF | 54.9 dB | 32.2 dB |
 | ss_cold | 3 V | 1 nF | 54.9 dB | 46.6 dB |
-| ss_cold | 3.6 V | 0 nF | 54.9 dB | 32.5 dB |
+| ss_cold | 3.6 V | 0 nF | 54.9 dB | 32.6 dB |
 | ss_cold | 3.6 V | 1 nF | 54.9 dB | 47.1 dB |
-| ff_hot | 3 V | 0 nF | 59.8 dB | 32.5 dB |
+| ff_hot | 3 V | 0 nF | 59.8 dB | 32.6 dB |
 | ff_hot | 3 V | 1 nF | 59.7 dB | 49.0 dB |
-| ff_hot | 3.6 V | 0 nF | 60.8 dB | 33.1 dB |
+| ff_hot | 3.6 V | 0 nF | 60.8 dB | 33.2 dB |
 | ff_hot | 3.6 V | 1 nF | 60.8 dB | 49.6 dB |
 
 ## Start-up
 
-The estimate adds the supply ramp, the slew of the pass gate at the pull-up's greatest current and of the output at the current limit, and the settling into 1 % of the final value. The start-up aid presets the integrator and hands over within 0.3 % of the final value. The settling is the sum of the follower's approach with its gate held (the weak-inversion solution with time constant C/(gm + gmb)) and the closed-loop VREF-to-VOUT step response scaled to the hand-over error, and ends when that sum stays within 1 %.
+The aid holds the FB plates of Cint, Rc and C2 at VREF and puts Clead from SENSE on FB until A has left its low rail for the settling delay, or until the timeout; then the plates join FB and Clead goes to VREF. The estimate adds the supply ramp, the travel of X to its final value (the tail's Miller slew into Cc, or the capped pull-up into Cint and the gate, whichever is slower) or the output's charge at the current limit, and the settling into 1 % of the final value. The held loop starts from the error at which the pair leaves its slew, ID/gm of the tail over VREF, and settles as its step response to the reference; an overshoot decays no faster than the rest current discharges the output. At the join the hand-over error is the held loop's error then, 2.6 mV of amplifier offset at FB and UT ln(1 + I_aid/I_rest) for 0 uA of aid current let go on VOUT, and the normal loop settles it as a step of its reference.
 
-| corner | load | external C | ramp | slew | settling | total | time constant |
-|---|---|---|---|---|---|---|---|
-| tt | 0 A | 0 nF | 1.00 us | 0.027 us | 0.46 us | 1.49 us | 0.371 us |
-| tt | 0 A | 1 nF | 1.00 us | 0.102 us | 4.25 us | 5.35 us | 3.943 us |
-| tt | 5 mA | 0 nF | 1.00 us | 0.060 us | 0.01 us | 1.07 us | 0.002 us |
-| tt | 5 mA | 1 nF | 1.00 us | 0.169 us | 0.05 us | 1.22 us | 0.020 us |
-| ss_cold | 0 A | 0 nF | 1.00 us | 0.029 us | 0.37 us | 1.40 us | 0.363 us |
-| ss_cold | 0 A | 1 nF | 1.00 us | 0.104 us | 3.26 us | 4.36 us | 3.551 us |
-| ss_cold | 5 mA | 0 nF | 1.00 us | 0.062 us | 0.01 us | 1.07 us | 0.002 us |
-| ss_cold | 5 mA | 1 nF | 1.00 us | 0.171 us | 0.04 us | 1.21 us | 0.018 us |
-| ff_hot | 0 A | 0 nF | 1.00 us | 0.026 us | 0.53 us | 1.55 us | 0.350 us |
-| ff_hot | 0 A | 1 nF | 1.00 us | 0.101 us | 5.20 us | 6.30 us | 4.074 us |
-| ff_hot | 5 mA | 0 nF | 1.00 us | 0.057 us | 0.01 us | 1.06 us | 0.002 us |
-| ff_hot | 5 mA | 1 nF | 1.00 us | 0.166 us | 0.06 us | 1.22 us | 0.023 us |
+| corner | load | external C | travel of X | join | error at the join | overshoot | settling | total |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0 A | 0 nF | 5.26 us | 14.20 us | 0.44 % | 0.03 % | 1.58 us | 7.84 us |
+| tt | 0 A | 1 nF | 5.26 us | 14.20 us | 5.55 % | 6.78 % | 12.65 us | 18.91 us |
+| tt | 5 mA | 0 nF | 3.83 us | 14.20 us | 0.43 % | 0.00 % | 2.38 us | 7.21 us |
+| tt | 5 mA | 1 nF | 3.83 us | 14.20 us | 0.43 % | 0.00 % | 2.37 us | 7.20 us |
+| ss_cold | 0 A | 0 nF | 6.13 us | 14.19 us | 0.49 % | 0.00 % | 2.96 us | 10.08 us |
+| ss_cold | 0 A | 1 nF | 6.13 us | 14.19 us | 2.14 % | 3.11 % | 9.80 us | 16.93 us |
+| ss_cold | 5 mA | 0 nF | 4.21 us | 14.19 us | 0.45 % | 0.00 % | 2.90 us | 8.12 us |
+| ss_cold | 5 mA | 1 nF | 4.21 us | 14.19 us | 0.45 % | 0.00 % | 2.90 us | 8.11 us |
+| ff_hot | 0 A | 0 nF | 4.36 us | 13.97 us | 0.44 % | 3.03 % | 3.52 us | 8.88 us |
+| ff_hot | 0 A | 1 nF | 4.36 us | 13.97 us | 10.60 % | 12.13 % | 24.35 us | 29.71 us |
+| ff_hot | 5 mA | 0 nF | 3.40 us | 13.97 us | 0.43 % | 0.00 % | 1.98 us | 6.39 us |
+| ff_hot | 5 mA | 1 nF | 3.40 us | 13.97 us | 0.43 % | 0.00 % | 1.96 us | 6.36 us |
 
-The limit is 10 us.
+The start-up state's own loop, broken at FBA, at no load (design review R22):
+
+| corner | external C | margin | travel of X |
+|---|---|---|---|
+| tt | 1 nF | 23.0 deg | 5.26 us |
+| ss_cold | 1 nF | 31.9 deg | 6.13 us |
+| ff_hot | 1 nF | 15.4 deg | 4.36 us |
+
+The limit is 7.7 us.
 
 ## Targets
 
 | target | figure | limit | status |
 |---|---|---|---|
-| least predicted phase margin | 59.99 | at least 50 deg | met |
+| least predicted phase margin | 60 | at least 50 deg | met |
 | least damping ratio | 0.5835 | at least 0.45 | met |
 | least 10 kHz rejection | 54.87 | at least 40 dB | met |
-| least 16 MHz rejection | 32.09 | at least 20 dB | met |
-| greatest start-up estimate | 6.301 | at most 10 us | met |
+| least 16 MHz rejection | 32.17 | at least 20 dB | met |
+| greatest start-up estimate | 29.71 | at most 7.7 us | unmet, best 29.71 at ff_hot, 0 uA, 1 nF |
+| least margin of the start-up state at no load and 1.1 nF | 15.41 | at least 45 deg | unmet, best 15.41 at ff_hot, 0 uA, 1 nF |
 | quiescent current | 18.29 uA | at most 20 uA | met |
+
+greatest start-up estimate is listed as out of reach in ip/ldo/design.toml, after these attempts:
+
+- hold of the FB plates at VREF with Clead 5 pF on FB and a settling capacitor of 1.4 pF (join near 9 us), Clead on VSS after the aid: tt 7.9 to 15.6 us, ss_cold 27.8 to 28.1 us, ff_hot 6.7 to 13.8 us; the join came before the held loop had settled, and Clead's plate falling to VSS kicked SENSE by about 15 mV
+- Clead on VREF after the aid, settling 2 pF and timeout 3 pF (join near 12 us), Clead 3 pF: 6.1 to 8.5 us except tt no load 1 nF 19.1 us and ff_hot no load 1 nF 24.6 us, where the held loop overshoots (1.208 and 1.227 V), winds X below its final value and leaves an undershoot
+- Clead 4 pF: 6.4 to 9.4 us except ff_hot no load 1 nF, 23.4 us with a peak of 1.223 V; Clead 6 and 8 pF took ss_cold to 22 to 25 us, because the lead's zero 1/(R1 Clead) becomes a slow closed-loop pole where rhigh is high, and ff_hot still took 7.1 to 20 us
+
+least margin of the start-up state at no load and 1.1 nF is listed as out of reach in ip/ldo/design.toml, after these attempts:
+
+- Clead 3, 4, 5, 6 and 8 pF as in [unmet.startup_max_us]: Clead is the only lead of the held loop and its zero follows rhigh, so ff_hot, with the lowest rhigh, has the least margin, and the larger values that help ff_hot put a slow pole at ss_cold (22 to 25 us with 6 and 8 pF)
+- Clead 4 pF: 23.0 deg at tt, 31.9 deg at ss_cold and 15.4 deg at ff_hot, no load, 1 nF, from the tool
+- a tail boost of 5 and 15 uA in the held state (ideal source, study run) raised the overshoot at no load and 1 nF to 1.22 to 1.36 V, since it raises the held loop's bandwidth with its slew
 
 ## Transistor schematic against the procedure
 
@@ -521,96 +559,96 @@ The procedure with all the changes above sets Rz to 27.2 kohm. The figures of ev
 
 Each row is one condition of the pm and pm_between rows, from signoff run signoff/ldo.toml of 2026-12-23. The probe figures come from the Tian bench on the transistor schematic, and the tool figures from `thumbrule predict` for the same corner, supply, load and external capacitance, as the bench's post script prints them.
 
-At the SENSE break the largest margin difference is 0.8 deg (ff_hot, 0 uA, 1 nF) and the ratio of unity-gain frequencies farthest from 1 is 0.970 (ff_hot, 5000 uA, 0 nF).
-At the FBA break the largest margin difference is 6.4 deg (ss_cold, 300 uA, 1 nF) and the ratio of unity-gain frequencies farthest from 1 is 0.816 (ss_cold, 5000 uA, 1 nF).
+At the SENSE break the largest margin difference is 0.8 deg (ff_hot, 0 uA, 1 nF) and the ratio of unity-gain frequencies farthest from 1 is 0.969 (ff_hot, 5000 uA, 0 nF).
+At the FBA break the largest margin difference is 6.3 deg (ss_cold, 300 uA, 1 nF) and the ratio of unity-gain frequencies farthest from 1 is 0.814 (ss_cold, 5000 uA, 1 nF).
 
 | corner | load | outside | SENSE probe | SENSE tool | FBA probe | FBA tool |
 |---|---|---|---|---|---|---|
-| tt | 0 uA | 0 nF | 104.8° at 26.2 kHz | 104.5° at 26 kHz | 74.3° at 243 kHz | 74.0° at 240 kHz |
-| tt | 0 uA | 0.9 nF | 81.1° at 22.6 kHz | 80.4° at 22.3 kHz | 88.2° at 222 kHz | 88.2° at 220 kHz |
-| tt | 0 uA | 1 nF | 79.1° at 22.1 kHz | 78.5° at 21.8 kHz | 88.5° at 223 kHz | 88.4° at 221 kHz |
-| tt | 10 uA | 0 nF | 107.0° at 26.7 kHz | 106.8° at 26.5 kHz | 74.1° at 260 kHz | 73.3° at 257 kHz |
-| tt | 10 uA | 0.9 nF | 94.5° at 25.6 kHz | 94.0° at 25.3 kHz | 84.1° at 217 kHz | 83.8° at 213 kHz |
-| tt | 10 uA | 1 nF | 93.3° at 25.4 kHz | 92.8° at 25.1 kHz | 84.8° at 217 kHz | 84.6° at 214 kHz |
-| tt | 30 uA | 0 nF | 107.9° at 26.9 kHz | 107.8° at 26.6 kHz | 75.0° at 269 kHz | 73.9° at 266 kHz |
-| tt | 30 uA | 0.33 nF | 105.6° at 26.9 kHz | 105.4° at 26.6 kHz | 74.7° at 248 kHz | 73.6° at 244 kHz |
-| tt | 30 uA | 0.9 nF | 101.6° at 26.6 kHz | 101.3° at 26.3 kHz | 78.2° at 227 kHz | 77.4° at 221 kHz |
-| tt | 30 uA | 1 nF | 101.0° at 26.6 kHz | 100.6° at 26.3 kHz | 79.0° at 225 kHz | 78.2° at 219 kHz |
-| tt | 50 uA | 0 nF | 108.2° at 27 kHz | 108.1° at 26.7 kHz | 75.6° at 272 kHz | 74.4° at 269 kHz |
-| tt | 50 uA | 0.33 nF | 106.7° at 27 kHz | 106.5° at 26.7 kHz | 74.8° at 258 kHz | 73.4° at 254 kHz |
-| tt | 50 uA | 0.9 nF | 104.0° at 26.9 kHz | 103.7° at 26.6 kHz | 76.3° at 238 kHz | 75.0° at 232 kHz |
+| tt | 0 uA | 0 nF | 104.8° at 26.2 kHz | 104.4° at 26 kHz | 74.4° at 242 kHz | 74.1° at 238 kHz |
+| tt | 0 uA | 0.9 nF | 81.0° at 22.6 kHz | 80.3° at 22.3 kHz | 88.2° at 222 kHz | 88.2° at 220 kHz |
+| tt | 0 uA | 1 nF | 79.1° at 22.1 kHz | 78.4° at 21.8 kHz | 88.4° at 223 kHz | 88.4° at 221 kHz |
+| tt | 10 uA | 0 nF | 107.0° at 26.7 kHz | 106.8° at 26.5 kHz | 74.0° at 259 kHz | 73.3° at 256 kHz |
+| tt | 10 uA | 0.9 nF | 94.5° at 25.6 kHz | 94.0° at 25.3 kHz | 84.0° at 217 kHz | 83.9° at 213 kHz |
+| tt | 10 uA | 1 nF | 93.3° at 25.4 kHz | 92.7° at 25.1 kHz | 84.8° at 217 kHz | 84.6° at 214 kHz |
+| tt | 30 uA | 0 nF | 108.0° at 26.9 kHz | 107.8° at 26.6 kHz | 74.9° at 269 kHz | 73.9° at 265 kHz |
+| tt | 30 uA | 0.33 nF | 105.6° at 26.9 kHz | 105.4° at 26.6 kHz | 74.6° at 248 kHz | 73.6° at 244 kHz |
+| tt | 30 uA | 0.9 nF | 101.7° at 26.6 kHz | 101.3° at 26.3 kHz | 78.2° at 227 kHz | 77.4° at 221 kHz |
+| tt | 30 uA | 1 nF | 101.0° at 26.6 kHz | 100.6° at 26.3 kHz | 78.9° at 225 kHz | 78.2° at 219 kHz |
+| tt | 50 uA | 0 nF | 108.3° at 27 kHz | 108.1° at 26.7 kHz | 75.5° at 272 kHz | 74.3° at 269 kHz |
+| tt | 50 uA | 0.33 nF | 106.7° at 27 kHz | 106.5° at 26.7 kHz | 74.8° at 258 kHz | 73.4° at 253 kHz |
+| tt | 50 uA | 0.9 nF | 104.0° at 26.9 kHz | 103.7° at 26.6 kHz | 76.2° at 238 kHz | 75.0° at 232 kHz |
 | tt | 50 uA | 1 nF | 103.5° at 26.8 kHz | 103.2° at 26.5 kHz | 76.7° at 236 kHz | 75.5° at 230 kHz |
-| tt | 100 uA | 0 nF | 108.5° at 27.1 kHz | 108.4° at 26.8 kHz | 76.6° at 277 kHz | 75.1° at 273 kHz |
-| tt | 100 uA | 0.33 nF | 107.6° at 27.1 kHz | 107.5° at 26.8 kHz | 75.9° at 269 kHz | 74.2° at 264 kHz |
+| tt | 100 uA | 0 nF | 108.6° at 27.1 kHz | 108.4° at 26.8 kHz | 76.6° at 276 kHz | 75.1° at 273 kHz |
+| tt | 100 uA | 0.33 nF | 107.7° at 27.1 kHz | 107.5° at 26.8 kHz | 75.8° at 269 kHz | 74.1° at 264 kHz |
 | tt | 100 uA | 0.9 nF | 106.1° at 27 kHz | 105.9° at 26.7 kHz | 75.8° at 256 kHz | 73.9° at 250 kHz |
-| tt | 100 uA | 1 nF | 105.8° at 27 kHz | 105.6° at 26.7 kHz | 76.0° at 254 kHz | 74.0° at 247 kHz |
-| tt | 300 uA | 0 nF | 108.9° at 27.2 kHz | 108.8° at 26.8 kHz | 79.2° at 287 kHz | 77.2° at 282 kHz |
-| tt | 300 uA | 0.33 nF | 108.6° at 27.2 kHz | 108.4° at 26.8 kHz | 78.9° at 284 kHz | 76.7° at 279 kHz |
+| tt | 100 uA | 1 nF | 105.8° at 27 kHz | 105.6° at 26.7 kHz | 75.9° at 254 kHz | 74.0° at 247 kHz |
+| tt | 300 uA | 0 nF | 109.0° at 27.2 kHz | 108.8° at 26.8 kHz | 79.1° at 287 kHz | 77.2° at 282 kHz |
+| tt | 300 uA | 0.33 nF | 108.6° at 27.2 kHz | 108.4° at 26.8 kHz | 78.8° at 284 kHz | 76.7° at 279 kHz |
 | tt | 300 uA | 0.9 nF | 107.9° at 27.2 kHz | 107.8° at 26.8 kHz | 78.6° at 279 kHz | 76.0° at 272 kHz |
-| tt | 300 uA | 1 nF | 107.8° at 27.2 kHz | 107.6° at 26.8 kHz | 78.6° at 279 kHz | 75.9° at 271 kHz |
-| tt | 1000 uA | 0 nF | 109.6° at 27.4 kHz | 109.4° at 27 kHz | 84.9° at 315 kHz | 82.8° at 308 kHz |
-| tt | 1000 uA | 0.9 nF | 109.1° at 27.4 kHz | 109.0° at 27 kHz | 85.0° at 313 kHz | 82.1° at 304 kHz |
-| tt | 1000 uA | 1 nF | 109.1° at 27.4 kHz | 108.9° at 27 kHz | 85.0° at 313 kHz | 82.0° at 304 kHz |
-| tt | 5000 uA | 0 nF | 111.7° at 28.4 kHz | 111.5° at 27.8 kHz | 100.8° at 472 kHz | 100.0° at 461 kHz |
-| tt | 5000 uA | 0.9 nF | 111.5° at 28.4 kHz | 111.3° at 27.8 kHz | 101.1° at 470 kHz | 99.7° at 458 kHz |
-| tt | 5000 uA | 1 nF | 111.5° at 28.4 kHz | 111.3° at 27.8 kHz | 101.1° at 470 kHz | 99.6° at 458 kHz |
-| ss_cold | 0 uA | 0 nF | 109.8° at 17.6 kHz | 109.5° at 17.3 kHz | 95.2° at 313 kHz | 91.2° at 301 kHz |
-| ss_cold | 0 uA | 0.9 nF | 93.4° at 16.3 kHz | 93.1° at 16.1 kHz | 101.8° at 314 kHz | 98.2° at 300 kHz |
-| ss_cold | 0 uA | 1 nF | 91.9° at 16.1 kHz | 91.5° at 15.9 kHz | 101.8° at 314 kHz | 98.3° at 301 kHz |
-| ss_cold | 10 uA | 0 nF | 111.4° at 17.8 kHz | 111.2° at 17.5 kHz | 94.9° at 332 kHz | 90.4° at 318 kHz |
-| ss_cold | 10 uA | 0.9 nF | 104.2° at 17.5 kHz | 103.8° at 17.3 kHz | 100.3° at 309 kHz | 96.4° at 293 kHz |
-| ss_cold | 10 uA | 1 nF | 103.4° at 17.5 kHz | 103.0° at 17.2 kHz | 100.6° at 309 kHz | 96.7° at 294 kHz |
+| tt | 300 uA | 1 nF | 107.8° at 27.2 kHz | 107.6° at 26.8 kHz | 78.5° at 278 kHz | 75.9° at 271 kHz |
+| tt | 1000 uA | 0 nF | 109.7° at 27.5 kHz | 109.4° at 27 kHz | 84.9° at 315 kHz | 82.8° at 308 kHz |
+| tt | 1000 uA | 0.9 nF | 109.2° at 27.5 kHz | 109.0° at 27 kHz | 84.9° at 313 kHz | 82.1° at 304 kHz |
+| tt | 1000 uA | 1 nF | 109.1° at 27.5 kHz | 108.9° at 27 kHz | 85.0° at 312 kHz | 82.0° at 304 kHz |
+| tt | 5000 uA | 0 nF | 111.8° at 28.4 kHz | 111.5° at 27.8 kHz | 100.8° at 472 kHz | 100.0° at 461 kHz |
+| tt | 5000 uA | 0.9 nF | 111.6° at 28.4 kHz | 111.3° at 27.8 kHz | 101.0° at 470 kHz | 99.7° at 458 kHz |
+| tt | 5000 uA | 1 nF | 111.6° at 28.4 kHz | 111.3° at 27.8 kHz | 101.0° at 470 kHz | 99.6° at 458 kHz |
+| ss_cold | 0 uA | 0 nF | 109.7° at 17.6 kHz | 109.5° at 17.3 kHz | 95.2° at 312 kHz | 91.3° at 300 kHz |
+| ss_cold | 0 uA | 0.9 nF | 93.4° at 16.3 kHz | 93.0° at 16.1 kHz | 101.7° at 313 kHz | 98.2° at 300 kHz |
+| ss_cold | 0 uA | 1 nF | 91.8° at 16.1 kHz | 91.5° at 15.9 kHz | 101.8° at 314 kHz | 98.3° at 301 kHz |
+| ss_cold | 10 uA | 0 nF | 111.4° at 17.8 kHz | 111.1° at 17.5 kHz | 94.8° at 331 kHz | 90.4° at 317 kHz |
+| ss_cold | 10 uA | 0.9 nF | 104.2° at 17.5 kHz | 103.8° at 17.3 kHz | 100.3° at 308 kHz | 96.4° at 293 kHz |
+| ss_cold | 10 uA | 1 nF | 103.4° at 17.5 kHz | 103.0° at 17.2 kHz | 100.5° at 309 kHz | 96.7° at 294 kHz |
 | ss_cold | 30 uA | 0 nF | 112.0° at 17.9 kHz | 111.8° at 17.6 kHz | 95.6° at 342 kHz | 90.8° at 327 kHz |
-| ss_cold | 30 uA | 0.33 nF | 110.7° at 17.9 kHz | 110.5° at 17.6 kHz | 95.7° at 324 kHz | 90.8° at 309 kHz |
-| ss_cold | 30 uA | 0.9 nF | 108.5° at 17.8 kHz | 108.2° at 17.6 kHz | 97.9° at 312 kHz | 93.2° at 294 kHz |
-| ss_cold | 30 uA | 1 nF | 108.1° at 17.8 kHz | 107.9° at 17.5 kHz | 98.3° at 311 kHz | 93.6° at 293 kHz |
-| ss_cold | 50 uA | 0 nF | 112.2° at 17.9 kHz | 112.0° at 17.6 kHz | 96.2° at 347 kHz | 91.2° at 331 kHz |
-| ss_cold | 50 uA | 0.33 nF | 111.3° at 17.9 kHz | 111.1° at 17.6 kHz | 95.9° at 334 kHz | 90.7° at 318 kHz |
-| ss_cold | 50 uA | 0.9 nF | 109.8° at 17.9 kHz | 109.6° at 17.6 kHz | 97.0° at 320 kHz | 91.8° at 302 kHz |
-| ss_cold | 50 uA | 1 nF | 109.6° at 17.9 kHz | 109.3° at 17.6 kHz | 97.3° at 319 kHz | 92.1° at 300 kHz |
-| ss_cold | 100 uA | 0 nF | 112.4° at 18 kHz | 112.2° at 17.6 kHz | 97.2° at 353 kHz | 92.0° at 336 kHz |
-| ss_cold | 100 uA | 0.33 nF | 111.9° at 18 kHz | 111.7° at 17.6 kHz | 96.9° at 346 kHz | 91.4° at 329 kHz |
+| ss_cold | 30 uA | 0.33 nF | 110.7° at 17.9 kHz | 110.5° at 17.6 kHz | 95.6° at 324 kHz | 90.8° at 308 kHz |
+| ss_cold | 30 uA | 0.9 nF | 108.5° at 17.8 kHz | 108.2° at 17.6 kHz | 97.8° at 311 kHz | 93.2° at 294 kHz |
+| ss_cold | 30 uA | 1 nF | 108.2° at 17.8 kHz | 107.8° at 17.5 kHz | 98.2° at 311 kHz | 93.6° at 293 kHz |
+| ss_cold | 50 uA | 0 nF | 112.2° at 17.9 kHz | 112.0° at 17.6 kHz | 96.1° at 346 kHz | 91.2° at 330 kHz |
+| ss_cold | 50 uA | 0.33 nF | 111.3° at 17.9 kHz | 111.1° at 17.6 kHz | 95.8° at 334 kHz | 90.7° at 317 kHz |
+| ss_cold | 50 uA | 0.9 nF | 109.9° at 17.9 kHz | 109.6° at 17.6 kHz | 97.0° at 320 kHz | 91.8° at 302 kHz |
+| ss_cold | 50 uA | 1 nF | 109.6° at 17.9 kHz | 109.3° at 17.6 kHz | 97.2° at 319 kHz | 92.1° at 300 kHz |
+| ss_cold | 100 uA | 0 nF | 112.4° at 18 kHz | 112.2° at 17.6 kHz | 97.1° at 353 kHz | 92.0° at 336 kHz |
+| ss_cold | 100 uA | 0.33 nF | 111.9° at 18 kHz | 111.7° at 17.6 kHz | 96.8° at 346 kHz | 91.4° at 328 kHz |
 | ss_cold | 100 uA | 0.9 nF | 111.0° at 18 kHz | 110.8° at 17.6 kHz | 97.1° at 336 kHz | 91.3° at 316 kHz |
-| ss_cold | 100 uA | 1 nF | 110.8° at 18 kHz | 110.7° at 17.6 kHz | 97.2° at 335 kHz | 91.4° at 314 kHz |
-| ss_cold | 300 uA | 0 nF | 112.6° at 18 kHz | 112.4° at 17.7 kHz | 99.9° at 370 kHz | 94.5° at 351 kHz |
-| ss_cold | 300 uA | 0.33 nF | 112.4° at 18 kHz | 112.2° at 17.7 kHz | 99.9° at 368 kHz | 94.1° at 348 kHz |
-| ss_cold | 300 uA | 0.9 nF | 112.0° at 18 kHz | 111.8° at 17.7 kHz | 100.0° at 365 kHz | 93.7° at 343 kHz |
+| ss_cold | 100 uA | 1 nF | 110.9° at 18 kHz | 110.6° at 17.6 kHz | 97.2° at 335 kHz | 91.4° at 314 kHz |
+| ss_cold | 300 uA | 0 nF | 112.6° at 18 kHz | 112.4° at 17.7 kHz | 99.8° at 370 kHz | 94.4° at 351 kHz |
+| ss_cold | 300 uA | 0.33 nF | 112.4° at 18 kHz | 112.2° at 17.7 kHz | 99.8° at 368 kHz | 94.1° at 348 kHz |
+| ss_cold | 300 uA | 0.9 nF | 112.0° at 18 kHz | 111.8° at 17.7 kHz | 99.9° at 365 kHz | 93.7° at 343 kHz |
 | ss_cold | 300 uA | 1 nF | 111.9° at 18 kHz | 111.7° at 17.7 kHz | 100.0° at 365 kHz | 93.6° at 342 kHz |
 | ss_cold | 1000 uA | 0 nF | 113.0° at 18.1 kHz | 112.8° at 17.7 kHz | 106.6° at 427 kHz | 101.5° at 403 kHz |
-| ss_cold | 1000 uA | 0.9 nF | 112.7° at 18.1 kHz | 112.5° at 17.7 kHz | 107.1° at 427 kHz | 101.1° at 399 kHz |
-| ss_cold | 1000 uA | 1 nF | 112.7° at 18.1 kHz | 112.5° at 17.7 kHz | 107.2° at 427 kHz | 101.1° at 399 kHz |
-| ss_cold | 5000 uA | 0 nF | 114.3° at 18.5 kHz | 114.0° at 18 kHz | 127.5° at 1.09 MHz | 126.0° at 966 kHz |
-| ss_cold | 5000 uA | 0.9 nF | 114.2° at 18.5 kHz | 113.9° at 18 kHz | 127.5° at 1.18 MHz | 125.8° at 971 kHz |
-| ss_cold | 5000 uA | 1 nF | 114.2° at 18.5 kHz | 113.8° at 18 kHz | 127.4° at 1.19 MHz | 125.8° at 971 kHz |
-| ff_hot | 0 uA | 0 nF | 94.8° at 41.7 kHz | 94.3° at 41 kHz | 56.8° at 205 kHz | 60.5° at 203 kHz |
-| ff_hot | 0 uA | 0.9 nF | 63.8° at 32.3 kHz | 63.0° at 31.6 kHz | 78.8° at 149 kHz | 82.5° at 149 kHz |
-| ff_hot | 0 uA | 1 nF | 61.8° at 31.4 kHz | 61.0° at 30.7 kHz | 79.7° at 150 kHz | 83.4° at 149 kHz |
-| ff_hot | 10 uA | 0 nF | 97.4° at 42.9 kHz | 97.2° at 42.1 kHz | 57.2° at 219 kHz | 60.7° at 218 kHz |
-| ff_hot | 10 uA | 0.9 nF | 76.9° at 38.4 kHz | 76.2° at 37.6 kHz | 69.2° at 155 kHz | 73.0° at 152 kHz |
-| ff_hot | 10 uA | 1 nF | 75.2° at 37.8 kHz | 74.5° at 37 kHz | 70.7° at 153 kHz | 74.5° at 151 kHz |
-| ff_hot | 30 uA | 0 nF | 98.8° at 43.4 kHz | 98.7° at 42.6 kHz | 58.4° at 227 kHz | 61.8° at 226 kHz |
-| ff_hot | 30 uA | 0.33 nF | 94.3° at 43.1 kHz | 94.0° at 42.3 kHz | 56.6° at 204 kHz | 60.0° at 201 kHz |
-| ff_hot | 30 uA | 0.9 nF | 87.0° at 41.9 kHz | 86.5° at 41 kHz | 60.6° at 176 kHz | 64.2° at 172 kHz |
-| ff_hot | 30 uA | 1 nF | 85.8° at 41.6 kHz | 85.2° at 40.7 kHz | 61.6° at 172 kHz | 65.2° at 168 kHz |
-| ff_hot | 50 uA | 0 nF | 99.3° at 43.6 kHz | 99.2° at 42.7 kHz | 59.2° at 230 kHz | 62.4° at 229 kHz |
-| ff_hot | 50 uA | 0.33 nF | 96.1° at 43.5 kHz | 96.0° at 42.6 kHz | 56.9° at 215 kHz | 60.0° at 212 kHz |
-| ff_hot | 50 uA | 0.9 nF | 90.9° at 42.8 kHz | 90.6° at 42 kHz | 58.2° at 190 kHz | 61.4° at 186 kHz |
-| ff_hot | 50 uA | 1 nF | 90.0° at 42.7 kHz | 89.7° at 41.8 kHz | 58.7° at 187 kHz | 61.9° at 182 kHz |
-| ff_hot | 100 uA | 0 nF | 99.8° at 43.8 kHz | 99.7° at 42.9 kHz | 60.3° at 234 kHz | 63.2° at 233 kHz |
-| ff_hot | 100 uA | 0.33 nF | 98.0° at 43.8 kHz | 97.9° at 42.9 kHz | 58.4° at 226 kHz | 61.2° at 223 kHz |
-| ff_hot | 100 uA | 0.9 nF | 95.0° at 43.6 kHz | 94.7° at 42.6 kHz | 57.4° at 211 kHz | 60.1° at 206 kHz |
-| ff_hot | 100 uA | 1 nF | 94.4° at 43.5 kHz | 94.2° at 42.6 kHz | 57.5° at 208 kHz | 60.2° at 203 kHz |
-| ff_hot | 300 uA | 0 nF | 100.5° at 44.2 kHz | 100.4° at 43.1 kHz | 62.3° at 242 kHz | 65.2° at 240 kHz |
-| ff_hot | 300 uA | 0.33 nF | 99.8° at 44.2 kHz | 99.7° at 43.1 kHz | 61.4° at 239 kHz | 64.1° at 236 kHz |
-| ff_hot | 300 uA | 0.9 nF | 98.5° at 44.1 kHz | 98.4° at 43.1 kHz | 60.1° at 234 kHz | 62.6° at 230 kHz |
-| ff_hot | 300 uA | 1 nF | 98.2° at 44.1 kHz | 98.1° at 43.1 kHz | 60.0° at 233 kHz | 62.4° at 228 kHz |
+| ss_cold | 1000 uA | 0.9 nF | 112.8° at 18.1 kHz | 112.5° at 17.7 kHz | 107.1° at 427 kHz | 101.1° at 399 kHz |
+| ss_cold | 1000 uA | 1 nF | 112.7° at 18.1 kHz | 112.5° at 17.7 kHz | 107.1° at 427 kHz | 101.1° at 399 kHz |
+| ss_cold | 5000 uA | 0 nF | 114.3° at 18.5 kHz | 114.0° at 18 kHz | 127.4° at 1.1 MHz | 126.0° at 966 kHz |
+| ss_cold | 5000 uA | 0.9 nF | 114.2° at 18.5 kHz | 113.9° at 18 kHz | 127.3° at 1.18 MHz | 125.8° at 971 kHz |
+| ss_cold | 5000 uA | 1 nF | 114.2° at 18.5 kHz | 113.8° at 18 kHz | 127.3° at 1.19 MHz | 125.8° at 971 kHz |
+| ff_hot | 0 uA | 0 nF | 94.7° at 41.7 kHz | 94.2° at 41 kHz | 56.7° at 204 kHz | 60.6° at 202 kHz |
+| ff_hot | 0 uA | 0.9 nF | 63.8° at 32.3 kHz | 62.9° at 31.6 kHz | 78.7° at 149 kHz | 82.5° at 149 kHz |
+| ff_hot | 0 uA | 1 nF | 61.8° at 31.4 kHz | 61.0° at 30.7 kHz | 79.7° at 149 kHz | 83.4° at 149 kHz |
+| ff_hot | 10 uA | 0 nF | 97.3° at 42.9 kHz | 97.1° at 42.1 kHz | 57.1° at 219 kHz | 60.7° at 218 kHz |
+| ff_hot | 10 uA | 0.9 nF | 76.9° at 38.4 kHz | 76.2° at 37.6 kHz | 69.2° at 154 kHz | 73.1° at 152 kHz |
+| ff_hot | 10 uA | 1 nF | 75.2° at 37.8 kHz | 74.5° at 37 kHz | 70.6° at 153 kHz | 74.5° at 151 kHz |
+| ff_hot | 30 uA | 0 nF | 98.8° at 43.5 kHz | 98.6° at 42.6 kHz | 58.3° at 227 kHz | 61.7° at 226 kHz |
+| ff_hot | 30 uA | 0.33 nF | 94.3° at 43.2 kHz | 93.9° at 42.3 kHz | 56.5° at 204 kHz | 60.0° at 201 kHz |
+| ff_hot | 30 uA | 0.9 nF | 87.0° at 41.9 kHz | 86.4° at 41 kHz | 60.5° at 175 kHz | 64.2° at 171 kHz |
+| ff_hot | 30 uA | 1 nF | 85.8° at 41.6 kHz | 85.2° at 40.7 kHz | 61.5° at 172 kHz | 65.2° at 168 kHz |
+| ff_hot | 50 uA | 0 nF | 99.3° at 43.7 kHz | 99.2° at 42.7 kHz | 59.1° at 230 kHz | 62.3° at 229 kHz |
+| ff_hot | 50 uA | 0.33 nF | 96.2° at 43.5 kHz | 95.9° at 42.6 kHz | 56.8° at 214 kHz | 60.0° at 212 kHz |
+| ff_hot | 50 uA | 0.9 nF | 90.9° at 42.9 kHz | 90.5° at 42 kHz | 58.1° at 190 kHz | 61.4° at 186 kHz |
+| ff_hot | 50 uA | 1 nF | 90.0° at 42.7 kHz | 89.7° at 41.8 kHz | 58.6° at 187 kHz | 61.9° at 182 kHz |
+| ff_hot | 100 uA | 0 nF | 99.9° at 43.9 kHz | 99.7° at 42.9 kHz | 60.2° at 234 kHz | 63.2° at 232 kHz |
+| ff_hot | 100 uA | 0.33 nF | 98.0° at 43.8 kHz | 97.9° at 42.9 kHz | 58.3° at 226 kHz | 61.2° at 223 kHz |
+| ff_hot | 100 uA | 0.9 nF | 94.9° at 43.6 kHz | 94.7° at 42.6 kHz | 57.3° at 210 kHz | 60.1° at 206 kHz |
+| ff_hot | 100 uA | 1 nF | 94.4° at 43.5 kHz | 94.1° at 42.6 kHz | 57.4° at 208 kHz | 60.2° at 203 kHz |
+| ff_hot | 300 uA | 0 nF | 100.6° at 44.2 kHz | 100.4° at 43.1 kHz | 62.9° at 242 kHz | 65.2° at 240 kHz |
+| ff_hot | 300 uA | 0.33 nF | 99.9° at 44.2 kHz | 99.7° at 43.1 kHz | 62.0° at 240 kHz | 64.1° at 236 kHz |
+| ff_hot | 300 uA | 0.9 nF | 98.6° at 44.1 kHz | 98.3° at 43.1 kHz | 60.7° at 235 kHz | 62.6° at 230 kHz |
+| ff_hot | 300 uA | 1 nF | 98.3° at 44.1 kHz | 98.1° at 43.1 kHz | 60.6° at 234 kHz | 62.4° at 228 kHz |
 | ff_hot | 1000 uA | 0 nF | 101.9° at 44.8 kHz | 101.6° at 43.6 kHz | 68.3° at 264 kHz | 69.6° at 259 kHz |
-| ff_hot | 1000 uA | 0.9 nF | 101.0° at 44.7 kHz | 100.8° at 43.6 kHz | 67.6° at 262 kHz | 68.3° at 255 kHz |
-| ff_hot | 1000 uA | 1 nF | 100.9° at 44.7 kHz | 100.7° at 43.6 kHz | 67.5° at 262 kHz | 68.2° at 254 kHz |
-| ff_hot | 5000 uA | 0 nF | 105.7° at 47.4 kHz | 105.3° at 46 kHz | 80.3° at 366 kHz | 81.2° at 356 kHz |
-| ff_hot | 5000 uA | 0.9 nF | 105.3° at 47.4 kHz | 105.0° at 46 kHz | 80.2° at 364 kHz | 80.7° at 353 kHz |
-| ff_hot | 5000 uA | 1 nF | 105.3° at 47.4 kHz | 104.9° at 46 kHz | 80.2° at 364 kHz | 80.6° at 353 kHz |
+| ff_hot | 1000 uA | 0.9 nF | 101.1° at 44.8 kHz | 100.7° at 43.6 kHz | 67.5° at 262 kHz | 68.3° at 255 kHz |
+| ff_hot | 1000 uA | 1 nF | 101.0° at 44.8 kHz | 100.7° at 43.6 kHz | 67.4° at 261 kHz | 68.2° at 254 kHz |
+| ff_hot | 5000 uA | 0 nF | 105.7° at 47.5 kHz | 105.3° at 46 kHz | 80.2° at 366 kHz | 81.2° at 356 kHz |
+| ff_hot | 5000 uA | 0.9 nF | 105.4° at 47.5 kHz | 104.9° at 46 kHz | 80.2° at 364 kHz | 80.7° at 353 kHz |
+| ff_hot | 5000 uA | 1 nF | 105.4° at 47.5 kHz | 104.9° at 46 kHz | 80.1° at 364 kHz | 80.6° at 353 kHz |
 
 ## Run time
 
-`thumbrule size ip/ldo/design.toml` took 17.7 s of wall time on 8 cores, with the fit read from models/, on 2026-12-23.
+`thumbrule size ip/ldo/design.toml` took 28.8 s of wall time on 8 cores, with the fit read from models/, on 2026-12-23.

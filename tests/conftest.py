@@ -42,20 +42,7 @@ def run_kit_deck(folder, text):
 def tian_deck(parameters, lines, cells=None):
     """The netlisted Tian bench with its parameters set and lines (models, a temperature) after its title. Where
     cells is given, it takes the place of the bench's ldo and ldo_pass."""
-    if not TIAN_BENCH.exists():
-        pytest.fail(f"{TIAN_BENCH.relative_to(ROOT)} is missing: run make build/benches/tb_ldo_tian.spice")
-    text = TIAN_BENCH.read_text()
-    values = " ".join(f"{name}={value:g}" for name, value in parameters.items())
-    text, count = re.subn(r"(?m)^\.param iload=0 cload=0$", f".param {values}", text)
-    if count != 1:
-        pytest.fail(f"{TIAN_BENCH.name} holds {count} lines '.param iload=0 cload=0', not one")
-    if cells is not None:
-        text, count = re.subn(r"(?ms)^\.subckt (?:ldo|ldo_pass) .*?^\.ends\n", "", text)
-        if count != 2:
-            pytest.fail(f"{TIAN_BENCH.name} holds {count} of the subcircuits ldo and ldo_pass, not both")
-        lines = [*lines, cells]
-    title, body = text.split("\n", 1)
-    return "\n".join([title, *lines, body])
+    return bench_deck(TIAN_BENCH.stem, {name: f"{value:g}" for name, value in parameters.items()}, lines, cells)
 
 
 def tian_post():

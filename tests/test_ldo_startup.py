@@ -18,7 +18,10 @@ KIT = {"tt": [".lib cornerMOShv.lib mos_tt", ".lib cornerRES.lib res_typ", ".lib
 
 # the estimate against the startup bench, within 30 % (design review R26): tt with 5 mA and 1 nF outside, and the
 # bench's slowest condition, ff_hot at no load with 1 nF (23.4 us in the signoff run of 2026-12-23)
-COMPARED = [("tt", 5e-3, 1e-9), ("ff_hot", 0.0, 1e-9)]
+COMPARED = [("tt", 5e-3, 1e-9), ("ff_hot", 0.0, 1e-9),
+            pytest.param("tt", 0.0, 1e-9, marks=pytest.mark.xfail(strict=True, reason=(
+                "listed miss: the estimate gives 18.9 us against the bench's 7.4 us, because the linear held loop "
+                "with 23 deg overshoots by 6.8 % from the pair's linear range where the bench's peak is 0.4 %")))]
 SHARE = 0.30
 
 # the start-up state's margin against the Tian bench with both copies forced into that state, tt, no load, 1 nF

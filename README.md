@@ -105,7 +105,7 @@ The testbench `benches/tb_ldo_startup.sch` ramps VDD, VREF and IBIAS together fr
 
 The project rows are startup_mc (the startup figure on the 40 fixed seeds at ss_cold and ff_hot, design review R24) and startup_peak (vout_peak at most 1.6 V). The dc, iq and tian benches print aid_state and holdoff_state, AID and QB over VDD, and print no other figure when the aid is on or the hold-off is set; a test forces AID high in the dc bench and sees vout go missing.
 
-The design procedure's start-up estimate follows the aid as built (regulator design report, section Start-up): the travel of X at the tail's Miller slew, the held loop's step response from the pair's linear range, an overshoot that decays at I_rest/C, the join at the settling delay or the timeout, and the hand-over error settled by the normal loop. It is held against the bench in `tests/test_ldo_startup.py` within 30 %: 7.20 against 7.57 us at tt, 5 mA, 1 nF, and 29.7 against 23.4 us at ff_hot, no load, 1 nF, the bench's slowest condition. It puts the join at 14.0 to 14.2 us, where the bench's AID falls at 10.9 to 12.1 us, because it takes the inverter's threshold at half of VDD, and at tt with no load and 1 nF it gives 18.9 us where the bench gives 7.4 us. The start-up state's margin that the procedure computes is held at tt, no load and 1 nF to the Tian bench with AID forced high and AIDB low in both copies, 23.0 against 23.9 deg. The procedure holds the estimate to 7.7 us and the start-up state's margin at no load and 1 nF to 45 deg; both are listed as out of reach in `ip/ldo/design.toml` with three recorded attempts each, and the report prints them as unmet.
+The design procedure's start-up estimate follows the aid as built (regulator design report, section Start-up): the travel of X at the tail's Miller slew, the held loop's step response from the pair's linear range, an overshoot that decays at I_rest/C, the join at the settling delay or the timeout, and the hand-over error settled by the normal loop. It is held against the bench in `tests/test_ldo_startup.py` within 30 %: 7.20 against 7.57 us at tt, 5 mA, 1 nF, and 29.7 against 23.4 us at ff_hot, no load, 1 nF, the bench's slowest condition. It puts the join at 14.0 to 14.2 us, where the bench's AID falls at 10.9 to 12.1 us, because it takes the inverter's threshold at half of VDD, and at tt with no load and 1 nF it gives 18.9 us where the bench gives 7.4 us, a listed miss of the same test. The start-up state's margin that the procedure computes is held at tt, no load and 1 nF to the Tian bench with AID forced high and AIDB low in both copies, 23.0 against 23.9 deg. The procedure holds the estimate to 7.7 us and the start-up state's margin at no load and 1 nF to 45 deg; both are listed as out of reach in `ip/ldo/design.toml` with three recorded attempts each, and the report prints them as unmet.
 
 | attempt | startup bench (plain ngspice runs of the schematic, 2026-12-23) |
 |---|---|

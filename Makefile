@@ -11,7 +11,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
 CELLS := ldo_pass ldo
 LAYOUTS := ldo_pass
-BENCHES := tb_pass_vg tb_ldo_dc tb_ldo_iq tb_ldo_tian tb_ldo_startup
+BENCHES := tb_pass_vg tb_ldo_dc tb_ldo_iq tb_ldo_tian tb_ldo_startup tb_ldo_psrr tb_ldo_short tb_ldo_release tb_ldo_loadstep tb_ldo_linestep
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)

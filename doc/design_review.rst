@@ -23,17 +23,16 @@ loop on a linear circuit.
 
 Of the regulator the pass-stage cell ldo_pass is built with its layout, and
 the whole regulator is drawn as a transistor schematic (cell ldo) with its dc,
-iq, tian and startup testbenches, held by signoff to their rows on the
-schematic at every corner. Of the tool the device fit, the loop analysis, the
+iq, tian, startup, psrr, short, release, loadstep and linestep testbenches,
+held by signoff to their rows on the schematic at every corner. Of the tool the device fit, the loop analysis, the
 regulator's design procedure and the schematic writer are built. The
 procedure (``thumbrule size ip/ldo/design.toml``) sizes the regulator from
 the fit of each corner and writes the sizing file and the regulator design
 report. Its margins, damping ratios, supply rejection and start-up times are
 the tool's small-signal predictions. The current limit, the capped pull-up,
-the hold-off after a limit and the start-up aid are in the schematic, but the
-psrr, short and release benches, the other planted faults, the regulator's
-layout and the layout check are not written yet, so the rows that judge them
-have not been run on the regulator's transistors.
+the hold-off after a limit, the start-up aid and the dump path are in the
+schematic. The layout planted faults, the regulator's layout and the layout
+check are not written yet.
 
 First review
 ------------
@@ -730,10 +729,10 @@ cascode.
        R16. A drain cascode would also lift the 16 MHz figure with 100 pF
        to about 38 dB, but the procedure takes L = 1 um without one.
      - The test of R16 that refuses 39.9 dB at 10 kHz. In the schematic the
-       PMOS stack Mstack_pu and Mstack_fp hangs from VDD. A test of the
-       pull-up's VDD reference in the small-signal circuit, the psrr_10k
-       and psrr_16m rows and the comparison of the tool's 10 kHz figure
-       with the psrr bench are not written yet.
+       PMOS stack Mstack_pu and Mstack_fp hangs from VDD. The psrr_10k and
+       psrr_16m rows run the psrr bench, and the tool's figures are compared
+       with it (R29). No test of the pull-up's VDD reference in the
+       small-signal circuit is written.
 
 Start-up review
 ---------------
@@ -776,8 +775,9 @@ Mlimit_hold without latching.
        kicked SENSE by about 15 mV). The estimate takes any aid current as
        UT ln(1 + I_aid/I_rest) (aid_vout_current, 0 here).
      - ``tests/test_ldo_startup.py`` holds that term to the hand figure of
-       37 mV for 24 uA. The startup row at no load and 1 nF is missed at
-       ff_hot (23.4 us), for the reason of R22.
+       37 mV for 24 uA. The startup row at no load and 1 nF was missed at
+       ff_hot (23.4 us on 2026-12-23), for the reason of R22; with the dump
+       path of R30 it is met there (9.82 us on 2026-12-24).
    * - R22
      - The start-up state's own loop. With the plates held, the Miller
        amplifier drives the follower with Cint as a load on X, and its
@@ -793,9 +793,11 @@ Mlimit_hold without latching.
        5.3 us at tt in the estimate.
      - ``tests/test_ldo_startup.py`` holds the tool's margin of that state
        at tt to the Tian bench with both copies forced into it (23.0
-       against 23.9 deg). The startup row: 6.4 to 9.4 us at 11 of 12
-       conditions, 23.4 us at ff_hot, no load, 1 nF, where the held loop
-       overshoots to 1.223 V.
+       against 23.9 deg). The startup row on 2026-12-23: 6.4 to 9.4 us at 11
+       of 12 conditions, 23.4 us at ff_hot, no load, 1 nF, where the held
+       loop overshot to 1.223 V. With the dump path of R30, which sinks that
+       overshoot, 6.35 to 9.82 us at every condition and a peak of 1.219 V
+       (signoff run of 2026-12-24).
    * - R23
      - Latches and operating points.
      - serious
@@ -813,12 +815,13 @@ Mlimit_hold without latching.
      - The aid ends on A leaving its rail after the settling delay, with the
        timeout; there is no window detector. The startup_mc row runs the
        bench on 40 fixed seeds at ss_cold and ff_hot.
-     - startup_mc on the schematic: every sample hands over. At ss_cold 15
-       to 18 of 40 samples per condition settle after 10 us (up to 25.5 us)
-       and 8 runs are still moving in their last 10 us; at ff_hot the no-load
-       1 nF case misses on every sample and the others stay below 6.8 us.
-       The slow samples are those whose offset makes the join step of R28
-       leave the band.
+     - startup_mc on the schematic (signoff run of 2026-12-24): every sample
+       hands over. At ss_cold 8 to 12 of 40 samples per condition settle
+       after 10 us (up to 25.2 us) and 12 runs are still moving in their
+       last 10 us; at ff_hot 22 of 40 samples at no load with 1 nF and 3 with
+       0 nF miss (up to 23.4 us), and one no-load sample still moves by
+       1.4 %. The slow samples are those whose offset makes the join step of
+       R28 leave the band.
    * - R25
      - The hold-off latches during a normal start-up.
      - serious
@@ -826,8 +829,9 @@ Mlimit_hold without latching.
        the aid Mlimit_aid and Mlimit_on pull LN low while the limit acts,
        and Mlimit_hold holds the pull-up at the hold-off current.
      - The startup row at 5 mA and 1 nF: 6.4 to 9.1 us at every corner, and
-       QB stays high. The short and release benches with the power-up into
-       a short are not written yet.
+       QB stays high. The short bench powers up into a short in every ilim
+       run, and the release row releases a power-up into a short at every
+       corner with 0 and 1 nF (R31, R32).
    * - R26
      - The estimate's tolerance and the overshoot's decay.
      - minor
@@ -835,8 +839,11 @@ Mlimit_hold without latching.
        overshoot no faster than I_rest/C. Its greatest estimate is 29.7 us
        (ff_hot, no load, 1 nF), listed as out of reach.
      - ``tests/test_ldo_startup.py``: the estimate against the bench at tt,
-       5 mA, 1 nF (7.20 against 7.57 us) and at the bench's slowest
-       condition, ff_hot, no load, 1 nF (29.7 against 23.4 us), within 30 %.
+       5 mA, 1 nF (7.21 against 7.52 us) within 30 %. At the bench's slowest
+       condition, ff_hot, no load, 1 nF, it gives 29.7 against 9.82 us, a
+       listed miss, because the dump path now sinks the overshoot that the
+       estimate decays at I_rest/C, and the linear held loop overshoots by
+       12 % where the bench peaks at 1.7 %.
    * - R27
      - Two levers do not act at no load.
      - minor
@@ -851,3 +858,80 @@ Mlimit_hold without latching.
        2.6 mV, to the hand-over error.
      - startup_mc shows the join offset's cost (R24). No local buffer is
        built.
+
+Supply and short-circuit review
+-------------------------------
+
+This review set the schematic against its supply rejection, its current
+limit, the release of a short and the load and line steps, with the psrr,
+short, release, loadstep and linestep benches (``benches/tb_ldo_*.sch``).
+Figures of the benches are those of the signoff run of 2026-12-24 on the
+schematic unless a case names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 34 8 29 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R29
+     - The tool's 10 kHz rejection was 6 to 8 dB optimistic (57.7 against
+       51.3 dB at tt, 1 mA, 100 pF). Pinning each bias line of the
+       schematic in an AC run moved the bench by under 1 dB, so no supply
+       path was missing. Comparing every device's operating point with the
+       tool's small-signal values found the pass device's gds 2.2 times
+       larger in the kit than in the tool (1.37e-4 against 6.15e-5 S). The
+       fit held one Early constant per length and drain voltage, the mean
+       over the whole inversion range, and ignored the body bias; the pass
+       device sits in weak to moderate inversion with VSB = 1.2 V.
+     - serious
+     - The fit takes ID/(gds L) as a function of the inversion level and of
+       VSB from the kit's sweeps, and the tool's gds comes from the device
+       as drawn. With the kit's gds for the pass device alone the tool gave
+       51.3 dB; with the new fit it gives 50.8 dB.
+     - ``tests/test_ldo_benches.py`` holds the tool's 10 kHz and 16 MHz
+       figures to the psrr bench at tt, 1 mA, 100 pF within 3 dB (50.8
+       against 51.3 dB and 31.4 against 31.1 dB). ``tests/test_fit.py``
+       checks the fitted gds at the pass device's bias against the kit.
+   * - R30
+     - The dump path did not act on release. Mdump shared M7's gate, and M7
+       rises only to about three times its rest current on a 2 to 0.1 mA
+       release, because X moves by one VGS step. The dump peaked at 0.75
+       to 1.25 uA against 0.31 to 0.42 uA at rest.
+     - serious
+     - Only the excess of a copy of M7 (one of its fingers, cascoded from
+       a follower of X) over a reference on the load-tracking line NT drives
+       the dump, through two current gains (Mdump_excess to Mdump_gain,
+       Mdump_out_diode to Mdump, 40 um). A reference on the fixed line NB
+       turned the dump on at steady load, because M7's current follows the
+       load. The dump rests at leakage and the bleed takes the old dump's
+       0.5 uA, so the pass device's rest current is as before.
+     - dump_rest and dump_ratio rows at every corner with 0 and 1 nF. The
+       attempts of the study (plain ngspice runs of the schematic) are
+       listed in the README.
+   * - R31
+     - The short current is that of the limit loop against the held-off
+       pull-up (R13). The bare trip, 1 uA times Rtrip over Rsense, is
+       15.0 mA; the bench gives 18.4 to 18.5 mA at tt.
+     - minor
+     - None needed. The limiter sinks the hold-off current of 2 uA, so the
+       sense side carries 1.2 uA and the short current is 1.2 times the
+       trip. At ss_cold the current is closest to the 25 mA limit.
+     - ``tests/test_ldo_benches.py`` holds the bench at tt to that hand
+       calculation (18.0 mA) within 15 %. ilim row at every corner, with a
+       power-up into a short in the same run.
+   * - R32
+     - After a short is released at no load with 1 nF, the held-off
+       pull-up charges the output, VOUT overshoots, and with the old dump
+       the overshoot decayed at I_rest/C and wound the integrator so that
+       VOUT dipped to 1.12 V before it settled, about 100 us after the
+       release.
+     - minor
+     - The new dump (R30) takes the overshoot, and VOUT stays within 1 %
+       22 to 40 us after the release. The release bench runs 160 us after
+       the release and fails when VOUT still moves.
+     - release row at every corner with 0 and 1 nF, after a settled short
+       and after a power-up into a short.

@@ -54,16 +54,17 @@ def tian_post():
 
 
 def bench_deck(name, parameters, lines, cells=None):
-    """A netlisted bench of build/benches with its .param line replaced by parameters and lines (models, a
-    temperature, .param vdd) after its title. Where cells is given, it takes the place of ldo and ldo_pass."""
+    """A netlisted bench of build/benches with its first .param line (iload= or cload=) replaced by parameters and
+    lines (models, a temperature, .param vdd) after its title. Where cells is given, it takes the place of ldo and
+    ldo_pass."""
     path = ROOT / f"build/benches/{name}.spice"
     if not path.exists():
         pytest.fail(f"{path.relative_to(ROOT)} is missing: run make {path.relative_to(ROOT)}")
     text = path.read_text()
     values = " ".join(f"{key}={value}" for key, value in parameters.items())
-    text, count = re.subn(r"(?m)^\.param iload=.*$", f".param {values}", text)
+    text, count = re.subn(r"(?m)^\.param (?:iload|cload)=.*$", f".param {values}", text)
     if count != 1:
-        pytest.fail(f"{path.name} holds {count} lines '.param iload=...', not one")
+        pytest.fail(f"{path.name} holds {count} lines '.param iload=...' or '.param cload=...', not one")
     if cells is not None:
         text, count = re.subn(r"(?ms)^\.subckt (?:ldo|ldo_pass) .*?^\.ends\n", "", text)
         if count != 2:

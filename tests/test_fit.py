@@ -3,12 +3,13 @@ import re
 import tomllib
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 from conftest import run_kit_deck
 
-from thumbrule import cli, ekv, fit, report
+from thumbrule import cli, ekv, fit, ldo, report
 from thumbrule.sweep import Passive, Sweep, SweepError, deck, parse, parse_passive, run_deck
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -17,7 +18,8 @@ UT_27 = 1.380649e-23 * 300.15 / 1.602176634e-19
 
 
 def plain_entry(l_um=1.0, n=1.3, i0=1e-7, **values):
-    settings = dict(l_um=l_um, n=n, i0=i0, val=1e7, cgs_weak=1e-10, cgs_strong=1e-9, cgs_triode=8e-10,
+    settings = dict(l_um=l_um, n=n, i0=i0, val_weak=6e6, val_strong=4e7, val_ic=30.0, val_slope=0.6, val_triode=0.05,
+                    val_body_weak=0.7, val_body_strong=0.85, cgs_weak=1e-10, cgs_strong=1e-9, cgs_triode=8e-10,
                     cgd_weak=3e-10, cgd_strong=3e-10, cgd_triode=7e-10, cgb_weak=4e-10, cgb_strong=5e-11,
                     cgb_triode=1e-11, cap_ic=1.0, cap_slope=0.5, triode_beta=4e-5, triode_slope=2.0,
                     cgs_edge=1.2e-10, cgd_edge=1.2e-10, cgb_edge=0.0)
@@ -90,13 +92,112 @@ def test_slope_factor_at_a_body_bias_by_hand():
     # (n - 1)/n = 0.1848571 against 0.2307692 at VSB = 0
     assert entry.cgb_weak == pytest.approx(4e-10 * 0.1848571 / 0.2307692, rel=1e-6)
     plain = model.at(1e-6, 1.5)
-    assert (entry.cgb_strong, entry.cgs_weak, entry.val) == (plain.cgb_strong, plain.cgs_weak, plain.val)
+    assert (entry.cgb_strong, entry.cgs_weak, entry.val_ic, entry.val_triode) == \
+        (plain.cgb_strong, plain.cgs_weak, plain.val_ic, plain.val_triode)
 
     # deep in weak inversion gm/ID is 1/(n UT), and gmb/gm is n - 1
     gm = ekv.gm(model, 1e-12, 10e-6, 1e-6, 1.5, 0.6)
     assert gm / ekv.gm(model, 1e-12, 10e-6, 1e-6, 1.5) == pytest.approx(1.3 / 1.2267787, rel=1e-4)
     assert ekv.gmb(model, 1e-12, 10e-6, 1e-6, 1.5, 0.6) / gm == pytest.approx(0.2267787, rel=1e-6)
     assert model.at(1e-6, 1.5, 0.0) == model.at(1e-6, 1.5)
+
+
+def test_output_conductance_by_hand():
+    model = plain_model()
+    w, l = 10e-6, 1e-6
+
+    # at IC = val_ic = 30 (30 uA) the strong share is 1/2, so VAL = sqrt(6e6 x 4e7) = 1.54919e7 V/m; the triode
+    # share at ID L/W = 3 uA and 1.5 V is 1/(1 + (4e-5 x 2.25/3e-6)^2) = 1/901, which takes 0.05^(1/901) = 0.996681
+    assert ekv.gds(model, 30e-6, w, l, 1.5) == pytest.approx(30e-6 / (1.54919e7 * 0.996681 * l), rel=1e-5)
+    # at 0.6 V the triode share is 1/(1 + 4.8^2) = 0.0415973 and the factor 0.05^0.0415973 = 0.882837
+    assert ekv.gds(model, 30e-6, w, l, 0.6) == pytest.approx(30e-6 / (1.54919e7 * 0.882837 * l), rel=1e-5)
+
+    # deep in weak inversion VAL is val_weak; at IC = 1000 the strong share is 1/(1 + 0.03^0.6) = 0.891285, so
+    # without the triode factor VAL = 6e6^0.108715 x 4e7^0.891285 = 3.25453e7 V/m
+    assert ekv.gds(model, 1e-15, w, l, 3.0) == pytest.approx(1e-15 / (6e6 * l), rel=1e-5)
+    entry = replace(model.at(l, 3.0), val_triode=1.0)
+    assert ekv.early(entry, 1000 * 1e-7, 3.0) == pytest.approx(3.25453e7, rel=1e-5)
+
+
+def test_output_conductance_at_a_body_bias_by_hand():
+    model = plain_model()
+
+    # the power of sqrt(psi/(psi + VSB)) is ln(1 + 0.6/0.8)/ln(1 + 1.2/0.8) = 0.610740 at 0.6 V and 1 at 1.2 V, so
+    # the weak value is 0.7^0.610740 = 0.804257 and the strong one 0.85^0.610740 = 0.905510 times that at 0 V
+    entry = model.at(1e-6, 1.5, 0.6)
+    assert entry.val_weak == pytest.approx(6e6 * 0.804257, rel=1e-6)
+    assert entry.val_strong == pytest.approx(4e7 * 0.905510, rel=1e-6)
+    full = model.at(1e-6, 1.5, 1.2)
+    assert full.val_weak == pytest.approx(6e6 * 0.7, rel=1e-12)
+    assert full.val_strong == pytest.approx(4e7 * 0.85, rel=1e-12)
+    assert ekv.gds(model, 1e-15, 10e-6, 1e-6, 1.5, 1.2) == pytest.approx(1e-15 / (6e6 * 0.7 * 1e-6), rel=1e-5)
+
+
+def output_points(model, length, vds, vsb=0.0):
+    i_d = np.logspace(-2, 2, 40) * 10e-6 * model.at(length, vds, vsb).i0 / length
+    w = np.full(len(i_d), 10e-6)
+    return {"id": i_d, "w": w, "l": np.full(len(i_d), length), "gds": ekv.gds(model, i_d, w, length, vds, vsb)}
+
+
+def test_output_fit_returns_the_form_it_was_given():
+    # val_weak and val_strong differ between the drains, the rest is shared as the fit holds it
+    drains = (0.6, 1.8, 3.0)
+    model = ekv.Model("sg13_hv_nmos", 27.0, tuple(
+        ekv.Drain(vds, 0.0, 1e30, (plain_entry(1.0, val_weak=5e6 * vds, val_strong=3e7 * vds),)) for vds in drains),
+        ((1.0, 0.8),), 1.2, JUNCTION)
+    singles = {vds: ekv.Model("sg13_hv_nmos", 27.0, (drain,)) for vds, drain in zip(drains, model.drains)}
+    caps = {vds: {"triode_beta": 4e-5, "triode_slope": 2.0} for vds in drains}
+    found = fit.fit_output(singles, {vds: output_points(model, 1e-6, vds) for vds in drains}, 1e-6, caps)
+    for vds in drains:
+        entry = model.at(1e-6, vds)
+        for name in fit.OUTPUT:
+            assert found[vds][name] == pytest.approx(getattr(entry, name), rel=1e-4), (vds, name)
+
+    # the body ratios from the sweep at vsb_max, with the plain model's ratios set to 1
+    biased = output_points(model, 1e-6, 1.8, 1.2)
+    plain = fit.with_values(model, {vds: {1.0: dict.fromkeys(fit.OUTPUT_BODY, 1.0)} for vds in drains})
+    ratios = fit.fit_body_output(plain, biased, 1.8, 1.2, (0.01, 100.0))
+    assert ratios == {1.0: {"val_body_weak": pytest.approx(0.7, rel=1e-9),
+                            "val_body_strong": pytest.approx(0.85, rel=1e-9)}}
+
+
+def gds_errors(first, second, band):
+    figures = [{"gds": {"rms_pct": value, "worst_pct": 2 * value},
+                "gds_bands": {band: {"rms_pct": value, "worst_pct": 2 * value}}} for value in (first, second)]
+    return {2.4: {0.45: figures[0], 5.0: figures[1]}}
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 7.0), (7.0, 3.0)])
+def test_gds_tables_take_the_largest_error(first, second):
+    band = fit.IC_BANDS[1]
+    fits = [SimpleNamespace(device="sg13_hv_nmos", corner=corner, errors=gds_errors(*values, band))
+            for corner, values in (("tt", (first, second)), ("ss", (second / 2, first / 2)))]
+    for order in (fits, fits[::-1]):
+        lines = report.band_table(report.band_rows(order, "errors"))
+        assert lines[2:] == ["| sg13_hv_nmos | 2.4 | none | 7.0 / 14.0 | none | none |"]
+    assert report.corner_table(fits, [2.4])[2:] == ["| sg13_hv_nmos | tt | 7.0 / 14.0 |",
+                                                    "| sg13_hv_nmos | ss | 3.5 / 7.0 |"]
+
+
+# ngspice op of a 10 um sg13_hv_nmos at L = 1 um and VDS = 2.1 V, tt, 27 C: ID/(gds L) in V/m by drain current,
+# with the bulk at the source and 1.2 V below it; 5.1 uA is the pass device's density at 1 mA
+KIT_EARLY = {0.0: {0.05e-6: 6.02e6, 0.5e-6: 6.39e6, 5.1e-6: 9.58e6, 50e-6: 2.03e7},
+             1.2: {0.05e-6: 4.22e6, 0.5e-6: 4.60e6, 5.1e-6: 7.35e6, 50e-6: 1.65e7}}
+
+
+@pytest.mark.parametrize("vsb, current", [(vsb, current) for vsb in KIT_EARLY for current in KIT_EARLY[vsb]])
+def test_fitted_gds_against_the_kit_at_the_pass_device_bias(vsb, current):
+    gds = ekv.gds(fitted(), current, 10e-6, 1e-6, 2.1, vsb)
+    assert abs(current / (gds * 1e-6) / KIT_EARLY[vsb][current] - 1) < 0.20
+
+
+# AC run of the transistor schematic at tt, 3.3 V, 1 mA, 100 pF on chip and none outside
+BENCH_PSRR_10K_DB = 51.26
+
+
+def test_rejection_at_10_khz_against_the_bench():
+    figures, _ = ldo.predict(ROOT / "ip/ldo/sizing.toml", ROOT / "models", "tt", 1e-3, 0.0, 3.3)
+    assert abs(figures.psrr_10k_db - BENCH_PSRR_10K_DB) < 3.0, figures.psrr_10k_db
 
 
 def test_psi_interpolates_linearly_in_log_length():
@@ -256,8 +357,7 @@ def test_fitted_gm_and_gds_against_ngspice_operating_point(tmp_path):
     model = fitted()
     point = operating_point(tmp_path, 0.9)
     assert abs(ekv.gm(model, point["ids"], 10e-6, 0.45e-6, 1.5) / point["gm"] - 1) < 0.10
-    # one Early constant per length: the report gives the misfit, here it must stay well inside a factor 2
-    assert abs(ekv.gds(model, point["ids"], 0.45e-6, 1.5) / point["gds"] - 1) < 0.40
+    assert abs(ekv.gds(model, point["ids"], 10e-6, 0.45e-6, 1.5) / point["gds"] - 1) < 0.10
 
 
 @pytest.mark.parametrize("vgs", [1.2, 1.5, pytest.param(2.0, marks=pytest.mark.xfail(strict=True, reason=
@@ -759,6 +859,49 @@ def test_corner_file_loads():
     assert corner.models["sg13_hv_nmos"].junction.v_max == 3.6
 
 
+def edited_corner(tmp_path, pattern, replacement, count=1):
+    text = (CASES / "fit_fingers_corner_good.toml").read_text()
+    text, found = re.subn(pattern, replacement, text, count=count, flags=re.M)
+    assert found, pattern
+    path = tmp_path / "corner.toml"
+    path.write_text(text)
+    return path
+
+
+OUTPUT_KEYS = fit.OUTPUT + fit.OUTPUT_BODY
+
+
+@pytest.mark.parametrize("key", OUTPUT_KEYS)
+@pytest.mark.parametrize("value, message", [
+    (None, " has no {key}"),
+    ('"3.1e6"', ": {key} = '3.1e6' is not a positive number"),
+    ("true", ": {key} = True is not a positive number"),
+    ("nan", ": {key} = nan is not a positive number"),
+    ("0.0", ": {key} = 0.0 is not a positive number"),
+    ("-0.7", ": {key} = -0.7 is not a positive number"),
+])
+def test_corner_file_with_a_bad_output_conductance_fails(tmp_path, key, value, message):
+    replacement = "" if value is None else f"{key} = {value}\n"
+    path = edited_corner(tmp_path, rf"^{key} = .*\n", replacement)
+    expected = "sg13_hv_nmos at L = 0.45 um, VDS = 0.6 V" + message.format(key=key)
+    with pytest.raises(fit.FitError, match=re.escape(expected)):
+        fit.load_corner(path)
+
+
+@pytest.mark.parametrize("key", OUTPUT_KEYS)
+def test_corner_file_with_a_small_positive_output_conductance_loads(tmp_path, key):
+    path = edited_corner(tmp_path, rf"^{key} = .*$", f"{key} = 1e-12", count=0)
+    assert getattr(fit.load_corner(path).models["sg13_hv_nmos"].drains[0].lengths[0], key) == 1e-12
+
+
+def test_corner_file_from_before_the_output_conductance_fit_fails(tmp_path):
+    path = edited_corner(tmp_path, rf"^(?:{'|'.join(OUTPUT_KEYS)}) = .*\n", "", count=0)
+    with pytest.raises(fit.FitError, match=re.escape(
+            f"sg13_hv_nmos has no {', '.join(OUTPUT_KEYS)}, so the file was written before the fit followed gds with "
+            "the inversion level and the body bias; regenerate it with make fit")):
+        fit.load_corner(path)
+
+
 def test_corner_file_from_before_the_finger_fit_fails():
     with pytest.raises(fit.FitError, match="sg13_hv_nmos has no cgs_edge, cgd_edge, cgb_edge, so the file was written "
                                            "before the fit measured the finger count; regenerate it with make fit"):
@@ -874,6 +1017,9 @@ def test_small_fit_writes_its_files(tmp_path):
     assert nmos.junction.end == pytest.approx(3.34e-10, rel=0.02) and nmos.junction.v_max == 3.6
     assert "| sg13_hv_nmos | 0.6 | 1.2 |" in report_text
     assert re.search(r"\| sg13_hv_pmos \| ff_hot \| 0\.3\d+ \| 0\.3\d+ \|", report_text)
+    assert "| device | VDS (V) | IC 0.01 to 0.1 | IC 0.1 to 1 | IC 1 to 10 | IC 10 to 100 |" in report_text
+    assert re.search(r"\| sg13_hv_nmos \| ff_hot \| [\d.]+ / [\d.]+ \| [\d.]+ / [\d.]+ \|", report_text)
+    assert nmos.at(0.45e-6, 1.8).val_strong > nmos.at(0.45e-6, 1.8).val_weak
 
 
 def test_fit_without_the_check_corner_says_so(tmp_path):

@@ -35,12 +35,7 @@ CELLS = {"ldo": "xdut", "ldo_pass": "xdut.xpass"}
 TRANSISTORS = sorted(set(ldo.DEVICE_NODES) | {name for name in ldo_network.ELEMENTS if name.startswith("M")})
 
 # devices outside their bar, with the figures of the run that found them
-MISSES = {
-    "Mdump": "carries 0.362 uA against 0.502 uA designed (-27.9 %). The tool gives it M7's current density, but "
-             "its drain sits at VOUT (1.20 V) where M7's sits at the pass gate (1.97 V), and the drain-induced barrier "
-             "lowering of the 0.45 um device in weak inversion over those 0.77 V is larger than the fit's Early "
-             "constant gives",
-}
+MISSES = {}
 
 
 class OutputError(Exception):

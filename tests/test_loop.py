@@ -219,7 +219,7 @@ def test_mos_element_expands_from_the_fitted_model():
     assert system.values["M1.gm"] == pytest.approx(float(ekv.gm(model, 100e-6, 10e-6, 0.45e-6, 1.5)))
     assert system.values["M1.gmb"] == pytest.approx(float(ekv.gmb(model, 100e-6, 10e-6, 0.45e-6, 1.5)))
     # the output conductance is held as its resistance, under a name that says so
-    assert system.values["M1.rds"] == pytest.approx(1 / float(ekv.gds(model, 100e-6, 0.45e-6, 1.5)))
+    assert system.values["M1.rds"] == pytest.approx(1 / float(ekv.gds(model, 100e-6, 10e-6, 0.45e-6, 1.5)))
     assert "M1.gds" not in system.values
     junctions = ekv.junctions(model, 10e-6, 1.5)
     assert system.values["M1.cdb"] == pytest.approx(junctions["cdb"], rel=1e-12)
@@ -448,7 +448,7 @@ def test_corner_gives_the_mos_elements_their_model(tmp_path, capsys):
     assert cli.main(["explain", str(netlist), "--corner", "ss_cold"]) == 0
     corner = fit.load_corner(ROOT / "models/ss_cold.toml")
     model = corner.models["sg13_hv_nmos"]
-    rds = 1 / float(ekv.gds(model, 100e-6, 0.45e-6, 1.5))
+    rds = 1 / float(ekv.gds(model, 100e-6, 10e-6, 0.45e-6, 1.5))
     resistance = 1 / (1 / rds + 1 / (10e3 * corner.passives["rhigh"]))
     capacitance = (1e-12 * corner.passives["cap_cmim"] + float(ekv.capacitances(model, 100e-6, 10e-6, 0.45e-6, 1.5)["cgd"])
                    + ekv.junctions(model, 10e-6, 1.5)["cdb"])

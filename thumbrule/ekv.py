@@ -15,7 +15,7 @@ with open(Path(__file__).with_name("kit.toml"), "rb") as stream:
     MAX_FINGER_UM = float(tomllib.load(stream)["ihp-sg13g2"]["max_finger_um"])
 
 # parameters blended on a linear scale, the others on a log scale
-LINEAR = {"l_um", "vds", "theta", "n", "cap_slope", "triode_slope", "cgs_edge", "cgd_edge", "cgb_edge"}
+LINEAR = {"l_um", "vds", "theta", "n", "cap_slope", "triode_slope", "val_slope", "cgs_edge", "cgd_edge", "cgb_edge"}
 
 
 class SizingError(ThumbruleError):
@@ -31,7 +31,13 @@ class Length:
     l_um: float
     n: float
     i0: float
-    val: float
+    val_weak: float
+    val_strong: float
+    val_ic: float
+    val_slope: float
+    val_triode: float
+    val_body_weak: float
+    val_body_strong: float
     cgs_weak: float
     cgs_strong: float
     cgs_triode: float
@@ -163,14 +169,19 @@ class Model:
 
     def with_body(self, entry, l, vsb):
         """The slope factor at VSB from n - 1 = (n0 - 1) sqrt(psi/(psi + VSB)), with the specific current in
-        proportion to n and the weak-inversion Cgb in proportion to (n - 1)/n."""
+        proportion to n and the weak-inversion Cgb in proportion to (n - 1)/n. The weak and strong values of
+        ID/(gds L) follow a power of the same depletion factor, the one that gives val_body_weak and val_body_strong
+        times their values at VSB = 0 at vsb_max."""
         bracket([0.0, self.vsb_max], vsb, "VSB", "source-bulk voltages", "V", self.device)
         if vsb == 0:
             return entry
         psi = self.psi_at(l)
         depletion = math.sqrt(psi / (psi + vsb))
         n = 1.0 + (entry.n - 1.0) * depletion
-        return replace(entry, n=n, i0=entry.i0 * n / entry.n, cgb_weak=entry.cgb_weak * depletion * entry.n / n)
+        power = math.log(1.0 + vsb / psi) / math.log(1.0 + self.vsb_max / psi)
+        return replace(entry, n=n, i0=entry.i0 * n / entry.n, cgb_weak=entry.cgb_weak * depletion * entry.n / n,
+                       val_weak=entry.val_weak * entry.val_body_weak ** power,
+                       val_strong=entry.val_strong * entry.val_body_strong ** power)
 
     def interpolate(self, l, vds):
         l_um = l * 1e6
@@ -205,8 +216,17 @@ def gm(model, i_d, w, l, vds, vsb=0.0):
     return i_d * gm_over_id(entry, model.ut, l, i_d * l / (w * entry.i0))
 
 
-def gds(model, i_d, l, vds, vsb=0.0):
-    return i_d / (model.at(l, vds, vsb).val * l)
+def early(entry, density, vds):
+    """ID/(gds L) at the current density ID L/W. It moves from its weak to its strong value as
+    1/(1 + (val_ic/IC)^val_slope) on a log scale, and towards val_triode times that with the triode share of the
+    capacitances."""
+    strong = inverted(density / entry.i0, entry.val_ic, entry.val_slope)
+    return (entry.val_weak ** (1.0 - strong) * entry.val_strong ** strong
+            * entry.val_triode ** triode_share(entry, density, vds))
+
+
+def gds(model, i_d, w, l, vds, vsb=0.0):
+    return i_d / (early(model.at(l, vds, vsb), i_d * l / w, vds) * l)
 
 
 def gmb(model, i_d, w, l, vds, vsb=0.0):
@@ -217,11 +237,15 @@ def inverted(value, corner, slope):
     return 1.0 / (1.0 + (corner / value) ** slope)
 
 
+def triode_share(entry, density, vds):
+    return inverted(density / vds ** 2, entry.triode_beta, entry.triode_slope)
+
+
 def capacitance_curves(entry, density, vds):
     """Capacitance per width at the current density ID L/W. Cgs, Cgd and Cgb move from their weak to their strong
     values with IC, and from those towards their triode values where ID L/W passes triode_beta VDS^2."""
     strong = inverted(density / entry.i0, entry.cap_ic, entry.cap_slope)
-    triode = inverted(density / vds ** 2, entry.triode_beta, entry.triode_slope)
+    triode = triode_share(entry, density, vds)
     return {name: getattr(entry, f"{name}_weak") + (getattr(entry, f"{name}_strong") - getattr(entry, f"{name}_weak")) * strong
             + (getattr(entry, f"{name}_triode") - getattr(entry, f"{name}_strong")) * triode
             for name in ("cgs", "cgd", "cgb")}

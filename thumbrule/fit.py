@@ -13,6 +13,9 @@ CAPACITANCES = ("cgs", "cgd", "cgb")
 EDGES = tuple(f"{name}_edge" for name in CAPACITANCES)
 JUNCTIONS = {"cdb": "cjd", "csb": "cjs"}
 JUNCTION_KEYS = ("end", "shared", "phi", "m", "v_max")
+OUTPUT = ("val_weak", "val_strong", "val_ic", "val_slope", "val_triode")
+OUTPUT_BODY = ("val_body_weak", "val_body_strong")
+IC_BANDS = ((0.01, 0.1), (0.1, 1.0), (1.0, 10.0), (10.0, 100.0))
 REFERENCE = ("typ", "typ", 27.0)
 
 
@@ -211,9 +214,10 @@ def initial_guess(points, ut):
 
 
 def blank(l_um, n, i0):
-    return ekv.Length(l_um=l_um, n=n, i0=i0, val=1.0, cgs_weak=0.0, cgs_strong=0.0, cgs_triode=0.0, cgd_weak=0.0,
-                      cgd_strong=0.0, cgd_triode=0.0, cgb_weak=0.0, cgb_strong=0.0, cgb_triode=0.0, cap_ic=1.0,
-                      cap_slope=1.0, triode_beta=1.0, triode_slope=1.0, cgs_edge=0.0, cgd_edge=0.0, cgb_edge=0.0)
+    return ekv.Length(l_um=l_um, n=n, i0=i0, **dict.fromkeys(OUTPUT + OUTPUT_BODY, 1.0), cgs_weak=0.0,
+                      cgs_strong=0.0, cgs_triode=0.0, cgd_weak=0.0, cgd_strong=0.0, cgd_triode=0.0, cgb_weak=0.0,
+                      cgb_strong=0.0, cgb_triode=0.0, cap_ic=1.0, cap_slope=1.0, triode_beta=1.0, triode_slope=1.0,
+                      cgs_edge=0.0, cgd_edge=0.0, cgb_edge=0.0)
 
 
 def drain_of(vds, vector, lengths, extra=None):
@@ -297,7 +301,8 @@ def fit_caps(models, points, length):
     def entry_of(vector, index):
         base = 5 + count * index
         values = vector[base:base + 6] * scale
-        return ekv.Length(l_um=length * 1e6, n=1.0, i0=i0s[drains[index]], val=1.0,
+        return ekv.Length(l_um=length * 1e6, n=1.0, i0=i0s[drains[index]],
+                          **dict.fromkeys(OUTPUT + OUTPUT_BODY, 1.0),
                           cgs_weak=values[0], cgs_strong=values[1], cgs_triode=vector[2] * scale,
                           cgd_weak=values[2], cgd_strong=values[3], cgd_triode=vector[3] * scale,
                           cgb_weak=values[4], cgb_strong=values[5], cgb_triode=vector[4] * scale,
@@ -355,13 +360,75 @@ def errors_of(model, points, vds, ic_range, fingers=1, vsb=0.0):
         kept[inside] = True
         i_d, w = points["id"][inside], points["w"][inside]
         caps = ekv.capacitances(model, i_d, w, length, vds, fingers, vsb)
+        gds = relative(ekv.gds(model, i_d, w, length, vds, vsb), points["gds"][inside])
+        ic = ekv.inversion(model, i_d, w, length, vds, vsb)
+        bands = {band: summary(gds[(ic >= band[0]) & (ic <= band[1])]) for band in IC_BANDS
+                 if np.any((ic >= band[0]) & (ic <= band[1]))}
         errors[round(length * 1e6, 4)] = {
             "gm": summary(relative(ekv.gm(model, i_d, w, length, vds, vsb), points["gm"][inside])),
             "gmb": summary(relative(ekv.gmb(model, i_d, w, length, vds, vsb), points["gmb"][inside])),
-            "gds": summary(relative(ekv.gds(model, i_d, length, vds, vsb), points["gds"][inside])),
+            "gds": summary(gds),
+            "gds_bands": bands,
             **{name: summary(relative(caps[name], points[name][inside])) for name in CAPACITANCES},
         }
     return errors, {key: value[kept] for key, value in points.items()}
+
+
+def fit_output(models, points, length, caps):
+    """ID/(gds L) of one length at every drain voltage in the form of ekv.early, fitted to the log of gds over the
+    points of the gm fit. The weak and strong values are fitted per drain voltage, and val_ic, val_slope and
+    val_triode once for all of them, so that the log of ID/(gds L) is linear in what differs between drain voltages
+    and interpolates between them as the curves do. For each val_ic and val_slope the rest is a linear fit."""
+    drains = sorted(models)
+    entries, columns, data = {}, [], []
+    for vds in drains:
+        at = points[vds]
+        entries[vds] = replace(models[vds].at(length, vds), **caps[vds])
+        columns.append((at["id"] * length / (at["w"] * entries[vds].i0),
+                        ekv.triode_share(entries[vds], at["id"] * length / at["w"], vds)))
+        data.append(np.log(at["id"] / (at["gds"] * length)))
+    data = np.concatenate(data)
+
+    # log val_weak and log val_strong of each drain, then log val_triode
+    def solve(vector):
+        matrix, row = np.zeros((len(data), 2 * len(drains) + 1)), 0
+        for index, (ic, triode) in enumerate(columns):
+            strong = ekv.inverted(ic, math.exp(vector[0]), vector[1])
+            rows = slice(row, row + len(ic))
+            matrix[rows, 2 * index], matrix[rows, 2 * index + 1], matrix[rows, -1] = 1.0 - strong, strong, triode
+            row += len(ic)
+        found = np.linalg.lstsq(matrix, data, rcond=None)[0]
+        return matrix @ found - data, found
+
+    start = np.array([math.log(10.0), 0.7])
+    result = least_squares(lambda vector: solve(vector)[0], start, bounds=([math.log(1e-3), 0.1], [math.log(1e4), 3.0]),
+                           x_scale="jac", max_nfev=2000)
+    _, found = solve(result.x)
+    if not result.success or not np.all(np.isfinite(result.x)) or not np.all(np.isfinite(found)):
+        raise FitError(f"the gds fit of {models[drains[0]].device} at L = {length * 1e6:g} um did not converge: "
+                       f"{result.message}")
+    shared = {"val_ic": math.exp(result.x[0]), "val_slope": float(result.x[1]), "val_triode": math.exp(found[-1])}
+    return {vds: {"val_weak": math.exp(found[2 * index]), "val_strong": math.exp(found[2 * index + 1]), **shared}
+            for index, vds in enumerate(drains)}
+
+
+def fit_body_output(model, biased, vds, vsb, ic_range):
+    """val_body_weak and val_body_strong of each length from the sweep at the body bias vsb, which is vsb_max. There
+    the log of ID/(gds L) is that of VSB = 0 plus (1 - s) log val_body_weak + s log val_body_strong, with s the
+    strong share of ekv.early at the biased point, so the two follow from a linear least-squares fit."""
+    ratios = {}
+    for length in sorted(set(biased["l"])):
+        inside = inside_range(model, biased, length, vds, ic_range, vsb)
+        entry = model.at(length, vds, vsb)
+        i_d, w = biased["id"][inside], biased["w"][inside]
+        strong = ekv.inverted(i_d * length / (w * entry.i0), entry.val_ic, entry.val_slope)
+        shift = np.log(i_d / (biased["gds"][inside] * length)) - np.log(ekv.early(entry, i_d * length / w, vds))
+        found = np.linalg.lstsq(np.column_stack([1.0 - strong, strong]), shift, rcond=None)[0]
+        if not np.all(np.isfinite(found)):
+            raise FitError(f"{model.device} at L = {length * 1e6:g} um: the gds at VSB = {vsb:g} V gives no body "
+                           "ratios")
+        ratios[round(length * 1e6, 6)] = {"val_body_weak": math.exp(found[0]), "val_body_strong": math.exp(found[1])}
+    return ratios
 
 
 def fit_psi(model, plain, biased, vds, vsb, ic_range):
@@ -464,10 +531,9 @@ def fit_device(chunks, ic_range, id_floor):
     for length in lengths:
         at = {vds: {key: value[inside[vds]["l"] == length] for key, value in inside[vds].items()} for vds in drains}
         caps = fit_caps(first, at, length)
+        output = fit_output(first, at, length, caps)
         for vds in drains:
-            # one Early constant per length, the geometric mean of ID/(gds L)
-            val = float(np.exp(np.mean(np.log(at[vds]["id"] / (at[vds]["gds"] * length)))))
-            extra[vds][length] = {"val": val, **caps[vds]}
+            extra[vds][length] = {**output[vds], **caps[vds]}
 
     fitted = tuple(drain_of(vds, vectors[vds], lengths, extra[vds]) for vds in drains)
     model = ekv.Model(device, temp, fitted)
@@ -501,8 +567,8 @@ def edges_of(points, results, sweeps):
     return edges, shares
 
 
-def with_edges(model, edges):
-    drains = tuple(replace(drain, lengths=tuple(replace(entry, **edges[drain.vds][entry.l_um])
+def with_values(model, values):
+    drains = tuple(replace(drain, lengths=tuple(replace(entry, **values[drain.vds][entry.l_um])
                                                 for entry in drain.lengths))
                    for drain in model.drains)
     return replace(model, drains=drains)
@@ -611,7 +677,7 @@ def fit_all(config, work, jobs):
             edges, shares = {}, {}
             for vds in drains:
                 edges[vds], shares[vds] = edges_of(data[vds], *fingered[corner, device, vds])
-            model = with_edges(model, edges)
+            model = with_values(model, edges)
 
             # body effect and junctions
             biased = gathered(*bodies[corner, device, drain, vsb], id_floor)
@@ -620,6 +686,8 @@ def fit_all(config, work, jobs):
                       + [fingered[corner, device, vds] for vds in drains] + [bodies[corner, device, drain, vsb]])
             junction = fit_junction(fitted, label)
             model = replace(model, psi=psi, vsb_max=vsb, junction=junction)
+            ratios = fit_body_output(model, biased, drain, vsb, ic_range)
+            model = with_values(model, {vds: ratios for vds in drains})
             body_errors = {drain: errors_of(model, biased, drain, ic_range, vsb=vsb)[0]}
             body_strong = {(drain, vsb): strong_cgb_errors(model, biased, drain, vsb, ic_range)}
             body_checks = {}
@@ -720,6 +788,12 @@ def model_from(data, device, path):
             if not any(name in entry for entry in table["length"] for name in EDGES):
                 raise FitError(f"{path}: {device} has no {', '.join(EDGES)}, so the file was written before the fit "
                                "measured the finger count; regenerate it with make fit")
+            if not any(name in entry for entry in table["length"] for name in OUTPUT + OUTPUT_BODY):
+                raise FitError(f"{path}: {device} has no {', '.join(OUTPUT + OUTPUT_BODY)}, so the file was written "
+                               "before the fit followed gds with the inversion level and the body bias; regenerate "
+                               "it with make fit")
+            for entry in table["length"]:
+                check_output(entry, f"{path}: {device} at L = {entry['l_um']:g} um, VDS = {float(table['vds']):g} V")
             lengths = tuple(ekv.Length.from_dict({**entry, **shared}, f"{path}: a length of {device}")
                             for entry in sorted(table["length"], key=lambda entry: entry["l_um"]))
             for entry in lengths:
@@ -769,6 +843,14 @@ def junction_from(junction, where):
         if not positive(junction.get(name)):
             raise FitError(f"{where}: the junction's {name} = {junction.get(name)!r} is not a positive number")
     return ekv.Junction(**{name: float(junction[name]) for name in JUNCTION_KEYS})
+
+
+def check_output(entry, where):
+    for name in OUTPUT + OUTPUT_BODY:
+        if name not in entry:
+            raise FitError(f"{where} has no {name}")
+        if not positive(entry[name]):
+            raise FitError(f"{where}: {name} = {entry[name]!r} is not a positive number")
 
 
 def check_edges(entry, where):

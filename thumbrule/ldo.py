@@ -84,7 +84,7 @@ SCHEMA = {
     "output": {"cout": positive, "r_bond": positive, "l_bond": positive, "c_pad": positive},
     "budget": {"bias": positive, "tail": positive, "translinear": positive, "floating": positive, "output": positive,
                "current_limit": positive, "divider": positive, "bleed": not_negative, "dump": not_negative,
-               "lines": not_negative},
+               "dump_detector": not_negative, "lines": not_negative},
     "tracking": {"replica_ratio": positive, "tail": not_negative, "floating": not_negative, "output": not_negative},
     "operating": {"vgs_mirror": positive, "vsg_pair": positive, "vsg_pullup": positive, "vsg_bias": positive,
                   "r_sense": positive},
@@ -745,7 +745,7 @@ def initial_plan(design):
     r2 = r_total * targets["vref"] / targets["vout"]
     passives = {"r1": r_total - r2, "r2": r2, "cout": design["output"]["cout"], "rs": design["compensation"]["rs_range"][0]}
     bias = {key: budget[key] for key in ("bias", "tail", "translinear", "floating", "output", "current_limit",
-                                         "bleed", "dump", "lines")}
+                                         "bleed", "dump", "dump_detector", "lines")}
     operating = {key: value for key, value in design["operating"].items()}
     operating["full_load"] = max(design["conditions"]["loads"])
     return Plan({}, passives, bias, dict(design["tracking"]), operating, dict(design["output"]), targets["vout"],
@@ -759,7 +759,7 @@ def quiescent(plan, corner):
             "class-AB translinear branches": plan.bias["translinear"], "class-AB floating pair": rest["M10"],
             "class-AB output transistors": rest["M6"], "overcurrent sense and reference": plan.bias["current_limit"],
             "divider": plan.divider(corner), "bleed": plan.bias["bleed"], "dump rest": plan.bias["dump"],
-            "bias lines": plan.bias["lines"]}
+            "dump detector": plan.bias["dump_detector"], "bias lines": plan.bias["lines"]}
 
 
 def check_budget(design, plan, corners):

@@ -24,8 +24,12 @@ NETWORK_KEYS = {"line": "current of each NMOS bias line and of each translinear 
                 "latch": "current that starves each latch inverter, A",
                 "ready_cap": "capacitance of the aid's timeout from power-up, F",
                 "settle_cap": "capacitance of the aid's settling delay after A has left its rail, F",
-                "lead_cap": "capacitance from SENSE to FB while the aid holds the FB plates, F"}
-FIXED = ("cap_diode", "hold", "excess", "logic_p", "logic_n", "latch_set", "latch_reset", "aid_switch")
+                "lead_cap": "capacitance from SENSE to FB while the aid holds the FB plates, F",
+                "dump_copy": "width of the dump's copy of the pull-down over the pull-down's",
+                "dump_reference": "the dump's reference on NT, in copies of an NT line device"}
+FIXED = ("cap_diode", "hold", "excess", "logic_p", "logic_n", "latch_set", "latch_reset", "aid_switch",
+         "dump_cascode", "dump_follow", "dump_diode", "dump_mirror", "dump_excess", "dump_gain", "dump_fold",
+         "dump_sink", "dump_out_diode", "dump")
 FIXED_KEYS = ("model", "w_um", "l_um", "fingers")
 
 # instance of the template: sizing section, current (A, at rest) or None for switches and logic
@@ -33,7 +37,11 @@ ELEMENTS = {
     "Mbias": "bias_diode", "Mfeed_fixed": "feed", "Mfeed_track": "feed", "Mfeed_stack": "feed",
     "Mline_fixed": "line", "Mline_track": "line", "Mstack_sink": "line", "Mcap_sink": "line",
     "Mstack_pd": "stack_pulldown", "Mstack_fn": "stack_float_n", "Mstack_pu": "stack_pullup",
-    "Mstack_fp": "stack_float_p", "Mbleed": "bleed", "Mdump": "dump",
+    "Mstack_fp": "stack_float_p", "Mbleed": "bleed",
+    "Mdump_copy": "dump_copy", "Mdump_casc": "dump_cascode", "Mdump_lift": "starve", "Mdump_follow": "dump_follow",
+    "Mdump_diode": "dump_diode", "Mdump_mirror": "dump_mirror", "Mdump_ref": "dump_reference",
+    "Mdump_excess": "dump_excess", "Mdump_hold": "starve", "Mdump_gain": "dump_gain", "Mdump_fold": "dump_fold",
+    "Mdump_fold_out": "dump_fold", "Mdump_sink": "dump_sink", "Mdump_out_diode": "dump_out_diode", "Mdump": "dump",
     "Mtrack": "track_diode", "Mtrack_tail": "track_tail", "Mtrack_float": "track_float",
     "Mtrack_stack": "track_stack", "Mtrack_line": "track_stack",
     "Mcap": "pullup", "Mcap_diode": "cap_diode", "Mhold": "hold", "Mweak": "holdoff",
@@ -105,7 +113,9 @@ def sections(design, plan, corner, vdd):
         "stack_float_n": copy(devices["float_n"], line, network["stack_float_n"]),
         "stack_pullup": copy(devices["pullup"], line, network["stack_pullup"]),
         "stack_float_p": copy(devices["float_p"], line, network["stack_float_p"]),
-        "dump": copy(devices["pulldown"], bias["dump"]),
+        "dump_copy": device(devices["pulldown"]["model"], devices["pulldown"]["l_um"],
+                            devices["pulldown"]["w_um"] * network["dump_copy"]),
+        "dump_reference": copy(mirror, line, network["dump_reference"]),
     }
 
     # replica diode at the full-load replica current, its copies by share
@@ -176,11 +186,18 @@ def currents(plan, corner, iload, network):
     values.update(Mbias=plan.bias["bias"], Mfeed_fixed=line, Mfeed_track=line, Mfeed_stack=line,
                   Mline_fixed=line, Mline_track=stack, Mstack_sink=stack, Mcap_sink=line,
                   Mstack_pd=stack, Mstack_fn=stack, Mstack_pu=stack, Mstack_fp=stack,
-                  Mbleed=plan.bias["bleed"], Mdump=plan.bias["dump"] * loop["M7"] / plan.bias["output"],
+                  Mbleed=plan.bias["bleed"],
                   Mtrack=replica, Mtrack_tail=plan.tracking["tail"] * replica,
                   Mtrack_float=plan.tracking["floating"] * replica, Mtrack_stack=stack_share * replica,
                   Mtrack_line=stack_share * replica, Mcap=loop["M6"], Mcap_diode=line,
                   Mlimit_ref=network["limit_reference"], Mlimit_bias=network["limit_reference"],
                   Mrail_up=network["latch"], Mrail=network["latch"])
+
+    # dump detector at rest: the copy and its mirror; the reference is in triode and carries the mirror's current
+    fixed = network["fixed"]
+    copied = network["dump_copy"] * loop["M7"]
+    mirrored = copied * fixed["dump_mirror"]["w_um"] / fixed["dump_diode"]["w_um"]
+    values.update(Mdump_copy=copied, Mdump_casc=copied, Mdump_diode=copied, Mdump_mirror=mirrored,
+                  Mdump_ref=mirrored, Mdump_lift=network["latch"], Mdump_follow=network["latch"])
     values["Mlimit_sense"] = values["Mlimit_sink"] = limit_rest(plan, corner, network)
     return values

@@ -226,7 +226,7 @@ def expand_mos(element, models):
     try:
         gm = float(ekv.gm(model, i_d, w, l, vds, vsb))
         gmb = float(ekv.gmb(model, i_d, w, l, vds, vsb))
-        gds = float(ekv.gds(model, i_d, l, vds, vsb))
+        gds = float(ekv.gds(model, i_d, w, l, vds, vsb))
         caps = {name: float(value)
                 for name, value in ekv.capacitances(model, i_d, w, l, vds, int(fingers), vsb).items()}
         caps.update({name: float(value) for name, value in ekv.junctions(model, w, vds, int(fingers), vsb).items()})

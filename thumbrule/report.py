@@ -6,7 +6,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from . import ekv
-from .fit import CAPACITANCES, JUNCTIONS, REFERENCE
+from .fit import CAPACITANCES, IC_BANDS, JUNCTIONS, REFERENCE
 from .sweep import PASSIVES
 
 UNITS = {"rhigh": ("kohm", 1e-3), "rsil": ("ohm", 1.0), "rppd": ("kohm", 1e-3), "cap_cmim": ("pF", 1e12)}
@@ -159,7 +159,7 @@ def worst_body(fits, table, vsb, drains=None):
             for length, errors in lengths.items():
                 row = rows.setdefault((fit.device, vsb, vds), {})
                 strong = fit.body_strong[vds, vsb][length] if vsb else errors["cgb"]
-                figures = {**{(name, kind): errors[name][kind] for name in ("gm", "gmb") + CAPACITANCES
+                figures = {**{(name, kind): errors[name][kind] for name in ("gm", "gmb", "gds") + CAPACITANCES
                               for kind in ("rms_pct", "worst_pct")}, ("strong", "rms_pct"): strong["rms_pct"]}
                 for key, value in figures.items():
                     row[key] = max(row.get(key, (-1.0,)), (value, fit.corner, length))
@@ -208,14 +208,14 @@ def body_section(fits, config):
         "bar, and the rows at VSB = 0 are those of the fit for comparison. The largest errors over the corners and "
         "lengths, in percent, with the Cgb error that scaling the strong value by (n - 1)/n as well would leave:",
         "",
-        "| device | VSB (V) | VDS (V) | gm RMS | gm worst | gmb RMS | Cgs RMS | Cgd RMS | Cgb RMS | Cgb RMS, strong "
-        "value scaled too | gm worst at |",
-        "|---|---|---|---|---|---|---|---|---|---|---|",
+        "| device | VSB (V) | VDS (V) | gm RMS | gm worst | gmb RMS | gds RMS | Cgs RMS | Cgd RMS | Cgb RMS | Cgb RMS, "
+        "strong value scaled too | gm worst at |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     for (device, vsb, vds), row in sorted(rows.items()):
         cells = [f"{row[key][0]:.1f}" for key in (("gm", "rms_pct"), ("gm", "worst_pct"), ("gmb", "rms_pct"),
-                                                 ("cgs", "rms_pct"), ("cgd", "rms_pct"), ("cgb", "rms_pct"),
-                                                 ("strong", "rms_pct"))]
+                                                 ("gds", "rms_pct"), ("cgs", "rms_pct"), ("cgd", "rms_pct"),
+                                                 ("cgb", "rms_pct"), ("strong", "rms_pct"))]
         _, corner, length = row["gm", "worst_pct"]
         lines.append(f"| {device} | {vsb:g} | {vds:g} | " + " | ".join(cells) + f" | {corner}, L = {length:g} um |")
     lines += [
@@ -273,6 +273,74 @@ def junction_section(fits, config):
     return lines
 
 
+def band_rows(fits, table):
+    rows = {}
+    for fit in fits:
+        for vds, lengths in getattr(fit, table).items():
+            for errors in lengths.values():
+                row = rows.setdefault((fit.device, vds), {})
+                for band, figures in errors["gds_bands"].items():
+                    for kind in ("rms_pct", "worst_pct"):
+                        row[band, kind] = max(row.get((band, kind), -1.0), figures[kind])
+    return rows
+
+
+def band_table(rows):
+    lines = ["| device | VDS (V) | " + " | ".join(f"IC {low:g} to {high:g}" for low, high in IC_BANDS) + " |",
+             "|---|---|" + "---|" * len(IC_BANDS)]
+    for (device, vds), row in sorted(rows.items()):
+        cells = [f"{row[band, 'rms_pct']:.1f} / {row[band, 'worst_pct']:.1f}" if (band, "rms_pct") in row else "none"
+                 for band in IC_BANDS]
+        lines.append(f"| {device} | {vds:g} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def corner_table(fits, drains):
+    lines = ["| device | corner | " + " | ".join(f"VDS = {vds:g} V" for vds in drains) + " |",
+             "|---|---|" + "---|" * len(drains)]
+    for fit in sorted(fits, key=lambda fit: fit.device):
+        cells = [f"{max(errors['gds']['rms_pct'] for errors in fit.errors[vds].values()):.1f} / "
+                 f"{max(errors['gds']['worst_pct'] for errors in fit.errors[vds].values()):.1f}" for vds in drains]
+        lines.append(f"| {fit.device} | {fit.corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
+def output_section(fits, config):
+    body = config["body"]
+    return [
+        "## Output conductance",
+        "",
+        "gds = ID/(VAL L), and VAL follows the inversion level. On a log scale it moves from a weak value VAL_w to a "
+        "strong value VAL_s as 1/(1 + (IC_v/IC)^p), and from there towards VAL_t times that value with the triode "
+        "share of the gate capacitances, 1/(1 + (beta VDS^2 W/(ID L))^q) with beta and q of the capacitance fit. "
+        "VAL_w and VAL_s are fitted per length and drain voltage, and IC_v, p and VAL_t once per length over all "
+        "drain voltages, to the log of gds. The log of VAL is then linear in what differs between the drain "
+        "voltages, so the interpolation between them follows the curves. A transition of its own at each drain "
+        "voltage fits the swept ones closer, but where it lies outside the fitted range its parameters are loose "
+        "and interpolate badly between the drain voltages.",
+        "",
+        "At a body bias VAL_w and VAL_s follow a power of sqrt(psi/(psi + VSB)), the depletion factor that moves "
+        f"n - 1. Their ratios at VSB = {body['vsb_v']:g} V to VSB = 0 are fitted, linearly in the log of gds, to the "
+        f"sweep of the body section at VDS = {body['drain_v']:g} V, and the power is the one that gives those ratios "
+        f"at {body['vsb_v']:g} V. The ratios come from one drain voltage, and the checks at VSB = "
+        f"{body['check_vsb_v']:g} V in the body section show how far they carry to the others. The parameters are "
+        "stored as val_weak, val_strong, val_ic, val_slope, val_triode, val_body_weak and val_body_strong.",
+        "",
+        "The gds error has no bar. Its largest values over the corners and lengths at each swept drain voltage, by "
+        "inversion level, RMS / worst in percent:",
+        "",
+        *band_table(band_rows(fits, "errors")),
+        "",
+        "The largest errors over the lengths at each corner and swept drain voltage, RMS / worst in percent:",
+        "",
+        *corner_table(fits, config["drains_v"]),
+        "",
+        "The error is largest at 0.6 and 1.2 V, where the device leaves saturation inside the fitted range, and for "
+        "the PMOS at ff_hot, whose drain leakage sets gds below IC 0.1 at the longer lengths. A figure that rests "
+        "on gds there must still come from simulation.",
+    ]
+
+
 def markdown(fits, config, source, timing, ratios, passives):
     devices = list(dict.fromkeys(fit.device for fit in fits))
     corners = list(dict.fromkeys(fit.corner for fit in fits))
@@ -290,8 +358,8 @@ def markdown(fits, config, source, timing, ratios, passives):
         "channel length and drain-source voltage. gm = ID/(N UT sqrt(x + sqrt(x)/2 + 1)) with "
         "x = IC (1 + IC/IC_crit), IC = ID L/(W I0), gds = ID/(VAL L) and gmb = (N - 1) gm. The thesis prints "
         "IC_crit = 1/(8 (N UT)^2 (theta + 1/(L E_crit))), which is not dimensionless, so the tool squares the last "
-        "factor. N, I0 and VAL are fitted at each length and drain voltage, and theta and E_crit once per drain "
-        "voltage.",
+        "factor. N and I0 are fitted at each length and drain voltage, and theta and E_crit once per drain "
+        "voltage. VAL follows IC, as the section on the output conductance describes.",
         "",
         "Each gate capacitance moves from its weak to its strong value as 1/(1 + (IC_c/IC)^p), because the "
         "gate-to-bulk part dominates in weak inversion. In triode, where the channel reaches the drain, Cgd rises "
@@ -332,6 +400,8 @@ def markdown(fits, config, source, timing, ratios, passives):
         lines.append(f"| {title}, RMS error | {bars['cap_rms_pct']:g} % | {overall(swept, name, 'rms_pct')} | "
                      f"{overall(checked, name, 'rms_pct')} |")
     lines.append(f"| gds, RMS error | none | {overall(swept, 'gds', 'rms_pct')} | {overall(checked, 'gds', 'rms_pct')} |")
+    lines.append(f"| gds, worst error | none | {overall(swept, 'gds', 'worst_pct')} | "
+                 f"{overall(checked, 'gds', 'worst_pct')} |")
 
     lines += [
         "",
@@ -352,12 +422,7 @@ def markdown(fits, config, source, timing, ratios, passives):
         "",
         *junction_section(fits, config),
         "",
-        "## Output conductance",
-        "",
-        "One Early constant per length and drain voltage cannot follow gds over the whole current range, and at the "
-        "lower drain voltages the device leaves saturation within the fitted range. The gds columns above are the "
-        "resulting misfit of ID/(VAL L). A loop that depends on gds (the pass device's drain rejection, a mirror's "
-        "output resistance) must therefore be checked by simulation and not trusted to the fit.",
+        *output_section(fits, config),
         "",
         "## Passive corners",
         "",

@@ -21,7 +21,13 @@ e_crit = 6010716.066179525
 l_um = 0.45
 n = 1.323671541625595
 i0 = 2.2576734534869352e-07
-val = 7421764.274808612
+val_weak = 3097240.537374554
+val_strong = 15452889.117741726
+val_ic = 22.279201675076624
+val_slope = 0.5247555983519864
+val_triode = 1.8632825929581822
+val_body_weak = 0.7130136067495916
+val_body_strong = 0.8158210034906408
 cgs_weak = 4.116105696956112e-10
 cgs_strong = 9.941037155639194e-10
 cgs_triode = 2.0498739450019763e-09
@@ -48,7 +54,13 @@ e_crit = 10329358.110080797
 l_um = 0.45
 n = 1.317098847386874
 i0 = 2.2736186722191929e-07
-val = 9372450.248095404
+val_weak = 2765785.7628016677
+val_strong = 41377895.345571816
+val_ic = 22.279201675076624
+val_slope = 0.5247555983519864
+val_triode = 1.8632825929581822
+val_body_weak = 0.7130136067495916
+val_body_strong = 0.8158210034906408
 cgs_weak = 3.7454182203055425e-10
 cgs_strong = 1.2836575796608593e-09
 cgs_triode = 2.0498739450019763e-09

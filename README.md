@@ -2,7 +2,7 @@
 
 thumbrule-sizer is a Python tool that sizes a feedback circuit the structured way (EKV fit, asymptotic-gain loop gain, root locus, then devices), together with the blocks designed with it on IHP SG13G2. The first block is an NMOS-follower regulator that takes 3.0 to 3.6 V and gives 1.20 V at 0 to 5 mA to a crystal-oscillator domain. The second is a Pierce crystal-oscillator core supplied by it. The specification is `signoff/ldo.limits.toml`, an exact copy of the locked file, and every item not yet built or met is listed in `signoff/pending`.
 
-Built so far are the regulator's pass stage with its layout, the regulator's transistor schematic with its dc, iq and Tian testbenches, and four steps of the tool: the device fit, the loop analysis, the regulator's design procedure and the schematic writer. The regulator's transient and supply-rejection testbenches, its layout and the oscillator core are not written yet.
+Built so far are the regulator's pass stage with its layout, the regulator's transistor schematic with its dc, iq, Tian, start-up, supply-rejection, short-circuit, release, load-step and line-step testbenches, and four steps of the tool: the device fit, the loop analysis, the regulator's design procedure and the schematic writer. The regulator's layout and the oscillator core are not written yet.
 
 ## Pass stage
 
@@ -56,7 +56,7 @@ The cell `ldo` (`ip/ldo/xschem/ldo.sch` with its symbol) is the whole regulator 
 
 The error amplifier is a PMOS pair (M1, M2) with its wells on the tail node and an NMOS mirror (M3, M4), and FBA drives M1 on the diode side. The class-AB output pair (M6 pull-up, M7 pull-down) is biased through the floating pair M8 and M9 by two translinear stacks. Mstack_pd and Mstack_fn stand on VSS and set M7, while Mstack_pu and Mstack_fp hang from VDD and set M6, so the pull-up's gate follows VDD. Cc with Rz, Cint, Rs (rhigh), R1 and R2 (each four equal rhigh units of 1 by 33.8 um in series, R1_1 to R1_4 and R2_1 to R2_4), Cp with Rc, C2 and 100 pF of Cout carry the names of the tool's small-signal regulator, and a test fails when the template and the tool differ in an element.
 
-Every current source copies the PMOS diode Mbias on IBIAS at the tail's length and density, or one of two NMOS lines at the mirror's. NB is fixed and feeds the 4 uA bleed on VOUT, the current limit and the pull-up cap. NT also takes a share of the replica's current, so M11 and the PMOS stack follow the load together with the tail and the NMOS stack (Mtrack_tail, Mtrack_float, Mtrack_stack, Mtrack_line from the replica's diode Mtrack). The dump transistor Mdump shares M7's gate and sinks about 0.4 uA from VOUT at rest and more when the pull-down works hard.
+Every current source copies the PMOS diode Mbias on IBIAS at the tail's length and density, or one of two NMOS lines at the mirror's. NB is fixed and feeds the 4.5 uA bleed on VOUT, the current limit and the pull-up cap. NT also takes a share of the replica's current, so M11 and the PMOS stack follow the load together with the tail and the NMOS stack (Mtrack_tail, Mtrack_float, Mtrack_stack, Mtrack_line from the replica's diode Mtrack). The dump path sinks current from VOUT only when the pull-down works well above its rest current, on load release or overshoot. Mdump_copy, one finger of M7 on its gate, is cascoded by Mdump_casc, whose gate a PMOS follower of X lifts, and its current is mirrored twice (Mdump_diode to Mdump_mirror) into DEXCESS against the reference Mdump_ref on the load-tracking line NT, which follows M7's rest current over the load. Only the excess reaches the diode Mdump_excess, which Mdump_gain copies ten times into the folded diode Mdump_fold; Mdump_fold_out copies that into Mdump_out_diode, and Mdump (40 um) copies it forty times onto VOUT. Mdump_hold and Mdump_sink hold the two inner nodes off at rest, so the dump rests at leakage (design review R30).
 
 The current limit compares the pass current with a trip set by two resistors. Mlimit_ref is a diode whose source sits on SNS, and Mlimit_sense shares its gate with its source at VDD through Rtrip (rppd, 216 kohm). Both carry 1 uA at the trip, where the drop on Rsense equals the drop on Rtrip, so the trip is 15 mA at tt and moves with the ratio of rppd to rsil (0.81 to 1.21 over the corners). Below the trip Mlimit_sink takes all of Mlimit_sense's current and Mlimiter is off. Above it only the excess flows into Mexcess, which is mirrored ten times into Mlimiter, and Mlimiter pulls X down. Mcap in series with M6 caps the pull-up at the 300 uA that the start-up estimate takes (309 uA at tt with X held at 2 V in `tests/test_ldo_schematic.py`, which holds it within 20 %; the diode Mcap_diode was widened from 0.5 to 0.8 um after a first run gave 431 uA). A limit event sets a latch through Mset once the start-up aid has ended (AIDB high), and Mreset clears it when the amplifier output A has left its low rail. While the latch is set, Mhold turns Mcap off and only Mweak (2 uA from IBIAS) feeds the pull-up. During the aid the limit does the same without latching: Mlimit_aid and Mlimit_on pull LN low while the limit acts, and Mlimit_hold turns Mcap off (design review R25).
 
@@ -67,19 +67,27 @@ The start-up aid holds FBH, the FB plates of Cint, Rc and C2, at VREF through Mp
 | figure | limit | schematic, worst | where |
 |---|---|---|---|
 | vout | 1.164 to 1.236 V | 1.1985 V (greatest 1.2010 V) | ff_hot, VDD 3.0 V, no load |
-| vout under mismatch, 40 samples a corner | 1.164 to 1.236 V | 1.1883 V (greatest 1.2140 V) | ff_hot, VDD 3.0 V, no load, sample 8 |
-| iq | at most 20 uA | 18.68 uA (least 15.31 uA) | ff_hot, VDD 3.6 V |
-| pm, both breaks | at least 45 deg | 56.7 deg | FBA, ff_hot, no load, 0 nF |
-| pm_between, both breaks | at least 45 deg | 56.5 deg | FBA, ff_hot, 30 uA, 0.33 nF |
-| pm_prediction | at most 10 deg | 6.03 deg | FBA, ss_cold, 1 mA, 1 nF |
-| ugf_prediction | 0.6667 to 1.5 | 0.814 (greatest 1.001) | FBA, ss_cold, 5 mA, 1 nF |
-| startup | at most 10 us | 23.4 us, unmet (6.4 to 9.4 us at the other 11 conditions) | ff_hot, no load, 1 nF |
-| startup_mc, 40 samples at ss_cold and ff_hot | at most 10 us | 25.5 us, unmet; at ss_cold 15 to 18 of 40 samples a condition over 10 us and 8 runs still moving | ss_cold, no load, 1 nF |
-| startup_peak | at most 1.6 V | 1.223 V | ff_hot, no load, 1 nF |
+| vout under mismatch, 40 samples a corner | 1.164 to 1.236 V | 1.1871 V (greatest 1.2121 V) | ff_hot, VDD 3.0 V, no load, sample 36 |
+| iq | at most 20 uA | 19.73 uA (least 16.41 uA) | ff_hot, VDD 3.6 V |
+| pm, both breaks | at least 45 deg | 56.19 deg | FBA, ff_hot, no load, 0 nF |
+| pm_between, both breaks | at least 45 deg | 56.21 deg | FBA, ff_hot, 30 uA, 0.33 nF |
+| pm_prediction | at most 10 deg | 5.77 deg | FBA, ss_cold, 1 mA, 1 nF |
+| ugf_prediction | 0.6667 to 1.5 | 0.739 (greatest 1.003) | FBA, ss_cold, 5 mA, 1 nF |
+| startup | at most 10 us | 9.82 us (least 6.35 us) | ff_hot, no load, 1 nF |
+| startup_mc, 40 samples at ss_cold and ff_hot | at most 10 us | 25.2 us, unmet; 8 to 12 of 40 samples a condition over 10 us at ss_cold, 22 at ff_hot with no load and 1 nF, 13 runs still moving | ss_cold, no load, 1 nF |
+| startup_peak | at most 1.6 V | 1.219 V | ff_hot, no load, 1 nF |
+| psrr_10k | at least 40 dB | 49.06 dB (greatest 53.74 dB) | ss_cold, VDD 3.0 V, 1 nF |
+| ilim, after a power-up into a short and on the settled regulator | 10 to 25 mA | 22.31 mA (least 15.08 mA) | ss_cold, VDD 3.0 V |
+| release, after a settled short and a power-up into a short | at most 1.6 V | 1.427 V (least 1.295 V) | ss_cold, 0 nF, settled short |
+| dump_rest | at most 1 uA | 0.0021 uA | ff_hot, 0 nF |
+| dump_ratio | at least 100 | 1.4e5 (peak 288 uA) | ff_hot, 1 nF |
+| psrr_16m (stretch) | at least 20 dB | 30.65 dB (greatest 48.14 dB) | ss_cold, 0 nF |
+| load_step (stretch) | at most 100 mV | 180.0 mV, unmet (least 116.4 mV) | ff_hot, 0 nF |
+| line_step (stretch) | none | 8.69 mV (least 5.57 mV) | ff_hot, 1 nF |
 
-The figures are from `signoff run signoff/ldo.toml` on the schematic on 2026-12-23. The testbenches state their figures with meas lines. The dc testbench `benches/tb_ldo_dc.sch` also prints the loop's sign, the change of VOUT for 1 mV more on FBA, which is -2.00 mV at every corner, and `tests/test_ldo_schematic.py` holds it between -3 and -1 mV at tt. The planted fault divider_missized (R1 10 % too long) moves VOUT to 1.258 to 1.261 V and is caught by the vout row (`signoff run signoff/ldo.toml --only spec,faults` on 2026-12-23).
+The figures are from `signoff run signoff/ldo.toml` on the schematic on 2026-12-24. The testbenches state their figures with meas lines. The dc testbench `benches/tb_ldo_dc.sch` also prints the loop's sign, the change of VOUT for 1 mV more on FBA, which is -2.00 mV at every corner, and `tests/test_ldo_schematic.py` holds it between -3 and -1 mV at tt. The planted fault divider_missized (R1 10 % too long) moves VOUT to 1.258 to 1.261 V and is caught by the vout row (`signoff run signoff/ldo.toml --only spec,faults` on 2026-12-23).
 
-The transistor schematic was compared with the procedure at tt and 3.3 V in `tests/test_ldo_schematic.py`. The supply current at no load is 16.40 uA against the branch budget of 16.26 uA, and every transistor carries its designed current within 20 % except Mdump (0.36 against 0.50 uA, a listed miss). Mdump's drain sits at VOUT, 0.77 V below the drain of M7 whose density it copies, and the drain-induced barrier lowering of the 0.45 um device is larger than the fit's Early constant gives. For the same reason the ratios of the translinear stacks were set from dc runs of the schematic at tt and entered in `design.toml`. At 1 mA and 100 pF the loop broken at SENSE gives 109.6 deg at 27.5 kHz against the tool's 109.4 deg at 27.0 kHz (regulator design report, section Transistor schematic against the procedure).
+The transistor schematic was compared with the procedure at tt and 3.3 V in `tests/test_ldo_schematic.py`. The supply current at no load is 17.53 uA against the branch budget of 17.26 uA, and every transistor carries its designed current within 20 % or, where the design leaves it off, stays below 50 nA. The ratios of the translinear stacks were set from dc runs of the schematic at tt and entered in `design.toml`, because the drain-induced barrier lowering of the 0.45 um devices moves their currents. At 1 mA and 100 pF the loop broken at SENSE gives 109.7 deg at 27.5 kHz against the tool's 109.3 deg at 26.8 kHz (regulator design report, section Transistor schematic against the procedure).
 
 ## Regulator loop
 
@@ -92,7 +100,7 @@ The first signoff run of this bench missed the FBA break at ss_cold and 5 mA by 
 | planted fault | must fail | result |
 |---|---|---|
 | divider_missized, R1 10 % too long | vout | caught, VOUT 1.258 to 1.261 V |
-| rs_shorted, Rs replaced by a 0 V source | pm | not caught: the least margin stays 56.7 deg, because Rs is 300 ohm and the Miller network holds the local loop |
+| rs_shorted, Rs replaced by a 0 V source | pm | not caught: the least margin is 56.20 deg against 56.19 deg without the fault, because Rs is 300 ohm and the Miller network holds the local loop (signoff run of 2026-12-24) |
 | gm_gds_swapped, gm and gds exchanged in `thumbrule/mna.py` | pm_prediction | not caught: the patched tool refuses every condition, so the post script exits non-zero and signoff counts no value rather than a failed item |
 
 The two faults that are not caught stay open in `signoff/pending`.
@@ -105,15 +113,63 @@ The testbench `benches/tb_ldo_startup.sch` ramps VDD, VREF and IBIAS together fr
 
 The project rows are startup_mc (the startup figure on the 40 fixed seeds at ss_cold and ff_hot, design review R24) and startup_peak (vout_peak at most 1.6 V). The dc, iq and tian benches print aid_state and holdoff_state, AID and QB over VDD, and print no other figure when the aid is on or the hold-off is set; a test forces AID high in the dc bench and sees vout go missing.
 
-The design procedure's start-up estimate follows the aid as built (regulator design report, section Start-up): the travel of X at the tail's Miller slew, the held loop's step response from the pair's linear range, an overshoot that decays at I_rest/C, the join at the settling delay or the timeout, and the hand-over error settled by the normal loop. It is held against the bench in `tests/test_ldo_startup.py` within 30 %: 7.20 against 7.57 us at tt, 5 mA, 1 nF, and 29.7 against 23.4 us at ff_hot, no load, 1 nF, the bench's slowest condition. It puts the join at 14.0 to 14.2 us, where the bench's AID falls at 10.9 to 12.1 us, because it takes the inverter's threshold at half of VDD, and at tt with no load and 1 nF it gives 18.9 us where the bench gives 7.4 us, a listed miss of the same test. The start-up state's margin that the procedure computes is held at tt, no load and 1 nF to the Tian bench with AID forced high and AIDB low in both copies, 23.0 against 23.9 deg. The procedure holds the estimate to 7.7 us and the start-up state's margin at no load and 1 nF to 45 deg; both are listed as out of reach in `ip/ldo/design.toml` with three recorded attempts each, and the report prints them as unmet.
+The design procedure's start-up estimate follows the aid as built (regulator design report, section Start-up): the travel of X at the tail's Miller slew, the held loop's step response from the pair's linear range, an overshoot that decays at I_rest/C, the join at the settling delay or the timeout, and the hand-over error settled by the normal loop. It is held against the bench in `tests/test_ldo_startup.py` within 30 % at tt, 5 mA, 1 nF (7.21 against 7.52 us). At the bench's slowest condition, ff_hot, no load, 1 nF, it gives 29.7 against 9.82 us, and at tt with no load and 1 nF 18.9 against 7.3 us, both listed misses of the same test: the estimate decays the held loop's overshoot no faster than I_rest/C, which the dump path now sinks, and its linear held loop overshoots by 7 to 12 % where the bench peaks at 1.7 % at most. It puts the join at 14.0 to 14.2 us, where the bench's AID falls at 10.9 to 12.1 us, because it takes the inverter's threshold at half of VDD. The start-up state's margin that the procedure computes is held at tt, no load and 1 nF to the Tian bench with AID forced high and AIDB low in both copies, 23.0 against 23.9 deg. The procedure holds the estimate to 7.7 us and the start-up state's margin at no load and 1 nF to 45 deg; both are listed as out of reach in `ip/ldo/design.toml` with three recorded attempts each, and the report prints them as unmet.
 
 | attempt | startup bench (plain ngspice runs of the schematic, 2026-12-23) |
 |---|---|
 | plates held, Clead 5 pF, join near 9 us, Clead's plate on VSS after the aid | tt 7.9 to 15.6 us, ss_cold 27.8 to 28.1 us, ff_hot 6.7 to 13.8 us |
 | Clead's plate on VREF after the aid, join near 12 us, Clead 3 pF | 6.1 to 8.5 us, but 19.1 us at tt and 24.6 us at ff_hot with no load and 1 nF |
-| Clead 4 pF, as built | 6.4 to 9.4 us, but 23.4 us at ff_hot with no load and 1 nF (peak 1.223 V) |
+| Clead 4 pF | 6.4 to 9.4 us, but 23.4 us at ff_hot with no load and 1 nF (peak 1.223 V) |
+| Clead 4 pF with the dump path of the release (design review R30), as built; signoff run of 2026-12-24 | 6.35 to 9.82 us at every condition, the worst at ff_hot with no load and 1 nF (peak 1.219 V) |
 
-Clead's zero 1/(R1 Clead) follows rhigh. At ff_hot, with the lowest rhigh, the held loop has 15 deg at no load and 1 nF, overshoots, winds X below its final value and then leaves an undershoot that the normal loop's slow no-load pole recovers; a larger Clead that helps ff_hot becomes a slow closed-loop pole at ss_cold (22 to 25 us with 6 and 8 pF). Under mismatch the join's step, the amplifier's offset across the plates held at VREF (design review R28), leaves the band at ss_cold in 15 to 18 of 40 samples. Neither a slew boost of X nor a buffer that holds the plates at FB's own level is built.
+Clead's zero 1/(R1 Clead) follows rhigh. At ff_hot, with the lowest rhigh, the held loop has 15 deg at no load and 1 nF and overshoots. Before the dump path was designed again, that overshoot decayed only at I_rest/C, wound X below its final value and left an undershoot that the normal loop's slow no-load pole recovered, 23.4 us in all; the dump now sinks it, and the row is met on the schematic. Under mismatch the join's step, the amplifier's offset across the plates held at VREF (design review R28), still leaves the band at ss_cold in 8 to 12 of 40 samples, and at ff_hot with no load and 1 nF 22 of 40 samples take over 10 us, so startup_mc stays unmet. Neither a slew boost of X nor a buffer that holds the plates at FB's own level is built.
+
+## Regulator supply rejection, short circuit and steps
+
+Five testbenches judge the regulator away from its operating point. Each transient bench prints no figure when its last window still moves by more than the figure's resolution, so a row fails with no value rather than pass on a figure that is not settled.
+
+| testbench | what it does | figures |
+|---|---|---|
+| `benches/tb_ldo_psrr.sch` | 1 V of AC on VDD at iload (1 mA), after an operating point whose aid and hold-off states must be normal | `psrr_10k_db`, `psrr_16m_db`, the rejection from VDD to VOUT in positive dB |
+| `benches/tb_ldo_short.sch` | VDD, VREF and IBIAS ramp in 1 us with VOUT joined to VSS by a 0.05 ohm switch (a power-up into a short), the short is removed at 100 us and closed again on the settled regulator from 140 to 200 us | `ilim_ma` four times, the least and the greatest supply current over the last 20 us of each short; none when the two halves of a window differ by more than 0.1 mA |
+| `benches/tb_ldo_release.sch` | the short from 2 to 40 us at no load, after the settled regulator or (powerup = 1) from a power-up into it, then 160 us after the release | `vout_peak` from the release on, `t_recover_us` until VOUT stays within 1 %; none when the hold-off has not ended or VOUT moves by more than 0.1 % in the last 10 us |
+| `benches/tb_ldo_loadstep.sch` | 0.1 to 2 mA at 2 us and back at 82 us, 100 ns edges | `dv_up_mv`, `dv_down_mv` and `dv_mv`, the largest excursions from each phase's settled value; `dump_rest_ua`, `dump_peak_ua` and `dump_ratio` of Mdump; none when a phase's last 5 us move by more than 1 mV |
+| `benches/tb_ldo_linestep.sch` | VDD from the corner's supply to 3.0 V, then 3.0 to 3.6 V at 22 us and back at 52 us, 1 us edges, 1 mA | `dv_up_mv`, `dv_down_mv`, `dv_mv` as for the load step |
+
+The project rows are release (vout_peak at most 1.6 V, the sg13_lv model cards' VGS_MAX and VDS_MAX, after a settled short and after a power-up into a short, with 0 and 1 nF), dump_rest (at most 1 uA) and dump_ratio (the peak after the 2 to 0.1 mA release at least 100 times the rest current). The ilim row runs the short bench at 3.0 and 3.6 V with no capacitance outside, because the short holds the output and its package at VSS and the current does not depend on it; the release row covers both capacitances. The dump's current is read from the schematic's device (`@n.xdut.xmdump.nsg13_hv_nmos[ids]`), which the extracted netlist will not keep by that name.
+
+`tests/test_ldo_benches.py` runs each bench's measures on stand-ins (`tests/cases/psrr_stand_in.sp`, `tests/cases/transient_stand_in.sp`): 40 and 39.99 dB of rejection, a short current of 25.01 and 9.99 mA in either short, the least and the greatest of two unequal currents in both orders, a release peak of 1.601 V (and one before the release that must not count), two unequal peaks in both orders, a hold-off that has not ended, a load or line excursion of 100.01 mV on either edge, a dump rest of 1.001 uA and a ratio of 99.9, and a wave still moving in each bench. The same file compares the benches with the tool and with hand calculations at tt on the transistor schematic:
+
+| comparison | bench | second figure | bar |
+|---|---|---|---|
+| rejection at 10 kHz, 1 mA, 100 pF, `thumbrule predict` | 51.26 dB | 50.81 dB | 3 dB |
+| rejection at 16 MHz, 1 mA, 100 pF | 31.11 dB | 31.36 dB | 3 dB |
+| short current against the limit loop with the held-off pull-up, (1 uA + 2 uA/10) Rtrip/Rsense | 18.48 to 18.49 mA | 18.0 mA | 15 % |
+| first load-step excursion against the gate-held follower (the integral of dI/(gm + gmb) from the fit, with the output capacitance's lag) | 145.6 mV | 124.4 mV | a factor of 1.3 |
+
+The tool's 10 kHz figure was 57.7 dB at this point, 6.4 dB optimistic. Pinning each bias line of the schematic in an AC run moved the bench by under 1 dB, so no supply path was missing from the small-signal regulator; the pass device's gds was 2.2 times larger in the kit than in the tool, because the fit held one Early constant per length (design review R29). The bare trip, 1 uA times Rtrip over Rsense, is 15.0 mA; the limiter must sink the hold-off current of 2 uA, so the sense side carries 1.2 uA (design review R31).
+
+The dump path was designed again, because Mdump on M7's gate peaked at only 2.4 to 3.2 times its rest current on the 2 to 0.1 mA release: M7 itself rises about three times, since X moves by one VGS step. Only the excess of a copy of M7 (one of its fingers, Mdump_copy, cascoded from a follower of X) over a reference on the load-tracking line NT (Mdump_ref) now drives the dump, through two current gains into the 40 um Mdump. The bleed took over the old dump's 0.5 uA, so the pass device's rest current is as before. The attempts were plain ngspice runs of the schematic at the three corners with 0 and 1 nF on 2026-12-24.
+
+| attempt | result |
+|---|---|
+| the reference on NB, the copy uncascoded | on at rest: 3.1 to 5.8 uA at no load and 29 to 52 uA at 5 mA, because M7's current follows the load |
+| the reference on NT, the copy's cascode gate on X | rest below 0.02 uA, peak 2 to 38 uA and none at ss_cold |
+| the cascode lifted by a follower of X, one current gain | peaks of 13 to 31 uA |
+| a second current gain, Mdump 100 um | peaks of 0.4 to 0.9 mA, with damped ringing at 0 nF |
+| a capacitor from VOUT onto the dump's gate with a weak diode bias | rest 0.61 to 0.68 uA, ratio 5 to 12; weak inversion needs 120 to 200 mV on the gate for 100 times, more than the overshoot |
+| the second gain with Mdump 40 um, as built | rest at most 0.0021 uA, peak 186 to 382 uA, one pulse and no ringing |
+
+| corner | cload | dump rest | dump peak | first excursion (0.1 to 2 mA) | release excursion (2 to 0.1 mA) |
+|---|---|---|---|---|---|
+| tt | 0 | 1.1e-6 uA | 365 uA | 145.6 mV | 117.5 mV |
+| tt | 1 nF | 1.1e-6 uA | 271 uA | 134.2 mV | 104.9 mV |
+| ss_cold | 0 | 1.8e-10 uA | 284 uA | 126.1 mV | 111.3 mV |
+| ss_cold | 1 nF | 1.8e-10 uA | 186 uA | 116.4 mV | 101.0 mV |
+| ff_hot | 0 | 0.0021 uA | 382 uA | 180.0 mV | 132.9 mV |
+| ff_hot | 1 nF | 0.0021 uA | 288 uA | 166.4 mV | 105.9 mV |
+
+The figures are from the signoff run of 2026-12-24 on the schematic. The load step misses its stretch row at every corner. Its first excursion lies near the follower's change of VGS with the gate held (124.4 mV at tt), so the loop has hardly moved the gate when the excursion peaks, 100 ns after the edge starts. The release excursion fell by 2 to 37 mV with the new dump. The dump detector costs about 1 uA of supply current, and with the bleed's 0.5 uA the iq row's worst rose from 18.68 to 19.73 uA at ff_hot and 3.6 V.
 
 ## Device fit
 
@@ -124,7 +180,7 @@ The tool is the Python package `thumbrule` (`pip install -e .`, command `thumbru
 | gm, RMS error | 8 % | 6.2 % (sg13_hv_nmos, ss_cold, L = 5 um, 0.6 V) |
 | gm, worst error | 15 % | 12.5 % (sg13_hv_pmos, ff_hot, L = 5 um, 0.6 V) |
 | Cgs, Cgd, Cgb, RMS error | 6 % | 4.0 % (Cgd of sg13_hv_nmos, ff_hot, L = 5 um, 0.9 V, interpolated) |
-| gds, RMS error | none | 235 % (sg13_hv_pmos, ff_hot, L = 5 um, 0.6 V) |
+| gds, RMS / worst error | none | 87 / 308 % (sg13_hv_pmos, ff_hot, L = 5 um, 0.6 V) |
 | gm at VSB = 0.6 V, RMS / worst error | 8 / 15 % | 6.6 / 11.8 % (sg13_hv_nmos, ss_cold, L = 5 um, 1.2 V) |
 | Cdb, Csb, RMS error | 6 % | 0.68 % (Csb of sg13_hv_nmos in 8 fingers, tt) |
 
@@ -135,7 +191,7 @@ The tool is the Python package `thumbrule` (`pip install -e .`, command `thumbru
 | rppd | 1.089 | 0.918 |
 | cap_cmim | 1.099 | 0.901 |
 
-The kit's Cgs and Cgd per width fall with the finger count, so every device is swept a second time at 2 fingers and the fit keeps an edge capacitance per width that a device of ng fingers has only 1/ng of. The form is checked at 8 fingers, and the 196-finger pass device's Cgd comes within 1.3 % of an AC run of the kit device, where the single-finger fit was 56 % high. The figures are from `thumbrule fit models/fit.toml --jobs 6 --models models --report doc/device_fit.md` on 8 cores on 2026-12-23, which took 140 s for 1186 sweeps and 3 passive runs. A single Early constant per length cannot follow gds over the current range, so gds is reported and not barred, and every figure that rests on gds must come from simulation. The model is fitted for inversion coefficients from 0.01 to 100 and is not valid above that at low drain voltage (gm 35 % high at IC 237 and 0.65 V), which it does not refuse yet.
+The kit's Cgs and Cgd per width fall with the finger count, so every device is swept a second time at 2 fingers and the fit keeps an edge capacitance per width that a device of ng fingers has only 1/ng of. The form is checked at 8 fingers, and the 196-finger pass device's Cgd comes within 1.3 % of an AC run of the kit device, where the single-finger fit was 56 % high. The figures are from `make fit` (`thumbrule fit models/fit.toml --jobs 4 --models models --report doc/device_fit.md`) on 8 cores on 2026-12-24, which took 182 s for 1186 sweeps and 3 passive runs. The output conductance is gds = ID/(VAL L), with VAL moving on a log scale from a weak to a strong value with IC and towards a triode value with the triode share of the capacitances, and at a body bias by a power of the depletion factor that moves n. Its error is reported and not barred. With the device in saturation (1.8 V and more) it is at most 5.8 % RMS for the NMOS at every corner, and 9.4 % RMS for the PMOS at every corner but ff_hot, where the PMOS's drain leakage sets gds at low current and the error reaches 28 % RMS. At 0.6 and 1.2 V, where the device leaves saturation inside the fitted range, it reaches 87 % RMS, and a figure that rests on gds there must come from simulation. The tool's 10 kHz rejection at tt, 3.3 V, 1 mA and no load is 50.8 dB against 51.26 dB from an AC run of the transistor schematic, where a single Early constant per length gave 57.7 dB. The model is fitted for inversion coefficients from 0.01 to 100 and is not valid above that at low drain voltage (gm 35 % high at IC 237 and 0.65 V), which it does not refuse yet.
 
 The sweeps join source and bulk. At a source-bulk voltage the slope factor moves as in EKV, n - 1 = (n0 - 1) sqrt(psi/(psi + VSB)), the specific current in proportion to n and the weak-inversion Cgb in proportion to (n - 1)/n. psi is fitted per device, corner and length from one more sweep with the bulk 1.2 V from the source at 2.4 V on the drain (0.60 to 1.14 V for the NMOS, 0.96 to 1.31 V for the PMOS), and a VSB below 0 or above 1.2 V is refused. gmb keeps the misfit of N at VSB = 0, which reaches 53 % RMS for the NMOS at L = 0.45 um, and Cgb at a body bias is off by up to 16 % RMS. Neither has a bar. Every sweep point also gives the junction capacitances of the PSP operating point, which the fit holds per finger width for an end and for a shared diffusion in the depletion form C0/(1 + V/phi)^m, counted as the kit draws the fingers. The tool's Cdb and Csb of the 196-finger pass device and of M1 (32 fingers) come within 1.4 % of a plain ngspice run.
 
@@ -166,26 +222,19 @@ The root-locus benchmark (`doc/loop_benchmark.md`) steps a 30-node circuit over 
 
 | figure | target | worst predicted | where |
 |---|---|---|---|
-| phase margin at SENSE and FBA | at least 50 deg | 60.0 deg | FBA, ff_hot, 30 uA, 0.33 nF |
-| damping ratio of a loop pair | at least 0.45 | 0.584 | ff_hot, 50 uA, 0.6 nF |
-| VDD to VOUT at 10 kHz, 1 mA | at least 40 dB | 54.9 dB | ss_cold, 3.0 V |
-| VDD to VOUT at 16 MHz, 1 mA | at least 20 dB | 32.1 dB | ss_cold, 3.0 V, 0 nF |
-| start-up estimate | at most 10 us | 6.30 us | ff_hot, no load, 1 nF |
-| quiescent current | at most 20 uA | 18.3 uA | ff_hot |
+| phase margin at SENSE and FBA | at least 50 deg | 60.3 deg | FBA, ff_hot, 30 uA, 0.33 nF |
+| damping ratio of a loop pair | at least 0.45 | 0.587 | ff_hot, 50 uA, 0.6 nF |
+| VDD to VOUT at 10 kHz, 1 mA | at least 40 dB | 48.8 dB | ss_cold, 3.0 V |
+| VDD to VOUT at 16 MHz, 1 mA | at least 20 dB | 31.0 dB | ss_cold, 3.0 V, 0 nF |
+| start-up estimate | at most 7.7 us | 29.7 us, listed as out of reach | ff_hot, no load, 1 nF |
+| margin of the start-up state, no load, 1.1 nF | at least 45 deg | 15.6 deg, listed as out of reach | ff_hot |
+| quiescent current | at most 20 uA | 19.3 uA | ff_hot |
 
-The figures are the tool's predictions from `make size` on 2026-12-23 (17 s on 8 cores). The design report gives every condition, the pole table with the elements that set each pole, the sizes of the bias network and the run time. The dc, iq and loop figures have been simulated on the transistor schematic (sections Regulator and Regulator loop).
+The figures are the tool's predictions from `make size` on 2026-12-24 (35 s on 8 cores). The design report gives every condition, the pole table with the elements that set each pole, the sizes of the bias network and the run time. The dc, iq and loop figures have been simulated on the transistor schematic (sections Regulator and Regulator loop).
 
 The procedure also sizes the devices outside the small-signal regulator from the [network] section of `design.toml`. Each current source is a copy of the IBIAS diode or of an NMOS line at the density of the tail or of the mirror, so the source_p and sink_n groups must share the length and inversion level of those two groups, and the design file is refused otherwise. The translinear stacks are the output and floating devices scaled to the stack current and by stack ratios that are design choices, and the output pair's load-tracking share must be the floating pair's times the ratio of their rest currents, because the stacks scale both. The current limit's Rtrip follows from the trip current and Rsense, the start-up aid's Cready, Csettle and Clead are cap_cmim squares of the values in [network], and the switches and logic are fixed sizes.
 
 The choices in `design.toml` were reached in three steps on 2026-12-23, each run through the procedure's own evaluation of the 72 conditions. The first set (Kp = 5, the pair's wells on VDD, a 4 uA divider) left right-half-plane poles at 25 of the 72 conditions with Rs = 10 kohm and 44 dB at 10 kHz, because the pair's bulk carried the supply into FB. With the wells on the tail node and Kp = 2 the rejection rose to about 70 dB, but the FBA margin stayed at 18 to 27 deg at ff_hot. A seeded random search of 140 points at a time around that set (Kp, the Miller split, the Rc ratio, Rs, the tail, output, divider and bleed currents and the tracking shares), scored by the least of the five targets, gave the set that is now in `design.toml`, rounded by hand. The search script is not part of the project. Cint is placed at the corner that needs the largest value (ff_hot), because a placement at tt left ff_hot near 50 deg. The pass gate voltages that `design.toml` takes as operating points are held by a test to within 5 mV of an ngspice run of the sized pass device at each corner, and the replica's current over its width share of the pass current (1.040 to 1.237, because its single 1.96 um finger carries more current per width than the pass device's 9.99 um fingers) to within 0.01 of a run of the ldo_pass cell. Rz cancels the output pole at the load `rz_load` of `design.toml` (1 mA). Cancelled at rest, its zero fell below the output pole at full load, where the load-tracking bias raises the output stage's transconductance, and the return ratio at FBA then crossed unity on a shelf within 3 dB of unity.
-
-## Rules for the parts not yet built
-
-The project's design review (findings S1 to S3, R12 and R13) adds these rules to the regulator's design description. Each is also an open item in `signoff/pending`.
-
-| part | rule |
-|---|---|
-| release bench | After a current limit the pull-up stays weak until the amplifier output has left its rail, and the hold-off is armed only once the bias is up. Both are in the schematic. A project bench releases an output short at no load at every corner with both capacitances, and peak VOUT stays at or below 1.6 V. |
 
 ## Building and checking
 

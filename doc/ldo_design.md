@@ -53,10 +53,11 @@ R1 = 200 kohm and R2 = 200 kohm (rhigh) set VOUT = VREF (1 + R1/R2) = 1.2 V with
 | class-AB output transistors | 1.71 uA | 1.70 uA | 1.71 uA |
 | overcurrent sense and reference | 1.50 uA | 1.50 uA | 1.50 uA |
 | divider | 3.00 uA | 2.06 uA | 5.03 uA |
-| bleed | 4.00 uA | 4.00 uA | 4.00 uA |
-| dump rest | 0.50 uA | 0.50 uA | 0.50 uA |
+| bleed | 4.50 uA | 4.50 uA | 4.50 uA |
+| dump rest | 0.00 uA | 0.00 uA | 0.00 uA |
+| dump detector | 1.00 uA | 1.00 uA | 1.00 uA |
 | bias lines | 0.75 uA | 0.75 uA | 0.75 uA |
-| total | 16.26 uA | 15.32 uA | 18.29 uA |
+| total | 17.26 uA | 16.32 uA | 19.29 uA |
 
 The limit is 20 uA at no load.
 
@@ -78,19 +79,19 @@ Rs is picked from its locus: at each step every condition of the loop rows is ev
 
 | Rs | least margin | where | least damping | 16 MHz at 1 mA, 0 nF |
 |---|---|---|---|---|
-| 300 ohm (chosen) | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 32.2 dB |
-| 440 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 31.0 dB |
-| 646 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 29.1 dB |
-| 949 ohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.585 | 26.6 dB |
-| 1.39 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.585 | 23.8 dB |
-| 2.04 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.584 | 21.4 dB |
-| 3 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.584 | 19.7 dB |
-| 4.4 kohm | 60.0 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.582 | 19.0 dB |
-| 6.46 kohm | 60.0 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.581 | 18.8 dB |
-| 9.49 kohm | 59.9 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.578 | 18.9 dB |
-| 13.9 kohm | 59.8 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.575 | 19.0 dB |
-| 20.4 kohm | 59.6 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.569 | 19.1 dB |
-| 30 kohm | 59.4 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.561 | 19.2 dB |
+| 300 ohm (chosen) | 60.4 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.590 | 31.0 dB |
+| 440 ohm | 60.4 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.589 | 30.0 dB |
+| 646 ohm | 60.4 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.589 | 28.3 dB |
+| 949 ohm | 60.4 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.589 | 25.9 dB |
+| 1.39 kohm | 60.4 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.589 | 23.3 dB |
+| 2.04 kohm | 60.4 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.588 | 20.9 dB |
+| 3 kohm | 60.3 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.587 | 19.3 dB |
+| 4.4 kohm | 60.3 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.586 | 18.6 dB |
+| 6.46 kohm | 60.3 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.583 | 18.4 dB |
+| 9.49 kohm | 60.2 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.582 | 18.5 dB |
+| 13.9 kohm | 60.1 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.578 | 18.6 dB |
+| 20.4 kohm | 59.9 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.573 | 18.7 dB |
+| 30 kohm | 59.7 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.565 | 18.8 dB |
 
 R1 and R2 are each drawn as equal units in series, and their W and L are those of one unit.
 
@@ -143,8 +144,22 @@ Every current source is a copy of the IBIAS diode at the tail's length and densi
 | Mstack_fn | stack_float_n | sg13_hv_nmos | 2.34 um | 1 × 2.34 um | 1 um | 250.8 nA |
 | Mstack_pu | stack_pullup | sg13_hv_pmos | 23.16 um | 3 × 7.72 um | 0.45 um | 250.8 nA |
 | Mstack_fp | stack_float_p | sg13_hv_pmos | 7.17 um | 1 × 7.17 um | 1 um | 250.8 nA |
-| Mbleed | bleed | sg13_hv_nmos | 29.94 um | 3 × 9.98 um | 2 um | 4 uA |
-| Mdump | dump | sg13_hv_nmos | 13.48 um | 2 × 6.74 um | 0.45 um | 501.6 nA |
+| Mbleed | bleed | sg13_hv_nmos | 33.68 um | 4 × 8.42 um | 2 um | 4.5 uA |
+| Mdump_copy | dump_copy | sg13_hv_nmos | 9.19 um | 1 × 9.19 um | 0.45 um | 341.1 nA |
+| Mdump_casc | dump_cascode | sg13_hv_nmos | 2 um | 1 × 2 um | 1 um | 341.1 nA |
+| Mdump_lift | starve | sg13_hv_pmos | 1.16 um | 1 × 1.16 um | 2 um | 50 nA |
+| Mdump_follow | dump_follow | sg13_hv_pmos | 2 um | 1 × 2 um | 1 um | 50 nA |
+| Mdump_diode | dump_diode | sg13_hv_pmos | 2 um | 1 × 2 um | 2 um | 341.1 nA |
+| Mdump_mirror | dump_mirror | sg13_hv_pmos | 4 um | 1 × 4 um | 2 um | 682.1 nA |
+| Mdump_ref | dump_reference | sg13_hv_nmos | 5.99 um | 1 × 5.99 um | 2 um | 682.1 nA |
+| Mdump_excess | dump_excess | sg13_hv_nmos | 0.5 um | 1 × 0.5 um | 0.45 um | off |
+| Mdump_hold | starve | sg13_hv_pmos | 1.16 um | 1 × 1.16 um | 2 um | off |
+| Mdump_gain | dump_gain | sg13_hv_nmos | 5 um | 1 × 5 um | 0.45 um | off |
+| Mdump_fold | dump_fold | sg13_hv_pmos | 4 um | 1 × 4 um | 0.45 um | off |
+| Mdump_fold_out | dump_fold | sg13_hv_pmos | 4 um | 1 × 4 um | 0.45 um | off |
+| Mdump_sink | dump_sink | sg13_hv_nmos | 0.5 um | 1 × 0.5 um | 2 um | off |
+| Mdump_out_diode | dump_out_diode | sg13_hv_nmos | 1 um | 1 × 1 um | 0.45 um | off |
+| Mdump | dump | sg13_hv_nmos | 40 um | 4 × 10 um | 0.45 um | off |
 | Mtrack | track_diode | sg13_hv_pmos | 31.4 um | 4 × 7.85 um | 1 um | 7.882 nA |
 | Mtrack_tail | track_tail | sg13_hv_pmos | 9.42 um | 1 × 9.42 um | 1 um | 2.365 nA |
 | Mtrack_float | track_float | sg13_hv_pmos | 6.28 um | 1 × 6.28 um | 1 um | 1.577 nA |
@@ -200,130 +215,130 @@ Every current source is a copy of the IBIAS diode at the tail's length and densi
 
 ## Loop
 
-The least predicted margin is 60.0 deg at the FBA break, ff_hot, 30 uA, 0.33 nF, against 50 deg (the 45 deg limit and a 5 deg guard for the prediction's error). The least damping ratio of a closed-loop pair is 0.584 at ff_hot, 50 uA, 0.6 nF, against 0.45. A pole within 1 % of a pole of the loop opened at FBA is not moved by the loop and is left out of the damping bar; the package's own resonance (1.7 nH against the on-chip and external capacitance) is one.
+The least predicted margin is 60.3 deg at the FBA break, ff_hot, 30 uA, 0.33 nF, against 50 deg (the 45 deg limit and a 5 deg guard for the prediction's error). The least damping ratio of a closed-loop pair is 0.587 at ff_hot, 50 uA, 0.6 nF, against 0.45. A pole within 1 % of a pole of the loop opened at FBA is not moved by the loop and is left out of the damping bar; the package's own resonance (1.7 nH against the on-chip and external capacitance) is one.
 
 | corner | external C | load | SENSE pm | SENSE ugf | FBA pm | FBA ugf | least damping |
 |---|---|---|---|---|---|---|---|
-| tt | 0 nF | 0 A | 104.4 deg | 25.98 kHz | 74.1 deg | 238.5 kHz | 0.810 |
-| tt | 0 nF | 10 uA | 106.8 deg | 26.46 kHz | 73.3 deg | 256.3 kHz | 0.908 |
-| tt | 0 nF | 30 uA | 107.8 deg | 26.65 kHz | 73.9 deg | 265.4 kHz | 0.957 |
-| tt | 0 nF | 50 uA | 108.1 deg | 26.7 kHz | 74.3 deg | 268.7 kHz | 0.970 |
-| tt | 0 nF | 100 uA | 108.4 deg | 26.76 kHz | 75.1 deg | 272.7 kHz | 0.978 |
-| tt | 0 nF | 300 uA | 108.8 deg | 26.84 kHz | 77.2 deg | 281.8 kHz | 0.977 |
-| tt | 0 nF | 1 mA | 109.4 deg | 27.01 kHz | 82.7 deg | 308.3 kHz | 0.971 |
-| tt | 0 nF | 5 mA | 111.5 deg | 27.76 kHz | 100.0 deg | 460.8 kHz | 0.946 |
-| tt | 0.9 nF | 0 A | 80.3 deg | 22.28 kHz | 88.2 deg | 220.3 kHz | 0.850 |
-| tt | 0.9 nF | 10 uA | 94.0 deg | 25.31 kHz | 83.9 deg | 213.4 kHz | 0.704 |
-| tt | 0.9 nF | 30 uA | 101.3 deg | 26.34 kHz | 77.4 deg | 221.4 kHz | 0.709 |
-| tt | 0.9 nF | 50 uA | 103.7 deg | 26.56 kHz | 75.0 deg | 232.4 kHz | 0.749 |
-| tt | 0.9 nF | 100 uA | 105.9 deg | 26.71 kHz | 73.9 deg | 249.5 kHz | 0.833 |
-| tt | 0.9 nF | 300 uA | 107.8 deg | 26.83 kHz | 76.0 deg | 272.4 kHz | 0.931 |
-| tt | 0.9 nF | 1 mA | 109.0 deg | 27 kHz | 82.1 deg | 304.3 kHz | 0.957 |
-| tt | 0.9 nF | 5 mA | 111.3 deg | 27.76 kHz | 99.7 deg | 458.1 kHz | 0.850 |
-| tt | 1 nF | 0 A | 78.4 deg | 21.82 kHz | 88.4 deg | 221.2 kHz | 0.885 |
-| tt | 1 nF | 10 uA | 92.7 deg | 25.11 kHz | 84.6 deg | 213.7 kHz | 0.710 |
-| tt | 1 nF | 30 uA | 100.6 deg | 26.28 kHz | 78.2 deg | 219.4 kHz | 0.702 |
-| tt | 1 nF | 50 uA | 103.2 deg | 26.53 kHz | 75.5 deg | 229.8 kHz | 0.737 |
-| tt | 1 nF | 100 uA | 105.6 deg | 26.7 kHz | 74.0 deg | 247.2 kHz | 0.819 |
-| tt | 1 nF | 300 uA | 107.6 deg | 26.83 kHz | 75.9 deg | 271.3 kHz | 0.925 |
-| tt | 1 nF | 1 mA | 108.9 deg | 27 kHz | 82.0 deg | 303.8 kHz | 0.956 |
-| tt | 1 nF | 5 mA | 111.3 deg | 27.76 kHz | 99.6 deg | 457.8 kHz | 0.842 |
-| ss_cold | 0 nF | 0 A | 109.5 deg | 17.32 kHz | 91.3 deg | 300.1 kHz | 0.955 |
-| ss_cold | 0 nF | 10 uA | 111.1 deg | 17.54 kHz | 90.4 deg | 317.2 kHz | 0.998 |
-| ss_cold | 0 nF | 30 uA | 111.8 deg | 17.61 kHz | 90.8 deg | 326.8 kHz | 1.000 |
-| ss_cold | 0 nF | 50 uA | 112.0 deg | 17.64 kHz | 91.2 deg | 330.6 kHz | 1.000 |
-| ss_cold | 0 nF | 100 uA | 112.2 deg | 17.66 kHz | 91.9 deg | 336 kHz | 1.000 |
-| ss_cold | 0 nF | 300 uA | 112.4 deg | 17.68 kHz | 94.4 deg | 351.2 kHz | 1.000 |
-| ss_cold | 0 nF | 1 mA | 112.8 deg | 17.74 kHz | 101.6 deg | 402.8 kHz | 1.000 |
-| ss_cold | 0 nF | 5 mA | 114.0 deg | 17.99 kHz | 126.0 deg | 965.7 kHz | 0.677 |
-| ss_cold | 0.9 nF | 0 A | 93.0 deg | 16.07 kHz | 98.2 deg | 300.3 kHz | 0.761 |
-| ss_cold | 0.9 nF | 10 uA | 103.8 deg | 17.26 kHz | 96.4 deg | 293.1 kHz | 0.749 |
-| ss_cold | 0.9 nF | 30 uA | 108.2 deg | 17.55 kHz | 93.2 deg | 294.1 kHz | 0.850 |
-| ss_cold | 0.9 nF | 50 uA | 109.6 deg | 17.61 kHz | 91.8 deg | 301.5 kHz | 0.922 |
-| ss_cold | 0.9 nF | 100 uA | 110.8 deg | 17.65 kHz | 91.3 deg | 316.3 kHz | 0.989 |
-| ss_cold | 0.9 nF | 300 uA | 111.8 deg | 17.68 kHz | 93.7 deg | 342.8 kHz | 0.925 |
-| ss_cold | 0.9 nF | 1 mA | 112.5 deg | 17.74 kHz | 101.1 deg | 399.1 kHz | 0.893 |
-| ss_cold | 0.9 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.8 deg | 970.9 kHz | 0.619 |
-| ss_cold | 1 nF | 0 A | 91.5 deg | 15.88 kHz | 98.3 deg | 301 kHz | 0.772 |
-| ss_cold | 1 nF | 10 uA | 103.0 deg | 17.21 kHz | 96.7 deg | 293.8 kHz | 0.742 |
-| ss_cold | 1 nF | 30 uA | 107.8 deg | 17.53 kHz | 93.6 deg | 293.3 kHz | 0.833 |
-| ss_cold | 1 nF | 50 uA | 109.3 deg | 17.6 kHz | 92.1 deg | 299.8 kHz | 0.906 |
-| ss_cold | 1 nF | 100 uA | 110.6 deg | 17.64 kHz | 91.4 deg | 314.4 kHz | 0.982 |
-| ss_cold | 1 nF | 300 uA | 111.7 deg | 17.68 kHz | 93.6 deg | 341.8 kHz | 0.926 |
-| ss_cold | 1 nF | 1 mA | 112.5 deg | 17.74 kHz | 101.1 deg | 398.6 kHz | 0.887 |
-| ss_cold | 1 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.7 deg | 971.4 kHz | 0.619 |
-| ff_hot | 0 nF | 0 A | 94.2 deg | 41 kHz | 60.6 deg | 201.9 kHz | 0.608 |
-| ff_hot | 0 nF | 10 uA | 97.1 deg | 42.08 kHz | 60.7 deg | 217.5 kHz | 0.617 |
-| ff_hot | 0 nF | 30 uA | 98.6 deg | 42.57 kHz | 61.7 deg | 225.9 kHz | 0.643 |
-| ff_hot | 0 nF | 50 uA | 99.2 deg | 42.74 kHz | 62.3 deg | 229 kHz | 0.657 |
-| ff_hot | 0 nF | 100 uA | 99.7 deg | 42.9 kHz | 63.2 deg | 232.6 kHz | 0.677 |
-| ff_hot | 0 nF | 300 uA | 100.4 deg | 43.12 kHz | 65.2 deg | 239.6 kHz | 0.721 |
-| ff_hot | 0 nF | 1 mA | 101.6 deg | 43.62 kHz | 69.6 deg | 258.9 kHz | 0.829 |
-| ff_hot | 0 nF | 5 mA | 105.3 deg | 45.99 kHz | 81.2 deg | 355.9 kHz | 0.913 |
-| ff_hot | 0.9 nF | 0 A | 62.9 deg | 31.6 kHz | 82.5 deg | 148.8 kHz | 0.722 |
-| ff_hot | 0.9 nF | 10 uA | 76.2 deg | 37.6 kHz | 73.1 deg | 152.2 kHz | 0.766 |
-| ff_hot | 0.9 nF | 30 uA | 86.4 deg | 40.99 kHz | 64.2 deg | 171.4 kHz | 0.626 |
-| ff_hot | 0.9 nF | 50 uA | 90.6 deg | 41.95 kHz | 61.4 deg | 185.8 kHz | 0.593 |
-| ff_hot | 0.9 nF | 100 uA | 94.7 deg | 42.64 kHz | 60.1 deg | 205.7 kHz | 0.587 |
-| ff_hot | 0.9 nF | 300 uA | 98.4 deg | 43.08 kHz | 62.6 deg | 229.5 kHz | 0.658 |
-| ff_hot | 0.9 nF | 1 mA | 100.7 deg | 43.61 kHz | 68.3 deg | 254.9 kHz | 0.798 |
-| ff_hot | 0.9 nF | 5 mA | 104.9 deg | 45.99 kHz | 80.7 deg | 353.3 kHz | 0.905 |
-| ff_hot | 1 nF | 0 A | 61.0 deg | 30.71 kHz | 83.4 deg | 149.4 kHz | 0.682 |
-| ff_hot | 1 nF | 10 uA | 74.5 deg | 36.97 kHz | 74.5 deg | 150.7 kHz | 0.799 |
-| ff_hot | 1 nF | 30 uA | 85.2 deg | 40.7 kHz | 65.2 deg | 168.1 kHz | 0.638 |
-| ff_hot | 1 nF | 50 uA | 89.7 deg | 41.8 kHz | 61.9 deg | 182.3 kHz | 0.598 |
-| ff_hot | 1 nF | 100 uA | 94.1 deg | 42.58 kHz | 60.2 deg | 202.9 kHz | 0.586 |
-| ff_hot | 1 nF | 300 uA | 98.1 deg | 43.07 kHz | 62.4 deg | 228.2 kHz | 0.652 |
-| ff_hot | 1 nF | 1 mA | 100.7 deg | 43.61 kHz | 68.2 deg | 254.4 kHz | 0.794 |
-| ff_hot | 1 nF | 5 mA | 104.9 deg | 45.99 kHz | 80.6 deg | 352.9 kHz | 0.904 |
-| tt | 0.33 nF | 0 A | 94.1 deg | 24.96 kHz | 83.8 deg | 213.4 kHz | 0.714 |
-| tt | 0.33 nF | 10 uA | 101.9 deg | 26.22 kHz | 76.6 deg | 223.3 kHz | 0.723 |
-| tt | 0.33 nF | 30 uA | 105.4 deg | 26.59 kHz | 73.6 deg | 243.5 kHz | 0.812 |
-| tt | 0.33 nF | 50 uA | 106.5 deg | 26.68 kHz | 73.4 deg | 253.4 kHz | 0.870 |
-| tt | 0.33 nF | 100 uA | 107.5 deg | 26.75 kHz | 74.1 deg | 264.3 kHz | 0.928 |
-| tt | 0.33 nF | 300 uA | 108.4 deg | 26.84 kHz | 76.7 deg | 278.6 kHz | 0.961 |
-| tt | 0.33 nF | 1 mA | 109.3 deg | 27.01 kHz | 82.5 deg | 306.9 kHz | 0.966 |
-| tt | 0.33 nF | 5 mA | 111.4 deg | 27.76 kHz | 99.8 deg | 459.9 kHz | 0.915 |
-| tt | 0.6 nF | 0 A | 86.9 deg | 23.71 kHz | 86.9 deg | 216.7 kHz | 0.765 |
-| tt | 0.6 nF | 10 uA | 98.0 deg | 25.85 kHz | 80.7 deg | 214.6 kHz | 0.697 |
-| tt | 0.6 nF | 30 uA | 103.4 deg | 26.49 kHz | 75.1 deg | 230.4 kHz | 0.744 |
-| tt | 0.6 nF | 50 uA | 105.2 deg | 26.63 kHz | 73.8 deg | 242.2 kHz | 0.799 |
-| tt | 0.6 nF | 100 uA | 106.7 deg | 26.74 kHz | 73.8 deg | 257.1 kHz | 0.882 |
-| tt | 0.6 nF | 300 uA | 108.1 deg | 26.83 kHz | 76.3 deg | 275.7 kHz | 0.947 |
-| tt | 0.6 nF | 1 mA | 109.1 deg | 27.01 kHz | 82.3 deg | 305.7 kHz | 0.962 |
-| tt | 0.6 nF | 5 mA | 111.4 deg | 27.76 kHz | 99.8 deg | 459.1 kHz | 0.883 |
-| ss_cold | 0.33 nF | 0 A | 103.0 deg | 17.03 kHz | 96.7 deg | 293.1 kHz | 0.752 |
-| ss_cold | 0.33 nF | 10 uA | 108.4 deg | 17.48 kHz | 92.8 deg | 293.4 kHz | 0.868 |
-| ss_cold | 0.33 nF | 30 uA | 110.5 deg | 17.6 kHz | 90.8 deg | 308.4 kHz | 0.980 |
-| ss_cold | 0.33 nF | 50 uA | 111.1 deg | 17.63 kHz | 90.7 deg | 317.4 kHz | 0.989 |
-| ss_cold | 0.33 nF | 100 uA | 111.7 deg | 17.65 kHz | 91.4 deg | 328.6 kHz | 0.958 |
-| ss_cold | 0.33 nF | 300 uA | 112.2 deg | 17.68 kHz | 94.1 deg | 348.3 kHz | 1.000 |
-| ss_cold | 0.33 nF | 1 mA | 112.7 deg | 17.74 kHz | 101.4 deg | 401.5 kHz | 0.978 |
-| ss_cold | 0.33 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.9 deg | 967.9 kHz | 0.649 |
-| ss_cold | 0.6 nF | 0 A | 98.0 deg | 16.63 kHz | 97.8 deg | 297.5 kHz | 0.740 |
-| ss_cold | 0.6 nF | 10 uA | 106.2 deg | 17.4 kHz | 95.0 deg | 291.2 kHz | 0.788 |
-| ss_cold | 0.6 nF | 30 uA | 109.4 deg | 17.58 kHz | 91.8 deg | 299.1 kHz | 0.915 |
-| ss_cold | 0.6 nF | 50 uA | 110.4 deg | 17.62 kHz | 91.0 deg | 308.5 kHz | 0.971 |
-| ss_cold | 0.6 nF | 100 uA | 111.3 deg | 17.65 kHz | 91.2 deg | 322.5 kHz | 0.969 |
-| ss_cold | 0.6 nF | 300 uA | 112.0 deg | 17.68 kHz | 93.9 deg | 345.8 kHz | 0.941 |
-| ss_cold | 0.6 nF | 1 mA | 112.6 deg | 17.74 kHz | 101.3 deg | 400.4 kHz | 0.927 |
-| ss_cold | 0.6 nF | 5 mA | 113.9 deg | 17.99 kHz | 125.8 deg | 969.4 kHz | 0.630 |
-| ff_hot | 0.33 nF | 0 A | 79.0 deg | 37.82 kHz | 71.0 deg | 155.7 kHz | 0.736 |
-| ff_hot | 0.33 nF | 10 uA | 88.4 deg | 40.99 kHz | 62.9 deg | 177.1 kHz | 0.615 |
-| ff_hot | 0.33 nF | 30 uA | 93.9 deg | 42.26 kHz | 60.0 deg | 200.8 kHz | 0.585 |
-| ff_hot | 0.33 nF | 50 uA | 95.9 deg | 42.59 kHz | 60.0 deg | 211.7 kHz | 0.594 |
-| ff_hot | 0.33 nF | 100 uA | 97.9 deg | 42.86 kHz | 61.2 deg | 223.2 kHz | 0.626 |
-| ff_hot | 0.33 nF | 300 uA | 99.7 deg | 43.12 kHz | 64.1 deg | 236.3 kHz | 0.697 |
-| ff_hot | 0.33 nF | 1 mA | 101.3 deg | 43.61 kHz | 69.1 deg | 257.5 kHz | 0.818 |
-| ff_hot | 0.33 nF | 5 mA | 105.2 deg | 45.99 kHz | 81.0 deg | 355 kHz | 0.910 |
-| ff_hot | 0.6 nF | 0 A | 70.1 deg | 34.65 kHz | 78.2 deg | 148.7 kHz | 0.892 |
-| ff_hot | 0.6 nF | 10 uA | 82.1 deg | 39.48 kHz | 68.0 deg | 160.8 kHz | 0.679 |
-| ff_hot | 0.6 nF | 30 uA | 90.3 deg | 41.76 kHz | 61.5 deg | 184.3 kHz | 0.596 |
-| ff_hot | 0.6 nF | 50 uA | 93.4 deg | 42.34 kHz | 60.2 deg | 198.2 kHz | 0.584 |
-| ff_hot | 0.6 nF | 100 uA | 96.4 deg | 42.77 kHz | 60.3 deg | 214.9 kHz | 0.600 |
-| ff_hot | 0.6 nF | 300 uA | 99.0 deg | 43.1 kHz | 63.3 deg | 233.3 kHz | 0.678 |
-| ff_hot | 0.6 nF | 1 mA | 101.0 deg | 43.61 kHz | 68.7 deg | 256.3 kHz | 0.809 |
-| ff_hot | 0.6 nF | 5 mA | 105.1 deg | 45.99 kHz | 80.8 deg | 354.2 kHz | 0.908 |
+| tt | 0 nF | 0 A | 104.3 deg | 25.77 kHz | 74.3 deg | 236.9 kHz | 0.812 |
+| tt | 0 nF | 10 uA | 106.7 deg | 26.25 kHz | 73.6 deg | 254.5 kHz | 0.908 |
+| tt | 0 nF | 30 uA | 107.7 deg | 26.43 kHz | 74.2 deg | 263.5 kHz | 0.955 |
+| tt | 0 nF | 50 uA | 108.0 deg | 26.49 kHz | 74.6 deg | 266.7 kHz | 0.967 |
+| tt | 0 nF | 100 uA | 108.3 deg | 26.55 kHz | 75.4 deg | 270.7 kHz | 0.975 |
+| tt | 0 nF | 300 uA | 108.7 deg | 26.63 kHz | 77.5 deg | 279.6 kHz | 0.975 |
+| tt | 0 nF | 1 mA | 109.3 deg | 26.82 kHz | 82.9 deg | 305.9 kHz | 0.970 |
+| tt | 0 nF | 5 mA | 111.4 deg | 27.66 kHz | 99.9 deg | 456.8 kHz | 0.945 |
+| tt | 0.9 nF | 0 A | 80.4 deg | 22.17 kHz | 88.4 deg | 218.3 kHz | 0.849 |
+| tt | 0.9 nF | 10 uA | 94.1 deg | 25.13 kHz | 84.0 deg | 211.6 kHz | 0.705 |
+| tt | 0.9 nF | 30 uA | 101.2 deg | 26.14 kHz | 77.6 deg | 219.9 kHz | 0.710 |
+| tt | 0.9 nF | 50 uA | 103.6 deg | 26.35 kHz | 75.2 deg | 230.9 kHz | 0.750 |
+| tt | 0.9 nF | 100 uA | 105.8 deg | 26.51 kHz | 74.1 deg | 247.8 kHz | 0.835 |
+| tt | 0.9 nF | 300 uA | 107.7 deg | 26.63 kHz | 76.2 deg | 270.4 kHz | 0.930 |
+| tt | 0.9 nF | 1 mA | 108.9 deg | 26.82 kHz | 82.3 deg | 301.9 kHz | 0.957 |
+| tt | 0.9 nF | 5 mA | 111.2 deg | 27.66 kHz | 99.7 deg | 454.1 kHz | 0.850 |
+| tt | 1 nF | 0 A | 78.5 deg | 21.72 kHz | 88.7 deg | 219.3 kHz | 0.884 |
+| tt | 1 nF | 10 uA | 92.8 deg | 24.94 kHz | 84.8 deg | 211.9 kHz | 0.711 |
+| tt | 1 nF | 30 uA | 100.5 deg | 26.08 kHz | 78.3 deg | 217.8 kHz | 0.704 |
+| tt | 1 nF | 50 uA | 103.2 deg | 26.33 kHz | 75.7 deg | 228.3 kHz | 0.739 |
+| tt | 1 nF | 100 uA | 105.5 deg | 26.5 kHz | 74.2 deg | 245.5 kHz | 0.821 |
+| tt | 1 nF | 300 uA | 107.5 deg | 26.62 kHz | 76.1 deg | 269.3 kHz | 0.924 |
+| tt | 1 nF | 1 mA | 108.8 deg | 26.82 kHz | 82.2 deg | 301.4 kHz | 0.955 |
+| tt | 1 nF | 5 mA | 111.2 deg | 27.66 kHz | 99.6 deg | 453.8 kHz | 0.842 |
+| ss_cold | 0 nF | 0 A | 109.4 deg | 17.18 kHz | 91.5 deg | 297 kHz | 0.955 |
+| ss_cold | 0 nF | 10 uA | 111.0 deg | 17.4 kHz | 90.5 deg | 313.9 kHz | 0.998 |
+| ss_cold | 0 nF | 30 uA | 111.7 deg | 17.47 kHz | 91.0 deg | 323.3 kHz | 1.000 |
+| ss_cold | 0 nF | 50 uA | 111.9 deg | 17.49 kHz | 91.3 deg | 327 kHz | 1.000 |
+| ss_cold | 0 nF | 100 uA | 112.0 deg | 17.52 kHz | 92.1 deg | 332.4 kHz | 1.000 |
+| ss_cold | 0 nF | 300 uA | 112.3 deg | 17.55 kHz | 94.6 deg | 347.3 kHz | 1.000 |
+| ss_cold | 0 nF | 1 mA | 112.7 deg | 17.63 kHz | 101.6 deg | 397.8 kHz | 1.000 |
+| ss_cold | 0 nF | 5 mA | 113.9 deg | 17.96 kHz | 126.0 deg | 939.6 kHz | 0.679 |
+| ss_cold | 0.9 nF | 0 A | 93.1 deg | 15.97 kHz | 98.4 deg | 296.9 kHz | 0.761 |
+| ss_cold | 0.9 nF | 10 uA | 103.8 deg | 17.13 kHz | 96.5 deg | 289.6 kHz | 0.750 |
+| ss_cold | 0.9 nF | 30 uA | 108.2 deg | 17.41 kHz | 93.3 deg | 290.9 kHz | 0.851 |
+| ss_cold | 0.9 nF | 50 uA | 109.5 deg | 17.47 kHz | 91.9 deg | 298.4 kHz | 0.923 |
+| ss_cold | 0.9 nF | 100 uA | 110.7 deg | 17.51 kHz | 91.4 deg | 313 kHz | 0.989 |
+| ss_cold | 0.9 nF | 300 uA | 111.7 deg | 17.55 kHz | 93.8 deg | 339.1 kHz | 0.926 |
+| ss_cold | 0.9 nF | 1 mA | 112.4 deg | 17.63 kHz | 101.2 deg | 394.2 kHz | 0.894 |
+| ss_cold | 0.9 nF | 5 mA | 113.8 deg | 17.96 kHz | 125.8 deg | 943.6 kHz | 0.621 |
+| ss_cold | 1 nF | 0 A | 91.6 deg | 15.78 kHz | 98.5 deg | 297.5 kHz | 0.772 |
+| ss_cold | 1 nF | 10 uA | 103.0 deg | 17.08 kHz | 96.8 deg | 290.4 kHz | 0.743 |
+| ss_cold | 1 nF | 30 uA | 107.8 deg | 17.39 kHz | 93.7 deg | 290.1 kHz | 0.834 |
+| ss_cold | 1 nF | 50 uA | 109.2 deg | 17.46 kHz | 92.2 deg | 296.7 kHz | 0.907 |
+| ss_cold | 1 nF | 100 uA | 110.5 deg | 17.51 kHz | 91.5 deg | 311.2 kHz | 0.981 |
+| ss_cold | 1 nF | 300 uA | 111.6 deg | 17.55 kHz | 93.7 deg | 338.1 kHz | 0.926 |
+| ss_cold | 1 nF | 1 mA | 112.4 deg | 17.63 kHz | 101.1 deg | 393.8 kHz | 0.888 |
+| ss_cold | 1 nF | 5 mA | 113.8 deg | 17.96 kHz | 125.8 deg | 944 kHz | 0.620 |
+| ff_hot | 0 nF | 0 A | 94.2 deg | 40.74 kHz | 60.8 deg | 201.6 kHz | 0.612 |
+| ff_hot | 0 nF | 10 uA | 97.1 deg | 41.8 kHz | 60.9 deg | 217.1 kHz | 0.622 |
+| ff_hot | 0 nF | 30 uA | 98.6 deg | 42.29 kHz | 62.0 deg | 225.3 kHz | 0.648 |
+| ff_hot | 0 nF | 50 uA | 99.2 deg | 42.46 kHz | 62.6 deg | 228.4 kHz | 0.662 |
+| ff_hot | 0 nF | 100 uA | 99.7 deg | 42.62 kHz | 63.5 deg | 231.9 kHz | 0.682 |
+| ff_hot | 0 nF | 300 uA | 100.4 deg | 42.84 kHz | 65.4 deg | 238.9 kHz | 0.726 |
+| ff_hot | 0 nF | 1 mA | 101.6 deg | 43.34 kHz | 69.8 deg | 258 kHz | 0.833 |
+| ff_hot | 0 nF | 5 mA | 105.2 deg | 45.82 kHz | 81.3 deg | 354.7 kHz | 0.914 |
+| ff_hot | 0.9 nF | 0 A | 63.1 deg | 31.51 kHz | 82.6 deg | 148.7 kHz | 0.725 |
+| ff_hot | 0.9 nF | 10 uA | 76.4 deg | 37.43 kHz | 73.2 deg | 152.2 kHz | 0.766 |
+| ff_hot | 0.9 nF | 30 uA | 86.5 deg | 40.75 kHz | 64.4 deg | 171.3 kHz | 0.628 |
+| ff_hot | 0.9 nF | 50 uA | 90.6 deg | 41.69 kHz | 61.6 deg | 185.7 kHz | 0.596 |
+| ff_hot | 0.9 nF | 100 uA | 94.7 deg | 42.36 kHz | 60.4 deg | 205.4 kHz | 0.591 |
+| ff_hot | 0.9 nF | 300 uA | 98.4 deg | 42.8 kHz | 62.9 deg | 228.9 kHz | 0.663 |
+| ff_hot | 0.9 nF | 1 mA | 100.7 deg | 43.34 kHz | 68.5 deg | 254 kHz | 0.802 |
+| ff_hot | 0.9 nF | 5 mA | 104.9 deg | 45.82 kHz | 80.8 deg | 352.1 kHz | 0.905 |
+| ff_hot | 1 nF | 0 A | 61.2 deg | 30.63 kHz | 83.5 deg | 149.2 kHz | 0.685 |
+| ff_hot | 1 nF | 10 uA | 74.6 deg | 36.81 kHz | 74.6 deg | 150.6 kHz | 0.799 |
+| ff_hot | 1 nF | 30 uA | 85.3 deg | 40.47 kHz | 65.4 deg | 168 kHz | 0.640 |
+| ff_hot | 1 nF | 50 uA | 89.7 deg | 41.54 kHz | 62.2 deg | 182.2 kHz | 0.601 |
+| ff_hot | 1 nF | 100 uA | 94.2 deg | 42.31 kHz | 60.5 deg | 202.6 kHz | 0.590 |
+| ff_hot | 1 nF | 300 uA | 98.1 deg | 42.79 kHz | 62.7 deg | 227.6 kHz | 0.656 |
+| ff_hot | 1 nF | 1 mA | 100.6 deg | 43.33 kHz | 68.4 deg | 253.6 kHz | 0.799 |
+| ff_hot | 1 nF | 5 mA | 104.9 deg | 45.82 kHz | 80.7 deg | 351.8 kHz | 0.904 |
+| tt | 0.33 nF | 0 A | 94.1 deg | 24.79 kHz | 83.9 deg | 211.6 kHz | 0.715 |
+| tt | 0.33 nF | 10 uA | 101.8 deg | 26.02 kHz | 76.8 deg | 221.8 kHz | 0.724 |
+| tt | 0.33 nF | 30 uA | 105.3 deg | 26.38 kHz | 73.8 deg | 241.9 kHz | 0.814 |
+| tt | 0.33 nF | 50 uA | 106.4 deg | 26.47 kHz | 73.7 deg | 251.7 kHz | 0.871 |
+| tt | 0.33 nF | 100 uA | 107.4 deg | 26.54 kHz | 74.4 deg | 262.4 kHz | 0.927 |
+| tt | 0.33 nF | 300 uA | 108.3 deg | 26.63 kHz | 76.9 deg | 276.5 kHz | 0.960 |
+| tt | 0.33 nF | 1 mA | 109.2 deg | 26.82 kHz | 82.7 deg | 304.5 kHz | 0.965 |
+| tt | 0.33 nF | 5 mA | 111.3 deg | 27.66 kHz | 99.8 deg | 455.8 kHz | 0.915 |
+| tt | 0.6 nF | 0 A | 87.0 deg | 23.57 kHz | 87.1 deg | 214.8 kHz | 0.765 |
+| tt | 0.6 nF | 10 uA | 98.0 deg | 25.66 kHz | 80.8 deg | 213 kHz | 0.698 |
+| tt | 0.6 nF | 30 uA | 103.4 deg | 26.28 kHz | 75.3 deg | 228.9 kHz | 0.746 |
+| tt | 0.6 nF | 50 uA | 105.1 deg | 26.42 kHz | 74.1 deg | 240.6 kHz | 0.801 |
+| tt | 0.6 nF | 100 uA | 106.6 deg | 26.53 kHz | 74.1 deg | 255.3 kHz | 0.883 |
+| tt | 0.6 nF | 300 uA | 108.0 deg | 26.63 kHz | 76.6 deg | 273.7 kHz | 0.946 |
+| tt | 0.6 nF | 1 mA | 109.0 deg | 26.82 kHz | 82.5 deg | 303.3 kHz | 0.961 |
+| tt | 0.6 nF | 5 mA | 111.3 deg | 27.66 kHz | 99.8 deg | 455 kHz | 0.882 |
+| ss_cold | 0.33 nF | 0 A | 103.0 deg | 16.91 kHz | 96.8 deg | 289.7 kHz | 0.753 |
+| ss_cold | 0.33 nF | 10 uA | 108.4 deg | 17.34 kHz | 92.9 deg | 290.3 kHz | 0.869 |
+| ss_cold | 0.33 nF | 30 uA | 110.4 deg | 17.46 kHz | 90.9 deg | 305.3 kHz | 0.979 |
+| ss_cold | 0.33 nF | 50 uA | 111.0 deg | 17.49 kHz | 90.9 deg | 314.1 kHz | 0.990 |
+| ss_cold | 0.33 nF | 100 uA | 111.5 deg | 17.52 kHz | 91.5 deg | 325.1 kHz | 0.958 |
+| ss_cold | 0.33 nF | 300 uA | 112.1 deg | 17.55 kHz | 94.2 deg | 344.4 kHz | 1.000 |
+| ss_cold | 0.33 nF | 1 mA | 112.6 deg | 17.63 kHz | 101.4 deg | 396.6 kHz | 0.979 |
+| ss_cold | 0.33 nF | 5 mA | 113.9 deg | 17.96 kHz | 126.0 deg | 941.3 kHz | 0.651 |
+| ss_cold | 0.6 nF | 0 A | 98.1 deg | 16.51 kHz | 98.0 deg | 294 kHz | 0.740 |
+| ss_cold | 0.6 nF | 10 uA | 106.2 deg | 17.26 kHz | 95.1 deg | 287.9 kHz | 0.789 |
+| ss_cold | 0.6 nF | 30 uA | 109.3 deg | 17.44 kHz | 91.9 deg | 296 kHz | 0.915 |
+| ss_cold | 0.6 nF | 50 uA | 110.3 deg | 17.48 kHz | 91.2 deg | 305.3 kHz | 0.971 |
+| ss_cold | 0.6 nF | 100 uA | 111.1 deg | 17.51 kHz | 91.4 deg | 319.1 kHz | 0.969 |
+| ss_cold | 0.6 nF | 300 uA | 111.9 deg | 17.55 kHz | 94.0 deg | 341.9 kHz | 0.942 |
+| ss_cold | 0.6 nF | 1 mA | 112.5 deg | 17.63 kHz | 101.3 deg | 395.5 kHz | 0.928 |
+| ss_cold | 0.6 nF | 5 mA | 113.9 deg | 17.96 kHz | 125.9 deg | 942.5 kHz | 0.631 |
+| ff_hot | 0.33 nF | 0 A | 79.2 deg | 37.64 kHz | 71.1 deg | 155.7 kHz | 0.737 |
+| ff_hot | 0.33 nF | 10 uA | 88.5 deg | 40.74 kHz | 63.1 deg | 177 kHz | 0.617 |
+| ff_hot | 0.33 nF | 30 uA | 94.0 deg | 41.99 kHz | 60.3 deg | 200.5 kHz | 0.588 |
+| ff_hot | 0.33 nF | 50 uA | 96.0 deg | 42.31 kHz | 60.3 deg | 211.3 kHz | 0.598 |
+| ff_hot | 0.33 nF | 100 uA | 97.9 deg | 42.57 kHz | 61.4 deg | 222.7 kHz | 0.631 |
+| ff_hot | 0.33 nF | 300 uA | 99.7 deg | 42.83 kHz | 64.3 deg | 235.6 kHz | 0.702 |
+| ff_hot | 0.33 nF | 1 mA | 101.3 deg | 43.34 kHz | 69.3 deg | 256.7 kHz | 0.822 |
+| ff_hot | 0.33 nF | 5 mA | 105.1 deg | 45.82 kHz | 81.1 deg | 353.8 kHz | 0.911 |
+| ff_hot | 0.6 nF | 0 A | 70.3 deg | 34.53 kHz | 78.3 deg | 148.6 kHz | 0.894 |
+| ff_hot | 0.6 nF | 10 uA | 82.2 deg | 39.28 kHz | 68.1 deg | 160.8 kHz | 0.680 |
+| ff_hot | 0.6 nF | 30 uA | 90.3 deg | 41.5 kHz | 61.8 deg | 184.2 kHz | 0.598 |
+| ff_hot | 0.6 nF | 50 uA | 93.4 deg | 42.07 kHz | 60.4 deg | 197.9 kHz | 0.587 |
+| ff_hot | 0.6 nF | 100 uA | 96.4 deg | 42.49 kHz | 60.6 deg | 214.4 kHz | 0.605 |
+| ff_hot | 0.6 nF | 300 uA | 99.0 deg | 42.82 kHz | 63.6 deg | 232.6 kHz | 0.683 |
+| ff_hot | 0.6 nF | 1 mA | 101.0 deg | 43.34 kHz | 68.9 deg | 255.5 kHz | 0.813 |
+| ff_hot | 0.6 nF | 5 mA | 105.0 deg | 45.82 kHz | 81.0 deg | 353 kHz | 0.908 |
 
 ![return ratio where the margin is least](ldo_design/bode_least_margin.png)
 
@@ -333,78 +348,78 @@ Closed-loop poles below 100 MHz at each condition of the loop rows, each with th
 
 | condition | poles (elements) |
 |---|---|
-| tt, 0 uA, 0 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 5.71e+05 Hz, ζ 1.00 (Cint -0.53, M7.gm +0.43); 2.11e+05 Hz, ζ 0.81 (Cc -0.54, Rc -0.39); 1.51e+04 Hz (Cint -0.63, Cp -0.42) |
-| tt, 10 uA, 0 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.03e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 9.84e+05 Hz (Cout -0.80, Mpass.gm +0.70); 5.23e+05 Hz (Cint -2.06, M7.gm +1.35); 2.54e+05 Hz, ζ 0.91 (Cc -1.09, Cint +0.83); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
-| tt, 30 uA, 0 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.07e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 1.85e+06 Hz (Cout -0.89, Mpass.gm +0.79); 5.22e+05 Hz (Cint -2.62, Cc +1.95); 2.66e+05 Hz, ζ 0.96 (Cc -1.44, Cint +1.10); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
-| tt, 50 uA, 0 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.12e+06 Hz (M8.gm +0.79, M6.cgb -0.51); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.46); 2.67e+06 Hz (Cout -0.90, Mpass.gm +0.79); 5.32e+05 Hz (Cint -2.62, Cc +2.04); 2.67e+05 Hz, ζ 0.97 (Cc -1.48, Cint +1.11); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
-| tt, 100 uA, 0 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.43e+06 Hz (M8.gm +0.54, M6.cgb -0.37); 4.55e+06 Hz (M1.gm +0.44, M2.gm +0.43); 4.32e+06 Hz (Cout -0.53, Mpass.gm +0.46); 5.64e+05 Hz (Cint -2.31, Cc +1.82); 2.64e+05 Hz, ζ 0.98 (Cc -1.37, Cint +0.96); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
-| tt, 300 uA, 0 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.01, M1.cgd -0.26); 1.13e+07 Hz (Cout -0.92, Mpass.gm +0.83); 5.22e+06 Hz (M8.gm +0.83, M6.cgb -0.51); 4.58e+06 Hz (M2.gm +0.50, M1.gm +0.44); 6.9e+05 Hz (Cint -1.53, M7.gm +1.30); 2.52e+05 Hz, ζ 0.98 (Cc -1.02, Cint +0.57); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 1000 uA, 0 nF | 4.86e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.83e+07 Hz (Cout -1.07, Mpass.gm +0.98); 2.08e+07 Hz (M3.gm +1.00, M1.cgd -0.25); 5.76e+06 Hz (M8.gm +0.89, M6.cgb -0.52); 4.88e+06 Hz (M2.gm +0.50, M1.gm +0.44); 1.1e+06 Hz (M6.gm +0.97, M7.gm +0.95); 2.37e+05 Hz, ζ 0.97 (Cc -0.73, Rc -0.49); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 5000 uA, 0 nF | 8.51e+07 Hz, ζ 0.82 (Rs -0.50, Cout -0.46); 5.78e+07 Hz (Rz -0.55, M2.cgd -0.29); 2.63e+07 Hz (M3.gm +0.99, M1.cdb -0.25); 6.8e+06 Hz (M1.gm +0.52, M2.gm +0.47); 4.95e+06 Hz, ζ 0.95 (M7.gm +0.34, M6.gm +0.30); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 0 uA, 0.9 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 4.98e+05 Hz, ζ 0.99 (C2 -0.47, Cc -0.32); 6.79e+04 Hz, ζ 0.85 (Cext -0.71, Mpass.gm +0.67); 2.06e+04 Hz (Cp -0.96, Cint -0.71) |
-| tt, 10 uA, 0.9 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.02e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.04e+05 Hz, ζ 0.98 (C2 -0.44, M6.gm +0.32); 1.13e+05 Hz, ζ 0.70 (Cext -0.48, Mpass.gm +0.47); 1.65e+04 Hz (Cint -0.64, Cp -0.51) |
-| tt, 30 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.05e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.2e+05 Hz, ζ 0.98 (C2 -0.38, M6.gm +0.34); 1.62e+05 Hz, ζ 0.71 (Cext -0.40, Mpass.gm +0.40); 1.55e+04 Hz (Cint -0.63, Cp -0.44) |
-| tt, 50 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.08e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.4e+05 Hz, ζ 0.97 (M6.gm +0.37, M7.gm +0.37); 1.92e+05 Hz, ζ 0.75 (Rc -0.40, Cc -0.37); 1.53e+04 Hz (Cint -0.62, Cp -0.43) |
-| tt, 100 uA, 0.9 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.15e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.5e+06 Hz (M2.gm +0.50, M1.gm +0.45); 6.05e+05 Hz, ζ 0.96 (Cint -0.56, M7.gm +0.47); 2.29e+05 Hz, ζ 0.83 (Cc -0.63, Rc -0.44); 1.51e+04 Hz (Cint -0.62, Cp -0.42) |
-| tt, 300 uA, 0.9 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.39e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.59e+06 Hz (M2.gm +0.51, M1.gm +0.46); 9.07e+05 Hz, ζ 0.99 (Cint -0.63, M7.gm +0.56); 2.47e+05 Hz, ζ 0.93 (Cc -0.87, Rc -0.50); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
-| tt, 1000 uA, 0.9 nF | 4.85e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.07e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 6.12e+06 Hz (M8.gm +0.79, M6.cgb -0.49); 4.9e+06 Hz (M2.gm +0.52, M1.gm +0.47); 2.23e+06 Hz (Cext -1.20, Mpass.gm +0.99); 1.27e+06 Hz (Cint -1.37, M6.gm +1.35); 2.36e+05 Hz, ζ 0.96 (Cc -0.71, Rc -0.49); 1.49e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 5000 uA, 0.9 nF | 5.81e+07 Hz (Rz -0.56, M2.cgd -0.29); 2.62e+07 Hz (M3.gm +1.00, M1.cdb -0.25); 9.35e+06 Hz (Cext -0.44, Mpass.gm +0.42); 6.65e+06 Hz (M2.gm +0.52, M1.gm +0.49); 4.41e+06 Hz, ζ 0.85 (M7.gm +0.32, M6.gm +0.28); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 0 uA, 1 nF | 4.57e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.01e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.44); 4.98e+05 Hz, ζ 0.99 (C2 -0.47, Cc -0.33); 6.27e+04 Hz, ζ 0.89 (Cext -0.84, Mpass.gm +0.78); 2.21e+04 Hz (Cp -1.21, Cext +0.79) |
-| tt, 10 uA, 1 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.02e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.03e+05 Hz, ζ 0.98 (C2 -0.44, M6.gm +0.32); 1.07e+05 Hz, ζ 0.71 (Cext -0.49, Mpass.gm +0.48); 1.67e+04 Hz (Cint -0.64, Cp -0.53) |
-| tt, 30 uA, 1 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.05e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.17e+05 Hz, ζ 0.98 (C2 -0.39, M6.gm +0.34); 1.55e+05 Hz, ζ 0.70 (Cext -0.42, Mpass.gm +0.41); 1.56e+04 Hz (Cint -0.63, Cp -0.45) |
-| tt, 50 uA, 1 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.08e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.34e+05 Hz, ζ 0.97 (M6.gm +0.36, M7.gm +0.36); 1.85e+05 Hz, ζ 0.74 (Rc -0.39, Cext -0.37); 1.53e+04 Hz (Cint -0.62, Cp -0.43) |
-| tt, 100 uA, 1 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.15e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.5e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.9e+05 Hz, ζ 0.96 (Cint -0.52, M7.gm +0.45); 2.24e+05 Hz, ζ 0.82 (Cc -0.57, Rc -0.43); 1.51e+04 Hz (Cint -0.62, Cp -0.42) |
-| tt, 300 uA, 1 nF | 4.66e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.39e+06 Hz (M8.gm +0.82, M6.cgb -0.52); 4.59e+06 Hz (M2.gm +0.51, M1.gm +0.46); 8.69e+05 Hz, ζ 0.98 (Cint -0.62, M7.gm +0.55); 2.46e+05 Hz, ζ 0.92 (Cc -0.86, Rc -0.50); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
-| tt, 1000 uA, 1 nF | 4.85e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.07e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 6.1e+06 Hz (M8.gm +0.80, M6.cgb -0.49); 4.9e+06 Hz (M2.gm +0.52, M1.gm +0.47); 1.94e+06 Hz (Cext -1.50, Mpass.gm +1.21); 1.33e+06 Hz (Cint -1.75, M6.gm +1.68); 2.36e+05 Hz, ζ 0.96 (Cc -0.71, Rc -0.49); 1.49e+04 Hz (Cint -0.61, Cp -0.40) |
-| tt, 5000 uA, 1 nF | 5.81e+07 Hz (Rz -0.56, M2.cgd -0.29); 2.62e+07 Hz (M3.gm +1.00, M1.cdb -0.25); 8.95e+06 Hz (M8.gm +0.42, Cext -0.38); 6.63e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.29e+06 Hz, ζ 0.84 (M7.gm +0.32, M6.gm +0.29); 2.38e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 0 uA, 0 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.19e+06 Hz (Rz +1.05, M6.gm +0.92); 4.44e+05 Hz (Cout -0.66, Mpass.gm +0.57); 1.63e+05 Hz, ζ 0.96 (Cc -0.54, Rc -0.45); 9.38e+03 Hz (Cint -0.62, Cp -0.41) |
-| ss_cold, 10 uA, 0 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.6e+06 Hz (M8.gm +0.93, Rz -0.66); 1.07e+06 Hz, ζ 1.00 (Rz +0.51, M6.gm +0.48); 2.1e+05 Hz (Cc -2.09, Cint +1.91); 1.4e+05 Hz (Rc -1.62, Cint -1.60); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 30 uA, 0 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.67e+06 Hz (M8.gm +0.87, Rz -0.62); 1.85e+06 Hz (Cout -1.11, Mpass.gm +0.95); 1.28e+06 Hz (Rz +1.39, M6.gm +1.31); 2.26e+05 Hz (Cc -1.79, Cint +1.40); 1.31e+05 Hz (Rc -1.31, Cint -1.11); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 50 uA, 0 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.95e+06 Hz (M1.gm +0.52, M2.gm +0.44); 4.79e+06 Hz (M8.gm +0.77, Rz -0.54); 2.74e+06 Hz (Cout -0.93, Mpass.gm +0.80); 1.27e+06 Hz (Rz +1.21, M6.gm +1.11); 2.29e+05 Hz (Cc -1.74, Cint +1.31); 1.29e+05 Hz (Rc -1.26, Cint -1.03); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 100 uA, 0 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 6.07e+06 Hz (M1.gm +0.41, M2.gm +0.27); 5.62e+06 Hz (Cout -0.45, Mpass.gm +0.40); 4.03e+06 Hz (M8.gm +0.85, Rz -0.68); 1.3e+06 Hz (Rz +1.16, M6.gm +1.05); 2.3e+05 Hz (Cc -1.69, Cint +1.23); 1.28e+05 Hz (Rc -1.23, Cint -0.97); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 300 uA, 0 nF | 9.15e+07 Hz (Rs -1.09, Mpass.cgs -0.59); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 1.25e+07 Hz (Cout -0.96, Mpass.gm +0.86); 6.08e+06 Hz (M1.gm +0.53, M2.gm +0.46); 4.43e+06 Hz (M8.gm +1.11, Rz -0.90); 1.5e+06 Hz (Rz +1.20, M6.gm +1.05); 2.27e+05 Hz (Cc -1.62, Cint +1.15); 1.27e+05 Hz (Rc -1.22, Cint -0.93); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 1000 uA, 0 nF | 6.09e+07 Hz (Rs -2.02, Mpass.cgs -1.07); 3.98e+07 Hz (Rz -0.60, M2.cdb -0.32); 3.59e+07 Hz (Cout -1.62, Mpass.gm +1.57); 2.37e+07 Hz (M3.gm +0.99, M1.cdb -0.27); 6.52e+06 Hz (M1.gm +0.54, M2.gm +0.46); 4.03e+06 Hz (M8.gm +2.30, Rz -2.29); 2.58e+06 Hz (Rz +2.47, M8.gm -2.17); 2.22e+05 Hz (Cc -1.50, Cint +1.00); 1.26e+05 Hz (Rc -1.21, Cint -0.89); 9.28e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 5000 uA, 0 nF | 5.23e+07 Hz (Rz -0.38, M9.gm +0.36); 7.02e+07 Hz, ζ 0.73 (Rs -0.50, Cout -0.46); 3.02e+07 Hz (M3.gm +0.99, M1.cdb -0.26); 8.74e+06 Hz (M1.gm +0.55, M2.gm +0.52); 5.99e+06 Hz, ζ 0.68 (C2 -0.33, M7.gm +0.30); 2.48e+05 Hz (Cc -1.22, Rz -0.62); 1.2e+05 Hz (Rc -1.09, Cint -0.65); 9.27e+03 Hz (Cint -0.61, Cp -0.39) |
-| ss_cold, 0 uA, 0.9 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.18e+06 Hz (Rz +1.07, M6.gm +0.95); 2.9e+05 Hz (Cc -1.18, Rz -0.70); 6.48e+04 Hz, ζ 0.76 (Cext -0.51, Mpass.gm +0.50); 1.07e+04 Hz (Cint -0.64, Cp -0.55) |
-| ss_cold, 10 uA, 0.9 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.59e+06 Hz (M8.gm +0.94, Rz -0.66); 1.16e+06 Hz (Rz +1.07, M6.gm +0.95); 3.03e+05 Hz (Cc -1.08, Rz -0.67); 1.04e+05 Hz, ζ 0.75 (Cext -0.43, Mpass.gm +0.43); 9.76e+03 Hz (Cint -0.62, Cp -0.44) |
-| ss_cold, 30 uA, 0.9 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.62e+06 Hz (M8.gm +0.92, Rz -0.66); 1.14e+06 Hz (Rz +1.08, M6.gm +0.95); 3.47e+05 Hz (Cc -0.79, Rz -0.56); 1.44e+05 Hz, ζ 0.85 (Rc -0.42, Mpass.gm +0.32); 9.5e+03 Hz (Cint -0.62, Cp -0.42) |
-| ss_cold, 50 uA, 0.9 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.94e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.65e+06 Hz (M8.gm +0.91, Rz -0.65); 1.11e+06 Hz (Rz +1.11, M6.gm +0.96); 4.23e+05 Hz (Cext -0.58, Mpass.gm +0.55); 1.61e+05 Hz, ζ 0.92 (Cc -0.46, Rc -0.45); 9.43e+03 Hz (Cint -0.61, Cp -0.41) |
-| ss_cold, 100 uA, 0.9 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.98e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.7e+06 Hz (M8.gm +0.89, Rz -0.65); 9.92e+05 Hz (Rz +1.78, M6.gm +1.45); 7.53e+05 Hz (Cext -1.39, Mpass.gm +1.33); 1.7e+05 Hz, ζ 0.99 (Cc -0.61, Rc -0.49); 9.37e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 300 uA, 0.9 nF | 9.61e+07 Hz (Rs -1.01, Mpass.cgs -0.56); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.53, M2.gm +0.42); 4.86e+06 Hz (M8.gm +0.84, Rz -0.65); 1.38e+06 Hz, ζ 0.93 (Rz +0.47, M6.gm +0.44); 2.12e+05 Hz (Cc -1.84, Cint +1.53); 1.36e+05 Hz (Rc -1.47, Cint -1.32); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 1000 uA, 0.9 nF | 8.21e+07 Hz (Rs -1.02, Mpass.cgs -0.59); 3.94e+07 Hz (Rz -0.59, M2.cdb -0.32); 2.37e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.6e+06 Hz (M1.gm +0.53, M2.gm +0.38); 5.36e+06 Hz (M8.gm +0.62, Rz -0.56); 2.44e+06 Hz, ζ 0.89 (Rz +0.39, M7.gm +0.38); 2.17e+05 Hz (Cc -1.56, Cint +1.11); 1.29e+05 Hz (Rc -1.28, Cint -1.00); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 5000 uA, 0.9 nF | 6.87e+07 Hz (Rs -1.08, Mpass.cgs -0.62); 5.24e+07 Hz (Rz -0.39, M9.gm +0.36); 3e+07 Hz (M3.gm +1.02, M1.cdb -0.27); 9.96e+06 Hz (Cext -0.60, Mpass.gm +0.57); 8.54e+06 Hz (M2.gm +0.51, M1.gm +0.39); 5.51e+06 Hz, ζ 0.62 (M7.gm +0.29, C2 -0.29); 2.47e+05 Hz (Cc -1.23, Cint +0.63); 1.21e+05 Hz (Rc -1.10, Cint -0.67); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 0 uA, 1 nF | 3.55e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.57e+06 Hz (M8.gm +0.95, Rz -0.67); 1.18e+06 Hz (Rz +1.07, M6.gm +0.95); 2.89e+05 Hz (Cc -1.19, Rz -0.70); 6.13e+04 Hz, ζ 0.77 (Cext -0.53, Mpass.gm +0.51); 1.09e+04 Hz (Cint -0.65, Cp -0.58) |
-| ss_cold, 10 uA, 1 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.59e+06 Hz (M8.gm +0.94, Rz -0.66); 1.16e+06 Hz (Rz +1.07, M6.gm +0.95); 3.01e+05 Hz (Cc -1.10, Rz -0.68); 9.92e+04 Hz, ζ 0.74 (Cext -0.44, Mpass.gm +0.44); 9.82e+03 Hz (Cint -0.62, Cp -0.45) |
-| ss_cold, 30 uA, 1 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.62e+06 Hz (M8.gm +0.92, Rz -0.66); 1.14e+06 Hz (Rz +1.08, M6.gm +0.95); 3.37e+05 Hz (Cc -0.85, Rz -0.59); 1.39e+05 Hz, ζ 0.83 (Rc -0.42, Cext -0.34); 9.52e+03 Hz (Cint -0.62, Cp -0.42) |
-| ss_cold, 50 uA, 1 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.94e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.65e+06 Hz (M8.gm +0.91, Rz -0.65); 1.12e+06 Hz (Rz +1.10, M6.gm +0.96); 4e+05 Hz (Cc -0.56, Cext -0.51); 1.58e+05 Hz, ζ 0.91 (Rc -0.45, Cc -0.42); 9.44e+03 Hz (Cint -0.61, Cp -0.41) |
-| ss_cold, 100 uA, 1 nF | 3.59e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.98e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.7e+06 Hz (M8.gm +0.89, Rz -0.65); 1.03e+06 Hz (Rz +1.40, M6.gm +1.17); 6.64e+05 Hz (Cext -1.08, Mpass.gm +1.01); 1.69e+05 Hz, ζ 0.98 (Cc -0.60, Rc -0.49); 9.37e+03 Hz (Cint -0.61, Cp -0.41) |
-| ss_cold, 300 uA, 1 nF | 9.61e+07 Hz (Rs -1.00, Mpass.cgs -0.56); 3.67e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.53, M2.gm +0.42); 4.85e+06 Hz (M8.gm +0.85, Rz -0.65); 1.31e+06 Hz, ζ 0.93 (Rz +0.47, M6.gm +0.44); 2.1e+05 Hz (Cc -1.89, Cint +1.60); 1.38e+05 Hz (Rc -1.52, Cint -1.39); 9.32e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 1000 uA, 1 nF | 8.22e+07 Hz (Rs -1.01, Mpass.cgs -0.59); 3.94e+07 Hz (Rz -0.59, M2.cdb -0.32); 2.37e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.6e+06 Hz (M1.gm +0.53, M2.gm +0.39); 5.29e+06 Hz (M8.gm +0.68, Rz -0.62); 2.34e+06 Hz, ζ 0.89 (Rz +0.41, M6.gm +0.39); 2.17e+05 Hz (Cc -1.57, Cint +1.13); 1.29e+05 Hz (Rc -1.29, Cint -1.01); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
-| ss_cold, 5000 uA, 1 nF | 6.92e+07 Hz (Rs -1.06, Mpass.cgs -0.61); 5.24e+07 Hz (Rz -0.39, M9.gm +0.36); 3e+07 Hz (M3.gm +1.02, M1.cdb -0.27); 9.42e+06 Hz (Cext -0.44, Mpass.gm +0.41); 8.38e+06 Hz (M2.gm +0.43, Cext -0.26); 5.44e+06 Hz, ζ 0.62 (M7.gm +0.29, C2 -0.29); 2.47e+05 Hz (Cc -1.23, Cint +0.64); 1.21e+05 Hz (Rc -1.10, Cint -0.67); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
-| ff_hot, 0 uA, 0 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.51e+05 Hz (Cout -2.47, Mpass.gm +1.89); 4.96e+05 Hz (Cint -2.21, Cout +2.07); 2.54e+05 Hz, ζ 0.61 (Cc -0.48, C2 -0.34); 2.81e+04 Hz (Cint -0.65, Cp -0.43) |
-| ff_hot, 10 uA, 0 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 1e+06 Hz (Cout -0.78, Mpass.gm +0.67); 3.96e+05 Hz (Cint -0.93, M7.gm +0.39); 3e+05 Hz, ζ 0.62 (Cc -0.49, C2 -0.43); 2.77e+04 Hz (Cint -0.64, Cp -0.42) |
-| ff_hot, 30 uA, 0 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.56e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 1.75e+06 Hz (Cout -0.85, Mpass.gm +0.74); 3.76e+05 Hz (Cint -0.89, Rc -0.43); 3.27e+05 Hz, ζ 0.64 (Cc -0.51, C2 -0.49); 2.75e+04 Hz (Cint -0.63, Cp -0.41) |
-| ff_hot, 50 uA, 0 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.6e+06 Hz (M8.gm +0.79, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 2.47e+06 Hz (Cout -0.87, Mpass.gm +0.76); 3.71e+05 Hz (Cint -0.89, Rc -0.46); 3.36e+05 Hz, ζ 0.66 (Cc -0.52, C2 -0.51); 2.74e+04 Hz (Cint -0.63, Cp -0.41) |
-| ff_hot, 100 uA, 0 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.78e+06 Hz (M8.gm +0.63, M6.cgb -0.47); 4.04e+06 Hz (Cout -0.74, Mpass.gm +0.65); 3.21e+06 Hz (M2.gm +0.51, M1.gm +0.51); 3.7e+05 Hz (Cint -0.91, Rc -0.48); 3.46e+05 Hz, ζ 0.68 (Cc -0.54, C2 -0.53); 2.73e+04 Hz (Cint -0.63, Cp -0.41) |
-| ff_hot, 300 uA, 0 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 9.83e+06 Hz (Cout -0.90, Mpass.gm +0.80); 4.84e+06 Hz (M8.gm +0.81, M6.cgb -0.58); 3.27e+06 Hz (M2.gm +0.51, M1.gm +0.51); 3.84e+05 Hz (Cint -1.07, Rc -0.47); 3.6e+05 Hz, ζ 0.72 (Cc -0.60, C2 -0.56); 2.73e+04 Hz (Cint -0.63, Cp -0.40) |
-| ff_hot, 1000 uA, 0 nF | 7.1e+07 Hz (Rz -0.88, M2.cgd -0.34); 2.37e+07 Hz (Cout -0.95, Mpass.gm +0.85); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.6e+06 Hz (M8.gm +0.83, M6.cgb -0.57); 3.49e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.92e+05 Hz (Cint -1.87, M7.gm +1.00); 3.71e+05 Hz, ζ 0.83 (Cc -0.95, Cint +0.76); 2.73e+04 Hz (Cint -0.63, Cp -0.40) |
-| ff_hot, 5000 uA, 0 nF | 8.33e+07 Hz (Cout -1.43, Mpass.gm +1.41); 7.52e+07 Hz (Rz -0.65, Cout -0.28); 2.12e+07 Hz (M3.gm +0.99, M1.cgd -0.26); 8.07e+06 Hz (M8.gm +0.94, M6.cgb -0.54); 4.68e+06 Hz (M2.gm +0.52, M1.gm +0.51); 1.75e+06 Hz (M6.gm +0.86, Cint -0.86); 3.46e+05 Hz, ζ 0.91 (Cc -0.65, Rc -0.49); 2.73e+04 Hz (Cint -0.62, Cp -0.40) |
-| ff_hot, 0 uA, 0.9 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.33e+05 Hz, ζ 0.89 (C2 -0.40, M6.gm +0.34); 1.32e+05 Hz (Cp -1.66, Rc -1.04); 4.44e+04 Hz, ζ 0.72 (Mpass.gm +0.72, Cext -0.65) |
-| ff_hot, 10 uA, 0.9 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.39e+05 Hz, ζ 0.90 (C2 -0.37, Cint -0.35); 1.16e+05 Hz, ζ 0.77 (Cext -0.68, Mpass.gm +0.63); 3.78e+04 Hz (Cp -0.95, Cint -0.74) |
-| ff_hot, 30 uA, 0.9 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.55e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.54e+05 Hz, ζ 0.91 (Cint -0.39, M7.gm +0.33); 1.73e+05 Hz, ζ 0.63 (Cext -0.45, Mpass.gm +0.42); 3.09e+04 Hz (Cint -0.67, Cp -0.54) |
-| ff_hot, 50 uA, 0.9 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.58e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.7e+05 Hz, ζ 0.93 (Cint -0.42, M7.gm +0.31); 2.08e+05 Hz, ζ 0.59 (Cc -0.40, Cext -0.39); 2.95e+04 Hz (Cint -0.65, Cp -0.49) |
-| ff_hot, 100 uA, 0.9 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.65e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.21e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.12e+05 Hz, ζ 0.96 (Cint -0.43, M7.gm +0.27); 2.58e+05 Hz, ζ 0.59 (Cc -0.44, C2 -0.32); 2.85e+04 Hz (Cint -0.64, Cp -0.45) |
-| ff_hot, 300 uA, 0.9 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.92e+06 Hz (M8.gm +0.79, M6.cgb -0.57); 3.27e+06 Hz (M1.gm +0.51, M2.gm +0.51); 9.88e+05 Hz (Cext -0.87, Mpass.gm +0.77); 4.49e+05 Hz (Cint -1.21, M7.gm +0.55); 3.24e+05 Hz, ζ 0.66 (Cc -0.53, C2 -0.46); 2.77e+04 Hz (Cint -0.63, Cp -0.42) |
-| ff_hot, 1000 uA, 0.9 nF | 7.1e+07 Hz (Rz -0.88, M2.cgd -0.34); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.75e+06 Hz (M8.gm +0.78, M6.cgb -0.55); 3.49e+06 Hz (M1.gm +0.52, M2.gm +0.51); 2.16e+06 Hz (Cext -0.92, Mpass.gm +0.79); 5.35e+05 Hz (Cint -1.76, M7.gm +0.98); 3.59e+05 Hz, ζ 0.80 (Cc -0.83, Cint +0.65); 2.75e+04 Hz (Cint -0.63, Cp -0.41) |
-| ff_hot, 5000 uA, 0.9 nF | 7.66e+07 Hz (Rz -0.77, M2.cgd -0.32); 2.11e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 9.08e+06 Hz (M8.gm +0.63, M6.cgb -0.41); 4.82e+06 Hz (Cext -0.87, Mpass.gm +0.68); 4.67e+06 Hz (M2.gm +0.48, M1.gm +0.41); 1.95e+06 Hz (Cint -1.11, M6.gm +1.06); 3.46e+05 Hz, ζ 0.90 (Cc -0.64, Rc -0.49); 2.74e+04 Hz (Cint -0.62, Cp -0.40) |
-| ff_hot, 0 uA, 1 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.51e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.32e+05 Hz, ζ 0.89 (C2 -0.40, M6.gm +0.34); 1.38e+05 Hz (Cp -1.52, Rc -0.99); 4.16e+04 Hz, ζ 0.68 (Mpass.gm +0.67, Cext -0.61) |
-| ff_hot, 10 uA, 1 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.38e+05 Hz, ζ 0.89 (C2 -0.37, Cint -0.34); 1.07e+05 Hz, ζ 0.80 (Cext -0.79, Mpass.gm +0.72); 4.03e+04 Hz (Cp -1.17, Cint -0.76) |
-| ff_hot, 30 uA, 1 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.55e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.51e+05 Hz, ζ 0.91 (Cint -0.39, M7.gm +0.33); 1.65e+05 Hz, ζ 0.64 (Cext -0.47, Mpass.gm +0.44); 3.14e+04 Hz (Cint -0.67, Cp -0.57) |
-| ff_hot, 50 uA, 1 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.58e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.65e+05 Hz, ζ 0.92 (Cint -0.41, M7.gm +0.31); 1.99e+05 Hz, ζ 0.60 (Cext -0.41, Cc -0.39); 2.98e+04 Hz (Cint -0.66, Cp -0.50) |
-| ff_hot, 100 uA, 1 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.65e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.21e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.03e+05 Hz, ζ 0.96 (Cint -0.43, M7.gm +0.28); 2.5e+05 Hz, ζ 0.59 (Cc -0.43, Cext -0.31); 2.86e+04 Hz (Cint -0.64, Cp -0.45) |
-| ff_hot, 300 uA, 1 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.91e+06 Hz (M8.gm +0.79, M6.cgb -0.57); 3.27e+06 Hz (M1.gm +0.51, M2.gm +0.51); 9.01e+05 Hz (Cext -0.90, Mpass.gm +0.78); 4.6e+05 Hz (Cint -1.25, M7.gm +0.57); 3.19e+05 Hz, ζ 0.65 (Cc -0.52, C2 -0.45); 2.78e+04 Hz (Cint -0.63, Cp -0.42) |
-| ff_hot, 1000 uA, 1 nF | 7.1e+07 Hz (Rz -0.88, M2.cgd -0.34); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.74e+06 Hz (M8.gm +0.78, M6.cgb -0.55); 3.49e+06 Hz (M1.gm +0.51, M2.gm +0.51); 1.96e+06 Hz (Cext -0.94, Mpass.gm +0.79); 5.41e+05 Hz (Cint -1.76, M7.gm +0.98); 3.57e+05 Hz, ζ 0.79 (Cc -0.82, Cint +0.64); 2.75e+04 Hz (Cint -0.63, Cp -0.41) |
-| ff_hot, 5000 uA, 1 nF | 7.66e+07 Hz (Rz -0.77, M2.cgd -0.32); 2.11e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 8.96e+06 Hz (M8.gm +0.68, M6.cgb -0.43); 4.68e+06 Hz (M1.gm +0.52, M2.gm +0.50); 4.31e+06 Hz (Cext -1.05, Mpass.gm +0.80); 1.99e+06 Hz (Cint -1.19, M6.gm +1.12); 3.46e+05 Hz, ζ 0.90 (Cc -0.64, Rc -0.49); 2.74e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 0 uA, 0 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.02e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.74e+05 Hz, ζ 1.00 (Cint -0.53, M6.gm +0.43); 2.1e+05 Hz, ζ 0.81 (Cc -0.54, Rc -0.39); 1.5e+04 Hz (Cint -0.63, Cp -0.41) |
+| tt, 10 uA, 0 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.04e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 9.88e+05 Hz (Cout -0.80, Mpass.gm +0.70); 5.35e+05 Hz (Cint -1.95, M7.gm +1.29); 2.51e+05 Hz, ζ 0.91 (Cc -1.05, Cint +0.77); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
+| tt, 30 uA, 0 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.08e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 1.86e+06 Hz (Cout -0.90, Mpass.gm +0.78); 5.39e+05 Hz (Cint -2.36, Cc +1.73); 2.61e+05 Hz, ζ 0.95 (Cc -1.33, Cint +0.97); 1.48e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 50 uA, 0 nF | 4.6e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.13e+06 Hz (M8.gm +0.79, M6.cgb -0.52); 4.48e+06 Hz (M2.gm +0.51, M1.gm +0.46); 2.68e+06 Hz (Cout -0.90, Mpass.gm +0.79); 5.49e+05 Hz (Cint -2.35, Cc +1.79); 2.62e+05 Hz, ζ 0.97 (Cc -1.36, Cint +0.97); 1.48e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 100 uA, 0 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.45e+06 Hz (M8.gm +0.54, M6.cgb -0.37); 4.55e+06 Hz (M1.gm +0.44, M2.gm +0.42); 4.33e+06 Hz (Cout -0.51, Mpass.gm +0.44); 5.81e+05 Hz (Cint -2.10, Cc +1.62); 2.6e+05 Hz, ζ 0.98 (Cc -1.27, Cint +0.85); 1.48e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 300 uA, 0 nF | 4.67e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.01, M1.cgd -0.26); 1.13e+07 Hz (Cout -0.92, Mpass.gm +0.82); 5.23e+06 Hz (M8.gm +0.83, M6.cgb -0.51); 4.58e+06 Hz (M2.gm +0.50, M1.gm +0.44); 7.04e+05 Hz (Cint -1.46, M7.gm +1.25); 2.49e+05 Hz, ζ 0.97 (Cc -0.99, Cint +0.53); 1.48e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 1000 uA, 0 nF | 4.86e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.84e+07 Hz (Cout -1.07, Mpass.gm +0.98); 2.08e+07 Hz (M3.gm +1.00, M1.cgd -0.25); 5.78e+06 Hz (M8.gm +0.89, M6.cgb -0.52); 4.88e+06 Hz (M2.gm +0.50, M1.gm +0.44); 1.11e+06 Hz (M6.gm +0.95, M7.gm +0.93); 2.35e+05 Hz, ζ 0.97 (Cc -0.72, Rc -0.49); 1.48e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 5000 uA, 0 nF | 8.51e+07 Hz, ζ 0.82 (Rs -0.50, Cout -0.46); 5.79e+07 Hz (Rz -0.55, M2.cgd -0.29); 2.63e+07 Hz (M3.gm +0.99, M1.cdb -0.25); 6.81e+06 Hz (M1.gm +0.53, M2.gm +0.47); 4.97e+06 Hz, ζ 0.95 (M7.gm +0.34, M6.gm +0.30); 2.37e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 0 uA, 0.9 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.02e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.45); 4.99e+05 Hz, ζ 0.99 (C2 -0.47, Cc -0.32); 6.8e+04 Hz, ζ 0.85 (Cext -0.70, Mpass.gm +0.67); 2.05e+04 Hz (Cp -0.94, Cint -0.71) |
+| tt, 10 uA, 0.9 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.04e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.05e+05 Hz, ζ 0.99 (C2 -0.44, M6.gm +0.32); 1.13e+05 Hz, ζ 0.70 (Cext -0.48, Mpass.gm +0.46); 1.64e+04 Hz (Cint -0.64, Cp -0.51) |
+| tt, 30 uA, 0.9 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.07e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.21e+05 Hz, ζ 0.98 (C2 -0.38, M6.gm +0.34); 1.62e+05 Hz, ζ 0.71 (Cext -0.40, Mpass.gm +0.39); 1.55e+04 Hz (Cint -0.63, Cp -0.44) |
+| tt, 50 uA, 0.9 nF | 4.6e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.1e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.42e+05 Hz, ζ 0.97 (M6.gm +0.37, M7.gm +0.37); 1.91e+05 Hz, ζ 0.75 (Rc -0.40, Cc -0.38); 1.52e+04 Hz (Cint -0.62, Cp -0.43) |
+| tt, 100 uA, 0.9 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.17e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.5e+06 Hz (M2.gm +0.50, M1.gm +0.46); 6.1e+05 Hz, ζ 0.97 (Cint -0.55, M7.gm +0.46); 2.28e+05 Hz, ζ 0.83 (Cc -0.62, Rc -0.44); 1.5e+04 Hz (Cint -0.62, Cp -0.41) |
+| tt, 300 uA, 0.9 nF | 4.67e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.41e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.59e+06 Hz (M2.gm +0.51, M1.gm +0.46); 9.17e+05 Hz, ζ 0.99 (Cint -0.61, M7.gm +0.55); 2.45e+05 Hz, ζ 0.93 (Cc -0.86, Rc -0.50); 1.49e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 1000 uA, 0.9 nF | 4.86e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.07e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 6.14e+06 Hz (M8.gm +0.78, M6.cgb -0.49); 4.9e+06 Hz (M2.gm +0.52, M1.gm +0.47); 2.23e+06 Hz (Cext -1.21, Mpass.gm +0.99); 1.29e+06 Hz (Cint -1.37, M6.gm +1.34); 2.35e+05 Hz, ζ 0.96 (Cc -0.71, Rc -0.49); 1.48e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 5000 uA, 0.9 nF | 5.82e+07 Hz (Rz -0.56, M2.cgd -0.29); 2.62e+07 Hz (M3.gm +1.00, M1.cdb -0.25); 9.36e+06 Hz (Cext -0.44, Mpass.gm +0.42); 6.65e+06 Hz (M2.gm +0.52, M1.gm +0.49); 4.42e+06 Hz, ζ 0.85 (M7.gm +0.32, M6.gm +0.28); 2.37e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| tt, 0 uA, 1 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.02e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.45e+06 Hz (M2.gm +0.50, M1.gm +0.45); 4.98e+05 Hz, ζ 0.99 (C2 -0.47, Cc -0.32); 6.28e+04 Hz, ζ 0.88 (Cext -0.83, Mpass.gm +0.77); 2.19e+04 Hz (Cp -1.18, Cext +0.77) |
+| tt, 10 uA, 1 nF | 4.58e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.92e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.04e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.46e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.04e+05 Hz, ζ 0.99 (C2 -0.44, M6.gm +0.32); 1.07e+05 Hz, ζ 0.71 (Cext -0.49, Mpass.gm +0.47); 1.66e+04 Hz (Cint -0.64, Cp -0.53) |
+| tt, 30 uA, 1 nF | 4.59e+07 Hz (Rz -0.81, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.07e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.47e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.18e+05 Hz, ζ 0.98 (C2 -0.39, M6.gm +0.34); 1.55e+05 Hz, ζ 0.70 (Cext -0.42, Mpass.gm +0.40); 1.56e+04 Hz (Cint -0.63, Cp -0.45) |
+| tt, 50 uA, 1 nF | 4.6e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.93e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.1e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.48e+06 Hz (M2.gm +0.50, M1.gm +0.45); 5.36e+05 Hz, ζ 0.97 (M6.gm +0.36, M7.gm +0.36); 1.84e+05 Hz, ζ 0.74 (Rc -0.39, Cext -0.36); 1.53e+04 Hz (Cint -0.62, Cp -0.43) |
+| tt, 100 uA, 1 nF | 4.61e+07 Hz (Rz -0.80, M2.cgd -0.33); 1.94e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.17e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.5e+06 Hz (M2.gm +0.50, M1.gm +0.46); 5.94e+05 Hz, ζ 0.96 (Cint -0.51, M7.gm +0.44); 2.23e+05 Hz, ζ 0.82 (Cc -0.57, Rc -0.43); 1.51e+04 Hz (Cint -0.62, Cp -0.42) |
+| tt, 300 uA, 1 nF | 4.67e+07 Hz (Rz -0.79, M2.cgd -0.33); 1.97e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 5.41e+06 Hz (M8.gm +0.81, M6.cgb -0.52); 4.59e+06 Hz (M2.gm +0.51, M1.gm +0.46); 8.78e+05 Hz, ζ 0.98 (Cint -0.60, M7.gm +0.54); 2.44e+05 Hz, ζ 0.92 (Cc -0.84, Rc -0.50); 1.49e+04 Hz (Cint -0.62, Cp -0.41) |
+| tt, 1000 uA, 1 nF | 4.86e+07 Hz (Rz -0.74, M2.cgd -0.32); 2.07e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 6.12e+06 Hz (M8.gm +0.79, M6.cgb -0.49); 4.9e+06 Hz (M2.gm +0.52, M1.gm +0.47); 1.94e+06 Hz (Cext -1.53, Mpass.gm +1.22); 1.35e+06 Hz (Cint -1.78, M6.gm +1.69); 2.35e+05 Hz, ζ 0.95 (Cc -0.71, Rc -0.49); 1.48e+04 Hz (Cint -0.62, Cp -0.40) |
+| tt, 5000 uA, 1 nF | 5.82e+07 Hz (Rz -0.56, M2.cgd -0.29); 2.62e+07 Hz (M3.gm +1.00, M1.cdb -0.25); 8.96e+06 Hz (M8.gm +0.42, Cext -0.38); 6.63e+06 Hz (M2.gm +0.52, M1.gm +0.48); 4.31e+06 Hz, ζ 0.84 (M7.gm +0.32, M6.gm +0.29); 2.37e+05 Hz, ζ 0.99 (Cc -0.56, Rc -0.48); 1.48e+04 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 0 uA, 0 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.59e+06 Hz (M8.gm +0.94, Rz -0.67); 1.2e+06 Hz (Rz +1.04, M6.gm +0.91); 4.45e+05 Hz (Cout -0.67, Mpass.gm +0.57); 1.62e+05 Hz, ζ 0.96 (Cc -0.54, Rc -0.45); 9.35e+03 Hz (Cint -0.62, Cp -0.40) |
+| ss_cold, 10 uA, 0 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.92e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.62e+06 Hz (M8.gm +0.92, Rz -0.65); 1.08e+06 Hz, ζ 1.00 (Rz +0.50, M6.gm +0.48); 2.07e+05 Hz (Cc -2.12, Cint +1.95); 1.4e+05 Hz (Rc -1.66, Cint -1.65); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 30 uA, 0 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.69e+06 Hz (M8.gm +0.87, Rz -0.62); 1.86e+06 Hz (Cout -1.11, Mpass.gm +0.94); 1.29e+06 Hz (Rz +1.38, M6.gm +1.30); 2.23e+05 Hz (Cc -1.80, Cint +1.41); 1.31e+05 Hz (Rc -1.32, Cint -1.13); 9.28e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 50 uA, 0 nF | 3.58e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.95e+06 Hz (M1.gm +0.52, M2.gm +0.43); 4.8e+06 Hz (M8.gm +0.76, Rz -0.54); 2.75e+06 Hz (Cout -0.93, Mpass.gm +0.79); 1.28e+06 Hz (Rz +1.19, M6.gm +1.10); 2.26e+05 Hz (Cc -1.74, Cint +1.32); 1.29e+05 Hz (Rc -1.27, Cint -1.04); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 100 uA, 0 nF | 3.6e+07 Hz (Rz -0.68, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 6.08e+06 Hz (M1.gm +0.40, M2.gm +0.26); 5.63e+06 Hz (Cout -0.44, Mpass.gm +0.39); 4.05e+06 Hz (M8.gm +0.85, Rz -0.67); 1.31e+06 Hz (Rz +1.14, M6.gm +1.04); 2.27e+05 Hz (Cc -1.69, Cint +1.24); 1.28e+05 Hz (Rc -1.24, Cint -0.98); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 300 uA, 0 nF | 9.15e+07 Hz (Rs -1.09, Mpass.cgs -0.59); 3.68e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 1.26e+07 Hz (Cout -0.96, Mpass.gm +0.86); 6.08e+06 Hz (M1.gm +0.53, M2.gm +0.46); 4.45e+06 Hz (M8.gm +1.10, Rz -0.89); 1.51e+06 Hz (Rz +1.18, M6.gm +1.04); 2.25e+05 Hz (Cc -1.62, Cint +1.16); 1.27e+05 Hz (Rc -1.22, Cint -0.94); 9.26e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 1000 uA, 0 nF | 6.08e+07 Hz (Rs -2.03, Mpass.cgs -1.08); 3.99e+07 Hz (Rz -0.60, M2.cdb -0.32); 3.6e+07 Hz (Cout -1.63, Mpass.gm +1.57); 2.37e+07 Hz (M3.gm +0.99, M1.cdb -0.27); 6.52e+06 Hz (M1.gm +0.54, M2.gm +0.46); 4.06e+06 Hz (M8.gm +2.25, Rz -2.24); 2.58e+06 Hz (Rz +2.41, M8.gm -2.12); 2.2e+05 Hz (Cc -1.50, Cint +1.01); 1.26e+05 Hz (Rc -1.21, Cint -0.90); 9.26e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 5000 uA, 0 nF | 5.25e+07 Hz (Rz -0.37, M9.gm +0.36); 7.02e+07 Hz, ζ 0.73 (Rs -0.50, Cout -0.46); 3.02e+07 Hz (M3.gm +0.99, M1.cdb -0.26); 8.74e+06 Hz (M1.gm +0.55, M2.gm +0.52); 6e+06 Hz, ζ 0.68 (C2 -0.33, M7.gm +0.30); 2.47e+05 Hz (Cc -1.22, Cint +0.62); 1.2e+05 Hz (Rc -1.09, Cint -0.66); 9.26e+03 Hz (Cint -0.61, Cp -0.39) |
+| ss_cold, 0 uA, 0.9 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.58e+06 Hz (M8.gm +0.94, Rz -0.67); 1.19e+06 Hz (Rz +1.05, M6.gm +0.94); 2.87e+05 Hz (Cc -1.17, Rz -0.69); 6.48e+04 Hz, ζ 0.76 (Cext -0.51, Mpass.gm +0.50); 1.06e+04 Hz (Cint -0.64, Cp -0.55) |
+| ss_cold, 10 uA, 0.9 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.61e+06 Hz (M8.gm +0.93, Rz -0.66); 1.17e+06 Hz (Rz +1.05, M6.gm +0.93); 3.01e+05 Hz (Cc -1.07, Rz -0.66); 1.04e+05 Hz, ζ 0.75 (Cext -0.43, Mpass.gm +0.43); 9.73e+03 Hz (Cint -0.62, Cp -0.44) |
+| ss_cold, 30 uA, 0.9 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.64e+06 Hz (M8.gm +0.91, Rz -0.65); 1.15e+06 Hz (Rz +1.06, M6.gm +0.94); 3.45e+05 Hz (Cc -0.77, Rz -0.54); 1.43e+05 Hz, ζ 0.85 (Rc -0.42, Mpass.gm +0.32); 9.47e+03 Hz (Cint -0.62, Cp -0.42) |
+| ss_cold, 50 uA, 0.9 nF | 3.58e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.94e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.67e+06 Hz (M8.gm +0.90, Rz -0.65); 1.12e+06 Hz (Rz +1.09, M6.gm +0.95); 4.23e+05 Hz (Cext -0.59, Mpass.gm +0.56); 1.6e+05 Hz, ζ 0.92 (Cc -0.47, Rc -0.46); 9.4e+03 Hz (Cint -0.62, Cp -0.41) |
+| ss_cold, 100 uA, 0.9 nF | 3.6e+07 Hz (Rz -0.68, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.98e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.72e+06 Hz (M8.gm +0.88, Rz -0.64); 1e+06 Hz (Rz +1.71, M6.gm +1.40); 7.53e+05 Hz (Cext -1.36, Mpass.gm +1.29); 1.69e+05 Hz, ζ 0.99 (Cc -0.61, Rc -0.49); 9.34e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 300 uA, 0.9 nF | 9.61e+07 Hz (Rs -1.01, Mpass.cgs -0.56); 3.68e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.53, M2.gm +0.42); 4.88e+06 Hz (M8.gm +0.84, Rz -0.64); 1.38e+06 Hz, ζ 0.93 (Rz +0.46, M6.gm +0.44); 2.1e+05 Hz (Cc -1.86, Cint +1.56); 1.36e+05 Hz (Rc -1.49, Cint -1.35); 9.29e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 1000 uA, 0.9 nF | 8.21e+07 Hz (Rs -1.02, Mpass.cgs -0.59); 3.96e+07 Hz (Rz -0.59, M2.cdb -0.32); 2.37e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.61e+06 Hz (M1.gm +0.53, M2.gm +0.38); 5.38e+06 Hz (M8.gm +0.62, Rz -0.56); 2.45e+06 Hz, ζ 0.89 (Rz +0.38, M7.gm +0.38); 2.15e+05 Hz (Cc -1.57, Cint +1.13); 1.29e+05 Hz (Rc -1.29, Cint -1.01); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 5000 uA, 0.9 nF | 6.87e+07 Hz (Rs -1.08, Mpass.cgs -0.62); 5.25e+07 Hz (Rz -0.39, M9.gm +0.36); 3.01e+07 Hz (M3.gm +1.02, M1.cdb -0.27); 9.96e+06 Hz (Cext -0.60, Mpass.gm +0.57); 8.54e+06 Hz (M2.gm +0.51, M1.gm +0.40); 5.53e+06 Hz, ζ 0.62 (M7.gm +0.29, C2 -0.29); 2.45e+05 Hz (Cc -1.23, Cint +0.64); 1.21e+05 Hz (Rc -1.11, Cint -0.68); 9.27e+03 Hz (Cint -0.61, Cp -0.39) |
+| ss_cold, 0 uA, 1 nF | 3.56e+07 Hz (Rz -0.70, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.58e+06 Hz (M8.gm +0.94, Rz -0.67); 1.19e+06 Hz (Rz +1.05, M6.gm +0.94); 2.86e+05 Hz (Cc -1.17, Rz -0.69); 6.14e+04 Hz, ζ 0.77 (Cext -0.53, Mpass.gm +0.51); 1.08e+04 Hz (Cint -0.65, Cp -0.57) |
+| ss_cold, 10 uA, 1 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.35); 2.2e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.91e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.61e+06 Hz (M8.gm +0.93, Rz -0.66); 1.17e+06 Hz (Rz +1.05, M6.gm +0.93); 2.99e+05 Hz (Cc -1.09, Rz -0.66); 9.92e+04 Hz, ζ 0.74 (Cext -0.44, Mpass.gm +0.43); 9.78e+03 Hz (Cint -0.62, Cp -0.45) |
+| ss_cold, 30 uA, 1 nF | 3.57e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.93e+06 Hz (M1.gm +0.53, M2.gm +0.45); 4.64e+06 Hz (M8.gm +0.91, Rz -0.65); 1.15e+06 Hz (Rz +1.06, M6.gm +0.93); 3.36e+05 Hz (Cc -0.83, Rz -0.57); 1.39e+05 Hz, ζ 0.83 (Rc -0.42, Cext -0.34); 9.49e+03 Hz (Cint -0.62, Cp -0.42) |
+| ss_cold, 50 uA, 1 nF | 3.58e+07 Hz (Rz -0.69, M2.cdb -0.34); 2.21e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.94e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.67e+06 Hz (M8.gm +0.90, Rz -0.65); 1.13e+06 Hz (Rz +1.08, M6.gm +0.95); 3.99e+05 Hz (Cc -0.54, Cext -0.52); 1.57e+05 Hz, ζ 0.91 (Rc -0.45, Cc -0.43); 9.41e+03 Hz (Cint -0.62, Cp -0.41) |
+| ss_cold, 100 uA, 1 nF | 3.6e+07 Hz (Rz -0.68, M2.cdb -0.34); 2.22e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 5.98e+06 Hz (M1.gm +0.53, M2.gm +0.44); 4.72e+06 Hz (M8.gm +0.89, Rz -0.65); 1.04e+06 Hz (Rz +1.36, M6.gm +1.15); 6.65e+05 Hz (Cext -1.07, Mpass.gm +1.00); 1.68e+05 Hz, ζ 0.98 (Cc -0.60, Rc -0.49); 9.35e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 300 uA, 1 nF | 9.61e+07 Hz (Rs -1.00, Mpass.cgs -0.56); 3.68e+07 Hz (Rz -0.66, M2.cdb -0.34); 2.25e+07 Hz (M3.gm +1.00, M1.cdb -0.28); 6.12e+06 Hz (M1.gm +0.53, M2.gm +0.42); 4.87e+06 Hz (M8.gm +0.84, Rz -0.65); 1.32e+06 Hz, ζ 0.93 (Rz +0.46, Cext -0.44); 2.07e+05 Hz (Cc -1.91, Cint +1.64); 1.38e+05 Hz (Rc -1.55, Cint -1.43); 9.3e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 1000 uA, 1 nF | 8.22e+07 Hz (Rs -1.01, Mpass.cgs -0.59); 3.96e+07 Hz (Rz -0.59, M2.cdb -0.32); 2.37e+07 Hz (M3.gm +1.01, M1.cdb -0.28); 6.6e+06 Hz (M1.gm +0.53, M2.gm +0.39); 5.3e+06 Hz (M8.gm +0.68, Rz -0.61); 2.35e+06 Hz, ζ 0.89 (Rz +0.41, Cext -0.39); 2.14e+05 Hz (Cc -1.57, Cint +1.14); 1.29e+05 Hz (Rc -1.30, Cint -1.03); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
+| ss_cold, 5000 uA, 1 nF | 6.92e+07 Hz (Rs -1.06, Mpass.cgs -0.61); 5.25e+07 Hz (Rz -0.39, M9.gm +0.36); 3.01e+07 Hz (M3.gm +1.02, M1.cdb -0.27); 9.43e+06 Hz (Cext -0.44, Mpass.gm +0.41); 8.38e+06 Hz (M2.gm +0.43, M1.gm +0.26); 5.45e+06 Hz, ζ 0.62 (M7.gm +0.29, C2 -0.29); 2.45e+05 Hz (Cc -1.23, Cint +0.64); 1.21e+05 Hz (Rc -1.11, Cint -0.68); 9.27e+03 Hz (Cint -0.61, Cp -0.40) |
+| ff_hot, 0 uA, 0 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.55e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 5.58e+05 Hz (Cout -2.10, Mpass.gm +1.61); 4.92e+05 Hz (Cint -1.94, Cout +1.70); 2.54e+05 Hz, ζ 0.61 (Cc -0.48, C2 -0.34); 2.8e+04 Hz (Cint -0.65, Cp -0.43) |
+| ff_hot, 10 uA, 0 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.55e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.54e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 1.01e+06 Hz (Cout -0.78, Mpass.gm +0.67); 3.97e+05 Hz (Cint -0.94, M7.gm +0.39); 3e+05 Hz, ζ 0.62 (Cc -0.50, C2 -0.43); 2.76e+04 Hz (Cint -0.64, Cp -0.42) |
+| ff_hot, 30 uA, 0 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.57e+06 Hz (M8.gm +0.79, M6.cgb -0.58); 3.19e+06 Hz (M1.gm +0.51, M2.gm +0.51); 1.76e+06 Hz (Cout -0.85, Mpass.gm +0.74); 3.76e+05 Hz (Cint -0.91, Rc -0.43); 3.27e+05 Hz, ζ 0.65 (Cc -0.52, C2 -0.49); 2.74e+04 Hz (Cint -0.64, Cp -0.41) |
+| ff_hot, 50 uA, 0 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.61e+06 Hz (M8.gm +0.79, M6.cgb -0.58); 3.19e+06 Hz (M1.gm +0.52, M2.gm +0.51); 2.48e+06 Hz (Cout -0.87, Mpass.gm +0.76); 3.72e+05 Hz (Cint -0.90, Rc -0.46); 3.37e+05 Hz, ζ 0.66 (Cc -0.53, C2 -0.51); 2.73e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 100 uA, 0 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.79e+06 Hz (M8.gm +0.62, M6.cgb -0.47); 4.05e+06 Hz (Cout -0.74, Mpass.gm +0.64); 3.21e+06 Hz (M2.gm +0.52, M1.gm +0.51); 3.7e+05 Hz (Cint -0.92, Rc -0.48); 3.46e+05 Hz, ζ 0.68 (Cc -0.55, C2 -0.53); 2.72e+04 Hz (Cint -0.63, Cp -0.40) |
+| ff_hot, 300 uA, 0 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.02, M1.cgd -0.27); 9.87e+06 Hz (Cout -0.90, Mpass.gm +0.80); 4.85e+06 Hz (M8.gm +0.81, M6.cgb -0.58); 3.27e+06 Hz (M2.gm +0.51, M1.gm +0.51); 3.85e+05 Hz (Cint -1.09, Rc -0.46); 3.6e+05 Hz, ζ 0.73 (Cc -0.61, C2 -0.56); 2.72e+04 Hz (Cint -0.63, Cp -0.40) |
+| ff_hot, 1000 uA, 0 nF | 7.09e+07 Hz (Rz -0.88, M2.cgd -0.34); 2.38e+07 Hz (Cout -0.95, Mpass.gm +0.84); 1.68e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.62e+06 Hz (M8.gm +0.82, M6.cgb -0.57); 3.49e+06 Hz (M2.gm +0.52, M1.gm +0.51); 4.97e+05 Hz (Cint -1.90, M7.gm +1.01); 3.69e+05 Hz, ζ 0.83 (Cc -0.96, Cint +0.78); 2.72e+04 Hz (Cint -0.63, Cp -0.40) |
+| ff_hot, 5000 uA, 0 nF | 8.33e+07 Hz (Cout -1.43, Mpass.gm +1.41); 7.52e+07 Hz (Rz -0.65, Cout -0.27); 2.11e+07 Hz (M3.gm +1.00, M1.cgd -0.26); 8.08e+06 Hz (M8.gm +0.94, M6.cgb -0.54); 4.68e+06 Hz (M2.gm +0.52, M1.gm +0.51); 1.77e+06 Hz (M6.gm +0.86, Cint -0.85); 3.45e+05 Hz, ζ 0.91 (Cc -0.64, Rc -0.49); 2.73e+04 Hz (Cint -0.62, Cp -0.40) |
+| ff_hot, 0 uA, 0.9 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.55e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.34e+05 Hz, ζ 0.89 (C2 -0.40, M6.gm +0.34); 1.32e+05 Hz (Cp -1.66, Rc -1.04); 4.44e+04 Hz, ζ 0.73 (Mpass.gm +0.72, Cext -0.65) |
+| ff_hot, 10 uA, 0.9 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.55e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.54e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M1.gm +0.51, M2.gm +0.51); 4.4e+05 Hz, ζ 0.90 (C2 -0.37, Cint -0.35); 1.16e+05 Hz, ζ 0.77 (Cext -0.68, Mpass.gm +0.62); 3.75e+04 Hz (Cp -0.94, Cint -0.74) |
+| ff_hot, 30 uA, 0.9 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.57e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M1.gm +0.51, M2.gm +0.51); 4.55e+05 Hz, ζ 0.91 (Cint -0.39, M7.gm +0.32); 1.74e+05 Hz, ζ 0.63 (Cext -0.45, Mpass.gm +0.42); 3.08e+04 Hz (Cint -0.67, Cp -0.54) |
+| ff_hot, 50 uA, 0.9 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.6e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M1.gm +0.51, M2.gm +0.51); 4.71e+05 Hz, ζ 0.93 (Cint -0.42, M7.gm +0.31); 2.08e+05 Hz, ζ 0.60 (Cc -0.40, Cext -0.39); 2.94e+04 Hz (Cint -0.65, Cp -0.48) |
+| ff_hot, 100 uA, 0.9 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.67e+06 Hz (M8.gm +0.79, M6.cgb -0.58); 3.21e+06 Hz (M1.gm +0.52, M2.gm +0.51); 5.13e+05 Hz, ζ 0.96 (Cint -0.44, M7.gm +0.27); 2.58e+05 Hz, ζ 0.59 (Cc -0.44, C2 -0.32); 2.84e+04 Hz (Cint -0.64, Cp -0.44) |
+| ff_hot, 300 uA, 0.9 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.93e+06 Hz (M8.gm +0.79, M6.cgb -0.57); 3.27e+06 Hz (M1.gm +0.52, M2.gm +0.51); 9.92e+05 Hz (Cext -0.87, Mpass.gm +0.76); 4.5e+05 Hz (Cint -1.22, M7.gm +0.55); 3.24e+05 Hz, ζ 0.66 (Cc -0.54, C2 -0.47); 2.76e+04 Hz (Cint -0.63, Cp -0.42) |
+| ff_hot, 1000 uA, 0.9 nF | 7.09e+07 Hz (Rz -0.88, M2.cgd -0.34); 1.67e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.76e+06 Hz (M8.gm +0.77, M6.cgb -0.55); 3.49e+06 Hz (M1.gm +0.52, M2.gm +0.51); 2.16e+06 Hz (Cext -0.92, Mpass.gm +0.78); 5.41e+05 Hz (Cint -1.77, M7.gm +0.99); 3.57e+05 Hz, ζ 0.80 (Cc -0.84, Cint +0.66); 2.74e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 5000 uA, 0.9 nF | 7.65e+07 Hz (Rz -0.77, M2.cgd -0.32); 2.1e+07 Hz (M3.gm +1.01, M1.cgd -0.26); 9.09e+06 Hz (M8.gm +0.63, M6.cgb -0.41); 4.81e+06 Hz (Cext -0.86, Mpass.gm +0.66); 4.66e+06 Hz (M2.gm +0.47, M1.gm +0.40); 1.98e+06 Hz (Cint -1.11, M6.gm +1.06); 3.45e+05 Hz, ζ 0.91 (Cc -0.64, Rc -0.49); 2.74e+04 Hz (Cint -0.62, Cp -0.40) |
+| ff_hot, 0 uA, 1 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.55e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.52e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M2.gm +0.51, M1.gm +0.51); 4.33e+05 Hz, ζ 0.89 (C2 -0.40, M6.gm +0.34); 1.37e+05 Hz (Cp -1.52, Rc -0.99); 4.16e+04 Hz, ζ 0.69 (Mpass.gm +0.67, Cext -0.61) |
+| ff_hot, 10 uA, 1 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.55e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.54e+06 Hz (M8.gm +0.80, M6.cgb -0.59); 3.18e+06 Hz (M1.gm +0.51, M2.gm +0.51); 4.39e+05 Hz, ζ 0.90 (C2 -0.37, Cint -0.34); 1.08e+05 Hz, ζ 0.80 (Cext -0.79, Mpass.gm +0.71); 4e+04 Hz (Cp -1.15, Cint -0.77) |
+| ff_hot, 30 uA, 1 nF | 6.94e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.57e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M1.gm +0.51, M2.gm +0.51); 4.52e+05 Hz, ζ 0.91 (Cint -0.39, M7.gm +0.33); 1.65e+05 Hz, ζ 0.64 (Cext -0.47, Mpass.gm +0.44); 3.13e+04 Hz (Cint -0.67, Cp -0.56) |
+| ff_hot, 50 uA, 1 nF | 6.95e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.56e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.6e+06 Hz (M8.gm +0.80, M6.cgb -0.58); 3.19e+06 Hz (M1.gm +0.51, M2.gm +0.51); 4.66e+05 Hz, ζ 0.92 (Cint -0.41, M7.gm +0.31); 1.99e+05 Hz, ζ 0.60 (Cext -0.41, Cc -0.39); 2.97e+04 Hz (Cint -0.66, Cp -0.50) |
+| ff_hot, 100 uA, 1 nF | 6.96e+07 Hz (Rz -0.91, M2.cgd -0.34); 1.57e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.66e+06 Hz (M8.gm +0.79, M6.cgb -0.58); 3.21e+06 Hz (M1.gm +0.52, M2.gm +0.51); 5.04e+05 Hz, ζ 0.96 (Cint -0.43, M7.gm +0.28); 2.5e+05 Hz, ζ 0.59 (Cc -0.44, Cext -0.31); 2.85e+04 Hz (Cint -0.64, Cp -0.45) |
+| ff_hot, 300 uA, 1 nF | 6.99e+07 Hz (Rz -0.90, M2.cgd -0.34); 1.59e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 4.93e+06 Hz (M8.gm +0.79, M6.cgb -0.57); 3.27e+06 Hz (M1.gm +0.52, M2.gm +0.51); 9.04e+05 Hz (Cext -0.90, Mpass.gm +0.78); 4.61e+05 Hz (Cint -1.26, M7.gm +0.58); 3.2e+05 Hz, ζ 0.66 (Cc -0.53, C2 -0.45); 2.77e+04 Hz (Cint -0.63, Cp -0.42) |
+| ff_hot, 1000 uA, 1 nF | 7.09e+07 Hz (Rz -0.88, M2.cgd -0.34); 1.67e+07 Hz (M3.gm +1.01, M1.cgd -0.27); 5.76e+06 Hz (M8.gm +0.78, M6.cgb -0.55); 3.49e+06 Hz (M1.gm +0.52, M2.gm +0.51); 1.96e+06 Hz (Cext -0.94, Mpass.gm +0.79); 5.46e+05 Hz (Cint -1.77, M7.gm +0.99); 3.56e+05 Hz, ζ 0.80 (Cc -0.83, Cint +0.65); 2.74e+04 Hz (Cint -0.63, Cp -0.41) |
+| ff_hot, 5000 uA, 1 nF | 7.65e+07 Hz (Rz -0.77, M2.cgd -0.32); 2.1e+07 Hz (M3.gm +1.01, M1.cgd -0.26); 8.97e+06 Hz (M8.gm +0.68, M6.cgb -0.43); 4.68e+06 Hz (M1.gm +0.52, M2.gm +0.50); 4.3e+06 Hz (Cext -1.05, Mpass.gm +0.80); 2.02e+06 Hz (Cint -1.20, M6.gm +1.13); 3.45e+05 Hz, ζ 0.90 (Cc -0.64, Rc -0.49); 2.74e+04 Hz (Cint -0.62, Cp -0.40) |
 
 ![poles over load at tt](ldo_design/locus_load_tt.png)
 ![poles over load at ss_cold](ldo_design/locus_load_ss_cold.png)
@@ -418,14 +433,14 @@ As in section 7.4 of the reference thesis, the closed-loop poles are stepped ove
 
 | load | least damping, sourcing | least damping, sinking | unstable steps |
 |---|---|---|---|
-| 0 A | 0.183 | 0.653 | 0 |
-| 10 uA | 0.184 | 0.656 | 0 |
-| 30 uA | 0.186 | 0.662 | 0 |
-| 50 uA | 0.187 | 0.666 | 0 |
-| 100 uA | 0.189 | 0.673 | 0 |
-| 300 uA | 0.190 | 0.688 | 0 |
-| 1 mA | 0.185 | 0.704 | 0 |
-| 5 mA | 0.169 | 0.593 | 0 |
+| 0 A | 0.183 | 0.654 | 0 |
+| 10 uA | 0.184 | 0.657 | 0 |
+| 30 uA | 0.186 | 0.663 | 0 |
+| 50 uA | 0.187 | 0.667 | 0 |
+| 100 uA | 0.188 | 0.674 | 0 |
+| 300 uA | 0.190 | 0.689 | 0 |
+| 1 mA | 0.185 | 0.705 | 0 |
+| 5 mA | 0.169 | 0.595 | 0 |
 
 ![sourcing](ldo_design/locus_source.png) ![sinking](ldo_design/locus_sink.png)
 
@@ -435,18 +450,18 @@ VDD to VOUT at 1 mA of load, from the same small-signal circuit. The targets are
 
 | corner | VDD | external C | 10 kHz | 16 MHz |
 |---|---|---|---|---|
-| tt | 3 V | 0 nF | 57.4 dB | 32.4 dB |
-| tt | 3 V | 1 nF | 57.4 dB | 47.6 dB |
-| tt | 3.6 V | 0 nF | 57.9 dB | 32.9 dB |
-| tt | 3.6 V | 1 nF | 57.9 dB | 48.1 dB |
-| ss_cold | 3 V | 0 nF | 54.9 dB | 32.2 dB |
-| ss_cold | 3 V | 1 nF | 54.9 dB | 46.6 dB |
-| ss_cold | 3.6 V | 0 nF | 54.9 dB | 32.6 dB |
-| ss_cold | 3.6 V | 1 nF | 54.9 dB | 47.1 dB |
-| ff_hot | 3 V | 0 nF | 59.8 dB | 32.6 dB |
-| ff_hot | 3 V | 1 nF | 59.7 dB | 49.0 dB |
-| ff_hot | 3.6 V | 0 nF | 60.8 dB | 33.2 dB |
-| ff_hot | 3.6 V | 1 nF | 60.8 dB | 49.6 dB |
+| tt | 3 V | 0 nF | 50.8 dB | 31.1 dB |
+| tt | 3 V | 1 nF | 50.8 dB | 46.3 dB |
+| tt | 3.6 V | 0 nF | 50.8 dB | 31.6 dB |
+| tt | 3.6 V | 1 nF | 50.8 dB | 46.8 dB |
+| ss_cold | 3 V | 0 nF | 48.8 dB | 31.0 dB |
+| ss_cold | 3 V | 1 nF | 48.8 dB | 45.4 dB |
+| ss_cold | 3.6 V | 0 nF | 48.9 dB | 31.4 dB |
+| ss_cold | 3.6 V | 1 nF | 48.9 dB | 45.9 dB |
+| ff_hot | 3 V | 0 nF | 53.7 dB | 31.3 dB |
+| ff_hot | 3 V | 1 nF | 53.7 dB | 47.7 dB |
+| ff_hot | 3.6 V | 0 nF | 53.7 dB | 31.8 dB |
+| ff_hot | 3.6 V | 1 nF | 53.7 dB | 48.2 dB |
 
 ## Start-up
 
@@ -454,26 +469,26 @@ The aid holds the FB plates of Cint, Rc and C2 at VREF and puts Clead from SENSE
 
 | corner | load | external C | travel of X | join | error at the join | overshoot | settling | total |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0 A | 0 nF | 5.26 us | 14.20 us | 0.44 % | 0.03 % | 1.58 us | 7.84 us |
-| tt | 0 A | 1 nF | 5.26 us | 14.20 us | 5.55 % | 6.78 % | 12.65 us | 18.91 us |
-| tt | 5 mA | 0 nF | 3.83 us | 14.20 us | 0.43 % | 0.00 % | 2.38 us | 7.21 us |
-| tt | 5 mA | 1 nF | 3.83 us | 14.20 us | 0.43 % | 0.00 % | 2.37 us | 7.20 us |
-| ss_cold | 0 A | 0 nF | 6.13 us | 14.19 us | 0.49 % | 0.00 % | 2.96 us | 10.08 us |
-| ss_cold | 0 A | 1 nF | 6.13 us | 14.19 us | 2.14 % | 3.11 % | 9.80 us | 16.93 us |
-| ss_cold | 5 mA | 0 nF | 4.21 us | 14.19 us | 0.45 % | 0.00 % | 2.90 us | 8.12 us |
-| ss_cold | 5 mA | 1 nF | 4.21 us | 14.19 us | 0.45 % | 0.00 % | 2.90 us | 8.11 us |
-| ff_hot | 0 A | 0 nF | 4.36 us | 13.97 us | 0.44 % | 3.03 % | 3.52 us | 8.88 us |
-| ff_hot | 0 A | 1 nF | 4.36 us | 13.97 us | 10.60 % | 12.13 % | 24.35 us | 29.71 us |
-| ff_hot | 5 mA | 0 nF | 3.40 us | 13.97 us | 0.43 % | 0.00 % | 1.98 us | 6.39 us |
-| ff_hot | 5 mA | 1 nF | 3.40 us | 13.97 us | 0.43 % | 0.00 % | 1.96 us | 6.36 us |
+| tt | 0 A | 0 nF | 5.26 us | 14.20 us | 0.44 % | 0.02 % | 1.60 us | 7.86 us |
+| tt | 0 A | 1 nF | 5.26 us | 14.20 us | 5.48 % | 6.71 % | 12.65 us | 18.91 us |
+| tt | 5 mA | 0 nF | 3.83 us | 14.20 us | 0.43 % | 0.00 % | 2.39 us | 7.22 us |
+| tt | 5 mA | 1 nF | 3.83 us | 14.20 us | 0.43 % | 0.00 % | 2.38 us | 7.20 us |
+| ss_cold | 0 A | 0 nF | 6.13 us | 14.19 us | 0.49 % | 0.00 % | 2.97 us | 10.09 us |
+| ss_cold | 0 A | 1 nF | 6.13 us | 14.19 us | 2.12 % | 3.08 % | 9.80 us | 16.93 us |
+| ss_cold | 5 mA | 0 nF | 4.21 us | 14.19 us | 0.45 % | 0.00 % | 2.91 us | 8.12 us |
+| ss_cold | 5 mA | 1 nF | 4.21 us | 14.19 us | 0.45 % | 0.00 % | 2.91 us | 8.12 us |
+| ff_hot | 0 A | 0 nF | 4.36 us | 13.97 us | 0.44 % | 2.98 % | 3.51 us | 8.88 us |
+| ff_hot | 0 A | 1 nF | 4.36 us | 13.97 us | 10.54 % | 12.08 % | 24.30 us | 29.66 us |
+| ff_hot | 5 mA | 0 nF | 3.40 us | 13.97 us | 0.43 % | 0.00 % | 1.99 us | 6.39 us |
+| ff_hot | 5 mA | 1 nF | 3.40 us | 13.97 us | 0.43 % | 0.00 % | 1.96 us | 6.37 us |
 
 The start-up state's own loop, broken at FBA, at no load (design review R22):
 
 | corner | external C | margin | travel of X |
 |---|---|---|---|
-| tt | 1 nF | 23.0 deg | 5.26 us |
-| ss_cold | 1 nF | 31.9 deg | 6.13 us |
-| ff_hot | 1 nF | 15.4 deg | 4.36 us |
+| tt | 1 nF | 23.3 deg | 5.26 us |
+| ss_cold | 1 nF | 32.2 deg | 6.13 us |
+| ff_hot | 1 nF | 15.6 deg | 4.36 us |
 
 The limit is 7.7 us.
 
@@ -481,13 +496,13 @@ The limit is 7.7 us.
 
 | target | figure | limit | status |
 |---|---|---|---|
-| least predicted phase margin | 60 | at least 50 deg | met |
-| least damping ratio | 0.5835 | at least 0.45 | met |
-| least 10 kHz rejection | 54.87 | at least 40 dB | met |
-| least 16 MHz rejection | 32.17 | at least 20 dB | met |
-| greatest start-up estimate | 29.71 | at most 7.7 us | unmet, best 29.71 at ff_hot, 0 uA, 1 nF |
-| least margin of the start-up state at no load and 1.1 nF | 15.41 | at least 45 deg | unmet, best 15.41 at ff_hot, 0 uA, 1 nF |
-| quiescent current | 18.29 uA | at most 20 uA | met |
+| least predicted phase margin | 60.26 | at least 50 deg | met |
+| least damping ratio | 0.587 | at least 0.45 | met |
+| least 10 kHz rejection | 48.83 | at least 40 dB | met |
+| least 16 MHz rejection | 31 | at least 20 dB | met |
+| greatest start-up estimate | 29.66 | at most 7.7 us | unmet, best 29.66 at ff_hot, 0 uA, 1 nF |
+| least margin of the start-up state at no load and 1.1 nF | 15.58 | at least 45 deg | unmet, best 15.58 at ff_hot, 0 uA, 1 nF |
+| quiescent current | 19.29 uA | at most 20 uA | met |
 
 greatest start-up estimate is listed as out of reach in ip/ldo/design.toml, after these attempts:
 
@@ -503,17 +518,17 @@ least margin of the start-up state at no load and 1.1 nF is listed as out of rea
 
 ## Transistor schematic against the procedure
 
-The sized transistor netlist of the regulator, `build/netlist/ldo.spice`, was run in ngspice at tt, 27 °C and a 3.3 V supply, with a 1 uA bias current, SENSE tied to VOUT and the package on VOUT. Its rest currents and its loop at SENSE were set beside the figures that the procedure gives from the sizing file. The figures below come from `python3 -m pytest -q -s tests/test_ldo_schematic.py`, run on 2026-12-23.
+The sized transistor netlist of the regulator, `build/netlist/ldo.spice`, was run in ngspice at tt, 27 °C and a 3.3 V supply, with a 1 uA bias current, SENSE tied to VOUT and the package on VOUT. Its rest currents and its loop at SENSE were set beside the figures that the procedure gives from the sizing file. The figures below come from `python3 -m pytest -q -s tests/test_ldo_schematic.py` and, for the supply current, the iq bench at tt and 3.3 V (`signoff sim signoff/ldo.toml iq --schematic --corner tt --at vdd=3.3`), run on 2026-12-24.
 
 | Quantity | Tool | Transistor schematic | Difference |
 |---|---|---|---|
-| Supply current at no load | 16.26 uA | 16.40 uA | +0.9 % |
-| Phase margin at SENSE, 1 mA, no external capacitance | 109.4° | 109.6° | −0.2° |
-| Unity-gain frequency at SENSE, same condition | 27.0 kHz | 27.45 kHz | ratio tool/schematic 0.984 |
+| Supply current at no load | 17.26 uA | 17.53 uA | +1.6 % |
+| Phase margin at SENSE, 1 mA, no external capacitance | 109.3° | 109.7° | −0.4° |
+| Unity-gain frequency at SENSE, same condition | 26.8 kHz | 27.47 kHz | ratio tool/schematic 0.976 |
 
-The loop was broken by a 0 V probe in the SENSE wire, and its return ratio was formed by Middlebrook's double injection. The Tian bench gives the same 109.62° at 27.45 kHz at this condition, and the same test holds the two within 2° and 10 %.
+The loop was broken by a 0 V probe in the SENSE wire, and its return ratio was formed by Middlebrook's double injection. The Tian bench gives the same 109.66° at 27.47 kHz at this condition, and the same test holds the two within 2° and 10 %.
 
-At rest every transistor carries its designed current to within 20 %, and every device that the design leaves below 50 nA stays below 50 nA, with one exception. The dump transistor Mdump carries 0.362 uA against 0.502 uA designed. The procedure gives it the current density of M7, which shares its gate. However, the drain of Mdump sits at VOUT (1.20 V), while the drain of M7 sits at the pass gate (1.97 V). Drain-induced barrier lowering of the 0.45 um device in weak inversion over that 0.77 V difference, which the fit's single Early constant underestimates, accounts for the shortfall. The test keeps this as a listed miss.
+At rest every transistor carries its designed current to within 20 %, and every device that the design leaves below 50 nA stays below 50 nA. The dump path's reference and output devices are among the latter. The earlier dump transistor, which shared M7's gate, carried 0.362 uA against 0.502 uA designed on 2026-12-23 and was a listed miss; it was replaced when the dump path was designed again (design review R30).
 
 ## Small-signal regulator against the operating point of the netlist
 
@@ -651,4 +666,4 @@ At the FBA break the largest margin difference is 6.3 deg (ss_cold, 300 uA, 1 nF
 
 ## Run time
 
-`thumbrule size ip/ldo/design.toml` took 28.8 s of wall time on 8 cores, with the fit read from models/, on 2026-12-23.
+`thumbrule size ip/ldo/design.toml` took 43.4 s of wall time on 8 cores, with the fit read from models/, on 2026-12-24.

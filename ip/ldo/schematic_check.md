@@ -1,16 +1,16 @@
 ## Transistor schematic against the procedure
 
-The sized transistor netlist of the regulator, `build/netlist/ldo.spice`, was run in ngspice at tt, 27 °C and a 3.3 V supply, with a 1 uA bias current, SENSE tied to VOUT and the package on VOUT. Its rest currents and its loop at SENSE were set beside the figures that the procedure gives from the sizing file. The figures below come from `python3 -m pytest -q -s tests/test_ldo_schematic.py`, run on 2026-12-23.
+The sized transistor netlist of the regulator, `build/netlist/ldo.spice`, was run in ngspice at tt, 27 °C and a 3.3 V supply, with a 1 uA bias current, SENSE tied to VOUT and the package on VOUT. Its rest currents and its loop at SENSE were set beside the figures that the procedure gives from the sizing file. The figures below come from `python3 -m pytest -q -s tests/test_ldo_schematic.py` and, for the supply current, the iq bench at tt and 3.3 V (`signoff sim signoff/ldo.toml iq --schematic --corner tt --at vdd=3.3`), run on 2026-12-24.
 
 | Quantity | Tool | Transistor schematic | Difference |
 |---|---|---|---|
-| Supply current at no load | 16.26 uA | 16.40 uA | +0.9 % |
-| Phase margin at SENSE, 1 mA, no external capacitance | 109.4° | 109.6° | −0.2° |
-| Unity-gain frequency at SENSE, same condition | 27.0 kHz | 27.45 kHz | ratio tool/schematic 0.984 |
+| Supply current at no load | 17.26 uA | 17.53 uA | +1.6 % |
+| Phase margin at SENSE, 1 mA, no external capacitance | 109.3° | 109.7° | −0.4° |
+| Unity-gain frequency at SENSE, same condition | 26.8 kHz | 27.47 kHz | ratio tool/schematic 0.976 |
 
-The loop was broken by a 0 V probe in the SENSE wire, and its return ratio was formed by Middlebrook's double injection. The Tian bench gives the same 109.62° at 27.45 kHz at this condition, and the same test holds the two within 2° and 10 %.
+The loop was broken by a 0 V probe in the SENSE wire, and its return ratio was formed by Middlebrook's double injection. The Tian bench gives the same 109.66° at 27.47 kHz at this condition, and the same test holds the two within 2° and 10 %.
 
-At rest every transistor carries its designed current to within 20 %, and every device that the design leaves below 50 nA stays below 50 nA, with one exception. The dump transistor Mdump carries 0.362 uA against 0.502 uA designed. The procedure gives it the current density of M7, which shares its gate. However, the drain of Mdump sits at VOUT (1.20 V), while the drain of M7 sits at the pass gate (1.97 V). Drain-induced barrier lowering of the 0.45 um device in weak inversion over that 0.77 V difference, which the fit's single Early constant underestimates, accounts for the shortfall. The test keeps this as a listed miss.
+At rest every transistor carries its designed current to within 20 %, and every device that the design leaves below 50 nA stays below 50 nA. The dump path's reference and output devices are among the latter. The earlier dump transistor, which shared M7's gate, carried 0.362 uA against 0.502 uA designed on 2026-12-23 and was a listed miss; it was replaced when the dump path was designed again (design review R30).
 
 ## Small-signal regulator against the operating point of the netlist
 

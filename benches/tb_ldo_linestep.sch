@@ -108,11 +108,8 @@ else
     let away_down = 1e3*abs(v(vout) - v_back)
     meas tran dv_up_mv max away_up from=$&up_at to=$&down_at
     meas tran dv_down_mv max away_down from=$&down_at to=$&tstop
-    let dv_mv = dv_up_mv
-    if dv_down_mv gt dv_up_mv
-      let dv_mv = dv_down_mv
-    end
-    print dv_mv
+    let away = (time lt down_at)*away_up + (time ge down_at)*away_down
+    meas tran dv_mv max away from=$&up_at to=$&tstop
   end
 end
 .endc

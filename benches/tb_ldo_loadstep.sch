@@ -109,19 +109,16 @@ else
     let away_down = 1e3*abs(v(vout) - v_back)
     meas tran dv_up_mv max away_up from=$&up_at to=$&down_at
     meas tran dv_down_mv max away_down from=$&down_at to=$&tstop
-    let dv_mv = dv_up_mv
-    if dv_down_mv gt dv_up_mv
-      let dv_mv = dv_down_mv
-    end
-    print dv_mv
+    let away = (time lt down_at)*away_up + (time ge down_at)*away_down
+    meas tran dv_mv max away from=$&up_at to=$&tstop
 
     * dump current at 0.1 mA before the step and after the release
     let dump_ua = 1e6*@n.xdut.xmdump.nsg13_hv_nmos[ids]
     meas tran dump_rest_ua avg dump_ua from=$&before_from to=$&up_at
     meas tran dump_peak_ua max dump_ua from=$&down_at to=$&tstop
     if dump_rest_ua gt 0
-      let dump_ratio = dump_peak_ua/dump_rest_ua
-      print dump_ratio
+      let dump_relative = dump_ua/dump_rest_ua
+      meas tran dump_ratio max dump_relative from=$&down_at to=$&tstop
     else
       echo loadstep: the dump's rest current is not positive, so no ratio is printed
     end

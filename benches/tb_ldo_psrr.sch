@@ -81,12 +81,12 @@ print holdoff_state
 if (aid_state gt 0.1) | (holdoff_state lt 0.9)
   echo psrr: the aid or the hold-off latch is not in its normal state, so no figure is printed
 else
-  ac lin 1 10k 10k
-  let psrr_10k_db = -db(v(vout))
-  print psrr_10k_db
-  ac lin 1 16meg 16meg
-  let psrr_16m_db = -db(v(vout))
-  print psrr_16m_db
+  ac lin 3 9k 11k
+  let rejection = -db(v(vout))
+  meas ac psrr_10k_db find rejection at=10k
+  ac lin 3 15meg 17meg
+  let rejection = -db(v(vout))
+  meas ac psrr_16m_db find rejection at=16meg
 end
 .endc
 "}

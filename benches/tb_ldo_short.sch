@@ -107,18 +107,10 @@ end
 if drift gt 0.1
   echo short: the supply current still moves by $&drift mA over the last 20 us of a short, so no figure is printed
 else
-  meas tran first_least min isup from=$&first_from to=$&released
-  meas tran first_greatest max isup from=$&first_from to=$&released
-  meas tran second_least min isup from=$&second_from to=$&tstop
-  meas tran second_greatest max isup from=$&second_from to=$&tstop
-  let ilim_ma = first_least
-  print ilim_ma
-  let ilim_ma = first_greatest
-  print ilim_ma
-  let ilim_ma = second_least
-  print ilim_ma
-  let ilim_ma = second_greatest
-  print ilim_ma
+  meas tran ilim_ma min isup from=$&first_from to=$&released
+  meas tran ilim_ma max isup from=$&first_from to=$&released
+  meas tran ilim_ma min isup from=$&second_from to=$&tstop
+  meas tran ilim_ma max isup from=$&second_from to=$&tstop
 end
 .endc
 "}

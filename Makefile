@@ -13,6 +13,10 @@ CELLS := ldo_pass ldo
 LAYOUTS := ldo_pass
 BENCHES := tb_pass_vg tb_ldo_dc tb_ldo_iq tb_ldo_tian tb_ldo_startup tb_ldo_psrr tb_ldo_short tb_ldo_release tb_ldo_loadstep tb_ldo_linestep
 
+# the regulator's parts, each drawn by its own script in build/mag/ldo
+LDO_PARTS := ldo_core ldo_amp ldo_aid ldo_divider ldo_trip ldo_caps
+LAYOUT_LIB := ip/ldo/layout/layout.tcl ip/ldo/layout/tiles.tcl ip/ldo/layout/rows.tcl
+
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
@@ -43,6 +47,18 @@ build/gds/%.gds: ip/ldo/layout/%.tcl ip/ldo/layout/layout.tcl ip/ldo/layout/sizi
 	cd build/mag/$* && $(MAGIC) ../../../$< </dev/null >magic.log 2>&1 || (tail -30 magic.log; exit 1)
 	@test -s build/mag/$*/$*.gds || (grep -i -A3 error build/mag/$*/magic.log; echo "magic wrote no GDS for $*"; exit 1)
 	$(PYTHON_EXE) ip/ldo/layout/add_layers.py build/mag/$*/$*.gds $@
+
+build/mag/ldo/sizing.tcl: ip/ldo/sizing.toml ip/ldo/layout/sizing_tcl.py ip/ldo/kit_file.py thumbrule/kit.toml
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) ip/ldo/layout/sizing_tcl.py ip/ldo/sizing.toml $@
+
+build/mag/ldo/devices.tcl: ip/ldo/xschem/place_ldo.py ip/ldo/layout/devices_tcl.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) ip/ldo/layout/devices_tcl.py $@
+
+$(LDO_PARTS:%=build/mag/ldo/%.mag): build/mag/ldo/%.mag: ip/ldo/layout/%.tcl $(LAYOUT_LIB) build/mag/ldo/sizing.tcl build/mag/ldo/devices.tcl
+	cd build/mag/ldo && $(MAGIC) ../../../$< </dev/null >$*.log 2>&1 || (tail -30 $*.log; exit 1)
+	@test -s build/mag/ldo/$*.gds || (grep -i -B2 -A3 error build/mag/ldo/$*.log | tail -30; echo "magic wrote no GDS for $*"; exit 1)
 
 check: all size-check
 	python3 -m pytest -q tests

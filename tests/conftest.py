@@ -21,6 +21,14 @@ BAD_KIT_FILES = [
     ("max_finger_um = nan", "is not a positive number"),
 ]
 
+# lines that take the place of max_mim_um = 30.0 in the kit file, and the message of each
+BAD_MIM_LIMITS = [
+    ("", "has no [ihp-sg13g2] max_mim_um"),
+    ("max_mim_um = 0.0", "max_mim_um = 0.0 is not a positive number"),
+    ('max_mim_um = "30"', "max_mim_um = '30' is not a positive number"),
+    ("max_mim_um = -30.0", "max_mim_um = -30.0 is not a positive number"),
+]
+
 
 def kit_folder():
     if not os.environ.get("PDK_ROOT"):

@@ -1,4 +1,6 @@
+import importlib.util
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -8,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
-from conftest import BAD_KIT_FILES, kit_folder
+from conftest import BAD_KIT_FILES, BAD_MIM_LIMITS, kit_folder
 
 ROOT = Path(__file__).resolve().parents[1]
 LAYOUT = ROOT / "ip/ldo/layout"
@@ -150,6 +152,27 @@ def test_sizing_tcl_refuses_a_bad_kit_file(tmp_path, kit, message):
     result = script("sizing_tcl.py", ROOT / "ip/ldo/sizing.toml", tmp_path / "sizing.tcl", folder=folder)
     refused(result, message)
     assert not (tmp_path / "sizing.tcl").exists()
+
+
+def kit_file():
+    spec = importlib.util.spec_from_file_location("kit_file", LAYOUT.parent / "kit_file.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_kit_file_gives_the_mim_unit_limit():
+    assert kit_file().mim_limit() == 30.0
+
+
+@pytest.mark.parametrize("limit, message", BAD_MIM_LIMITS)
+def test_kit_file_refuses_a_bad_mim_unit_limit(tmp_path, limit, message):
+    text = (ROOT / "thumbrule/kit.toml").read_text()
+    assert text.count("max_mim_um = 30.0") == 1
+    (tmp_path / "kit.toml").write_text(text.replace("max_mim_um = 30.0", limit))
+    module = kit_file()
+    with pytest.raises(module.InputError, match=re.escape(message)):
+        module.mim_limit(tmp_path / "kit.toml")
 
 
 # magic

@@ -1,4 +1,5 @@
 import copy
+import math
 import re
 import shutil
 import subprocess
@@ -335,6 +336,29 @@ def test_every_finger_is_within_the_limit(small_result):
     for group, device in small_result.plan.devices.items():
         assert 0 < device["w_finger_um"] <= 10.0, group
         assert device["w_um"] == pytest.approx(device["fingers"] * device["w_finger_um"])
+
+
+def test_every_capacitor_is_square_units_within_the_limit(small_result):
+    density = small_result.design["passives"]["cmim_f_per_um2"]
+    sections = {name: section for name, section in ldo.sizing_sections(small_result).items()
+                if section.get("model") == "cap_cmim"}
+    assert set(sections) == {"cint", "cp", "c2", "cc", "cout", "ready_cap", "settle_cap", "lead_cap"}
+    for name, section in sections.items():
+        side = section["w_um"]
+        assert section["l_um"] == side <= 30.0, name
+        assert section["units"] * side ** 2 * density == pytest.approx(section["farad"], rel=5e-4), name
+        # one unit fewer would not hold the capacitance within the limit
+        assert (section["units"] - 1) * 30.0 ** 2 * density < section["farad"], name
+
+
+@pytest.mark.parametrize("share, units", [(1.0, 4), (1 + 1e-6, 5)])
+def test_capacitor_takes_the_least_count_of_30_um_units(share, units):
+    design = ldo.read_design(DESIGN)
+    density = design["passives"]["cmim_f_per_um2"]
+    farad = 4 * 30.0 ** 2 * density * share
+    section = ldo.passive_geometry(design, "cout", farad)
+    assert section["units"] == units
+    assert section["w_um"] == section["l_um"] == (30.0 if units == 4 else ldo.figure(math.sqrt(3600 * share / 5)))
 
 
 # prediction

@@ -5,16 +5,18 @@ import tomllib
 from pathlib import Path
 
 import pytest
-from conftest import BAD_KIT_FILES
+from conftest import BAD_KIT_FILES, BAD_MIM_LIMITS
 
 from thumbrule import cli, ekv, xschem
 
 ROOT = Path(__file__).resolve().parents[1]
 TEMPLATE = ROOT / "ip/ldo/xschem/ldo_pass.sch"
+REGULATOR = ROOT / "ip/ldo/xschem/ldo.sch"
 SIZING = ROOT / "ip/ldo/sizing.toml"
 KIT_FILE = ROOT / "thumbrule/kit.toml"
 CASES = Path(__file__).resolve().parent / "cases"
 PASS = CASES / "schematic_pass.sch"
+EVERY_MODEL = CASES / "schematic_every_model.sch"
 
 
 def schematic(sizing, templates, out, kit=None):
@@ -78,6 +80,21 @@ def test_sized_schematic_carries_the_sizing_values(tmp_path):
     assert placed["sense"]["body"] == "VSS"
 
 
+def test_every_capacitor_of_the_regulator_is_its_units_in_parallel(tmp_path):
+    assert schematic(SIZING, [REGULATOR], tmp_path) == 0
+    sizing = tomllib.loads(SIZING.read_text())
+    placed = by_sizing((tmp_path / "ldo.sch").read_text())
+    capacitors = {name for name, attributes in placed.items() if attributes["model"] == "cap_cmim"}
+    assert capacitors == {"cint", "cp", "c2", "cc", "cout", "ready_cap", "settle_cap", "lead_cap"}
+    for name in capacitors:
+        section, attributes = sizing[name], placed[name]
+        assert int(attributes["m"]) == section["units"] > 0
+        assert float(attributes["w"]) == float(attributes["l"]) == pytest.approx(section["w_um"] * 1e-6)
+        assert float(attributes["w"]) <= 30e-6
+    # r1 and r2 are units in series, each its own instance
+    assert placed["r1"]["m"] == placed["r2"]["m"] == "1"
+
+
 def test_symbol_is_copied_as_drawn(tmp_path):
     assert schematic(SIZING, [TEMPLATE], tmp_path) == 0
     assert (tmp_path / "ldo_pass.sym").read_bytes() == TEMPLATE.with_suffix(".sym").read_bytes()
@@ -86,14 +103,15 @@ def test_symbol_is_copied_as_drawn(tmp_path):
 def test_every_model_is_sized(tmp_path):
     assert schematic(CASES / "schematic_every_model.toml", [CASES / "schematic_every_model.sch"], tmp_path) == 0
     placed = by_sizing((tmp_path / "schematic_every_model.sch").read_text())
-    sizes = {name: (attributes["w"], attributes["l"], attributes.get("ng")) for name, attributes in placed.items()}
+    sizes = {name: (attributes["w"], attributes["l"], attributes.get("ng"), attributes["m"])
+             for name, attributes in placed.items()}
     assert sizes == {
-        "hv_p": ("318.08u", "2u", "32"),
-        "lv_n": ("0.45u", "0.13u", "3"),
-        "lv_p": ("2.5u", "0.5u", "1"),
-        "rz": ("1e-6", "26.03e-6", None),
-        "rs": ("0.5e-6", "1.152e-6", None),
-        "cout": ("257.5e-6", "128.75e-6", None),
+        "hv_p": ("318.08u", "2u", "32", "1"),
+        "lv_n": ("0.45u", "0.13u", "3", "1"),
+        "lv_p": ("2.5u", "0.5u", "1", "1"),
+        "rz": ("1e-6", "26.03e-6", None, "1"),
+        "rs": ("0.5e-6", "1.152e-6", None, "1"),
+        "cout": ("30e-6", "29.5e-6", None, "75"),
     }
     assert listing(tmp_path) == [tmp_path / "schematic_every_model.sch"]
 
@@ -101,6 +119,19 @@ def test_every_model_is_sized(tmp_path):
 def test_finger_of_10_um_is_accepted(tmp_path):
     assert schematic(CASES / "sizing_finger_10.toml", [PASS], tmp_path) == 0
     assert by_sizing((tmp_path / "schematic_pass.sch").read_text())["pass"]["w"] == "1000u"
+
+
+@pytest.mark.parametrize("changes, message", [
+    ([("w_um = 30.0", "w_um = 30.01")], "[cout] w_um = 30.01 is wider than the 30 um MIM unit limit"),
+    ([("l_um = 29.5", "l_um = 30.01")], "[cout] l_um = 30.01 is longer than the 30 um MIM unit limit"),
+    ([("units = 75\n", "")], "[cout] has no key 'units'"),
+    ([("units = 75", "units = 0")], "[cout] units = 0 is not a positive integer"),
+    ([("units = 75", "units = 75.0")], "[cout] units = 75.0 is not a positive integer"),
+    ([("units = 75", 'units = "75"')], "[cout] units = '75' is not a positive integer"),
+])
+def test_bad_mim_unit_writes_nothing(tmp_path, capsys, changes, message):
+    sizing = edited(tmp_path, EVERY_MODEL.with_suffix(".toml"), "sizing.toml", *changes)
+    refused(capsys, tmp_path, sizing, [EVERY_MODEL], tmp_path / "out", message=f"instance Cout: {message}")
 
 
 def test_command_line(tmp_path):
@@ -194,17 +225,18 @@ def test_template_is_not_written_over(tmp_path, capsys):
 
 # kit file
 
-def kit_copy(folder, kit):
+def kit_copy(folder, kit, line="max_finger_um = 10.0"):
     text = KIT_FILE.read_text()
-    assert text.count("max_finger_um = 10.0") == 1
+    assert text.count(line) == 1
     path = folder / "kit.toml"
     if kit is not None:
-        path.write_text(kit if kit.startswith("[") else text.replace("max_finger_um = 10.0", kit))
+        path.write_text(kit if kit.startswith("[") else text.replace(line, kit))
     return path
 
 
 def test_default_limit_is_the_package_kit_file():
     assert xschem.finger_limit() == ekv.MAX_FINGER_UM == 10.0
+    assert xschem.mim_limit() == ekv.MAX_MIM_UM == 30.0
 
 
 @pytest.mark.parametrize("limit, sizing, written", [
@@ -224,3 +256,16 @@ def test_finger_limit_comes_from_the_kit_file(tmp_path, capsys, limit, sizing, w
 @pytest.mark.parametrize("kit, message", BAD_KIT_FILES)
 def test_bad_kit_file_writes_nothing(tmp_path, capsys, kit, message):
     refused(capsys, tmp_path, SIZING, [TEMPLATE], tmp_path / "out", kit_copy(tmp_path, kit), message=message)
+
+
+def test_mim_unit_limit_comes_from_the_kit_file(tmp_path, capsys):
+    sizing = EVERY_MODEL.with_suffix(".toml")
+    kit = kit_copy(tmp_path, "max_mim_um = 29.99", "max_mim_um = 30.0")
+    refused(capsys, tmp_path, sizing, [EVERY_MODEL], tmp_path / "out", kit,
+            message="[cout] w_um = 30.0 is wider than the 29.99 um MIM unit limit")
+
+
+@pytest.mark.parametrize("limit, message", BAD_MIM_LIMITS)
+def test_bad_mim_unit_limit_writes_nothing(tmp_path, capsys, limit, message):
+    kit = kit_copy(tmp_path, limit, "max_mim_um = 30.0")
+    refused(capsys, tmp_path, SIZING, [TEMPLATE], tmp_path / "out", kit, message=message)

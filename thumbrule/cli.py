@@ -370,7 +370,8 @@ def command_parser():
     schematic.add_argument("sizing", help="for example ip/ldo/sizing.toml")
     schematic.add_argument("template", nargs="+", help="xschem template; NAME.sym beside it is copied too")
     schematic.add_argument("--out", required=True, help="folder of the sized schematics")
-    schematic.add_argument("--kit", default=str(Path(__file__).with_name("kit.toml")), help="kit facts, max_finger_um")
+    schematic.add_argument("--kit", default=str(Path(__file__).with_name("kit.toml")),
+                           help="kit facts, max_finger_um and max_mim_um")
     schematic.set_defaults(handler=command_schematic)
 
     return parser

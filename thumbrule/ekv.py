@@ -12,7 +12,9 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 with open(Path(__file__).with_name("kit.toml"), "rb") as stream:
-    MAX_FINGER_UM = float(tomllib.load(stream)["ihp-sg13g2"]["max_finger_um"])
+    KIT_FACTS = tomllib.load(stream)["ihp-sg13g2"]
+MAX_FINGER_UM = float(KIT_FACTS["max_finger_um"])
+MAX_MIM_UM = float(KIT_FACTS["max_mim_um"])
 
 # parameters blended on a linear scale, the others on a log scale
 LINEAR = {"l_um", "vds", "theta", "n", "cap_slope", "triode_slope", "val_slope", "cgs_edge", "cgd_edge", "cgb_edge"}

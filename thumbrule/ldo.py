@@ -994,8 +994,8 @@ def passive_geometry(design, name, value):
         if name in ("r1", "r2"):
             section["units"] = count
         return section
-    side = math.sqrt(value / geometry["cmim_f_per_um2"])
-    return {"model": kind, "farad": figure(value), "w_um": figure(side), "l_um": figure(side)}
+    units, side = ldo_network.mim_units(value, geometry["cmim_f_per_um2"])
+    return {"model": kind, "farad": figure(value), "w_um": side, "l_um": side, "units": units}
 
 
 def sizing_sections(result):

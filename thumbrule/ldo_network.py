@@ -99,6 +99,14 @@ def check_families(devices, path):
                                f"[device.{name}], because both are copies of one bias diode")
 
 
+def mim_units(farad, f_per_um2):
+    """Least count of equal square cap_cmim units, none over the kit's largest side, and the side of one, um."""
+    area = farad / f_per_um2
+    # rounding first keeps an exact multiple of the largest unit from taking one unit more
+    units = max(1, math.ceil(round(area / ekv.MAX_MIM_UM ** 2, 9)))
+    return units, float(f"{math.sqrt(area / units):.4g}")
+
+
 def sections(design, plan, corner, vdd):
     """Sizing sections of every device outside the small-signal regulator."""
     network, bias, devices = design["network"], plan.bias, plan.devices
@@ -139,11 +147,10 @@ def sections(design, plan, corner, vdd):
     excess = fixed["excess"]
     result["limiter"] = device(excess["model"], excess["l_um"], excess["w_um"] * network["limit_gain"])
 
-    # start-up aid: timeout, settling delay and lead capacitor, cap_cmim squares
+    # start-up aid: timeout, settling delay and lead capacitor
     for key in ("ready_cap", "settle_cap", "lead_cap"):
-        side = math.sqrt(network[key] / geometry["cmim_f_per_um2"])
-        result[key] = {"model": "cap_cmim", "farad": network[key], "w_um": float(f"{side:.4g}"),
-                       "l_um": float(f"{side:.4g}")}
+        units, side = mim_units(network[key], geometry["cmim_f_per_um2"])
+        result[key] = {"model": "cap_cmim", "farad": network[key], "w_um": side, "l_um": side, "units": units}
 
     for name in FIXED:
         entry = fixed[name]

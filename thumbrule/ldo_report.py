@@ -248,7 +248,8 @@ def markdown(result, source, plot_folder, timing, appendix=None):
             continue
         lines.append(f"| {si(row['rs'], 'ohm')}{mark} | {row['pm_deg']:.1f} deg | {row['pm_break']}, "
                      f"{row['pm_condition'].label()} | {row['damping']:.3f} | {row['psrr_16m_db']:.1f} dB |")
-    lines += ["", "R1 and R2 are each drawn as equal units in series, and their W and L are those of one unit.", "",
+    lines += ["", "R1 and R2 are each drawn as equal units in series and every capacitor as equal square units in "
+              "parallel, and W and L are those of one unit.", "",
               "| element | value | kind | W | L |", "|---|---|---|---|---|"]
     for name, (element, kind) in ldo.PASSIVE_ELEMENTS.items():
         geometry = ldo.passive_geometry(design, name, plan.passives[name])
@@ -279,7 +280,8 @@ def markdown(result, source, plot_folder, timing, appendix=None):
               "NMOS lines at the mirror's (NB fixed, NT with the replica's share), so each width is the reference "
               "width times the current ratio. The translinear stack diodes are the output and floating devices "
               "scaled to the stack current and by the stack ratios of the design file. The current limit, the "
-              "hold-off latch and the start-up aid follow the design file's [network] choices.", "",
+              "hold-off latch and the start-up aid follow the design file's [network] choices. The W and L of a "
+              "capacitor are those of one of its units.", "",
               "| element | section | model | W | fingers | L | ID at rest, tt |", "|---|---|---|---|---|---|---|"]
     sections = result.network
     for element, name in ldo_network.ELEMENTS.items():
@@ -291,6 +293,8 @@ def markdown(result, source, plot_folder, timing, appendix=None):
                          f"{section['w_finger_um']:g} um | {section['l_um']:g} um | {current} |")
         else:
             value = si(section["ohm"], "ohm") if "ohm" in section else si(section["farad"], "F")
+            if "units" in section:
+                element = f"{element} ({section['units']} units)"
             lines.append(f"| {element} | {name} | {section['model']} {value} | {section['w_um']:g} um | | "
                          f"{section['l_um']:g} um | |")
     lines.append("")

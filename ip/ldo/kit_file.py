@@ -20,11 +20,19 @@ def read_toml(path, what):
         raise InputError(f"{path} is not valid TOML: {error}")
 
 
-def finger_limit(path=KIT_FILE):
+def kit_limit(key, path=KIT_FILE):
     section = read_toml(path, "kit file").get(KIT)
-    if not isinstance(section, dict) or "max_finger_um" not in section:
-        raise InputError(f"{path} has no [{KIT}] max_finger_um")
-    value = section["max_finger_um"]
+    if not isinstance(section, dict) or key not in section:
+        raise InputError(f"{path} has no [{KIT}] {key}")
+    value = section[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < math.inf:
-        raise InputError(f"{path}: [{KIT}] max_finger_um = {value!r} is not a positive number")
+        raise InputError(f"{path}: [{KIT}] {key} = {value!r} is not a positive number")
     return value
+
+
+def finger_limit(path=KIT_FILE):
+    return kit_limit("max_finger_um", path)
+
+
+def mim_limit(path=KIT_FILE):
+    return kit_limit("max_mim_um", path)

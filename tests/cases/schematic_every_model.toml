@@ -33,5 +33,6 @@ l_um = 1.152
 [cout]
 model = "cap_cmim"
 farad = 1e-10
-w_um = 257.5
-l_um = 128.75
+w_um = 30.0
+l_um = 29.5
+units = 75

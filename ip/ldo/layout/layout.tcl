@@ -19,16 +19,30 @@ proc finger {device} {
     return $width
 }
 
+set grid 0.005
+
+proc g {value} {
+    return [format %.3f [expr {round($value / $::grid) * $::grid}]]
+}
+
+# a new cell, never the copy that an earlier run left on disk
+proc begin_cell {name} {
+    file delete -force $name.mag $name.gds $name.pins.tcl [file join devices $name]
+    load $name -silent
+    box 0 0 0 0
+    set ::cell_name $name
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
+    box [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
     paint $layer
 }
 
 proc pin {name layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
+    rect $layer $x1 $y1 $x2 $y2
     label $name FreeSans 0.4 0 0 0 c $layer
     port make
+    dict lappend ::pin_shapes $name [list $layer [g $x1] [g $y1] [g $x2] [g $y2]]
 }
 
 proc place {cell x y} {
@@ -55,6 +69,18 @@ proc write_cell {name} {
         puts [drc listall why]
         error "$name has $errors Magic DRC errors"
     }
-    save $name
+    writeall force
     gds write $name.gds
+
+    # pins for the level above, in the cell's own coordinates
+    set stream [open $name.pins.tcl w]
+    puts $stream "# pins of $name, written by its layout script"
+    if {[info exists ::pin_shapes]} {
+        dict for {net shapes} $::pin_shapes {
+            puts $stream [list dict set pins $name $net $shapes]
+        }
+    }
+    select top cell
+    puts $stream [list dict set bounds $name [box values]]
+    close $stream
 }

@@ -93,7 +93,7 @@ Rs is picked from its locus: at each step every condition of the loop rows is ev
 | 20.4 kohm | 59.9 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.573 | 18.7 dB |
 | 30 kohm | 59.7 deg | FBA, ff_hot, 100 uA, 0.9 nF | 0.565 | 18.8 dB |
 
-R1 and R2 are each drawn as equal units in series, and their W and L are those of one unit.
+R1 and R2 are each drawn as equal units in series and every capacitor as equal square units in parallel, and W and L are those of one unit.
 
 | element | value | kind | W | L |
 |---|---|---|---|---|
@@ -102,11 +102,11 @@ R1 and R2 are each drawn as equal units in series, and their W and L are those o
 | Rc | 83.37 kohm | rhigh | 1 um | 56.33 um |
 | Rz | 27.19 kohm | rhigh | 1 um | 18.37 um |
 | Rs | 300 ohm | rhigh | 4.94 um | 1.001 um |
-| Cint | 27.99 pF | cap_cmim | 136.2 um | 136.2 um |
-| Cp | 16.79 pF | cap_cmim | 105.5 um | 105.5 um |
-| C2 | 44.79 pF | cap_cmim | 172.3 um | 172.3 um |
-| Cc | 7.494 pF | cap_cmim | 70.49 um | 70.49 um |
-| Cout | 100 pF | cap_cmim | 257.5 um | 257.5 um |
+| Cint (21 units) | 27.99 pF | cap_cmim | 29.73 um | 29.73 um |
+| Cp (13 units) | 16.79 pF | cap_cmim | 29.27 um | 29.27 um |
+| C2 (33 units) | 44.79 pF | cap_cmim | 30 um | 30 um |
+| Cc (6 units) | 7.494 pF | cap_cmim | 28.78 um | 28.78 um |
+| Cout (74 units) | 100 pF | cap_cmim | 29.94 um | 29.94 um |
 
 ## Devices
 
@@ -128,7 +128,7 @@ Each width follows from the inversion coefficient chosen at the branch's typical
 
 ## Bias network
 
-Every current source is a copy of the IBIAS diode at the tail's length and density, or of one of two NMOS lines at the mirror's (NB fixed, NT with the replica's share), so each width is the reference width times the current ratio. The translinear stack diodes are the output and floating devices scaled to the stack current and by the stack ratios of the design file. The current limit, the hold-off latch and the start-up aid follow the design file's [network] choices.
+Every current source is a copy of the IBIAS diode at the tail's length and density, or of one of two NMOS lines at the mirror's (NB fixed, NT with the replica's share), so each width is the reference width times the current ratio. The translinear stack diodes are the output and floating devices scaled to the stack current and by the stack ratios of the design file. The current limit, the hold-off latch and the start-up aid follow the design file's [network] choices. The W and L of a capacitor are those of one of its units.
 
 | element | section | model | W | fingers | L | ID at rest, tt |
 |---|---|---|---|---|---|---|
@@ -192,11 +192,11 @@ Every current source is a copy of the IBIAS diode at the tail's length and densi
 | Mrail_up | starve | sg13_hv_pmos | 1.16 um | 1 × 1.16 um | 2 um | 50 nA |
 | Mrail | latch_reset | sg13_hv_nmos | 10 um | 1 × 10 um | 0.45 um | 50 nA |
 | Msettle | feed | sg13_hv_pmos | 5.77 um | 1 × 5.77 um | 2 um | off |
-| Csettle | settle_cap | cap_cmim 2 pF | 36.42 um | | 36.42 um | |
+| Csettle (2 units) | settle_cap | cap_cmim 2 pF | 25.75 um | | 25.75 um | |
 | Mrestart | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
 | Mrestart_on | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
 | Mready | feed | sg13_hv_pmos | 5.77 um | 1 × 5.77 um | 2 um | off |
-| Cready | ready_cap | cap_cmim 3 pF | 44.6 um | | 44.6 um | |
+| Cready (3 units) | ready_cap | cap_cmim 3 pF | 25.75 um | | 25.75 um | |
 | Mready_p1 | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
 | Mready_n1 | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
 | Msettled_p | logic_p | sg13_hv_pmos | 1 um | 1 × 1 um | 1 um | off |
@@ -209,7 +209,7 @@ Every current source is a copy of the IBIAS diode at the tail's length and densi
 | Maid_n | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
 | Mjoin | aid_switch | sg13_hv_nmos | 20 um | 2 × 10 um | 0.45 um | off |
 | Mplate | aid_switch | sg13_hv_nmos | 20 um | 2 × 10 um | 0.45 um | off |
-| Clead | lead_cap | cap_cmim 4 pF | 51.5 um | | 51.5 um | |
+| Clead (3 units) | lead_cap | cap_cmim 4 pF | 29.74 um | | 29.74 um | |
 | Mlead_on | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
 | Mlead_off | logic_n | sg13_hv_nmos | 1 um | 1 × 1 um | 1 um | off |
 
@@ -666,4 +666,4 @@ At the FBA break the largest margin difference is 5.9 deg (ss_cold, 300 uA, 1 nF
 
 ## Run time
 
-`thumbrule size ip/ldo/design.toml` took 22.7 s of wall time on 6 cores, with the fit read from models/, on 2026-12-24.
+`thumbrule size ip/ldo/design.toml` took 27.0 s of wall time on 8 cores, with the fit read from models/, on 2026-12-24.

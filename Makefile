@@ -10,12 +10,13 @@ XSCHEM := xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc --tcl 'set undo_typ
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 
 CELLS := ldo_pass ldo
-LAYOUTS := ldo_pass
+LAYOUTS := ldo_pass ldo
 BENCHES := tb_pass_vg tb_ldo_dc tb_ldo_iq tb_ldo_tian tb_ldo_startup tb_ldo_psrr tb_ldo_short tb_ldo_release tb_ldo_loadstep tb_ldo_linestep
 
 # the regulator's parts, each drawn by its own script in build/mag/ldo
-LDO_PARTS := ldo_core ldo_amp ldo_aid ldo_divider ldo_trip ldo_caps
-LAYOUT_LIB := ip/ldo/layout/layout.tcl ip/ldo/layout/tiles.tcl ip/ldo/layout/rows.tcl
+LDO_PARTS := ldo_core ldo_amp ldo_aid ldo_divider ldo_trip ldo_caps ldo_caps_sense
+LAYOUT_LIB := ip/ldo/layout/layout.tcl ip/ldo/layout/tiles.tcl ip/ldo/layout/rows.tcl ip/ldo/layout/shields.tcl \
+	ip/ldo/layout/resistors.tcl ip/ldo/layout/caps.tcl
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
@@ -60,7 +61,17 @@ $(LDO_PARTS:%=build/mag/ldo/%.mag): build/mag/ldo/%.mag: ip/ldo/layout/%.tcl $(L
 	cd build/mag/ldo && $(MAGIC) ../../../$< </dev/null >$*.log 2>&1 || (tail -30 $*.log; exit 1)
 	@test -s build/mag/ldo/$*.gds || (grep -i -B2 -A3 error build/mag/ldo/$*.log | tail -30; echo "magic wrote no GDS for $*"; exit 1)
 
-check: all size-check
+# the top cell places the parts and the pass stage and routes them
+build/gds/ldo.gds: ip/ldo/layout/ldo.tcl $(LAYOUT_LIB) $(LDO_PARTS:%=build/mag/ldo/%.mag) build/gds/ldo_pass.gds ip/ldo/layout/add_layers.py
+	@mkdir -p $(@D)
+	cd build/mag/ldo && $(MAGIC) ../../../$< </dev/null >ldo.log 2>&1 || (tail -30 ldo.log; exit 1)
+	@test -s build/mag/ldo/ldo.gds || (grep -i -B2 -A3 error build/mag/ldo/ldo.log | tail -30; echo "magic wrote no GDS for ldo"; exit 1)
+	$(PYTHON_EXE) ip/ldo/layout/add_layers.py build/mag/ldo/ldo.gds $@
+
+check-layout: build/gds/ldo.gds
+	$(PYTHON_EXE) ip/ldo/layout/check_layout.py build/gds/ldo.gds
+
+check: all size-check check-layout
 	python3 -m pytest -q tests
 	signoff run signoff/ldo.toml
 
@@ -93,4 +104,4 @@ plots:
 clean:
 	rm -rf build
 
-.PHONY: all check size-check pending size loop-table fit plots clean
+.PHONY: check-layout all check size-check pending size loop-table fit plots clean

@@ -6,7 +6,10 @@ S {}
 E {}
 T {Iload steps from 0.1 to 2 mA at 2 us and back at 82 us, with 100 ns edges. dv_up_mv and dv_down_mv are the largest
 excursions of VOUT from the settled value after each edge, dv_mv the larger. dump_rest_ua is Mdump's current at 0.1 mA
-before the step, dump_peak_ua its peak after the release, dump_ratio the peak over the rest.
+before the step, dump_peak_ua its peak after the release, dump_ratio the peak over the rest. Mdump_replica reads that
+current from DOUT alone, so the bench holds on the extracted netlist: Edump_drain holds its drain at VOUT through the
+ammeter Vdump, and Edump_gate copies DOUT onto its gate, since a second gate on DOUT moves Mdump's peak by up to 5 %.
+xdut.dout is an input pin only because xschem refuses a net that nothing on this sheet drives.
 aid_state and holdoff_state at the operating point must be near 0 and 1, and the last 5 us of each phase must move
 by less than 1 mV; otherwise no other figure is printed.} -460 -340 0 0 0.3 0.3 {}
 N 0 -100 0 -140 {lab=vdd}
@@ -30,6 +33,20 @@ N 320 330 320 360 {lab=bond}
 N 320 360 320 390 {lab=bond}
 N 320 450 320 480 {lab=vext}
 N 320 480 320 510 {lab=vext}
+N 500 250 460 250 {lab=xdut.dout}
+N 540 240 580 240 {lab=#net1}
+N 540 300 540 320 {lab=GND}
+N 500 290 500 320 {lab=GND}
+N 620 270 620 320 {lab=GND}
+N 620 240 660 240 {lab=GND}
+N 660 240 660 320 {lab=GND}
+N 620 180 620 210 {lab=#net2}
+N 740 180 620 180 {lab=#net2}
+N 740 300 740 180 {lab=#net2}
+N 740 390 740 360 {lab=#net3}
+N 700 400 660 400 {lab=vout}
+N 700 440 700 470 {lab=GND}
+N 740 450 740 470 {lab=GND}
 C {ldo.sym} 0 0 0 0 {name=xdut}
 C {devices/lab_pin.sym} 0 -140 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/gnd.sym} 0 100 0 0 {name=l2 lab=GND}
@@ -63,6 +80,25 @@ C {devices/ind.sym} 320 420 0 0 {name=Lbond value=1.7n m=1 footprint=1206 device
 C {devices/lab_pin.sym} 320 480 0 1 {name=l23 sig_type=std_logic lab=vext}
 C {devices/capa.sym} 320 540 0 0 {name=Cext value=\{cload\} m=1 footprint=1206 device="ceramic capacitor"}
 C {devices/gnd.sym} 320 570 0 0 {name=l21 lab=GND}
+C {devices/vcvs.sym} 540 270 0 0 {name=Edump_gate value=1}
+C {devices/ipin.sym} 460 250 0 0 {name=p1 lab=xdut.dout}
+C {devices/gnd.sym} 540 320 0 0 {name=l24 lab=GND}
+C {devices/gnd.sym} 500 320 0 0 {name=l25 lab=GND}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 240 0 0 {name=Mdump_replica
+l=0.45u
+w=40u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/gnd.sym} 620 320 0 0 {name=l26 lab=GND}
+C {devices/gnd.sym} 660 320 0 0 {name=l27 lab=GND}
+C {devices/ammeter.sym} 740 330 2 0 {name=Vdump savecurrent=false spice_ignore=0}
+C {devices/vcvs.sym} 740 420 0 0 {name=Edump_drain value=1}
+C {devices/lab_pin.sym} 660 400 0 0 {name=l28 sig_type=std_logic lab=vout}
+C {devices/gnd.sym} 700 470 0 0 {name=l29 lab=GND}
+C {devices/gnd.sym} 740 470 0 0 {name=l30 lab=GND}
 C {devices/code_shown.sym} -460 640 0 0 {name=NGSPICE only_toplevel=true
 value="
 .param cload=0
@@ -73,7 +109,6 @@ value="
 
 .control
 set num_threads=1
-save all @n.xdut.xmdump.nsg13_hv_nmos[ids]
 let tstop = 162e-6
 let up_at = 2e-6
 let down_at = 82e-6
@@ -113,7 +148,7 @@ else
     meas tran dv_mv max away from=$&up_at to=$&tstop
 
     * dump current at 0.1 mA before the step and after the release
-    let dump_ua = 1e6*@n.xdut.xmdump.nsg13_hv_nmos[ids]
+    let dump_ua = 1e6*i(Vdump)
     meas tran dump_rest_ua avg dump_ua from=$&before_from to=$&up_at
     meas tran dump_peak_ua max dump_ua from=$&down_at to=$&tstop
     if dump_rest_ua gt 0

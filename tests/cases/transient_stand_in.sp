@@ -1,14 +1,18 @@
 * stand-in of the regulator for the short, release, loadstep and linestep benches' measures, written for
-* tests/test_ldo_benches.py: VOUT follows {vout}, the supply current {supply} (A), QB {qb}, and XMdump, a diode fed
-* by {dump} (A), carries exactly that current; AID is low
+* tests/test_ldo_benches.py: VOUT follows {vout}, the supply current {supply} (A), QB {qb}, and XMdump, its drain
+* on VOUT and its gate DOUT servoed, carries {dump} (A), so that the bench's replica on DOUT reads it; AID is low
 .subckt ldo VDD VSS VREF IBIAS VOUT SENSE FB FBA
 Vwave WAVE VSS pwl({vout})
 Ewave VOUT VSS WAVE VSS 1
 Isupply VDD VSS pwl({supply})
 Vqb QB VSS pwl({qb})
 Vaid AID VSS 0
-Idump VDD DUMP pwl({dump})
-XMdump DUMP DUMP VSS VSS sg13_hv_nmos w=10u l=1u ng=1
+Vtarget TARGET VSS pwl({dump})
+Eforce FORCE VSS VOUT VSS 1
+Vsense FORCE DSENSE 0
+XMdump DSENSE DOUT VSS VSS sg13_hv_nmos w=40u l=0.45u ng=4
+Bservo VSS DOUT I=10*(v(TARGET) - i(Vsense))
+Cservo DOUT VSS 1p
 Ribias IBIAS VSS 1k
 Rfb FB VSS 1meg
 Rx X VSS 1meg

@@ -60,17 +60,52 @@ proc guard_ring {x1 y1 x2 y2} {
     sg13g2::subconn_guard_draw
 }
 
-proc write_cell {name} {
-    select top cell
-    drc check
-    drc catchup
-    set errors [drc list count total]
-    if {$errors > 0} {
-        puts [drc listall why]
-        error "$name has $errors Magic DRC errors"
+# Magic's check of a whole hierarchy reports a part's via1 on a generated device's metal1 as bare
+# where the part's own check and the kit's KLayout deck pass it, so the top cell is written unchecked
+# and left to the sign-off drc
+# generated devices are renamed on disk with the part's name, so that two parts drawn at different
+# times never give Magic two copies of one cell with different timestamps; Magic's own rename
+# writes such cells empty
+proc suffix_devices {name} {
+    if {![array exists ::geometry]} {
+        return
     }
-    writeall force
+    set folder [file join devices $name]
+    set stream [open $name.mag]
+    set text [read $stream]
+    close $stream
+    foreach def [array names ::geometry] {
+        file rename -force [file join $folder $def.mag] [file join $folder ${def}__$name.mag]
+        regsub -all -line "^use $def " $text "use ${def}__$name " text
+    }
+    set stream [open $name.mag w]
+    puts -nonewline $stream $text
+    close $stream
+}
+
+proc write_cell {name {check 1}} {
+    select top cell
+    if {$check} {
+        drc check
+        drc catchup
+        # the count alone can read 0 before the first check has loaded its rules
+        set errors 0
+        foreach {rule areas} [drc listall why] {
+            incr errors [llength $areas]
+        }
+        if {$errors > 0} {
+            puts [drc listall why]
+            error "$name has $errors Magic DRC errors"
+        }
+    }
+    # a part writes its generated devices too; the top cell writes only itself, never the parts
+    if {$check} {
+        writeall force
+    } else {
+        save $name
+    }
     gds write $name.gds
+    suffix_devices $name
 
     # pins for the level above, in the cell's own coordinates
     set stream [open $name.pins.tcl w]

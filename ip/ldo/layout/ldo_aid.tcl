@@ -58,14 +58,18 @@ foreach drop $drops {
     shield_drop {*}$drop
 }
 
-# the plane reaches VSS through the switches' rings
+# the plane reaches VSS through the switches' rings, tied off the straps' column and clear of the holes
 foreach device {Mplate Mjoin} {
     lassign [dict get $::tiles $device ring] rx1 ry1 rx2
-    set x [expr {($rx1 + $rx2) / 2.0}]
+    set centre [expr {($rx1 + $rx2) / 2.0}]
+    set nearest [lindex [lsort -real -command {apply {{a b} {
+        expr {abs($a - $::centre) < abs($b - $::centre) ? -1 : 1}}}} [lmap drop $drops {lindex $drop 0}]] 0]
+    set x [expr {$rx1 + 0.6}]
     rect m1 [expr {$x - 0.3}] [expr {$ry1 - 0.15}] [expr {$x + 0.3}] [expr {$ry1 + 0.15}]
     via via1 $x $ry1 0.3
     via via2 $x $ry1
-    rect m3 [expr {$x - 0.3}] $drop_y [expr {$x + 0.3}] [expr {$ry1 + 0.2}]
+    rect m3 [expr {$x - 0.3}] [expr {$drop_y + 0.8}] [expr {$x + 0.3}] [expr {$ry1 + 0.2}]
+    rect m3 [expr {$x - 0.3}] [expr {$drop_y + 0.8}] [expr {$nearest - 0.7}] [expr {$drop_y + 1.1}]
 }
 
 write_cell ldo_aid

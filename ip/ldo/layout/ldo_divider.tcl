@@ -11,12 +11,6 @@ begin_cell ldo_divider
 # common-centroid row: R1 on A and R2 on B as A B B A A B B A, a dummy at each end
 set order {dummy R1_1 R2_4 R2_3 R1_2 R1_3 R2_2 R2_1 R1_4 dummy}
 set bottom_nets {R1M2 FB R2M2}
-foreach device {R1_1 R1_2 R1_3 R1_4 R2_1 R2_2 R2_3 R2_4} {
-    if {[size [dict get $devices $device section] l_um] != [size r1 l_um] ||
-        [size [dict get $devices $device section] w_um] != [size r1 w_um]} {
-        error "$device differs in size from R1_1, so the divider units do not match"
-    }
-}
 set bars {}
 set index 0
 foreach device $order {
@@ -28,7 +22,8 @@ foreach device $order {
         if {[lsearch -exact [list SENSE VSS {*}$bottom_nets] [lindex $nets 1]] >= 0} {
             set nets [lreverse $nets]
         }
-        lappend bars [list $device rhigh [size r1 w_um] [size r1 l_um] {*}$nets]
+        set section [dict get $devices $device section]
+        lappend bars [list $device rhigh [size $section w_um] [size $section l_um] {*}$nets]
     }
     incr index
 }

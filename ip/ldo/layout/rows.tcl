@@ -81,6 +81,30 @@ proc stub_columns {tile} {
 # rows of devices with a routing channel above each and a bus of trunks on the left
 # rows: list of lists of device names; ports: nets that leave the cell; terminals on the nets in
 # `skip` are left to the caller, listed in ::skipped with their metal2 bands
+# switching nets first, then VSS, the rest, VDD and the high-impedance nets last, so that no
+# switching net runs beside a sensitive one
+set switching {}
+set sensitive {}
+
+proc net_order {nets} {
+    set groups [list {} {} {} {} {}]
+    foreach net [lsort $nets] {
+        if {[lsearch -exact $::switching $net] >= 0} {
+            set group 0
+        } elseif {$net eq "VSS"} {
+            set group 1
+        } elseif {$net eq "VDD"} {
+            set group 3
+        } elseif {[lsearch -exact $::sensitive $net] >= 0} {
+            set group 4
+        } else {
+            set group 2
+        }
+        lset groups $group [concat [lindex $groups $group] [list $net]]
+    }
+    return [concat {*}$groups]
+}
+
 proc route_rows {rows ports {skip {}}} {
     set ::skipped {}
     set used [dict create]
@@ -112,7 +136,7 @@ proc route_rows {rows ports {skip {}}} {
                 dict lappend net_rows $net $index
             }
         }
-        lappend row_nets [lsort $nets]
+        lappend row_nets [net_order $nets]
         incr index
     }
     set trunks {}
@@ -126,15 +150,16 @@ proc route_rows {rows ports {skip {}}} {
             error "port $net has no device in this cell"
         }
     }
-    set trunks [lsort $trunks]
+    set trunks [net_order $trunks]
+    # a switching trunk leaves the next track free
     set bus_pitch 0.8
-    set bus_right [expr {[llength $trunks] * $bus_pitch + 1.0}]
     set trunk_x [dict create]
     set position 0
     foreach net $trunks {
         dict set trunk_x $net [g [expr {0.5 + $position * $bus_pitch}]]
-        incr position
+        incr position [expr {[lsearch -exact $::switching $net] >= 0 ? 2 : 1}]
     }
+    set bus_right [expr {$position * $bus_pitch + 1.0}]
 
     # rows from the bottom, each with its channel above
     set base 1.0

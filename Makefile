@@ -21,9 +21,9 @@ LAYOUT_LIB := ip/ldo/layout/layout.tcl ip/ldo/layout/tiles.tcl ip/ldo/layout/row
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 DECKS := $(BENCHES:%=build/benches/%.spice)
 GDS := $(LAYOUTS:%=build/gds/%.gds)
-NOTES := ip/ldo/schematic_check.md ip/ldo/loop_check.md
+NOTES := ip/ldo/schematic_check.md ip/ldo/loop_check.md ip/ldo/layout_check.md
 
-all: $(NETLISTS) $(DECKS) $(GDS)
+all: $(NETLISTS) $(DECKS) $(GDS) build/extracted/ldo.spice
 
 # sized schematic: template + sizing.toml, with the symbol copied beside it so that
 # xschem takes the port order from the symbol
@@ -67,6 +67,15 @@ build/gds/ldo.gds: ip/ldo/layout/ldo.tcl $(LAYOUT_LIB) $(LDO_PARTS:%=build/mag/l
 	cd build/mag/ldo && $(MAGIC) ../../../$< </dev/null >ldo.log 2>&1 || (tail -30 ldo.log; exit 1)
 	@test -s build/mag/ldo/ldo.gds || (grep -i -B2 -A3 error build/mag/ldo/ldo.log | tail -30; echo "magic wrote no GDS for ldo"; exit 1)
 	$(PYTHON_EXE) ip/ldo/layout/add_layers.py build/mag/ldo/ldo.gds $@
+
+# the netlist that the spec rows simulate: wire capacitance, fingers and MIM units merged
+build/extracted/ldo.spice: build/gds/ldo.gds ip/ldo/layout/extract.tcl ip/ldo/layout/reduce_netlist.py
+	@mkdir -p build/extracted/ldo
+	cd build/extracted/ldo && $(MAGIC) ../../../ip/ldo/layout/extract.tcl </dev/null >extract.log 2>&1 || (tail -30 extract.log; exit 1)
+	python3 ip/ldo/layout/reduce_netlist.py build/extracted/ldo/ldo_flat.spice $@
+
+doc/ldo_layout.png: build/gds/ldo.gds ip/ldo/layout/render_layout.py
+	$(PYTHON_EXE) ip/ldo/layout/render_layout.py $< $@
 
 check-layout: build/gds/ldo.gds
 	$(PYTHON_EXE) ip/ldo/layout/check_layout.py build/gds/ldo.gds

@@ -441,7 +441,7 @@ def test_size_check_fails_when_the_sizing_is_not_reproduced(tmp_path):
     shutil.copytree(MODELS, tmp_path / "models")
     (tmp_path / "ip/ldo").mkdir(parents=True)
     (tmp_path / "ip/ldo/design.toml").write_text(design_text())
-    for notes in ("schematic_check.md", "loop_check.md"):
+    for notes in ("schematic_check.md", "loop_check.md", "layout_check.md"):
         shutil.copy(ROOT / "ip/ldo" / notes, tmp_path / "ip/ldo")
     first = subprocess.run([sys.executable, "-m", "thumbrule.cli", "size", "ip/ldo/design.toml", "--sizing",
                             "ip/ldo/sizing.toml", "--report", "doc/ldo_design.md"], cwd=tmp_path, capture_output=True,

@@ -100,7 +100,7 @@ pin FBA m4 $x1 $y1 $x2 $y2
 # channel above the core: a metal5 trunk per net, metal4 risers from the parts' pins
 # taps: net part {riser x, or "" for the pin's centre} riser width
 set taps {
-    A ldo_core {} 0.3    A ldo_amp 183.1 0.3    A ldo_divider {} 0.3
+    A ldo_core {} 0.3    A ldo_amp 182.3 0.3    A ldo_divider {} 0.3
     T ldo_core {} 0.3    T ldo_amp 183.9 0.3
     AID ldo_core {} 0.3  AID ldo_aid m5:197.0 0.3
     AIDB ldo_core {} 0.3 AIDB ldo_aid m5:203.0:1.2 0.3
@@ -118,11 +118,12 @@ set taps {
     IBIAS ldo_core {} 0.3
     VDD ldo_core {} 0.3  VDD ldo_trip {} 0.3  VDD ldo_pass {} 1.2
     VOUT ldo_core {} 0.3 VOUT ldo_pass {} 2.0 VOUT ldo_caps {} 10.0
-    VSS ldo_core {} 0.3  VSS ldo_amp 182.3 0.3  VSS ldo_aid {} 0.3  VSS ldo_divider {} 0.3
+    VSS ldo_core {} 0.3  VSS ldo_amp 183.1 0.3  VSS ldo_aid {} 0.3  VSS ldo_divider {} 0.3
     VSS ldo_caps {} 10.0
 }
-# the start-up aid's switching nets keep away from the amplifier's and the capacitors' nets; a dash is a spare track
-set signal_nets {AID - AIDB DL RC - - IBIAS RB REP SNS G - - A T X FBH FBL CP CZ}
+# the start-up aid's switching nets keep away from the amplifier's and the capacitors' nets, and the
+# amplifier's high-impedance nets from each other; a dash is a spare track
+set signal_nets {AID - AIDB DL RC - - IBIAS RB REP SNS - G - - A - T - X - FBH FBL CP CZ}
 set power_nets {VDD VOUT VSS}
 set signal_pitch 1.0
 set power_width 3.0

@@ -24,5 +24,15 @@ set external [external_nets $rows]
 puts "core ports $external"
 set bounds [route_rows $rows $external]
 puts "core bounds $bounds"
+
+# names for the benches' probes of nets that stay inside the core, on a gate terminal of each
+foreach {net device} {QB Mhold DOUT Mdump} {
+    if {[net_of $device G] ne $net} {
+        error "$device's gate is on [net_of $device G], not $net"
+    }
+    lassign [dict get $::tiles $device terminals G] x1 y1 x2 y2
+    box [g $x1] [g $y1] [g $x2] [g $y2]
+    label $net FreeSans 0.2 0 0 0 c m2
+}
 write_cell ldo_core
 quit -noprompt

@@ -151,13 +151,13 @@ proc route_rows {rows ports {skip {}}} {
         }
     }
     set trunks [net_order $trunks]
-    # a switching trunk leaves the next track free
+    # a switching or a sensitive trunk leaves the next track free
     set bus_pitch 0.8
     set trunk_x [dict create]
     set position 0
     foreach net $trunks {
         dict set trunk_x $net [g [expr {0.5 + $position * $bus_pitch}]]
-        incr position [expr {[lsearch -exact $::switching $net] >= 0 ? 2 : 1}]
+        incr position [expr {[lsearch -exact [concat $::switching $::sensitive] $net] >= 0 ? 2 : 1}]
     }
     set bus_right [expr {$position * $bus_pitch + 1.0}]
 

@@ -2,7 +2,7 @@
 
 thumbrule-sizer is a Python tool that sizes a feedback circuit the structured way (EKV fit, asymptotic-gain loop gain, root locus, then devices), together with the blocks designed with it on IHP SG13G2. The first block is an NMOS-follower regulator that takes 3.0 to 3.6 V and gives 1.20 V at 0 to 5 mA to a crystal-oscillator domain. The second is a Pierce crystal-oscillator core supplied by it. The specification is `signoff/ldo.limits.toml`, an exact copy of the locked file, and every item not yet built or met is listed in `signoff/pending`.
 
-Built so far are the regulator's pass stage with its layout, the regulator's transistor schematic with its dc, iq, Tian, start-up, supply-rejection, short-circuit, release, load-step and line-step testbenches, and four steps of the tool: the device fit, the loop analysis, the regulator's design procedure and the schematic writer. The regulator's layout and the oscillator core are not written yet.
+Built so far are the regulator's pass stage with its layout, the regulator's transistor schematic with its dc, iq, Tian, start-up, supply-rejection, short-circuit, release, load-step and line-step testbenches, the regulator's layout with its layout check, and four steps of the tool: the device fit, the loop analysis, the regulator's design procedure and the schematic writer. The oscillator core is not written yet.
 
 ## Pass stage
 
@@ -171,6 +171,14 @@ The dump path was designed again, because Mdump on M7's gate peaked at only 2.4 
 
 The figures are from the signoff run of 2026-12-24 on the schematic. The load step misses its stretch row at every corner. Its first excursion lies near the follower's change of VGS with the gate held (124.4 mV at tt), so the loop has hardly moved the gate when the excursion peaks, 100 ns after the edge starts. The release excursion fell by 2 to 37 mV with the new dump. The dump detector costs about 1 uA of supply current, and with the bleed's 0.5 uA the iq row's worst rose from 18.68 to 19.73 uA at ff_hot and 3.6 V.
 
+## Regulator layout
+
+The whole regulator is drawn in Magic from `ip/ldo/sizing.toml`, one script per part under `ip/ldo/layout/` and `ldo.tcl` for the top cell `ldo`, which is 479.9 by 656.9 um. The pass device and the error amplifier sit inside one closed substrate ring on VSS, VREF, FB, FBA and SENSE run on Metal4 between grounded shields over a grounded Metal3 plane, the divider is a common-centroid row of rhigh units, the input pair and the mirror are ABBA arrays with dummies, and every capacitor is an array of cap_cmim units of at most 30 by 30 um. The regulator design report (section Layout) describes the parts and shows the layout.
+
+`make check-layout` runs `ip/ldo/layout/check_layout.py` on `build/gds/ldo.gds`. It fails when the ring is not one closed loop round `ldo_pass` and `ldo_amp`, when a stretch of a shielded net lacks its shield on either side or the plane below, and when a layer, a cell, a label or the GDS itself is missing. The planted faults guard_ring_open and shield_removed are caught by it, feedback_open by lvs, and divider_missized by the divider's layout script, which refuses units of unequal length.
+
+drc and lvs pass on `ldo`. The spec rows run on `build/extracted/ldo.spice`, Magic's extraction with wire capacitance, merged fingers and the MIM units as one instance each, because the netlist with wire resistance makes the rows take about three hours on 8 cores. After extraction startup (22.09 us at ff_hot, no load, 1 nF), pm_prediction and ugf_prediction (at the FBA break, ss_cold, 5 mA, 1 nF) miss and are pending with their figures and causes, and startup_mc stays unmet. Every other row holds (regulator design report, section Rows at schematic level and after extraction).
+
 ## Device fit
 
 The tool is the Python package `thumbrule` (`pip install -e .`, command `thumbrule`). Its first step, `make fit` (`thumbrule fit` writes under `build/` unless told otherwise), sweeps the kit's sg13_hv_nmos and sg13_hv_pmos in ngspice at the corners tt, ss, ff, sf and fs at 27 C, ss_cold (ss, -40 C) and ff_hot (ff, 125 C), at L of 0.45, 1, 2 and 5 um and at drain voltages of 0.6, 1.2, 1.8, 2.4 and 3.0 V. It fits the EKV model of the reference thesis (appendix A) to gm and the gate capacitances per length and drain voltage, interpolates between them, and refuses a length or a drain voltage outside the fitted ones. The interpolated model is checked against fresh sweeps at eight drain voltages between the swept ones, held to the same bars. The fit also measures rhigh, rsil, rppd and cap_cmim at each corner's resistor and capacitor case (typ, and wcs at ss_cold, bcs at ff_hot) and temperature, and writes their ratios to the typical value at 27 C into the corner's file. It writes one parameter file per corner, `models/CORNER.toml`, and the fit report `doc/device_fit.md` with its plots. The sweep settings and the bars on the fit error are in `models/fit.toml`. The generated files are committed and say so in their first line.
@@ -240,8 +248,9 @@ The choices in `design.toml` were reached in three steps on 2026-12-23, each run
 
 The kit is IHP SG13G2 under `$PDK_ROOT` (PDK=ihp-sg13g2). The flow uses ngspice, xschem, Magic, Netgen and KLayout.
 
-    make          # every sized schematic, netlist, testbench deck and GDS from source, into build/
-    make check    # the size check, pytest, then signoff run signoff/ldo.toml
+    make          # every sized schematic, netlist, testbench deck, GDS and the extracted regulator, into build/
+    make check    # the size check, the layout check, pytest, then signoff run signoff/ldo.toml
+    make check-layout  # the guard ring and the shields of build/gds/ldo.gds
     make size     # ip/ldo/sizing.toml and the regulator design report from ip/ldo/design.toml and the fit
     make loop-table  # ip/ldo/loop_check.md, the report's loop table, from the Tian runs of the last signoff run
 

@@ -262,4 +262,4 @@ The kit is IHP SG13G2 under `$PDK_ROOT` (PDK=ihp-sg13g2). The flow uses ngspice,
 
 ## Run time
 
-`.ci/run` (which runs `make check`) from a clean clone of 49ab9a9, on 2 cores (`taskset -c 0,1`) with an empty HOME and the Python packages already installed, took 2104 s of wall time on 2026-12-24. The 670 tests with three listed misses took 203 s after the size check, and signoff then ran the pass stage's drc, lvs and pex, the spec rows held on the regulator's schematic (1705 s, with 480 mismatch operating points, 168 Tian runs, 332 start-up runs of 60 us, 320 of them for startup_mc, and the 48 runs of the psrr, short, release, loadstep and linestep benches) and the three planted faults (158 s). The device fit is not part of it; `make fit` with its default of 4 jobs took 182 s on 8 cores. The startup_mc row takes most of the spec rows' time.
+`.ci/run` (which runs `make check`) from a clean clone of de952ec, on 2 cores (`taskset -c 0,1`) with an empty HOME and the Python packages already installed, took 2148 s of wall time on 2026-12-24. Drawing the layout, extracting it and the size and layout checks came first, and the 747 tests with three listed misses took 119 s. signoff then ran drc, lvs and pex on the pass stage and the regulator, the spec rows on the regulator's extracted netlist (1818 s, with 480 mismatch operating points, 168 Tian runs, 332 start-up runs of 60 us, 320 of them for startup_mc, and the 48 runs of the psrr, short, release, loadstep and linestep benches) and the six planted faults (178 s). The device fit is not part of it; `make fit` with its default of 4 jobs took 182 s on 8 cores. The startup_mc row takes most of the spec rows' time.

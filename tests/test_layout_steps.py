@@ -106,6 +106,7 @@ def test_sizing_reaches_the_layout_script(tmp_path):
     pairs = " ".join(f"{key} {device[key]}" for key in ("model", "w_finger_um", "l_um", "fingers"))
     assert f"dict set sizing pass [dict create {pairs}]" in text
     assert "\nset max_finger_um 10\n" in text
+    assert "\nset max_mim_um 30\n" in text
 
 
 @pytest.mark.parametrize("content, message", [
@@ -173,6 +174,50 @@ def test_kit_file_refuses_a_bad_mim_unit_limit(tmp_path, limit, message):
     module = kit_file()
     with pytest.raises(module.InputError, match=re.escape(message)):
         module.mim_limit(tmp_path / "kit.toml")
+
+
+@pytest.mark.parametrize("limit, message", BAD_MIM_LIMITS)
+def test_sizing_tcl_refuses_a_bad_mim_unit_limit(tmp_path, limit, message):
+    text = (ROOT / "thumbrule/kit.toml").read_text()
+    folder = kit_tree(tmp_path / "tree", text.replace("max_mim_um = 30.0", limit))
+    result = script("sizing_tcl.py", ROOT / "ip/ldo/sizing.toml", tmp_path / "sizing.tcl", folder=folder)
+    refused(result, message)
+    assert not (tmp_path / "sizing.tcl").exists()
+
+
+# the MIM unit sides that caps.tcl takes, run in tclsh without Magic
+
+def unit_sizes(tmp_path, w_um, l_um=20, limit="set max_mim_um 30"):
+    script_text = "\n".join([
+        f"source {LAYOUT / 'layout.tcl'}",
+        f"source {LAYOUT / 'caps.tcl'}",
+        limit,
+        f"dict set sizing cint [dict create units 2 w_um {w_um} l_um {l_um}]",
+        "puts [unit_sizes cint]",
+    ])
+    (tmp_path / "unit.tcl").write_text(script_text + "\n")
+    return subprocess.run(["tclsh", str(tmp_path / "unit.tcl")], capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("w_um", ["30", "30.0", "2", "2.0"])
+def test_mim_unit_at_either_end_is_taken(tmp_path, w_um):
+    result = unit_sizes(tmp_path, w_um)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.split() == ["2", w_um, "20"]
+
+
+@pytest.mark.parametrize("w_um, l_um, limit, message", [
+    ("30.01", 20, "set max_mim_um 30", "[cint] w_um = 30.01 is outside the 2 to 30 um"),
+    (20, "30.01", "set max_mim_um 30", "[cint] l_um = 30.01 is outside the 2 to 30 um"),
+    ("1.99", 20, "set max_mim_um 30", "[cint] w_um = 1.99 is outside the 2 to 30 um"),
+    ("thirty", 20, "set max_mim_um 30", "[cint] w_um = thirty is outside"),
+    ("25.01", 20, "set max_mim_um 25", "[cint] w_um = 25.01 is outside the 2 to 25 um"),
+    (20, 20, "", "sizing.tcl gives no max_mim_um"),
+])
+def test_mim_unit_past_either_end_or_without_a_limit_is_refused(tmp_path, w_um, l_um, limit, message):
+    result = unit_sizes(tmp_path, w_um, l_um, limit)
+    assert result.returncode != 0
+    assert message in result.stderr, result.stderr
 
 
 # magic

@@ -26,12 +26,15 @@ proc unit_sizes {section} {
     if {![string is integer -strict $units] || $units < 1} {
         error "\[$section\] units = $units is not a positive integer"
     }
+    if {![info exists ::max_mim_um]} {
+        error "sizing.tcl gives no max_mim_um"
+    }
     set sides {}
     foreach key {w_um l_um} {
         set side [size $section $key]
-        # the generator clamps a side outside 2 to 30 um without failing
-        if {![string is double -strict $side] || $side < 2.0 || $side > 30.0} {
-            error "\[$section\] $key = $side is outside the 2 to 30 um the cap_cmim generator draws"
+        # the generator clamps a side outside 2 um to max_mim_um without failing
+        if {![string is double -strict $side] || $side < 2.0 || $side > $::max_mim_um} {
+            error "\[$section\] $key = $side is outside the 2 to $::max_mim_um um the cap_cmim generator draws"
         }
         lappend sides $side
     }

@@ -210,6 +210,7 @@ def test_mim_unit_at_either_end_is_taken(tmp_path, w_um):
     ("30.01", 20, "set max_mim_um 30", "[cint] w_um = 30.01 is outside the 2 to 30 um"),
     (20, "30.01", "set max_mim_um 30", "[cint] l_um = 30.01 is outside the 2 to 30 um"),
     ("1.99", 20, "set max_mim_um 30", "[cint] w_um = 1.99 is outside the 2 to 30 um"),
+    ("nan", 20, "set max_mim_um 30", "[cint] w_um = nan is outside"),
     ("thirty", 20, "set max_mim_um 30", "[cint] w_um = thirty is outside"),
     ("25.01", 20, "set max_mim_um 25", "[cint] w_um = 25.01 is outside the 2 to 25 um"),
     (20, 20, "", "sizing.tcl gives no max_mim_um"),

@@ -33,7 +33,7 @@ proc unit_sizes {section} {
     foreach key {w_um l_um} {
         set side [size $section $key]
         # the generator clamps a side outside 2 um to max_mim_um without failing
-        if {![string is double -strict $side] || $side < 2.0 || $side > $::max_mim_um} {
+        if {![string is double -strict $side] || !($side >= 2.0 && $side <= $::max_mim_um)} {
             error "\[$section\] $key = $side is outside the 2 to $::max_mim_um um the cap_cmim generator draws"
         }
         lappend sides $side

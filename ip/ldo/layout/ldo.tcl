@@ -143,7 +143,6 @@ foreach net $power_nets {
     set y [expr {$y + $power_width + 1.0}]
 }
 set channel_top [expr {$y - $power_width / 2.0}]
-lassign [part_pin ldo_pass VOUT] - - pass_bottom
 if {$channel_top > [lindex [dict get $placed ldo_pass] 1] - 1.0} {
     error "the channel reaches [g $channel_top] um, into the pass device's place"
 }
@@ -201,7 +200,6 @@ foreach {net part riser_x width} $taps {
         pin_stack $layer $riser_x $yc $width
     }
     vwire m4 $riser_x $yc $ty $width
-    set half [expr {max($width, [dict get $trunk_width $net]) / 2.0}]
     set tw [dict get $trunk_width $net]
     rect m4 [expr {$riser_x - $width / 2.0}] [expr {$ty - $tw / 2.0}] [expr {$riser_x + $width / 2.0}] [expr {$ty + $tw / 2.0}]
     rect m5 [expr {$riser_x - $width / 2.0}] [expr {$ty - $tw / 2.0}] [expr {$riser_x + $width / 2.0}] [expr {$ty + $tw / 2.0}]

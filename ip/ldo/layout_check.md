@@ -41,7 +41,7 @@ Schematic figures are from the signoff run of 2026-12-24 on 785f607, before the 
 | psrr_10k | at least 40 dB | 49.04 dB, ss_cold, 1 mA, 1 nF | 48.90 dB, ss_cold, 1 mA, 1 nF | met |
 | ilim | 10 to 25 mA | 22.31 mA, ss_cold, 3.0 V | 22.39 mA, ss_cold, 3.0 V | met |
 | startup | at most 10 us | 9.85 us, ff_hot, no load, 1 nF | 22.09 us, ff_hot, no load, 1 nF | missed |
-| startup_mc | at most 10 us | no value from 17 of 320 runs | 24.63 us, ff_hot, no load, 1 nF, sample 2; no value from 1 of 320 runs | missed |
+| startup_mc | at most 10 us | no value from 17 of 320 runs | 24.63 us, ff_hot, no load, 1 nF, sample 2; no value from ss_cold, 5 mA, 1 nF, sample 12 (9.41 us in a later run on another machine) | missed |
 | startup_peak | at most 1.6 V | 1.219 V, ff_hot, no load, 1 nF | 1.223 V, ff_hot, no load, 1 nF | met |
 | pm_prediction | at most 10 deg | 5.76 deg, ss_cold, 1 mA, 1 nF | 15.09 deg, FBA, ss_cold, 5 mA, 1 nF | missed |
 | ugf_prediction | 0.6667 to 1.5 | 0.742, ss_cold, 5 mA, 1 nF | 0.621, FBA, ss_cold, 5 mA, 1 nF | missed |

@@ -935,3 +935,10 @@ schematic unless a case names another run.
        the release and fails when VOUT still moves.
      - release row at every corner with 0 and 1 nF, after a settled short
        and after a power-up into a short.
+   * - R33
+     - With wire resistance the limit trips at 8.19 to 10.74 mA, because
+       Rtrip's VDD tap and Mlimit_ref's SNS tap sit on wiring that carries
+       the pass current.
+     - serious
+     - Not mended. ilim is pending.
+     - short bench on Magic's rc netlist, 2026-12-24.

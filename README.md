@@ -113,6 +113,8 @@ The testbench `benches/tb_ldo_startup.sch` ramps VDD, VREF and IBIAS together fr
 
 The project rows are startup_mc (the startup figure on the 40 fixed seeds at ss_cold and ff_hot, design review R24) and startup_peak (vout_peak at most 1.6 V). The dc, iq and tian benches print aid_state and holdoff_state, AID and QB over VDD, and print no other figure when the aid is on or the hold-off is set; a test forces AID high in the dc bench and sees vout go missing.
 
+Run once on the schematic at 22 corner crossings (ss, ff, sf and fs at -40 and 125 C and at 3.0 and 3.6 V, ss and ff with wcs and with bcs passives), the startup row also misses at every crossing at 125 C with no load and 1 nF (10.32 to 25.28 us, worst at ss, 125 C, 3.6 V, wcs) and at ff, -40 C, 3.0 V, wcs without outside capacitance (18.45 us at no load), so it is pending at the crossings as well (`signoff sim` of 2026-12-24 with the crossings as extra corners).
+
 The design procedure's start-up estimate follows the aid as built (regulator design report, section Start-up): the travel of X at the tail's Miller slew, the held loop's step response from the pair's linear range, an overshoot that decays at I_rest/C, the join at the settling delay or the timeout, and the hand-over error settled by the normal loop. It is held against the bench in `tests/test_ldo_startup.py` within 30 % at tt, 5 mA, 1 nF (7.21 against 7.52 us). At the bench's slowest condition, ff_hot, no load, 1 nF, it gives 29.7 against 9.82 us, and at tt with no load and 1 nF 18.9 against 7.3 us, both listed misses of the same test: the estimate decays the held loop's overshoot no faster than I_rest/C, which the dump path now sinks, and its linear held loop overshoots by 7 to 12 % where the bench peaks at 1.7 % at most. It puts the join at 14.0 to 14.2 us, where the bench's AID falls at 10.9 to 12.1 us, because it takes the inverter's threshold at half of VDD. The start-up state's margin that the procedure computes is held at tt, no load and 1 nF to the Tian bench with AID forced high and AIDB low in both copies, 23.0 against 23.9 deg. The procedure holds the estimate to 7.7 us and the start-up state's margin at no load and 1 nF to 45 deg; both are listed as out of reach in `ip/ldo/design.toml` with three recorded attempts each, and the report prints them as unmet.
 
 | attempt | startup bench (plain ngspice runs of the schematic, 2026-12-23) |
@@ -177,7 +179,7 @@ The whole regulator is drawn in Magic from `ip/ldo/sizing.toml`, one script per 
 
 `make check-layout` runs `ip/ldo/layout/check_layout.py` on `build/gds/ldo.gds`. It fails when the ring is not one closed loop round `ldo_pass` and `ldo_amp`, when a stretch of a shielded net lacks its shield on either side or the plane below, and when a layer, a cell, a label or the GDS itself is missing. The planted faults guard_ring_open and shield_removed are caught by it, feedback_open by lvs, and divider_missized by the divider's layout script, which refuses units of unequal length.
 
-drc and lvs pass on `ldo`. The spec rows run on `build/extracted/ldo.spice`, Magic's extraction with wire capacitance, merged fingers and the MIM units as one instance each, because the netlist with wire resistance makes the rows take about three hours on 8 cores. After extraction startup (22.09 us at ff_hot, no load, 1 nF), pm_prediction and ugf_prediction (at the FBA break, ss_cold, 5 mA, 1 nF) miss and are pending with their figures and causes, and startup_mc stays unmet. Every other row holds (regulator design report, section Rows at schematic level and after extraction).
+drc and lvs pass on `ldo`. The spec rows run on `build/extracted/ldo.spice`, Magic's extraction with wire capacitance, merged fingers and the MIM units as one instance each, because the netlist with wire resistance makes the rows take about three hours on 8 cores. After extraction startup (22.09 us at ff_hot, no load, 1 nF), pm_prediction and ugf_prediction (at the FBA break, ss_cold, 5 mA, 1 nF) miss and are pending with their figures and causes, and startup_mc stays unmet. Every other row holds on that netlist (regulator design report, section Rows at schematic level and after extraction). With wire resistance ilim misses and falls below 10 mA, because Rtrip's VDD tap and Mlimit_ref's SNS tap sit on wiring that carries the pass current (same report, section Extracted netlist).
 
 ## Device fit
 

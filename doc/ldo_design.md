@@ -693,6 +693,8 @@ The spec rows run on `build/extracted/ldo.spice`, which `extract.tcl` and `reduc
 
 Magic's netlist with wire resistance (`parasitics = "rc"`) holds 420 MOS fingers, 155 MIM units and 5380 resistors. Four start-up runs at tt took 71 s of wall time on it against 9 s on the merged netlist, and a dc run 8 s against under 1 s, which puts the whole spec at about three hours on 8 cores. At tt the start-up on the rc netlist read 7.72, 7.99, 7.43 and 7.92 us against 7.72, 7.88, 7.43 and 7.83 us on the merged one, and vout 1.1985 to 1.1996 V against 1.1989 to 1.2001 V over the four dc conditions (`signoff sim` of 2026-12-24 on both). The Tian bench found no operating point on the rc netlist in 6 of its 12 runs at ss_cold, so the loop rows have no such comparison.
 
+With wire resistance the current limit misses the ilim row at tt and ff_hot. The short bench on Magic's rc netlist reads 9.39 to 9.45 mA at tt, 10.67 to 10.74 mA at ss_cold and 8.19 to 8.25 mA at ff_hot over both supplies (`signoff sim` of 2026-12-24 on the rc netlist). The limit compares the drop on Rsense with the drop on Rtrip, but Rtrip's top joins the Metal5 VDD trunk at the trip's own riser, and Mlimit_ref's source and bulk reach SNS through the SNS trunk at the pass stage's pin on the drain strap. The wiring between these taps and the terminals of Rsense carries the pass current, so its drop adds to that of Rsense and the limit trips near half the designed current. With only those two taps moved onto the terminals of Rsense in the same netlist, the short at ff_hot and 3.6 V reads 15.67 mA (plain ngspice run of that deck, 2026-12-24). The merged netlist has no wire resistance and cannot show this.
+
 ## Rows at schematic level and after extraction
 
 Schematic figures are from the signoff run of 2026-12-24 on 785f607, before the layout existed. Extracted figures are from `signoff run signoff/ldo.toml` of 2026-12-24 on the layout as committed with this note, on `build/extracted/ldo.spice`.
@@ -705,7 +707,7 @@ Schematic figures are from the signoff run of 2026-12-24 on 785f607, before the 
 | pm_between | at least 45 deg | 56.21 deg, ff_hot, 30 uA, 0.33 nF | 53.19 deg, ff_hot, 30 uA, 0.33 nF | met |
 | iq | at most 20 uA | 19.73 uA, ff_hot, 3.6 V | 19.73 uA, ff_hot, 3.6 V | met |
 | psrr_10k | at least 40 dB | 49.04 dB, ss_cold, 1 mA, 1 nF | 48.90 dB, ss_cold, 1 mA, 1 nF | met |
-| ilim | 10 to 25 mA | 22.31 mA, ss_cold, 3.0 V | 22.39 mA, ss_cold, 3.0 V | met |
+| ilim | 10 to 25 mA | 22.31 mA, ss_cold, 3.0 V | 22.39 mA, ss_cold, 3.0 V | met without wire resistance, missed with it |
 | startup | at most 10 us | 9.85 us, ff_hot, no load, 1 nF | 22.09 us, ff_hot, no load, 1 nF | missed |
 | startup_mc | at most 10 us | no value from 17 of 320 runs | 24.63 us, ff_hot, no load, 1 nF, sample 2; no value from ss_cold, 5 mA, 1 nF, sample 12 (9.41 us in a later run on another machine) | missed |
 | startup_peak | at most 1.6 V | 1.219 V, ff_hot, no load, 1 nF | 1.223 V, ff_hot, no load, 1 nF | met |
@@ -719,10 +721,10 @@ Schematic figures are from the signoff run of 2026-12-24 on 785f607, before the 
 | load_step (stretch) | at most 100 mV | 179.96 mV, ff_hot, 0 nF | 184.05 mV, ff_hot, 0 nF | missed |
 | line_step (stretch) | no limit | 6.66 mV, tt, 0 nF | 14.24 mV, tt, 0 nF | measured |
 
-The start-up row misses at one condition only. At ff_hot with 1 nF and no load VOUT overshoots to 1.22 V, falls slowly after the aid hands over at 11 us and dips to 1.1871 V at 17 us on the schematic, 0.3 mV inside the 1 % band, so the schematic met the row by a hair. The extracted netlist dips to 1.1851 V and leaves the band until 22 us. The same run without any wire capacitance still dips to 1.1851 V (19.4 us), so the cause is in the extracted devices rather than in one net's wiring; the dip on VOUT after the hand-over is the weakness of design review R28.
+At the three corners the start-up row misses at one condition only. At ff_hot with 1 nF and no load VOUT overshoots to 1.22 V, falls slowly after the aid hands over at 11 us and dips to 1.1871 V at 17 us on the schematic, 0.3 mV inside the 1 % band, so the schematic met the row by a hair. The extracted netlist dips to 1.1851 V and leaves the band until 22 us. The same run without any wire capacitance still dips to 1.1851 V (19.4 us), so the cause is in the extracted devices rather than in one net's wiring; the dip on VOUT after the hand-over is the weakness of design review R28.
 
 The prediction rows miss at the FBA break at ss_cold and 5 mA with 1 nF, where the probe reads 110.7° at 1.52 MHz against the tool's 125.8° at 0.94 MHz (schematic probe 125.8° at 1.27 MHz). Without the wire capacitance of A, the amplifier's output, the probe reads 117.1° at 1.41 MHz, and without any wire capacitance 124.8° at 1.26 MHz. The tool's small-signal regulator is built from the sizes alone and holds none of the layout's wire capacitance.
 
 ## Run time
 
-`thumbrule size ip/ldo/design.toml` took 21.4 s of wall time on 8 cores, with the fit read from models/, on 2026-12-24.
+`thumbrule size ip/ldo/design.toml` took 26.4 s of wall time on 8 cores, with the fit read from models/, on 2026-12-24.

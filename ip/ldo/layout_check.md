@@ -27,7 +27,7 @@ The spec rows run on `build/extracted/ldo.spice`, which `extract.tcl` and `reduc
 
 Magic's netlist with wire resistance (`parasitics = "rc"`) holds 420 MOS fingers, 155 MIM units and 5380 resistors. Four start-up runs at tt took 71 s of wall time on it against 9 s on the merged netlist, and a dc run 8 s against under 1 s, which puts the whole spec at about three hours on 8 cores. At tt the start-up on the rc netlist read 7.72, 7.99, 7.43 and 7.92 us against 7.72, 7.88, 7.43 and 7.83 us on the merged one, and vout 1.1985 to 1.1996 V against 1.1989 to 1.2001 V over the four dc conditions (`signoff sim` of 2026-12-24 on both). The Tian bench found no operating point on the rc netlist in 6 of its 12 runs at ss_cold, so the loop rows have no such comparison.
 
-With wire resistance the current limit misses the ilim row at tt and ff_hot. The short bench on Magic's rc netlist reads 9.39 to 9.45 mA at tt, 10.67 to 10.74 mA at ss_cold and 8.19 to 8.25 mA at ff_hot over both supplies (`signoff sim` of 2026-12-24 on the rc netlist). The limit compares the drop on Rsense with the drop on Rtrip, but Rtrip's top joins the Metal5 VDD trunk at the trip's own riser, and Mlimit_ref's source and bulk reach SNS through the SNS trunk at the pass stage's pin on the drain strap. The wiring between these taps and the terminals of Rsense carries the pass current, so its drop adds to that of Rsense and the limit trips near half the designed current. With only those two taps moved onto the terminals of Rsense in the same netlist, the short at ff_hot and 3.6 V reads 15.67 mA (plain ngspice run of that deck, 2026-12-24). The merged netlist has no wire resistance and cannot show this.
+With wire resistance the current limit misses the ilim row at tt and ff_hot. The short bench on Magic's rc netlist reads 9.39 to 9.45 mA at tt, 10.67 to 10.74 mA at ss_cold and 8.19 to 8.25 mA at ff_hot over both supplies (`signoff sim` of 2026-12-24 on the rc netlist). The limit compares the drop on Rsense with the drop on Rtrip, but Rtrip's top joins the Metal5 VDD trunk at the trip's own riser, and Mlimit_ref's source and bulk reach SNS through the SNS trunk at the pass stage's SNS pin, on the strap from the pass device's drain to Rsense. The wiring between these taps and the terminals of Rsense carries the pass current, so its drop adds to that of Rsense and the limit trips near half the designed current. With only those two taps moved onto the terminals of Rsense in the same netlist, the short at ff_hot and 3.6 V reads 15.67 mA (plain ngspice run of that deck, 2026-12-24). The merged netlist has no wire resistance and cannot show this.
 
 ## Rows at schematic level and after extraction
 

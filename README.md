@@ -179,7 +179,7 @@ The whole regulator is drawn in Magic from `ip/ldo/sizing.toml`, one script per 
 
 `make check-layout` runs `ip/ldo/layout/check_layout.py` on `build/gds/ldo.gds`. It fails when the ring is not one closed loop round `ldo_pass` and `ldo_amp`, when a stretch of a shielded net lacks its shield on either side or the plane below, and when a layer, a cell, a label or the GDS itself is missing. The planted faults guard_ring_open and shield_removed are caught by it, feedback_open by lvs, and divider_missized by the divider's layout script, which refuses units of unequal length.
 
-drc and lvs pass on `ldo`. The spec rows run on `build/extracted/ldo.spice`, Magic's extraction with wire capacitance, merged fingers and the MIM units as one instance each, because the netlist with wire resistance makes the rows take about three hours on 8 cores. After extraction startup (22.09 us at ff_hot, no load, 1 nF), pm_prediction and ugf_prediction (at the FBA break, ss_cold, 5 mA, 1 nF) miss and are pending with their figures and causes, and startup_mc stays unmet. Every other row holds on that netlist (regulator design report, section Rows at schematic level and after extraction). With wire resistance ilim misses and falls below 10 mA, because Rtrip's VDD tap and Mlimit_ref's SNS tap sit on wiring that carries the pass current (same report, section Extracted netlist).
+drc and lvs pass on `ldo`. The spec rows run on `build/extracted/ldo.spice`, Magic's extraction with wire capacitance, merged fingers and the MIM units as one instance each, because the netlist with wire resistance makes the rows take about three hours on 8 cores. After extraction startup (22.09 us at ff_hot, no load, 1 nF), pm_prediction and ugf_prediction (at the FBA break, ss_cold, 5 mA, 1 nF) miss and are pending with their figures and causes, and startup_mc stays unmet. Every other row holds on that netlist (regulator design report, section Rows at schematic level and after extraction). With wire resistance ilim misses at tt and ff_hot, where the short current falls below 10 mA, because Rtrip's VDD tap and Mlimit_ref's SNS tap sit on wiring that carries the pass current (same report, section Extracted netlist).
 
 ## Device fit
 
